@@ -1,0 +1,94 @@
+// Run configuration
+#include "bench/config.h"
+
+#include <toml++/toml.hpp>
+
+#include <algorithm>
+
+namespace opcorner::bench {
+
+namespace {
+
+template <typename T>
+T required(const toml::node_view<const toml::node>& node, const std::string& key) {
+    auto value = node.value<T>();
+    if (!value) throw ConfigError("configuration key " + key + " is missing or has the wrong type");
+    return *value;
+}
+
+std::vector<double> numbers(const toml::node_view<const toml::node>& node, const std::string& key) {
+    auto* array = node.as_array();
+    if (!array || array->empty()) throw ConfigError("configuration key " + key + " must be a list of numbers");
+    std::vector<double> out;
+    for (const auto& item : *array) {
+        auto value = item.value<double>();
+        if (!value || !(*value > 0)) throw ConfigError("configuration key " + key + " holds a non-positive entry");
+        out.push_back(*value);
+    }
+    if (!std::is_sorted(out.begin(), out.end()) || std::adjacent_find(out.begin(), out.end()) != out.end())
+        throw ConfigError("configuration key " + key + " must rise strictly");
+    return out;
+}
+
+}  // namespace
+
+const CornerSpec& Config::corner(const std::string& name) const {
+    for (const auto& spec : corners)
+        if (spec.name == name) return spec;
+    throw ConfigError("corner " + name + " is not configured in " + file.string());
+}
+
+Config read_config(const std::filesystem::path& file) {
+    toml::table table;
+    try {
+        table = toml::parse_file(file.string());
+    } catch (const toml::parse_error& error) {
+        throw ConfigError("cannot read " + file.string() + ": " + std::string(error.description()));
+    }
+    const toml::node_view<const toml::node> root{static_cast<const toml::node&>(table)};
+
+    Config config;
+    config.file = file;
+    config.variant = required<std::string>(root["kit"]["variant"], "kit.variant");
+    config.library = required<std::string>(root["kit"]["library"], "kit.library");
+
+    auto* corners = root["corner"].as_array();
+    if (!corners || corners->empty()) throw ConfigError("no [[corner]] in " + file.string());
+    for (const auto& item : *corners) {
+        const toml::node_view<const toml::node> node{item};
+        CornerSpec spec;
+        spec.name = required<std::string>(node["name"], "corner.name");
+        spec.process = required<std::string>(node["process"], "corner.process");
+        spec.vdd = required<double>(node["vdd"], "corner.vdd");
+        spec.temperature = required<double>(node["temperature"], "corner.temperature");
+        spec.role = node["role"].value_or<std::string>("");
+        config.corners.push_back(spec);
+    }
+
+    auto* cells = root["cells"]["names"].as_array();
+    if (!cells || cells->empty()) throw ConfigError("cells.names is missing");
+    for (const auto& item : *cells) config.cells.push_back(required<std::string>(toml::node_view<const toml::node>{item}, "cells.names"));
+    config.reference_driver = required<std::string>(root["cells"]["reference_driver"], "cells.reference_driver");
+    config.second_driver = required<std::string>(root["cells"]["second_driver"], "cells.second_driver");
+    if (auto* overrides = root["override"].as_array())
+        for (const auto& item : *overrides) {
+            const toml::node_view<const toml::node> node{item};
+            config.overrides[required<std::string>(node["cell"], "override.cell")] =
+                required<std::string>(node["netlist"], "override.netlist");
+        }
+
+    config.slew_factors = numbers(root["grid"]["slew_factors"], "grid.slew_factors");
+    config.effort = numbers(root["grid"]["effort"], "grid.effort");
+    config.reference_start_ps = required<double>(root["reference"]["start_ps"], "reference.start_ps");
+    config.reference_iterations = int(required<int64_t>(root["reference"]["iterations"], "reference.iterations"));
+    config.capacitance_copies = int(required<int64_t>(root["capacitance"]["copies"], "capacitance.copies"));
+    config.capacitance_iterations = int(required<int64_t>(root["capacitance"]["iterations"], "capacitance.iterations"));
+    config.options = required<std::string>(root["simulation"]["options"], "simulation.options");
+    config.step_share = required<double>(root["simulation"]["step_share"], "simulation.step_share");
+    config.max_step_ps = required<double>(root["simulation"]["max_step_ps"], "simulation.max_step_ps");
+    config.settle_ps = required<double>(root["simulation"]["settle_ps"], "simulation.settle_ps");
+    config.basis = required<std::string>(root["fit"]["basis"], "fit.basis");
+    return config;
+}
+
+}  // namespace opcorner::bench

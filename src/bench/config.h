@@ -1,0 +1,41 @@
+// Run configuration
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace opcorner::bench {
+
+struct ConfigError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+struct CornerSpec {
+    std::string name, process, role;
+    double vdd = 0, temperature = 0;
+};
+
+struct Config {
+    std::filesystem::path file;
+    std::string variant, library;
+    std::vector<CornerSpec> corners;
+    std::vector<std::string> cells;
+    std::map<std::string, std::filesystem::path> overrides;  // cell -> netlist, relative to the project
+    std::string reference_driver, second_driver;
+    std::vector<double> slew_factors, effort;
+    double reference_start_ps = 0;
+    int reference_iterations = 0;
+    int capacitance_copies = 0, capacitance_iterations = 0;
+    std::string options;
+    double step_share = 0, max_step_ps = 0, settle_ps = 0;
+    std::string basis;
+
+    const CornerSpec& corner(const std::string& name) const;  // throws ConfigError for an unknown corner
+};
+
+Config read_config(const std::filesystem::path& file);
+
+}  // namespace opcorner::bench

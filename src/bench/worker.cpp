@@ -1,0 +1,202 @@
+// Worker context and cached points
+#include "bench/bench.h"
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+
+namespace opcorner::bench {
+
+namespace {
+
+std::string number(double value) {
+    char buffer[64];
+    std::snprintf(buffer, sizeof buffer, "%.9g", value);
+    return buffer;
+}
+
+std::string read_text(const std::filesystem::path& path) {
+    std::ifstream file(path);
+    if (!file) throw std::runtime_error("cannot read " + path.string());
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+}  // namespace
+
+std::string Probe::text() const {
+    return name + " " + kind + " " + input + " " + output + " " + measure::edge_name(input_edge) + " " +
+           measure::edge_name(output_edge) + " " + number(start) + " " + number(end);
+}
+
+Worker::Worker(Config config, kit::Kit kit, const std::string& corner, std::filesystem::path build)
+    : config_(std::move(config)), kit_(std::move(kit)), corner_(config_.corner(corner)), build_(std::move(build)),
+      cache_(build_ / "cache") {
+    const auto& t = kit_.thresholds;
+    levels_.vdd = corner_.vdd;
+    levels_.input_rise = t.input_rise / 100;
+    levels_.input_fall = t.input_fall / 100;
+    levels_.output_rise = t.output_rise / 100;
+    levels_.output_fall = t.output_fall / 100;
+    levels_.slew_lower_rise = t.slew_lower_rise / 100;
+    levels_.slew_upper_rise = t.slew_upper_rise / 100;
+    levels_.slew_lower_fall = t.slew_lower_fall / 100;
+    levels_.slew_upper_fall = t.slew_upper_fall / 100;
+    levels_.slew_derate = t.slew_derate;
+
+    // Hash every model file that the corner's section loads
+    std::string hashes;
+    for (const auto& file : spice::model_files(kit_.model_library(), corner_.process))
+        hashes += spice::sha256_file(file) + "\n";
+    models_hash_ = spice::sha256_hex(hashes);
+}
+
+std::filesystem::path Worker::run_folder(const std::string& cell, const std::string& job) const {
+    return build_ / "run" / corner_.name / cell / job;
+}
+
+kit::CellView Worker::cell(const std::string& name) const {
+    auto found = config_.overrides.find(name);
+    if (found == config_.overrides.end()) return kit::read_cell(kit_, name);
+    return kit::read_cell(kit_, name, project() / found->second);
+}
+
+std::map<std::string, std::string> Worker::deck_values(const std::vector<std::string>& subcircuit_cells) const {
+    std::string subcircuits;
+    std::vector<std::string> done;
+    for (const auto& name : subcircuit_cells) {
+        if (std::find(done.begin(), done.end(), name) != done.end()) continue;
+        done.push_back(name);
+        subcircuits += cell(name).subckt + "\n";
+    }
+    return {{"models", kit_.model_library().string()},
+            {"process", corner_.process},
+            {"temperature", number(corner_.temperature)},
+            {"options", config_.options},
+            {"vdd", number(corner_.vdd)},
+            {"corner", corner_.name},
+            {"subcircuits", subcircuits}};
+}
+
+Pulse Worker::pulse(double slew_ps) const {
+    Pulse p;
+    p.slew_ps = slew_ps;
+    double slew = slew_ps * 1e-12;
+    p.rise_ramp = measure::ramp_time(slew, measure::Edge::rise, levels_);
+    p.fall_ramp = measure::ramp_time(slew, measure::Edge::fall, levels_);
+    double settle = config_.settle_ps * 1e-12;
+    p.rise_start = 50e-12;
+    p.fall_start = p.rise_start + p.rise_ramp + settle + p.rise_ramp;
+    p.stop = p.fall_start + p.fall_ramp + settle + p.fall_ramp;
+    p.max_step = std::fmin(config_.max_step_ps * 1e-12, config_.step_share * std::fmin(p.rise_ramp, p.fall_ramp));
+    return p;
+}
+
+std::string Worker::pulse_alter(const std::string& source, const Pulse& p) const {
+    double width = p.fall_start - p.rise_start - p.rise_ramp;
+    return "alter @" + source + "[pulse] = [ 0 " + number(corner_.vdd) + " " + number(p.rise_start) + " " +
+           number(p.rise_ramp) + " " + number(p.fall_ramp) + " " + number(width) + " " + number(4 * p.stop) + " ]";
+}
+
+std::string Worker::level_alter(const std::string& source, double volts) const {
+    return "alter @" + source + "[pulse] = [ " + number(volts) + " " + number(volts) + " 0 1e-12 1e-12 1e-9 2e-9 ]";
+}
+
+void Worker::ensure_loaded(const std::string& deck) {
+    if (loaded_deck_.empty()) {
+        auto& session = spice::Session::instance();
+        std::cout << "loading circuit and models" << std::endl;
+        session.load(deck);
+        loaded_deck_ = deck;
+    } else if (loaded_deck_ != deck) {
+        throw spice::SpiceError("a worker holds one circuit; a second deck was refused");
+    }
+}
+
+std::map<std::string, double> Worker::point(const std::string& deck, const std::vector<std::string>& alters,
+                                            const Pulse& p, const std::vector<Probe>& probes) {
+    std::string commands;
+    for (const auto& line : alters) commands += line + "\n";
+    commands += "tran " + number(p.max_step) + " " + number(p.stop) + " 0 " + number(p.max_step) + "\n";
+    for (const auto& probe : probes) commands += probe.text() + "\n";
+    auto key = spice::point_key(deck, commands, models_hash_, spice::Session::instance().version());
+    if (auto found = cache_.find(key)) {
+        ++cached;
+        return *found;
+    }
+
+    ensure_loaded(deck);
+    std::vector<std::string> vectors;
+    for (const auto& probe : probes)
+        for (const auto& node : {probe.input, probe.output})
+            if (!node.empty() && std::find(vectors.begin(), vectors.end(), node) == vectors.end())
+                vectors.push_back(node);
+    auto waves = spice::Session::instance().transient(alters, p.max_step, p.stop, p.max_step, vectors);
+    ++simulated;
+
+    std::map<std::string, double> figures;
+    for (const auto& probe : probes) {
+        const auto& out = waves.node(probe.output);
+        double value = 0;
+        if (probe.kind == "charge") {
+            value = measure::charge(waves.time, out, probe.start, probe.end);
+        } else {
+            // Check that the output sat at its starting rail before the edge
+            double level = 0;
+            for (std::size_t i = 0; i < waves.time.size() && waves.time[i] <= probe.start; ++i) level = out[i];
+            double expected = probe.output_edge == measure::Edge::rise ? 0 : corner_.vdd;
+            if (std::fabs(level - expected) > 0.05 * corner_.vdd)
+                throw measure::MeasureError(probe.name + ": output " + probe.output + " sat at " + number(level) +
+                                            " V before the edge, not settled at its rail");
+            if (probe.kind == "delay")
+                value = measure::delay(waves.time, waves.node(probe.input), probe.input_edge, out, probe.output_edge,
+                                       levels_, probe.start) * 1e12;
+            else if (probe.kind == "slew")
+                value = measure::slew(waves.time, out, probe.output_edge, levels_, probe.start) * 1e12;
+            else
+                throw measure::MeasureError("unknown probe kind " + probe.kind);
+        }
+        figures[probe.name] = value;
+    }
+    cache_.store(key, figures);
+    return figures;
+}
+
+std::map<std::string, double> Worker::operating_point(const std::string& deck, const std::vector<std::string>& alters,
+                                                      const std::vector<std::string>& nodes) {
+    std::string commands;
+    for (const auto& line : alters) commands += line + "\n";
+    commands += "op";
+    for (const auto& node : nodes) commands += " " + node;
+    auto key = spice::point_key(deck, commands, models_hash_, spice::Session::instance().version());
+    if (auto found = cache_.find(key)) {
+        ++cached;
+        return *found;
+    }
+    ensure_loaded(deck);
+    auto values = spice::Session::instance().operating_point(alters, nodes);
+    ++simulated;
+    cache_.store(key, values);
+    return values;
+}
+
+std::string instance(const std::string& name, const kit::CellView& cell, const std::map<std::string, std::string>& nodes) {
+    std::string line = name;
+    for (const auto& port : cell.subckt_ports) {
+        std::string node;
+        if (port == "VGND" || port == "VNB") node = "vgnd";
+        else if (port == "VPWR" || port == "VPB") node = "vpwr";
+        else {
+            auto found = nodes.find(port);
+            if (found == nodes.end()) throw std::runtime_error(name + ": port " + port + " of " + cell.name + " is unconnected");
+            node = found->second;
+        }
+        line += " " + node;
+    }
+    return line + " " + cell.name;
+}
+
+}  // namespace opcorner::bench

@@ -1,0 +1,162 @@
+// libngspice session
+#include "spice/session.h"
+
+#include <ngspice/sharedspice.h>
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <sstream>
+
+namespace opcorner::spice {
+
+namespace {
+
+std::string lower(std::string text) {
+    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+    return text;
+}
+
+// ngspice reports most failures only as text on stderr, with a zero return code
+bool is_failure(const std::string& line) {
+    const std::string text = lower(line);
+    if (text.rfind("stderr", 0) != 0) return text.find("error:") != std::string::npos;
+    for (const char* word : {"error", "too small", "singular", "abort", "fail", "no such", "not found",
+                             "cannot", "can't", "unknown", "warning: singular"})
+        if (text.find(word) != std::string::npos) return true;
+    return false;
+}
+
+std::string format(double value) {
+    char buffer[64];
+    std::snprintf(buffer, sizeof buffer, "%.9g", value);
+    return buffer;
+}
+
+}  // namespace
+
+int session_output(char* text, int, void* user) {
+    auto* session = static_cast<Session*>(user);
+    session->log_.emplace_back(text ? text : "");
+    return 0;
+}
+
+int session_exit(int, bool, bool, int, void* user) {
+    static_cast<Session*>(user)->exited_ = true;
+    return 0;
+}
+
+namespace {
+int on_output(char* text, int id, void* user) { return session_output(text, id, user); }
+int on_status(char*, int, void*) { return 0; }
+int on_exit(int status, NG_BOOL unload, NG_BOOL quit, int id, void* user) {
+    return session_exit(status, unload, quit, id, user);
+}
+}  // namespace
+
+const std::vector<double>& Waveforms::node(const std::string& name) const {
+    auto found = nodes.find(name);
+    if (found == nodes.end()) throw SpiceError("vector " + name + " was not saved");
+    return found->second;
+}
+
+Session& Session::instance() {
+    static Session session;
+    return session;
+}
+
+Session::Session() {
+    if (ngSpice_Init(on_output, on_status, on_exit, nullptr, nullptr, nullptr, this) != 0)
+        throw SpiceError("ngSpice_Init failed");
+
+    // Set the kit's compatibility mode, one thread and a fixed seed
+    for (const char* line : {"set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1", "set rndseed=1"})
+        run(line);
+
+    std::size_t first = log_.size();
+    run("version -s");
+    for (std::size_t i = first; i < log_.size(); ++i)
+        if (log_[i].find("ngspice") != std::string::npos) version_ += log_[i] + "\n";
+    if (version_.empty()) throw SpiceError("ngspice printed no version");
+}
+
+void Session::run(const std::string& line) {
+    std::string copy = line;
+    std::size_t first = log_.size();
+    if (ngSpice_Command(copy.data()) != 0) throw SpiceError("ngspice rejected '" + line + "'");
+    check(line, first);
+}
+
+void Session::check(const std::string& what, std::size_t first_line) {
+    std::ostringstream failures;
+    for (std::size_t i = first_line; i < log_.size(); ++i)
+        if (is_failure(log_[i])) failures << "\n  " << log_[i];
+    if (exited_) failures << "\n  ngspice asked to exit";
+    if (!failures.str().empty()) throw SpiceError("ngspice failed on '" + what + "':" + failures.str());
+}
+
+void Session::load(const std::string& deck) {
+    if (loaded_) throw SpiceError("a session holds one circuit; a second load was refused");
+    std::vector<std::string> lines;
+    std::istringstream stream(deck);
+    for (std::string line; std::getline(stream, line);) lines.push_back(line);
+    if (lines.empty() || lower(lines.back()) != ".end") lines.push_back(".end");
+
+    std::vector<char*> pointers;
+    for (auto& line : lines) pointers.push_back(line.data());
+    pointers.push_back(nullptr);
+
+    std::size_t first = log_.size();
+    if (ngSpice_Circ(pointers.data()) != 0) throw SpiceError("ngSpice_Circ refused the deck");
+    check("circuit load", first);
+    loaded_ = true;
+}
+
+void Session::command(const std::string& line) { run(line); }
+
+Waveforms Session::transient(const std::vector<std::string>& alters, double step, double stop, double max_step,
+                             const std::vector<std::string>& vectors) {
+    if (!loaded_) throw SpiceError("no circuit loaded");
+    for (const auto& line : alters) run(line);
+    run("tran " + format(step) + " " + format(stop) + " 0 " + format(max_step));
+
+    // Read the saved vectors before freeing the plot
+    Waveforms result;
+    auto read = [](const std::string& name) {
+        std::string copy = name;
+        pvector_info info = ngGet_Vec_Info(copy.data());
+        if (!info || !info->v_realdata || info->v_length < 2) throw SpiceError("no vector " + name + " after tran");
+        return std::vector<double>(info->v_realdata, info->v_realdata + info->v_length);
+    };
+    result.time = read("time");
+    for (const auto& name : vectors) result.nodes[name] = read(name);
+    run("destroy all");
+
+    // Check the stop time was reached
+    if (result.time.back() < stop * (1 - 1e-9))
+        throw SpiceError("tran stopped at " + format(result.time.back()) + " s before " + format(stop) + " s");
+    for (const auto& [name, values] : result.nodes)
+        for (double value : values)
+            if (!std::isfinite(value)) throw SpiceError("non-finite value in " + name);
+    return result;
+}
+
+std::map<std::string, double> Session::operating_point(const std::vector<std::string>& alters,
+                                                       const std::vector<std::string>& nodes) {
+    if (!loaded_) throw SpiceError("no circuit loaded");
+    for (const auto& line : alters) run(line);
+    run("op");
+    std::map<std::string, double> result;
+    for (const auto& name : nodes) {
+        std::string copy = name;
+        pvector_info info = ngGet_Vec_Info(copy.data());
+        if (!info || !info->v_realdata || info->v_length < 1) throw SpiceError("no vector " + name + " after op");
+        result[name] = info->v_realdata[0];
+        if (!std::isfinite(result[name])) throw SpiceError("non-finite operating point at " + name);
+    }
+    run("destroy all");
+    return result;
+}
+
+}  // namespace opcorner::spice

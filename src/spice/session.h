@@ -1,0 +1,57 @@
+// libngspice session
+#pragma once
+
+#include <map>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+namespace opcorner::spice {
+
+struct SpiceError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+struct Waveforms {
+    std::vector<double> time;
+    std::map<std::string, std::vector<double>> nodes;
+    const std::vector<double>& node(const std::string& name) const;  // throws SpiceError if absent
+};
+
+// One circuit per process: libngspice slows down sharply when a second circuit is
+// loaded into the same process, so a worker loads exactly one and alters it
+class Session {
+public:
+    static Session& instance();
+
+    void load(const std::string& deck);
+    void command(const std::string& line);
+
+    // Runs alter lines and one analysis, checks it, returns the saved vectors and frees the plot
+    Waveforms transient(const std::vector<std::string>& alters, double step, double stop, double max_step,
+                        const std::vector<std::string>& vectors);
+    // Runs an operating point and returns node voltages
+    std::map<std::string, double> operating_point(const std::vector<std::string>& alters,
+                                                  const std::vector<std::string>& nodes);
+
+    const std::string& version() const { return version_; }
+    const std::vector<std::string>& log() const { return log_; }
+
+    Session(const Session&) = delete;
+    Session& operator=(const Session&) = delete;
+
+private:
+    Session();
+    void check(const std::string& what, std::size_t first_line);
+    void run(const std::string& line);
+
+    bool loaded_ = false;
+    std::string version_;
+    std::vector<std::string> log_;
+    bool exited_ = false;
+
+    friend int session_output(char*, int, void*);
+    friend int session_exit(int, bool, bool, int, void*);
+};
+
+}  // namespace opcorner::spice

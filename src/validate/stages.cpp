@@ -1,0 +1,436 @@
+// Fit, validate and Liberty stages
+#include "validate/stages.h"
+
+#include <algorithm>
+#include <cmath>
+#include <fstream>
+#include <iomanip>
+#include <iostream>
+#include <map>
+#include <set>
+#include <sstream>
+
+#include <nlohmann/json.hpp>
+
+#include "bench/records.h"
+#include "fit/model.h"
+#include "kit/logic.h"
+#include "liberty/library.h"
+
+namespace opcorner::stages {
+
+using nlohmann::json;
+namespace fs = std::filesystem;
+
+namespace {
+
+constexpr double kBoundPct = 5.0, kBoundPs = 2.0;
+constexpr double kCapacitancePct = 3.0, kCapacitanceFf = 0.05;
+
+json read_json(const fs::path& path) {
+    std::ifstream file(path);
+    if (!file) throw std::runtime_error(path.string() + " is missing");
+    try {
+        return json::parse(file);
+    } catch (const json::exception& error) {
+        throw std::runtime_error(path.string() + " is garbled: " + error.what());
+    }
+}
+
+void write_json(const fs::path& path, const json& value) {
+    fs::create_directories(path.parent_path());
+    std::ofstream(path) << value.dump(2) << "\n";
+}
+
+fs::path model_path(const Paths& paths, const std::string& corner) { return paths.build / "model" / (corner + ".json"); }
+fs::path misses_path(const Paths& paths, const std::string& corner) { return paths.build / "validate" / (corner + ".json"); }
+
+// Arc of one side state and input edge
+struct ArcKey {
+    std::string pin, side, input_edge;
+    bool operator<(const ArcKey& other) const {
+        return std::tie(pin, side, input_edge) < std::tie(other.pin, other.side, other.input_edge);
+    }
+};
+
+std::string lecture_g(const std::string& cell, std::size_t inputs) {
+    auto kind = cell.substr(cell.find("__") + 2);
+    auto type = kind.substr(0, kind.find_last_of('_'));
+    std::ostringstream text;
+    text << std::setprecision(3);
+    if (type == "inv") return "1 (inverter)";
+    if (type.rfind("nand", 0) == 0) return std::to_string(inputs + 2) + "/3 (NAND)";
+    if (type.rfind("nor", 0) == 0) return std::to_string(2 * inputs + 1) + "/3 (NOR)";
+    if (type.rfind("mux", 0) == 0) return "2 (multiplexer)";
+    if (type.rfind("xor", 0) == 0 || type.rfind("xnor", 0) == 0) return "4 (XOR, XNOR)";
+    return "none";
+}
+
+}  // namespace
+
+void fit_corner(const bench::Config& config, const kit::Kit&, const std::string& corner, const Paths& paths) {
+    auto basis = fit::basis_by_name(config.basis);
+    json model{{"corner", corner}, {"basis", basis.name}, {"cells", json::object()}};
+    double s_ref = 0;
+
+    for (const auto& cell : config.cells) {
+        auto folder = paths.build / "run" / corner / cell / "capacitor";
+        auto facts = read_json(folder / "cell.json");
+        auto records = bench::read_records(folder / "measurements.csv");
+        s_ref = facts.at("s_ref_ps").get<double>();
+
+        // Written pin capacitance: reference driver, side state of the pin's slowest arc at s_ref and h = 4
+        auto loads = facts.at("loads_ff").get<std::vector<double>>();
+        auto effort = config.effort;
+        auto at_four = std::find(effort.begin(), effort.end(), 4.0);
+        if (at_four == effort.end()) throw std::runtime_error("the effort grid has no h = 4");
+        double load_four = loads[at_four - effort.begin()];
+        std::map<std::string, std::pair<double, std::string>> slowest;  // pin -> delay, side
+        for (const auto& r : records)
+            if (r.kind == "delay" && r.set == "grid" && std::fabs(r.slew_ps - s_ref) < 1e-6 * s_ref &&
+                std::fabs(r.load_ff - load_four) < 1e-9 * load_four) {
+                auto& entry = slowest[r.pin];
+                if (entry.second.empty() || r.value > entry.first) entry = {r.value, r.side};
+            }
+
+        json pins = json::object();
+        for (const auto& pin : facts.at("inputs").get<std::vector<std::string>>()) {
+            if (!slowest.count(pin)) throw std::runtime_error(cell + ": no sweep point at s_ref and h = 4 for " + pin);
+            const auto& side = slowest[pin].second;
+            json entry{{"side", side}};
+            for (const auto& r : records)
+                if (r.pin == pin && r.side == side) {
+                    if (r.kind == "capacitance") entry[r.set + "_" + r.input_edge + "_ff"] = r.value;
+                    if (r.kind == "charge") entry["charge_" + r.input_edge + "_ff"] = r.value;
+                }
+            for (const char* key : {"reference_rise_ff", "reference_fall_ff", "second_rise_ff", "second_fall_ff",
+                                    "charge_rise_ff", "charge_fall_ff"})
+                if (!entry.contains(key)) throw std::runtime_error(cell + " " + pin + ": " + key + " was not measured");
+            entry["cin_ff"] = 0.5 * (entry["reference_rise_ff"].get<double>() + entry["reference_fall_ff"].get<double>());
+            pins[pin] = entry;
+        }
+
+        // Fit delay and slew per pin, side state and input edge on the grid points
+        std::map<ArcKey, std::map<std::string, std::vector<fit::Sample>>> samples;
+        std::map<ArcKey, std::string> output_edges;
+        for (const auto& r : records) {
+            if ((r.kind != "delay" && r.kind != "slew") || r.set != "grid") continue;
+            ArcKey key{r.pin, r.side, r.input_edge};
+            double cin = pins.at(r.pin).at("cin_ff").get<double>();
+            samples[key][r.kind].push_back({r.load_ff / cin, r.slew_ps / s_ref, r.value});
+            output_edges[key] = r.output_edge;
+        }
+        json arcs = json::array();
+        for (const auto& [key, kinds] : samples) {
+            json arc{{"pin", key.pin}, {"side", key.side}, {"input_edge", key.input_edge},
+                     {"output_edge", output_edges[key]}};
+            for (const auto& [kind, points] : kinds) arc[kind] = fit::fit_model(points, basis).to_json();
+            arcs.push_back(arc);
+        }
+
+        model["cells"][cell] = {{"function", facts.at("function")},   {"output", facts.at("output")},
+                                {"inputs", facts.at("inputs")},       {"truth_rows", facts.at("truth_rows")},
+                                {"area_um2", facts.at("area_um2")},   {"cin_cell_ff", facts.at("cin_cell_ff")},
+                                {"slews_ps", facts.at("slews_ps")},   {"loads_ff", facts.at("loads_ff")},
+                                {"pins", pins},                       {"arcs", arcs}};
+    }
+    model["s_ref_ps"] = s_ref;
+
+    // Provisional tau and p_inv from the reference inverter's capacitor fit
+    const auto& reference = model["cells"].contains(config.reference_driver) ? model["cells"][config.reference_driver] : json();
+    if (reference.is_null()) throw std::runtime_error("tau needs " + config.reference_driver + " among the cells");
+    double slope_sum = 0, intercept_sum = 0;
+    int count = 0;
+    for (const auto& arc : reference["arcs"]) {
+        auto delay = fit::Model::from_json(arc["delay"]);
+        slope_sum += delay.slope(), intercept_sum += delay.intercept(), ++count;
+    }
+    double tau = slope_sum / count, p_inv = intercept_sum / count / tau;
+    model["tau_ps"] = tau;
+    model["p_inv"] = p_inv;
+    model["tau_provisional"] = true;
+    model["tau_source"] = "mean delay slope of " + config.reference_driver + " in the capacitor sweep at s_ref";
+
+    // Report g and p beside the lecture's table values
+    std::cout << "fit " << corner << ": s_ref " << s_ref << " ps, tau " << tau << " ps (provisional), p_inv " << p_inv
+              << ", basis " << basis.name << "\n";
+    for (auto& [cell, data] : model["cells"].items()) {
+        for (auto& arc : data["arcs"]) {
+            auto delay = fit::Model::from_json(arc["delay"]);
+            arc["g"] = delay.slope() / tau;
+            arc["p"] = delay.intercept() / tau;
+            std::cout << "  " << cell << " " << arc["pin"].get<std::string>() << " [" << arc["side"].get<std::string>()
+                      << "] output " << arc["output_edge"].get<std::string>() << ": g " << std::setprecision(3)
+                      << arc["g"].get<double>() << ", p " << arc["p"].get<double>() << ", lecture g "
+                      << lecture_g(cell, data["inputs"].size()) << std::setprecision(6) << "\n";
+        }
+    }
+    write_json(model_path(paths, corner), model);
+}
+
+namespace {
+
+// Liberty tables of one related pin: each entry the slowest side state and input edge for that output edge
+struct PinTables {
+    liberty::Table cell_rise, cell_fall, rise_transition, fall_transition;
+};
+
+liberty::Table empty_table(const std::vector<double>& slews, const std::vector<double>& loads) {
+    liberty::Table table;
+    table.index_1 = slews;
+    table.index_2 = loads;
+    table.values.assign(slews.size(), std::vector<double>(loads.size(), -1e300));
+    return table;
+}
+
+// Tables in ps and fF; the Liberty builder scales them
+PinTables tables_for(const json& data, const std::string& pin, double s_ref) {
+    auto slews = data["slews_ps"].get<std::vector<double>>();
+    auto loads = data["loads_ff"].get<std::vector<double>>();
+    double cin = data["pins"][pin]["cin_ff"].get<double>();
+    PinTables out{empty_table(slews, loads), empty_table(slews, loads), empty_table(slews, loads), empty_table(slews, loads)};
+    int found = 0;
+    for (const auto& arc : data["arcs"]) {
+        if (arc["pin"] != pin) continue;
+        ++found;
+        bool rise = arc["output_edge"] == "rise";
+        auto delay = fit::Model::from_json(arc["delay"]);
+        auto slew = fit::Model::from_json(arc["slew"]);
+        auto& delay_table = rise ? out.cell_rise : out.cell_fall;
+        auto& slew_table = rise ? out.rise_transition : out.fall_transition;
+        for (std::size_t i = 0; i < slews.size(); ++i)
+            for (std::size_t j = 0; j < loads.size(); ++j) {
+                double h = loads[j] / cin, x = slews[i] / s_ref;
+                delay_table.values[i][j] = std::max(delay_table.values[i][j], delay.evaluate(h, x));
+                slew_table.values[i][j] = std::max(slew_table.values[i][j], slew.evaluate(h, x));
+            }
+    }
+    if (!found) throw std::runtime_error("no arc of pin " + pin + " in the model");
+    for (auto* table : {&out.cell_rise, &out.cell_fall, &out.rise_transition, &out.fall_transition})
+        for (const auto& row : table->values)
+            for (double value : row)
+                if (value < -1e299) throw std::runtime_error("pin " + pin + " lacks an output edge in the model");
+    return out;
+}
+
+std::set<std::string> pending_keys(const Paths& paths) {
+    std::ifstream file(paths.project / "signoff" / "pending");
+    if (!file) throw std::runtime_error("signoff/pending is missing");
+    std::set<std::string> keys;
+    for (std::string line; std::getline(file, line);) {
+        std::istringstream stream(line);
+        std::string key;
+        if (!(stream >> key) || key[0] == '#') continue;
+        keys.insert(key);
+    }
+    return keys;
+}
+
+struct Worst {
+    double ratio = -1, error_pct = 0, error_ps = 0, slew_ps = 0, load_ff = 0;
+    void take(double model, double reference, double slew, double load) {
+        double ratio_here = fit::bound_ratio(model, reference, kBoundPct, kBoundPs);
+        if (ratio_here > ratio)
+            *this = {ratio_here, 100 * (model - reference) / std::fabs(reference), model - reference, slew, load};
+    }
+    json to_json() const {
+        return {{"ratio", ratio}, {"error_pct", error_pct}, {"error_ps", error_ps}, {"slew_ps", slew_ps}, {"load_ff", load_ff}};
+    }
+};
+
+}  // namespace
+
+int validate_corner(const bench::Config& config, const std::string& corner, const Paths& paths) {
+    auto model = read_json(model_path(paths, corner));
+    double s_ref = model.at("s_ref_ps").get<double>();
+    json report{{"corner", corner}, {"cells", json::object()}};
+    std::vector<json> misses;
+
+    std::cout << "validate " << corner << ": bound " << kBoundPct << "% or " << kBoundPs << " ps, pin capacitance "
+              << kCapacitancePct << "% or " << kCapacitanceFf << " fF\n";
+    for (const auto& cell : config.cells) {
+        const auto& data = model.at("cells").at(cell);
+        auto records = bench::read_records(paths.build / "run" / corner / cell / "capacitor" / "measurements.csv");
+        json cell_report{{"arcs", json::array()}, {"tables", json::array()}, {"pins", json::object()}};
+        std::vector<std::string> cell_misses;
+
+        // Table model per side state against unseen and grid runs
+        for (const auto& arc : data["arcs"]) {
+            for (const char* kind : {"delay", "slew"}) {
+                auto fitted = fit::Model::from_json(arc[kind]);
+                double cin = data["pins"][arc["pin"].get<std::string>()]["cin_ff"].get<double>();
+                Worst unseen, grid;
+                for (const auto& r : records)
+                    if (r.kind == kind && r.pin == arc["pin"] && r.side == arc["side"] && r.input_edge == arc["input_edge"])
+                        (r.set == "unseen" ? unseen : grid)
+                            .take(fitted.evaluate(r.load_ff / cin, r.slew_ps / s_ref), r.value, r.slew_ps, r.load_ff);
+                if (unseen.ratio < 0 || grid.ratio < 0)
+                    throw std::runtime_error(cell + ": no unseen or grid runs for an arc of " + arc["pin"].get<std::string>());
+                std::string label = arc["pin"].get<std::string>() + " [" + arc["side"].get<std::string>() + "] " +
+                                    kind + " output " + arc["output_edge"].get<std::string>();
+                cell_report["arcs"].push_back({{"arc", label}, {"unseen", unseen.to_json()}, {"grid", grid.to_json()}});
+                std::cout << "  " << cell << " " << label << ": unseen worst " << std::setprecision(3)
+                          << unseen.error_pct << "% (" << unseen.error_ps << " ps), grid worst " << grid.error_pct
+                          << "% (" << grid.error_ps << " ps)" << std::setprecision(6) << "\n";
+                if (unseen.ratio > 1) cell_misses.push_back("model " + label + " misses by " + std::to_string(unseen.error_pct) + "%");
+            }
+        }
+
+        // Written tables, interpolated bilinearly, against the slowest unseen run at each midpoint
+        for (const auto& pin : data["inputs"].get<std::vector<std::string>>()) {
+            auto tables = tables_for(data, pin, s_ref);
+            std::map<std::tuple<std::string, std::string, double, double>, double> slowest;
+            for (const auto& r : records)
+                if ((r.kind == "delay" || r.kind == "slew") && r.pin == pin && r.set == "unseen") {
+                    auto key = std::make_tuple(r.kind, r.output_edge, r.slew_ps, r.load_ff);
+                    auto found = slowest.find(key);
+                    if (found == slowest.end() || r.value > found->second) slowest[key] = r.value;
+                }
+            std::map<std::string, Worst> worst;
+            for (const auto& [key, value] : slowest) {
+                const auto& [kind, edge, slew, load] = key;
+                const auto& table = kind == "delay" ? (edge == "rise" ? tables.cell_rise : tables.cell_fall)
+                                                    : (edge == "rise" ? tables.rise_transition : tables.fall_transition);
+                std::string name = kind == "delay" ? "cell_" + edge : edge + "_transition";
+                worst[name].take(table.interpolate(slew, load), value, slew, load);
+            }
+            for (const auto& [name, figure] : worst) {
+                cell_report["tables"].push_back({{"pin", pin}, {"table", name}, {"unseen", figure.to_json()}});
+                std::cout << "  " << cell << " " << pin << " written " << name << ": unseen worst " << std::setprecision(3)
+                          << figure.error_pct << "% (" << figure.error_ps << " ps)" << std::setprecision(6) << "\n";
+                if (figure.ratio > 1)
+                    cell_misses.push_back("written " + pin + " " + name + " misses by " + std::to_string(figure.error_pct) + "%");
+            }
+            if (worst.size() != 4) throw std::runtime_error(cell + " " + pin + ": unseen runs lack a table kind");
+        }
+
+        // Pin capacitance against the second driver
+        for (auto& [pin, entry] : data["pins"].items()) {
+            json pin_report;
+            for (const char* edge : {"rise", "fall"}) {
+                double first = entry[std::string("reference_") + edge + "_ff"].get<double>();
+                double second = entry[std::string("second_") + edge + "_ff"].get<double>();
+                double charge = entry[std::string("charge_") + edge + "_ff"].get<double>();
+                double limit = std::max(kCapacitancePct / 100 * first, kCapacitanceFf);
+                bool miss = std::fabs(first - second) > limit;
+                pin_report[edge] = {{"reference_ff", first}, {"second_ff", second}, {"difference_ff", second - first},
+                                    {"charge_ff", charge}, {"charge_ratio", first / charge}};
+                std::cout << "  " << cell << " " << pin << " " << edge << " capacitance " << std::setprecision(4) << first
+                          << " fF, second driver " << second << " fF (" << 100 * (second - first) / first
+                          << "%), full-swing charge " << charge << " fF (ratio " << first / charge << ")"
+                          << std::setprecision(6) << "\n";
+                if (miss) cell_misses.push_back("pin " + pin + " " + edge + " capacitance differs by " +
+                                                std::to_string(second - first) + " fF with the second driver");
+            }
+            cell_report["pins"][pin] = pin_report;
+        }
+
+        if (!cell_misses.empty()) {
+            json miss{{"key", "opcorner:liberty:" + cell + "/" + corner + "/present"}, {"cell", cell}, {"why", cell_misses}};
+            misses.push_back(miss);
+        }
+        cell_report["misses"] = cell_misses;
+        report["cells"][cell] = cell_report;
+    }
+
+    // Hold the misses to the pending list
+    auto pending = pending_keys(paths);
+    int problems = 0;
+    std::set<std::string> missed;
+    for (const auto& miss : misses) {
+        auto key = miss["key"].get<std::string>();
+        missed.insert(key);
+        std::cout << "  miss " << key << ":";
+        for (const auto& why : miss["why"]) std::cout << " " << why.get<std::string>() << ";";
+        std::cout << "\n";
+        if (!pending.count(key)) {
+            std::cout << "  FAIL: " << key << " misses and is not listed in signoff/pending\n";
+            ++problems;
+        }
+    }
+    for (const auto& cell : config.cells) {
+        auto key = "opcorner:liberty:" + cell + "/" + corner + "/present";
+        if (pending.count(key) && !missed.count(key)) {
+            std::cout << "  FAIL: " << key << " is listed in signoff/pending but no longer misses\n";
+            ++problems;
+        }
+    }
+    report["misses"] = misses;
+    report["problems"] = problems;
+    write_json(misses_path(paths, corner), report);
+    std::cout << "validate " << corner << ": " << misses.size() << " cells miss, " << problems << " problems" << std::endl;
+    return problems;
+}
+
+void liberty_corner(const bench::Config& config, const kit::Kit& kit, const std::string& corner, const Paths& paths,
+                    const std::string& run_label) {
+    auto model = read_json(model_path(paths, corner));
+    auto report = read_json(misses_path(paths, corner));
+    std::set<std::string> left_out;
+    for (const auto& miss : report.at("misses")) left_out.insert(miss.at("cell").get<std::string>());
+    double s_ref = model.at("s_ref_ps").get<double>();
+
+    const auto& spec = config.corner(corner);
+    liberty::Library library;
+    library.name = "opcorner_" + config.library + "__" + corner;
+    library.generator = "Generated by opcorner from its own ngspice runs (" + run_label + "); s_ref " +
+                        std::to_string(s_ref) + " ps. Do not edit.";
+    library.corner = {corner, spec.process, spec.vdd, spec.temperature, false, {}};
+    library.thresholds = kit.thresholds;
+    library.units = kit.units;
+
+    const double ps = 1e-3, ff = 1e-3;  // to ns and pF
+    for (const auto& cell : config.cells) {
+        if (left_out.count(cell)) {
+            std::cout << "liberty " << corner << ": " << cell << " left out, it misses" << std::endl;
+            continue;
+        }
+        const auto& data = model.at("cells").at(cell);
+        liberty::Cell out;
+        out.name = cell;
+        out.area = data.at("area_um2").get<double>();
+        out.pg_pins = {{"VGND", "primary_ground", "VGND"}, {"VNB", "pwell", "VNB"},
+                       {"VPB", "nwell", "VPB"}, {"VPWR", "primary_power", "VPWR"}};
+        auto slews = data["slews_ps"].get<std::vector<double>>();
+        auto loads = data["loads_ff"].get<std::vector<double>>();
+        for (const auto& pin : data["inputs"].get<std::vector<std::string>>()) {
+            const auto& entry = data["pins"][pin];
+            out.inputs.push_back({pin, entry["reference_rise_ff"].get<double>() * ff,
+                                  entry["reference_fall_ff"].get<double>() * ff, slews.back() * ps});
+        }
+        liberty::OutputPin output;
+        output.name = data["output"].get<std::string>();
+        output.function = data["function"].get<std::string>();
+        output.max_capacitance = loads.back() * ff;
+        kit::TruthTable table;
+        table.inputs = data["inputs"].get<std::vector<std::string>>();
+        table.rows = data["truth_rows"].get<std::vector<int>>();
+        for (const auto& pin : table.inputs) {
+            auto tables = tables_for(data, pin, s_ref);
+            liberty::TimingArc arc;
+            arc.related_pin = pin;
+            arc.timing_sense = kit::sense_name(kit::timing_sense(table, pin));
+            auto scale = [&](liberty::Table t) {
+                for (auto& v : t.index_1) v *= ps;
+                for (auto& v : t.index_2) v *= ff;
+                for (auto& row : t.values)
+                    for (auto& v : row) v *= ps;
+                return t;
+            };
+            arc.cell_rise = scale(tables.cell_rise);
+            arc.cell_fall = scale(tables.cell_fall);
+            arc.rise_transition = scale(tables.rise_transition);
+            arc.fall_transition = scale(tables.fall_transition);
+            output.arcs.push_back(arc);
+        }
+        out.outputs.push_back(output);
+        library.cells.push_back(out);
+    }
+    if (library.cells.empty()) throw std::runtime_error("every cell of " + corner + " misses; no library is written");
+    auto path = paths.build / "lib" / (library.name + ".lib");
+    fs::create_directories(path.parent_path());
+    liberty::write_liberty_file(library, path);
+    std::cout << "liberty " << corner << ": wrote " << library.cells.size() << " cells to " << path.string() << std::endl;
+}
+
+}  // namespace opcorner::stages

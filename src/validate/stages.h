@@ -1,0 +1,28 @@
+// Fit, validate and Liberty stages
+#pragma once
+
+#include <filesystem>
+#include <string>
+
+#include "bench/config.h"
+#include "kit/kit.h"
+
+namespace opcorner::stages {
+
+struct Paths {
+    std::filesystem::path project;  // holds signoff/pending
+    std::filesystem::path build;
+};
+
+// Fits every arc of every cell of the corner and writes build/model/CORNER.json
+void fit_corner(const bench::Config& config, const kit::Kit& kit, const std::string& corner, const Paths& paths);
+
+// Compares the models and written tables with unseen runs; returns the number of problems
+// (a miss not listed in signoff/pending, or a listed miss that no longer misses)
+int validate_corner(const bench::Config& config, const std::string& corner, const Paths& paths);
+
+// Writes build/lib/opcorner_sky130_fd_sc_hd__CORNER.lib from the model, leaving out cells that miss
+void liberty_corner(const bench::Config& config, const kit::Kit& kit, const std::string& corner, const Paths& paths,
+                    const std::string& run_label);
+
+}  // namespace opcorner::stages
