@@ -13,6 +13,7 @@
 #include "bench/jobs.h"
 #include "kit/kit.h"
 #include "validate/stages.h"
+#include "validate/steps.h"
 
 using namespace opcorner;
 
@@ -31,12 +32,13 @@ kit::Kit open(const bench::Config& config) {
     return kit::open_kit(root, config.variant, config.library);
 }
 
-void characterise(const bench::Config& config, const std::vector<std::string>& corners, const std::filesystem::path& build,
+void characterise(const bench::Config& config, const std::vector<std::string>& corners,
+                  const std::vector<std::string>& cells, const std::filesystem::path& build,
                   const std::filesystem::path& config_file, int parallel) {
     auto self = self_path().string();
     auto base = [&](const std::string& corner) {
-        return std::vector<std::string>{self, "--config", config_file.string(), "--build", build.string(), "worker",
-                                        "--corner", corner};
+        return std::vector<std::string>{self, "--config", config_file.string(), "--build", build.string(),
+                                        "--max-step-ps", std::to_string(config.max_step_ps), "worker", "--corner", corner};
     };
 
     // Reference slews first, because every other job of a corner reads s_ref
@@ -45,7 +47,7 @@ void characterise(const bench::Config& config, const std::vector<std::string>& c
         auto argv = base(corner);
         argv.insert(argv.end(), {"--job", "reference"});
         references.push_back({corner + "/reference", argv, build / "run" / corner / "reference.log"});
-        for (const auto& cell : config.cells) {
+        for (const auto& cell : cells) {
             auto cell_argv = base(corner);
             cell_argv.insert(cell_argv.end(), {"--job", "capacitor", "--cell", cell});
             capacitors.push_back({corner + "/" + cell + "/capacitor", cell_argv,
@@ -66,6 +68,8 @@ int main(int argc, char** argv) {
     std::string config_file = "config/opcorner.toml", build = "build";
     app.add_option("--config", config_file, "run configuration");
     app.add_option("--build", build, "build folder");
+    double max_step_ps = 0;
+    app.add_option("--max-step-ps", max_step_ps, "override the configured maximum time step");
 
     int parallel = int(std::max(1u, std::thread::hardware_concurrency()));
     std::vector<std::string> corners;
@@ -83,9 +87,15 @@ int main(int argc, char** argv) {
     fit_command->add_option("--corner", corner)->required();
     auto* validate_command = app.add_subcommand("validate", "compare the models with unseen runs");
     validate_command->add_option("--corner", corner)->required();
+    auto* study_command = app.add_subcommand("study", "fit every candidate basis and report its worst error");
+    study_command->add_option("--corner", corner)->required();
     auto* liberty_command = app.add_subcommand("liberty", "write the Liberty file of a corner");
     liberty_command->add_option("--corner", corner)->required();
     liberty_command->add_option("--label", run_label, "run named in the file's comment");
+    auto* steps_command = app.add_subcommand("steps", "rerun a cell at half the maximum step and compare");
+    steps_command->add_option("--corner", corner)->required();
+    steps_command->add_option("--cell", cell)->required();
+    steps_command->add_option("-j", parallel, "workers at once");
     auto* run_command = app.add_subcommand("run", "characterise, fit, validate and write every configured corner");
     run_command->add_option("-j", parallel, "workers at once");
     run_command->add_option("--corner", corners, "corners (default: every configured one)");
@@ -94,6 +104,7 @@ int main(int argc, char** argv) {
     CLI11_PARSE(app, argc, argv);
     try {
         auto config = bench::read_config(config_file);
+        if (max_step_ps > 0) config.max_step_ps = max_step_ps;
         auto project = std::filesystem::absolute(config_file).parent_path().parent_path();
         stages::Paths paths{project, std::filesystem::absolute(build)};
 
@@ -122,7 +133,7 @@ int main(int argc, char** argv) {
             return 0;
         }
         if (*characterise_command) {
-            characterise(config, corners, paths.build, std::filesystem::absolute(config_file), parallel);
+            characterise(config, corners, config.cells, paths.build, std::filesystem::absolute(config_file), parallel);
             return 0;
         }
         if (*fit_command) {
@@ -130,9 +141,29 @@ int main(int argc, char** argv) {
             return 0;
         }
         if (*validate_command) return stages::validate_corner(config, corner, paths) == 0 ? 0 : 1;
+        if (*study_command) {
+            stages::study_corner(config, corner, paths);
+            return 0;
+        }
         if (*liberty_command) {
             stages::liberty_corner(config, open(config), corner, paths, run_label);
             return 0;
+        }
+        if (*steps_command) {
+            // Configured step into the main build, half the step into its own folder and cache
+            auto file = std::filesystem::absolute(config_file);
+            characterise(config, {corner}, {cell}, paths.build, file, parallel);
+            auto fine = config;
+            fine.max_step_ps = config.max_step_ps / 2;
+            characterise(fine, {corner}, {cell}, paths.build / "steps", file, parallel);
+            auto records = [&](const std::filesystem::path& root) {
+                return bench::read_records(root / "run" / corner / cell / "capacitor" / "measurements.csv");
+            };
+            auto worst = stages::compare_steps(records(paths.build), records(paths.build / "steps"));
+            std::cout << "steps " << corner << " " << cell << ": max step " << config.max_step_ps << " ps against "
+                      << fine.max_step_ps << " ps, worst change " << worst.change_ps << " ps at " << worst.where
+                      << " (" << 100 * worst.ratio << "% of 0.1 ps or 0.5%)" << std::endl;
+            return worst.ratio <= 1 ? 0 : 1;
         }
         if (*run_command) {
             if (corners.empty())
@@ -140,7 +171,7 @@ int main(int argc, char** argv) {
             auto kit = open(config);
             using clock = std::chrono::steady_clock;
             auto started = clock::now();
-            characterise(config, corners, paths.build, std::filesystem::absolute(config_file), parallel);
+            characterise(config, corners, config.cells, paths.build, std::filesystem::absolute(config_file), parallel);
             std::cout << "characterise took " << int(std::chrono::duration<double>(clock::now() - started).count())
                       << " s" << std::endl;
             int problems = 0;

@@ -302,7 +302,7 @@ void run_capacitor(Worker& worker, const std::string& cell_name, double s_ref_ps
                         probes.push_back({"charge_rise", "charge", "", "vin_" + lower(pin) + "#branch", Edge::rise,
                                           Edge::rise, pulse.rise_start, pulse.fall_start});
                         probes.push_back({"charge_fall", "charge", "", "vin_" + lower(pin) + "#branch", Edge::fall,
-                                          Edge::fall, pulse.fall_start, pulse.stop});
+                                          Edge::fall, pulse.fall_start, pulse.stop - pulse.fall_ramp});
                     }
                     auto figures = worker.point(deck, state.alters(), pulse, probes);
                     for (std::size_t k = 0; k < set_loads.size(); ++k) {

@@ -84,7 +84,6 @@ Config read_config(const std::filesystem::path& file) {
     config.capacitance_copies = int(required<int64_t>(root["capacitance"]["copies"], "capacitance.copies"));
     config.capacitance_iterations = int(required<int64_t>(root["capacitance"]["iterations"], "capacitance.iterations"));
     config.options = required<std::string>(root["simulation"]["options"], "simulation.options");
-    config.step_share = required<double>(root["simulation"]["step_share"], "simulation.step_share");
     config.max_step_ps = required<double>(root["simulation"]["max_step_ps"], "simulation.max_step_ps");
     config.settle_ps = required<double>(root["simulation"]["settle_ps"], "simulation.settle_ps");
     config.basis = required<std::string>(root["fit"]["basis"], "fit.basis");

@@ -30,7 +30,7 @@ struct Config {
     int reference_iterations = 0;
     int capacitance_copies = 0, capacitance_iterations = 0;
     std::string options;
-    double step_share = 0, max_step_ps = 0, settle_ps = 0;
+    double max_step_ps = 0, settle_ps = 0;
     std::string basis;
 
     const CornerSpec& corner(const std::string& name) const;  // throws ConfigError for an unknown corner

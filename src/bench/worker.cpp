@@ -17,14 +17,6 @@ std::string number(double value) {
     return buffer;
 }
 
-std::string read_text(const std::filesystem::path& path) {
-    std::ifstream file(path);
-    if (!file) throw std::runtime_error("cannot read " + path.string());
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
 }  // namespace
 
 std::string Probe::text() const {
@@ -91,7 +83,7 @@ Pulse Worker::pulse(double slew_ps) const {
     p.rise_start = 50e-12;
     p.fall_start = p.rise_start + p.rise_ramp + settle + p.rise_ramp;
     p.stop = p.fall_start + p.fall_ramp + settle + p.fall_ramp;
-    p.max_step = std::fmin(config_.max_step_ps * 1e-12, config_.step_share * std::fmin(p.rise_ramp, p.fall_ramp));
+    p.max_step = config_.max_step_ps * 1e-12;
     return p;
 }
 

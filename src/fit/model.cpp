@@ -199,6 +199,11 @@ std::vector<Basis> candidate_bases() {
         {"t3x3", core, {T::linear, T::sqrt, T::log}, {T::one, T::linear, T::log}},
         {"t3x4", core, {T::linear, T::sqrt, T::log}, {T::one, T::linear, T::sqrt, T::log}},
         {"t4x4", core, {T::linear, T::sqrt, T::log, T::square}, {T::one, T::linear, T::sqrt, T::log}},
+        {"full4x4", {T::one, T::linear, T::sqrt, T::log}, {T::linear, T::sqrt, T::log}, {T::one, T::linear, T::sqrt, T::log}},
+        {"full5x4", {T::one, T::linear, T::sqrt, T::log}, {T::linear, T::sqrt, T::log, T::square},
+         {T::one, T::linear, T::sqrt, T::log}},
+        {"full5x5", {T::one, T::linear, T::sqrt, T::log, T::square}, {T::linear, T::sqrt, T::log, T::square},
+         {T::one, T::linear, T::sqrt, T::log, T::square}},
     };
 }
 

@@ -67,7 +67,8 @@ Line fit_line(const std::vector<double>& h, const std::vector<double>& value);
 // max(pct/100 |reference|, floor_ps): 1.0 sits exactly on the bound
 double bound_ratio(double model, double reference, double pct, double floor_ps);
 
-// Candidate bases, simplest first
+// Candidate bases, simplest first; the full ones add sqrt h and ln h (and squares) at x = 1,
+// so their line at s_ref is a least-squares line through the model rather than its core
 std::vector<Basis> candidate_bases();
 Basis basis_by_name(const std::string& name);  // throws FitError on an unknown name
 

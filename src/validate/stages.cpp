@@ -16,6 +16,7 @@
 #include "fit/model.h"
 #include "kit/logic.h"
 #include "liberty/library.h"
+#include "validate/checks.h"
 
 namespace opcorner::stages {
 
@@ -24,8 +25,6 @@ namespace fs = std::filesystem;
 
 namespace {
 
-constexpr double kBoundPct = 5.0, kBoundPs = 2.0;
-constexpr double kCapacitancePct = 3.0, kCapacitanceFf = 0.05;
 
 json read_json(const fs::path& path) {
     std::ifstream file(path);
@@ -68,8 +67,8 @@ std::string lecture_g(const std::string& cell, std::size_t inputs) {
 
 }  // namespace
 
-void fit_corner(const bench::Config& config, const kit::Kit&, const std::string& corner, const Paths& paths) {
-    auto basis = fit::basis_by_name(config.basis);
+json fit_json(const bench::Config& config, const std::string& corner, const Paths& paths, const fit::Basis& basis,
+              bool print) {
     json model{{"corner", corner}, {"basis", basis.name}, {"cells", json::object()}};
     double s_ref = 0;
 
@@ -136,14 +135,29 @@ void fit_corner(const bench::Config& config, const kit::Kit&, const std::string&
     }
     model["s_ref_ps"] = s_ref;
 
+    // Logical-effort line at s_ref: the least-squares line through the delay model over the grid's h
+    for (auto& [cell, data] : model["cells"].items())
+        for (auto& arc : data["arcs"]) {
+            auto delay = fit::Model::from_json(arc["delay"]);
+            double cin = data["pins"][arc["pin"].get<std::string>()]["cin_ff"].get<double>();
+            std::vector<double> h, value;
+            for (double load : data["loads_ff"].get<std::vector<double>>()) {
+                h.push_back(load / cin);
+                value.push_back(delay.evaluate(h.back(), 1.0));
+            }
+            auto line = fit::fit_line(h, value);
+            arc["line_ps"] = {{"intercept", line.intercept}, {"slope", line.slope}};
+        }
+
     // Provisional tau and p_inv from the reference inverter's capacitor fit
-    const auto& reference = model["cells"].contains(config.reference_driver) ? model["cells"][config.reference_driver] : json();
-    if (reference.is_null()) throw std::runtime_error("tau needs " + config.reference_driver + " among the cells");
+    if (!model["cells"].contains(config.reference_driver))
+        throw std::runtime_error("tau needs " + config.reference_driver + " among the cells");
     double slope_sum = 0, intercept_sum = 0;
     int count = 0;
-    for (const auto& arc : reference["arcs"]) {
-        auto delay = fit::Model::from_json(arc["delay"]);
-        slope_sum += delay.slope(), intercept_sum += delay.intercept(), ++count;
+    for (const auto& arc : model["cells"][config.reference_driver]["arcs"]) {
+        slope_sum += arc["line_ps"]["slope"].get<double>();
+        intercept_sum += arc["line_ps"]["intercept"].get<double>();
+        ++count;
     }
     double tau = slope_sum / count, p_inv = intercept_sum / count / tau;
     model["tau_ps"] = tau;
@@ -152,19 +166,25 @@ void fit_corner(const bench::Config& config, const kit::Kit&, const std::string&
     model["tau_source"] = "mean delay slope of " + config.reference_driver + " in the capacitor sweep at s_ref";
 
     // Report g and p beside the lecture's table values
-    std::cout << "fit " << corner << ": s_ref " << s_ref << " ps, tau " << tau << " ps (provisional), p_inv " << p_inv
-              << ", basis " << basis.name << "\n";
+    if (print)
+        std::cout << "fit " << corner << ": s_ref " << s_ref << " ps, tau " << tau << " ps (provisional), p_inv "
+                  << p_inv << ", basis " << basis.name << "\n";
     for (auto& [cell, data] : model["cells"].items()) {
         for (auto& arc : data["arcs"]) {
-            auto delay = fit::Model::from_json(arc["delay"]);
-            arc["g"] = delay.slope() / tau;
-            arc["p"] = delay.intercept() / tau;
-            std::cout << "  " << cell << " " << arc["pin"].get<std::string>() << " [" << arc["side"].get<std::string>()
-                      << "] output " << arc["output_edge"].get<std::string>() << ": g " << std::setprecision(3)
-                      << arc["g"].get<double>() << ", p " << arc["p"].get<double>() << ", lecture g "
-                      << lecture_g(cell, data["inputs"].size()) << std::setprecision(6) << "\n";
+            arc["g"] = arc["line_ps"]["slope"].get<double>() / tau;
+            arc["p"] = arc["line_ps"]["intercept"].get<double>() / tau;
+            if (print)
+                std::cout << "  " << cell << " " << arc["pin"].get<std::string>() << " ["
+                          << arc["side"].get<std::string>() << "] output " << arc["output_edge"].get<std::string>()
+                          << ": g " << std::setprecision(3) << arc["g"].get<double>() << ", p " << arc["p"].get<double>()
+                          << ", lecture g " << lecture_g(cell, data["inputs"].size()) << std::setprecision(6) << "\n";
         }
     }
+    return model;
+}
+
+void fit_corner(const bench::Config& config, const kit::Kit&, const std::string& corner, const Paths& paths) {
+    auto model = fit_json(config, corner, paths, fit::basis_by_name(config.basis), true);
     write_json(model_path(paths, corner), model);
 }
 
@@ -226,27 +246,17 @@ std::set<std::string> pending_keys(const Paths& paths) {
     return keys;
 }
 
-struct Worst {
-    double ratio = -1, error_pct = 0, error_ps = 0, slew_ps = 0, load_ff = 0;
-    void take(double model, double reference, double slew, double load) {
-        double ratio_here = fit::bound_ratio(model, reference, kBoundPct, kBoundPs);
-        if (ratio_here > ratio)
-            *this = {ratio_here, 100 * (model - reference) / std::fabs(reference), model - reference, slew, load};
-    }
-    json to_json() const {
-        return {{"ratio", ratio}, {"error_pct", error_pct}, {"error_ps", error_ps}, {"slew_ps", slew_ps}, {"load_ff", load_ff}};
-    }
-};
-
 }  // namespace
 
-int validate_corner(const bench::Config& config, const std::string& corner, const Paths& paths) {
-    auto model = read_json(model_path(paths, corner));
+json compare_json(const bench::Config& config, const std::string& corner, const Paths& paths, const json& model,
+                  bool print) {
+    std::ostringstream quiet;
+    std::ostream& out = print ? std::cout : quiet;
     double s_ref = model.at("s_ref_ps").get<double>();
     json report{{"corner", corner}, {"cells", json::object()}};
     std::vector<json> misses;
 
-    std::cout << "validate " << corner << ": bound " << kBoundPct << "% or " << kBoundPs << " ps, pin capacitance "
+    out << "validate " << corner << ": bound " << kBoundPct << "% or " << kBoundPs << " ps, pin capacitance "
               << kCapacitancePct << "% or " << kCapacitanceFf << " fF\n";
     for (const auto& cell : config.cells) {
         const auto& data = model.at("cells").at(cell);
@@ -264,15 +274,15 @@ int validate_corner(const bench::Config& config, const std::string& corner, cons
                     if (r.kind == kind && r.pin == arc["pin"] && r.side == arc["side"] && r.input_edge == arc["input_edge"])
                         (r.set == "unseen" ? unseen : grid)
                             .take(fitted.evaluate(r.load_ff / cin, r.slew_ps / s_ref), r.value, r.slew_ps, r.load_ff);
-                if (unseen.ratio < 0 || grid.ratio < 0)
+                if (unseen.points == 0 || grid.points == 0)
                     throw std::runtime_error(cell + ": no unseen or grid runs for an arc of " + arc["pin"].get<std::string>());
                 std::string label = arc["pin"].get<std::string>() + " [" + arc["side"].get<std::string>() + "] " +
                                     kind + " output " + arc["output_edge"].get<std::string>();
                 cell_report["arcs"].push_back({{"arc", label}, {"unseen", unseen.to_json()}, {"grid", grid.to_json()}});
-                std::cout << "  " << cell << " " << label << ": unseen worst " << std::setprecision(3)
+                out << "  " << cell << " " << label << ": unseen worst " << std::setprecision(3)
                           << unseen.error_pct << "% (" << unseen.error_ps << " ps), grid worst " << grid.error_pct
                           << "% (" << grid.error_ps << " ps)" << std::setprecision(6) << "\n";
-                if (unseen.ratio > 1) cell_misses.push_back("model " + label + " misses by " + std::to_string(unseen.error_pct) + "%");
+                if (unseen.misses()) cell_misses.push_back("model " + label + " misses by " + std::to_string(unseen.error_pct) + "%");
             }
         }
 
@@ -296,9 +306,9 @@ int validate_corner(const bench::Config& config, const std::string& corner, cons
             }
             for (const auto& [name, figure] : worst) {
                 cell_report["tables"].push_back({{"pin", pin}, {"table", name}, {"unseen", figure.to_json()}});
-                std::cout << "  " << cell << " " << pin << " written " << name << ": unseen worst " << std::setprecision(3)
+                out << "  " << cell << " " << pin << " written " << name << ": unseen worst " << std::setprecision(3)
                           << figure.error_pct << "% (" << figure.error_ps << " ps)" << std::setprecision(6) << "\n";
-                if (figure.ratio > 1)
+                if (figure.misses())
                     cell_misses.push_back("written " + pin + " " + name + " misses by " + std::to_string(figure.error_pct) + "%");
             }
             if (worst.size() != 4) throw std::runtime_error(cell + " " + pin + ": unseen runs lack a table kind");
@@ -311,11 +321,10 @@ int validate_corner(const bench::Config& config, const std::string& corner, cons
                 double first = entry[std::string("reference_") + edge + "_ff"].get<double>();
                 double second = entry[std::string("second_") + edge + "_ff"].get<double>();
                 double charge = entry[std::string("charge_") + edge + "_ff"].get<double>();
-                double limit = std::max(kCapacitancePct / 100 * first, kCapacitanceFf);
-                bool miss = std::fabs(first - second) > limit;
+                bool miss = capacitance_misses(first, second);
                 pin_report[edge] = {{"reference_ff", first}, {"second_ff", second}, {"difference_ff", second - first},
                                     {"charge_ff", charge}, {"charge_ratio", first / charge}};
-                std::cout << "  " << cell << " " << pin << " " << edge << " capacitance " << std::setprecision(4) << first
+                out << "  " << cell << " " << pin << " " << edge << " capacitance " << std::setprecision(4) << first
                           << " fF, second driver " << second << " fF (" << 100 * (second - first) / first
                           << "%), full-swing charge " << charge << " fF (ratio " << first / charge << ")"
                           << std::setprecision(6) << "\n";
@@ -332,6 +341,14 @@ int validate_corner(const bench::Config& config, const std::string& corner, cons
         cell_report["misses"] = cell_misses;
         report["cells"][cell] = cell_report;
     }
+
+    report["misses"] = misses;
+    return report;
+}
+
+int validate_corner(const bench::Config& config, const std::string& corner, const Paths& paths) {
+    auto report = compare_json(config, corner, paths, read_json(model_path(paths, corner)), true);
+    std::vector<json> misses = report["misses"];
 
     // Hold the misses to the pending list
     auto pending = pending_keys(paths);
@@ -355,7 +372,6 @@ int validate_corner(const bench::Config& config, const std::string& corner, cons
             ++problems;
         }
     }
-    report["misses"] = misses;
     report["problems"] = problems;
     write_json(misses_path(paths, corner), report);
     std::cout << "validate " << corner << ": " << misses.size() << " cells miss, " << problems << " problems" << std::endl;
@@ -431,6 +447,43 @@ void liberty_corner(const bench::Config& config, const kit::Kit& kit, const std:
     fs::create_directories(path.parent_path());
     liberty::write_liberty_file(library, path);
     std::cout << "liberty " << corner << ": wrote " << library.cells.size() << " cells to " << path.string() << std::endl;
+}
+
+}  // namespace opcorner::stages
+
+namespace opcorner::stages {
+
+void study_corner(const bench::Config& config, const std::string& corner, const Paths& paths) {
+    json study{{"corner", corner}, {"bases", json::array()}};
+    std::cout << "study " << corner << ": worst error over every arc of every cell, as a share of 5% or 2 ps\n";
+    std::cout << "  basis     terms  model unseen  model grid  written unseen\n";
+    for (const auto& basis : fit::candidate_bases()) {
+        json model;
+        try {
+            model = fit_json(config, corner, paths, basis, false);
+        } catch (const fit::FitError& error) {
+            std::cout << "  " << std::left << std::setw(10) << basis.name << "cannot be fitted: " << error.what() << "\n";
+            study["bases"].push_back({{"basis", basis.name}, {"error", error.what()}});
+            continue;
+        }
+        auto report = compare_json(config, corner, paths, model, false);
+        double unseen = 0, grid = 0, written = 0;
+        std::string where;
+        for (auto& [cell, data] : report["cells"].items()) {
+            for (const auto& arc : data["arcs"]) {
+                double ratio = arc["unseen"]["ratio"].get<double>();
+                if (ratio > unseen) unseen = ratio, where = cell + " " + arc["arc"].get<std::string>();
+                grid = std::max(grid, arc["grid"]["ratio"].get<double>());
+            }
+            for (const auto& table : data["tables"]) written = std::max(written, table["unseen"]["ratio"].get<double>());
+        }
+        std::cout << "  " << std::left << std::setw(10) << basis.name << std::right << std::setw(5) << basis.size()
+                  << std::fixed << std::setprecision(3) << std::setw(14) << unseen << std::setw(12) << grid
+                  << std::setw(16) << written << std::defaultfloat << std::setprecision(6) << "   " << where << "\n";
+        study["bases"].push_back({{"basis", basis.name}, {"terms", basis.size()}, {"model_unseen", unseen},
+                                  {"model_grid", grid}, {"written_unseen", written}, {"worst_arc", where}});
+    }
+    write_json(paths.build / "study" / (corner + ".json"), study);
 }
 
 }  // namespace opcorner::stages

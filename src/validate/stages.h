@@ -21,6 +21,9 @@ void fit_corner(const bench::Config& config, const kit::Kit& kit, const std::str
 // (a miss not listed in signoff/pending, or a listed miss that no longer misses)
 int validate_corner(const bench::Config& config, const std::string& corner, const Paths& paths);
 
+// Fits every candidate basis and reports its worst error at unseen and grid points
+void study_corner(const bench::Config& config, const std::string& corner, const Paths& paths);
+
 // Writes build/lib/opcorner_sky130_fd_sc_hd__CORNER.lib from the model, leaving out cells that miss
 void liberty_corner(const bench::Config& config, const kit::Kit& kit, const std::string& corner, const Paths& paths,
                     const std::string& run_label);

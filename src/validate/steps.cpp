@@ -1,0 +1,35 @@
+// Time-step check
+#include "validate/steps.h"
+
+#include <cmath>
+#include <stdexcept>
+
+namespace opcorner::stages {
+
+StepWorst compare_steps(const std::vector<bench::Record>& coarse, const std::vector<bench::Record>& fine, double pct,
+                        double floor_ps) {
+    if (coarse.size() != fine.size())
+        throw std::runtime_error("step runs differ in length: " + std::to_string(coarse.size()) + " and " +
+                                 std::to_string(fine.size()) + " records");
+    StepWorst worst;
+    int compared = 0;
+    for (std::size_t i = 0; i < coarse.size(); ++i) {
+        const auto& a = coarse[i];
+        const auto& b = fine[i];
+        if (a.kind != b.kind || a.set != b.set || a.pin != b.pin || a.side != b.side || a.input_edge != b.input_edge)
+            throw std::runtime_error("step runs differ at record " + std::to_string(i + 1));
+        if (a.kind != "delay" && a.kind != "slew") continue;
+        if (!std::isfinite(a.value) || !std::isfinite(b.value)) throw std::runtime_error("non-finite step record");
+        double change = a.value - b.value;
+        double ratio = std::fabs(change) / std::max(pct / 100 * std::fabs(b.value), floor_ps);
+        ++compared;
+        if (ratio > worst.ratio)
+            worst = {ratio, change,
+                     a.kind + " " + a.pin + " input " + a.input_edge + " at " + std::to_string(a.slew_ps) + " ps, " +
+                         std::to_string(a.load_ff) + " fF (" + a.set + ")"};
+    }
+    if (!compared) throw std::runtime_error("step runs hold no delay or slew");
+    return worst;
+}
+
+}  // namespace opcorner::stages

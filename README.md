@@ -1,0 +1,48 @@
+# opcorner
+
+opcorner characterises sky130_fd_sc_hd cells with ngspice at operating corners for which the PDK ships no Liberty. It drives libngspice through its shared API, fits the logical-effort model of "Lecture 12: Logical Effort" to what it measures, and writes one Liberty file per corner that OpenSTA and Yosys read. Every timing and capacitance figure comes from the project's own ngspice runs. The PDK's shipped Liberty files are read for their headers only.
+
+## Quick start
+
+On a fresh machine with the PDK in `$PDK_ROOT`, build the tool and characterise the configured corners:
+
+```sh
+cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release && cmake --build build/cmake -j && build/cmake/opcorner run
+```
+
+The Liberty files are written to `build/lib/`. The test command, which installs the packages, builds, runs the unit tests, characterises from an empty cache and signs off, is:
+
+```sh
+bash .ci/run
+```
+
+## Tools and packages
+
+| what | where it comes from |
+|---|---|
+| ngspice 45 with libngspice (`sharedspice.h`) | installed on the machine |
+| OpenSTA (`sta`), Yosys | installed on the machine |
+| `signoff` | installed on the machine; the project's sign-off |
+| Eigen 3 | Debian `libeigen3-dev` |
+| GoogleTest | Debian `libgtest-dev` |
+| TOML | Debian `libtomlplusplus-dev` (toml++) |
+| JSON | Debian `nlohmann-json3-dev` |
+| command line | Debian `libcli11-dev` (CLI11) |
+| SHA-256 | Debian `libssl-dev` (OpenSSL's EVP interface) |
+| plots | Debian `python3-matplotlib` |
+
+`signoff` is a tool that the project needs. `signoff run signoff/opcorner.toml` reads every written library, compares its tables with fresh ngspice runs and with the kit's shipped tables, and runs the planted faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also lists every cell, corner and part of the specification that is not built yet.
+
+## Commands
+
+| command | does |
+|---|---|
+| `opcorner corners` | lists the kit's shipped corners and the configured ones |
+| `opcorner characterise --corner C` | runs the reference and capacitor jobs of a corner, one worker process per job |
+| `opcorner fit --corner C` | fits every arc and writes `build/model/C.json` |
+| `opcorner validate --corner C` | compares the models and the written tables with runs the fit never saw |
+| `opcorner liberty --corner C` | writes `build/lib/opcorner_sky130_fd_sc_hd__C.lib`, leaving out cells that miss |
+| `opcorner run [-j N]` | all of the above for every configured corner |
+| `opcorner steps --corner C --cell X` | reruns a cell at half the maximum time step and compares every delay and slew |
+
+Corners, cells, grids and simulator settings are in `config/opcorner.toml`. The user guide is `doc/guide.md`.
