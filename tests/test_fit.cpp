@@ -77,13 +77,20 @@ TEST(FitBasis, RowLayoutAndCandidates) {
 
     step("candidate sizes, simplest first");
     std::vector<std::pair<std::string, std::size_t>> sizes{
-        {"le", 2}, {"lin1", 3}, {"lin2", 4}, {"t2x2", 6}, {"t3x3", 11}, {"t3x4", 14}, {"t4x4", 18}};
+        {"le", 2},   {"lin1", 3},     {"lin2", 4},     {"t2x2", 6},    {"t3x3", 11},
+        {"t3x4", 14}, {"t4x4", 18}, {"full4x4", 16}, {"full5x4", 20}, {"full5x5", 25}};
     std::vector<Basis> bases = candidate_bases();
     ASSERT_EQ(bases.size(), sizes.size());
     for (std::size_t i = 0; i < bases.size(); ++i) {
         EXPECT_EQ(bases[i].name, sizes[i].first);
         EXPECT_EQ(bases[i].size(), sizes[i].second);
-        EXPECT_EQ(bases[i].core, (std::vector<Term>{Term::one, Term::linear}));
+        const bool full = bases[i].name.rfind("full", 0) == 0;
+        const Model model{bases[i], std::vector<double>(bases[i].size(), 1.0)};
+        if (full) {
+            EXPECT_THROW(model.slope(), FitError);
+        } else {
+            EXPECT_EQ(bases[i].core, (std::vector<Term>{Term::one, Term::linear}));
+        }
     }
     EXPECT_THROW(basis_by_name("nobasis"), FitError);
 }

@@ -3,6 +3,7 @@
 
 #include <fcntl.h>
 #include <signal.h>
+#include <sys/resource.h>
 #include <sys/wait.h>
 #include <unistd.h>
 
@@ -70,8 +71,9 @@ void run_jobs(const std::vector<JobSpec>& jobs, int parallel) {
         if (running.empty()) break;
 
         int status = 0;
-        pid_t pid = waitpid(-1, &status, 0);
-        if (pid < 0) throw std::runtime_error("waitpid failed");
+        struct rusage usage {};
+        pid_t pid = wait4(-1, &status, 0, &usage);
+        if (pid < 0) throw std::runtime_error("wait4 failed");
         auto found = running.find(pid);
         if (found == running.end()) continue;
         const JobSpec& job = *found->second.first;
@@ -79,7 +81,8 @@ void run_jobs(const std::vector<JobSpec>& jobs, int parallel) {
         running.erase(found);
 
         if (WIFEXITED(status) && WEXITSTATUS(status) == 0) {
-            std::cout << "  done " << job.label << " in " << int(seconds + 0.5) << " s" << std::endl;
+            std::cout << "  done " << job.label << " in " << int(seconds + 0.5) << " s, peak "
+                      << usage.ru_maxrss / 1024 << " MB" << std::endl;
             continue;
         }
         std::string how = WIFSIGNALED(status) ? "was killed by signal " + std::to_string(WTERMSIG(status))

@@ -3,6 +3,8 @@
 
 #include <openssl/evp.h>
 
+#include <algorithm>
+#include <cmath>
 #include <fstream>
 #include <iomanip>
 #include <regex>
@@ -92,11 +94,22 @@ Cache::Cache(std::filesystem::path folder) : folder_(std::move(folder)) {
 std::optional<std::map<std::string, double>> Cache::find(const std::string& key) const {
     std::ifstream file(folder_ / key.substr(0, 2) / key);
     if (!file) return std::nullopt;
+    // Treat any line that is not exactly "name number" as a damaged entry, and miss
     std::map<std::string, double> figures;
-    std::string name;
-    double value;
-    while (file >> name >> value) figures[name] = value;
-    if (!file.eof()) return std::nullopt;
+    for (std::string line; std::getline(file, line);) {
+        std::istringstream fields(line);
+        std::string name, number, extra;
+        if (!(fields >> name >> number) || (fields >> extra)) return std::nullopt;
+        try {
+            std::size_t used = 0;
+            double value = std::stod(number, &used);
+            if (used != number.size() || !std::isfinite(value)) return std::nullopt;
+            figures[name] = value;
+        } catch (const std::exception&) {
+            return std::nullopt;
+        }
+    }
+    if (figures.empty()) return std::nullopt;
     return figures;
 }
 

@@ -1,6 +1,7 @@
 // Time-step check
 #include "validate/steps.h"
 
+#include <algorithm>
 #include <cmath>
 #include <stdexcept>
 
@@ -16,7 +17,11 @@ StepWorst compare_steps(const std::vector<bench::Record>& coarse, const std::vec
     for (std::size_t i = 0; i < coarse.size(); ++i) {
         const auto& a = coarse[i];
         const auto& b = fine[i];
-        if (a.kind != b.kind || a.set != b.set || a.pin != b.pin || a.side != b.side || a.input_edge != b.input_edge)
+        // Pair only the same point; s_ref and Cin move slightly with the step, so grids may differ by 1%
+        auto near = [](double x, double y) { return std::fabs(x - y) <= 0.01 * std::max(std::fabs(x), std::fabs(y)); };
+        if (a.kind != b.kind || a.set != b.set || a.pin != b.pin || a.side != b.side || a.input_edge != b.input_edge ||
+            a.output != b.output || a.output_edge != b.output_edge || !near(a.slew_ps, b.slew_ps) ||
+            !near(a.load_ff, b.load_ff))
             throw std::runtime_error("step runs differ at record " + std::to_string(i + 1));
         if (a.kind != "delay" && a.kind != "slew") continue;
         if (!std::isfinite(a.value) || !std::isfinite(b.value)) throw std::runtime_error("non-finite step record");

@@ -1,0 +1,104 @@
+Design review
+=============
+
+Findings 1 to 13 come from the review of the plan that preceded design work, in which each fault was shown with a concrete failing case. Findings 14 to 17 were found while building the first cells, and finding 18 is a case of the second review of the plan. The column "covered by" names the test or run that shows the fix, or the pending row under which the part is still to be built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Output slew of inv_2 at tt_025C_1v80 under a multiplicative slew factor in ln(s/s_ref) missed 9 to 11% at unseen slews, so every arc would have been dropped.
+     - serious
+     - The slew term is additive and linear in its coefficients. The basis is chosen by ``opcorner study`` as the simplest that meets 5% or 2 ps at the unseen midpoints.
+     - ``opcorner study``; the unseen-point gate of ``opcorner validate`` in CI
+   * - 2
+     - g and p of inv_2 rise compared with the chord through k = 3 and 6: convexity in k moves the chord's intercept by 0.07.
+     - serious
+     - Compare with the weighted least-squares line through all fanout runs, never a chord.
+     - unit test ``FitLine`` (convex points); the fanout comparison stands under ``project:fanout_sweep``
+   * - 3
+     - Fault "rise and fall g swapped on nor2_2": validate drops nor2_2 first, so signoff's arcs check has nothing to fail, and a tool that wrote its own pending row would hide it.
+     - serious
+     - The tool never writes signoff/pending. ``opcorner validate`` exits nonzero for a miss that is not listed and for a listed row that no longer misses.
+     - ``opcorner validate`` in CI; the fault itself stands under ``project:fault_nor2_g_swapped``
+   * - 4
+     - One circuit per corner and job carried about 7,000 transistors, and the whole-deck cache key made the netlist fault re-characterise every cell.
+     - serious
+     - One worker process per corner, cell and job, each with its own circuit and deck. The cache key holds the deck, so a changed netlist misses only its own cell. CI prints the time of each stage and each job.
+     - CI log; the netlist fault stands under ``project:fault_nor2_pmos_length``
+   * - 5
+     - A failed transient or a crashed worker became a listed miss, the corner was dropped and CI passed.
+     - serious
+     - A run that cannot complete stops ``opcorner run`` with a nonzero exit and the ngspice message. Only a completed comparison over its bound is a miss.
+     - unit tests ``Spice`` (singular deck, missing crossing) and ``Jobs`` (failed and killed worker)
+   * - 6
+     - The shipped corner could be left out as a whole, so the kit-median gate had nothing to judge.
+     - serious
+     - ``opcorner liberty`` fails when every cell of a corner misses, and signoff fails when the tt_025C_1v80 library is missing.
+     - ``signoff run`` in CI (liberty and reference checks)
+   * - 7
+     - Path calculator with N = round(log4 F): a five-stage inv_2 chain has F = 1, so N = 0.
+     - serious
+     - N is the path's own stage count. The best count max(1, round(log4 F)) is reported apart.
+     - not built: ``project:path_calculator``
+   * - 8
+     - Ring slews of inv_2 lie near s_ref/4 to s_ref/2, below the first planned index, so STA would extrapolate.
+     - serious
+     - The slew grid starts at s_ref/8 (9.0 ps at tt_025C_1v80).
+     - ``config/opcorner.toml``; ring and chain checks stand under ``project:rings`` and ``project:chains``
+   * - 9
+     - Near-zero and negative delays break a fit in ln d.
+     - minor
+     - The model is additive, so a delay of zero or below is represented. A non-finite coefficient fails the run.
+     - unit tests ``FitModel`` (negative delay) and ``Measure`` (negative delay)
+   * - 10
+     - inv_2 fall capacitance sits near signoff's 1.35 margin, and a half-swing charge cross-check compared two different quantities.
+     - minor
+     - The cross-check repeats the delay-equivalent search with inv_4. ``opcorner validate`` prints the full-swing charge ratio of every pin.
+     - ``opcorner validate`` pin lines; signoff's capacitance items; the spread at one and eight copies stands under ``project:capacitance_spread``
+   * - 11
+     - Saving every node of the fanout circuit needs about 230 MB over four plots.
+     - minor
+     - Only measured nodes are saved, and every plot is freed after it is measured. The peak memory of each job is printed.
+     - ``opcorner run`` output in the CI log
+   * - 12
+     - The fanout-of-four pin capacitance is 0.4 to 0.6 fF above what a ring stage sees.
+     - minor
+     - Kept as a known property of a lumped pin. Loading the copies (finding 14) lowered inv_2 rise from 4.00 to 3.81 fF.
+     - open as a risk to the chain bound; ``project:chains``
+   * - 13
+     - A PDK update under the same path hit stale cache entries, because the key named the model file only by path.
+     - minor
+     - The key holds the SHA-256 of every model file that the corner's section loads.
+     - unit test ``Spice`` (cache key and model files)
+   * - 14
+     - inv_2 pin A rise capacitance with open copy outputs: 4.00 fF from the inv_2 driver against 3.73 fF from inv_4 (6.6%, over the 3% bound), because an unloaded copy switches early and its Miller charge depends on the driver.
+     - serious
+     - Each copy drives four times the cell's own input capacitance, found by a first search with open outputs. inv_2 then gives 3.81 against 3.77 fF (1.0%).
+     - pin-capacitance check of ``opcorner validate`` in CI; unit test ``PinCapacitance``
+   * - 15
+     - A basis whose line at s_ref is straight in h (t3x4) missed inv_2 fall delay by up to 24% on the grid.
+     - serious
+     - The full tensor basis (full4x4) is used; ``opcorner study`` lists every basis tried with its worst error.
+     - ``opcorner study``; unseen-point gate in CI
+   * - 16
+     - Bilinear interpolation of the measured grid between 4 and 8 s_ref reached 95% of the bound (inv_2 rise delay at 407 ps), leaving no room for the fit.
+     - serious
+     - The slew grid gains 4 sqrt 2 s_ref.
+     - written-table gate of ``opcorner validate`` in CI
+   * - 17
+     - A maximum time step of 8 ps stopped a transient ("Timestep too small"), and 4 ps moved a 12 ps slew by 0.29 ps.
+     - minor
+     - ngspice runs with trtol = 1 and reltol = 1e-5, which shortens the step on fast edges, and a maximum step of 4 ps. ``opcorner steps`` shows that halving the maximum step moves no figure of inv_2 by 0.1 ps or 0.5% (5 ps left only 2% of that bound).
+     - ``opcorner steps`` in CI
+   * - 18
+     - The path delay in ps from ``opcorner path`` uses g and p, which hold only at s_ref, while chain slews lie at s_ref/4 to s_ref/2, so each stage would be about 6 ps long, and nothing compares the calculator with OpenSTA or ngspice.
+     - serious
+     - The calculator must compute D in ps stage by stage with the slew term, propagated slews and a stated pin and starting edge, held to 10% against OpenSTA and ngspice on the inv_2 and nand3_1 chains.
+     - not built: ``project:path_slew_term``

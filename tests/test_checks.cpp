@@ -1,0 +1,205 @@
+// Validation check tests
+#include "validate/checks.h"
+#include "validate/steps.h"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <iostream>
+#include <limits>
+
+using namespace opcorner::stages;
+using opcorner::bench::Record;
+
+namespace {
+
+bool worst_misses(double model, double reference) {
+    Worst worst;
+    worst.take(model, reference, 50, 4);
+    std::cout << "  model " << model << " ps against " << reference << " ps: ratio " << worst.ratio << std::endl;
+    return worst.misses();
+}
+
+Record delay_record(const std::string& pin, double slew_ps, double load_ff, double value) {
+    return {"delay", "grid", pin, "Y", "", "rise", "fall", slew_ps, load_ff, value};
+}
+
+// Two delays and one capacitance; the second delay carries the given value
+std::vector<Record> step_run(double second_delay) {
+    return {delay_record("A", 50, 4, 30), delay_record("A", 50, 8, second_delay),
+            {"capacitance", "reference", "A", "", "", "rise", "", 72, 14, 3.8}};
+}
+
+}  // namespace
+
+// Worst point against the 5% or 2 ps bound
+
+TEST(Checks, WorstKeepsLargestShare) {
+    // Ratio 0.8 at 50 ps and 4 fF, ratio 0.5 at 20 ps and 8 fF
+    auto check = [](const Worst& worst) {
+        EXPECT_EQ(worst.points, 2);
+        EXPECT_NEAR(worst.ratio, 0.8, 1e-12);
+        EXPECT_NEAR(worst.error_ps, -4, 1e-12);
+        EXPECT_NEAR(worst.error_pct, -4, 1e-12);
+        EXPECT_EQ(worst.slew_ps, 50);
+        EXPECT_EQ(worst.load_ff, 4);
+        EXPECT_FALSE(worst.misses());
+    };
+
+    std::cout << "larger error first" << std::endl;
+    Worst first;
+    first.take(96, 100, 50, 4);
+    first.take(11, 10, 20, 8);
+    std::cout << "  kept ratio " << first.ratio << " at " << first.slew_ps << " ps" << std::endl;
+    check(first);
+
+    std::cout << "larger error last" << std::endl;
+    Worst last;
+    last.take(11, 10, 20, 8);
+    last.take(96, 100, 50, 4);
+    std::cout << "  kept ratio " << last.ratio << " at " << last.slew_ps << " ps" << std::endl;
+    check(last);
+}
+
+TEST(Checks, WorstJustPastEachLimit) {
+    std::cout << "5% of 100 ps" << std::endl;
+    EXPECT_TRUE(worst_misses(105.01, 100));
+    EXPECT_FALSE(worst_misses(104.99, 100));
+    EXPECT_TRUE(worst_misses(94.99, 100));
+    EXPECT_FALSE(worst_misses(95.01, 100));
+
+    std::cout << "2 ps floor on 10 ps" << std::endl;
+    EXPECT_TRUE(worst_misses(12.01, 10));
+    EXPECT_FALSE(worst_misses(11.99, 10));
+    EXPECT_TRUE(worst_misses(7.99, 10));
+    EXPECT_FALSE(worst_misses(8.01, 10));
+}
+
+TEST(Checks, WorstWithoutPointsThrows) {
+    std::cout << "misses() before any take()" << std::endl;
+    Worst worst;
+    EXPECT_THROW(worst.misses(), std::logic_error);
+}
+
+// Pin capacitance cross-check, 3% of the first or 0.05 fF
+
+TEST(Checks, CapacitanceJustPastEachLimit) {
+    std::cout << "3% of 4.0 fF" << std::endl;
+    EXPECT_TRUE(capacitance_misses(4.0, 4.121));
+    EXPECT_FALSE(capacitance_misses(4.0, 4.119));
+    EXPECT_TRUE(capacitance_misses(4.0, 3.879));
+    EXPECT_FALSE(capacitance_misses(4.0, 3.881));
+
+    std::cout << "0.05 fF floor on 1.0 fF" << std::endl;
+    EXPECT_TRUE(capacitance_misses(1.0, 1.051));
+    EXPECT_FALSE(capacitance_misses(1.0, 1.049));
+    EXPECT_TRUE(capacitance_misses(1.0, 0.949));
+    EXPECT_FALSE(capacitance_misses(1.0, 0.951));
+}
+
+TEST(Checks, CapacitanceBothOrders) {
+    std::cout << "floor region, either value first" << std::endl;
+    EXPECT_TRUE(capacitance_misses(1.051, 1.0));
+    EXPECT_FALSE(capacitance_misses(1.049, 1.0));
+
+    std::cout << "percentage region, clear of the 3% band of either value" << std::endl;
+    EXPECT_TRUE(capacitance_misses(4.0, 4.13));
+    EXPECT_TRUE(capacitance_misses(4.13, 4.0));
+    EXPECT_FALSE(capacitance_misses(4.0, 4.11));
+    EXPECT_FALSE(capacitance_misses(4.11, 4.0));
+
+    // The bound scales with the first value, so 4.121 first allows 0.1236 fF
+    std::cout << "4.121 fF first" << std::endl;
+    EXPECT_FALSE(capacitance_misses(4.121, 4.0));
+}
+
+TEST(Checks, CapacitanceRejectsBadValues) {
+    const double nan = std::numeric_limits<double>::quiet_NaN();
+    for (double bad : {0.0, -1.0, nan, std::numeric_limits<double>::infinity()}) {
+        std::cout << "value " << bad << " in either place" << std::endl;
+        EXPECT_THROW(capacitance_misses(bad, 4.0), std::invalid_argument);
+        EXPECT_THROW(capacitance_misses(4.0, bad), std::invalid_argument);
+    }
+}
+
+// Time-step check, 0.5% or 0.1 ps
+
+TEST(Checks, StepsJustPastEachLimit) {
+    std::cout << "0.1 ps floor on 10 ps" << std::endl;
+    auto result = compare_steps(step_run(10.11), step_run(10));
+    std::cout << "  0.11 ps: ratio " << result.ratio << " at " << result.where << std::endl;
+    EXPECT_GT(result.ratio, 1);
+    EXPECT_NEAR(result.change_ps, 0.11, 1e-9);
+    result = compare_steps(step_run(10.09), step_run(10));
+    std::cout << "  0.09 ps: ratio " << result.ratio << std::endl;
+    EXPECT_LT(result.ratio, 1);
+
+    std::cout << "0.5% of 100 ps" << std::endl;
+    result = compare_steps(step_run(100.6), step_run(100));
+    std::cout << "  0.6%: ratio " << result.ratio << std::endl;
+    EXPECT_GT(result.ratio, 1);
+    result = compare_steps(step_run(100.4), step_run(100));
+    std::cout << "  0.4%: ratio " << result.ratio << std::endl;
+    EXPECT_LT(result.ratio, 1);
+
+    std::cout << "identical runs" << std::endl;
+    EXPECT_EQ(compare_steps(step_run(10), step_run(10)).ratio, 0);
+}
+
+TEST(Checks, StepsPickWorstInBothOrders) {
+    // Pin A changes by 0.08 ps on 10 ps (ratio 0.8), pin B by 0.45 ps on 100 ps (ratio 0.9)
+    std::vector<Record> fine{delay_record("A", 50, 4, 10), delay_record("B", 50, 4, 100)};
+    std::vector<Record> coarse{delay_record("A", 50, 4, 10.08), delay_record("B", 50, 4, 100.45)};
+
+    std::cout << "smaller change first" << std::endl;
+    auto result = compare_steps(coarse, fine);
+    std::cout << "  worst " << result.ratio << " at " << result.where << std::endl;
+    EXPECT_NEAR(result.ratio, 0.9, 1e-9);
+    EXPECT_NEAR(result.change_ps, 0.45, 1e-9);
+    EXPECT_NE(result.where.find(" B "), std::string::npos);
+
+    std::cout << "smaller change last" << std::endl;
+    std::swap(fine[0], fine[1]);
+    std::swap(coarse[0], coarse[1]);
+    result = compare_steps(coarse, fine);
+    std::cout << "  worst " << result.ratio << " at " << result.where << std::endl;
+    EXPECT_NEAR(result.ratio, 0.9, 1e-9);
+    EXPECT_NE(result.where.find(" B "), std::string::npos);
+
+    std::cout << "a decrease counts by its size" << std::endl;
+    result = compare_steps({delay_record("A", 50, 4, 99.4)}, {delay_record("A", 50, 4, 100)});
+    EXPECT_NEAR(result.ratio, 1.2, 1e-9);
+    EXPECT_NEAR(result.change_ps, -0.6, 1e-9);
+}
+
+TEST(Checks, StepsRejectUnpairedRuns) {
+    std::cout << "different length" << std::endl;
+    auto longer = step_run(10);
+    longer.push_back(delay_record("A", 50, 16, 40));
+    EXPECT_THROW(compare_steps(longer, step_run(10)), std::runtime_error);
+
+    std::cout << "different pin" << std::endl;
+    auto other_pin = step_run(10);
+    other_pin[1].pin = "B";
+    EXPECT_THROW(compare_steps(other_pin, step_run(10)), std::runtime_error);
+
+    std::cout << "no delay or slew" << std::endl;
+    std::vector<Record> capacitances{{"capacitance", "reference", "A", "", "", "rise", "", 72, 14, 3.8}};
+    EXPECT_THROW(compare_steps(capacitances, capacitances), std::runtime_error);
+    EXPECT_THROW(compare_steps({}, {}), std::runtime_error);
+
+    std::cout << "non-finite delay" << std::endl;
+    EXPECT_THROW(compare_steps(step_run(std::nan("")), step_run(10)), std::runtime_error);
+}
+
+TEST(Checks, StepsRejectRecordsAtOtherPoints) {
+    // Rows in another order pair a point with its neighbour, which the check must refuse
+    std::cout << "same pin, other load" << std::endl;
+    std::vector<Record> fine{delay_record("A", 50, 4, 30), delay_record("A", 50, 8, 40)};
+    std::vector<Record> swapped{fine[1], fine[0]};
+    EXPECT_THROW(compare_steps(swapped, fine), std::runtime_error);
+
+    std::cout << "same pin, other slew" << std::endl;
+    std::vector<Record> other_slew{delay_record("A", 100, 4, 30), delay_record("A", 50, 8, 40)};
+    EXPECT_THROW(compare_steps(other_slew, fine), std::runtime_error);
+}

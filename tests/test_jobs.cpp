@@ -1,0 +1,90 @@
+// Worker process tests
+#include "bench/jobs.h"
+
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+#include <fstream>
+#include <iostream>
+
+namespace fs = std::filesystem;
+using namespace opcorner::bench;
+
+namespace {
+
+// Unique folder under the system temp dir, removed at the end of the test
+struct Scratch {
+    fs::path path;
+    Scratch() {
+        std::string name = (fs::temp_directory_path() / "opcorner_jobs_XXXXXX").string();
+        if (!mkdtemp(name.data())) throw std::runtime_error("cannot create a scratch folder");
+        path = name;
+    }
+    ~Scratch() {
+        std::error_code ignored;
+        fs::remove_all(path, ignored);
+    }
+    JobSpec job(const std::string& label, const std::string& script) const {
+        return {label, {"/bin/sh", "-c", script}, path / label / "job.log"};
+    }
+};
+
+// Message of the error that run_jobs throws, or empty when it returns
+std::string failure(const std::vector<JobSpec>& jobs, int parallel) {
+    try {
+        run_jobs(jobs, parallel);
+    } catch (const std::runtime_error& error) {
+        std::cout << "  error: " << error.what() << std::endl;
+        return error.what();
+    }
+    return "";
+}
+
+std::string read_text(const fs::path& path) {
+    std::ifstream file(path);
+    std::string text;
+    std::getline(file, text);
+    return text;
+}
+
+}  // namespace
+
+TEST(Jobs, SuccessfulJobsReturn) {
+    Scratch scratch;
+    std::vector<JobSpec> jobs{scratch.job("first", "echo ok"), scratch.job("second", "pwd -P")};
+    std::cout << "two jobs, one printing ok and one its folder" << std::endl;
+    EXPECT_NO_THROW(run_jobs(jobs, 2));
+    EXPECT_EQ(read_text(scratch.path / "first" / "job.log"), "ok");
+    EXPECT_EQ(read_text(scratch.path / "second" / "job.log"), fs::canonical(scratch.path / "second").string());
+
+    std::cout << "one at a time" << std::endl;
+    EXPECT_NO_THROW(run_jobs(jobs, 1));
+}
+
+TEST(Jobs, ExitCodeThrowsWithLogTail) {
+    Scratch scratch;
+    std::vector<JobSpec> jobs{scratch.job("good", "echo ok"),
+                              scratch.job("bad", "echo starting; echo convergence lost at 2.5 ns >&2; exit 3")};
+    std::cout << "a job that exits 3" << std::endl;
+    auto message = failure(jobs, 2);
+    ASSERT_FALSE(message.empty());
+    EXPECT_NE(message.find("bad"), std::string::npos);
+    EXPECT_NE(message.find("3"), std::string::npos);
+    EXPECT_NE(message.find("convergence lost at 2.5 ns"), std::string::npos);
+}
+
+TEST(Jobs, KilledJobThrows) {
+    Scratch scratch;
+    std::cout << "a job that sends itself SIGKILL" << std::endl;
+    auto message = failure({scratch.job("victim", "echo about to die; kill -9 $$")}, 1);
+    ASSERT_FALSE(message.empty());
+    EXPECT_NE(message.find("victim"), std::string::npos);
+    EXPECT_NE(message.find("killed"), std::string::npos);
+    EXPECT_NE(message.find("about to die"), std::string::npos);
+}
+
+TEST(Jobs, ZeroParallelThrows) {
+    Scratch scratch;
+    std::cout << "parallel = 0" << std::endl;
+    EXPECT_THROW(run_jobs({scratch.job("idle", "echo ok")}, 0), std::runtime_error);
+}

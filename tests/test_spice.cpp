@@ -1,0 +1,281 @@
+// Simulation layer tests
+#include "measure/waveform.h"
+#include "spice/cache.h"
+#include "spice/deck.h"
+#include "spice/session.h"
+
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <iostream>
+
+namespace fs = std::filesystem;
+using namespace opcorner::spice;
+using opcorner::measure::crossing;
+using opcorner::measure::Edge;
+using opcorner::measure::MeasureError;
+
+namespace {
+
+constexpr double ps = 1e-12;
+
+// Unique folder under the system temp dir, removed at the end of the test
+struct Scratch {
+    fs::path path;
+    Scratch() {
+        std::string name = (fs::temp_directory_path() / "opcorner_spice_XXXXXX").string();
+        if (!mkdtemp(name.data())) throw std::runtime_error("cannot create a scratch folder");
+        path = name;
+    }
+    ~Scratch() {
+        std::error_code ignored;
+        fs::remove_all(path, ignored);
+    }
+    void write(const std::string& name, const std::string& text) const {
+        fs::create_directories((path / name).parent_path());
+        std::ofstream(path / name) << text;
+    }
+};
+
+const std::string rc_deck =
+    "* rc\n"
+    "v1 in 0 pulse(0 1 10p 10p 10p 1n 2n)\n"
+    "r1 in out 1k\n"
+    "c1 out 0 10f\n"
+    ".save v(in) v(out)\n"
+    ".end\n";
+
+// Output crossing of 0.5 V after the input edge that starts at the given time
+double rc_crossing(const Waveforms& waves, double edge_start) {
+    return crossing(waves.time, waves.node("out"), 0.5, Edge::rise, edge_start);
+}
+
+// True when the action throws SpiceError, whose message is printed
+template <typename Action>
+bool spice_error(Action action) {
+    try {
+        action();
+    } catch (const SpiceError& error) {
+        std::cout << "  " << error.what() << std::endl;
+        return true;
+    }
+    return false;
+}
+
+// RC response to a linear ramp of length ramp starting at edge_start, solved for v(out) = 0.5
+double rc_exact(double edge_start, double ramp, double tau) {
+    double at_ramp_end = 1 - tau / ramp * (1 - std::exp(-ramp / tau));
+    return edge_start + ramp + tau * std::log((1 - at_ramp_end) / 0.5);
+}
+
+}  // namespace
+
+// Deck templates
+
+TEST(Spice, RenderReplacesPlaceholders) {
+    std::cout << "two placeholders, one used twice" << std::endl;
+    auto text = render("r1 {a} {b} 1k\nc1 {b} 0 1f\n", {{"a", "in"}, {"b", "out"}});
+    EXPECT_EQ(text, "r1 in out 1k\nc1 out 0 1f\n");
+}
+
+TEST(Spice, RenderRejectsBadTemplates) {
+    std::cout << "placeholder with no value" << std::endl;
+    EXPECT_THROW(render("r1 {a} {b} 1k\n", {{"a", "in"}}), SpiceError);
+
+    std::cout << "value the template never uses" << std::endl;
+    EXPECT_THROW(render("r1 {a} 0 1k\n", {{"a", "in"}, {"spare", "x"}}), SpiceError);
+
+    std::cout << "unclosed brace" << std::endl;
+    EXPECT_THROW(render("r1 {a 0 1k\n", {{"a", "in"}}), SpiceError);
+
+    std::cout << "missing template file" << std::endl;
+    Scratch scratch;
+    EXPECT_THROW(render_file(scratch.path / "absent.sp", {}), SpiceError);
+}
+
+// Hashes and keys
+
+TEST(Spice, Sha256OfAbc) {
+    std::cout << "SHA-256 of abc" << std::endl;
+    EXPECT_EQ(sha256_hex("abc"), "ba7816bf8f01cfea414140de5dae2223b00361a396177a9cb410ff61f20015ad");
+}
+
+TEST(Spice, PointKeyFollowsEveryInput) {
+    const auto base = point_key("deck", "alter c1 = 1f", "models", "ngspice-42");
+    std::cout << "the same inputs give the same key" << std::endl;
+    EXPECT_EQ(point_key("deck", "alter c1 = 1f", "models", "ngspice-42"), base);
+
+    std::cout << "deck, commands, models and version each change it" << std::endl;
+    EXPECT_NE(point_key("deck ", "alter c1 = 1f", "models", "ngspice-42"), base);
+    EXPECT_NE(point_key("deck", "alter c1 = 2f", "models", "ngspice-42"), base);
+    EXPECT_NE(point_key("deck", "alter c1 = 1f", "models2", "ngspice-42"), base);
+    EXPECT_NE(point_key("deck", "alter c1 = 1f", "models", "ngspice-43"), base);
+}
+
+TEST(Spice, ModelFilesFollowSection) {
+    Scratch scratch;
+    scratch.write("top.lib.spice",
+                  "* models\n"
+                  ".lib tt\n"
+                  ".include a.spice\n"
+                  ".endl tt\n"
+                  "\n"
+                  ".lib ss\n"
+                  ".include b.spice\n"
+                  ".endl ss\n");
+    scratch.write("a.spice", "* a\n.include \"c.spice\"\n");
+    scratch.write("b.spice", "* b\n");
+    scratch.write("c.spice", "* c\n");
+
+    std::cout << "section tt" << std::endl;
+    auto files = model_files(scratch.path / "top.lib.spice", "tt");
+    for (const auto& file : files) std::cout << "  " << file.filename().string() << std::endl;
+    auto has = [&](const std::string& name) {
+        return std::find(files.begin(), files.end(), scratch.path / name) != files.end();
+    };
+    EXPECT_TRUE(has("top.lib.spice"));
+    EXPECT_TRUE(has("a.spice"));
+    EXPECT_TRUE(has("c.spice"));
+    EXPECT_FALSE(has("b.spice"));
+    EXPECT_EQ(files.size(), 3u);
+
+    std::cout << "section ss" << std::endl;
+    files = model_files(scratch.path / "top.lib.spice", "ss");
+    EXPECT_TRUE(has("b.spice"));
+    EXPECT_FALSE(has("a.spice"));
+}
+
+TEST(Spice, ModelFilesMissingInclude) {
+    Scratch scratch;
+    scratch.write("top.lib.spice", ".lib tt\n.include a.spice\n.endl tt\n");
+    scratch.write("a.spice", ".include c.spice\n");
+    std::cout << "c.spice is absent" << std::endl;
+    EXPECT_THROW(model_files(scratch.path / "top.lib.spice", "tt"), SpiceError);
+
+    std::cout << "the library itself is absent" << std::endl;
+    EXPECT_THROW(model_files(scratch.path / "none.lib.spice", "tt"), SpiceError);
+}
+
+// Result cache
+
+TEST(Spice, CacheStoresAndFinds) {
+    Scratch scratch;
+    Cache cache(scratch.path / "cache");
+    const auto key = sha256_hex("point");
+    const std::map<std::string, double> figures{{"delay_y1_rise", 1.2345678901234e-11}, {"slew_y1_rise", 3e-11}};
+
+    std::cout << "store then find" << std::endl;
+    cache.store(key, figures);
+    auto found = cache.find(key);
+    ASSERT_TRUE(found.has_value());
+    EXPECT_EQ(*found, figures);
+
+    std::cout << "unknown key" << std::endl;
+    EXPECT_FALSE(cache.find(sha256_hex("other")).has_value());
+}
+
+TEST(Spice, CacheRejectsGarbledEntry) {
+    Scratch scratch;
+    Cache cache(scratch.path / "cache");
+    const auto key = sha256_hex("point");
+    auto entry = scratch.path / "cache" / key.substr(0, 2) / key;
+    fs::create_directories(entry.parent_path());
+
+    std::cout << "name followed by a word" << std::endl;
+    std::ofstream(entry) << "delay_y1_rise abc\n";
+    EXPECT_FALSE(cache.find(key).has_value());
+}
+
+TEST(Spice, CacheRejectsTruncatedEntry) {
+    Scratch scratch;
+    Cache cache(scratch.path / "cache");
+    const auto key = sha256_hex("point");
+    auto entry = scratch.path / "cache" / key.substr(0, 2) / key;
+    fs::create_directories(entry.parent_path());
+
+    std::cout << "name with no number at the end" << std::endl;
+    std::ofstream(entry) << "delay_y1_rise 1e-11\nslew_y1_rise\n";
+    EXPECT_FALSE(cache.find(key).has_value());
+
+    std::cout << "number with a trailing word" << std::endl;
+    std::ofstream(entry) << "delay_y1_rise 1e-11x\n";
+    EXPECT_FALSE(cache.find(key).has_value());
+}
+
+// libngspice session: every TEST runs in its own process and loads one circuit
+
+TEST(Spice, SessionRcCrossing) {
+    auto& session = Session::instance();
+    std::cout << "ngspice " << session.version();
+    std::cout << "loading the RC deck" << std::endl;
+    session.load(rc_deck);
+
+    std::cout << "transient to 200 ps" << std::endl;
+    auto waves = session.transient({}, 1 * ps, 200 * ps, 1 * ps, {"in", "out"});
+    ASSERT_GE(waves.time.size(), 2u);
+    EXPECT_NEAR(waves.time.back(), 200 * ps, 1e-3 * ps);
+    EXPECT_EQ(waves.node("in").size(), waves.time.size());
+    EXPECT_EQ(waves.node("out").size(), waves.time.size());
+    EXPECT_THROW(waves.node("absent"), SpiceError);
+
+    const double tau = 1e3 * 10e-15;
+    double at = rc_crossing(waves, 10 * ps);
+    double hand = 10 * ps + 5 * ps + tau * std::log(2.0);
+    double exact = rc_exact(10 * ps, 10 * ps, tau);
+    std::cout << "out crosses 0.5 V at " << at / ps << " ps, hand value " << hand / ps << " ps, ramp response "
+              << exact / ps << " ps" << std::endl;
+    EXPECT_NEAR(at, hand, 1 * ps);
+    EXPECT_NEAR(at, exact, 0.2 * ps);
+}
+
+TEST(Spice, SessionAlterMovesEdge) {
+    auto& session = Session::instance();
+    session.load(rc_deck);
+
+    std::cout << "edge at 10 ps" << std::endl;
+    auto first = session.transient({}, 1 * ps, 200 * ps, 1 * ps, {"in", "out"});
+    double early = rc_crossing(first, 10 * ps);
+
+    std::cout << "edge moved to 50 ps by alter" << std::endl;
+    auto second = session.transient({"alter @v1[pulse] = [ 0 1 50p 10p 10p 1n 2n ]"}, 1 * ps, 200 * ps, 1 * ps,
+                                    {"in", "out"});
+    double late = rc_crossing(second, 50 * ps);
+    std::cout << "crossings " << early / ps << " and " << late / ps << " ps" << std::endl;
+    EXPECT_NEAR(late - early, 40 * ps, 0.1 * ps);
+}
+
+TEST(Spice, SessionSingularDeckThrows) {
+    auto& session = Session::instance();
+    std::cout << "two sources of 1 V and 2 V on one node" << std::endl;
+    EXPECT_TRUE(spice_error([&] {
+        session.load("* conflict\nv1 a 0 1\nv2 a 0 2\nr1 a 0 1k\n.save v(a)\n.end\n");
+        session.transient({}, 1 * ps, 100 * ps, 1 * ps, {"a"});
+    }));
+}
+
+TEST(Spice, SessionAlterUnknownDeviceThrows) {
+    auto& session = Session::instance();
+    session.load(rc_deck);
+    std::cout << "alter of v9, which the deck does not hold" << std::endl;
+    EXPECT_TRUE(spice_error([&] {
+        session.transient({"alter @v9[pulse] = [ 0 1 50p 10p 10p 1n 2n ]"}, 1 * ps, 200 * ps, 1 * ps, {"in", "out"});
+    }));
+}
+
+TEST(Spice, SessionMissingCrossingThrows) {
+    auto& session = Session::instance();
+    session.load(rc_deck);
+    auto waves = session.transient({}, 1 * ps, 200 * ps, 1 * ps, {"in", "out"});
+    std::cout << "out never reaches 2 V" << std::endl;
+    EXPECT_THROW(crossing(waves.time, waves.node("out"), 2.0, Edge::rise, 10 * ps), MeasureError);
+}
+
+TEST(Spice, SessionSecondLoadThrows) {
+    auto& session = Session::instance();
+    session.load(rc_deck);
+    std::cout << "second load into the same session" << std::endl;
+    EXPECT_THROW(session.load(rc_deck), SpiceError);
+}
