@@ -1,9 +1,9 @@
 // Worker process tests
 #include "bench/jobs.h"
+#include "scratch.h"
 
 #include <gtest/gtest.h>
 
-#include <cstdlib>
 #include <fstream>
 #include <iostream>
 
@@ -12,18 +12,9 @@ using namespace opcorner::bench;
 
 namespace {
 
-// Unique folder under the system temp dir, removed at the end of the test
-struct Scratch {
-    fs::path path;
-    Scratch() {
-        std::string name = (fs::temp_directory_path() / "opcorner_jobs_XXXXXX").string();
-        if (!mkdtemp(name.data())) throw std::runtime_error("cannot create a scratch folder");
-        path = name;
-    }
-    ~Scratch() {
-        std::error_code ignored;
-        fs::remove_all(path, ignored);
-    }
+// Scratch folder that holds one log per job
+struct JobScratch : Scratch {
+    JobScratch() : Scratch("jobs") {}
     JobSpec job(const std::string& label, const std::string& script) const {
         return {label, {"/bin/sh", "-c", script}, path / label / "job.log"};
     }
@@ -50,7 +41,7 @@ std::string read_text(const fs::path& path) {
 }  // namespace
 
 TEST(Jobs, SuccessfulJobsReturn) {
-    Scratch scratch;
+    JobScratch scratch;
     std::vector<JobSpec> jobs{scratch.job("first", "echo ok"), scratch.job("second", "pwd -P")};
     std::cout << "two jobs, one printing ok and one its folder" << std::endl;
     EXPECT_NO_THROW(run_jobs(jobs, 2));
@@ -62,7 +53,7 @@ TEST(Jobs, SuccessfulJobsReturn) {
 }
 
 TEST(Jobs, ExitCodeThrowsWithLogTail) {
-    Scratch scratch;
+    JobScratch scratch;
     std::vector<JobSpec> jobs{scratch.job("good", "echo ok"),
                               scratch.job("bad", "echo starting; echo convergence lost at 2.5 ns >&2; exit 3")};
     std::cout << "a job that exits 3" << std::endl;
@@ -74,7 +65,7 @@ TEST(Jobs, ExitCodeThrowsWithLogTail) {
 }
 
 TEST(Jobs, KilledJobThrows) {
-    Scratch scratch;
+    JobScratch scratch;
     std::cout << "a job that sends itself SIGKILL" << std::endl;
     auto message = failure({scratch.job("victim", "echo about to die; kill -9 $$")}, 1);
     ASSERT_FALSE(message.empty());
@@ -84,7 +75,7 @@ TEST(Jobs, KilledJobThrows) {
 }
 
 TEST(Jobs, ZeroParallelThrows) {
-    Scratch scratch;
+    JobScratch scratch;
     std::cout << "parallel = 0" << std::endl;
     EXPECT_THROW(run_jobs({scratch.job("idle", "echo ok")}, 0), std::runtime_error);
 }

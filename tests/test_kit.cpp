@@ -1,5 +1,6 @@
 // Kit reader tests
 #include "kit/kit.h"
+#include "scratch.h"
 
 #include <gtest/gtest.h>
 
@@ -29,20 +30,10 @@ fs::path shipped_file(const std::string& corner) {
     return pdk_root() / "sky130A" / "libs.ref" / library / "lib" / (library + "__" + corner + ".lib");
 }
 
-// Unique folder under the system temp dir, removed at the end of the test
-struct Scratch {
-    fs::path path;
-    Scratch() {
-        std::string name = (fs::temp_directory_path() / "opcorner_kit_XXXXXX").string();
-        if (!mkdtemp(name.data())) throw std::runtime_error("cannot create a scratch folder");
-        path = name;
-    }
-    ~Scratch() {
-        std::error_code ignored;
-        fs::remove_all(path, ignored);
-    }
-    fs::path liberty_dir() const { return path / "sky130A" / "libs.ref" / library / "lib"; }
-};
+const std::string liberty_folder = "sky130A/libs.ref/" + library + "/lib/";
+
+// Liberty file of one corner, relative to the PDK root
+std::string liberty_file(const std::string& stem) { return liberty_folder + library + "__" + stem + ".lib"; }
 
 // Header of a shipped file up to its first cell group, closed by a stub cell
 std::string header_text(const std::string& corner) {
@@ -62,12 +53,6 @@ std::string replace(std::string text, const std::string& from, const std::string
     return text.replace(at, from.size(), to);
 }
 
-fs::path write(const fs::path& path, const std::string& text) {
-    fs::create_directories(path.parent_path());
-    std::ofstream(path) << text;
-    return path;
-}
-
 // Expect a KitError whose message holds every given part
 void expect_error(const std::function<void()>& action, const std::vector<std::string>& parts) {
     try {
@@ -81,7 +66,7 @@ void expect_error(const std::function<void()>& action, const std::vector<std::st
 }
 
 LibertyHeader read_variant(const Scratch& scratch, const std::string& text) {
-    return read_liberty_header(write(scratch.path / "variant.lib", text));
+    return read_liberty_header(scratch.write("variant.lib", text));
 }
 
 Kit open_scratch(const Scratch& scratch) { return open_kit(scratch.path, "sky130A", library); }
@@ -161,7 +146,7 @@ TEST(KitHeader, RejectsGarbledAndMissingInput) {
 }
 
 TEST(KitHeader, RejectsMissingFields) {
-    Scratch scratch;
+    Scratch scratch("kit");
     const std::string text = header_text("tt_025C_1v80");
     const std::vector<std::pair<std::string, std::string>> removals{
         {"    slew_derate_from_library : 1.0000000000;\n", "slew_derate_from_library"},
@@ -190,7 +175,7 @@ TEST(KitHeader, RejectsMissingFields) {
 }
 
 TEST(KitHeader, ChecksRanges) {
-    Scratch scratch;
+    Scratch scratch("kit");
     const std::string text = header_text("tt_025C_1v80");
     const std::string rise = "input_threshold_pct_rise : 50.000000000;";
     auto with = [&](const std::string& from, const std::string& to) { return read_variant(scratch, replace(text, from, to)); };
@@ -246,7 +231,7 @@ TEST(KitOpen, ListsShippedCorners) {
 }
 
 TEST(KitOpen, RejectsMissingRootKitAndFiles) {
-    Scratch scratch;
+    Scratch scratch("kit");
     std::cout << "[kit] missing PDK root\n";
     expect_error([&] { open_kit(scratch.path / "absent", "sky130A", library); }, {"absent"});
     expect_error([&] { open_kit({}, "sky130A", library); }, {"PDK root"});
@@ -259,7 +244,7 @@ TEST(KitOpen, RejectsMissingRootKitAndFiles) {
     expect_error([&] { open_scratch(scratch); }, {"Liberty"});
 
     std::cout << "[kit] Liberty folder without a Liberty file\n";
-    write(scratch.liberty_dir() / "README", "no libraries here\n");
+    scratch.write(liberty_folder + "README", "no libraries here\n");
     expect_error([&] { open_scratch(scratch); }, {"no Liberty file"});
 }
 
@@ -269,33 +254,31 @@ TEST(KitOpen, NamesTheDifferingHeader) {
     const std::string slow = header_text("ss_n40C_1v44");
     const std::string field = "output_threshold_pct_rise : 50.000000000;";
     const std::string changed = "output_threshold_pct_rise : 40.000000000;";
-    auto file = [](const Scratch& scratch, const std::string& corner) {
-        return scratch.liberty_dir() / (library + "__" + corner + ".lib");
-    };
+    auto file = [](const Scratch& scratch, const std::string& corner) { return scratch.path / liberty_file(corner); };
 
     {
         std::cout << "[kit] two agreeing headers open\n";
-        Scratch scratch;
-        write(file(scratch, "tt_025C_1v80"), typical);
-        write(file(scratch, "ff_n40C_1v95"), fast);
+        Scratch scratch("kit");
+        scratch.write(liberty_file("tt_025C_1v80"), typical);
+        scratch.write(liberty_file("ff_n40C_1v95"), fast);
         const Kit kit = open_scratch(scratch);
         ASSERT_EQ(kit.headers.size(), 2u);
         EXPECT_EQ(kit.headers[0].corner.name, "ff_n40C_1v95");
     }
     {
         std::cout << "[kit] two headers, one threshold changed\n";
-        Scratch scratch;
-        write(file(scratch, "tt_025C_1v80"), replace(typical, field, changed));
-        write(file(scratch, "ff_n40C_1v95"), fast);
+        Scratch scratch("kit");
+        scratch.write(liberty_file("tt_025C_1v80"), replace(typical, field, changed));
+        scratch.write(liberty_file("ff_n40C_1v95"), fast);
         expect_error([&] { open_scratch(scratch); },
                      {"output_threshold_pct_rise", "__tt_025C_1v80.lib", "__ff_n40C_1v95.lib"});
     }
     for (const std::string odd : {"ff_n40C_1v95", "tt_025C_1v80"}) {
         std::cout << "[kit] three headers, " << odd << " changed\n";
-        Scratch scratch;
-        write(file(scratch, "tt_025C_1v80"), odd == "tt_025C_1v80" ? replace(typical, field, changed) : typical);
-        write(file(scratch, "ff_n40C_1v95"), odd == "ff_n40C_1v95" ? replace(fast, field, changed) : fast);
-        write(file(scratch, "ss_n40C_1v44"), slow);
+        Scratch scratch("kit");
+        scratch.write(liberty_file("tt_025C_1v80"), odd == "tt_025C_1v80" ? replace(typical, field, changed) : typical);
+        scratch.write(liberty_file("ff_n40C_1v95"), odd == "ff_n40C_1v95" ? replace(fast, field, changed) : fast);
+        scratch.write(liberty_file("ss_n40C_1v44"), slow);
         try {
             open_scratch(scratch);
             ADD_FAILURE() << "no KitError thrown";
@@ -306,34 +289,34 @@ TEST(KitOpen, NamesTheDifferingHeader) {
     }
     {
         std::cout << "[kit] derate and capacitance unit changed\n";
-        Scratch scratch;
-        write(file(scratch, "tt_025C_1v80"), typical);
-        write(file(scratch, "ff_n40C_1v95"), replace(fast, "slew_derate_from_library : 1.0000000000;",
-                                                     "slew_derate_from_library : 0.5;"));
+        Scratch scratch("kit");
+        scratch.write(liberty_file("tt_025C_1v80"), typical);
+        scratch.write(liberty_file("ff_n40C_1v95"),
+                      replace(fast, "slew_derate_from_library : 1.0000000000;", "slew_derate_from_library : 0.5;"));
         expect_error([&] { open_scratch(scratch); }, {"slew_derate_from_library"});
-        write(file(scratch, "ff_n40C_1v95"), replace(fast, "\"pf\"", "\"ff\""));
+        scratch.write(liberty_file("ff_n40C_1v95"), replace(fast, "\"pf\"", "\"ff\""));
         expect_error([&] { open_scratch(scratch); }, {"capacitive_load_unit"});
     }
 }
 
 TEST(KitOpen, PrefersPlainFileAndChecksNames) {
-    Scratch scratch;
+    Scratch scratch("kit");
     const std::string fast = header_text("ff_n40C_1v95");
-    auto file = [&](const std::string& stem) { return scratch.liberty_dir() / (library + "__" + stem + ".lib"); };
+    auto file = [&](const std::string& stem) { return scratch.path / liberty_file(stem); };
 
     // The ccsnoise copy carries a changed threshold, so reading it would fail the open
     std::cout << "[kit] plain and ccsnoise views of one corner, ccsnoise only for another\n";
-    write(file("ff_n40C_1v95"), fast);
-    write(file("ff_n40C_1v95_ccsnoise"),
-          replace(fast, "input_threshold_pct_fall : 50.000000000;", "input_threshold_pct_fall : 45.000000000;"));
-    write(file("tt_025C_1v80_ccsnoise"), header_text("tt_025C_1v80"));
+    scratch.write(liberty_file("ff_n40C_1v95"), fast);
+    scratch.write(liberty_file("ff_n40C_1v95_ccsnoise"),
+                  replace(fast, "input_threshold_pct_fall : 50.000000000;", "input_threshold_pct_fall : 45.000000000;"));
+    scratch.write(liberty_file("tt_025C_1v80_ccsnoise"), header_text("tt_025C_1v80"));
     const Kit kit = open_scratch(scratch);
     ASSERT_EQ(kit.headers.size(), 2u);
     EXPECT_EQ(kit.shipped("ff_n40C_1v95")->corner.liberty, file("ff_n40C_1v95"));
     EXPECT_EQ(kit.shipped("tt_025C_1v80")->corner.liberty, file("tt_025C_1v80_ccsnoise"));
 
     std::cout << "[kit] file name and default_operating_conditions disagree\n";
-    write(file("tt_100C_1v80"), header_text("tt_025C_1v80"));
+    scratch.write(liberty_file("tt_100C_1v80"), header_text("tt_025C_1v80"));
     expect_error([&] { open_scratch(scratch); }, {"__tt_100C_1v80.lib", "default_operating_conditions"});
 }
 
@@ -396,7 +379,7 @@ TEST(KitCell, AppliesOverrideNetlist) {
 }
 
 TEST(KitCell, RejectsBrokenViews) {
-    Scratch scratch;
+    Scratch scratch("kit");
     Kit kit;
     kit.name = "sky130A";
     kit.library = library;

@@ -1,10 +1,10 @@
 // Record and configuration tests
 #include "bench/config.h"
 #include "bench/records.h"
+#include "scratch.h"
 
 #include <gtest/gtest.h>
 
-#include <cstdlib>
 #include <fstream>
 #include <iostream>
 #include <sstream>
@@ -15,24 +15,6 @@ using namespace opcorner::bench;
 namespace {
 
 const std::string header = "kind,set,pin,output,side,input_edge,output_edge,slew_ps,load_ff,value";
-
-// Unique folder under the system temp dir, removed at the end of the test
-struct Scratch {
-    fs::path path;
-    Scratch() {
-        std::string name = (fs::temp_directory_path() / "opcorner_records_XXXXXX").string();
-        if (!mkdtemp(name.data())) throw std::runtime_error("cannot create a scratch folder");
-        path = name;
-    }
-    ~Scratch() {
-        std::error_code ignored;
-        fs::remove_all(path, ignored);
-    }
-    fs::path write(const std::string& name, const std::string& text) const {
-        std::ofstream(path / name) << text;
-        return path / name;
-    }
-};
 
 fs::path repository_config() { return fs::path(OPCORNER_SOURCE_DIR) / "config" / "opcorner.toml"; }
 
@@ -66,7 +48,7 @@ std::string replace_line(const std::string& text, const std::string& key, const 
 // Measurement records
 
 TEST(Records, RoundTrip) {
-    Scratch scratch;
+    Scratch scratch("records");
     const std::vector<Record> records{
         {"delay", "grid", "A", "Y", "B=1", "rise", "fall", 71.92, 14.125, 23.456789},
         {"capacitance", "reference", "B", "", "A=0", "fall", "", 71.92, 3.8, 3.25322692},
@@ -94,7 +76,7 @@ TEST(Records, RoundTrip) {
 }
 
 TEST(Records, GarbledFilesThrow) {
-    Scratch scratch;
+    Scratch scratch("records");
     std::cout << "missing file" << std::endl;
     EXPECT_THROW(read_records(scratch.path / "absent.csv"), std::runtime_error);
 
@@ -129,7 +111,7 @@ TEST(Records, RepositoryConfig) {
 }
 
 TEST(Records, BrokenConfigsThrow) {
-    Scratch scratch;
+    Scratch scratch("records");
     const auto text = read_text(repository_config());
 
     std::cout << "missing settle_ps" << std::endl;

@@ -1,5 +1,6 @@
 // Simulation layer tests
 #include "measure/waveform.h"
+#include "scratch.h"
 #include "spice/cache.h"
 #include "spice/deck.h"
 #include "spice/session.h"
@@ -8,7 +9,6 @@
 
 #include <algorithm>
 #include <cmath>
-#include <cstdlib>
 #include <fstream>
 #include <iostream>
 
@@ -21,24 +21,6 @@ using opcorner::measure::MeasureError;
 namespace {
 
 constexpr double ps = 1e-12;
-
-// Unique folder under the system temp dir, removed at the end of the test
-struct Scratch {
-    fs::path path;
-    Scratch() {
-        std::string name = (fs::temp_directory_path() / "opcorner_spice_XXXXXX").string();
-        if (!mkdtemp(name.data())) throw std::runtime_error("cannot create a scratch folder");
-        path = name;
-    }
-    ~Scratch() {
-        std::error_code ignored;
-        fs::remove_all(path, ignored);
-    }
-    void write(const std::string& name, const std::string& text) const {
-        fs::create_directories((path / name).parent_path());
-        std::ofstream(path / name) << text;
-    }
-};
 
 const std::string rc_deck =
     "* rc\n"
@@ -92,7 +74,7 @@ TEST(Spice, RenderRejectsBadTemplates) {
     EXPECT_THROW(render("r1 {a 0 1k\n", {{"a", "in"}}), SpiceError);
 
     std::cout << "missing template file" << std::endl;
-    Scratch scratch;
+    Scratch scratch("spice");
     EXPECT_THROW(render_file(scratch.path / "absent.sp", {}), SpiceError);
 }
 
@@ -116,7 +98,7 @@ TEST(Spice, PointKeyFollowsEveryInput) {
 }
 
 TEST(Spice, ModelFilesFollowSection) {
-    Scratch scratch;
+    Scratch scratch("spice");
     scratch.write("top.lib.spice",
                   "* models\n"
                   ".lib tt\n"
@@ -149,7 +131,7 @@ TEST(Spice, ModelFilesFollowSection) {
 }
 
 TEST(Spice, ModelFilesMissingInclude) {
-    Scratch scratch;
+    Scratch scratch("spice");
     scratch.write("top.lib.spice", ".lib tt\n.include a.spice\n.endl tt\n");
     scratch.write("a.spice", ".include c.spice\n");
     std::cout << "c.spice is absent" << std::endl;
@@ -162,7 +144,7 @@ TEST(Spice, ModelFilesMissingInclude) {
 // Result cache
 
 TEST(Spice, CacheStoresAndFinds) {
-    Scratch scratch;
+    Scratch scratch("spice");
     Cache cache(scratch.path / "cache");
     const auto key = sha256_hex("point");
     const std::map<std::string, double> figures{{"delay_y1_rise", 1.2345678901234e-11}, {"slew_y1_rise", 3e-11}};
@@ -178,7 +160,7 @@ TEST(Spice, CacheStoresAndFinds) {
 }
 
 TEST(Spice, CacheRejectsGarbledEntry) {
-    Scratch scratch;
+    Scratch scratch("spice");
     Cache cache(scratch.path / "cache");
     const auto key = sha256_hex("point");
     auto entry = scratch.path / "cache" / key.substr(0, 2) / key;
@@ -190,7 +172,7 @@ TEST(Spice, CacheRejectsGarbledEntry) {
 }
 
 TEST(Spice, CacheRejectsTruncatedEntry) {
-    Scratch scratch;
+    Scratch scratch("spice");
     Cache cache(scratch.path / "cache");
     const auto key = sha256_hex("point");
     auto entry = scratch.path / "cache" / key.substr(0, 2) / key;

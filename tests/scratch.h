@@ -1,0 +1,41 @@
+// Scratch folders for tests
+#pragma once
+
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <stdexcept>
+#include <string>
+#include <system_error>
+
+namespace fs = std::filesystem;
+
+// Unique folder under the system temp dir, removed at the end of the test
+struct Scratch {
+    fs::path path;
+
+    explicit Scratch(const std::string& tag) {
+        std::string name = (fs::temp_directory_path() / ("opcorner_" + tag + "_XXXXXX")).string();
+        if (!mkdtemp(name.data())) throw std::runtime_error("cannot create a scratch folder");
+        path = name;
+    }
+
+    ~Scratch() {
+        std::error_code ignored;
+        fs::remove_all(path, ignored);
+    }
+
+    Scratch(const Scratch&) = delete;
+    Scratch& operator=(const Scratch&) = delete;
+
+    // Write a file below the folder, creating its parents
+    fs::path write(const std::string& name, const std::string& text) const {
+        const fs::path file = path / name;
+        fs::create_directories(file.parent_path());
+        std::ofstream out(file);
+        out << text;
+        out.close();
+        if (!out) throw std::runtime_error("cannot write " + file.string());
+        return file;
+    }
+};

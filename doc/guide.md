@@ -68,23 +68,24 @@ A cell that misses is left out of the library and is printed with its measured e
 
 ## Results at tt_025C_1v80
 
-These figures come from `opcorner run -j 8` and `opcorner study` on the development machine at the commit that added this section. The CI log shows them afresh on every run.
+These figures come from `opcorner run -j 8`, `opcorner study` and `opcorner steps` on the development machine, from an empty cache, with the configuration committed beside this guide. Kit median is the figure that `signoff run` printed for the library of an earlier run at a 5 ps maximum step. The CI log shows every figure afresh on each run.
 
 | figure | value |
 |---|---|
-| s_ref | 72.01 ps (steps 48.7, 2.9 and 0.29 ps from 20 ps) |
-| slew grid | 9.0 to 576 ps |
+| s_ref | 71.97 ps, three fixed-point iterations from 20 ps |
+| slew grid | 9.0 to 575.8 ps |
 | load grid, inv_2 | 0.883 to 56.5 fF |
 | load grid, nand3_1 | 0.432 to 27.7 fF |
 | tau (provisional), p_inv | 10.56 ps, 2.85 |
+| halving the maximum step, worst change (inv_2) | 0.125 ps, 81% of 0.1 ps or 0.5% |
 | kit median error (signoff, plain netlists) | 6.71% over 700 entries, bound 25% |
 
 | pin | rise (fF) | second driver | fall (fF) | second driver | full-swing charge rise, fall (fF) |
 |---|---|---|---|---|---|
-| inv_2 A | 3.813 | 3.774 (-1.0%) | 3.253 | 3.246 (-0.2%) | 4.113, 4.113 |
-| nand3_1 A | 1.853 | 1.845 (-0.5%) | 1.581 | 1.575 (-0.4%) | 2.057, 2.057 |
-| nand3_1 B | 1.842 | 1.828 (-0.8%) | 1.600 | 1.593 (-0.5%) | 2.022, 2.001 |
-| nand3_1 C | 1.870 | 1.855 (-0.8%) | 1.624 | 1.620 (-0.3%) | 2.018, 1.995 |
+| inv_2 A | 3.813 | 3.774 (-1.0%) | 3.253 | 3.245 (-0.2%) | 4.114, 4.113 |
+| nand3_1 A | 1.853 | 1.845 (-0.5%) | 1.581 | 1.575 (-0.4%) | 2.057, 2.056 |
+| nand3_1 B | 1.842 | 1.829 (-0.8%) | 1.600 | 1.594 (-0.4%) | 2.022, 2.000 |
+| nand3_1 C | 1.870 | 1.855 (-0.8%) | 1.624 | 1.621 (-0.2%) | 2.018, 1.995 |
 
 Bases tried by `opcorner study`, with the worst error over every arc of both cells as a share of 5% or 2 ps (1.0 is on the bound):
 
@@ -94,14 +95,23 @@ Bases tried by `opcorner study`, with the worst error over every arc of both cel
 | lin1 | 3 | 9.61 | 15.89 | 9.61 |
 | lin2 | 4 | 6.65 | 9.28 | 6.65 |
 | t2x2 | 6 | 4.86 | 6.72 | 4.89 |
-| t3x3 | 11 | 2.18 | 2.29 | 2.37 |
+| t3x3 | 11 | 2.18 | 2.30 | 2.37 |
 | t3x4 | 14 | 2.22 | 2.30 | 2.27 |
 | t4x4 | 18 | 2.23 | 2.29 | 2.42 |
-| full4x4 | 16 | 0.84 | 0.82 | 0.92 |
+| full4x4 | 16 | 0.88 | 0.81 | 0.95 |
 | full5x4 | 20 | 0.57 | 0.59 | 0.77 |
-| full5x5 | 25 | 0.49 | 0.50 | 0.75 |
+| full5x5 | 25 | 0.49 | 0.52 | 0.75 |
 
-Every basis whose line at s_ref is straight in h misses. full4x4 is the simplest that meets the bound over the whole grid, so no range was narrowed.
+Every basis whose line at s_ref is straight in h misses. full4x4 is the simplest that meets the bound over the whole grid, so no range was narrowed. Its written tables come within 0.95 of the bound (nand3_1 C rise_transition, 4.77% at an unseen point), which leaves little room, and full5x4 would leave more.
+
+Worst error of each arc at the unseen points, from `opcorner validate` (delay and output slew of the table model, per output edge):
+
+| arc | delay, output rise | delay, output fall | slew, output rise | slew, output fall |
+|---|---|---|---|---|
+| inv_2 A | -1.76% (-2.41 ps) | 2.64% (2.87 ps) | -3.93% (-4.32 ps) | 3.86% (2.07 ps) |
+| nand3_1 A | -1.73% (-2.44 ps) | 2.25% (2.78 ps) | -3.97% (-4.49 ps) | 2.87% (1.99 ps) |
+| nand3_1 B | -1.50% (-2.27 ps) | 1.47% (1.88 ps) | -3.76% (-4.34 ps) | -2.07% (-2.13 ps) |
+| nand3_1 C | 1.51% (0.84 ps) | -0.95% (-1.19 ps) | 4.38% (1.86 ps) | -1.16% (-0.45 ps) |
 
 ## Not built yet
 
