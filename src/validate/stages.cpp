@@ -17,6 +17,7 @@
 #include "kit/logic.h"
 #include "liberty/library.h"
 #include "validate/checks.h"
+#include "validate/picks.h"
 
 namespace opcorner::stages {
 
@@ -84,18 +85,12 @@ json fit_json(const bench::Config& config, const std::string& corner, const Path
         auto at_four = std::find(effort.begin(), effort.end(), 4.0);
         if (at_four == effort.end()) throw std::runtime_error("the effort grid has no h = 4");
         double load_four = loads[at_four - effort.begin()];
-        std::map<std::string, std::pair<double, std::string>> slowest;  // pin -> delay, side
-        for (const auto& r : records)
-            if (r.kind == "delay" && r.set == "grid" && std::fabs(r.slew_ps - s_ref) < 1e-6 * s_ref &&
-                std::fabs(r.load_ff - load_four) < 1e-9 * load_four) {
-                auto& entry = slowest[r.pin];
-                if (entry.second.empty() || r.value > entry.first) entry = {r.value, r.side};
-            }
+        auto slowest = slowest_sides(records, s_ref, load_four);
 
         json pins = json::object();
         for (const auto& pin : facts.at("inputs").get<std::vector<std::string>>()) {
             if (!slowest.count(pin)) throw std::runtime_error(cell + ": no sweep point at s_ref and h = 4 for " + pin);
-            const auto& side = slowest[pin].second;
+            const auto& side = slowest.at(pin);
             json entry{{"side", side}};
             for (const auto& r : records)
                 if (r.pin == pin && r.side == side) {
@@ -190,62 +185,6 @@ void fit_corner(const bench::Config& config, const kit::Kit&, const std::string&
 
 namespace {
 
-// Liberty tables of one related pin: each entry the slowest side state and input edge for that output edge
-struct PinTables {
-    liberty::Table cell_rise, cell_fall, rise_transition, fall_transition;
-};
-
-liberty::Table empty_table(const std::vector<double>& slews, const std::vector<double>& loads) {
-    liberty::Table table;
-    table.index_1 = slews;
-    table.index_2 = loads;
-    table.values.assign(slews.size(), std::vector<double>(loads.size(), -1e300));
-    return table;
-}
-
-// Tables in ps and fF; the Liberty builder scales them
-PinTables tables_for(const json& data, const std::string& pin, double s_ref) {
-    auto slews = data["slews_ps"].get<std::vector<double>>();
-    auto loads = data["loads_ff"].get<std::vector<double>>();
-    double cin = data["pins"][pin]["cin_ff"].get<double>();
-    PinTables out{empty_table(slews, loads), empty_table(slews, loads), empty_table(slews, loads), empty_table(slews, loads)};
-    int found = 0;
-    for (const auto& arc : data["arcs"]) {
-        if (arc["pin"] != pin) continue;
-        ++found;
-        bool rise = arc["output_edge"] == "rise";
-        auto delay = fit::Model::from_json(arc["delay"]);
-        auto slew = fit::Model::from_json(arc["slew"]);
-        auto& delay_table = rise ? out.cell_rise : out.cell_fall;
-        auto& slew_table = rise ? out.rise_transition : out.fall_transition;
-        for (std::size_t i = 0; i < slews.size(); ++i)
-            for (std::size_t j = 0; j < loads.size(); ++j) {
-                double h = loads[j] / cin, x = slews[i] / s_ref;
-                delay_table.values[i][j] = std::max(delay_table.values[i][j], delay.evaluate(h, x));
-                slew_table.values[i][j] = std::max(slew_table.values[i][j], slew.evaluate(h, x));
-            }
-    }
-    if (!found) throw std::runtime_error("no arc of pin " + pin + " in the model");
-    for (auto* table : {&out.cell_rise, &out.cell_fall, &out.rise_transition, &out.fall_transition})
-        for (const auto& row : table->values)
-            for (double value : row)
-                if (value < -1e299) throw std::runtime_error("pin " + pin + " lacks an output edge in the model");
-    return out;
-}
-
-std::set<std::string> pending_keys(const Paths& paths) {
-    std::ifstream file(paths.project / "signoff" / "pending");
-    if (!file) throw std::runtime_error("signoff/pending is missing");
-    std::set<std::string> keys;
-    for (std::string line; std::getline(file, line);) {
-        std::istringstream stream(line);
-        std::string key;
-        if (!(stream >> key) || key[0] == '#') continue;
-        keys.insert(key);
-    }
-    return keys;
-}
-
 }  // namespace
 
 json compare_json(const bench::Config& config, const std::string& corner, const Paths& paths, const json& model,
@@ -288,14 +227,8 @@ json compare_json(const bench::Config& config, const std::string& corner, const 
 
         // Written tables, interpolated bilinearly, against the slowest unseen run at each midpoint
         for (const auto& pin : data["inputs"].get<std::vector<std::string>>()) {
-            auto tables = tables_for(data, pin, s_ref);
-            std::map<std::tuple<std::string, std::string, double, double>, double> slowest;
-            for (const auto& r : records)
-                if ((r.kind == "delay" || r.kind == "slew") && r.pin == pin && r.set == "unseen") {
-                    auto key = std::make_tuple(r.kind, r.output_edge, r.slew_ps, r.load_ff);
-                    auto found = slowest.find(key);
-                    if (found == slowest.end() || r.value > found->second) slowest[key] = r.value;
-                }
+            auto tables = pin_tables(data, pin, s_ref);
+            auto slowest = slowest_unseen(records, pin);
             std::map<std::string, Worst> worst;
             for (const auto& [key, value] : slowest) {
                 const auto& [kind, edge, slew, load] = key;
@@ -351,27 +284,18 @@ int validate_corner(const bench::Config& config, const std::string& corner, cons
     std::vector<json> misses = report["misses"];
 
     // Hold the misses to the pending list
-    auto pending = pending_keys(paths);
-    int problems = 0;
     std::set<std::string> missed;
     for (const auto& miss : misses) {
-        auto key = miss["key"].get<std::string>();
-        missed.insert(key);
-        std::cout << "  miss " << key << ":";
+        missed.insert(miss["key"].get<std::string>());
+        std::cout << "  miss " << miss["key"].get<std::string>() << ":";
         for (const auto& why : miss["why"]) std::cout << " " << why.get<std::string>() << ";";
         std::cout << "\n";
-        if (!pending.count(key)) {
-            std::cout << "  FAIL: " << key << " misses and is not listed in signoff/pending\n";
-            ++problems;
-        }
     }
-    for (const auto& cell : config.cells) {
-        auto key = "opcorner:liberty:" + cell + "/" + corner + "/present";
-        if (pending.count(key) && !missed.count(key)) {
-            std::cout << "  FAIL: " << key << " is listed in signoff/pending but no longer misses\n";
-            ++problems;
-        }
-    }
+    std::vector<std::string> judged;
+    for (const auto& cell : config.cells) judged.push_back("opcorner:liberty:" + cell + "/" + corner + "/present");
+    auto found = pending_problems(missed, read_pending(paths.project / "signoff" / "pending"), judged);
+    for (const auto& problem : found) std::cout << "  FAIL: " << problem << "\n";
+    int problems = int(found.size());
     report["problems"] = problems;
     write_json(misses_path(paths, corner), report);
     std::cout << "validate " << corner << ": " << misses.size() << " cells miss, " << problems << " problems" << std::endl;
@@ -422,7 +346,7 @@ void liberty_corner(const bench::Config& config, const kit::Kit& kit, const std:
         table.inputs = data["inputs"].get<std::vector<std::string>>();
         table.rows = data["truth_rows"].get<std::vector<int>>();
         for (const auto& pin : table.inputs) {
-            auto tables = tables_for(data, pin, s_ref);
+            auto tables = pin_tables(data, pin, s_ref);
             liberty::TimingArc arc;
             arc.related_pin = pin;
             arc.timing_sense = kit::sense_name(kit::timing_sense(table, pin));

@@ -1,0 +1,105 @@
+// Slowest-case picks of the stages
+#include "validate/picks.h"
+
+#include <cmath>
+#include <fstream>
+#include <limits>
+#include <sstream>
+#include <stdexcept>
+
+#include "fit/model.h"
+
+namespace opcorner::stages {
+
+std::map<std::string, std::string> slowest_sides(const std::vector<bench::Record>& records, double slew_ps,
+                                                 double load_ff) {
+    std::map<std::string, std::pair<double, std::string>> slowest;
+    for (const auto& r : records) {
+        if (r.kind != "delay" || r.set != "grid") continue;
+        if (std::fabs(r.slew_ps - slew_ps) > 1e-6 * slew_ps || std::fabs(r.load_ff - load_ff) > 1e-6 * load_ff) continue;
+        auto found = slowest.find(r.pin);
+        if (found == slowest.end() || r.value > found->second.first) slowest[r.pin] = {r.value, r.side};
+    }
+    std::map<std::string, std::string> sides;
+    for (const auto& [pin, entry] : slowest) sides[pin] = entry.second;
+    return sides;
+}
+
+namespace {
+
+liberty::Table empty_table(const std::vector<double>& slews, const std::vector<double>& loads) {
+    liberty::Table table;
+    table.index_1 = slews;
+    table.index_2 = loads;
+    table.values.assign(slews.size(), std::vector<double>(loads.size(), -std::numeric_limits<double>::infinity()));
+    return table;
+}
+
+}  // namespace
+
+PinTables pin_tables(const nlohmann::json& cell, const std::string& pin, double s_ref) {
+    auto slews = cell.at("slews_ps").get<std::vector<double>>();
+    auto loads = cell.at("loads_ff").get<std::vector<double>>();
+    double cin = cell.at("pins").at(pin).at("cin_ff").get<double>();
+    PinTables out{empty_table(slews, loads), empty_table(slews, loads), empty_table(slews, loads),
+                  empty_table(slews, loads)};
+    int found = 0;
+    for (const auto& arc : cell.at("arcs")) {
+        if (arc.at("pin") != pin) continue;
+        ++found;
+        bool rise = arc.at("output_edge") == "rise";
+        auto delay = fit::Model::from_json(arc.at("delay"));
+        auto slew = fit::Model::from_json(arc.at("slew"));
+        auto& delay_table = rise ? out.cell_rise : out.cell_fall;
+        auto& slew_table = rise ? out.rise_transition : out.fall_transition;
+        for (std::size_t i = 0; i < slews.size(); ++i)
+            for (std::size_t j = 0; j < loads.size(); ++j) {
+                double h = loads[j] / cin, x = slews[i] / s_ref;
+                delay_table.values[i][j] = std::max(delay_table.values[i][j], delay.evaluate(h, x));
+                slew_table.values[i][j] = std::max(slew_table.values[i][j], slew.evaluate(h, x));
+            }
+    }
+    if (!found) throw std::runtime_error("no arc of pin " + pin + " in the model");
+    for (auto* table : {&out.cell_rise, &out.cell_fall, &out.rise_transition, &out.fall_transition})
+        for (const auto& row : table->values)
+            for (double value : row)
+                if (!std::isfinite(value)) throw std::runtime_error("pin " + pin + " lacks an output edge in the model");
+    return out;
+}
+
+std::map<PointKey, double> slowest_unseen(const std::vector<bench::Record>& records, const std::string& pin) {
+    std::map<PointKey, double> slowest;
+    for (const auto& r : records) {
+        if ((r.kind != "delay" && r.kind != "slew") || r.pin != pin || r.set != "unseen") continue;
+        auto key = std::make_tuple(r.kind, r.output_edge, r.slew_ps, r.load_ff);
+        auto found = slowest.find(key);
+        if (found == slowest.end() || r.value > found->second) slowest[key] = r.value;
+    }
+    return slowest;
+}
+
+std::set<std::string> read_pending(const std::filesystem::path& file) {
+    std::ifstream stream(file);
+    if (!stream) throw std::runtime_error(file.string() + " is missing");
+    std::set<std::string> keys;
+    for (std::string line; std::getline(stream, line);) {
+        std::istringstream fields(line);
+        std::string key;
+        if (!(fields >> key) || key[0] == '#') continue;
+        keys.insert(key);
+    }
+    return keys;
+}
+
+std::vector<std::string> pending_problems(const std::set<std::string>& missed, const std::set<std::string>& pending,
+                                          const std::vector<std::string>& judged) {
+    std::vector<std::string> problems;
+    for (const auto& key : missed)
+        if (!pending.count(key)) problems.push_back(key + " misses and is not listed in signoff/pending");
+    for (const auto& key : judged)
+        if (pending.count(key) && !missed.count(key))
+            problems.push_back(key + " is listed in signoff/pending but no longer misses");
+    return problems;
+}
+
+}  // namespace opcorner::stages

@@ -1,0 +1,40 @@
+// Slowest-case picks of the stages
+#pragma once
+
+#include <filesystem>
+#include <map>
+#include <set>
+#include <string>
+#include <tuple>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+#include "bench/records.h"
+#include "liberty/table.h"
+
+namespace opcorner::stages {
+
+// Side state of each pin's slowest grid delay, over both output edges, at one sweep point
+std::map<std::string, std::string> slowest_sides(const std::vector<bench::Record>& records, double slew_ps,
+                                                 double load_ff);
+
+// Liberty tables of one related pin in ps and fF: each entry the slowest side state and input
+// edge for that output edge, from the cell's fitted models
+struct PinTables {
+    liberty::Table cell_rise, cell_fall, rise_transition, fall_transition;
+};
+PinTables pin_tables(const nlohmann::json& cell, const std::string& pin, double s_ref);
+
+// Slowest unseen value of one pin per kind, output edge, slew and load
+using PointKey = std::tuple<std::string, std::string, double, double>;
+std::map<PointKey, double> slowest_unseen(const std::vector<bench::Record>& records, const std::string& pin);
+
+// Keys of signoff/pending; throws std::runtime_error when the file is missing
+std::set<std::string> read_pending(const std::filesystem::path& file);
+
+// Misses that are not listed, and listed keys among the judged ones that no longer miss
+std::vector<std::string> pending_problems(const std::set<std::string>& missed, const std::set<std::string>& pending,
+                                          const std::vector<std::string>& judged);
+
+}  // namespace opcorner::stages
