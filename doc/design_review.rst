@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 13 come from the review of the plan that preceded design work, in which each fault was shown with a concrete failing case. Findings 14 to 17 were found while building the first cells, and finding 18 is a case of the second review of the plan. The column "covered by" names the test or run that shows the fix, or the pending row under which the part is still to be built.
+Findings 1 to 13 come from the review of the plan that preceded design work, in which each fault was shown with a concrete failing case. Findings 14 to 17, 19 and 20 were found while building the first cells, and finding 18 is a case of the second review of the plan. The column "covered by" names the test or run that shows the fix, or the pending row under which the part is still to be built.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,13 @@ Findings 1 to 13 come from the review of the plan that preceded design work, in 
      - serious
      - The calculator must compute D in ps stage by stage with the slew term, propagated slews and a stated pin and starting edge, held to 10% against OpenSTA and ngspice on the inv_2 and nand3_1 chains.
      - not built: ``project:path_slew_term``
+   * - 19
+     - Two pulse sources whose corners fall a rounding error apart (an inv_2 bench at s_ref and one at 2 s_ref, both falling at 2.55 ns) stopped ngspice with "Timestep too small". The held sources of the capacitor bench had corners every 2 ns.
+     - minor
+     - A held source keeps its pulse corners one second away, so only the switching source has corners inside a transient.
+     - unit test ``PinCapacitance`` (reference slew); every run of ``opcorner run``
+   * - 20
+     - The pin searches of a cell share one transient. After the held sources changed (finding 19), the inv_4 rise search on inv_2 ended 0.026 ps from its target after six steps, because moving one capacitor moves the others' delays by up to 0.03 ps through the shared time steps, and the target was 0.01 ps.
+     - minor
+     - A search is held once within 0.01 ps and accepted within 0.05 ps (about 0.005 fF per copy, 0.1% of the pin). A search that ends further away still stops the run.
+     - unit test ``Search``; every run of ``opcorner run``

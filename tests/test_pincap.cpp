@@ -176,3 +176,73 @@ TEST(PinCapacitance, Inv2MatchesFanoutOfFour) {
     EXPECT_GT(relative(rising["y4"], rising["y1"]), 0.30);
     EXPECT_GT(relative(falling["y4"], falling["y1"]), 0.30);
 }
+
+TEST(PinCapacitance, ReferenceSlewIsItsOwnFixedPoint) {
+    const auto root = pdk_root();
+    const auto liberty = fs::path(OPCORNER_SOURCE_DIR) / "lib" / "opcorner_sky130_fd_sc_hd__tt_025C_1v80.lib";
+    ASSERT_TRUE(fs::exists(liberty)) << "committed Liberty " << liberty.filename().string() << " is missing";
+    const double s_ref = read_liberty(liberty).s_ref_ps;
+    std::cout << "s_ref from the Liberty comment: " << s_ref << " ps" << std::endl;
+
+    // Drive one fanout-of-four inverter at s_ref and a second at twice s_ref
+    const double vdd = 1.8, rise_start = 50 * ps, fall_start = rise_start + 2500 * ps, stop = 5500 * ps;
+    std::ostringstream deck;
+    deck.precision(9);
+    deck << "* inv_2 reference slew cross-check\n"
+         << ".lib \"" << (root / "sky130A/libs.tech/combined/sky130.lib.spice").string() << "\" tt\n"
+         << ".temp 25\n"
+         << ".options reltol=1e-5 abstol=1e-14 vntol=1e-7 trtol=1\n"
+         << subcircuit(root / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice", cell)
+         << "vvpwr vpwr 0 " << vdd << "\nvvgnd vgnd 0 0\n";
+    for (int bench = 1; bench <= 2; ++bench) {
+        double ramp = bench * s_ref * ps / 0.6;
+        auto in = "in" + std::to_string(bench), out = "y" + std::to_string(bench);
+        // Keep the two benches' corners apart: breakpoints a rounding error apart stop ngspice
+        double start = rise_start + (bench - 1) * 100 * ps;
+        deck << "vin" << bench << " " << in << " vgnd pulse(0 " << vdd << " " << start << " " << ramp << " "
+             << ramp << " " << fall_start - rise_start - ramp << " 20e-9)\n"
+             << inverter("xd" + std::to_string(bench), in, out);
+        for (int copy = 1; copy <= 4; ++copy)
+            deck << inverter("xl" + std::to_string(bench) + std::to_string(copy), out,
+                             "open" + std::to_string(bench) + std::to_string(copy));
+    }
+    deck << ".save v(y1) v(y2)\n.end\n";
+
+    std::cout << "loading the deck" << std::endl;
+    auto& session = spice::Session::instance();
+    session.load(deck.str());
+    auto waves = session.transient({}, 4 * ps, stop, 4 * ps, {"y1", "y2"});
+
+    // Mean output slew of each bench
+    measure::Levels levels;
+    levels.vdd = vdd;
+    auto mean_slew = [&](const std::string& node) {
+        double rise = measure::slew(waves.time, waves.node(node), Edge::rise, levels, fall_start);
+        double fall = measure::slew(waves.time, waves.node(node), Edge::fall, levels, rise_start);
+        if (rise > 1000 * ps || fall > 1000 * ps) throw std::runtime_error("slew of " + node + " is not of one edge");
+        return 0.5 * (rise + fall) / ps;
+    };
+    double at_reference = mean_slew("y1"), at_double = mean_slew("y2");
+    std::cout << "output slew at s_ref: " << at_reference << " ps, at 2 s_ref: " << at_double << " ps" << std::endl;
+    EXPECT_LT(relative(at_reference, s_ref), 0.01);
+
+    // Check the test would catch a factor of two in s_ref
+    EXPECT_GT(relative(at_double, 2 * s_ref), 0.30);
+}
+
+TEST(PinCapacitance, ChargeOfAKnownCapacitor) {
+    // A 10 fF capacitor charged to 1.8 V takes 18 fC, the figure the full-swing charge divides by V
+    std::cout << "ramping a 10 fF capacitor" << std::endl;
+    auto& session = spice::Session::instance();
+    session.load("* charge of a known capacitor\nvin in 0 pulse(0 1.8 50p 100p 100p 1n 3n)\nc1 in 0 10f\n"
+                 ".save v(in) i(vin)\n.end\n");
+    auto waves = session.transient({}, 1 * ps, 2000 * ps, 2 * ps, {"vin#branch"});
+    double rise = measure::charge(waves.time, waves.node("vin#branch"), 0, 600 * ps);
+    double fall = measure::charge(waves.time, waves.node("vin#branch"), 1100 * ps, 1900 * ps);
+    std::cout << "rise " << rise / 1.8 * 1e15 << " fF, fall " << fall / 1.8 * 1e15 << " fF" << std::endl;
+    EXPECT_NEAR(std::fabs(rise) / 1.8, 10e-15, 0.05e-15);
+    EXPECT_NEAR(std::fabs(fall) / 1.8, 10e-15, 0.05e-15);
+
+    // The source sinks charge on the rising edge, so the two edges have opposite signs
+    EXPECT_LT(rise * fall, 0);
+}

@@ -5,6 +5,7 @@
 #include <sstream>
 
 #include "bench/bench.h"
+#include "bench/search.h"
 #include "kit/logic.h"
 #include "spice/deck.h"
 
@@ -41,24 +42,6 @@ struct State {
         for (const auto& [name, line] : sources) out.push_back(line);
         for (const auto& [name, value] : capacitors) out.push_back("alter " + name + " = " + farad(value));
         return out;
-    }
-};
-
-// Secant search for the capacitor whose delay matches the target
-struct Search {
-    double previous_c = 0, previous_f = 0, c = 0;
-    bool started = false;
-    void step(double residual, double second_guess) {
-        if (!started) {
-            previous_c = c, previous_f = residual, c = second_guess, started = true;
-            return;
-        }
-        // Hold a search that has met its target, so noise cannot move it again
-        if (std::fabs(residual) < 1e-3) return;
-        double slope = (residual - previous_f) / (c - previous_c);
-        double next = std::isfinite(slope) && slope != 0 ? c - residual / slope : c;
-        previous_c = c, previous_f = residual;
-        c = std::fmax(next, 0.05 * c);
     }
 };
 
@@ -221,7 +204,7 @@ void run_capacitor(Worker& worker, const std::string& cell_name, double s_ref_ps
                 double residual = figures.at("lumped_" + name) - figures.at("target_" + name);
                 if (iteration < config.capacitance_iterations) {
                     search.step(residual, search.c * 1.1);
-                } else if (std::fabs(residual) > 0.01) {
+                } else if (!Search::converged(residual)) {
                     throw std::runtime_error(cell.name + ": capacitance search " + name + " did not converge (" +
                                              std::to_string(residual) + " ps left after " + std::to_string(iteration) +
                                              " steps)");

@@ -93,8 +93,10 @@ std::string Worker::pulse_alter(const std::string& source, const Pulse& p) const
            number(p.rise_ramp) + " " + number(p.fall_ramp) + " " + number(width) + " " + number(4 * p.stop) + " ]";
 }
 
+// Put a held source's pulse corners a second away: corners of two sources a rounding error
+// apart stop ngspice with "Timestep too small"
 std::string Worker::level_alter(const std::string& source, double volts) const {
-    return "alter @" + source + "[pulse] = [ " + number(volts) + " " + number(volts) + " 0 1e-12 1e-12 1e-9 2e-9 ]";
+    return "alter @" + source + "[pulse] = [ " + number(volts) + " " + number(volts) + " 1 1e-12 1e-12 1 2 ]";
 }
 
 void Worker::ensure_loaded(const std::string& deck) {

@@ -18,7 +18,7 @@ Each job runs in its own worker process with its own run folder, because libngsp
 
 Every run is checked. An ngspice error, a transient that stops short, an output that has not settled at its rail before an edge, or a missing crossing stops `opcorner run` with a nonzero exit and the ngspice message. Only a completed comparison over its bound is a miss.
 
-The simulator options are `reltol=1e-5 trtol=1` with a maximum step of 4 ps. `opcorner steps` reruns a cell at half the maximum step in `build/steps/` and compares every delay and slew. Halving must move none by more than 0.1 ps or 0.5%.
+The simulator options are `reltol=1e-5 trtol=1` with a maximum step of 4 ps. Only the switching source of a point has pulse corners inside its transient, because corners of two sources a rounding error apart stop ngspice. `opcorner steps` reruns a cell at half the maximum step in `build/steps/` and compares every delay and slew. Halving must move none by more than 0.1 ps or 0.5%.
 
 ## Benches
 
@@ -68,7 +68,7 @@ A cell that misses is left out of the library and is printed with its measured e
 
 ## Results at tt_025C_1v80
 
-These figures come from `opcorner run -j 8`, `opcorner study` and `opcorner steps` on the development machine, from an empty cache, with the configuration committed beside this guide. Kit median is the figure that `signoff run` printed for the library of an earlier run at a 5 ps maximum step. The CI log shows every figure afresh on each run.
+These figures come from `opcorner run -j 8`, `opcorner study`, `opcorner steps` and `signoff run` on the development machine, from an empty cache, with the configuration committed beside this guide. That run wrote the committed library. The CI log shows every figure afresh on each run.
 
 | figure | value |
 |---|---|
@@ -77,15 +77,15 @@ These figures come from `opcorner run -j 8`, `opcorner study` and `opcorner step
 | load grid, inv_2 | 0.883 to 56.5 fF |
 | load grid, nand3_1 | 0.432 to 27.7 fF |
 | tau (provisional), p_inv | 10.56 ps, 2.85 |
-| halving the maximum step, worst change (inv_2) | 0.125 ps, 81% of 0.1 ps or 0.5% |
-| kit median error (signoff, plain netlists) | 6.71% over 700 entries, bound 25% |
+| halving the maximum step, worst change (inv_2) | 0.136 ps, 89% of 0.1 ps or 0.5% |
+| kit median error (signoff, plain netlists) | 6.712% over 700 entries, bound 25% |
 
 | pin | rise (fF) | second driver | fall (fF) | second driver | full-swing charge rise, fall (fF) |
 |---|---|---|---|---|---|
-| inv_2 A | 3.813 | 3.774 (-1.0%) | 3.253 | 3.245 (-0.2%) | 4.114, 4.113 |
-| nand3_1 A | 1.853 | 1.845 (-0.5%) | 1.581 | 1.575 (-0.4%) | 2.057, 2.056 |
-| nand3_1 B | 1.842 | 1.829 (-0.8%) | 1.600 | 1.594 (-0.4%) | 2.022, 2.000 |
-| nand3_1 C | 1.870 | 1.855 (-0.8%) | 1.624 | 1.621 (-0.2%) | 2.018, 1.995 |
+| inv_2 A | 3.813 | 3.774 (-1.0%) | 3.254 | 3.247 (-0.2%) | 4.114, 4.113 |
+| nand3_1 A | 1.853 | 1.845 (-0.4%) | 1.582 | 1.574 (-0.5%) | 2.056, 2.057 |
+| nand3_1 B | 1.842 | 1.830 (-0.7%) | 1.601 | 1.594 (-0.5%) | 2.022, 2.001 |
+| nand3_1 C | 1.870 | 1.856 (-0.7%) | 1.624 | 1.620 (-0.2%) | 2.018, 1.995 |
 
 Bases tried by `opcorner study`, with the worst error over every arc of both cells as a share of 5% or 2 ps (1.0 is on the bound):
 
@@ -98,20 +98,36 @@ Bases tried by `opcorner study`, with the worst error over every arc of both cel
 | t3x3 | 11 | 2.18 | 2.30 | 2.37 |
 | t3x4 | 14 | 2.22 | 2.30 | 2.27 |
 | t4x4 | 18 | 2.23 | 2.29 | 2.42 |
-| full4x4 | 16 | 0.88 | 0.81 | 0.95 |
+| full4x4 | 16 | 0.87 | 0.81 | 0.95 |
 | full5x4 | 20 | 0.57 | 0.59 | 0.77 |
-| full5x5 | 25 | 0.49 | 0.52 | 0.75 |
+| full5x5 | 25 | 0.50 | 0.52 | 0.75 |
 
-Every basis whose line at s_ref is straight in h misses. full4x4 is the simplest that meets the bound over the whole grid, so no range was narrowed. Its written tables come within 0.95 of the bound (nand3_1 C rise_transition, 4.77% at an unseen point), which leaves little room, and full5x4 would leave more.
+Every basis whose line at s_ref is straight in h misses. full4x4 is the simplest that meets the bound over the whole grid, so no range was narrowed. Its written tables come within 0.95 of the bound (nand3_1 C rise_transition, 4.75% at an unseen point), which leaves little room, and full5x4 would leave more.
 
 Worst error of each arc at the unseen points, from `opcorner validate` (delay and output slew of the table model, per output edge):
 
 | arc | delay, output rise | delay, output fall | slew, output rise | slew, output fall |
 |---|---|---|---|---|
-| inv_2 A | -1.76% (-2.41 ps) | 2.64% (2.87 ps) | -3.93% (-4.32 ps) | 3.86% (2.07 ps) |
-| nand3_1 A | -1.73% (-2.44 ps) | 2.25% (2.78 ps) | -3.97% (-4.49 ps) | 2.87% (1.99 ps) |
-| nand3_1 B | -1.50% (-2.27 ps) | 1.47% (1.88 ps) | -3.76% (-4.34 ps) | -2.07% (-2.13 ps) |
-| nand3_1 C | 1.51% (0.84 ps) | -0.95% (-1.19 ps) | 4.38% (1.86 ps) | -1.16% (-0.45 ps) |
+| inv_2 A | -1.76% (-2.41 ps) | 2.64% (2.87 ps) | -3.95% (-4.34 ps) | 3.86% (2.07 ps) |
+| nand3_1 A | -1.73% (-2.44 ps) | 2.25% (2.78 ps) | -3.96% (-4.48 ps) | 2.86% (1.98 ps) |
+| nand3_1 B | -1.50% (-2.28 ps) | 1.47% (1.88 ps) | 3.86% (1.89 ps) | -2.06% (-2.11 ps) |
+| nand3_1 C | 1.59% (0.88 ps) | -0.95% (-1.19 ps) | 4.35% (1.85 ps) | -1.11% (-0.43 ps) |
+
+### Against the kit's tables
+
+signoff compares every table entry of the shipped corner with the kit's own table. `scripts/plot_reference.py` reads the comparison (`build/signoff/opcorner/models/reference.tt_025C_1v80.csv`), draws one histogram per arc class and fails unless its overall median equals signoff's. CI writes the plot to `build/plots/`. The figure below was drawn by the same script from the run above.
+
+| arc class | entries | median of abs(error) |
+|---|---|---|
+| cell_rise | 175 | 6.26% |
+| cell_fall | 175 | 8.52% |
+| rise_transition | 175 | 7.55% |
+| fall_transition | 175 | 5.38% |
+| all | 700 | 6.71% (bound 25%) |
+
+![Error against the kit's tables per arc class](reference_tt_025C_1v80.png)
+
+The tail of cell_fall near -80% lies where the kit's delay is close to zero (small load, slow input), so a small difference in ps is a large one in percent.
 
 ## Not built yet
 
