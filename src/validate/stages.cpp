@@ -56,8 +56,6 @@ struct ArcKey {
 std::string lecture_g(const std::string& cell, std::size_t inputs) {
     auto kind = cell.substr(cell.find("__") + 2);
     auto type = kind.substr(0, kind.find_last_of('_'));
-    std::ostringstream text;
-    text << std::setprecision(3);
     if (type == "inv") return "1 (inverter)";
     if (type.rfind("nand", 0) == 0) return std::to_string(inputs + 2) + "/3 (NAND)";
     if (type.rfind("nor", 0) == 0) return std::to_string(2 * inputs + 1) + "/3 (NOR)";
