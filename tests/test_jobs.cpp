@@ -6,6 +6,7 @@
 
 #include <fstream>
 #include <iostream>
+#include <sstream>
 
 namespace fs = std::filesystem;
 using namespace opcorner::bench;
@@ -31,11 +32,11 @@ std::string failure(const std::vector<JobSpec>& jobs, int parallel) {
     return "";
 }
 
-std::string read_text(const fs::path& path) {
-    std::ifstream file(path);
-    std::string text;
-    std::getline(file, text);
-    return text;
+std::string first_line(const fs::path& path) {
+    std::istringstream text(read_text(path));
+    std::string line;
+    std::getline(text, line);
+    return line;
 }
 
 }  // namespace
@@ -45,8 +46,8 @@ TEST(Jobs, SuccessfulJobsReturn) {
     std::vector<JobSpec> jobs{scratch.job("first", "echo ok"), scratch.job("second", "pwd -P")};
     std::cout << "two jobs, one printing ok and one its folder" << std::endl;
     EXPECT_NO_THROW(run_jobs(jobs, 2));
-    EXPECT_EQ(read_text(scratch.path / "first" / "job.log"), "ok");
-    EXPECT_EQ(read_text(scratch.path / "second" / "job.log"), fs::canonical(scratch.path / "second").string());
+    EXPECT_EQ(first_line(scratch.path / "first" / "job.log"), "ok");
+    EXPECT_EQ(first_line(scratch.path / "second" / "job.log"), fs::canonical(scratch.path / "second").string());
 
     std::cout << "one at a time" << std::endl;
     EXPECT_NO_THROW(run_jobs(jobs, 1));

@@ -1,5 +1,6 @@
 // Pin capacitance cross-check of the committed Liberty
 #include "measure/waveform.h"
+#include "scratch.h"
 #include "spice/session.h"
 
 #include <gtest/gtest.h>
@@ -12,7 +13,6 @@
 #include <regex>
 #include <sstream>
 
-namespace fs = std::filesystem;
 using namespace opcorner;
 using measure::Edge;
 
@@ -26,14 +26,6 @@ fs::path pdk_root() {
     const char* value = std::getenv("PDK_ROOT");
     if (!value || !*value) throw std::runtime_error("PDK_ROOT is not set");
     return value;
-}
-
-std::string read_text(const fs::path& path) {
-    std::ifstream file(path);
-    if (!file) throw std::runtime_error("cannot read " + path.string());
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
 }
 
 // First number after the pattern, searched from offset
@@ -93,6 +85,18 @@ std::string inverter(const std::string& instance, const std::string& input, cons
     return instance + " " + input + " vgnd vgnd vpwr vpwr " + output + " " + cell + "\n";
 }
 
+// Title, models, options, the inv_2 subcircuit and the supplies
+std::string deck_header(const fs::path& root, const std::string& title, double vdd) {
+    std::ostringstream text;
+    text << "* " << title << "\n"
+         << ".lib \"" << (root / "sky130A/libs.tech/combined/sky130.lib.spice").string() << "\" tt\n"
+         << ".temp 25\n"
+         << ".options reltol=1e-5 abstol=1e-14 vntol=1e-7 trtol=1\n"
+         << subcircuit(root / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice", cell)
+         << "vvpwr vpwr 0 " << vdd << "\nvvgnd vgnd 0 0\n";
+    return text.str();
+}
+
 double relative(double value, double reference) { return std::fabs(value - reference) / std::fabs(reference); }
 
 }  // namespace
@@ -114,13 +118,7 @@ TEST(PinCapacitance, Inv2MatchesFanoutOfFour) {
     const double rise_start = 50 * ps, fall_start = rise_start + 2500 * ps, stop = 5500 * ps;
     std::ostringstream deck;
     deck.precision(9);
-    deck << "* inv_2 pin capacitance cross-check\n"
-         << ".lib \"" << (root / "sky130A/libs.tech/combined/sky130.lib.spice").string() << "\" tt\n"
-         << ".temp 25\n"
-         << ".options reltol=1e-5 abstol=1e-14 vntol=1e-7 trtol=1\n"
-         << subcircuit(root / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice", cell)
-         << "vvpwr vpwr 0 " << vdd << "\n"
-         << "vvgnd vgnd 0 0\n"
+    deck << deck_header(root, "inv_2 pin capacitance cross-check", vdd)
          << "vin in vgnd pulse(0 " << vdd << " " << rise_start << " " << ramp << " " << ramp << " "
          << fall_start - rise_start - ramp << " 20e-9)\n";
 
@@ -188,12 +186,7 @@ TEST(PinCapacitance, ReferenceSlewIsItsOwnFixedPoint) {
     const double vdd = 1.8, rise_start = 50 * ps, fall_start = rise_start + 2500 * ps, stop = 5500 * ps;
     std::ostringstream deck;
     deck.precision(9);
-    deck << "* inv_2 reference slew cross-check\n"
-         << ".lib \"" << (root / "sky130A/libs.tech/combined/sky130.lib.spice").string() << "\" tt\n"
-         << ".temp 25\n"
-         << ".options reltol=1e-5 abstol=1e-14 vntol=1e-7 trtol=1\n"
-         << subcircuit(root / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice", cell)
-         << "vvpwr vpwr 0 " << vdd << "\nvvgnd vgnd 0 0\n";
+    deck << deck_header(root, "inv_2 reference slew cross-check", vdd);
     for (int bench = 1; bench <= 2; ++bench) {
         double ramp = bench * s_ref * ps / 0.6;
         auto in = "in" + std::to_string(bench), out = "y" + std::to_string(bench);

@@ -18,14 +18,6 @@ const std::string header = "kind,set,pin,output,side,input_edge,output_edge,slew
 
 fs::path repository_config() { return fs::path(OPCORNER_SOURCE_DIR) / "config" / "opcorner.toml"; }
 
-std::string read_text(const fs::path& path) {
-    std::ifstream file(path);
-    if (!file) throw std::runtime_error("cannot read " + path.string());
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
 // Replaces the whole line that starts with key
 std::string replace_line(const std::string& text, const std::string& key, const std::string& line) {
     std::istringstream in(text);
