@@ -159,32 +159,29 @@ TEST(Spice, CacheStoresAndFinds) {
     EXPECT_FALSE(cache.find(sha256_hex("other")).has_value());
 }
 
-TEST(Spice, CacheRejectsGarbledEntry) {
+// Writes one cache entry by hand and reports whether the cache takes it
+bool cache_takes(const std::string& text) {
     Scratch scratch("spice");
     Cache cache(scratch.path / "cache");
     const auto key = sha256_hex("point");
-    auto entry = scratch.path / "cache" / key.substr(0, 2) / key;
-    fs::create_directories(entry.parent_path());
+    scratch.write("cache/" + key.substr(0, 2) + "/" + key, text);
+    return cache.find(key).has_value();
+}
 
+TEST(Spice, CacheRejectsGarbledEntry) {
+    std::cout << "a well-formed entry is taken" << std::endl;
+    EXPECT_TRUE(cache_takes("delay_y1_rise 1e-11\n"));
     std::cout << "name followed by a word" << std::endl;
-    std::ofstream(entry) << "delay_y1_rise abc\n";
-    EXPECT_FALSE(cache.find(key).has_value());
+    EXPECT_FALSE(cache_takes("delay_y1_rise abc\n"));
 }
 
 TEST(Spice, CacheRejectsTruncatedEntry) {
-    Scratch scratch("spice");
-    Cache cache(scratch.path / "cache");
-    const auto key = sha256_hex("point");
-    auto entry = scratch.path / "cache" / key.substr(0, 2) / key;
-    fs::create_directories(entry.parent_path());
-
     std::cout << "name with no number at the end" << std::endl;
-    std::ofstream(entry) << "delay_y1_rise 1e-11\nslew_y1_rise\n";
-    EXPECT_FALSE(cache.find(key).has_value());
-
+    EXPECT_FALSE(cache_takes("delay_y1_rise 1e-11\nslew_y1_rise\n"));
     std::cout << "number with a trailing word" << std::endl;
-    std::ofstream(entry) << "delay_y1_rise 1e-11x\n";
-    EXPECT_FALSE(cache.find(key).has_value());
+    EXPECT_FALSE(cache_takes("delay_y1_rise 1e-11x\n"));
+    std::cout << "empty entry" << std::endl;
+    EXPECT_FALSE(cache_takes(""));
 }
 
 // libngspice session: every TEST runs in its own process and loads one circuit
