@@ -10,9 +10,5 @@ vvgnd vgnd 0 0
 {sweep_sources}
 {sweep_copies}
 
-* Pin capacitance: each driver loads four copies of the pin, or a capacitor that the search alters
-vcap drive vgnd pulse(0 0 0 1p 1p 1n 2n)
-{pin_benches}
-
 .save {saved}
 .end

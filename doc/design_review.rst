@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 13 come from the review of the plan that preceded design work, in which each fault was shown with a concrete failing case. Findings 14 to 17, 19 and 20 were found while building the first cells, and finding 18 is a case of the second review of the plan. The column "covered by" names the test or run that shows the fix, or the pending row under which the part is still to be built.
+Findings 1 to 13 come from the review of the plan that preceded design work, in which each fault was shown with a concrete failing case. Findings 14 to 17, 19 and 20 were found while building the first cells, and finding 18 is a case of the second review of the plan. Findings 2.1 to 2.8 come from the second review round, which looked for budget and limit failures in the design as changed for the two new corners (tt_025C_1v40 and tt_125C_1v80), with its separate pins job and recounted CI budget. The column "covered by" names the test or run that shows the fix, or the pending row under which the part is still to be built.
 
 .. list-table::
    :header-rows: 1
@@ -112,3 +112,43 @@ Findings 1 to 13 come from the review of the plan that preceded design work, in 
      - minor
      - A search is held once within 0.01 ps and accepted within 0.05 ps (about 0.005 fF per copy, 0.1% of the pin). A search that ends further away still stops the run.
      - unit test ``Search``; every run of ``opcorner run``
+   * - 2.1
+     - The budget for ``opcorner run -j 2`` on six cells at three corners counted 39 model loads and one side state per input. The run has 57 workers and 28 side states per corner (12 of them on a22oi_1), and the combined nand3_1 job scaled by side states and transistors gave at least 33 minutes of characterisation on 2 cores.
+     - serious
+     - The budget is recounted with 57 workers and 28 side states. A nand3_1 transient that holds only the sweep takes 0.6 s against 3.8 s in the combined job, which brings the estimate to about 25 minutes before any cut. No point, side state or check is dropped.
+     - the performance notes; the 2-core CI stage times
+   * - 2.2
+     - The bench of the a22oi_1 pin A1 needs the side state of the pin's slowest arc, which only the capacitor sweep finds, and the sweep needs Cin_cell from the pin benches.
+     - serious
+     - A pins job is split from the capacitor job and measures every side state of every pin. Cin_cell is the mean over the side states, and the written pin capacitance is the one at the pin's slowest arc. The loads of the copies come from a first search with open outputs, so every pin takes a fixed two searches.
+     - unit tests ``Picks``; ``opcorner validate`` reports the spread across side states
+   * - 2.3
+     - Each code fault of ``signoff run`` rebuilt the whole tool in a fresh folder, which took 61 s on 8 cores and up to 4 minutes on 2, with four faults in the run. A fault copy whose build folder is build/ would also lose the cache and characterise every cell again.
+     - serious
+     - A fault build keeps build/cache, builds only the ``opcorner`` target through ccache and reruns one stage. A cached job starts no worker.
+     - the 2-core CI stage times in the performance notes, with a line for every fault copy and for signoff
+   * - 2.4
+     - The nand3_1 job peaked at 247 MB against a budget of 100 MB per worker. Under ``taskset -c 0,1`` a default ``-j`` taken from ``hardware_concurrency()`` would still be 8.
+     - minor
+     - The budget allows 250 MB per worker. The default ``-j`` is the number of CPUs in the process's affinity, and the peak memory of every job is printed.
+     - the per-job table printed by ``opcorner run``; the performance notes
+   * - 2.5
+     - At 1.40 V the three fixed-point iterations for s_ref start from 20 ps about 1.7 times further from the answer than at 1.80 V, so the search can end unconverged.
+     - minor
+     - The starting slew is scaled by 1.80 V over the corner's supply. The iteration count stays fixed, and a search that has not converged fails the run.
+     - reference job at tt_025C_1v40 in CI
+   * - 2.6
+     - The hot corner lies exactly at 125 °C, and a check for a supply above zero admitted 2.5 V on 1.8 V devices.
+     - minor
+     - The kit reader accepts a corner from -40 to 125 °C inclusive with a supply of at most 1.95 V.
+     - unit tests of the kit reader at 125 and 125.5 °C and at -40 and -40.5 °C
+   * - 2.7
+     - The k = 1 points of the fanout job at the ring's fixed-point slew had no source, because the model that predicts that slew is fitted from the same job.
+     - minor
+     - The fanout job finds the slew by simulation, with a fixed number of iterations of the cell at k = 1. The ring-slew points of ``opcorner validate`` then check it.
+     - not built: ``project:fanout_sweep``
+   * - 2.8
+     - Thinning the fanout slews to save time could drop s_ref/8 and s_ref/4, where the ring slews lie, and so undo finding 8.
+     - minor
+     - Thinning keeps s_ref/8 and s_ref/4.
+     - not built: ``project:fanout_sweep``

@@ -113,6 +113,21 @@ TEST(Checks, CapacitanceBothOrders) {
     EXPECT_FALSE(capacitance_misses(4.121, 4.0));
 }
 
+TEST(Checks, CapacitanceBoundTakesReference) {
+    // 0.119 fF apart, inside 3% of 4.0 fF (0.12) but past 3% of 3.881 fF (0.1164)
+    std::cout << "reference 4.0 fF, second 3.881 fF" << std::endl;
+    EXPECT_FALSE(capacitance_misses(4.0, 3.881));
+
+    std::cout << "reference 3.881 fF, second 4.0 fF" << std::endl;
+    EXPECT_TRUE(capacitance_misses(3.881, 4.0));
+
+    std::cout << "reference 3.881 fF, second just inside 0.1164 fF above and below" << std::endl;
+    EXPECT_FALSE(capacitance_misses(3.881, 3.881 + 0.116));
+    EXPECT_FALSE(capacitance_misses(3.881, 3.881 - 0.116));
+    EXPECT_TRUE(capacitance_misses(3.881, 3.881 + 0.117));
+    EXPECT_TRUE(capacitance_misses(3.881, 3.881 - 0.117));
+}
+
 TEST(Checks, CapacitanceRejectsBadValues) {
     const double nan = std::numeric_limits<double>::quiet_NaN();
     for (double bad : {0.0, -1.0, nan, std::numeric_limits<double>::infinity()}) {
@@ -202,4 +217,21 @@ TEST(Checks, StepsRejectRecordsAtOtherPoints) {
     std::cout << "same pin, other slew" << std::endl;
     std::vector<Record> other_slew{delay_record("A", 100, 4, 30), delay_record("A", 50, 8, 40)};
     EXPECT_THROW(compare_steps(other_slew, fine), std::runtime_error);
+}
+
+TEST(Checks, ChargeFactorBothSides) {
+    // 1.35 times 3.0 fF is 4.05 fF, and 3.0 / 1.35 is 2.2222 fF
+    std::cout << "capacitance above the charge" << std::endl;
+    EXPECT_TRUE(within_charge_factor(4.049, 3.0));
+    EXPECT_FALSE(within_charge_factor(4.051, 3.0));
+
+    std::cout << "capacitance below the charge" << std::endl;
+    EXPECT_TRUE(within_charge_factor(2.223, 3.0));
+    EXPECT_FALSE(within_charge_factor(2.222, 3.0));
+
+    std::cout << "non-positive or non-finite values" << std::endl;
+    EXPECT_THROW(within_charge_factor(0, 3.0), std::invalid_argument);
+    EXPECT_THROW(within_charge_factor(3.0, -1), std::invalid_argument);
+    EXPECT_THROW(within_charge_factor(std::nan(""), 3.0), std::invalid_argument);
+    EXPECT_THROW(within_charge_factor(3.0, INFINITY), std::invalid_argument);
 }

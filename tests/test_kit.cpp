@@ -4,6 +4,7 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cstdlib>
 #include <fstream>
 #include <functional>
@@ -70,6 +71,16 @@ LibertyHeader read_variant(const Scratch& scratch, const std::string& text) {
 }
 
 Kit open_scratch(const Scratch& scratch) { return open_kit(scratch.path, "sky130A", library); }
+
+// Corner as the configuration gives it
+Corner configured(const std::string& name, const std::string& process, double voltage, double temperature) {
+    Corner corner;
+    corner.name = name;
+    corner.process = process;
+    corner.voltage = voltage;
+    corner.temperature = temperature;
+    return corner;
+}
 
 }  // namespace
 
@@ -399,4 +410,119 @@ TEST(KitCell, RejectsBrokenViews) {
     std::cout << "[kit] missing LEF\n";
     fs::remove(kit.lef());
     expect_error([&] { read_cell(kit, library + "__inv_1"); }, {"LEF"});
+}
+
+TEST(KitModels, ListsSections) {
+    const Kit kit = open_kit(pdk_root(), "sky130A", library);
+    std::cout << "[kit] sections of " << kit.model_library() << "\n";
+    const std::vector<std::string> sections = model_sections(kit.model_library());
+    std::cout << "  " << sections.size() << " sections\n";
+    ASSERT_FALSE(sections.empty());
+    EXPECT_EQ(sections.front(), "tt");
+    for (const char* process : {"ss", "ff", "sf", "fs"})
+        EXPECT_NE(std::find(sections.begin(), sections.end(), process), sections.end()) << process;
+
+    std::cout << "[kit] missing model library\n";
+    expect_error([] { model_sections(cases() / "absent.lib.spice"); }, {"absent.lib.spice"});
+
+    Scratch scratch("kit");
+    std::cout << "[kit] comments, upper case and an included library\n";
+    const fs::path mixed = scratch.write("mixed.lib.spice",
+                                         "* .lib commented\n.LIB ss $ slow\n.lib \"other.lib.spice\" tt\n.endl ss\n\n"
+                                         ".lib ff\n.endl\n");
+    EXPECT_EQ(model_sections(mixed), (std::vector<std::string>{"ss", "ff"}));
+
+    const std::vector<std::pair<std::string, std::vector<std::string>>> garbled{
+        {".lib tt\n.param corner_factor=1\n", {"section tt", "not closed"}},
+        {".param corner_factor=1\n.endl tt\n", {"line 2", "outside a section"}},
+        {".lib tt\n.lib ss\n.endl ss\n.endl tt\n", {"line 2", "inside section tt"}},
+        {".lib tt\n.endl ss\n", {"line 2", "closes section tt"}},
+        {".lib tt\n.endl tt\n.lib tt\n.endl tt\n", {"line 3", "twice"}},
+        {".lib \"other.lib.spice\" tt\n", {"no .lib section"}},
+        {"", {"no .lib section"}}};
+    for (const auto& [text, parts] : garbled) {
+        std::cout << "[kit] garbled model library, expecting '" << parts.back() << "'\n";
+        expect_error([&] { model_sections(scratch.write("garbled.lib.spice", text)); }, parts);
+    }
+}
+
+TEST(KitCheck, SupplyLimits) {
+    const Kit kit = open_kit(pdk_root(), "sky130A", library);
+
+    std::cout << "[kit] new corner at 1.95 V\n";
+    EXPECT_NO_THROW(check_corner(kit, configured("tt_025C_1v95", "tt", 1.95, 25), true));
+
+    std::cout << "[kit] new corner at 1.96 V\n";
+    expect_error([&] { check_corner(kit, configured("tt_025C_1v96", "tt", 1.96, 25), true); },
+                 {"tt_025C_1v96", "1.96 V", "1.95 V"});
+
+    std::cout << "[kit] new corner at 0 V\n";
+    expect_error([&] { check_corner(kit, configured("tt_025C_0v00", "tt", 0, 25), true); },
+                 {"tt_025C_0v00", "not above 0 V"});
+}
+
+TEST(KitCheck, TemperatureLimits) {
+    const Kit kit = open_kit(pdk_root(), "sky130A", library);
+
+    std::cout << "[kit] new corner at 125 C\n";
+    EXPECT_NO_THROW(check_corner(kit, configured("tt_125C_1v80", "tt", 1.8, 125), true));
+
+    std::cout << "[kit] new corner at 125.5 C\n";
+    expect_error([&] { check_corner(kit, configured("tt_125C_1v80", "tt", 1.8, 125.5), true); },
+                 {"tt_125C_1v80", "125.5 C", "-40 to 125 C"});
+
+    std::cout << "[kit] new corner at -40 C\n";
+    EXPECT_NO_THROW(check_corner(kit, configured("tt_n40C_1v80", "tt", 1.8, -40), true));
+
+    std::cout << "[kit] new corner at -40.5 C\n";
+    expect_error([&] { check_corner(kit, configured("tt_n40C_1v80", "tt", 1.8, -40.5), true); },
+                 {"tt_n40C_1v80", "-40.5 C", "-40 to 125 C"});
+}
+
+TEST(KitCheck, RejectsUnknownProcess) {
+    const Kit kit = open_kit(pdk_root(), "sky130A", library);
+    std::cout << "[kit] new corner of process nokit\n";
+    expect_error([&] { check_corner(kit, configured("nokit_025C_1v80", "nokit", 1.8, 25), true); },
+                 {"nokit_025C_1v80", "process nokit", "sky130.lib.spice"});
+}
+
+TEST(KitCheck, ComparesWithShippedCorners) {
+    const Kit kit = open_kit(pdk_root(), "sky130A", library);
+
+    std::cout << "[kit] new corner at the values of tt_100C_1v80\n";
+    expect_error([&] { check_corner(kit, configured("tt_hot_1v80", "tt", 1.8, 100), true); },
+                 {"tt_hot_1v80", "__tt_100C_1v80.lib"});
+    expect_error([&] { check_corner(kit, configured("tt_hot_1v80", "tt", 1.8, 100 + 5e-10), true); },
+                 {"tt_hot_1v80", "__tt_100C_1v80.lib"});
+
+    std::cout << "[kit] new corner 1e-6 C away from tt_100C_1v80\n";
+    EXPECT_NO_THROW(check_corner(kit, configured("tt_hot_1v80", "tt", 1.8, 100 + 1e-6), true));
+
+    std::cout << "[kit] new corner under the name of a shipped one\n";
+    expect_error([&] { check_corner(kit, configured("tt_100C_1v80", "tt", 1.4, 100), true); },
+                 {"tt_100C_1v80", "__tt_100C_1v80.lib"});
+
+    std::cout << "[kit] shipped corner that the kit does not ship\n";
+    expect_error([&] { check_corner(kit, configured("tt_025C_1v40", "tt", 1.4, 25), false); },
+                 {"tt_025C_1v40", "no Liberty file", "tt, 1.4 V, 25 C"});
+
+    std::cout << "[kit] shipped corner at other values than its file\n";
+    expect_error([&] { check_corner(kit, configured("tt_025C_1v80", "tt", 1.7, 25), false); },
+                 {"tt_025C_1v80", "__tt_025C_1v80.lib", "tt, 1.8 V, 25 C"});
+
+    std::cout << "[kit] shipped corner under another name\n";
+    expect_error([&] { check_corner(kit, configured("typical", "tt", 1.8, 25), false); },
+                 {"typical", "__tt_025C_1v80.lib"});
+}
+
+TEST(KitCheck, PassesConfiguredCorners) {
+    const Kit kit = open_kit(pdk_root(), "sky130A", library);
+    const std::vector<std::pair<Corner, bool>> corners{{configured("tt_025C_1v80", "tt", 1.80, 25), false},
+                                                       {configured("tt_025C_1v40", "tt", 1.40, 25), true},
+                                                       {configured("tt_125C_1v80", "tt", 1.80, 125), true}};
+    for (const auto& [corner, is_new] : corners) {
+        std::cout << "[kit] " << corner.name << " configured as " << (is_new ? "new" : "shipped") << "\n";
+        EXPECT_NO_THROW(check_corner(kit, corner, is_new));
+        EXPECT_EQ(corner_status(kit, corner), is_new ? "new" : "shipped");
+    }
 }

@@ -3,6 +3,7 @@
 
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <iostream>
 
 using namespace opcorner::measure;
@@ -20,24 +21,58 @@ Levels supply(double vdd) {
 }  // namespace
 
 TEST(Measure, CrossingInterpolatesOnRamp) {
-    std::cout << "rising ramp 0, 0.4, 1.2 V at 0, 10, 20 ps" << std::endl;
+    std::cout << "straight ramp 0, 0.6, 1.2 V at 0, 10, 20 ps" << std::endl;
     const std::vector<double> time{0, 10 * ps, 20 * ps};
-    const std::vector<double> rising{0, 0.4, 1.2};
-    EXPECT_NEAR(crossing(time, rising, 0.2, Edge::rise), 5 * ps, 1e-18);
-    EXPECT_NEAR(crossing(time, rising, 0.6, Edge::rise), 12.5 * ps, 1e-18);
+    EXPECT_NEAR(crossing(time, {0, 0.6, 1.2}, 0.2, Edge::rise), 10.0 / 3 * ps, 1e-18);
+    EXPECT_NEAR(crossing(time, {1.2, 0.6, 0}, 0.9, Edge::fall), 5 * ps, 1e-18);
 
-    std::cout << "falling ramp 1.2, 0.8, 0 V" << std::endl;
+    // The parabola through 0, 0.4 and 1.2 V is 0.002 t^2 + 0.02 t (t in ps), which crosses
+    // 0.2 V at 5 (sqrt 5 - 1) = 6.1803 ps and 0.6 V at 5 (sqrt 13 - 3) = 13.0278 ps
+    std::cout << "bending ramp 0, 0.4, 1.2 V at 0, 10, 20 ps" << std::endl;
+    const std::vector<double> rising{0, 0.4, 1.2};
+    EXPECT_NEAR(crossing(time, rising, 0.2, Edge::rise), 6.18034 * ps, 1e-17);
+    EXPECT_NEAR(crossing(time, rising, 0.6, Edge::rise), 13.02776 * ps, 1e-17);
+
+    std::cout << "falling mirror 1.2, 0.8, 0 V" << std::endl;
     const std::vector<double> falling{1.2, 0.8, 0};
-    EXPECT_NEAR(crossing(time, falling, 1.0, Edge::fall), 5 * ps, 1e-18);
-    EXPECT_NEAR(crossing(time, falling, 0.6, Edge::fall), 12.5 * ps, 1e-18);
+    EXPECT_NEAR(crossing(time, falling, 1.0, Edge::fall), 6.18034 * ps, 1e-17);
+    EXPECT_NEAR(crossing(time, falling, 0.6, Edge::fall), 13.02776 * ps, 1e-17);
+
+    std::cout << "two samples only: a straight line" << std::endl;
+    EXPECT_NEAR(crossing({0, 10 * ps}, {0, 1.0}, 0.3, Edge::rise), 3 * ps, 1e-18);
 
     std::cout << "a rising ramp has no fall crossing" << std::endl;
     EXPECT_THROW(crossing(time, rising, 0.6, Edge::fall), MeasureError);
 }
 
+TEST(Measure, CrossingFollowsCurvedEdge) {
+    // 1 - exp(-(t - 8 ps) / 10 ps) sampled as ngspice does after a source corner: small steps
+    // that double up to 4 ps. A straight line between samples errs by 0.12 ps at 50%.
+    std::cout << "exponential edge at growing steps" << std::endl;
+    const std::vector<double> time_ps{0, 4, 8, 8.25, 8.75, 9.75, 11.75, 15.75, 19.75, 23.75, 27.75};
+    std::vector<double> time, value;
+    for (double t : time_ps) {
+        time.push_back(t * ps);
+        value.push_back(t < 8 ? 0 : 1 - std::exp(-(t - 8) / 10));
+    }
+    for (double level : {0.2, 0.5, 0.8}) {
+        double exact = (8 - 10 * std::log(1 - level)) * ps;
+        double found = crossing(time, value, level, Edge::rise);
+        std::cout << "  " << level << " V: " << found / ps << " ps against " << exact / ps << " ps" << std::endl;
+        EXPECT_NEAR(found, exact, 0.04 * ps);
+        EXPECT_NEAR(crossing(time, value, level, Edge::rise, 9 * ps), exact, 0.04 * ps);
+    }
+
+    std::cout << "the same edge falling" << std::endl;
+    std::vector<double> falling;
+    for (double v : value) falling.push_back(1 - v);
+    EXPECT_NEAR(crossing(time, falling, 0.5, Edge::fall), (8 + 10 * std::log(2)) * ps, 0.04 * ps);
+}
+
 TEST(Measure, CrossingStartSkipsEarlierEdge) {
     const std::vector<double> time{0, 10 * ps, 20 * ps, 30 * ps, 40 * ps};
     const std::vector<double> value{0, 1, 0, 1, 0};
+    // The samples turn back at every corner, so each crossing keeps the straight line
     std::cout << "two rising edges, first found from 0, second from 15 ps" << std::endl;
     EXPECT_NEAR(crossing(time, value, 0.5, Edge::rise), 5 * ps, 1e-18);
     EXPECT_NEAR(crossing(time, value, 0.5, Edge::rise, 15 * ps), 25 * ps, 1e-18);

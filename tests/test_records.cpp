@@ -8,6 +8,7 @@
 #include <fstream>
 #include <iostream>
 #include <sstream>
+#include <utility>
 
 namespace fs = std::filesystem;
 using namespace opcorner::bench;
@@ -33,6 +34,41 @@ std::string replace_line(const std::string& text, const std::string& key, const 
     }
     if (!found) throw std::runtime_error("configuration has no line starting with " + key);
     return out;
+}
+
+// Replaces every [[corner]] table with the given ones
+std::string replace_corners(const std::string& text, const std::string& corners) {
+    std::istringstream in(text);
+    std::string out;
+    bool inside = false, placed = false;
+    for (std::string current; std::getline(in, current);) {
+        if (current.rfind("[[corner]]", 0) == 0) {
+            inside = true;
+            if (!placed) out += corners;
+            placed = true;
+            continue;
+        }
+        if (current.rfind("[", 0) == 0) inside = false;
+        if (!inside) out += current + "\n";
+    }
+    if (!placed) throw std::runtime_error("configuration has no [[corner]] table");
+    return out;
+}
+
+std::string corner_table(const std::string& name, const std::string& kind_line) {
+    return "[[corner]]\nname = \"" + name + "\"\nprocess = \"tt\"\nvdd = 1.40\ntemperature = 25\n" + kind_line +
+           "\nrole = \"low supply\"\n\n";
+}
+
+// Expect a ConfigError whose message names the corner
+void expect_corner_error(const fs::path& path, const std::string& corner) {
+    try {
+        read_config(path);
+        ADD_FAILURE() << "no ConfigError thrown";
+    } catch (const ConfigError& error) {
+        std::cout << "  error: " << error.what() << std::endl;
+        EXPECT_NE(std::string(error.what()).find("corner " + corner), std::string::npos);
+    }
 }
 
 }  // namespace
@@ -87,16 +123,90 @@ TEST(Records, GarbledFilesThrow) {
     }
 }
 
+TEST(Records, RowsWithExtraFieldsThrow) {
+    Scratch scratch("records");
+    std::cout << "row with 11 fields" << std::endl;
+    auto path = scratch.write("long.csv", header + "\ndelay,grid,A,Y,,rise,fall,71.92,14.1,23.4,5\n");
+    EXPECT_THROW(read_records(path), std::runtime_error);
+
+    std::cout << "row with a trailing comma" << std::endl;
+    path = scratch.write("trailing.csv", header + "\ndelay,grid,A,Y,,rise,fall,71.92,14.1,23.4,\n");
+    EXPECT_THROW(read_records(path), std::runtime_error);
+
+    std::cout << "unquoted side state A=1,B=0" << std::endl;
+    path = scratch.write("side.csv", header + "\ndelay,grid,A,Y,A=1,B=0,rise,fall,71.92,14.1,23.4\n");
+    EXPECT_THROW(read_records(path), std::runtime_error);
+}
+
+TEST(Records, LabelsWithSeparatorsThrow) {
+    Scratch scratch("records");
+    const Record good{"delay", "grid", "A", "Y", "B=1", "rise", "fall", 71.92, 14.125, 23.5};
+
+    std::cout << "side state A=1,B=0 in the second record" << std::endl;
+    auto bad = good;
+    bad.side = "A=1,B=0";
+    const auto fresh = scratch.path / "fresh" / "measurements.csv";
+    try {
+        write_records(fresh, {good, bad});
+        ADD_FAILURE() << "write_records accepted a comma in the side field";
+    } catch (const std::runtime_error& error) {
+        const std::string message = error.what();
+        std::cout << "  " << message << std::endl;
+        EXPECT_NE(message.find("side field"), std::string::npos);
+        EXPECT_NE(message.find("record 2"), std::string::npos);
+        EXPECT_NE(message.find("A=1,B=0"), std::string::npos);
+    }
+    EXPECT_FALSE(fs::exists(fresh));
+
+    std::cout << "earlier file left as it was" << std::endl;
+    const auto earlier = scratch.path / "earlier" / "measurements.csv";
+    write_records(earlier, {good});
+    const auto before = read_text(earlier);
+    EXPECT_THROW(write_records(earlier, {bad}), std::runtime_error);
+    EXPECT_EQ(read_text(earlier), before);
+
+    std::cout << "comma, quote and line breaks in every label" << std::endl;
+    const std::pair<const char*, std::string Record::*> labels[] = {
+        {"kind", &Record::kind},     {"set", &Record::set},   {"pin", &Record::pin},
+        {"output", &Record::output}, {"side", &Record::side}, {"input_edge", &Record::input_edge},
+        {"output_edge", &Record::output_edge},
+    };
+    for (const auto& [name, member] : labels) {
+        for (const char* text : {"a,b", "a\"b", "a\nb", "a\rb", ","}) {
+            auto record = good;
+            record.*member = text;
+            try {
+                write_records(fresh, {record});
+                ADD_FAILURE() << "write_records accepted the " << name << " field";
+            } catch (const std::runtime_error& error) {
+                EXPECT_NE(std::string(error.what()).find(std::string(name) + " field"), std::string::npos)
+                    << error.what();
+            }
+        }
+    }
+    EXPECT_FALSE(fs::exists(fresh));
+}
+
 // Run configuration
 
 TEST(Records, RepositoryConfig) {
     std::cout << "reading " << repository_config().filename().string() << std::endl;
     auto config = read_config(repository_config());
-    const auto& corner = config.corner("tt_025C_1v80");
-    std::cout << "corner " << corner.name << " at " << corner.vdd << " V" << std::endl;
-    EXPECT_DOUBLE_EQ(corner.vdd, 1.8);
-    EXPECT_EQ(corner.process, "tt");
-    EXPECT_DOUBLE_EQ(corner.temperature, 25);
+    const std::vector<CornerSpec> expected{{"tt_025C_1v80", "tt", "", 1.80, 25, "shipped"},
+                                           {"tt_025C_1v40", "tt", "", 1.40, 25, "new"},
+                                           {"tt_125C_1v80", "tt", "", 1.80, 125, "new"}};
+    ASSERT_EQ(config.corners.size(), expected.size());
+    for (std::size_t i = 0; i < expected.size(); ++i) {
+        const auto& corner = config.corners[i];
+        std::cout << "corner " << corner.name << " at " << corner.vdd << " V, " << corner.temperature << " C, "
+                  << corner.kind << std::endl;
+        EXPECT_EQ(corner.name, expected[i].name);
+        EXPECT_EQ(corner.process, expected[i].process);
+        EXPECT_DOUBLE_EQ(corner.vdd, expected[i].vdd);
+        EXPECT_DOUBLE_EQ(corner.temperature, expected[i].temperature);
+        EXPECT_EQ(corner.kind, expected[i].kind) << corner.name;
+    }
+    EXPECT_EQ(&config.corner("tt_125C_1v80"), &config.corners[2]);
 
     std::cout << "unknown corner nokit_corner" << std::endl;
     EXPECT_THROW(config.corner("nokit_corner"), ConfigError);
@@ -123,6 +233,26 @@ TEST(Records, BrokenConfigsThrow) {
     std::cout << "negative effort" << std::endl;
     path = scratch.write("negative.toml", replace_line(text, "effort", "effort = [-0.25, 0.5, 1]"));
     EXPECT_THROW(read_config(path), ConfigError);
+
+    std::cout << "corner kinds shipped and new" << std::endl;
+    path = scratch.write("kinds.toml", replace_corners(text, corner_table("tt_025C_1v80", "kind = \"shipped\"") +
+                                                             corner_table("tt_025C_1v40", "kind = \"new\"")));
+    const auto kinds = read_config(path);
+    ASSERT_EQ(kinds.corners.size(), 2u);
+    EXPECT_EQ(kinds.corners[0].kind, "shipped");
+    EXPECT_EQ(kinds.corners[1].kind, "new");
+
+    std::cout << "corner without a kind" << std::endl;
+    path = scratch.write("no_kind.toml", replace_corners(text, corner_table("tt_025C_1v80", "kind = \"shipped\"") +
+                                                               corner_table("tt_025C_1v40", "")));
+    expect_corner_error(path, "tt_025C_1v40");
+
+    for (const char* kind : {"\"New\"", "\"unshipped\"", "\"\"", "1"}) {
+        std::cout << "corner of kind " << kind << std::endl;
+        const std::string table = corner_table("tt_025C_1v40", "kind = " + std::string(kind));
+        path = scratch.write("wrong_kind.toml", replace_corners(text, table));
+        expect_corner_error(path, "tt_025C_1v40");
+    }
 
     std::cout << "text that is not TOML" << std::endl;
     path = scratch.write("garbled.toml", "[kit\nvariant = = sky130A\n");

@@ -258,3 +258,11 @@ TEST(Spice, SessionSecondLoadThrows) {
     std::cout << "second load into the same session" << std::endl;
     EXPECT_THROW(session.load(rc_deck), SpiceError);
 }
+
+TEST(Spice, ReachedStopAllowsAThousandthOfTheStep) {
+    std::cout << "[spice] stop time within a thousandth of the maximum step" << std::endl;
+    EXPECT_TRUE(reached_stop(5e-9, 5e-9, 4e-12));
+    EXPECT_TRUE(reached_stop(5e-9 - 3.9e-15, 5e-9, 4e-12));
+    EXPECT_FALSE(reached_stop(5e-9 - 4.1e-15, 5e-9, 4e-12));
+    EXPECT_FALSE(reached_stop(2.5e-9, 5e-9, 4e-12));
+}

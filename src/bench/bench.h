@@ -13,6 +13,7 @@
 #include "bench/config.h"
 #include "bench/records.h"
 #include "kit/kit.h"
+#include "kit/logic.h"
 #include "measure/waveform.h"
 #include "spice/cache.h"
 #include "spice/session.h"
@@ -29,11 +30,20 @@ struct Probe {
     std::string text() const;
 };
 
+// Part of every cached point's key; raise it when the way a figure is measured from the
+// waveforms changes, so that no figure of the old method is reused (2: crossings by parabola)
+constexpr int kMeasureRevision = 2;
+
 // Input pulse of one point: rises at start, falls after settling
 struct Pulse {
     double slew_ps = 0;
     double rise_start = 0, fall_start = 0, stop = 0, max_step = 0;  // s
     double rise_ramp = 0, fall_ramp = 0;                              // s
+};
+
+// A point that a cache-only worker would have to simulate
+struct CacheMiss : std::runtime_error {
+    using std::runtime_error::runtime_error;
 };
 
 class Worker {
@@ -47,7 +57,8 @@ public:
     std::filesystem::path project() const { return std::filesystem::absolute(config_.file).parent_path().parent_path(); }
     std::filesystem::path run_folder(const std::string& cell, const std::string& job) const;
 
-    Pulse pulse(double slew_ps) const;
+    // Input pulse whose edges are held apart by the configured settle time, or by settle_ps
+    Pulse pulse(double slew_ps, double settle_ps = 0) const;
     std::string pulse_alter(const std::string& source, const Pulse& pulse) const;
     std::string level_alter(const std::string& source, double volts) const;
 
@@ -60,7 +71,12 @@ public:
     std::map<std::string, std::string> deck_values(const std::vector<std::string>& subcircuit_cells) const;
     kit::CellView cell(const std::string& name) const;
 
-    int simulated = 0, cached = 0;
+    // Counts and times of this worker's runs; with cache_only set, a miss throws CacheMiss
+    // before any circuit is loaded
+    bool cache_only = false;
+    int simulated = 0, cached = 0, transients = 0;
+    double transient_seconds = 0, load_seconds = 0;
+    void write_stats(const std::filesystem::path& path) const;
 
 private:
     void ensure_loaded(const std::string& deck);
@@ -78,11 +94,28 @@ private:
 // Instance line of a kit cell with its signal pins on the given nodes and its supplies on the rails
 std::string instance(const std::string& name, const kit::CellView& cell, const std::map<std::string, std::string>& nodes);
 
-// Reference slew s_ref in ps from the driver's fanout-of-four fixed point
+// Reference slew s_ref in ps from the driver's fanout-of-four fixed point, started from
+// reference.start_ps at kNominalSupply and scaled by kNominalSupply over the corner's supply
+constexpr double kNominalSupply = 1.80;
 double run_reference(Worker& worker);
+// True when the last fixed-point step is within 1% of s_ref or 0.2 ps
+bool reference_converged(double s_ref_ps, double residual_ps);
 double read_reference(const std::filesystem::path& build, const std::string& corner);
 
-// Truth table, pin capacitance, capacitor sweep and unseen points of one cell
+// What the pins job found: function, side states and the mean input capacitance
+struct PinFacts {
+    std::string cell, output, function, netlist;
+    std::vector<std::string> inputs;
+    kit::TruthTable table;
+    double cin_cell_ff = 0, area_um2 = 0;
+};
+void write_pin_facts(const std::filesystem::path& path, const PinFacts& facts);
+PinFacts read_pin_facts(const std::filesystem::path& path);  // throws when missing or garbled
+
+// Truth table and pin capacitance of every side state of every pin, with both drivers
+PinFacts run_pins(Worker& worker, const std::string& cell, double s_ref_ps);
+
+// Capacitor sweep and unseen points of every side state; reads the pins job's facts
 void run_capacitor(Worker& worker, const std::string& cell, double s_ref_ps);
 
 }  // namespace opcorner::bench

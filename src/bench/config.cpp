@@ -62,6 +62,15 @@ Config read_config(const std::filesystem::path& file) {
         spec.vdd = required<double>(node["vdd"], "corner.vdd");
         spec.temperature = required<double>(node["temperature"], "corner.temperature");
         spec.role = node["role"].value_or<std::string>("");
+
+        // Read the kind, which the kit reader checks against the shipped corners
+        const std::string where = "corner " + spec.name + " in " + file.string();
+        if (!node["kind"]) throw ConfigError(where + " has no kind (\"shipped\" or \"new\")");
+        const auto kind = node["kind"].value<std::string>();
+        if (!kind || (*kind != "shipped" && *kind != "new"))
+            throw ConfigError(where + ": kind must be \"shipped\" or \"new\"" +
+                              (kind ? ", not \"" + *kind + "\"" : ""));
+        spec.kind = *kind;
         config.corners.push_back(spec);
     }
 
@@ -83,6 +92,8 @@ Config read_config(const std::filesystem::path& file) {
     config.reference_iterations = int(required<int64_t>(root["reference"]["iterations"], "reference.iterations"));
     config.capacitance_copies = int(required<int64_t>(root["capacitance"]["copies"], "capacitance.copies"));
     config.capacitance_iterations = int(required<int64_t>(root["capacitance"]["iterations"], "capacitance.iterations"));
+    config.capacitance_settle_ps = required<double>(root["capacitance"]["settle_ps"], "capacitance.settle_ps");
+    if (!(config.capacitance_settle_ps > 0)) throw ConfigError("capacitance.settle_ps must be positive");
     config.options = required<std::string>(root["simulation"]["options"], "simulation.options");
     config.max_step_ps = required<double>(root["simulation"]["max_step_ps"], "simulation.max_step_ps");
     config.settle_ps = required<double>(root["simulation"]["settle_ps"], "simulation.settle_ps");

@@ -16,6 +16,7 @@ struct ConfigError : std::runtime_error {
 struct CornerSpec {
     std::string name, process, role;
     double vdd = 0, temperature = 0;
+    std::string kind;  // shipped, new
 };
 
 struct Config {
@@ -29,6 +30,7 @@ struct Config {
     double reference_start_ps = 0;
     int reference_iterations = 0;
     int capacitance_copies = 0, capacitance_iterations = 0;
+    double capacitance_settle_ps = 0;
     std::string options;
     double max_step_ps = 0, settle_ps = 0;
     std::string basis;

@@ -4,16 +4,65 @@
 #include <cmath>
 #include <fstream>
 #include <iomanip>
-#include <sstream>
 #include <stdexcept>
+#include <utility>
 
 namespace opcorner::bench {
 
 namespace {
+
 const char* kHeader = "kind,set,pin,output,side,input_edge,output_edge,slew_ps,load_ff,value";
+
+// Label fields in file order
+const std::pair<const char*, std::string Record::*> kLabels[] = {
+    {"kind", &Record::kind},     {"set", &Record::set},   {"pin", &Record::pin},
+    {"output", &Record::output}, {"side", &Record::side}, {"input_edge", &Record::input_edge},
+    {"output_edge", &Record::output_edge},
+};
+
+// Show line breaks as escapes so the message stays on one line
+std::string printable(const std::string& text) {
+    std::string out;
+    for (char c : text) {
+        if (c == '\n')
+            out += "\\n";
+        else if (c == '\r')
+            out += "\\r";
+        else
+            out += c;
+    }
+    return out;
 }
 
+// Split at every comma
+// A trailing comma must count as an empty last field, which a getline split would drop.
+std::vector<std::string> split_fields(const std::string& line) {
+    std::vector<std::string> fields;
+    std::size_t start = 0;
+    for (std::size_t comma; (comma = line.find(',', start)) != std::string::npos; start = comma + 1)
+        fields.push_back(line.substr(start, comma - start));
+    fields.push_back(line.substr(start));
+    return fields;
+}
+
+}  // namespace
+
 void write_records(const std::filesystem::path& path, const std::vector<Record>& records) {
+    // Check every label first, because opening the file empties an earlier one
+    for (std::size_t i = 0; i < records.size(); ++i) {
+        const Record& r = records[i];
+        for (const auto& [name, member] : kLabels) {
+            const std::string& text = r.*member;
+            if (text.find_first_of(",\"\r\n") == std::string::npos) continue;
+            throw std::runtime_error("measurement record " + std::to_string(i + 1) + " (" + printable(r.kind) + " " +
+                                     printable(r.set) + " pin " + printable(r.pin) + " to " + printable(r.output) +
+                                     ") has a comma, quote or line break in its " + name + " field \"" +
+                                     printable(text) + "\", which the unquoted file " + path.string() +
+                                     " cannot hold");
+        }
+    }
+
+    // Write the header and one row per record
     std::filesystem::create_directories(path.parent_path());
     std::ofstream file(path);
     file << kHeader << "\n" << std::setprecision(12);
@@ -33,9 +82,7 @@ std::vector<Record> read_records(const std::filesystem::path& path) {
     int number = 1;
     while (std::getline(file, line)) {
         ++number;
-        std::vector<std::string> fields;
-        std::stringstream stream(line);
-        for (std::string field; std::getline(stream, field, ',');) fields.push_back(field);
+        const auto fields = split_fields(line);
         if (fields.size() != 10) throw std::runtime_error(path.string() + ":" + std::to_string(number) + " has " +
                                                           std::to_string(fields.size()) + " fields");
         Record r{fields[0], fields[1], fields[2], fields[3], fields[4], fields[5], fields[6]};

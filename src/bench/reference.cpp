@@ -27,8 +27,10 @@ double run_reference(Worker& worker) {
     values["bench"] = bench;
     auto deck = spice::render_file(worker.project() / "decks" / "reference.sp", values);
 
-    // Iterate the fixed point from the configured start
-    std::vector<double> sequence{config.reference_start_ps};
+    // Scale the start by 1.80 V over the supply, because a lower supply slows every edge and
+    // a start of 20 ps at 1.40 V lies too far out for a fixed count of iterations
+    const double start_ps = config.reference_start_ps * kNominalSupply / worker.corner().vdd;
+    std::vector<double> sequence{start_ps};
     for (int i = 0; i < config.reference_iterations; ++i) {
         auto pulse = worker.pulse(sequence.back());
         std::vector<Probe> probes{
@@ -42,16 +44,26 @@ double run_reference(Worker& worker) {
     }
 
     // Require the last step to be small against the grid
-    double last = sequence.back(), step = std::fabs(last - sequence[sequence.size() - 2]);
-    if (step > std::fmax(0.01 * last, 0.2))
-        throw std::runtime_error("reference slew did not converge: last step " + std::to_string(step) + " ps at " +
-                                 std::to_string(last) + " ps");
+    double last = sequence.back(), residual = last - sequence[sequence.size() - 2];
+    std::cout << "reference " << worker.corner().name << ": s_ref " << last << " ps after "
+              << config.reference_iterations << " iterations from " << start_ps << " ps, residual " << residual
+              << " ps" << std::endl;
+    if (!reference_converged(last, residual))
+        throw std::runtime_error("reference slew did not converge: last step " + std::to_string(residual) +
+                                 " ps at " + std::to_string(last) + " ps");
 
     auto folder = worker.run_folder(driver.name, "reference");
     std::filesystem::create_directories(folder);
-    nlohmann::json result{{"s_ref_ps", last}, {"sequence_ps", sequence}, {"driver", driver.name}};
+    nlohmann::json result{{"s_ref_ps", last},     {"sequence_ps", sequence}, {"driver", driver.name},
+                          {"start_ps", start_ps}, {"residual_ps", residual}};
     std::ofstream(folder / "result.json") << result.dump(2) << "\n";
     return last;
+}
+
+bool reference_converged(double s_ref_ps, double residual_ps) {
+    if (!std::isfinite(s_ref_ps) || !std::isfinite(residual_ps) || !(s_ref_ps > 0))
+        throw std::runtime_error("reference slew is not a positive finite number");
+    return std::fabs(residual_ps) <= std::fmax(0.01 * s_ref_ps, 0.2);
 }
 
 double read_reference(const std::filesystem::path& build, const std::string& corner) {

@@ -1,6 +1,7 @@
 // Worker context and cached points
 #include "bench/bench.h"
 
+#include <chrono>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -10,6 +11,10 @@
 namespace opcorner::bench {
 
 namespace {
+
+double seconds_since(std::chrono::steady_clock::time_point start) {
+    return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+}
 
 std::string number(double value) {
     char buffer[64];
@@ -73,13 +78,13 @@ std::map<std::string, std::string> Worker::deck_values(const std::vector<std::st
             {"subcircuits", subcircuits}};
 }
 
-Pulse Worker::pulse(double slew_ps) const {
+Pulse Worker::pulse(double slew_ps, double settle_ps) const {
     Pulse p;
     p.slew_ps = slew_ps;
     double slew = slew_ps * 1e-12;
     p.rise_ramp = measure::ramp_time(slew, measure::Edge::rise, levels_);
     p.fall_ramp = measure::ramp_time(slew, measure::Edge::fall, levels_);
-    double settle = config_.settle_ps * 1e-12;
+    double settle = (settle_ps > 0 ? settle_ps : config_.settle_ps) * 1e-12;
     p.rise_start = 50e-12;
     p.fall_start = p.rise_start + p.rise_ramp + settle + p.rise_ramp;
     p.stop = p.fall_start + p.fall_ramp + settle + p.fall_ramp;
@@ -100,10 +105,13 @@ std::string Worker::level_alter(const std::string& source, double volts) const {
 }
 
 void Worker::ensure_loaded(const std::string& deck) {
+    if (cache_only) throw CacheMiss("a point is not in the cache");
     if (loaded_deck_.empty()) {
         auto& session = spice::Session::instance();
         std::cout << "loading circuit and models" << std::endl;
+        auto started = std::chrono::steady_clock::now();
         session.load(deck);
+        load_seconds += seconds_since(started);
         loaded_deck_ = deck;
     } else if (loaded_deck_ != deck) {
         throw spice::SpiceError("a worker holds one circuit; a second deck was refused");
@@ -116,6 +124,7 @@ std::map<std::string, double> Worker::point(const std::string& deck, const std::
     for (const auto& line : alters) commands += line + "\n";
     commands += "tran " + number(p.max_step) + " " + number(p.stop) + " 0 " + number(p.max_step) + "\n";
     for (const auto& probe : probes) commands += probe.text() + "\n";
+    commands += "measure revision " + std::to_string(kMeasureRevision) + "\n";
     auto key = spice::point_key(deck, commands, models_hash_, spice::Session::instance().version());
     if (auto found = cache_.find(key)) {
         ++cached;
@@ -128,8 +137,11 @@ std::map<std::string, double> Worker::point(const std::string& deck, const std::
         for (const auto& node : {probe.input, probe.output})
             if (!node.empty() && std::find(vectors.begin(), vectors.end(), node) == vectors.end())
                 vectors.push_back(node);
+    auto started = std::chrono::steady_clock::now();
     auto waves = spice::Session::instance().transient(alters, p.max_step, p.stop, p.max_step, vectors);
+    transient_seconds += seconds_since(started);
     ++simulated;
+    ++transients;
 
     std::map<std::string, double> figures;
     for (const auto& probe : probes) {
@@ -175,6 +187,15 @@ std::map<std::string, double> Worker::operating_point(const std::string& deck, c
     ++simulated;
     cache_.store(key, values);
     return values;
+}
+
+void Worker::write_stats(const std::filesystem::path& path) const {
+    nlohmann::json stats{{"transients", transients}, {"cached", cached}, {"transient_s", transient_seconds},
+                         {"model_load_s", load_seconds}, {"operating_points", simulated - transients}};
+    std::filesystem::create_directories(path.parent_path());
+    std::ofstream file(path);
+    file << stats.dump(2) << "\n";
+    if (!file) throw std::runtime_error("cannot write " + path.string());
 }
 
 std::string instance(const std::string& name, const kit::CellView& cell, const std::map<std::string, std::string>& nodes) {

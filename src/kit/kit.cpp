@@ -2,10 +2,12 @@
 #include "kit/kit.h"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
 #include <regex>
+#include <sstream>
 
 namespace fs = std::filesystem;
 
@@ -174,6 +176,27 @@ std::vector<std::string> differences(const LibertyHeader& a, const LibertyHeader
     return names;
 }
 
+// Corner limits of the 1.8 V devices
+constexpr double highest_supply = 1.95;
+constexpr double lowest_temperature = -40;
+constexpr double highest_temperature = 125;
+constexpr double same_value = 1e-9;
+
+std::string number(double value) {
+    std::ostringstream text;
+    text << value;
+    return text.str();
+}
+
+std::string describe(const Corner& corner) {
+    return corner.process + ", " + number(corner.voltage) + " V, " + number(corner.temperature) + " C";
+}
+
+bool same_conditions(const Corner& a, const Corner& b) {
+    return a.process == b.process && std::fabs(a.voltage - b.voltage) <= same_value &&
+           std::fabs(a.temperature - b.temperature) <= same_value;
+}
+
 }  // namespace
 
 bool Thresholds::operator==(const Thresholds& other) const {
@@ -267,6 +290,97 @@ const LibertyHeader* Kit::shipped(const std::string& corner) const {
     for (const auto& header : headers)
         if (header.corner.name == corner) return &header;
     return nullptr;
+}
+
+const LibertyHeader* Kit::shipped_at(const Corner& corner) const {
+    for (const auto& header : headers)
+        if (same_conditions(header.corner, corner)) return &header;
+    return nullptr;
+}
+
+std::vector<std::string> model_sections(const fs::path& file) {
+    std::ifstream in(file);
+    if (!in) fail(file, "cannot open model library");
+
+    std::vector<std::string> sections;
+    std::string line, open;
+    int line_number = 0, open_line = 0;
+    while (std::getline(in, line)) {
+        ++line_number;
+        const std::string at = "line " + std::to_string(line_number) + ": ";
+
+        // Split into words, dropping comments
+        std::istringstream stream(line);
+        std::vector<std::string> words;
+        for (std::string word; stream >> word;) {
+            if (word.front() == '$' || word.front() == ';' || (words.empty() && word.front() == '*')) break;
+            words.push_back(word);
+        }
+        if (words.empty()) continue;
+        std::string keyword = words.front();
+        for (char& letter : keyword) letter = char(std::tolower(static_cast<unsigned char>(letter)));
+
+        // Open a section on `.lib NAME` alone, because `.lib FILE NAME` includes one
+        if (keyword == ".lib" && words.size() == 2) {
+            if (!open.empty()) fail(file, at + "section " + words[1] + " opens inside section " + open);
+            if (std::find(sections.begin(), sections.end(), words[1]) != sections.end())
+                fail(file, at + "section " + words[1] + " is defined twice");
+            open = words[1];
+            open_line = line_number;
+        } else if (keyword == ".endl") {
+            if (open.empty()) fail(file, at + ".endl outside a section");
+            if (words.size() > 1 && words[1] != open) fail(file, at + ".endl " + words[1] + " closes section " + open);
+            sections.push_back(open);
+            open.clear();
+        }
+    }
+    if (!open.empty())
+        fail(file, "section " + open + " opened on line " + std::to_string(open_line) + " is not closed by .endl");
+    if (sections.empty()) fail(file, "no .lib section");
+    return sections;
+}
+
+void check_corner(const Kit& kit, const Corner& configured, bool configured_new) {
+    const std::string corner = "corner " + configured.name + ": ";
+
+    // Check the supply and temperature limits
+    if (!(configured.voltage > 0))
+        throw KitError(corner + "supply " + number(configured.voltage) + " V is not above 0 V");
+    if (configured.voltage > highest_supply)
+        throw KitError(corner + "supply " + number(configured.voltage) + " V is above " + number(highest_supply) +
+                       " V, the highest shipped supply of the 1.8 V devices");
+    if (!(configured.temperature >= lowest_temperature && configured.temperature <= highest_temperature))
+        throw KitError(corner + "temperature " + number(configured.temperature) + " C lies outside " +
+                       number(lowest_temperature) + " to " + number(highest_temperature) + " C");
+
+    // Find the process in the model library
+    const auto sections = model_sections(kit.model_library());
+    if (std::find(sections.begin(), sections.end(), configured.process) == sections.end())
+        throw KitError(corner + "process " + configured.process + " is not a section of " +
+                       kit.model_library().string());
+
+    // Compare with the shipped corners by value and by name
+    const LibertyHeader* same = kit.shipped_at(configured);
+    const LibertyHeader* named = kit.shipped(configured.name);
+    if (configured_new && same)
+        throw KitError(corner + "configured as new, but the kit ships " + describe(configured) + " as " +
+                       same->path.string());
+    if (configured_new && named)
+        throw KitError(corner + "configured as new, but the name belongs to the shipped " + named->path.string() +
+                       " (" + describe(named->corner) + ")");
+    if (!configured_new && !same && named)
+        throw KitError(corner + "configured as shipped at " + describe(configured) + ", but the shipped " +
+                       named->path.string() + " is at " + describe(named->corner));
+    if (!configured_new && !same)
+        throw KitError(corner + "configured as shipped, but no Liberty file in " + kit.liberty_dir().string() +
+                       " is at " + describe(configured));
+    if (!configured_new && same != named)
+        throw KitError(corner + "configured as shipped, but the kit ships " + describe(configured) + " as " +
+                       same->path.string() + " under the name " + same->corner.name);
+}
+
+std::string corner_status(const Kit& kit, const Corner& configured) {
+    return kit.shipped_at(configured) ? "shipped" : "new";
 }
 
 Kit open_kit(const fs::path& pdk_root, const std::string& name, const std::string& library) {

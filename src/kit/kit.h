@@ -86,6 +86,7 @@ struct Kit {
     Units units;                         // equal in every header
 
     const LibertyHeader* shipped(const std::string& corner) const;
+    const LibertyHeader* shipped_at(const Corner& corner) const;  // same process, supply and temperature
 };
 
 // Opens a kit by PDK root and variant name, reads every shipped Liberty header and
@@ -94,6 +95,16 @@ Kit open_kit(const std::filesystem::path& pdk_root, const std::string& name, con
 
 // Reads one cell from the LEF and the SPICE file; an override netlist replaces the kit subcircuit
 CellView read_cell(const Kit& kit, const std::string& cell, const std::filesystem::path& override_netlist = {});
+
+// Lists the sections of a SPICE model library in file order
+std::vector<std::string> model_sections(const std::filesystem::path& file);
+
+// Throws KitError when a configured corner falls outside the kit's models and supply and temperature
+// limits, or when its kind disagrees with the shipped Liberty files
+void check_corner(const Kit& kit, const Corner& configured, bool configured_new);
+
+// Returns "shipped" when the kit ships a corner at the same process, supply and temperature, else "new"
+std::string corner_status(const Kit& kit, const Corner& configured);
 
 // Parses a corner name of the kit's form (tt_025C_1v80, ss_n40C_1v44) into process, voltage and temperature
 Corner parse_corner_name(const std::string& name);

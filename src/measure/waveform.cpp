@@ -17,6 +17,41 @@ void check_sizes(const std::vector<double>& time, const std::vector<double>& val
                            std::to_string(value.size()) + " values");
 }
 
+// Crossing inside the bracket [i - 1, i] from the parabola through the bracket and its nearer
+// neighbour, where the three samples run the same way. A straight line between samples was
+// 0.2 to 0.3 ps long on a 19 ps output slew at a 4 ps maximum step, because ngspice lengthens
+// its steps again in the middle of an output edge after the input ramp's corner
+double bracket_crossing(const std::vector<double>& time, const std::vector<double>& value, double level,
+                        std::size_t i) {
+    const double start = time[i - 1], span = time[i] - time[i - 1];
+    const double before = value[i - 1] - level, after = value[i] - level;
+    const double linear = start + span * before / (before - after);
+    const bool has_before = i >= 2, has_after = i + 1 < time.size();
+    if (!(span > 0) || (!has_before && !has_after)) return linear;
+
+    // Take the neighbour nearer in time
+    std::size_t k = has_before ? i - 2 : i + 1;
+    if (has_before && has_after && time[i + 1] - time[i] < time[i - 1] - time[i - 2]) k = i + 1;
+    const double at = (time[k] - start) / span, third = value[k] - level;
+    if (!(at < 0 || at > 1)) return linear;
+
+    // Keep the straight line across a corner, where the neighbour stops or turns back
+    const bool rising = after > before;
+    if (k < i && (rising ? third >= before : third <= before)) return linear;
+    if (k > i && (rising ? third <= after : third >= after)) return linear;
+
+    // Solve a s^2 + b s + before = 0 for s in [0, 1]
+    const double a = ((third - before) - at * (after - before)) / (at * at - at);
+    const double b = (after - before) - a;
+    const double discriminant = b * b - 4 * a * before;
+    if (!std::isfinite(a) || std::fabs(a) <= 1e-12 * (std::fabs(b) + std::fabs(before)) || discriminant < 0)
+        return linear;
+    const double q = -0.5 * (b + std::copysign(std::sqrt(discriminant), b));
+    for (double root : {q / a, q != 0 ? before / q : -1.0})
+        if (root >= 0 && root <= 1) return start + root * span;
+    return linear;
+}
+
 }  // namespace
 
 double crossing(const std::vector<double>& time, const std::vector<double>& value, double level, Edge edge,
@@ -27,7 +62,7 @@ double crossing(const std::vector<double>& time, const std::vector<double>& valu
         double before = value[i - 1] - level, after = value[i] - level;
         bool crossed = edge == Edge::rise ? (before < 0 && after >= 0) : (before > 0 && after <= 0);
         if (!crossed) continue;
-        double t = time[i - 1] + (time[i] - time[i - 1]) * before / (before - after);
+        double t = bracket_crossing(time, value, level, i);
         if (t >= start) return t;
     }
     throw MeasureError(std::string("no ") + edge_name(edge) + " crossing of " + std::to_string(level) +

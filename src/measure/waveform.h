@@ -14,8 +14,9 @@ enum class Edge { rise, fall };
 const char* edge_name(Edge edge);
 Edge opposite(Edge edge);
 
-// Time of the first crossing of level in the given direction at or after start, by linear
-// interpolation between samples; throws MeasureError when there is none
+// Time of the first crossing of level in the given direction at or after start, from the
+// parabola through the two samples around it and the nearer neighbour (a straight line when
+// there is no neighbour); throws MeasureError when there is none
 double crossing(const std::vector<double>& time, const std::vector<double>& value, double level, Edge edge,
                 double start = 0);
 

@@ -55,6 +55,10 @@ int on_exit(int status, NG_BOOL unload, NG_BOOL quit, int id, void* user) {
 }
 }  // namespace
 
+bool reached_stop(double last_time, double stop, double max_step) {
+    return last_time >= stop - 1e-3 * max_step;
+}
+
 const std::vector<double>& Waveforms::node(const std::string& name) const {
     auto found = nodes.find(name);
     if (found == nodes.end()) throw SpiceError("vector " + name + " was not saved");
@@ -133,9 +137,10 @@ Waveforms Session::transient(const std::vector<std::string>& alters, double step
     for (const auto& name : vectors) result.nodes[name] = read(name);
     run("destroy all");
 
-    // Check the stop time was reached
-    if (result.time.back() < stop * (1 - 1e-9))
-        throw SpiceError("tran stopped at " + format(result.time.back()) + " s before " + format(stop) + " s");
+    // Check the stop time was reached; ngspice may end a fraction of its smallest step short
+    if (!reached_stop(result.time.back(), stop, max_step))
+        throw SpiceError("tran stopped at " + format(result.time.back()) + " s, " +
+                         format(stop - result.time.back()) + " s before " + format(stop) + " s");
     for (const auto& [name, values] : result.nodes)
         for (double value : values)
             if (!std::isfinite(value)) throw SpiceError("non-finite value in " + name);

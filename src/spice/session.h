@@ -18,6 +18,9 @@ struct Waveforms {
     const std::vector<double>& node(const std::string& name) const;  // throws SpiceError if absent
 };
 
+// True when a transient's last time point lies within a thousandth of the maximum step of its stop
+bool reached_stop(double last_time, double stop, double max_step);
+
 // One circuit per process: libngspice slows down sharply when a second circuit is
 // loaded into the same process, so a worker loads exactly one and alters it
 class Session {

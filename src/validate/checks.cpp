@@ -27,6 +27,13 @@ nlohmann::json Worst::to_json() const {
             {"load_ff", load_ff}, {"points", points}};
 }
 
+bool within_charge_factor(double capacitance_ff, double charge_ff) {
+    if (!std::isfinite(capacitance_ff) || !std::isfinite(charge_ff) || !(capacitance_ff > 0) || !(charge_ff > 0))
+        throw std::invalid_argument("capacitance and charge must be positive and finite");
+    double ratio = capacitance_ff / charge_ff;
+    return ratio >= 1 / kChargeFactor && ratio <= kChargeFactor;
+}
+
 bool capacitance_misses(double first_ff, double second_ff) {
     if (!std::isfinite(first_ff) || !std::isfinite(second_ff) || !(first_ff > 0) || !(second_ff > 0))
         throw std::invalid_argument("pin capacitances must be positive and finite");

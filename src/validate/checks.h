@@ -20,6 +20,11 @@ struct Worst {
     nlohmann::json to_json() const;
 };
 
+// True when a written pin capacitance lies within signoff's factor of 1.35 of the full-swing
+// charge over the swing; throws for a non-positive or non-finite value
+constexpr double kChargeFactor = 1.35;
+bool within_charge_factor(double capacitance_ff, double charge_ff);
+
 // True when two measurements of a pin capacitance differ by more than 3% of the first or 0.05 fF
 bool capacitance_misses(double first_ff, double second_ff);
 

@@ -7,7 +7,7 @@
 #include "bench/config.h"
 #include "kit/kit.h"
 
-namespace opcorner::stages {
+namespace opcorner::flow {
 
 struct Paths {
     std::filesystem::path project;  // holds signoff/pending
@@ -28,4 +28,4 @@ void study_corner(const bench::Config& config, const std::string& corner, const 
 void liberty_corner(const bench::Config& config, const kit::Kit& kit, const std::string& corner, const Paths& paths,
                     const std::string& run_label);
 
-}  // namespace opcorner::stages
+}  // namespace opcorner::flow

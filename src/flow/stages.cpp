@@ -1,5 +1,5 @@
 // Fit, validate and Liberty stages
-#include "validate/stages.h"
+#include "flow/stages.h"
 
 #include <algorithm>
 #include <cmath>
@@ -19,13 +19,13 @@
 #include "validate/checks.h"
 #include "validate/picks.h"
 
-namespace opcorner::stages {
+namespace opcorner::flow {
 
+using namespace opcorner::stages;
 using nlohmann::json;
 namespace fs = std::filesystem;
 
 namespace {
-
 
 json read_json(const fs::path& path) {
     std::ifstream file(path);
@@ -53,12 +53,18 @@ struct ArcKey {
     }
 };
 
+// Table 1 of "Lecture 12: Logical Effort" gives g per gate type as printed; the usual
+// (n + 2)/3 and (2n + 1)/3 for an n-input NAND and NOR are added where they differ
 std::string lecture_g(const std::string& cell, std::size_t inputs) {
     auto kind = cell.substr(cell.find("__") + 2);
     auto type = kind.substr(0, kind.find_last_of('_'));
+    auto own = [&](int numerator, const std::string& table) {
+        auto value = std::to_string(numerator) + "/3";
+        return value == table ? table : table + ", " + value + " for " + std::to_string(inputs) + " inputs";
+    };
     if (type == "inv") return "1 (inverter)";
-    if (type.rfind("nand", 0) == 0) return std::to_string(inputs + 2) + "/3 (NAND)";
-    if (type.rfind("nor", 0) == 0) return std::to_string(2 * inputs + 1) + "/3 (NOR)";
+    if (type.rfind("nand", 0) == 0) return own(int(inputs) + 2, "4/3") + " (NAND)";
+    if (type.rfind("nor", 0) == 0) return own(2 * int(inputs) + 1, "5/3") + " (NOR)";
     if (type.rfind("mux", 0) == 0) return "2 (multiplexer)";
     if (type.rfind("xor", 0) == 0 || type.rfind("xnor", 0) == 0) return "4 (XOR, XNOR)";
     return "none";
@@ -75,6 +81,7 @@ json fit_json(const bench::Config& config, const std::string& corner, const Path
         auto folder = paths.build / "run" / corner / cell / "capacitor";
         auto facts = read_json(folder / "cell.json");
         auto records = bench::read_records(folder / "measurements.csv");
+        auto pin_records = bench::read_records(paths.build / "run" / corner / cell / "pins" / "measurements.csv");
         s_ref = facts.at("s_ref_ps").get<double>();
 
         // Written pin capacitance: reference driver, side state of the pin's slowest arc at s_ref and h = 4
@@ -90,11 +97,11 @@ json fit_json(const bench::Config& config, const std::string& corner, const Path
             if (!slowest.count(pin)) throw std::runtime_error(cell + ": no sweep point at s_ref and h = 4 for " + pin);
             const auto& side = slowest.at(pin);
             json entry{{"side", side}};
+            for (const auto& r : pin_records)
+                if (r.kind == "capacitance" && r.pin == pin && r.side == side)
+                    entry[r.set + "_" + r.input_edge + "_ff"] = r.value;
             for (const auto& r : records)
-                if (r.pin == pin && r.side == side) {
-                    if (r.kind == "capacitance") entry[r.set + "_" + r.input_edge + "_ff"] = r.value;
-                    if (r.kind == "charge") entry["charge_" + r.input_edge + "_ff"] = r.value;
-                }
+                if (r.kind == "charge" && r.pin == pin && r.side == side) entry["charge_" + r.input_edge + "_ff"] = r.value;
             for (const char* key : {"reference_rise_ff", "reference_fall_ff", "second_rise_ff", "second_fall_ff",
                                     "charge_rise_ff", "charge_fall_ff"})
                 if (!entry.contains(key)) throw std::runtime_error(cell + " " + pin + ": " + key + " was not measured");
@@ -181,10 +188,6 @@ void fit_corner(const bench::Config& config, const kit::Kit&, const std::string&
     write_json(model_path(paths, corner), model);
 }
 
-namespace {
-
-}  // namespace
-
 json compare_json(const bench::Config& config, const std::string& corner, const Paths& paths, const json& model,
                   bool print) {
     std::ostringstream quiet;
@@ -253,12 +256,15 @@ json compare_json(const bench::Config& config, const std::string& corner, const 
                 double second = entry[std::string("second_") + edge + "_ff"].get<double>();
                 double charge = entry[std::string("charge_") + edge + "_ff"].get<double>();
                 bool miss = capacitance_misses(first, second);
+                double ratio = first / charge;
+                bool inside = within_charge_factor(first, charge);
                 pin_report[edge] = {{"reference_ff", first}, {"second_ff", second}, {"difference_ff", second - first},
-                                    {"charge_ff", charge}, {"charge_ratio", first / charge}};
+                                    {"charge_ff", charge}, {"charge_ratio", ratio}, {"within_charge_factor", inside}};
                 out << "  " << cell << " " << pin << " " << edge << " capacitance " << std::setprecision(4) << first
-                          << " fF, second driver " << second << " fF (" << 100 * (second - first) / first
-                          << "%), full-swing charge " << charge << " fF (ratio " << first / charge << ")"
-                          << std::setprecision(6) << "\n";
+                    << " fF, second driver " << second << " fF (" << 100 * (second - first) / first
+                    << "%), full-swing charge " << charge << " fF, ratio " << ratio << " against signoff's factor "
+                    << kChargeFactor << " (" << 1 / kChargeFactor << " to " << kChargeFactor << ")"
+                    << (inside ? "" : ", outside") << std::setprecision(6) << "\n";
                 if (miss) cell_misses.push_back("pin " + pin + " " + edge + " capacitance differs by " +
                                                 std::to_string(second - first) + " fF with the second driver");
             }
@@ -371,9 +377,9 @@ void liberty_corner(const bench::Config& config, const kit::Kit& kit, const std:
     std::cout << "liberty " << corner << ": wrote " << library.cells.size() << " cells to " << path.string() << std::endl;
 }
 
-}  // namespace opcorner::stages
+}  // namespace opcorner::flow
 
-namespace opcorner::stages {
+namespace opcorner::flow {
 
 void study_corner(const bench::Config& config, const std::string& corner, const Paths& paths) {
     json study{{"corner", corner}, {"bases", json::array()}};
@@ -408,4 +414,4 @@ void study_corner(const bench::Config& config, const std::string& corner, const 
     write_json(paths.build / "study" / (corner + ".json"), study);
 }
 
-}  // namespace opcorner::stages
+}  // namespace opcorner::flow

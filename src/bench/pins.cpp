@@ -1,0 +1,308 @@
+// Pins job
+#include <algorithm>
+#include <fstream>
+#include <iostream>
+
+#include "bench/bench.h"
+#include "bench/search.h"
+#include "bench/state.h"
+#include "kit/logic.h"
+#include "spice/deck.h"
+
+namespace opcorner::bench {
+
+using measure::Edge;
+
+namespace {
+
+const std::vector<std::string> kDriverTags{"reference", "second"};
+
+// Names of one pin bench: driver tag letter and pin
+std::string bench_tag(const std::string& driver_tag, const std::string& pin) {
+    return driver_tag.substr(0, 1) + lower(pin);
+}
+
+struct PinsBench {
+    kit::CellView cell;
+    std::vector<kit::CellView> drivers;
+    std::vector<std::string> inputs;
+    std::string output;
+    std::string deck;
+    State quiet;
+    double s_ref_ps = 0;
+};
+
+// Truth-table copy and, per pin and driver, four loaded copies and two searched capacitors
+PinsBench pins_bench(Worker& worker, const std::string& cell_name, double s_ref_ps) {
+    const auto& config = worker.config();
+    PinsBench bench;
+    bench.s_ref_ps = s_ref_ps;
+    bench.cell = worker.cell(cell_name);
+    bench.drivers = {worker.cell(config.reference_driver), worker.cell(config.second_driver)};
+    bench.inputs = bench.cell.inputs();
+    auto outputs = bench.cell.outputs();
+    if (outputs.size() != 1)
+        throw std::runtime_error(bench.cell.name + " has " + std::to_string(outputs.size()) + " outputs; one is supported");
+    bench.output = outputs[0];
+    const auto& inputs = bench.inputs;
+    const auto& output = bench.output;
+    const int copies = config.capacitance_copies;
+
+    // Truth-table copy
+    std::string truth_sources, saved = " v(y)";
+    std::map<std::string, std::string> truth_nodes{{output, "y"}};
+    for (const auto& pin : inputs) {
+        truth_nodes[pin] = "in_" + lower(pin);
+        truth_sources += "vin_" + lower(pin) + " in_" + lower(pin) + " vgnd pulse(0 0 0 1p 1p 1n 2n)\n";
+    }
+    std::string truth_copy = instance("xtruth", bench.cell, truth_nodes) + "\ncy y vgnd 1f\n";
+
+    // Pin benches
+    std::string pin_benches;
+    saved += " v(drive)";
+    for (const auto& pin : inputs) {
+        std::string pin_tag = lower(pin);
+        for (const auto& other : inputs)
+            if (other != pin)
+                pin_benches += "vside_" + pin_tag + "_" + lower(other) + " side_" + pin_tag + "_" + lower(other) +
+                               " vgnd pulse(0 0 0 1p 1p 1n 2n)\n";
+        for (std::size_t d = 0; d < bench.drivers.size(); ++d) {
+            const auto& driver = bench.drivers[d];
+            std::string tag = bench_tag(kDriverTags[d], pin);
+            auto din = driver.inputs().at(0), dout = driver.outputs().at(0);
+            pin_benches += instance("xdc" + tag, driver, {{din, "drive"}, {dout, "c" + tag}}) + "\n";
+            for (int j = 1; j <= copies; ++j) {
+                auto out_node = "out" + tag + std::to_string(j);
+                std::map<std::string, std::string> nodes{{pin, "c" + tag}, {output, out_node}};
+                for (const auto& other : inputs)
+                    if (other != pin) nodes[other] = "side_" + pin_tag + "_" + lower(other);
+                pin_benches += instance("xpc" + tag + std::to_string(j), bench.cell, nodes) + "\n";
+                pin_benches += "cq" + tag + std::to_string(j) + " " + out_node + " vgnd 1f\n";
+            }
+            pin_benches += instance("xdr" + tag, driver, {{din, "drive"}, {dout, "r" + tag}}) + "\n";
+            pin_benches += "cr" + tag + " r" + tag + " vgnd 1f\n";
+            pin_benches += instance("xdf" + tag, driver, {{din, "drive"}, {dout, "f" + tag}}) + "\n";
+            pin_benches += "cf" + tag + " f" + tag + " vgnd 1f\n";
+            saved += " v(c" + tag + ") v(r" + tag + ") v(f" + tag + ")";
+        }
+    }
+
+    std::vector<std::string> subcircuit_cells{bench.cell.name};
+    for (const auto& driver : bench.drivers) subcircuit_cells.push_back(driver.name);
+    auto values = worker.deck_values(subcircuit_cells);
+    values["cell"] = bench.cell.name;
+    values["truth_sources"] = truth_sources;
+    values["truth_copy"] = truth_copy;
+    values["pin_benches"] = pin_benches;
+    values["saved"] = saved.substr(1);
+    bench.deck = spice::render_file(worker.project() / "decks" / "pins.sp", values);
+
+    // Quiet state: every source at zero, every searched capacitor at 1 fF
+    auto& quiet = bench.quiet;
+    for (const auto& pin : inputs) {
+        quiet.sources["vin_" + lower(pin)] = worker.level_alter("vin_" + lower(pin), 0);
+        for (const auto& other : inputs)
+            if (other != pin) {
+                auto name = "vside_" + lower(pin) + "_" + lower(other);
+                quiet.sources[name] = worker.level_alter(name, 0);
+            }
+    }
+    quiet.sources["vcap"] = worker.level_alter("vcap", 0);
+    for (const auto& pin : inputs)
+        for (const auto& driver_tag : kDriverTags) {
+            auto tag = bench_tag(driver_tag, pin);
+            quiet.capacitors["cr" + tag] = 1;
+            quiet.capacitors["cf" + tag] = 1;
+            for (int j = 1; j <= copies; ++j) quiet.capacitors["cq" + tag + std::to_string(j)] = 1e-3;
+        }
+    return bench;
+}
+
+// Output level at every input vector, by operating points
+kit::TruthTable truth_table(Worker& worker, const PinsBench& bench) {
+    const double vdd = worker.corner().vdd;
+    kit::TruthTable table;
+    table.inputs = bench.inputs;
+    for (int row = 0; row < (1 << bench.inputs.size()); ++row) {
+        State state = bench.quiet;
+        for (std::size_t i = 0; i < bench.inputs.size(); ++i) {
+            auto source = "vin_" + lower(bench.inputs[i]);
+            state.sources[source] = worker.level_alter(source, (row >> i & 1) * vdd);
+        }
+        double volts = worker.operating_point(bench.deck, state.alters(), {"y"}).at("y");
+        if (volts > 0.9 * vdd) table.rows.push_back(1);
+        else if (volts < 0.1 * vdd) table.rows.push_back(0);
+        else throw std::runtime_error(bench.cell.name + ": output sits at " + std::to_string(volts) +
+                                      " V for input row " + std::to_string(row) + ", not at a logic level");
+    }
+    return table;
+}
+
+using Sides = std::map<std::string, std::vector<std::map<std::string, int>>>;
+
+// Secant searches of every pin, driver and edge in one round of side states; returns the
+// capacitor of each search (four copies' worth)
+std::map<std::string, double> search_round(Worker& worker, const PinsBench& bench, const Sides& sides,
+                                           std::size_t round, double copy_load_ff,
+                                           const std::map<std::string, double>& seeds) {
+    const auto& config = worker.config();
+    const double vdd = worker.corner().vdd;
+    const int copies = config.capacitance_copies;
+    auto pulse = worker.pulse(bench.s_ref_ps, config.capacitance_settle_ps);
+
+    State state = bench.quiet;
+    state.sources["vcap"] = worker.pulse_alter("vcap", pulse);
+    for (const auto& pin : bench.inputs) {
+        const auto& pin_sides = sides.at(pin);
+        const auto& side = pin_sides[std::min(round, pin_sides.size() - 1)];
+        for (const auto& [other, level] : side) {
+            auto source = "vside_" + lower(pin) + "_" + lower(other);
+            state.sources[source] = worker.level_alter(source, level * vdd);
+        }
+        for (const auto& driver_tag : kDriverTags)
+            for (int j = 1; j <= copies; ++j)
+                state.capacitors["cq" + bench_tag(driver_tag, pin) + std::to_string(j)] = copy_load_ff;
+    }
+
+    // Start each search at one copy per fF unless a seed is given
+    std::map<std::string, Search> searches;
+    for (const auto& pin : bench.inputs)
+        for (const auto& driver_tag : kDriverTags)
+            for (const char* edge : {"r", "f"}) {
+                auto name = edge + bench_tag(driver_tag, pin);
+                searches[name].c = seeds.count(name) ? seeds.at(name) : 1.0 * copies;
+            }
+    std::vector<Probe> probes;
+    for (const auto& [name, search] : searches) {
+        bool rise = name[0] == 'r';
+        Edge in_edge = rise ? Edge::fall : Edge::rise, out_edge = rise ? Edge::rise : Edge::fall;
+        double start = rise ? pulse.fall_start : pulse.rise_start;
+        probes.push_back({"target_" + name, "delay", "drive", "c" + name.substr(1), in_edge, out_edge, start, 0});
+        probes.push_back({"lumped_" + name, "delay", "drive", name, in_edge, out_edge, start, 0});
+    }
+
+    // Iterate a fixed count, then require every residual within tolerance
+    for (int iteration = 0; iteration <= config.capacitance_iterations; ++iteration) {
+        for (auto& [name, search] : searches) state.capacitors["c" + name] = search.c;
+        auto figures = worker.point(bench.deck, state.alters(), pulse, probes);
+        for (auto& [name, search] : searches) {
+            double residual = figures.at("lumped_" + name) - figures.at("target_" + name);
+            if (iteration < config.capacitance_iterations) {
+                search.step(residual, search.c * 1.1);
+            } else if (!Search::converged(residual)) {
+                throw std::runtime_error(bench.cell.name + ": capacitance search " + name + " did not converge (" +
+                                         std::to_string(residual) + " ps left after " + std::to_string(iteration) +
+                                         " steps)");
+            }
+        }
+    }
+    std::map<std::string, double> found;
+    for (const auto& [name, search] : searches) found[name] = search.c;
+    return found;
+}
+
+}  // namespace
+
+PinFacts run_pins(Worker& worker, const std::string& cell_name, double s_ref_ps) {
+    const int copies = worker.config().capacitance_copies;
+    auto bench = pins_bench(worker, cell_name, s_ref_ps);
+
+    // Function and side states from the truth table
+    auto table = truth_table(worker, bench);
+    auto function = kit::function_string(table);
+    std::cout << bench.cell.name << ": " << bench.output << " = " << function << std::endl;
+    Sides sides;
+    for (const auto& pin : bench.inputs) {
+        sides[pin] = kit::side_states(table, pin);
+        if (sides[pin].empty()) throw std::runtime_error(bench.cell.name + ": output does not depend on " + pin);
+    }
+
+    // Load every copy as a gate in a fanout-of-four chain: a copy with an open output switches
+    // so early that its Miller charge makes the result depend on the driver (inv_2 rise 4.00 fF
+    // against 3.73 fF with inv_4 when open, 3.81 against 3.78 fF with a fanout-of-four load)
+    std::vector<Record> records;
+    std::size_t rounds = 0;
+    for (const auto& [pin, states] : sides) rounds = std::max(rounds, states.size());
+    for (std::size_t round = 0; round < rounds; ++round) {
+        auto open = search_round(worker, bench, sides, round, 1e-3, {});
+        double open_sum = 0;
+        for (const auto& [name, value] : open) open_sum += value / copies;
+        double copy_load = 4 * open_sum / open.size();
+        auto searched = search_round(worker, bench, sides, round, copy_load, open);
+        for (const auto& pin : bench.inputs) {
+            if (round >= sides[pin].size()) continue;
+            auto label = kit::side_state_label(sides[pin][round]);
+            for (const auto& driver_tag : kDriverTags)
+                for (const char* edge : {"r", "f"}) {
+                    std::string edge_name = edge[0] == 'r' ? "rise" : "fall";
+                    double value = searched.at(edge + bench_tag(driver_tag, pin)) / copies;
+                    records.push_back({"capacitance", driver_tag, pin, "", label, edge_name, "", s_ref_ps,
+                                       copy_load, value});
+                    std::cout << bench.cell.name << " " << pin << " [" << label << "] " << edge_name
+                              << " capacitance (" << driver_tag << " driver, copies loaded with " << copy_load
+                              << " fF): " << value << " fF" << std::endl;
+                }
+        }
+    }
+
+    // Mean over every pin, edge and side state with the reference driver
+    double sum = 0;
+    int count = 0;
+    for (const auto& record : records)
+        if (record.set == "reference") sum += record.value, ++count;
+
+    PinFacts facts;
+    facts.cell = bench.cell.name;
+    facts.inputs = bench.inputs;
+    facts.output = bench.output;
+    facts.function = function;
+    facts.table = table;
+    facts.cin_cell_ff = sum / count;
+    facts.area_um2 = bench.cell.area();
+    facts.netlist = bench.cell.netlist.filename().string();
+
+    auto folder = worker.run_folder(bench.cell.name, "pins");
+    write_records(folder / "measurements.csv", records);
+    write_pin_facts(folder / "cell.json", facts);
+    std::cout << bench.cell.name << ": Cin_cell " << facts.cin_cell_ff << " fF" << std::endl;
+    return facts;
+}
+
+void write_pin_facts(const std::filesystem::path& path, const PinFacts& facts) {
+    nlohmann::json sides;
+    for (const auto& pin : facts.inputs)
+        for (const auto& state : kit::side_states(facts.table, pin)) sides[pin].push_back(kit::side_state_label(state));
+    nlohmann::json json{{"cell", facts.cell},         {"inputs", facts.inputs},       {"output", facts.output},
+                        {"function", facts.function}, {"truth_rows", facts.table.rows}, {"side_states", sides},
+                        {"cin_cell_ff", facts.cin_cell_ff}, {"area_um2", facts.area_um2}, {"netlist", facts.netlist}};
+    std::filesystem::create_directories(path.parent_path());
+    std::ofstream file(path);
+    file << json.dump(2) << "\n";
+    if (!file) throw std::runtime_error("cannot write " + path.string());
+}
+
+PinFacts read_pin_facts(const std::filesystem::path& path) {
+    std::ifstream file(path);
+    if (!file) throw std::runtime_error(path.string() + " is missing; run the pins job of the cell first");
+    try {
+        auto json = nlohmann::json::parse(file);
+        PinFacts facts;
+        facts.cell = json.at("cell").get<std::string>();
+        facts.inputs = json.at("inputs").get<std::vector<std::string>>();
+        facts.output = json.at("output").get<std::string>();
+        facts.function = json.at("function").get<std::string>();
+        facts.table.inputs = facts.inputs;
+        facts.table.rows = json.at("truth_rows").get<std::vector<int>>();
+        facts.cin_cell_ff = json.at("cin_cell_ff").get<double>();
+        facts.area_um2 = json.at("area_um2").get<double>();
+        facts.netlist = json.at("netlist").get<std::string>();
+        if (facts.table.rows.size() != (std::size_t(1) << facts.inputs.size()) || !(facts.cin_cell_ff > 0) ||
+            !std::isfinite(facts.cin_cell_ff))
+            throw std::runtime_error("inconsistent truth table or input capacitance");
+        return facts;
+    } catch (const std::exception& error) {
+        throw std::runtime_error(path.string() + " is garbled: " + error.what());
+    }
+}
+
+}  // namespace opcorner::bench

@@ -1,0 +1,105 @@
+// Characterisation jobs of the corners
+#include "flow/characterise.h"
+
+#include <unistd.h>
+
+#include <chrono>
+#include <fstream>
+#include <iostream>
+
+#include "bench/bench.h"
+
+namespace opcorner::flow {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+fs::path self_path() {
+    std::error_code error;
+    auto path = fs::read_symlink("/proc/self/exe", error);
+    if (error) throw std::runtime_error("cannot locate the opcorner binary");
+    return path;
+}
+
+// Runs the job in the parent from the cache alone; false at the first point that would need
+// a simulation, before any circuit or model is loaded
+bool answer_from_cache(const bench::Config& config, const kit::Kit& kit, const std::string& corner,
+                       const std::string& job, const std::string& cell, const fs::path& build, const fs::path& folder) {
+    fs::create_directories(folder);
+    std::ofstream log(folder / "job.log");
+    auto* console = std::cout.rdbuf(log.rdbuf());
+    try {
+        bench::Worker worker(config, kit, corner, build);
+        worker.cache_only = true;
+        std::cout << "answering " << job << " of " << cell << " at " << corner << " from the cache" << std::endl;
+        run_job(worker, job, cell, build);
+        worker.write_stats(folder / "stats.json");
+    } catch (const bench::CacheMiss&) {
+        std::cout.rdbuf(console);
+        return false;
+    } catch (...) {
+        std::cout.rdbuf(console);
+        throw;
+    }
+    std::cout.rdbuf(console);
+    return true;
+}
+
+}  // namespace
+
+void run_job(bench::Worker& worker, const std::string& job, const std::string& cell, const fs::path& build) {
+    if (job == "reference") {
+        bench::run_reference(worker);
+        return;
+    }
+    if (cell.empty()) throw std::runtime_error("the " + job + " job needs a cell");
+    double s_ref = bench::read_reference(build, worker.corner().name);
+    if (job == "pins") bench::run_pins(worker, cell, s_ref);
+    else if (job == "capacitor") bench::run_capacitor(worker, cell, s_ref);
+    else throw std::runtime_error("unknown job " + job);
+}
+
+std::vector<bench::JobCost> characterise(const bench::Config& config, const kit::Kit& kit,
+                                         const std::vector<std::string>& corners,
+                                         const std::vector<std::string>& cells, const fs::path& build,
+                                         int parallel) {
+    auto self = self_path().string();
+    auto config_file = fs::absolute(config.file).string();
+    std::vector<bench::JobSpec> jobs;
+
+    // One job per corner, cell and kind; its folder holds its log, stats and results
+    auto add = [&](const std::string& corner, const std::string& job, const std::string& cell,
+                   std::vector<std::string> needs, double cost) {
+        auto folder = build / "run" / corner / cell / job;
+        bench::JobSpec spec;
+        spec.label = corner + "/" + (job == "reference" ? "" : cell + "/") + job;
+        spec.argv = {self,     "--config", config_file, "--build",  build.string(),
+                     "--max-step-ps", std::to_string(config.max_step_ps), "worker", "--corner", corner,
+                     "--job",  job,         "--cell",    cell};
+        spec.log = folder / "job.log";
+        spec.stats = folder / "stats.json";
+        spec.needs = std::move(needs);
+        spec.cost = cost;
+        spec.from_cache = [&config, &kit, corner, job, cell, build, folder] {
+            return answer_from_cache(config, kit, corner, job, cell, build, folder);
+        };
+        jobs.push_back(spec);
+        return jobs.back().label;
+    };
+
+    // Order by what later jobs read, then by an estimate of the transients
+    for (const auto& corner : corners) {
+        auto reference = add(corner, "reference", config.reference_driver, {}, 10);
+        for (const auto& cell : cells) {
+            double inputs = double(kit::read_cell(kit, cell).inputs().size());
+            auto pins = add(corner, "pins", cell, {reference}, 20 * inputs);
+            add(corner, "capacitor", cell, {reference, pins}, 30 * inputs * inputs);
+        }
+    }
+    std::cout << "characterise: " << jobs.size() << " jobs for " << corners.size() << " corners and " << cells.size()
+              << " cells on " << parallel << " workers" << std::endl;
+    return bench::run_jobs(jobs, parallel);
+}
+
+}  // namespace opcorner::flow

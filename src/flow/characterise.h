@@ -1,0 +1,27 @@
+// Characterisation jobs of the corners
+#pragma once
+
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "bench/bench.h"
+#include "bench/config.h"
+#include "bench/jobs.h"
+#include "kit/kit.h"
+
+namespace opcorner::flow {
+
+// Runs one job of one corner in this process: reference, pins or capacitor
+void run_job(bench::Worker& worker, const std::string& job, const std::string& cell,
+             const std::filesystem::path& build);
+
+// Runs the reference job of every corner and the pins and capacitor jobs of every cell, one
+// worker process each, at most `parallel` at once; a job wholly in the cache starts no worker.
+// Returns the cost of every job.
+std::vector<bench::JobCost> characterise(const bench::Config& config, const kit::Kit& kit,
+                                         const std::vector<std::string>& corners,
+                                         const std::vector<std::string>& cells, const std::filesystem::path& build,
+                                         int parallel);
+
+}  // namespace opcorner::flow

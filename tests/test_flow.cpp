@@ -1,0 +1,116 @@
+// Job results and the cache-only worker
+#include "bench/bench.h"
+#include "bench/config.h"
+#include "kit/kit.h"
+#include "scratch.h"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <iostream>
+
+using namespace opcorner;
+
+namespace {
+
+bench::PinFacts nand2_facts() {
+    bench::PinFacts facts;
+    facts.cell = "sky130_fd_sc_hd__nand2_1";
+    facts.inputs = {"A", "B"};
+    facts.output = "Y";
+    facts.function = "!A | !B";
+    facts.table = {{"A", "B"}, {1, 1, 1, 0}};
+    facts.cin_cell_ff = 2.3;
+    facts.area_um2 = 3.75;
+    facts.netlist = "sky130_fd_sc_hd.spice";
+    return facts;
+}
+
+}  // namespace
+
+TEST(Flow, ReferenceConvergence) {
+    // The last step may be 1% of s_ref or 0.2 ps, whichever is larger
+    std::cout << "percent part at 72 ps: 0.72 ps" << std::endl;
+    EXPECT_TRUE(bench::reference_converged(72, 0.719));
+    EXPECT_FALSE(bench::reference_converged(72, 0.721));
+    EXPECT_TRUE(bench::reference_converged(72, -0.719));
+    EXPECT_FALSE(bench::reference_converged(72, -0.721));
+
+    std::cout << "floor at 10 ps: 0.2 ps" << std::endl;
+    EXPECT_TRUE(bench::reference_converged(10, 0.199));
+    EXPECT_FALSE(bench::reference_converged(10, 0.201));
+
+    std::cout << "garbled values" << std::endl;
+    EXPECT_THROW(bench::reference_converged(0, 0.1), std::runtime_error);
+    EXPECT_THROW(bench::reference_converged(std::nan(""), 0.1), std::runtime_error);
+    EXPECT_THROW(bench::reference_converged(72, INFINITY), std::runtime_error);
+}
+
+TEST(Flow, PinFactsRoundTrip) {
+    Scratch scratch("pinfacts");
+    auto path = scratch.path / "pins" / "cell.json";
+    std::cout << "write and read the facts of a two-input NAND" << std::endl;
+    bench::write_pin_facts(path, nand2_facts());
+    auto facts = bench::read_pin_facts(path);
+    EXPECT_EQ(facts.cell, "sky130_fd_sc_hd__nand2_1");
+    EXPECT_EQ(facts.inputs, (std::vector<std::string>{"A", "B"}));
+    EXPECT_EQ(facts.table.rows, (std::vector<int>{1, 1, 1, 0}));
+    EXPECT_DOUBLE_EQ(facts.cin_cell_ff, 2.3);
+    EXPECT_NE(read_text(path).find("\"side_states\""), std::string::npos);
+}
+
+TEST(Flow, PinFactsMissingOrGarbledThrow) {
+    Scratch scratch("pinfacts");
+    std::cout << "missing file names the pins job" << std::endl;
+    try {
+        bench::read_pin_facts(scratch.path / "absent.json");
+        ADD_FAILURE() << "no error for a missing file";
+    } catch (const std::runtime_error& error) {
+        EXPECT_NE(std::string(error.what()).find("pins job"), std::string::npos) << error.what();
+    }
+
+    auto good = read_text([&] {
+        auto path = scratch.path / "good.json";
+        bench::write_pin_facts(path, nand2_facts());
+        return path;
+    }());
+    auto garbled = [&](const std::string& from, const std::string& to) {
+        auto text = good;
+        auto at = text.find(from);
+        if (at == std::string::npos) throw std::runtime_error("text not found: " + from);
+        return scratch.write("garbled.json", text.replace(at, from.size(), to));
+    };
+    std::cout << "truncated JSON" << std::endl;
+    EXPECT_THROW(bench::read_pin_facts(scratch.write("garbled.json", good.substr(0, good.size() / 2))),
+                 std::runtime_error);
+    std::cout << "truth table of the wrong length" << std::endl;
+    EXPECT_THROW(bench::read_pin_facts(garbled("\"truth_rows\": [\n    1,", "\"truth_rows\": [")), std::runtime_error);
+    std::cout << "zero input capacitance" << std::endl;
+    EXPECT_THROW(bench::read_pin_facts(garbled("\"cin_cell_ff\": 2.3", "\"cin_cell_ff\": 0")), std::runtime_error);
+    std::cout << "missing function" << std::endl;
+    EXPECT_THROW(bench::read_pin_facts(garbled("\"function\"", "\"functions\"")), std::runtime_error);
+}
+
+// Runs in its own process, like every test that touches the ngspice session
+TEST(Flow, CacheOnlyWorkerStopsBeforeLoading) {
+    const char* root = std::getenv("PDK_ROOT");
+    ASSERT_TRUE(root && *root) << "PDK_ROOT is not set";
+    Scratch scratch("cacheonly");
+    auto config = bench::read_config(fs::path(OPCORNER_SOURCE_DIR) / "config" / "opcorner.toml");
+    auto kit = kit::open_kit(root, config.variant, config.library);
+
+    std::cout << "a cache-only worker with an empty cache" << std::endl;
+    bench::Worker worker(config, kit, "tt_025C_1v80", scratch.path);
+    worker.cache_only = true;
+    auto pulse = worker.pulse(72);
+    EXPECT_THROW(worker.point("* never loaded\n.end\n", {}, pulse, {}), bench::CacheMiss);
+    EXPECT_THROW(worker.operating_point("* never loaded\n.end\n", {}, {"y"}), bench::CacheMiss);
+    EXPECT_EQ(worker.simulated, 0);
+    EXPECT_DOUBLE_EQ(worker.load_seconds, 0);
+
+    std::cout << "its stats say that nothing was simulated" << std::endl;
+    worker.write_stats(scratch.path / "stats.json");
+    auto stats = read_text(scratch.path / "stats.json");
+    EXPECT_NE(stats.find("\"transients\": 0"), std::string::npos) << stats;
+    EXPECT_NE(stats.find("\"model_load_s\": 0"), std::string::npos) << stats;
+}

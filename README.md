@@ -30,6 +30,7 @@ bash .ci/run
 | command line | Debian `libcli11-dev` (CLI11) |
 | SHA-256 | Debian `libssl-dev` (OpenSSL's EVP interface) |
 | plots | Debian `python3-matplotlib` |
+| compiler cache for CI and the fault builds | Debian `ccache` |
 
 `signoff` is a tool that the project needs. `signoff run signoff/opcorner.toml` reads every written library, compares its tables with fresh ngspice runs and with the kit's shipped tables, and runs the planted faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which also lists every cell, corner and part of the specification that is not built yet.
 
@@ -37,14 +38,14 @@ bash .ci/run
 
 | command | does |
 |---|---|
-| `opcorner corners` | lists the kit's shipped corners and the configured ones |
-| `opcorner characterise --corner C` | runs the reference and capacitor jobs of a corner, one worker process per job |
+| `opcorner corners` | lists the kit's shipped corners and the configured ones, each marked shipped or new |
+| `opcorner characterise --corner C` | runs the reference, pins and capacitor jobs of a corner, one worker process per job, and prints the cost of each |
 | `opcorner fit --corner C` | fits every arc and writes `build/model/C.json` |
 | `opcorner validate --corner C` | compares the models and the written tables with runs the fit never saw |
 | `opcorner liberty --corner C` | writes `build/lib/opcorner_sky130_fd_sc_hd__C.lib`, leaving out cells that miss |
-| `opcorner run [-j N]` | all of the above for every configured corner |
+| `opcorner run [-j N]` | all of the above for every configured corner; `-j` defaults to the cores the process may run on |
 | `opcorner steps --corner C --cell X` | reruns a cell at half the maximum time step and compares every delay and slew |
 | `opcorner study --corner C` | fits every candidate basis and reports its worst error at unseen and grid points |
 | `scripts/plot_reference.py` | draws signoff's comparison with the kit's tables as histograms per arc class |
 
-Corners, cells, grids and simulator settings are in `config/opcorner.toml`. The user guide is `doc/guide.md`.
+Corners, cells, grids and simulator settings are in `config/opcorner.toml`. The user guide is `doc/guide.md`, and the cost of every job and of CI is in `doc/performance.md`.

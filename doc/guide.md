@@ -10,30 +10,52 @@ opcorner characterises sky130_fd_sc_hd cells at operating corners that the PDK d
 | liberty | `opcorner liberty --corner C` | `build/lib/opcorner_sky130_fd_sc_hd__C.lib` |
 | all five | `opcorner run [-j N]` | all of the above, for every configured corner |
 
-The kit is found through `$PDK_ROOT` (variant sky130A). The thresholds, `slew_derate_from_library` and units are read from the header of every shipped Liberty file, which must agree, and are written unchanged into every library. `opcorner corners` lists the shipped corners. Cell pins and area come from the LEF, and the subcircuit from the kit's SPICE file.
+The kit is found through `$PDK_ROOT` (variant sky130A). The thresholds, `slew_derate_from_library` and units are read from the header of every shipped Liberty file, which must agree, and are written unchanged into every library. Cell pins and area come from the LEF, and the subcircuit from the kit's SPICE file.
+
+## Corners
+
+Three corners are configured in `config/opcorner.toml`. The shipped one is the reference, against which signoff compares the kit's own tables.
+
+| corner | process | VDD (V) | temperature (C) | kind |
+|---|---|---|---|---|
+| tt_025C_1v80 | tt | 1.80 | 25 | shipped, the reference |
+| tt_025C_1v40 | tt | 1.40 | 25 | new, low supply |
+| tt_125C_1v80 | tt | 1.80 | 125 | new, hot |
+
+Every command that opens the kit checks each configured corner and stops with an error when its process is not a section of `libs.tech/combined/sky130.lib.spice`, its supply is not above 0 V or is above 1.95 V (the highest shipped supply of the 1.8 V devices), or its temperature lies outside -40 to 125 C. A corner of kind `new` must not have the process, supply and temperature of a shipped Liberty file, and a corner of kind `shipped` must have them. `opcorner corners` lists the shipped corners and marks each configured one shipped or new.
 
 ## Simulation
 
-Each job runs in its own worker process with its own run folder, because libngspice holds one circuit per process and slows down sharply on a second load. A worker loads `libs.tech/combined/sky130.lib.spice` with the corner's section once, together with the job's benches, and runs every point by `alter` and `tran` through the shared API. ngspice runs with one thread and a fixed `rndseed`, and only the measured nodes are saved. A point is cached in `build/cache/` under the SHA-256 of the deck text, the point's commands and measurements, every model file that the corner's section loads, and the ngspice version, so a changed netlist, template or PDK misses the cache.
+Each job runs in its own worker process with its own run folder, because libngspice holds one circuit per process and slows down sharply on a second load. A worker loads `libs.tech/combined/sky130.lib.spice` with the corner's section once, together with the job's benches, and runs every point by `alter` and `tran` through the shared API. ngspice runs with one thread and a fixed `rndseed`, and only the measured nodes are saved. A point is cached in `build/cache/` under the SHA-256 of the deck text, the point's commands and measurements, every model file that the corner's section loads, the ngspice version and the revision of the measurement code, so a changed netlist, template, PDK or measurement misses the cache.
+
+| job | per | contents | reads |
+|---|---|---|---|
+| reference | corner | inv_2 driving four copies of itself | |
+| pins | corner and cell | DC truth table, pin-capacitance benches with both drivers | s_ref |
+| capacitor | corner and cell | capacitor sweep and unseen points, every side state | s_ref, the pins job |
+
+The parent runs at most `-j N` workers at once. The default is the number of CPUs that the process may run on, so a run under `taskset -c 0,1` uses two. A job starts once the jobs it reads have finished. Among the jobs that can start, those that another job reads go first and the longest next. Before a job is started, the parent tries to answer it from the cache alone, in its own process. If every point is cached, the job's results are written without a worker and without loading the models. As each job finishes, its wall time, CPU time, transients, mean time per transient, model-load time and peak memory are printed, and `opcorner characterise` and `opcorner run` end with that table and its total. `doc/performance.md` holds the table of a whole run.
 
 Every run is checked. An ngspice error, a transient that stops short, an output that has not settled at its rail before an edge, or a missing crossing stops `opcorner run` with a nonzero exit and the ngspice message. Only a completed comparison over its bound is a miss.
 
-The simulator options are `reltol=1e-5 trtol=1` with a maximum step of 4 ps. Only the switching source of a point has pulse corners inside its transient, because corners of two sources a rounding error apart stop ngspice. `opcorner steps` reruns a cell at half the maximum step in `build/steps/` and compares every delay and slew. Halving must move none by more than 0.1 ps or 0.5%.
+The simulator options are `reltol=1e-5 trtol=1` with a maximum step of 4 ps. Only the switching source of a point has pulse corners inside its transient, because corners of two sources a rounding error apart stop ngspice. `opcorner steps` reruns a cell at half the maximum step in `build/steps/` and compares every delay and slew. Halving must move none by more than 0.1 ps or 0.5%, and CI holds inv_2 to that at every corner.
+
+Crossings are found on the parabola through the two samples around the threshold and the nearer neighbour, and on a straight line where the samples stop or turn back (a source corner). ngspice restarts with small steps at the input ramp's corner and lengthens them again to the maximum step in the middle of a fast output edge, where a straight line between samples made a 19 ps output slew at 1.40 V up to 0.3 ps too long. With straight lines, halving the step moved that slew by 129% of the bound at tt_025C_1v40.
 
 ## Benches
 
-Deck templates are in `decks/`. Input edges are straight ramps whose time between the slew thresholds equals the Liberty input transition.
+Deck templates are in `decks/`. Input edges are straight ramps whose time between the slew thresholds equals the Liberty input transition. Each edge is followed by a settle time before the opposite edge: 2.5 ns in the sweeps and 1 ns in the pin benches.
 
 | job | bench | result |
 |---|---|---|
-| reference | inv_2 driving four copies of itself, three fixed-point iterations from 20 ps | s_ref, the mean output slew |
-| capacitor | DC truth table at every input vector | function, timing sense, side states |
-| capacitor | inv_2 (and inv_4) at s_ref driving four copies of the pin, secant search for the lumped capacitor with the same 50% delay | rise and fall pin capacitance |
-| capacitor | every side state of every pin driving lumped loads h x Cin_cell at every grid slew, and the midpoints between | delay and output slew |
+| reference | inv_2 driving four copies of itself, three fixed-point iterations from 20 ps x 1.80 V / VDD | s_ref, the mean output slew, and the last step as its residual |
+| pins | one copy at every input vector, by operating points | function, timing sense, side states |
+| pins | inv_2 (and inv_4) at s_ref driving four copies of the pin, secant search for the lumped capacitor with the same 50% delay, every side state | rise and fall pin capacitance, Cin_cell |
+| capacitor | every side state of every pin driving lumped loads h x Cin_cell at every grid slew, and the midpoints between | delay and output slew, full-swing charge at s_ref |
 
-The four copies in the pin bench each drive four times the cell's own input capacitance, found by a first search with open outputs. A copy with an open output switches so early that its Miller charge made the inv_2 rise value depend on the driver. The full-swing charge of every pin, from the sweep at s_ref, is printed beside the written value as the margin to signoff's factor of 1.35.
+The four copies in the pin bench each drive four times the cell's own input capacitance, found by a first search with open outputs. A copy with an open output switches so early that its Miller charge made the inv_2 rise value depend on the driver. The full-swing charge of every pin, from the sweep at s_ref, is printed beside the written value as the margin to signoff's factor of 1.35. The pin benches settle within 1 ns: with 2.5 ns no pin capacitance at any corner moved by more than 0.07%, and the pins job took half the time.
 
-The slew grid is s_ref x {1/8, 1/4, 1/2, 1, 2, 4, 4 sqrt 2, 8}. The point 4 sqrt 2 splits the top interval because bilinear interpolation of the measured inv_2 rise delay between 4 and 8 s_ref reached 95% of the bound. The load grid is h x Cin_cell with h in {1/4, 1/2, 1, 2, 4, 8, 16}, where Cin_cell is the mean delay-equivalent capacitance of the cell's pins. The unseen points are the geometric midpoints between adjacent grid slews and loads, which the fit never uses.
+The slew grid is s_ref x {1/8, 1/4, 1/2, 1, sqrt 2, 2, 4, 4 sqrt 2, 8}. The point 4 sqrt 2 splits the top interval because bilinear interpolation of the measured inv_2 rise delay between 4 and 8 s_ref reached 95% of the bound. The point sqrt 2 splits the interval above s_ref, where the output slew turns from following the load to following the input slew. Without it the written rise_transition tables at tt_025C_1v40 missed by up to 5.9% (nand3_1 B at 1.41 s_ref and the smallest unseen load), and at tt_025C_1v80 they came within 0.95 of the bound. The load grid is h x Cin_cell with h in {1/4, 1/2, 1, 2, 4, 8, 16}, where Cin_cell is the mean delay-equivalent capacitance over the cell's pins and side states. The unseen points are the geometric midpoints between adjacent grid slews and loads, which the fit never uses.
 
 ## Model
 
@@ -41,7 +63,7 @@ Delay and output slew are fitted per pin, side state and input edge by weighted 
 
     d(h, x) = sum_j c_j B_j(h) + sum_ij c_ij (A_i(x) - A_i(1)) B_j(h),   x = s / s_ref,  h = C / Cin
 
-The slew part vanishes at s_ref and is additive, so a zero or negative delay is represented. The basis is set in `config/opcorner.toml` and `opcorner study` fits every candidate and reports its worst error. The full tensor basis `full4x4` is used: B = {1, h, sqrt h, ln h} and A = {x, sqrt x, ln x}. The logical-effort line at s_ref is the least-squares line through the delay model over the grid's h. g and p are its slope and intercept in units of tau. Until the fanout sweep is built, tau and p_inv come from inv_2 in this sweep and the model file marks them provisional. `opcorner fit` prints every g beside the value of Table 1 of "Lecture 12: Logical Effort", for comparison only.
+The slew part vanishes at s_ref and is additive, so a zero or negative delay is represented. The basis is set in `config/opcorner.toml` and `opcorner study` fits every candidate and reports its worst error. The full tensor basis `full4x4` is used: B = {1, h, sqrt h, ln h} and A = {x, sqrt x, ln x}. The logical-effort line at s_ref is the least-squares line through the delay model over the grid's h. g and p are its slope and intercept in units of tau. Until the fanout sweep is built, tau and p_inv come from inv_2 in this sweep and the model file marks them provisional. `opcorner fit` prints, per corner, s_ref, tau and p_inv, and every g beside the value that Table 1 of "Lecture 12: Logical Effort" gives for the gate type (NAND 4/3, NOR 5/3), with the usual value for the cell's own number of inputs beside it where that differs (5/3 for a three-input NAND), for comparison only.
 
 Each Liberty table entry is the model at the grid point, taken from the slowest side state for that output edge.
 
@@ -53,18 +75,22 @@ Each Liberty table entry is the model at the grid point, taken from the slowest 
 |---|---|---|---|
 | table model, delay and slew | capacitor runs at every unseen midpoint, per side state | 5% or 2 ps, worst point | the cell |
 | written table, interpolated bilinearly as OpenSTA does | the slowest side state's unseen run at each midpoint | 5% or 2 ps, worst point | the cell |
-| pin capacitance, rise and fall | the same search with inv_4 as driver | 3% or 0.05 fF | the cell |
+| pin capacitance, rise and fall | the same search with inv_4 as driver, 3% of the inv_2 value or 0.05 fF | 3% or 0.05 fF | the cell |
+
+validate also prints, for every pin and edge, the written capacitance over the full-swing charge. signoff compares the two within a factor of 1.35, so the ratio must lie between 0.741 and 1.35, and a pin outside that range is marked.
 
 A cell that misses is left out of the library and is printed with its measured error. validate exits nonzero when a miss is not listed in `signoff/pending` under `opcorner:liberty:CELL/CORNER/present`, or when a listed cell no longer misses. The tool never writes that file.
 
 ## Sign-off
 
-`signoff run signoff/opcorner.toml` reads every written library with OpenSTA and Yosys, compares the tables with its own ngspice runs on and between grid points, compares the tables of the shipped corner with the kit's, and runs the planted faults. Only SIGNOFF PASS is signed off. The committed `lib/opcorner_sky130_fd_sc_hd__tt_025C_1v80.lib` is generated by `opcorner run` and signoff holds it to the library just built.
+`signoff run signoff/opcorner.toml` reads every written library with OpenSTA and Yosys, compares the tables with its own ngspice runs on and between grid points at every corner, compares the tables of the shipped corner with the kit's, and runs the planted faults. Only SIGNOFF PASS is signed off. The committed libraries in `lib/`, one per corner, are generated by `opcorner run`, and signoff holds each to the library just built.
 
-| planted fault | patch | caught by |
-|---|---|---|
-| positive_unate on nand3_1 | `tests/faults/nand3_positive_unate.patch` | signoff liberty, nand3_1 senses |
-| capacitance written in pF as fF | `tests/faults/capacitance_pf_as_ff.patch` | signoff arcs, inv_2 capacitance |
+Each planted fault is a patch that signoff applies to a copy of the project. Its build, `tests/faults/rebuild.sh`, builds only the `opcorner` target in `build/fault` through the ccache that the copy carries in `build/ccache`, and reruns only the stage that the patch touches. The copy keeps `build/cache` and the run folders, so no cell is characterised again.
+
+| planted fault | patch | rerun | caught by |
+|---|---|---|---|
+| positive_unate on nand3_1 | `tests/faults/nand3_positive_unate.patch` | `opcorner liberty --corner tt_025C_1v80` | signoff liberty, nand3_1 senses |
+| capacitance written in pF as fF | `tests/faults/capacitance_pf_as_ff.patch` | `opcorner liberty --corner tt_025C_1v80` | signoff arcs, inv_2 capacitance |
 
 ## Results at tt_025C_1v80
 
