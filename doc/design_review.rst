@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 13 come from the review of the plan that preceded design work, in which each fault was shown with a concrete failing case. Findings 14 to 17, 19 and 20 were found while building the first cells, and finding 18 is a case of the second review of the plan. Findings 2.1 to 2.8 come from the second review round, which looked for budget and limit failures in the design as changed for the two new corners (tt_025C_1v40 and tt_125C_1v80), with its separate pins job and recounted CI budget. The column "covered by" names the test or run that shows the fix, or the pending row under which the part is still to be built.
+Findings 1 to 13 come from the review of the plan that preceded design work, in which each fault was shown with a concrete failing case. Findings 14 to 17, 19 and 20 were found while building the first cells, finding 18 is a case of the second review of the plan, and findings 21 to 23 were found while adding the two new corners. Findings 2.1 to 2.8 come from the second review round, which looked for budget and limit failures in the design as changed for the two new corners (tt_025C_1v40 and tt_125C_1v80), with its separate pins job and recounted CI budget. The column "covered by" names the test or run that shows the fix, or the pending row under which the part is still to be built.
 
 .. list-table::
    :header-rows: 1
@@ -116,22 +116,22 @@ Findings 1 to 13 come from the review of the plan that preceded design work, in 
      - The budget for ``opcorner run -j 2`` on six cells at three corners counted 39 model loads and one side state per input. The run has 57 workers and 28 side states per corner (12 of them on a22oi_1), and the combined nand3_1 job scaled by side states and transistors gave at least 33 minutes of characterisation on 2 cores.
      - serious
      - The budget is recounted with 57 workers and 28 side states. A nand3_1 transient that holds only the sweep takes 0.6 s against 3.8 s in the combined job, which brings the estimate to about 25 minutes before any cut. No point, side state or check is dropped.
-     - the performance notes; the 2-core CI stage times
+     - "Job costs and CI time"; the 2-core CI stage times
    * - 2.2
      - The bench of the a22oi_1 pin A1 needs the side state of the pin's slowest arc, which only the capacitor sweep finds, and the sweep needs Cin_cell from the pin benches.
      - serious
      - A pins job is split from the capacitor job and measures every side state of every pin. Cin_cell is the mean over the side states, and the written pin capacitance is the one at the pin's slowest arc. The loads of the copies come from a first search with open outputs, so every pin takes a fixed two searches.
-     - unit tests ``Picks``; ``opcorner validate`` reports the spread across side states
+     - unit tests ``Picks``; no spread across side states is reported yet, because inv_2 and nand3_1 have one side state per pin, and the cells with more stand in signoff/pending
    * - 2.3
      - Each code fault of ``signoff run`` rebuilt the whole tool in a fresh folder, which took 61 s on 8 cores and up to 4 minutes on 2, with four faults in the run. A fault copy whose build folder is build/ would also lose the cache and characterise every cell again.
      - serious
      - A fault build keeps build/cache, builds only the ``opcorner`` target through ccache and reruns one stage. A cached job starts no worker.
-     - the 2-core CI stage times in the performance notes, with a line for every fault copy and for signoff
+     - the 2-core CI stage times in "Job costs and CI time", with a line for every fault copy and for signoff
    * - 2.4
      - The nand3_1 job peaked at 247 MB against a budget of 100 MB per worker. Under ``taskset -c 0,1`` a default ``-j`` taken from ``hardware_concurrency()`` would still be 8.
      - minor
      - The budget allows 250 MB per worker. The default ``-j`` is the number of CPUs in the process's affinity, and the peak memory of every job is printed.
-     - the per-job table printed by ``opcorner run``; the performance notes
+     - the per-job table printed by ``opcorner run``; "Job costs and CI time"
    * - 2.5
      - At 1.40 V the three fixed-point iterations for s_ref start from 20 ps about 1.7 times further from the answer than at 1.80 V, so the search can end unconverged.
      - minor
@@ -141,7 +141,7 @@ Findings 1 to 13 come from the review of the plan that preceded design work, in 
      - The hot corner lies exactly at 125 °C, and a check for a supply above zero admitted 2.5 V on 1.8 V devices.
      - minor
      - The kit reader accepts a corner from -40 to 125 °C inclusive with a supply of at most 1.95 V.
-     - unit tests of the kit reader at 125 and 125.5 °C and at -40 and -40.5 °C
+     - unit tests ``KitCheck`` (125 and 125.5 °C, -40 and -40.5 °C, 1.95 and 1.96 V, 0 V, process nokit, a new corner equal to tt_100C_1v80)
    * - 2.7
      - The k = 1 points of the fanout job at the ring's fixed-point slew had no source, because the model that predicts that slew is fitted from the same job.
      - minor
@@ -152,3 +152,18 @@ Findings 1 to 13 come from the review of the plan that preceded design work, in 
      - minor
      - Thinning keeps s_ref/8 and s_ref/4.
      - not built: ``project:fanout_sweep``
+   * - 21
+     - At tt_025C_1v40 the written rise_transition tables missed the unseen points at 1.41 s_ref: nand3_1 B by 5.9%, C by 5.5% and inv_2 A by 5.3% (fall_transition 5.0%). At tt_025C_1v80 the same interval came within 0.95 of the bound.
+     - serious
+     - The slew grid gains sqrt 2 s_ref, which splits the interval above s_ref where the output slew turns from following the load to following the input. The worst written table is then within 0.85 of the bound at 1.40 V and within 0.88 at every corner.
+     - the unseen-point gate of ``opcorner validate`` at every corner in CI
+   * - 22
+     - At tt_025C_1v40, halving the 4 ps maximum step moved the output slew of inv_2 into 1.15 fF (24 ps) by 0.154 ps, 129% of the step bound. ngspice cuts its step at the input ramp's corner and lengthens it again to the maximum in the middle of the output edge, and a straight line between samples made the slew up to 0.3 ps too long.
+     - serious
+     - A crossing is taken on the parabola through the two samples around it and the nearer neighbour, and on a straight line where the samples stop or turn back. Halving the step then moved no figure by more than 50% of the bound, so the maximum step was raised to 6 ps, which cut the sweep transients by about 40%. The cache key carries the revision of the measurement, so no figure of the old method is reused.
+     - unit tests ``Measure`` (bending ramp, exponential edge at growing steps, corners); ``opcorner steps`` on inv_2 at every corner in CI
+   * - 23
+     - In a trial with a 0.8 ns settle time, the reference transient stopped at 1.78333333 ns against a stop time of 1.78333333 ns and was reported as cut short, because ngspice ended a rounding error before the stop time, beyond the old relative tolerance of 1e-9.
+     - minor
+     - A transient counts as complete when its last point lies within a thousandth of the maximum step of the stop time. A run that stops earlier still fails.
+     - unit test ``Spice.ReachedStopAllowsAThousandthOfTheStep``

@@ -67,7 +67,7 @@ int main(int argc, char** argv) {
     liberty_command->add_option("--corner", corner)->required();
     liberty_command->add_option("--label", run_label, "run named in the file's comment");
     auto* steps_command = app.add_subcommand("steps", "rerun a cell at half the maximum step and compare");
-    steps_command->add_option("--corner", corner)->required();
+    steps_command->add_option("--corner", corners, "corners, each run in parallel with the others")->required();
     steps_command->add_option("--cell", cell)->required();
     steps_command->add_option("-j", parallel, "workers at once");
     auto* run_command = app.add_subcommand("run", "characterise, fit, validate and write every configured corner");
@@ -122,18 +122,22 @@ int main(int argc, char** argv) {
         if (*steps_command) {
             // Configured step into the main build, half the step into its own folder and cache
             auto kit = open(config);
-            characterise(config, kit, {corner}, {cell}, paths.build, parallel);
+            characterise(config, kit, corners, {cell}, paths.build, parallel);
             auto fine = config;
             fine.max_step_ps = config.max_step_ps / 2;
-            characterise(fine, kit, {corner}, {cell}, paths.build / "steps", parallel);
-            auto records = [&](const std::filesystem::path& root) {
-                return bench::read_records(root / "run" / corner / cell / "capacitor" / "measurements.csv");
-            };
-            auto worst = stages::compare_steps(records(paths.build), records(paths.build / "steps"));
-            std::cout << "steps " << corner << " " << cell << ": max step " << config.max_step_ps << " ps against "
-                      << fine.max_step_ps << " ps, worst change " << worst.change_ps << " ps at " << worst.where
-                      << " (" << 100 * worst.ratio << "% of 0.1 ps or 0.5%)" << std::endl;
-            return worst.ratio <= 1 ? 0 : 1;
+            characterise(fine, kit, corners, {cell}, paths.build / "steps", parallel);
+            int failed = 0;
+            for (const auto& name : corners) {
+                auto records = [&](const std::filesystem::path& root) {
+                    return bench::read_records(root / "run" / name / cell / "capacitor" / "measurements.csv");
+                };
+                auto worst = stages::compare_steps(records(paths.build), records(paths.build / "steps"));
+                std::cout << "steps " << name << " " << cell << ": max step " << config.max_step_ps << " ps against "
+                          << fine.max_step_ps << " ps, worst change " << worst.change_ps << " ps at " << worst.where
+                          << " (" << 100 * worst.ratio << "% of 0.1 ps or 0.5%)" << std::endl;
+                if (worst.ratio > 1) ++failed;
+            }
+            return failed ? 1 : 0;
         }
         if (*run_command) {
             if (corners.empty())

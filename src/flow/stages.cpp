@@ -166,9 +166,14 @@ json fit_json(const bench::Config& config, const std::string& corner, const Path
     model["tau_source"] = "mean delay slope of " + config.reference_driver + " in the capacitor sweep at s_ref";
 
     // Report g and p beside the lecture's table values
-    if (print)
-        std::cout << "fit " << corner << ": s_ref " << s_ref << " ps, tau " << tau << " ps (provisional), p_inv "
+    if (print) {
+        auto reference = read_json(paths.build / "run" / corner / config.reference_driver / "reference" / "result.json");
+        std::cout << "fit " << corner << ": s_ref " << s_ref << " ps (residual "
+                  << reference.at("residual_ps").get<double>() << " ps after "
+                  << reference.at("sequence_ps").size() - 1 << " iterations from "
+                  << reference.at("start_ps").get<double>() << " ps), tau " << tau << " ps (provisional), p_inv "
                   << p_inv << ", basis " << basis.name << "\n";
+    }
     for (auto& [cell, data] : model["cells"].items()) {
         for (auto& arc : data["arcs"]) {
             arc["g"] = arc["line_ps"]["slope"].get<double>() / tau;

@@ -44,7 +44,7 @@ bash .ci/run
 | `opcorner validate --corner C` | compares the models and the written tables with runs the fit never saw |
 | `opcorner liberty --corner C` | writes `build/lib/opcorner_sky130_fd_sc_hd__C.lib`, leaving out cells that miss |
 | `opcorner run [-j N]` | all of the above for every configured corner; `-j` defaults to the cores the process may run on |
-| `opcorner steps --corner C --cell X` | reruns a cell at half the maximum time step and compares every delay and slew |
+| `opcorner steps --corner C [--corner C2 ...] --cell X` | reruns a cell at half the maximum time step at each corner and compares every delay and slew |
 | `opcorner study --corner C` | fits every candidate basis and reports its worst error at unseen and grid points |
 | `scripts/plot_reference.py` | draws signoff's comparison with the kit's tables as histograms per arc class |
 
