@@ -48,4 +48,4 @@ bash .ci/run
 | `opcorner study --corner C` | fits every candidate basis and reports its worst error at unseen and grid points |
 | `scripts/plot_reference.py` | draws signoff's comparison with the kit's tables as histograms per arc class |
 
-Corners, cells, grids and simulator settings are in `config/opcorner.toml`. The user guide is `doc/guide.md`, and the cost of every job and of CI is in `doc/performance.md`.
+Corners, cells, grids and simulator settings are in `config/opcorner.toml`. The "opcorner user guide" and "Job costs and CI time", which gives the cost of every job and of CI, are in `doc/`.

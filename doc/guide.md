@@ -34,13 +34,13 @@ Each job runs in its own worker process with its own run folder, because libngsp
 | pins | corner and cell | DC truth table, pin-capacitance benches with both drivers | s_ref |
 | capacitor | corner and cell | capacitor sweep and unseen points, every side state | s_ref, the pins job |
 
-The parent runs at most `-j N` workers at once. The default is the number of CPUs that the process may run on, so a run under `taskset -c 0,1` uses two. A job starts once the jobs it reads have finished. Among the jobs that can start, those that another job reads go first and the longest next. Before a job is started, the parent tries to answer it from the cache alone, in its own process. If every point is cached, the job's results are written without a worker and without loading the models. As each job finishes, its wall time, CPU time, transients, mean time per transient, model-load time and peak memory are printed, and `opcorner characterise` and `opcorner run` end with that table and its total. `doc/performance.md` holds the table of a whole run.
+The parent runs at most `-j N` workers at once. The default is the number of CPUs that the process may run on, so a run under `taskset -c 0,1` uses two. A job starts once the jobs it reads have finished. Among the jobs that can start, those that another job reads go first and the longest next. Before a job is started, the parent tries to answer it from the cache alone, in its own process. If every point is cached, the job's results are written without a worker and without loading the models. As each job finishes, its wall time, CPU time, transients, mean time per transient, model-load time and peak memory are printed, and `opcorner characterise` and `opcorner run` end with that table and its total. "Job costs and CI time" holds the table of a whole run, the CI stage times on 2 cores and the projection for all six cells.
 
 Every run is checked. An ngspice error, a transient that stops short, an output that has not settled at its rail before an edge, or a missing crossing stops `opcorner run` with a nonzero exit and the ngspice message. Only a completed comparison over its bound is a miss.
 
-The simulator options are `reltol=1e-5 trtol=1` with a maximum step of 4 ps. Only the switching source of a point has pulse corners inside its transient, because corners of two sources a rounding error apart stop ngspice. `opcorner steps` reruns a cell at half the maximum step in `build/steps/` and compares every delay and slew. Halving must move none by more than 0.1 ps or 0.5%, and CI holds inv_2 to that at every corner.
+The simulator options are `reltol=1e-5 trtol=1` with a maximum step of 6 ps. Only the switching source of a point has pulse corners inside its transient, because corners of two sources a rounding error apart stop ngspice. `opcorner steps` reruns a cell at half the maximum step in `build/steps/` and compares every delay and slew. Halving must move none by more than 0.1 ps or 0.5%, and CI holds inv_2 to that at every corner.
 
-Crossings are found on the parabola through the two samples around the threshold and the nearer neighbour, and on a straight line where the samples stop or turn back (a source corner). ngspice restarts with small steps at the input ramp's corner and lengthens them again to the maximum step in the middle of a fast output edge, where a straight line between samples made a 19 ps output slew at 1.40 V up to 0.3 ps too long. With straight lines, halving the step moved that slew by 129% of the bound at tt_025C_1v40.
+Crossings are found on the parabola through the two samples around the threshold and the nearer neighbour, and on a straight line where the samples stop or turn back (a source corner). ngspice restarts with small steps at the input ramp's corner and lengthens them again to the maximum step in the middle of a fast output edge, where a straight line between samples made a 19 ps output slew at 1.40 V up to 0.3 ps too long. With straight lines, halving a 4 ps step moved a 24 ps slew by 129% of the bound at tt_025C_1v40. With the parabola, halving 6 ps moves no figure by more than 59% of it, and the larger step shortens every sweep transient by about 40%.
 
 ## Benches
 
@@ -92,52 +92,76 @@ Each planted fault is a patch that signoff applies to a copy of the project. Its
 | positive_unate on nand3_1 | `tests/faults/nand3_positive_unate.patch` | `opcorner liberty --corner tt_025C_1v80` | signoff liberty, nand3_1 senses |
 | capacitance written in pF as fF | `tests/faults/capacitance_pf_as_ff.patch` | `opcorner liberty --corner tt_025C_1v80` | signoff arcs, inv_2 capacitance |
 
-## Results at tt_025C_1v80
+## Results
 
-These figures come from `opcorner run -j 8`, `opcorner study`, `opcorner steps` and `signoff run` on the development machine, from an empty cache, with the configuration committed beside this guide. That run wrote the committed library. The CI log shows every figure afresh on each run.
+These figures come from `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 6d5fa59 with an empty HOME and an empty cache, and from `opcorner study` on that run's measurements. The committed libraries are equal to the ones that run wrote. The CI log shows every figure afresh on each run.
 
-| figure | value |
-|---|---|
-| s_ref | 71.97 ps, three fixed-point iterations from 20 ps |
-| slew grid | 9.0 to 575.8 ps |
-| load grid, inv_2 | 0.883 to 56.5 fF |
-| load grid, nand3_1 | 0.432 to 27.7 fF |
-| tau (provisional), p_inv | 10.56 ps, 2.85 |
-| halving the maximum step, worst change (inv_2) | 0.136 ps, 89% of 0.1 ps or 0.5% |
-| kit median error (signoff, plain netlists) | 6.712% over 700 entries, bound 25% |
+| figure | tt_025C_1v80 | tt_025C_1v40 | tt_125C_1v80 |
+|---|---|---|---|
+| s_ref (ps) | 71.91 | 110.20 | 77.52 |
+| residual (ps) | 0.296 | 0.208 | 0.509 |
+| tau, provisional (ps) | 10.52 | 16.08 | 10.91 |
+| p_inv, provisional | 2.87 | 3.89 | 2.53 |
+| slew grid (ps) | 9.0 to 575.3 | 13.8 to 881.6 | 9.7 to 620.1 |
+| load grid inv_2 (fF) | 0.883 to 56.5 | 0.816 to 52.2 | 0.917 to 58.7 |
+| load grid nand3_1 (fF) | 0.432 to 27.7 | 0.402 to 25.7 | 0.449 to 28.7 |
 
-| pin | rise (fF) | second driver | fall (fF) | second driver | full-swing charge rise, fall (fF) |
-|---|---|---|---|---|---|
-| inv_2 A | 3.813 | 3.774 (-1.0%) | 3.254 | 3.247 (-0.2%) | 4.114, 4.113 |
-| nand3_1 A | 1.853 | 1.845 (-0.4%) | 1.582 | 1.574 (-0.5%) | 2.056, 2.057 |
-| nand3_1 B | 1.842 | 1.830 (-0.7%) | 1.601 | 1.594 (-0.5%) | 2.022, 2.001 |
-| nand3_1 C | 1.870 | 1.856 (-0.7%) | 1.624 | 1.620 (-0.2%) | 2.018, 1.995 |
+The residual is the last step of the fixed-point search for s_ref, which must lie within 1% of s_ref or 0.2 ps. tau and p_inv are provisional until the fanout sweep is built.
 
-Bases tried by `opcorner study`, with the worst error over every arc of both cells as a share of 5% or 2 ps (1.0 is on the bound):
+Halving the 6 ps maximum step moved no delay or slew of inv_2 by more than 58.9% of 0.1 ps or 0.5% at tt_025C_1v80, 53.3% at tt_025C_1v40 and 25.5% at tt_125C_1v80. signoff's kit median error at tt_025C_1v80 is 6.797% over 800 entries (bound 25%).
 
-| basis | terms | model, unseen | model, grid | written table, unseen |
+### Written tables
+
+Each entry below is the worst error of a written table, interpolated bilinearly as OpenSTA does, against the slowest side state's unseen run at every midpoint, with its share of the bound of 5% or 2 ps.
+
+| arc | table | tt_025C_1v80 | tt_025C_1v40 | tt_125C_1v80 |
 |---|---|---|---|---|
-| le | 2 | 14.39 | 14.98 | 14.39 |
-| lin1 | 3 | 9.61 | 15.89 | 9.61 |
-| lin2 | 4 | 6.65 | 9.28 | 6.65 |
-| t2x2 | 6 | 4.86 | 6.72 | 4.89 |
-| t3x3 | 11 | 2.18 | 2.30 | 2.37 |
-| t3x4 | 14 | 2.22 | 2.30 | 2.27 |
-| t4x4 | 18 | 2.23 | 2.29 | 2.42 |
-| full4x4 | 16 | 0.87 | 0.81 | 0.95 |
-| full5x4 | 20 | 0.57 | 0.59 | 0.77 |
-| full5x5 | 25 | 0.50 | 0.52 | 0.75 |
+| inv_2 A | cell_fall | -3.83% (-2.71 ps), 0.77 | -3.00% (-4.46 ps), 0.60 | -3.58% (-3.97 ps), 0.72 |
+| inv_2 A | cell_rise | -3.46% (-4.73 ps), 0.69 | -2.78% (-6.06 ps), 0.56 | -3.58% (-4.31 ps), 0.72 |
+| inv_2 A | fall_transition | 4.07% (2.05 ps), 0.81 | 4.24% (2.80 ps), 0.85 | 4.12% (2.47 ps), 0.82 |
+| inv_2 A | rise_transition | -4.27% (-4.69 ps), 0.85 | -4.03% (-4.95 ps), 0.81 | -4.38% (-5.18 ps), 0.88 |
+| nand3_1 A | cell_fall | -3.81% (-4.25 ps), 0.76 | -3.19% (-6.68 ps), 0.64 | -3.45% (-4.34 ps), 0.69 |
+| nand3_1 A | cell_rise | -3.26% (-4.59 ps), 0.65 | -2.67% (-6.07 ps), 0.53 | -3.53% (-4.40 ps), 0.71 |
+| nand3_1 A | fall_transition | -3.19% (-3.67 ps), 0.64 | 3.51% (1.44 ps), 0.70 | -3.08% (-4.14 ps), 0.62 |
+| nand3_1 A | rise_transition | -4.09% (-4.63 ps), 0.82 | -3.83% (-4.99 ps), 0.77 | -4.23% (-5.22 ps), 0.85 |
+| nand3_1 B | cell_fall | -2.81% (-2.45 ps), 0.56 | -2.06% (-3.72 ps), 0.41 | -2.40% (-2.25 ps), 0.48 |
+| nand3_1 B | cell_rise | -2.76% (-4.18 ps), 0.55 | -2.20% (-5.41 ps), 0.44 | -3.21% (-4.35 ps), 0.64 |
+| nand3_1 B | fall_transition | -2.23% (-2.28 ps), 0.45 | 2.15% (3.85 ps), 0.43 | -2.02% (-2.48 ps), 0.40 |
+| nand3_1 B | rise_transition | -3.78% (-4.36 ps), 0.76 | 3.73% (1.60 ps), 0.75 | -4.34% (-5.52 ps), 0.87 |
+| nand3_1 C | cell_fall | -2.13% (-1.33 ps), 0.43 | -1.36% (-2.89 ps), 0.27 | -1.73% (-1.10 ps), 0.35 |
+| nand3_1 C | cell_rise | -2.61% (-3.59 ps), 0.52 | -2.29% (-5.24 ps), 0.46 | -3.05% (-4.39 ps), 0.61 |
+| nand3_1 C | fall_transition | 1.33% (1.61 ps), 0.27 | 1.98% (0.61 ps), 0.31 | 1.54% (0.53 ps), 0.27 |
+| nand3_1 C | rise_transition | -3.77% (-3.61 ps), 0.75 | -3.51% (-3.47 ps), 0.70 | -4.27% (-5.59 ps), 0.85 |
 
-Every basis whose line at s_ref is straight in h misses. full4x4 is the simplest that meets the bound over the whole grid, so no range was narrowed. Its written tables come within 0.95 of the bound (nand3_1 C rise_transition, 4.75% at an unseen point), which leaves little room, and full5x4 would leave more.
+The table model itself, per side state and input edge, reached at most 0.84 of the bound at the unseen points at every corner (nand3_1 slew, output rise). At its own grid points it reached 1.06 of the bound at tt_025C_1v40: nand3_1 B output-rise slew at 8 s_ref into h = 2 is 5.3% (8.1 ps) above the run. The grid points are the fit points, which the unseen-point gate does not judge, so this error stands in the written table at that point.
 
-Worst error of each arc at the unseen points, from `opcorner validate` (delay and output slew of the table model, per output edge):
+### Pin capacitance
 
-| arc | delay, output rise | delay, output fall | slew, output rise | slew, output fall |
+Each entry gives the written value (inv_2 driver, side state of the pin's slowest arc), its difference with inv_4 as the driver (bound 3% or 0.05 fF) and its ratio to the full-swing charge (signoff's factor 1.35 allows 0.741 to 1.35).
+
+| pin | edge | tt_025C_1v80 | tt_025C_1v40 | tt_125C_1v80 |
 |---|---|---|---|---|
-| inv_2 A | -1.76% (-2.41 ps) | 2.64% (2.87 ps) | -3.95% (-4.34 ps) | 3.86% (2.07 ps) |
-| nand3_1 A | -1.73% (-2.44 ps) | 2.25% (2.78 ps) | -3.96% (-4.48 ps) | 2.86% (1.98 ps) |
-| nand3_1 B | -1.50% (-2.28 ps) | 1.47% (1.88 ps) | 3.86% (1.89 ps) | -2.06% (-2.11 ps) |
-| nand3_1 C | 1.59% (0.88 ps) | -0.95% (-1.19 ps) | 4.35% (1.85 ps) | -1.11% (-0.43 ps) |
+| inv_2 A | rise | 3.813 fF, -1.0%, 0.93 | 3.475 fF, -0.4%, 0.91 | 3.887 fF, -1.0%, 0.91 |
+| inv_2 A | fall | 3.254 fF, -0.2%, 0.79 | 3.050 fF, -0.1%, 0.80 | 3.449 fF, -0.4%, 0.80 |
+| nand3_1 A | rise | 1.853 fF, -0.4%, 0.90 | 1.724 fF, -0.4%, 0.90 | 1.881 fF, -0.3%, 0.88 |
+| nand3_1 A | fall | 1.582 fF, -0.4%, 0.77 | 1.493 fF, -0.3%, 0.78 | 1.676 fF, -0.5%, 0.78 |
+| nand3_1 B | rise | 1.843 fF, -0.7%, 0.91 | 1.696 fF, -0.3%, 0.90 | 1.878 fF, -0.7%, 0.89 |
+| nand3_1 B | fall | 1.601 fF, -0.4%, 0.80 | 1.509 fF, -0.3%, 0.82 | 1.693 fF, -0.5%, 0.81 |
+| nand3_1 C | rise | 1.870 fF, -0.8%, 0.93 | 1.702 fF, -0.2%, 0.91 | 1.919 fF, -0.8%, 0.91 |
+| nand3_1 C | fall | 1.624 fF, -0.2%, 0.81 | 1.525 fF, -0.1%, 0.83 | 1.718 fF, -0.2%, 0.82 |
+
+
+### Basis study
+
+`opcorner study` fits every candidate basis to the grid runs and reports its worst error over both cells as a share of 5% or 2 ps. The configured basis full4x4 (16 terms) was chosen at tt_025C_1v80 on the unseen midpoints, so these figures do not judge it blind. Its study on points of its own is still to be built.
+
+| basis | terms | tt_025C_1v80 unseen, grid, written | tt_025C_1v40 | tt_125C_1v80 |
+|---|---|---|---|---|
+| t3x4 | 14 | 2.33, 2.30, 2.35 | 1.73, 2.14, 1.79 | 2.24, 2.29, 2.25 |
+| full4x4 | 16 | 0.84, 0.90, 0.85 | 0.84, 1.06, 0.85 | 0.82, 0.89, 0.88 |
+| full5x4 | 20 | 0.57, 0.60, 0.76 | 0.62, 0.70, 0.74 | 0.69, 0.70, 0.80 |
+
+Every basis whose line at s_ref is straight in h misses (le, lin1, lin2, t2x2 to t4x4, from 1.7 to 16.5 times the bound).
 
 ### Against the kit's tables
 
@@ -145,11 +169,11 @@ signoff compares every table entry of the shipped corner with the kit's own tabl
 
 | arc class | entries | median of abs(error) |
 |---|---|---|
-| cell_rise | 175 | 6.26% |
-| cell_fall | 175 | 8.52% |
-| rise_transition | 175 | 7.55% |
-| fall_transition | 175 | 5.38% |
-| all | 700 | 6.71% (bound 25%) |
+| cell_rise | 200 | 6.22% |
+| cell_fall | 200 | 8.51% |
+| rise_transition | 200 | 7.65% |
+| fall_transition | 200 | 5.43% |
+| all | 800 | 6.80% (bound 25%) |
 
 ![Error against the kit's tables per arc class](reference_tt_025C_1v80.png)
 
