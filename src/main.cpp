@@ -10,6 +10,7 @@
 #include "bench/jobs.h"
 #include "flow/characterise.h"
 #include "flow/stages.h"
+#include "flow/study.h"
 #include "kit/kit.h"
 #include "validate/steps.h"
 
@@ -52,7 +53,8 @@ int main(int argc, char** argv) {
     auto* corners_command = app.add_subcommand("corners", "list the kit's shipped corners and the configured ones");
     auto* worker_command = app.add_subcommand("worker", "run one job of one corner (started by characterise)");
     worker_command->add_option("--corner", corner)->required();
-    worker_command->add_option("--job", job)->required()->check(CLI::IsMember({"reference", "pins", "capacitor"}));
+    worker_command->add_option("--job", job)->required()->check(
+        CLI::IsMember({"reference", "pins", "capacitor", "study"}));
     worker_command->add_option("--cell", cell)->required();
     auto* characterise_command = app.add_subcommand("characterise", "run every job of the corners");
     characterise_command->add_option("--corner", corners)->required();
@@ -61,8 +63,9 @@ int main(int argc, char** argv) {
     fit_command->add_option("--corner", corner)->required();
     auto* validate_command = app.add_subcommand("validate", "compare the models with unseen runs");
     validate_command->add_option("--corner", corner)->required();
-    auto* study_command = app.add_subcommand("study", "fit every candidate basis and report its worst error");
-    study_command->add_option("--corner", corner)->required();
+    auto* study_command = app.add_subcommand("study", "choose the basis on study points of its own");
+    study_command->add_option("--corner", corners, "corners (default: every configured one)");
+    study_command->add_option("-j", parallel, "workers at once");
     auto* liberty_command = app.add_subcommand("liberty", "write the Liberty file of a corner");
     liberty_command->add_option("--corner", corner)->required();
     liberty_command->add_option("--label", run_label, "run named in the file's comment");
@@ -112,8 +115,9 @@ int main(int argc, char** argv) {
         }
         if (*validate_command) return flow::validate_corner(config, corner, paths) == 0 ? 0 : 1;
         if (*study_command) {
-            flow::study_corner(config, corner, paths);
-            return 0;
+            if (corners.empty())
+                for (const auto& spec : config.corners) corners.push_back(spec.name);
+            return flow::study(config, open(config), corners, paths, parallel) ? 0 : 1;
         }
         if (*liberty_command) {
             flow::liberty_corner(config, open(config), corner, paths, run_label);

@@ -102,7 +102,7 @@ TEST(Flow, CacheOnlyWorkerStopsBeforeLoading) {
     std::cout << "a cache-only worker with an empty cache" << std::endl;
     bench::Worker worker(config, kit, "tt_025C_1v80", scratch.path);
     worker.cache_only = true;
-    auto pulse = worker.pulse(72);
+    auto pulse = worker.pulse(72, 2500);
     EXPECT_THROW(worker.point("* never loaded\n.end\n", {}, pulse, {}), bench::CacheMiss);
     EXPECT_THROW(worker.operating_point("* never loaded\n.end\n", {}, {"y"}), bench::CacheMiss);
     EXPECT_EQ(worker.simulated, 0);
@@ -113,4 +113,26 @@ TEST(Flow, CacheOnlyWorkerStopsBeforeLoading) {
     auto stats = read_text(scratch.path / "stats.json");
     EXPECT_NE(stats.find("\"transients\": 0"), std::string::npos) << stats;
     EXPECT_NE(stats.find("\"model_load_s\": 0"), std::string::npos) << stats;
+}
+
+TEST(Flow, SweepSettleScalesWithReferenceSlew) {
+    const char* root = std::getenv("PDK_ROOT");
+    ASSERT_TRUE(root && *root) << "PDK_ROOT is not set";
+    Scratch scratch("settle");
+    auto config = bench::read_config(fs::path(OPCORNER_SOURCE_DIR) / "config" / "opcorner.toml");
+    auto kit = kit::open_kit(root, config.variant, config.library);
+    bench::Worker worker(config, kit, "tt_025C_1v40", scratch.path);
+
+    std::cout << "no reference slew yet: the sweep settle cannot be set" << std::endl;
+    EXPECT_THROW(worker.pulse(50), std::runtime_error);
+
+    // The edges lie one ramp, the settle time and a second ramp apart
+    std::cout << "s_ref 110 ps: the sweep settles " << config.settle_s_ref << " s_ref" << std::endl;
+    scratch.write("run/tt_025C_1v40/sky130_fd_sc_hd__inv_2/reference/result.json", "{\"s_ref_ps\": 110}\n");
+    auto pulse = worker.pulse(50);
+    EXPECT_NEAR(pulse.fall_start - pulse.rise_start - 2 * pulse.rise_ramp, config.settle_s_ref * 110e-12, 1e-18);
+
+    std::cout << "an explicit settle time wins" << std::endl;
+    auto held = worker.pulse(50, 1000);
+    EXPECT_NEAR(held.fall_start - held.rise_start - 2 * held.rise_ramp, 1000e-12, 1e-18);
 }

@@ -159,6 +159,76 @@ TEST(Logic, PositiveUnateAndUnusedInput) {
     EXPECT_TRUE(side_states(loose, "B").empty());
 }
 
+TEST(Logic, TwoInputGates) {
+    std::cout << "[logic] buf\n";
+    const TruthTable buf = make_table({"A"}, [](const State& s) { return s.at("A"); });
+    EXPECT_EQ(function_string(buf), "A");
+    EXPECT_EQ(timing_sense(buf, "A"), Sense::positive_unate);
+    EXPECT_EQ(labels(buf, "A"), std::vector<std::string>{""});
+
+    std::cout << "[logic] and2\n";
+    const TruthTable and2 = make_table({"A", "B"}, [](const State& s) { return s.at("A") & s.at("B"); });
+    EXPECT_EQ(function_string(and2), "(A&B)");
+    EXPECT_EQ(timing_sense(and2, "A"), Sense::positive_unate);
+    EXPECT_EQ(timing_sense(and2, "B"), Sense::positive_unate);
+    EXPECT_EQ(side_states(and2, "A"), (std::vector<State>{{{"B", 1}}}));
+    EXPECT_EQ(side_states(and2, "B"), (std::vector<State>{{{"A", 1}}}));
+
+    std::cout << "[logic] nand2\n";
+    const TruthTable nand2 = make_table({"A", "B"}, [](const State& s) { return 1 - (s.at("A") & s.at("B")); });
+    EXPECT_EQ(function_string(nand2), "!A | !B");
+    EXPECT_EQ(timing_sense(nand2, "A"), Sense::negative_unate);
+    EXPECT_EQ(timing_sense(nand2, "B"), Sense::negative_unate);
+    EXPECT_EQ(side_states(nand2, "A"), (std::vector<State>{{{"B", 1}}}));
+    EXPECT_EQ(side_states(nand2, "B"), (std::vector<State>{{{"A", 1}}}));
+
+    std::cout << "[logic] xor2\n";
+    const TruthTable xor2 = make_table({"A", "B"}, [](const State& s) { return s.at("A") ^ s.at("B"); });
+    EXPECT_EQ(terms(function_string(xor2)), (std::set<std::string>{"!A&B", "A&!B"}));
+    EXPECT_EQ(timing_sense(xor2, "A"), Sense::non_unate);
+    EXPECT_EQ(timing_sense(xor2, "B"), Sense::non_unate);
+    EXPECT_EQ(side_states(xor2, "A"), (std::vector<State>{{{"B", 0}}, {{"B", 1}}}));
+    EXPECT_EQ(side_states(xor2, "B"), (std::vector<State>{{{"A", 0}}, {{"A", 1}}}));
+}
+
+TEST(Logic, A22oiSideStatesOfEveryPin) {
+    // Each pin needs its partner high and the other pair not both high
+    const TruthTable aoi = make_table({"A1", "A2", "B1", "B2"}, [](const State& s) {
+        return !((s.at("A1") && s.at("A2")) || (s.at("B1") && s.at("B2")));
+    });
+    const std::map<std::string, std::string> partner{{"A1", "A2"}, {"A2", "A1"}, {"B1", "B2"}, {"B2", "B1"}};
+    const std::map<std::string, std::vector<std::string>> other_pair{
+        {"A1", {"B1", "B2"}}, {"A2", {"B1", "B2"}}, {"B1", {"A1", "A2"}}, {"B2", {"A1", "A2"}}};
+    for (const auto& [pin, high] : partner) {
+        std::cout << "[logic] a22oi " << pin << " side states\n";
+        const auto& pair = other_pair.at(pin);
+        std::set<State> expected;
+        for (const auto& [first, second] : std::vector<std::pair<int, int>>{{0, 0}, {0, 1}, {1, 0}})
+            expected.insert({{high, 1}, {pair[0], first}, {pair[1], second}});
+        const auto states = side_states(aoi, pin);
+        EXPECT_EQ(states.size(), 3u) << pin;
+        EXPECT_EQ(std::set<State>(states.begin(), states.end()), expected) << pin;
+    }
+}
+
+TEST(Logic, NewCellFunctionsMatchTheirTables) {
+    const std::map<std::string, TruthTable> cells{
+        {"nor2", make_table({"A", "B"}, [](const State& s) { return !(s.at("A") || s.at("B")); })},
+        {"a22oi", make_table({"A1", "A2", "B1", "B2"},
+                             [](const State& s) { return !((s.at("A1") && s.at("A2")) || (s.at("B1") && s.at("B2"))); })},
+        {"mux2i", make_table({"A0", "A1", "S"}, [](const State& s) { return 1 - (s.at("S") ? s.at("A1") : s.at("A0")); })},
+        {"xnor2", make_table({"A", "B"}, [](const State& s) { return s.at("A") == s.at("B"); })}};
+    for (const auto& [name, table] : cells) {
+        const std::string text = function_string(table);
+        std::cout << "[logic] " << name << " reads back from " << text << "\n";
+        for (std::size_t row = 0; row < table.rows.size(); ++row) {
+            State state;
+            for (std::size_t i = 0; i < table.inputs.size(); ++i) state[table.inputs[i]] = row >> i & 1;
+            EXPECT_EQ(evaluate(text, state), table.rows[row]) << name << " row " << row;
+        }
+    }
+}
+
 TEST(Logic, ConstantsAndNames) {
     std::cout << "[logic] constant outputs\n";
     EXPECT_EQ(function_string(TruthTable{{"A", "B"}, {0, 0, 0, 0}}), "0");

@@ -1,6 +1,7 @@
 // Slowest-case pick tests
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <iostream>
 
 #include "fit/model.h"
@@ -26,6 +27,43 @@ nlohmann::json cell_with(const std::vector<std::pair<double, double>>& lines, co
         cell["arcs"].push_back({{"pin", "A"}, {"output_edge", edge}, {"delay", model.to_json()}, {"slew", model.to_json()}});
     }
     return cell;
+}
+
+// Arc whose delay and slew are separate lines a + b h, flat in slew
+nlohmann::json arc(const std::string& pin, const std::string& side, const std::string& input_edge,
+                   const std::string& output_edge, std::pair<double, double> delay_line,
+                   std::pair<double, double> slew_line) {
+    fit::Model delay_model{fit::basis_by_name("le"), {delay_line.first, delay_line.second}};
+    fit::Model slew_model{fit::basis_by_name("le"), {slew_line.first, slew_line.second}};
+    return {{"pin", pin},
+            {"side", side},
+            {"input_edge", input_edge},
+            {"output_edge", output_edge},
+            {"delay", delay_model.to_json()},
+            {"slew", slew_model.to_json()}};
+}
+
+nlohmann::json cell_of(const std::string& pin, double cin_ff, const std::vector<nlohmann::json>& arcs) {
+    return {{"slews_ps", {10.0, 20.0}},
+            {"loads_ff", {1.0, 4.0, 10.0}},
+            {"pins", {{pin, {{"cin_ff", cin_ff}}}}},
+            {"arcs", arcs}};
+}
+
+Record unseen(const std::string& kind, const std::string& input_edge, const std::string& output_edge,
+              const std::string& side, double value) {
+    return {kind, "unseen", "S", "Y", side, input_edge, output_edge, 50, 5, value};
+}
+
+// Every entry of a table against a line a + b h, h = load / cin
+void expect_line(const liberty::Table& table, double intercept, double slope, double cin_ff, const std::string& name) {
+    ASSERT_EQ(table.values.size(), table.index_1.size()) << name;
+    for (std::size_t i = 0; i < table.index_1.size(); ++i) {
+        ASSERT_EQ(table.values[i].size(), table.index_2.size()) << name;
+        for (std::size_t j = 0; j < table.index_2.size(); ++j)
+            EXPECT_DOUBLE_EQ(table.values[i][j], intercept + slope * table.index_2[j] / cin_ff)
+                << name << " at slew " << table.index_1[i] << " load " << table.index_2[j];
+    }
 }
 
 }  // namespace
@@ -62,6 +100,85 @@ TEST(Picks, TablesTakeTheSlowerArcAtEachPoint) {
     }
 }
 
+TEST(Picks, NonUnateTablesTakeTheSlowerInputEdge) {
+    // Output rise of mux2i S comes from S rising with A0=0 A1=1 and S falling with A0=1 A1=0.
+    // The slower delay and the slower slew sit on different arcs, so each table must pick on its own.
+    const std::vector<nlohmann::json> arcs{
+        arc("S", "A0=0 A1=1", "rise", "rise", {30, 2}, {20, 1}),
+        arc("S", "A0=1 A1=0", "fall", "rise", {25, 2}, {40, 3}),
+        arc("S", "A0=0 A1=1", "fall", "fall", {12, 1}, {50, 2}),
+        arc("S", "A0=1 A1=0", "rise", "fall", {18, 1}, {15, 1}),
+    };
+    for (bool reversed : {false, true}) {
+        std::cout << "non_unate arcs in " << (reversed ? "reversed" : "given") << " order" << std::endl;
+        auto ordered = arcs;
+        if (reversed) std::reverse(ordered.begin(), ordered.end());
+        const auto tables = stages::pin_tables(cell_of("S", 2.0, ordered), "S", 10);
+        expect_line(tables.cell_rise, 30, 2, 2.0, "cell_rise");
+        expect_line(tables.rise_transition, 40, 3, 2.0, "rise_transition");
+        expect_line(tables.cell_fall, 18, 1, 2.0, "cell_fall");
+        expect_line(tables.fall_transition, 50, 2, 2.0, "fall_transition");
+    }
+
+    std::cout << "non_unate arcs with each pair swapped" << std::endl;
+    const std::vector<nlohmann::json> swapped{arcs[1], arcs[0], arcs[3], arcs[2]};
+    const auto tables = stages::pin_tables(cell_of("S", 2.0, swapped), "S", 10);
+    expect_line(tables.cell_rise, 30, 2, 2.0, "cell_rise");
+    expect_line(tables.rise_transition, 40, 3, 2.0, "rise_transition");
+    expect_line(tables.cell_fall, 18, 1, 2.0, "cell_fall");
+    expect_line(tables.fall_transition, 50, 2, 2.0, "fall_transition");
+}
+
+TEST(Picks, UnateTablesTakeTheSlowerSideState) {
+    // Pin A1 of a22oi with two of its three side states on each edge
+    const std::vector<nlohmann::json> arcs{
+        arc("A1", "A2=1 B1=0 B2=0", "fall", "rise", {40, 3}, {22, 2}),
+        arc("A1", "A2=1 B1=1 B2=0", "fall", "rise", {35, 3}, {26, 2}),
+        arc("A1", "A2=1 B1=0 B2=0", "rise", "fall", {14, 1}, {19, 4}),
+        arc("A1", "A2=1 B1=1 B2=0", "rise", "fall", {17, 1}, {11, 4}),
+    };
+    for (bool reversed : {false, true}) {
+        std::cout << "side states in " << (reversed ? "reversed" : "given") << " order" << std::endl;
+        auto ordered = arcs;
+        if (reversed) std::reverse(ordered.begin(), ordered.end());
+        const auto tables = stages::pin_tables(cell_of("A1", 1.5, ordered), "A1", 10);
+        expect_line(tables.cell_rise, 40, 3, 1.5, "cell_rise");
+        expect_line(tables.rise_transition, 26, 2, 1.5, "rise_transition");
+        expect_line(tables.cell_fall, 17, 1, 1.5, "cell_fall");
+        expect_line(tables.fall_transition, 19, 4, 1.5, "fall_transition");
+    }
+
+    // Delays below zero must still be picked, so the running maximum cannot start at zero
+    for (bool reversed : {false, true}) {
+        std::cout << "negative delays in " << (reversed ? "reversed" : "given") << " order" << std::endl;
+        std::vector<nlohmann::json> negative{arc("A1", "A2=1 B1=0 B2=0", "fall", "rise", {-30, 1}, {5, 1}),
+                                             arc("A1", "A2=1 B1=1 B2=0", "fall", "rise", {-20, 1}, {4, 1}),
+                                             arc("A1", "A2=1 B1=0 B2=0", "rise", "fall", {-40, 0}, {3, 1})};
+        if (reversed) std::reverse(negative.begin(), negative.end());
+        const auto tables = stages::pin_tables(cell_of("A1", 1.0, negative), "A1", 10);
+        expect_line(tables.cell_rise, -20, 1, 1.0, "cell_rise");
+        expect_line(tables.cell_fall, -40, 0, 1.0, "cell_fall");
+    }
+}
+
+TEST(Picks, TablesRejectAMissingOrGarbledOutputEdge) {
+    std::cout << "only rising arcs leave cell_fall empty" << std::endl;
+    const auto rising = cell_of("S", 1.0, {arc("S", "A0=0 A1=1", "rise", "rise", {30, 2}, {20, 1}),
+                                           arc("S", "A0=1 A1=0", "fall", "rise", {25, 2}, {40, 3})});
+    EXPECT_THROW(stages::pin_tables(rising, "S", 10), std::runtime_error);
+
+    std::cout << "output edge that is neither rise nor fall" << std::endl;
+    const auto garbled = cell_of("S", 1.0, {arc("S", "A0=0 A1=1", "rise", "rise", {30, 2}, {20, 1}),
+                                            arc("S", "A0=1 A1=0", "fall", "Fall", {25, 2}, {40, 3})});
+    EXPECT_ANY_THROW(stages::pin_tables(garbled, "S", 10));
+
+    std::cout << "arc without an output edge" << std::endl;
+    auto missing = rising;
+    missing["arcs"].push_back(arc("S", "A0=1 A1=0", "rise", "fall", {18, 1}, {15, 1}));
+    missing["arcs"][2].erase("output_edge");
+    EXPECT_ANY_THROW(stages::pin_tables(missing, "S", 10));
+}
+
 TEST(Picks, TablesNeedBothEdgesAndThePin) {
     std::cout << "only falling arcs leave cell_rise empty" << std::endl;
     EXPECT_THROW(stages::pin_tables(cell_with({{10, 1}}), "A", 10), std::runtime_error);
@@ -87,6 +204,26 @@ TEST(Picks, SlowestUnseenEitherOrder) {
     records.push_back(delay("B", "A=1", 50, 5, 99, "unseen"));
     EXPECT_DOUBLE_EQ(stages::slowest_unseen(records, "A").at({"delay", "fall", 50, 5}), 42);
     EXPECT_EQ(stages::slowest_unseen(records, "A").size(), 1u);
+}
+
+TEST(Picks, SlowestUnseenOverBothInputEdges) {
+    // Runs of mux2i S rising and falling both make Y rise, and the slower one must be kept
+    for (bool reversed : {false, true}) {
+        std::cout << "unseen runs of both input edges in " << (reversed ? "reversed" : "given") << " order"
+                  << std::endl;
+        std::vector<Record> records{unseen("delay", "rise", "rise", "A0=0 A1=1", 38),
+                                    unseen("delay", "fall", "rise", "A0=1 A1=0", 51),
+                                    unseen("slew", "rise", "rise", "A0=0 A1=1", 64),
+                                    unseen("slew", "fall", "rise", "A0=1 A1=0", 47),
+                                    unseen("delay", "fall", "fall", "A0=0 A1=1", 29),
+                                    unseen("delay", "rise", "fall", "A0=1 A1=0", 23)};
+        if (reversed) std::reverse(records.begin(), records.end());
+        const auto slowest = stages::slowest_unseen(records, "S");
+        EXPECT_EQ(slowest.size(), 3u);
+        EXPECT_DOUBLE_EQ(slowest.at({"delay", "rise", 50, 5}), 51);
+        EXPECT_DOUBLE_EQ(slowest.at({"slew", "rise", 50, 5}), 64);
+        EXPECT_DOUBLE_EQ(slowest.at({"delay", "fall", 50, 5}), 29);
+    }
 }
 
 TEST(Picks, PendingRowsHeldToTheMisses) {

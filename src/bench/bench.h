@@ -57,7 +57,8 @@ public:
     std::filesystem::path project() const { return std::filesystem::absolute(config_.file).parent_path().parent_path(); }
     std::filesystem::path run_folder(const std::string& cell, const std::string& job) const;
 
-    // Input pulse whose edges are held apart by the configured settle time, or by settle_ps
+    // Input pulse whose edges are held apart by settle_ps, or by default by the sweep settle time
+    // of simulation.settle_s_ref times the corner's s_ref
     Pulse pulse(double slew_ps, double settle_ps = 0) const;
     std::string pulse_alter(const std::string& source, const Pulse& pulse) const;
     std::string level_alter(const std::string& source, double volts) const;
@@ -89,6 +90,7 @@ private:
     spice::Cache cache_;
     std::string models_hash_;
     std::string loaded_deck_;
+    mutable double sweep_settle_ps_ = 0;
 };
 
 // Instance line of a kit cell with its signal pins on the given nodes and its supplies on the rails

@@ -5,6 +5,7 @@
 
 #include "bench/bench.h"
 #include "bench/state.h"
+#include "bench/sweep.h"
 #include "kit/logic.h"
 #include "spice/deck.h"
 
@@ -19,23 +20,15 @@ struct SweepGrid {
     std::vector<double> slews, mid_slews, loads, mid_loads;
 };
 
-struct CapacitorBench {
-    kit::CellView cell;
-    std::string output;
-    std::string deck;
-    State quiet;
-    int grid_copies = 0, sweep_copies = 0;
-};
+}  // namespace
 
-// Grid loads first, then the unseen midpoints, one copy each
-CapacitorBench capacitor_bench(Worker& worker, const PinFacts& pins, const SweepGrid& grid) {
-    CapacitorBench bench;
+SweepBench sweep_bench(Worker& worker, const PinFacts& pins, const std::vector<double>& loads) {
+    SweepBench bench;
     bench.cell = worker.cell(pins.cell);
     if (bench.cell.inputs() != pins.inputs)
         throw std::runtime_error(pins.cell + ": the pins job saw other inputs than the netlist has");
     bench.output = pins.output;
-    bench.grid_copies = int(grid.loads.size());
-    bench.sweep_copies = bench.grid_copies + int(grid.mid_loads.size());
+    bench.copies = int(loads.size());
 
     std::string sources, copies, saved;
     std::map<std::string, std::string> nodes;
@@ -44,7 +37,7 @@ CapacitorBench capacitor_bench(Worker& worker, const PinFacts& pins, const Sweep
         sources += "vin_" + lower(pin) + " in_" + lower(pin) + " vgnd pulse(0 0 0 1p 1p 1n 2n)\n";
         saved += " v(in_" + lower(pin) + ") i(vin_" + lower(pin) + ")";
     }
-    for (int k = 1; k <= bench.sweep_copies; ++k) {
+    for (int k = 1; k <= bench.copies; ++k) {
         auto copy_nodes = nodes;
         copy_nodes[pins.output] = "y" + std::to_string(k);
         copies += instance("xcopy" + std::to_string(k), bench.cell, copy_nodes) + "\n";
@@ -61,21 +54,19 @@ CapacitorBench capacitor_bench(Worker& worker, const PinFacts& pins, const Sweep
     // Quiet state: every source at zero, every copy at its load
     for (const auto& pin : pins.inputs)
         bench.quiet.sources["vin_" + lower(pin)] = worker.level_alter("vin_" + lower(pin), 0);
-    for (int k = 0; k < bench.grid_copies; ++k)
-        bench.quiet.capacitors["cload" + std::to_string(k + 1)] = grid.loads[k];
-    for (std::size_t k = 0; k < grid.mid_loads.size(); ++k)
-        bench.quiet.capacitors["cload" + std::to_string(bench.grid_copies + k + 1)] = grid.mid_loads[k];
+    for (int k = 0; k < bench.copies; ++k) bench.quiet.capacitors["cload" + std::to_string(k + 1)] = loads[k];
     return bench;
 }
 
-// One transient of one side state: both input edges into every load of the set
-void sweep_point(Worker& worker, const CapacitorBench& bench, const std::string& pin,
-                 const std::map<std::string, int>& side, Edge out_after_rise, bool unseen, double slew_ps,
-                 const std::vector<double>& loads, bool with_charge, std::vector<Record>& records) {
+void sweep_point(Worker& worker, const SweepBench& bench, const std::string& pin,
+                 const std::map<std::string, int>& side, Edge out_after_rise, const SweepSet& set, double slew_ps,
+                 bool with_charge, std::vector<Record>& records) {
     const double vdd = worker.corner().vdd;
-    const int first_copy = unseen ? bench.grid_copies + 1 : 1;
     const auto label = kit::side_state_label(side);
     const auto source = "vin_" + lower(pin);
+    const auto& loads = set.loads;
+    if (set.first_copy < 1 || set.first_copy - 1 + int(loads.size()) > bench.copies)
+        throw std::logic_error("the " + set.name + " loads do not fit the copies of the bench");
     auto pulse = worker.pulse(slew_ps);
 
     State state = bench.quiet;
@@ -86,7 +77,7 @@ void sweep_point(Worker& worker, const CapacitorBench& bench, const std::string&
     // Delay and slew of every copy for both input edges
     std::vector<Probe> probes;
     for (std::size_t k = 0; k < loads.size(); ++k) {
-        auto node = "y" + std::to_string(first_copy + k);
+        auto node = "y" + std::to_string(set.first_copy + k);
         for (Edge in_edge : {Edge::rise, Edge::fall}) {
             Edge out_edge = in_edge == Edge::rise ? out_after_rise : measure::opposite(out_after_rise);
             double start = in_edge == Edge::rise ? pulse.rise_start : pulse.fall_start;
@@ -104,13 +95,13 @@ void sweep_point(Worker& worker, const CapacitorBench& bench, const std::string&
     auto figures = worker.point(bench.deck, state.alters(), pulse, probes);
 
     for (std::size_t k = 0; k < loads.size(); ++k) {
-        auto node = "y" + std::to_string(first_copy + k);
+        auto node = "y" + std::to_string(set.first_copy + k);
         for (Edge in_edge : {Edge::rise, Edge::fall}) {
             Edge out_edge = in_edge == Edge::rise ? out_after_rise : measure::opposite(out_after_rise);
             auto tag = node + "_" + measure::edge_name(in_edge);
             for (const char* kind : {"delay", "slew"})
-                records.push_back({kind, unseen ? "unseen" : "grid", pin, bench.output, label,
-                                   measure::edge_name(in_edge), measure::edge_name(out_edge), slew_ps, loads[k],
+                records.push_back({kind, set.name, pin, bench.output, label, measure::edge_name(in_edge),
+                                   measure::edge_name(out_edge), slew_ps, loads[k],
                                    figures.at(std::string(kind) + "_" + tag)});
         }
     }
@@ -118,12 +109,16 @@ void sweep_point(Worker& worker, const CapacitorBench& bench, const std::string&
     // Full-swing charge per copy, for the margin to signoff's capacitance factor
     if (with_charge)
         for (const char* edge : {"rise", "fall"}) {
-            double value = std::fabs(figures.at(std::string("charge_") + edge)) / (bench.sweep_copies * vdd) * 1e15;
-            records.push_back({"charge", "grid", pin, "", label, edge, "", slew_ps, 0, value});
+            double value = std::fabs(figures.at(std::string("charge_") + edge)) / (bench.copies * vdd) * 1e15;
+            records.push_back({"charge", set.name, pin, "", label, edge, "", slew_ps, 0, value});
         }
 }
 
-}  // namespace
+Edge output_after_rise(const PinFacts& pins, const std::string& pin, const std::map<std::string, int>& side) {
+    auto assignment = side;
+    assignment[pin] = 1;
+    return pins.table.value(assignment) ? Edge::rise : Edge::fall;
+}
 
 void run_capacitor(Worker& worker, const std::string& cell_name, double s_ref_ps) {
     const auto& config = worker.config();
@@ -135,21 +130,23 @@ void run_capacitor(Worker& worker, const std::string& cell_name, double s_ref_ps
     for (double h : config.effort) grid.loads.push_back(h * pins.cin_cell_ff);
     grid.mid_slews = midpoints(grid.slews);
     grid.mid_loads = midpoints(grid.loads);
-    auto bench = capacitor_bench(worker, pins, grid);
+    auto sweep_loads = grid.loads;
+    sweep_loads.insert(sweep_loads.end(), grid.mid_loads.begin(), grid.mid_loads.end());
+    auto bench = sweep_bench(worker, pins, sweep_loads);
+    const SweepSet grid_set{"grid", 1, grid.loads};
+    const SweepSet unseen_set{"unseen", int(grid.loads.size()) + 1, grid.mid_loads};
 
     // Capacitor sweep and unseen points, every side state of every pin
     std::vector<Record> records;
     for (const auto& pin : pins.inputs) {
         for (const auto& side : kit::side_states(pins.table, pin)) {
-            auto assignment = side;
-            assignment[pin] = 1;
-            Edge out_after_rise = pins.table.value(assignment) ? Edge::rise : Edge::fall;
+            Edge out_after_rise = output_after_rise(pins, pin, side);
             for (double slew_ps : grid.slews) {
                 bool at_reference = std::fabs(slew_ps - s_ref_ps) < 1e-9 * s_ref_ps;
-                sweep_point(worker, bench, pin, side, out_after_rise, false, slew_ps, grid.loads, at_reference, records);
+                sweep_point(worker, bench, pin, side, out_after_rise, grid_set, slew_ps, at_reference, records);
             }
             for (double slew_ps : grid.mid_slews)
-                sweep_point(worker, bench, pin, side, out_after_rise, true, slew_ps, grid.mid_loads, false, records);
+                sweep_point(worker, bench, pin, side, out_after_rise, unseen_set, slew_ps, false, records);
             std::cout << pins.cell << " " << pin << " [" << kit::side_state_label(side) << "]: sweep done" << std::endl;
         }
     }

@@ -97,6 +97,9 @@ Config read_config(const std::filesystem::path& file) {
     config.options = required<std::string>(root["simulation"]["options"], "simulation.options");
     config.max_step_ps = required<double>(root["simulation"]["max_step_ps"], "simulation.max_step_ps");
     config.settle_ps = required<double>(root["simulation"]["settle_ps"], "simulation.settle_ps");
+    config.settle_s_ref = required<double>(root["simulation"]["settle_s_ref"], "simulation.settle_s_ref");
+    if (!(config.settle_ps > 0) || !(config.settle_s_ref > 0))
+        throw ConfigError("simulation.settle_ps and simulation.settle_s_ref must be positive");
     config.basis = required<std::string>(root["fit"]["basis"], "fit.basis");
     return config;
 }

@@ -32,7 +32,7 @@ struct Config {
     int capacitance_copies = 0, capacitance_iterations = 0;
     double capacitance_settle_ps = 0;
     std::string options;
-    double max_step_ps = 0, settle_ps = 0;
+    double max_step_ps = 0, settle_ps = 0, settle_s_ref = 0;
     std::string basis;
 
     const CornerSpec& corner(const std::string& name) const;  // throws ConfigError for an unknown corner

@@ -32,7 +32,7 @@ double run_reference(Worker& worker) {
     const double start_ps = config.reference_start_ps * kNominalSupply / worker.corner().vdd;
     std::vector<double> sequence{start_ps};
     for (int i = 0; i < config.reference_iterations; ++i) {
-        auto pulse = worker.pulse(sequence.back());
+        auto pulse = worker.pulse(sequence.back(), config.settle_ps);
         std::vector<Probe> probes{
             {"rise", "slew", "in", "out", Edge::fall, Edge::rise, pulse.fall_start, 0},
             {"fall", "slew", "in", "out", Edge::rise, Edge::fall, pulse.rise_start, 0},

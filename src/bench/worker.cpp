@@ -84,7 +84,14 @@ Pulse Worker::pulse(double slew_ps, double settle_ps) const {
     double slew = slew_ps * 1e-12;
     p.rise_ramp = measure::ramp_time(slew, measure::Edge::rise, levels_);
     p.fall_ramp = measure::ramp_time(slew, measure::Edge::fall, levels_);
-    double settle = (settle_ps > 0 ? settle_ps : config_.settle_ps) * 1e-12;
+    // Scale the sweep settle with s_ref, because a slow corner needs longer for its slowest
+    // output (mux2i_1 S into h = 16 at 1.40 V reaches 96% of its rail only after 3 ns)
+    if (!(settle_ps > 0)) {
+        if (!(sweep_settle_ps_ > 0))
+            sweep_settle_ps_ = config_.settle_s_ref * read_reference(build_, corner_.name);
+        settle_ps = sweep_settle_ps_;
+    }
+    double settle = settle_ps * 1e-12;
     p.rise_start = 50e-12;
     p.fall_start = p.rise_start + p.rise_ramp + settle + p.rise_ramp;
     p.stop = p.fall_start + p.fall_ramp + settle + p.fall_ramp;

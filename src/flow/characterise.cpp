@@ -8,6 +8,7 @@
 #include <iostream>
 
 #include "bench/bench.h"
+#include "bench/sweep.h"
 
 namespace opcorner::flow {
 
@@ -57,13 +58,14 @@ void run_job(bench::Worker& worker, const std::string& job, const std::string& c
     double s_ref = bench::read_reference(build, worker.corner().name);
     if (job == "pins") bench::run_pins(worker, cell, s_ref);
     else if (job == "capacitor") bench::run_capacitor(worker, cell, s_ref);
+    else if (job == "study") bench::run_study(worker, cell, s_ref);
     else throw std::runtime_error("unknown job " + job);
 }
 
 std::vector<bench::JobCost> characterise(const bench::Config& config, const kit::Kit& kit,
                                          const std::vector<std::string>& corners,
                                          const std::vector<std::string>& cells, const fs::path& build,
-                                         int parallel) {
+                                         int parallel, bool study) {
     auto self = self_path().string();
     auto config_file = fs::absolute(config.file).string();
     std::vector<bench::JobSpec> jobs;
@@ -95,6 +97,7 @@ std::vector<bench::JobCost> characterise(const bench::Config& config, const kit:
             double inputs = double(kit::read_cell(kit, cell).inputs().size());
             auto pins = add(corner, "pins", cell, {reference}, 20 * inputs);
             add(corner, "capacitor", cell, {reference, pins}, 30 * inputs * inputs);
+            if (study) add(corner, "study", cell, {reference, pins}, 15 * inputs * inputs);
         }
     }
     std::cout << "characterise: " << jobs.size() << " jobs for " << corners.size() << " corners and " << cells.size()

@@ -253,18 +253,27 @@ json compare_json(const bench::Config& config, const std::string& corner, const 
             if (worst.size() != 4) throw std::runtime_error(cell + " " + pin + ": unseen runs lack a table kind");
         }
 
-        // Pin capacitance against the second driver
+        // Pin capacitance against the second driver, and its spread over the side states
+        auto pin_records = bench::read_records(paths.build / "run" / corner / cell / "pins" / "measurements.csv");
         for (auto& [pin, entry] : data["pins"].items()) {
             json pin_report;
             for (const char* edge : {"rise", "fall"}) {
+                auto spread = capacitance_spread(pin_records, pin, "reference", edge);
+                out << "  " << cell << " " << pin << " " << edge << " capacitance over " << spread.sides
+                    << " side states: " << std::setprecision(4) << spread.least << " fF [" << spread.least_side
+                    << "] to " << spread.greatest << " fF [" << spread.greatest_side << "], "
+                    << 100 * (spread.greatest - spread.least) / spread.least << "%" << std::setprecision(6) << "\n";
                 double first = entry[std::string("reference_") + edge + "_ff"].get<double>();
                 double second = entry[std::string("second_") + edge + "_ff"].get<double>();
                 double charge = entry[std::string("charge_") + edge + "_ff"].get<double>();
                 bool miss = capacitance_misses(first, second);
                 double ratio = first / charge;
                 bool inside = within_charge_factor(first, charge);
-                pin_report[edge] = {{"reference_ff", first}, {"second_ff", second}, {"difference_ff", second - first},
-                                    {"charge_ff", charge}, {"charge_ratio", ratio}, {"within_charge_factor", inside}};
+                pin_report[edge] = {{"reference_ff", first},       {"second_ff", second},
+                                    {"difference_ff", second - first}, {"charge_ff", charge},
+                                    {"charge_ratio", ratio},          {"within_charge_factor", inside},
+                                    {"side", entry["side"]},          {"spread_sides", spread.sides},
+                                    {"spread_least_ff", spread.least}, {"spread_greatest_ff", spread.greatest}};
                 out << "  " << cell << " " << pin << " " << edge << " capacitance " << std::setprecision(4) << first
                     << " fF, second driver " << second << " fF (" << 100 * (second - first) / first
                     << "%), full-swing charge " << charge << " fF, ratio " << ratio << " against signoff's factor "
@@ -380,43 +389,6 @@ void liberty_corner(const bench::Config& config, const kit::Kit& kit, const std:
     fs::create_directories(path.parent_path());
     liberty::write_liberty_file(library, path);
     std::cout << "liberty " << corner << ": wrote " << library.cells.size() << " cells to " << path.string() << std::endl;
-}
-
-}  // namespace opcorner::flow
-
-namespace opcorner::flow {
-
-void study_corner(const bench::Config& config, const std::string& corner, const Paths& paths) {
-    json study{{"corner", corner}, {"bases", json::array()}};
-    std::cout << "study " << corner << ": worst error over every arc of every cell, as a share of 5% or 2 ps\n";
-    std::cout << "  basis     terms  model unseen  model grid  written unseen\n";
-    for (const auto& basis : fit::candidate_bases()) {
-        json model;
-        try {
-            model = fit_json(config, corner, paths, basis, false);
-        } catch (const fit::FitError& error) {
-            std::cout << "  " << std::left << std::setw(10) << basis.name << "cannot be fitted: " << error.what() << "\n";
-            study["bases"].push_back({{"basis", basis.name}, {"error", error.what()}});
-            continue;
-        }
-        auto report = compare_json(config, corner, paths, model, false);
-        double unseen = 0, grid = 0, written = 0;
-        std::string where;
-        for (auto& [cell, data] : report["cells"].items()) {
-            for (const auto& arc : data["arcs"]) {
-                double ratio = arc["unseen"]["ratio"].get<double>();
-                if (ratio > unseen) unseen = ratio, where = cell + " " + arc["arc"].get<std::string>();
-                grid = std::max(grid, arc["grid"]["ratio"].get<double>());
-            }
-            for (const auto& table : data["tables"]) written = std::max(written, table["unseen"]["ratio"].get<double>());
-        }
-        std::cout << "  " << std::left << std::setw(10) << basis.name << std::right << std::setw(5) << basis.size()
-                  << std::fixed << std::setprecision(3) << std::setw(14) << unseen << std::setw(12) << grid
-                  << std::setw(16) << written << std::defaultfloat << std::setprecision(6) << "   " << where << "\n";
-        study["bases"].push_back({{"basis", basis.name}, {"terms", basis.size()}, {"model_unseen", unseen},
-                                  {"model_grid", grid}, {"written_unseen", written}, {"worst_arc", where}});
-    }
-    write_json(paths.build / "study" / (corner + ".json"), study);
 }
 
 }  // namespace opcorner::flow

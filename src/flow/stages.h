@@ -4,7 +4,10 @@
 #include <filesystem>
 #include <string>
 
+#include <nlohmann/json.hpp>
+
 #include "bench/config.h"
+#include "fit/model.h"
 #include "kit/kit.h"
 
 namespace opcorner::flow {
@@ -14,15 +17,16 @@ struct Paths {
     std::filesystem::path build;
 };
 
+// Model of every arc of every cell of the corner in the given basis, fitted on the grid runs
+nlohmann::json fit_json(const bench::Config& config, const std::string& corner, const Paths& paths,
+                        const fit::Basis& basis, bool print);
+
 // Fits every arc of every cell of the corner and writes build/model/CORNER.json
 void fit_corner(const bench::Config& config, const kit::Kit& kit, const std::string& corner, const Paths& paths);
 
 // Compares the models and written tables with unseen runs; returns the number of problems
 // (a miss not listed in signoff/pending, or a listed miss that no longer misses)
 int validate_corner(const bench::Config& config, const std::string& corner, const Paths& paths);
-
-// Fits every candidate basis and reports its worst error at unseen and grid points
-void study_corner(const bench::Config& config, const std::string& corner, const Paths& paths);
 
 // Writes build/lib/opcorner_sky130_fd_sc_hd__CORNER.lib from the model, leaving out cells that miss
 void liberty_corner(const bench::Config& config, const kit::Kit& kit, const std::string& corner, const Paths& paths,

@@ -47,7 +47,9 @@ PinTables pin_tables(const nlohmann::json& cell, const std::string& pin, double 
     for (const auto& arc : cell.at("arcs")) {
         if (arc.at("pin") != pin) continue;
         ++found;
-        bool rise = arc.at("output_edge") == "rise";
+        const auto edge = arc.at("output_edge").get<std::string>();
+        if (edge != "rise" && edge != "fall") throw std::runtime_error("arc of pin " + pin + " has output edge " + edge);
+        bool rise = edge == "rise";
         auto delay = fit::Model::from_json(arc.at("delay"));
         auto slew = fit::Model::from_json(arc.at("slew"));
         auto& delay_table = rise ? out.cell_rise : out.cell_fall;
@@ -76,6 +78,21 @@ std::map<PointKey, double> slowest_unseen(const std::vector<bench::Record>& reco
         if (found == slowest.end() || r.value > found->second) slowest[key] = r.value;
     }
     return slowest;
+}
+
+Spread capacitance_spread(const std::vector<bench::Record>& records, const std::string& pin, const std::string& driver,
+                          const std::string& edge) {
+    Spread spread;
+    for (const auto& r : records) {
+        if (r.kind != "capacitance" || r.pin != pin || r.set != driver || r.input_edge != edge) continue;
+        if (!std::isfinite(r.value) || !(r.value > 0))
+            throw std::runtime_error("pin " + pin + " has a capacitance that is not positive");
+        if (spread.sides == 0 || r.value < spread.least) spread.least = r.value, spread.least_side = r.side;
+        if (spread.sides == 0 || r.value > spread.greatest) spread.greatest = r.value, spread.greatest_side = r.side;
+        ++spread.sides;
+    }
+    if (spread.sides == 0) throw std::runtime_error("no " + driver + " " + edge + " capacitance of pin " + pin);
+    return spread;
 }
 
 std::set<std::string> read_pending(const std::filesystem::path& file) {

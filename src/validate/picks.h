@@ -30,6 +30,15 @@ PinTables pin_tables(const nlohmann::json& cell, const std::string& pin, double 
 using PointKey = std::tuple<std::string, std::string, double, double>;
 std::map<PointKey, double> slowest_unseen(const std::vector<bench::Record>& records, const std::string& pin);
 
+// Least and greatest pin capacitance over a pin's side states for one driver and input edge
+struct Spread {
+    double least = 0, greatest = 0;
+    std::string least_side, greatest_side;
+    int sides = 0;
+};
+Spread capacitance_spread(const std::vector<bench::Record>& records, const std::string& pin, const std::string& driver,
+                          const std::string& edge);  // throws std::runtime_error when the pin has no such record
+
 // Keys of signoff/pending; throws std::runtime_error when the file is missing
 std::set<std::string> read_pending(const std::filesystem::path& file);
 

@@ -1,0 +1,62 @@
+#!/usr/bin/env bash
+# Planted fault patches
+set -euo pipefail
+cd "$(dirname "$0")/../.."
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+
+# Write one patch of src/flow/stages.cpp: name, header, Python edit of $work/b/src/flow/stages.cpp
+mkdir -p "$work/a/src/flow" "$work/b/src/flow"
+cp src/flow/stages.cpp "$work/a/src/flow/"
+gen() {
+    cp src/flow/stages.cpp "$work/b/src/flow/stages.cpp"
+    WORK=$work python3 -c "$3"
+    { printf '%s\nWritten by tests/faults/make_patches.sh.\n\n' "$2"
+      (cd "$work" && diff -u a/src/flow/stages.cpp b/src/flow/stages.cpp || true); } > "tests/faults/$1.patch"
+    echo "wrote tests/faults/$1.patch"
+}
+gen capacitance_pf_as_ff "Deliberate test bug: every input pin capacitance is written as its value in fF
+while the library unit is pF, so each pin looks a thousand times larger. signoff's
+arcs check must fail on the capacitance items." "
+import os; p=os.environ['WORK']+'/b/src/flow/stages.cpp'; s=open(p).read()
+old='''            out.inputs.push_back({pin, entry[\"reference_rise_ff\"].get<double>() * ff,
+                                  entry[\"reference_fall_ff\"].get<double>() * ff, slews.back() * ps});'''
+assert old in s
+s=s.replace(old,'''            // Deliberate test bug: pin capacitance is written as its value in fF, where pF is due
+            out.inputs.push_back({pin, entry[\"reference_rise_ff\"].get<double>(),
+                                  entry[\"reference_fall_ff\"].get<double>(), slews.back() * ps});''')
+open(p,'w').write(s)"
+gen nand3_positive_unate "Deliberate test bug: every timing arc of sky130_fd_sc_hd__nand3_1 is written with
+timing_sense positive_unate, although the cell is an inverting NAND. signoff's liberty
+check must fail on the nand3_1 senses." "
+import os; p=os.environ['WORK']+'/b/src/flow/stages.cpp'; s=open(p).read()
+old='''            arc.timing_sense = kit::sense_name(kit::timing_sense(table, pin));
+'''
+assert old in s
+s=s.replace(old,old+'''            // Deliberate test bug: nand3_1 arcs are written positive_unate
+            if (cell == \"sky130_fd_sc_hd__nand3_1\") arc.timing_sense = \"positive_unate\";
+''')
+open(p,'w').write(s)"
+# Copy the kit's nor2_2 with X2 twice as long and name it as the override netlist
+mkdir -p "$work/a/config" "$work/b/config" "$work/b/tests/fixtures"
+cp config/opcorner.toml "$work/a/config/"
+cp config/opcorner.toml "$work/b/config/"
+cat >> "$work/b/config/opcorner.toml" <<'EOF'
+
+# Deliberate test bug: nor2_2 is characterised from a copy whose B-input series PMOS X2 is twice as long
+[[override]]
+cell = "sky130_fd_sc_hd__nor2_2"
+netlist = "tests/fixtures/nor2_2_long_pmos.spice"
+EOF
+kit=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+{ echo "* Deliberate test bug: the kit's nor2_2 with its series PMOS X2 (input B) at twice the length"; sed -n '/^.subckt sky130_fd_sc_hd__nor2_2 /,/^.ends/p' "$kit" | sed 's/^X2 Y B a_27_297# VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u$/X2 Y B a_27_297# VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=300000u/'; } > "$work/b/tests/fixtures/nor2_2_long_pmos.spice"
+grep -q "l=300000u" "$work/b/tests/fixtures/nor2_2_long_pmos.spice"
+{ printf 'Deliberate test bug: nor2_2 is characterised from a copy of the kit netlist in which one\nseries PMOS (X2, input B) is twice as long, so every output-rise arc of the written nor2_2 is\nslower than the kit cell. signoff'"'"'s arcs check must fail on the nor2_2 output-rise items.\nWritten by tests/faults/make_patches.sh.\n\n'
+  (cd "$work" && { diff -u a/config/opcorner.toml b/config/opcorner.toml || true
+                   diff -u /dev/null b/tests/fixtures/nor2_2_long_pmos.spice | sed 's|^--- /dev/null.*|--- /dev/null|' || true; }); } \
+    > tests/faults/nor2_pmos_length.patch
+echo "wrote tests/faults/nor2_pmos_length.patch"
+
+# Check that every patch applies
+for patch in tests/faults/*.patch; do patch -p1 --dry-run --quiet < "$patch"; done
+echo "every patch applies"

@@ -1,0 +1,58 @@
+// Pin capacitance spread over side states
+#include "validate/picks.h"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <iostream>
+
+using namespace opcorner;
+
+namespace {
+
+bench::Record capacitance(const std::string& driver, const std::string& side, const std::string& edge, double value) {
+    return {"capacitance", driver, "A1", "", side, edge, "", 72, 8, value};
+}
+
+}  // namespace
+
+TEST(Spread, LeastAndGreatestInBothOrders) {
+    std::vector<bench::Record> records{capacitance("reference", "A2=1 B1=0 B2=0", "rise", 2.10),
+                                       capacitance("reference", "A2=1 B1=0 B2=1", "rise", 2.30),
+                                       capacitance("reference", "A2=1 B1=1 B2=0", "rise", 2.20),
+                                       capacitance("second", "A2=1 B1=0 B2=0", "rise", 9.0),
+                                       capacitance("reference", "A2=1 B1=0 B2=0", "fall", 1.0)};
+    std::cout << "three side states, greatest in the middle" << std::endl;
+    auto spread = stages::capacitance_spread(records, "A1", "reference", "rise");
+    EXPECT_EQ(spread.sides, 3);
+    EXPECT_DOUBLE_EQ(spread.least, 2.10);
+    EXPECT_DOUBLE_EQ(spread.greatest, 2.30);
+    EXPECT_EQ(spread.least_side, "A2=1 B1=0 B2=0");
+    EXPECT_EQ(spread.greatest_side, "A2=1 B1=0 B2=1");
+
+    std::cout << "the same records reversed" << std::endl;
+    std::vector<bench::Record> reversed(records.rbegin(), records.rend());
+    auto again = stages::capacitance_spread(reversed, "A1", "reference", "rise");
+    EXPECT_DOUBLE_EQ(again.least, 2.10);
+    EXPECT_DOUBLE_EQ(again.greatest, 2.30);
+    EXPECT_EQ(again.greatest_side, "A2=1 B1=0 B2=1");
+
+    std::cout << "one side state only" << std::endl;
+    auto single = stages::capacitance_spread(records, "A1", "reference", "fall");
+    EXPECT_EQ(single.sides, 1);
+    EXPECT_DOUBLE_EQ(single.least, single.greatest);
+}
+
+TEST(Spread, MissingOrGarbledThrows) {
+    std::vector<bench::Record> records{capacitance("reference", "", "rise", 3.8)};
+    std::cout << "no record for the pin or the edge" << std::endl;
+    EXPECT_THROW(stages::capacitance_spread(records, "B", "reference", "rise"), std::runtime_error);
+    EXPECT_THROW(stages::capacitance_spread(records, "A1", "reference", "fall"), std::runtime_error);
+    EXPECT_THROW(stages::capacitance_spread({}, "A1", "reference", "rise"), std::runtime_error);
+
+    std::cout << "a zero or non-finite capacitance" << std::endl;
+    records.push_back(capacitance("reference", "B=1", "rise", 0));
+    EXPECT_THROW(stages::capacitance_spread(records, "A1", "reference", "rise"), std::runtime_error);
+    records.back().value = std::nan("");
+    EXPECT_THROW(stages::capacitance_spread(records, "A1", "reference", "rise"), std::runtime_error);
+}

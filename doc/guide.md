@@ -24,6 +24,21 @@ Three corners are configured in `config/opcorner.toml`. The shipped one is the r
 
 Every command that opens the kit checks each configured corner and stops with an error when its process is not a section of `libs.tech/combined/sky130.lib.spice`, its supply is not above 0 V or is above 1.95 V (the highest shipped supply of the 1.8 V devices), or its temperature lies outside -40 to 125 C. A corner of kind `new` must not have the process, supply and temperature of a shipped Liberty file, and a corner of kind `shipped` must have them. `opcorner corners` lists the shipped corners and marks each configured one shipped or new.
 
+## Cells
+
+Six cells are characterised at every corner. Their functions come from the DC truth table of the pins job and are written as Liberty sums of products.
+
+| cell | inputs | side states per input | non_unate inputs |
+|---|---|---|---|
+| sky130_fd_sc_hd__inv_2 | A | 1 | |
+| sky130_fd_sc_hd__nand3_1 | A, B, C | 1 | |
+| sky130_fd_sc_hd__nor2_2 | A, B | 1 | |
+| sky130_fd_sc_hd__a22oi_1 | A1, A2, B1, B2 | 3 | |
+| sky130_fd_sc_hd__mux2i_1 | A0, A1, S | 2 | S |
+| sky130_fd_sc_hd__xnor2_1 | A, B | 2 | A, B |
+
+A side state is an assignment of the other inputs under which the output follows the input. Every side state of every input is simulated in the pins and capacitor jobs. Within one side state an input is unate, so the output edge of each input edge is known. An input whose output rises for an input rise under one side state and for an input fall under another is `non_unate`.
+
 ## Simulation
 
 Each job runs in its own worker process with its own run folder, because libngspice holds one circuit per process and slows down sharply on a second load. A worker loads `libs.tech/combined/sky130.lib.spice` with the corner's section once, together with the job's benches, and runs every point by `alter` and `tran` through the shared API. ngspice runs with one thread and a fixed `rndseed`, and only the measured nodes are saved. A point is cached in `build/cache/` under the SHA-256 of the deck text, the point's commands and measurements, every model file that the corner's section loads, the ngspice version and the revision of the measurement code, so a changed netlist, template, PDK or measurement misses the cache.
@@ -44,7 +59,7 @@ Crossings are found on the parabola through the two samples around the threshold
 
 ## Benches
 
-Deck templates are in `decks/`. Input edges are straight ramps whose time between the slew thresholds equals the Liberty input transition. Each edge is followed by a settle time before the opposite edge: 2.5 ns in the sweeps and 1 ns in the pin benches.
+Deck templates are in `decks/`. Input edges are straight ramps whose time between the slew thresholds equals the Liberty input transition. Each edge is followed by a settle time before the opposite edge: 35 s_ref in the sweeps (2.5 ns at tt_025C_1v80 and 3.9 ns at tt_025C_1v40), 2.5 ns in the reference bench and 1 ns in the pin benches. The sweep's settle time follows s_ref, because with 2.5 ns at 1.40 V the output of mux2i_1 (S into h = 16) still sat at 92% of its rail when the next edge came, and the rail check stopped the run.
 
 | job | bench | result |
 |---|---|---|
@@ -65,7 +80,7 @@ Delay and output slew are fitted per pin, side state and input edge by weighted 
 
 The slew part vanishes at s_ref and is additive, so a zero or negative delay is represented. The basis is set in `config/opcorner.toml` and `opcorner study` fits every candidate and reports its worst error. The full tensor basis `full4x4` is used: B = {1, h, sqrt h, ln h} and A = {x, sqrt x, ln x}. The logical-effort line at s_ref is the least-squares line through the delay model over the grid's h. g and p are its slope and intercept in units of tau. Until the fanout sweep is built, tau and p_inv come from inv_2 in this sweep and the model file marks them provisional. `opcorner fit` prints, per corner, s_ref, tau and p_inv, and every g beside the value that Table 1 of "Lecture 12: Logical Effort" gives for the gate type (NAND 4/3, NOR 5/3), with the usual value for the cell's own number of inputs beside it where that differs (5/3 for a three-input NAND), for comparison only.
 
-Each Liberty table entry is the model at the grid point, taken from the slowest side state for that output edge.
+Each Liberty table entry is the model at the grid point, taken from the slowest side state for that output edge. For a non_unate input the entry is the slower of every input edge and side state that gives the output edge, so the delay that STA takes for either input edge is never below the transistor-level one. One timing group per related pin carries the four tables.
 
 ## Validation
 
@@ -77,7 +92,7 @@ Each Liberty table entry is the model at the grid point, taken from the slowest 
 | written table, interpolated bilinearly as OpenSTA does | the slowest side state's unseen run at each midpoint | 5% or 2 ps, worst point | the cell |
 | pin capacitance, rise and fall | the same search with inv_4 as driver, 3% of the inv_2 value or 0.05 fF | 3% or 0.05 fF | the cell |
 
-validate also prints, for every pin and edge, the written capacitance over the full-swing charge. signoff compares the two within a factor of 1.35, so the ratio must lie between 0.741 and 1.35, and a pin outside that range is marked.
+validate also prints, for every pin and edge, the spread of the pin capacitance over its side states and the written capacitance over the full-swing charge. signoff compares the two within a factor of 1.35, so the ratio must lie between 0.741 and 1.35, and a pin outside that range is marked.
 
 A cell that misses is left out of the library and is printed with its measured error. validate exits nonzero when a miss is not listed in `signoff/pending` under `opcorner:liberty:CELL/CORNER/present`, or when a listed cell no longer misses. The tool never writes that file.
 
