@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 13 come from the review of the plan that preceded design work, in which each fault was shown with a concrete failing case. Findings 14 to 17, 19 and 20 were found while building the first cells, finding 18 is a case of the second review of the plan, and findings 21 to 23 were found while adding the two new corners. Findings 2.1 to 2.8 come from the second review round, which looked for budget and limit failures in the design as changed for the two new corners (tt_025C_1v40 and tt_125C_1v80), with its separate pins job and recounted CI budget. The column "covered by" names the test or run that shows the fix, or the pending row under which the part is still to be built.
+Findings 1 to 13 come from the review of the plan that preceded design work, in which each fault was shown with a concrete failing case. Findings 14 to 17, 19 and 20 were found while building the first cells, finding 18 is a case of the second review of the plan, findings 21 to 23 were found while adding the two new corners, and findings 24 to 26 while adding the four remaining cells. Findings 2.1 to 2.8 come from the second review round, which looked for budget and limit failures in the design as changed for the two new corners (tt_025C_1v40 and tt_125C_1v80), with its separate pins job and recounted CI budget. The column "covered by" names the test or run that shows the fix, or the pending row under which the part is still to be built.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,18 @@ Findings 1 to 13 come from the review of the plan that preceded design work, in 
      - minor
      - A transient counts as complete when its last point lies within a thousandth of the maximum step of the stop time. A run that stops earlier still fails.
      - unit test ``Spice.ReachedStopAllowsAThousandthOfTheStep``
+   * - 24
+     - The delay-equivalent capacitance of mux2i_1 pin S (output rise) depends on the driver: 3.725 fF with inv_2 and 3.612 fF with inv_4 at tt_025C_1v80 (-3.04%, 0.113 fF), 2.5% at tt_125C_1v80 and 1.6% at tt_025C_1v40. S also drives the cell's internal inverter, whose switching relative to the input edge changes with the driver, which is the likely cause (not measured apart).
+     - serious
+     - None within the bound: the cross-check keeps 3% or 0.05 fF, so mux2i_1 is left out of the tt_025C_1v80 library and stands in signoff/pending with its measured error. It stays in the other two libraries, where the check holds.
+     - ``opcorner validate`` in CI; the pending row ``opcorner:liberty:sky130_fd_sc_hd__mux2i_1/tt_025C_1v80/present``
+   * - 25
+     - At tt_025C_1v40 the output of mux2i_1 (S into h = 16, A0 = 1, A1 = 0) rises through a series PMOS whose gate is the internal inverter's output, and reached only 1.29 V (92% of the rail) 2.5 ns after the input edge, so the capacitor job stopped at the rail check.
+     - serious
+     - The sweep settle time is 35 s_ref at every corner (2.5 ns at tt_025C_1v80, 3.9 ns at tt_025C_1v40), where the output of that bench lies within 0.5% of its rail.
+     - the rail check of every sweep point in CI; unit test ``Flow.SweepSettleScalesWithReferenceSlew``
+   * - 26
+     - The pins jobs of mux2i_1 (3 pins x 2 drivers x 7 instances) and a22oi_1 (4 pins) peaked at 265 MB and 297 MB, over the budget of 250 MB per worker.
+     - minor
+     - Not fixed here: two such workers take 0.6 GB of the 24 GB machine, and splitting the pins job per pin would add a model load per pin. The peak of every job is printed, and the budget of the design is not met for these two jobs.
+     - the per-job table printed by ``opcorner run``; "Job costs and CI time"

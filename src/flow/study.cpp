@@ -141,13 +141,7 @@ ClassReport compare_runs(const json& cell_model, const std::vector<bench::Record
     // Written tables, interpolated bilinearly, against the slowest run at each point
     for (const auto& pin : cell_model.at("inputs").get<std::vector<std::string>>()) {
         auto tables = stages::pin_tables(cell_model, pin, s_ref_ps);
-        std::map<stages::PointKey, double> slowest;
-        for (const auto& r : records) {
-            if ((r.kind != "delay" && r.kind != "slew") || r.pin != pin || r.set != set) continue;
-            auto key = std::make_tuple(r.kind, r.output_edge, r.slew_ps, r.load_ff);
-            auto found = slowest.find(key);
-            if (found == slowest.end() || r.value > found->second) slowest[key] = r.value;
-        }
+        auto slowest = stages::slowest_unseen(records, pin, set);
         std::map<std::string, stages::Worst> worst;
         for (const auto& [key, value] : slowest) {
             const auto& [kind, edge, slew, load] = key;

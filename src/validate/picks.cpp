@@ -69,10 +69,11 @@ PinTables pin_tables(const nlohmann::json& cell, const std::string& pin, double 
     return out;
 }
 
-std::map<PointKey, double> slowest_unseen(const std::vector<bench::Record>& records, const std::string& pin) {
+std::map<PointKey, double> slowest_unseen(const std::vector<bench::Record>& records, const std::string& pin,
+                                          const std::string& set) {
     std::map<PointKey, double> slowest;
     for (const auto& r : records) {
-        if ((r.kind != "delay" && r.kind != "slew") || r.pin != pin || r.set != "unseen") continue;
+        if ((r.kind != "delay" && r.kind != "slew") || r.pin != pin || r.set != set) continue;
         auto key = std::make_tuple(r.kind, r.output_edge, r.slew_ps, r.load_ff);
         auto found = slowest.find(key);
         if (found == slowest.end() || r.value > found->second) slowest[key] = r.value;

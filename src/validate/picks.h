@@ -26,9 +26,10 @@ struct PinTables {
 };
 PinTables pin_tables(const nlohmann::json& cell, const std::string& pin, double s_ref);
 
-// Slowest unseen value of one pin per kind, output edge, slew and load
+// Slowest value of one pin per kind, output edge, slew and load among the records of one set
 using PointKey = std::tuple<std::string, std::string, double, double>;
-std::map<PointKey, double> slowest_unseen(const std::vector<bench::Record>& records, const std::string& pin);
+std::map<PointKey, double> slowest_unseen(const std::vector<bench::Record>& records, const std::string& pin,
+                                          const std::string& set = "unseen");
 
 // Least and greatest pin capacitance over a pin's side states for one driver and input edge
 struct Spread {

@@ -45,7 +45,7 @@ bash .ci/run
 | `opcorner liberty --corner C` | writes `build/lib/opcorner_sky130_fd_sc_hd__C.lib`, leaving out cells that miss |
 | `opcorner run [-j N]` | all of the above for every configured corner; `-j` defaults to the cores the process may run on |
 | `opcorner steps --corner C [--corner C2 ...] --cell X` | reruns a cell at half the maximum time step at each corner and compares every delay and slew |
-| `opcorner study --corner C` | fits every candidate basis and reports its worst error at unseen and grid points |
+| `opcorner study [--corner C ...]` | runs the study points of every cell and chooses the simplest basis that meets 5% or 2 ps on them; outside CI |
 | `scripts/plot_reference.py` | draws signoff's comparison with the kit's tables as histograms per arc class |
 
 Corners, cells, grids and simulator settings are in `config/opcorner.toml`. The "opcorner user guide" and "Job costs and CI time", which gives the cost of every job and of CI, are in `doc/`.

@@ -109,7 +109,7 @@ Each planted fault is a patch that signoff applies to a copy of the project. Its
 
 ## Results
 
-These figures come from `taskset -c 0,1 bash .ci/run` on a fresh clone of commit 6d5fa59 with an empty HOME and an empty cache, and from `opcorner study` on that run's measurements. The committed libraries are equal to the ones that run wrote. The CI log shows every figure afresh on each run.
+These figures come from `bash .ci/run`, pinned to six cores, on a fresh clone of commit 0cb2c2e with an empty HOME and an empty cache. The committed libraries are equal to the ones that run wrote, and the CI log shows every figure afresh on each run.
 
 | figure | tt_025C_1v80 | tt_025C_1v40 | tt_125C_1v80 |
 |---|---|---|---|
@@ -120,63 +120,123 @@ These figures come from `taskset -c 0,1 bash .ci/run` on a fresh clone of commit
 | slew grid (ps) | 9.0 to 575.3 | 13.8 to 881.6 | 9.7 to 620.1 |
 | load grid inv_2 (fF) | 0.883 to 56.5 | 0.816 to 52.2 | 0.917 to 58.7 |
 | load grid nand3_1 (fF) | 0.432 to 27.7 | 0.402 to 25.7 | 0.449 to 28.7 |
+| load grid nor2_2 (fF) | 0.873 to 55.9 | 0.812 to 52.0 | 0.903 to 57.8 |
+| load grid a22oi_1 (fF) | 0.431 to 27.6 | 0.402 to 25.8 | 0.446 to 28.5 |
+| load grid mux2i_1 (fF) | 0.575 to 36.8 | 0.533 to 34.1 | 0.596 to 38.1 |
+| load grid xnor2_1 (fF) | 0.831 to 53.2 | 0.768 to 49.2 | 0.865 to 55.4 |
 
 The residual is the last step of the fixed-point search for s_ref, which must lie within 1% of s_ref or 0.2 ps. tau and p_inv are provisional until the fanout sweep is built.
 
-Halving the 6 ps maximum step moved no delay or slew of inv_2 by more than 58.9% of 0.1 ps or 0.5% at tt_025C_1v80, 53.3% at tt_025C_1v40 and 25.5% at tt_125C_1v80. signoff's kit median error at tt_025C_1v80 is 6.797% over 800 entries (bound 25%).
+Halving the 6 ps maximum step moved no delay or slew of inv_2 by more than 58.9% of 0.1 ps or 0.5% at tt_025C_1v80, 53.3% at tt_025C_1v40 and 25.5% at tt_125C_1v80. signoff's kit median error at tt_025C_1v80 is 9.13% over 2,464 entries of the five cells in that library (bound 25%), with a22oi_1 furthest at 12.4%.
+
+mux2i_1 is left out of the tt_025C_1v80 library, because the pin-capacitance cross-check of its pin S misses (below). Every other cell is in every library with all its arcs.
 
 ### Written tables
 
-Each entry below is the worst error of a written table, interpolated bilinearly as OpenSTA does, against the slowest side state's unseen run at every midpoint, with its share of the bound of 5% or 2 ps.
+Each entry below is the worst error of a cell's written table over its pins, interpolated bilinearly as OpenSTA does, against the slowest side state's unseen run at every midpoint, with the pin and the share of the bound of 5% or 2 ps.
 
-| arc | table | tt_025C_1v80 | tt_025C_1v40 | tt_125C_1v80 |
+| cell | table | tt_025C_1v80 | tt_025C_1v40 | tt_125C_1v80 |
 |---|---|---|---|---|
-| inv_2 A | cell_fall | -3.83% (-2.71 ps), 0.77 | -3.00% (-4.46 ps), 0.60 | -3.58% (-3.97 ps), 0.72 |
-| inv_2 A | cell_rise | -3.46% (-4.73 ps), 0.69 | -2.78% (-6.06 ps), 0.56 | -3.58% (-4.31 ps), 0.72 |
-| inv_2 A | fall_transition | 4.07% (2.05 ps), 0.81 | 4.24% (2.80 ps), 0.85 | 4.12% (2.47 ps), 0.82 |
-| inv_2 A | rise_transition | -4.27% (-4.69 ps), 0.85 | -4.03% (-4.95 ps), 0.81 | -4.38% (-5.18 ps), 0.88 |
-| nand3_1 A | cell_fall | -3.81% (-4.25 ps), 0.76 | -3.19% (-6.68 ps), 0.64 | -3.45% (-4.34 ps), 0.69 |
-| nand3_1 A | cell_rise | -3.26% (-4.59 ps), 0.65 | -2.67% (-6.07 ps), 0.53 | -3.53% (-4.40 ps), 0.71 |
-| nand3_1 A | fall_transition | -3.19% (-3.67 ps), 0.64 | 3.51% (1.44 ps), 0.70 | -3.08% (-4.14 ps), 0.62 |
-| nand3_1 A | rise_transition | -4.09% (-4.63 ps), 0.82 | -3.83% (-4.99 ps), 0.77 | -4.23% (-5.22 ps), 0.85 |
-| nand3_1 B | cell_fall | -2.81% (-2.45 ps), 0.56 | -2.06% (-3.72 ps), 0.41 | -2.40% (-2.25 ps), 0.48 |
-| nand3_1 B | cell_rise | -2.76% (-4.18 ps), 0.55 | -2.20% (-5.41 ps), 0.44 | -3.21% (-4.35 ps), 0.64 |
-| nand3_1 B | fall_transition | -2.23% (-2.28 ps), 0.45 | 2.15% (3.85 ps), 0.43 | -2.02% (-2.48 ps), 0.40 |
-| nand3_1 B | rise_transition | -3.78% (-4.36 ps), 0.76 | 3.73% (1.60 ps), 0.75 | -4.34% (-5.52 ps), 0.87 |
-| nand3_1 C | cell_fall | -2.13% (-1.33 ps), 0.43 | -1.36% (-2.89 ps), 0.27 | -1.73% (-1.10 ps), 0.35 |
-| nand3_1 C | cell_rise | -2.61% (-3.59 ps), 0.52 | -2.29% (-5.24 ps), 0.46 | -3.05% (-4.39 ps), 0.61 |
-| nand3_1 C | fall_transition | 1.33% (1.61 ps), 0.27 | 1.98% (0.61 ps), 0.31 | 1.54% (0.53 ps), 0.27 |
-| nand3_1 C | rise_transition | -3.77% (-3.61 ps), 0.75 | -3.51% (-3.47 ps), 0.70 | -4.27% (-5.59 ps), 0.85 |
+| inv_2 | cell_rise | A -3.46% (-4.73 ps), 0.69 | A -2.78% (-6.06 ps), 0.56 | A -3.58% (-4.31 ps), 0.72 |
+| inv_2 | cell_fall | A -3.83% (-2.71 ps), 0.77 | A -3.00% (-4.46 ps), 0.60 | A -3.58% (-3.97 ps), 0.72 |
+| inv_2 | rise_transition | A -4.27% (-4.69 ps), 0.85 | A -4.03% (-4.95 ps), 0.81 | A -4.38% (-5.18 ps), 0.88 |
+| inv_2 | fall_transition | A 4.07% (2.05 ps), 0.81 | A 4.24% (2.80 ps), 0.85 | A 4.12% (2.47 ps), 0.82 |
+| nand3_1 | cell_rise | A -3.26% (-4.59 ps), 0.65 | A -2.66% (-6.06 ps), 0.53 | A -3.53% (-4.40 ps), 0.71 |
+| nand3_1 | cell_fall | A -3.81% (-4.25 ps), 0.76 | A -3.19% (-6.68 ps), 0.64 | A -3.45% (-4.34 ps), 0.69 |
+| nand3_1 | rise_transition | A -4.10% (-4.63 ps), 0.82 | A -3.83% (-5.00 ps), 0.77 | B -4.34% (-5.52 ps), 0.87 |
+| nand3_1 | fall_transition | A -3.19% (-3.67 ps), 0.64 | A 3.51% (1.44 ps), 0.70 | A -3.08% (-4.14 ps), 0.62 |
+| nor2_2 | cell_rise | B -2.91% (-4.13 ps), 0.58 | B -2.15% (-4.57 ps), 0.43 | B -2.75% (-4.57 ps), 0.55 |
+| nor2_2 | cell_fall | B -3.72% (-2.72 ps), 0.74 | B -3.00% (-5.74 ps), 0.60 | B -3.62% (-4.06 ps), 0.72 |
+| nor2_2 | rise_transition | B -3.86% (-4.58 ps), 0.77 | B 3.26% (4.63 ps), 0.65 | B -4.22% (-4.25 ps), 0.84 |
+| nor2_2 | fall_transition | B 4.00% (2.02 ps), 0.80 | B 4.06% (2.72 ps), 0.81 | B 4.04% (2.42 ps), 0.81 |
+| a22oi_1 | cell_rise | B1 -2.37% (-3.15 ps), 0.47 | B1 -1.60% (-5.76 ps), 0.32 | B1 -2.59% (-3.82 ps), 0.52 |
+| a22oi_1 | cell_fall | B1 -3.84% (-3.68 ps), 0.77 | B1 -3.31% (-6.13 ps), 0.66 | B1 -3.62% (-3.86 ps), 0.72 |
+| a22oi_1 | rise_transition | B1 -3.46% (-2.56 ps), 0.69 | B2 3.60% (4.22 ps), 0.72 | B1 -3.64% (-5.01 ps), 0.73 |
+| a22oi_1 | fall_transition | A1 -3.00% (-3.37 ps), 0.60 | B1 3.90% (1.51 ps), 0.76 | A1 3.05% (1.22 ps), 0.61 |
+| mux2i_1 | cell_rise | A1 -2.32% (-3.20 ps), 0.46 | A1 -1.55% (-5.75 ps), 0.31 | A1 -2.52% (-6.54 ps), 0.50 |
+| mux2i_1 | cell_fall | A0 -3.62% (-4.39 ps), 0.72 | A0 -3.08% (-6.68 ps), 0.62 | A0 -3.43% (-4.69 ps), 0.69 |
+| mux2i_1 | rise_transition | A0 -3.09% (-2.99 ps), 0.62 | A0 2.61% (3.80 ps), 0.52 | A0 -3.14% (-3.39 ps), 0.63 |
+| mux2i_1 | fall_transition | A0 -3.16% (-3.80 ps), 0.63 | A0 4.02% (1.41 ps), 0.70 | A0 -3.13% (-4.39 ps), 0.63 |
+| xnor2_1 | cell_rise | B -2.31% (-3.31 ps), 0.46 | B -1.47% (-5.57 ps), 0.29 | B -2.45% (-5.59 ps), 0.49 |
+| xnor2_1 | cell_fall | A -1.82% (-2.70 ps), 0.36 | B -1.79% (-4.80 ps), 0.36 | A -1.50% (-2.01 ps), 0.30 |
+| xnor2_1 | rise_transition | B -2.86% (-2.95 ps), 0.57 | B 3.32% (3.86 ps), 0.66 | B -3.49% (-3.09 ps), 0.70 |
+| xnor2_1 | fall_transition | B 2.96% (4.40 ps), 0.59 | B 3.43% (1.20 ps), 0.60 | B 4.00% (1.26 ps), 0.63 |
 
-The table model itself, per side state and input edge, reached at most 0.84 of the bound at the unseen points at every corner (nand3_1 slew, output rise). At its own grid points it reached 1.06 of the bound at tt_025C_1v40: nand3_1 B output-rise slew at 8 s_ref into h = 2 is 5.3% (8.1 ps) above the run. The grid points are the fit points, which the unseen-point gate does not judge, so this error stands in the written table at that point.
+At its own grid points the table model reached 1.06 of the bound once, at tt_025C_1v40: nand3_1 B output-rise slew at 8 s_ref into h = 2 is 5.3% (8.1 ps) above the run. The grid points are the fit points, which the unseen-point gate does not judge, so this error stands in the written table at that point.
 
 ### Pin capacitance
 
-Each entry gives the written value (inv_2 driver, side state of the pin's slowest arc), its difference with inv_4 as the driver (bound 3% or 0.05 fF) and its ratio to the full-swing charge (signoff's factor 1.35 allows 0.741 to 1.35).
+Each entry gives the written value in fF (inv_2 as the driver, side state of the pin's slowest arc), its difference with inv_4 as the driver (bound 3% or 0.05 fF), its ratio to the full-swing charge (signoff's factor 1.35 allows 0.741 to 1.35), and the spread of the inv_2-driven value over the pin's side states.
 
 | pin | edge | tt_025C_1v80 | tt_025C_1v40 | tt_125C_1v80 |
 |---|---|---|---|---|
-| inv_2 A | rise | 3.813 fF, -1.0%, 0.93 | 3.475 fF, -0.4%, 0.91 | 3.887 fF, -1.0%, 0.91 |
-| inv_2 A | fall | 3.254 fF, -0.2%, 0.79 | 3.050 fF, -0.1%, 0.80 | 3.449 fF, -0.4%, 0.80 |
-| nand3_1 A | rise | 1.853 fF, -0.4%, 0.90 | 1.724 fF, -0.4%, 0.90 | 1.881 fF, -0.3%, 0.88 |
-| nand3_1 A | fall | 1.582 fF, -0.4%, 0.77 | 1.493 fF, -0.3%, 0.78 | 1.676 fF, -0.5%, 0.78 |
-| nand3_1 B | rise | 1.843 fF, -0.7%, 0.91 | 1.696 fF, -0.3%, 0.90 | 1.878 fF, -0.7%, 0.89 |
-| nand3_1 B | fall | 1.601 fF, -0.4%, 0.80 | 1.509 fF, -0.3%, 0.82 | 1.693 fF, -0.5%, 0.81 |
-| nand3_1 C | rise | 1.870 fF, -0.8%, 0.93 | 1.702 fF, -0.2%, 0.91 | 1.919 fF, -0.8%, 0.91 |
-| nand3_1 C | fall | 1.624 fF, -0.2%, 0.81 | 1.525 fF, -0.1%, 0.83 | 1.718 fF, -0.2%, 0.82 |
+| a22oi_1 A1 | rise | 1.860, -0.6%, 0.92, 0.5% | 1.734, -0.7%, 0.92, 0.4% | 1.888, -0.5%, 0.89, 0.4% |
+| a22oi_1 A1 | fall | 1.598, -0.3%, 0.79, 0.2% | 1.510, -0.1%, 0.80, 0.1% | 1.692, -0.4%, 0.80, 0.1% |
+| a22oi_1 A2 | rise | 1.866, -1.2%, 0.94, 0.5% | 1.700, -0.7%, 0.93, 0.4% | 1.915, -1.0%, 0.91, 0.3% |
+| a22oi_1 A2 | fall | 1.617, -0.2%, 0.82, 0.0% | 1.522, -0.0%, 0.84, 0.1% | 1.711, -0.2%, 0.83, 0.0% |
+| a22oi_1 B1 | rise | 1.814, -0.9%, 0.88, 1.3% | 1.707, -1.0%, 0.89, 0.7% | 1.836, -0.8%, 0.86, 1.3% |
+| a22oi_1 B1 | fall | 1.574, -0.5%, 0.77, 0.7% | 1.499, -0.3%, 0.78, 0.3% | 1.647, -0.6%, 0.77, 1.1% |
+| a22oi_1 B2 | rise | 1.829, -1.2%, 0.90, 1.1% | 1.682, -0.9%, 0.90, 0.7% | 1.871, -1.2%, 0.88, 1.1% |
+| a22oi_1 B2 | fall | 1.597, -0.4%, 0.80, 0.6% | 1.514, -0.1%, 0.82, 0.3% | 1.671, -0.4%, 0.80, 1.0% |
+| inv_2 A | rise | 3.813, -1.0%, 0.93, 0.0% | 3.475, -0.4%, 0.91, 0.0% | 3.887, -1.0%, 0.91, 0.0% |
+| inv_2 A | fall | 3.254, -0.2%, 0.79, 0.0% | 3.050, -0.1%, 0.80, 0.0% | 3.449, -0.4%, 0.80, 0.0% |
+| mux2i_1 A0 | rise | 1.825, -0.9%, 0.89, 0.4% | 1.715, -1.0%, 0.90, 0.1% | 1.846, -0.7%, 0.86, 0.4% |
+| mux2i_1 A0 | fall | 1.575, -0.5%, 0.77, 0.2% | 1.501, -0.3%, 0.78, 0.2% | 1.646, -0.7%, 0.77, 0.2% |
+| mux2i_1 A1 | rise | 1.826, -0.9%, 0.89, 0.4% | 1.715, -1.0%, 0.90, 0.1% | 1.847, -0.7%, 0.86, 0.4% |
+| mux2i_1 A1 | fall | 1.574, -0.6%, 0.77, 0.2% | 1.500, -0.3%, 0.78, 0.2% | 1.645, -0.7%, 0.77, 0.2% |
+| mux2i_1 S | rise | 3.725, -3.0%, 0.97, 2.9% | 3.324, -1.6%, 0.93, 2.2% | 3.834, -2.5%, 0.95, 2.6% |
+| mux2i_1 S | fall | 3.213, -0.5%, 0.84, 0.4% | 2.995, -0.3%, 0.85, 0.9% | 3.413, -0.6%, 0.85, 0.5% |
+| nand3_1 A | rise | 1.853, -0.4%, 0.90, 0.0% | 1.724, -0.4%, 0.90, 0.0% | 1.881, -0.3%, 0.88, 0.0% |
+| nand3_1 A | fall | 1.582, -0.4%, 0.77, 0.0% | 1.493, -0.3%, 0.78, 0.0% | 1.676, -0.5%, 0.78, 0.0% |
+| nand3_1 B | rise | 1.843, -0.7%, 0.91, 0.0% | 1.696, -0.3%, 0.90, 0.0% | 1.878, -0.7%, 0.89, 0.0% |
+| nand3_1 B | fall | 1.601, -0.4%, 0.80, 0.0% | 1.509, -0.3%, 0.82, 0.0% | 1.693, -0.5%, 0.81, 0.0% |
+| nand3_1 C | rise | 1.870, -0.8%, 0.93, 0.0% | 1.702, -0.2%, 0.91, 0.0% | 1.919, -0.8%, 0.91, 0.0% |
+| nand3_1 C | fall | 1.624, -0.2%, 0.81, 0.0% | 1.525, -0.1%, 0.83, 0.0% | 1.718, -0.2%, 0.82, 0.0% |
+| nor2_2 A | rise | 3.801, -1.1%, 0.94, 0.0% | 3.490, -0.4%, 0.93, 0.0% | 3.872, -1.0%, 0.91, 0.0% |
+| nor2_2 A | fall | 3.221, -0.2%, 0.79, 0.0% | 3.032, -0.0%, 0.81, 0.0% | 3.419, -0.4%, 0.81, 0.0% |
+| nor2_2 B | rise | 3.745, -1.9%, 0.91, 0.0% | 3.448, -0.7%, 0.90, 0.0% | 3.803, -1.7%, 0.89, 0.0% |
+| nor2_2 B | fall | 3.198, -0.5%, 0.78, 0.0% | 3.027, -0.2%, 0.79, 0.0% | 3.348, -0.6%, 0.78, 0.0% |
+| xnor2_1 A | rise | 3.790, -1.5%, 0.99, 0.3% | 3.440, -0.1%, 0.98, 1.7% | 3.877, -1.6%, 0.97, 0.3% |
+| xnor2_1 A | fall | 3.248, -0.4%, 0.86, 0.4% | 3.028, -0.3%, 0.88, 0.4% | 3.476, -0.6%, 0.88, 1.4% |
+| xnor2_1 B | rise | 3.639, -1.8%, 1.06, 21.9% | 3.332, -0.4%, 1.04, 19.6% | 3.682, -1.6%, 1.02, 20.8% |
+| xnor2_1 B | fall | 2.711, -0.5%, 0.78, 17.8% | 2.571, -0.2%, 0.80, 17.0% | 2.914, -0.7%, 0.80, 16.0% |
 
+
+mux2i_1 S misses the cross-check at tt_025C_1v80 by 0.113 fF against a bound of 0.112 fF, and comes within 0.5 and 0.8 of it at the other corners. xnor2_1 B is the only pin whose capacitance changes much with its side state (16 to 22%), and the value at its slowest arc is the one written.
 
 ### Basis study
 
-`opcorner study` fits every candidate basis to the grid runs and reports its worst error over both cells as a share of 5% or 2 ps. The configured basis full4x4 (16 terms) was chosen at tt_025C_1v80 on the unseen midpoints, so these figures do not judge it blind. Its study on points of its own is still to be built.
+`opcorner study` chooses the basis on points of its own, which neither the fit nor validate uses: one third of the way along every grid interval in both axes (a^(2/3) b^(1/3) between grid values a and b), for every side state of every cell at every corner. It runs the `study` jobs (a capacitor bench with a copy per study load), fits every candidate basis to the grid runs, and accepts a basis only if the table model of every arc and every written table stay within 5% or 2 ps at every study point. The accepted basis with the fewest terms is chosen and copied into `config/opcorner.toml` by hand, and the unseen midpoints then judge only that basis. The study runs outside CI (it costs about 520 CPU-seconds, 672 transients, on top of a full run) and writes `build/study/study.json`.
 
-| basis | terms | tt_025C_1v80 unseen, grid, written | tt_025C_1v40 | tt_125C_1v80 |
+The figures below come from `opcorner study` on the measurements of a full `opcorner run` of all six cells at the three corners, with the configuration of commit 0cb2c2e, whose libraries are the committed ones. Each entry is the worst error as a share of the bound.
+
+| basis | terms | model, study points | written tables, study points | accepted |
 |---|---|---|---|---|
-| t3x4 | 14 | 2.33, 2.30, 2.35 | 1.73, 2.14, 1.79 | 2.24, 2.29, 2.25 |
-| full4x4 | 16 | 0.84, 0.90, 0.85 | 0.84, 1.06, 0.85 | 0.82, 0.89, 0.88 |
-| full5x4 | 20 | 0.57, 0.60, 0.76 | 0.62, 0.70, 0.74 | 0.69, 0.70, 0.80 |
+| le | 2 | 16.35 | 16.35 | no |
+| lin1 | 3 | 9.45 | 9.45 | no |
+| lin2 | 4 | 6.25 | 6.25 | no |
+| t2x2 | 6 | 4.92 | 4.95 | no |
+| t3x3 | 11 | 2.23 | 2.30 | no |
+| t3x4 | 14 | 2.28 | 2.28 | no |
+| t4x4 | 18 | 2.32 | 2.36 | no |
+| full4x4 | 16 | 0.887 | 0.896 | yes |
+| full5x4 | 20 | 0.852 | 0.899 | yes |
+| full5x5 | 25 | 0.840 | 0.886 | yes |
 
-Every basis whose line at s_ref is straight in h misses (le, lin1, lin2, t2x2 to t4x4, from 1.7 to 16.5 times the bound).
+The study chose full4x4, the basis already configured, so nothing changed. Its worst error per arc class:
+
+| class | study points | unseen midpoints |
+|---|---|---|
+| cell_rise | -3.37% (-3.66 ps), 0.67 | -3.58% (-4.31 ps), 0.72 |
+| cell_fall | -3.53% (-3.08 ps), 0.71 | -3.84% (-3.68 ps), 0.77 |
+| rise_transition | -4.48% (-5.29 ps), 0.90 | -4.38% (-5.18 ps), 0.88 |
+| fall_transition | 4.16% (2.49 ps), 0.83 | 4.24% (2.80 ps), 0.85 |
+| model delay, output rise | -2.30% (-5.13 ps), 0.46 | -2.18% (-5.28 ps), 0.44 |
+| model delay, output fall | 2.49% (2.33 ps), 0.50 | 2.29% (2.35 ps), 0.46 |
+| model slew, output rise | -4.43% (-4.65 ps), 0.89 | -4.20% (-4.75 ps), 0.84 |
+| model slew, output fall | -4.26% (-5.96 ps), 0.85 | -3.97% (-6.00 ps), 0.79 |
+
+The worst study points lie on output-rise slew (nand3_1 at tt_025C_1v80 and tt_125C_1v80, about 4.5 s_ref into h = 2 to 3). Every basis whose line at s_ref is straight in h misses by two times the bound or more.
 
 ### Against the kit's tables
 
@@ -184,11 +244,11 @@ signoff compares every table entry of the shipped corner with the kit's own tabl
 
 | arc class | entries | median of abs(error) |
 |---|---|---|
-| cell_rise | 200 | 6.22% |
-| cell_fall | 200 | 8.51% |
-| rise_transition | 200 | 7.65% |
-| fall_transition | 200 | 5.43% |
-| all | 800 | 6.80% (bound 25%) |
+| cell_rise | 616 | 7.50% |
+| cell_fall | 616 | 12.40% |
+| rise_transition | 616 | 9.40% |
+| fall_transition | 616 | 8.38% |
+| all | 2464 | 9.13% (bound 25%) |
 
 ![Error against the kit's tables per arc class](reference_tt_025C_1v80.png)
 
