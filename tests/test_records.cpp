@@ -6,6 +6,7 @@
 #include <gtest/gtest.h>
 
 #include <fstream>
+#include <cmath>
 #include <iostream>
 #include <sstream>
 #include <utility>
@@ -117,10 +118,28 @@ TEST(Records, GarbledFilesThrow) {
     EXPECT_THROW(read_records(path), std::runtime_error);
 
     std::cout << "garbled numbers" << std::endl;
-    for (const char* value : {"23.4x", "abc", "", "nan", "inf"}) {
+    for (const char* value : {"23.4x", "abc", "", "nan", "inf", " 23.4", "\t23.4"}) {
         path = scratch.write("number.csv", header + "\ndelay,grid,A,Y,,rise,fall,71.92,14.1," + value + "\n");
         EXPECT_THROW(read_records(path), std::runtime_error) << "value '" << value << "'";
     }
+}
+
+TEST(Records, NonFiniteNumbersAreNotWritten) {
+    Scratch scratch("records");
+    const Record good{"delay", "grid", "A", "Y", "B=1", "rise", "fall", 71.92, 14.125, 23.5};
+    const auto path = scratch.path / "measurements.csv";
+    write_records(path, {good});
+    for (double bad : {std::nan(""), double(INFINITY), -double(INFINITY)}) {
+        std::cout << "value " << bad << " in the second record" << std::endl;
+        auto record = good;
+        record.value = bad;
+        EXPECT_THROW(write_records(path, {good, record}), std::runtime_error);
+        record = good;
+        record.load_ff = bad;
+        EXPECT_THROW(write_records(path, {good, record}), std::runtime_error);
+    }
+    std::cout << "the earlier file is kept" << std::endl;
+    EXPECT_EQ(read_records(path).size(), 1u);
 }
 
 TEST(Records, RowsWithExtraFieldsThrow) {

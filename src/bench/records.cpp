@@ -1,6 +1,7 @@
 // Measurement records
 #include "bench/records.h"
 
+#include <cctype>
 #include <cmath>
 #include <fstream>
 #include <iomanip>
@@ -48,9 +49,14 @@ std::vector<std::string> split_fields(const std::string& line) {
 }  // namespace
 
 void write_records(const std::filesystem::path& path, const std::vector<Record>& records) {
-    // Check every label first, because opening the file empties an earlier one
+    // Check every label and number first, because opening the file empties an earlier one
     for (std::size_t i = 0; i < records.size(); ++i) {
         const Record& r = records[i];
+        if (!std::isfinite(r.slew_ps) || !std::isfinite(r.load_ff) || !std::isfinite(r.value))
+            throw std::runtime_error("measurement record " + std::to_string(i + 1) + " (" + printable(r.kind) + " " +
+                                     printable(r.set) + " pin " + printable(r.pin) +
+                                     ") holds a number that is not finite, which " + path.string() +
+                                     " must not hold");
         for (const auto& [name, member] : kLabels) {
             const std::string& text = r.*member;
             if (text.find_first_of(",\"\r\n") == std::string::npos) continue;
@@ -90,8 +96,11 @@ std::vector<Record> read_records(const std::filesystem::path& path) {
             std::size_t used = 0;
             double* targets[] = {&r.slew_ps, &r.load_ff, &r.value};
             for (int i = 0; i < 3; ++i) {
-                *targets[i] = std::stod(fields[7 + i], &used);
-                if (used != fields[7 + i].size() || !std::isfinite(*targets[i])) throw std::invalid_argument("number");
+                const auto& text = fields[7 + i];
+                if (text.empty() || std::isspace(static_cast<unsigned char>(text.front())))
+                    throw std::invalid_argument("number");
+                *targets[i] = std::stod(text, &used);
+                if (used != text.size() || !std::isfinite(*targets[i])) throw std::invalid_argument("number");
             }
         } catch (const std::exception&) {
             throw std::runtime_error(path.string() + ":" + std::to_string(number) + " holds a garbled number");
