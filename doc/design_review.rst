@@ -160,7 +160,7 @@ Findings 1 to 13 come from the review of the plan that preceded design work, in 
    * - 22
      - At tt_025C_1v40, halving the 4 ps maximum step moved the output slew of inv_2 into 1.15 fF (24 ps) by 0.154 ps, 129% of the step bound. ngspice cuts its step at the input ramp's corner and lengthens it again to the maximum in the middle of the output edge, and a straight line between samples made the slew up to 0.3 ps too long.
      - serious
-     - A crossing is taken on the parabola through the two samples around it and the nearer neighbour, and on a straight line where the samples stop or turn back. Halving the step then moved no figure by more than 50% of the bound, so the maximum step was raised to 6 ps, which cut the sweep transients by about 40%. The cache key carries the revision of the measurement, so no figure of the old method is reused.
+     - A crossing is taken on the parabola through the two samples around it and the nearer neighbour, and on a straight line where the samples stop or turn back. Halving the 4 ps step then moved no figure by more than 50% of the bound, so the maximum step was raised to 6 ps (75% of the bound at tt_025C_1v40 with the sweep settle of finding 25), which cut the sweep transients by about 40%. The cache key carries the revision of the measurement, so no figure of the old method is reused.
      - unit tests ``Measure`` (bending ramp, exponential edge at growing steps, corners); ``opcorner steps`` on inv_2 at every corner in CI
    * - 23
      - In a trial with a 0.8 ns settle time, the reference transient stopped at 1.78333333 ns against a stop time of 1.78333333 ns and was reported as cut short, because ngspice ended a rounding error before the stop time, beyond the old relative tolerance of 1e-9.

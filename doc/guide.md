@@ -55,7 +55,7 @@ Every run is checked. An ngspice error, a transient that stops short, an output 
 
 The simulator options are `reltol=1e-5 trtol=1` with a maximum step of 6 ps. Only the switching source of a point has pulse corners inside its transient, because corners of two sources a rounding error apart stop ngspice. `opcorner steps` reruns a cell at half the maximum step in `build/steps/` and compares every delay and slew. Halving must move none by more than 0.1 ps or 0.5%, and CI holds inv_2 to that at every corner.
 
-Crossings are found on the parabola through the two samples around the threshold and the nearer neighbour, and on a straight line where the samples stop or turn back (a source corner). ngspice restarts with small steps at the input ramp's corner and lengthens them again to the maximum step in the middle of a fast output edge, where a straight line between samples made a 19 ps output slew at 1.40 V up to 0.3 ps too long. With straight lines, halving a 4 ps step moved a 24 ps slew by 129% of the bound at tt_025C_1v40. With the parabola, halving 6 ps moves no figure by more than 59% of it, and the larger step shortens every sweep transient by about 40%.
+Crossings are found on the parabola through the two samples around the threshold and the nearer neighbour, and on a straight line where the samples stop or turn back (a source corner). ngspice restarts with small steps at the input ramp's corner and lengthens them again to the maximum step in the middle of a fast output edge, where a straight line between samples made a 19 ps output slew at 1.40 V up to 0.3 ps too long. With straight lines, halving a 4 ps step moved a 24 ps slew by 129% of the bound at tt_025C_1v40. With the parabola, halving 6 ps moves no figure of inv_2 by more than 75% of it at any corner, and the larger step shortens every sweep transient by about 40%.
 
 ## Benches
 
@@ -127,7 +127,7 @@ These figures come from `bash .ci/run`, pinned to six cores, on a fresh clone of
 
 The residual is the last step of the fixed-point search for s_ref, which must lie within 1% of s_ref or 0.2 ps. tau and p_inv are provisional until the fanout sweep is built.
 
-Halving the 6 ps maximum step moved no delay or slew of inv_2 by more than 58.9% of 0.1 ps or 0.5% at tt_025C_1v80, 53.3% at tt_025C_1v40 and 25.5% at tt_125C_1v80. signoff's kit median error at tt_025C_1v80 is 9.13% over 2,464 entries of the five cells in that library (bound 25%), with a22oi_1 furthest at 12.4%.
+Halving the 6 ps maximum step moved no delay or slew of inv_2 by more than 35.5% of 0.1 ps or 0.5% at tt_025C_1v80, 74.5% at tt_025C_1v40 and 34.9% at tt_125C_1v80. signoff's kit median error at tt_025C_1v80 is 9.13% over 2,464 entries of the five cells in that library (bound 25%), with a22oi_1 furthest at 12.4%.
 
 mux2i_1 is left out of the tt_025C_1v80 library, because the pin-capacitance cross-check of its pin S misses (below). Every other cell is in every library with all its arcs.
 
