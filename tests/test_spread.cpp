@@ -56,3 +56,30 @@ TEST(Spread, MissingOrGarbledThrows) {
     records.back().value = std::nan("");
     EXPECT_THROW(stages::capacitance_spread(records, "A1", "reference", "rise"), std::runtime_error);
 }
+
+TEST(Spread, WrittenTableErrorsPerTable) {
+    // A 2 x 2 table whose corners all differ, queried off the grid in both axes
+    liberty::Table table;
+    table.index_1 = {10, 20};
+    table.index_2 = {1, 3};
+    table.values = {{100, 140}, {120, 200}};
+    stages::PinTables tables{table, table, table, table};
+    tables.cell_fall.values = {{50, 70}, {60, 100}};
+
+    // Bilinear at slew 15 and load 2: (100 + 140 + 120 + 200) / 4 = 140 for cell_rise, 70 for cell_fall
+    std::cout << "cell_rise exact, cell_fall 10% high against its run" << std::endl;
+    std::map<stages::PointKey, double> slowest{{{"delay", "rise", 15, 2}, 140}, {{"delay", "fall", 15, 2}, 70 / 1.1}};
+    auto worst = stages::written_table_errors(tables, slowest);
+    ASSERT_EQ(worst.size(), 2u);
+    EXPECT_NEAR(worst.at("cell_rise").error_pct, 0, 1e-9);
+    EXPECT_NEAR(worst.at("cell_fall").error_pct, 10, 1e-9);
+
+    std::cout << "slew runs go to the transition tables" << std::endl;
+    slowest = {{{"slew", "rise", 15, 2}, 140}, {{"slew", "fall", 15, 2}, 140}};
+    worst = stages::written_table_errors(tables, slowest);
+    EXPECT_TRUE(worst.count("rise_transition") && worst.count("fall_transition"));
+
+    std::cout << "an unknown kind or edge" << std::endl;
+    EXPECT_THROW(stages::written_table_errors(tables, {{{"charge", "rise", 15, 2}, 1}}), std::runtime_error);
+    EXPECT_THROW(stages::written_table_errors(tables, {{{"delay", "up", 15, 2}, 1}}), std::runtime_error);
+}

@@ -233,16 +233,7 @@ json compare_json(const bench::Config& config, const std::string& corner, const 
 
         // Written tables, interpolated bilinearly, against the slowest unseen run at each midpoint
         for (const auto& pin : data["inputs"].get<std::vector<std::string>>()) {
-            auto tables = pin_tables(data, pin, s_ref);
-            auto slowest = slowest_unseen(records, pin);
-            std::map<std::string, Worst> worst;
-            for (const auto& [key, value] : slowest) {
-                const auto& [kind, edge, slew, load] = key;
-                const auto& table = kind == "delay" ? (edge == "rise" ? tables.cell_rise : tables.cell_fall)
-                                                    : (edge == "rise" ? tables.rise_transition : tables.fall_transition);
-                std::string name = kind == "delay" ? "cell_" + edge : edge + "_transition";
-                worst[name].take(table.interpolate(slew, load), value, slew, load);
-            }
+            auto worst = written_table_errors(pin_tables(data, pin, s_ref), slowest_unseen(records, pin));
             for (const auto& [name, figure] : worst) {
                 cell_report["tables"].push_back({{"pin", pin}, {"table", name}, {"unseen", figure.to_json()}});
                 out << "  " << cell << " " << pin << " written " << name << ": unseen worst " << std::setprecision(3)

@@ -140,16 +140,8 @@ ClassReport compare_runs(const json& cell_model, const std::vector<bench::Record
 
     // Written tables, interpolated bilinearly, against the slowest run at each point
     for (const auto& pin : cell_model.at("inputs").get<std::vector<std::string>>()) {
-        auto tables = stages::pin_tables(cell_model, pin, s_ref_ps);
-        auto slowest = stages::slowest_unseen(records, pin, set);
-        std::map<std::string, stages::Worst> worst;
-        for (const auto& [key, value] : slowest) {
-            const auto& [kind, edge, slew, load] = key;
-            const auto& table = kind == "delay" ? (edge == "rise" ? tables.cell_rise : tables.cell_fall)
-                                                : (edge == "rise" ? tables.rise_transition : tables.fall_transition);
-            std::string name = kind == "delay" ? "cell_" + edge : edge + "_transition";
-            worst[name].take(table.interpolate(slew, load), value, slew, load);
-        }
+        auto worst = stages::written_table_errors(stages::pin_tables(cell_model, pin, s_ref_ps),
+                                                  stages::slowest_unseen(records, pin, set));
         if (worst.size() != 4) throw std::runtime_error(label + " " + pin + ": the " + set + " runs lack a table kind");
         for (const auto& [name, figure] : worst) report.written[name].keep(figure, label + " " + pin + " " + name);
     }

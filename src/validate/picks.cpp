@@ -81,6 +81,20 @@ std::map<PointKey, double> slowest_unseen(const std::vector<bench::Record>& reco
     return slowest;
 }
 
+std::map<std::string, Worst> written_table_errors(const PinTables& tables, const std::map<PointKey, double>& slowest) {
+    std::map<std::string, Worst> worst;
+    for (const auto& [key, value] : slowest) {
+        const auto& [kind, edge, slew, load] = key;
+        if ((kind != "delay" && kind != "slew") || (edge != "rise" && edge != "fall"))
+            throw std::runtime_error("no written table for " + kind + " output " + edge);
+        const auto& table = kind == "delay" ? (edge == "rise" ? tables.cell_rise : tables.cell_fall)
+                                            : (edge == "rise" ? tables.rise_transition : tables.fall_transition);
+        std::string name = kind == "delay" ? "cell_" + edge : edge + "_transition";
+        worst[name].take(table.interpolate(slew, load), value, slew, load);
+    }
+    return worst;
+}
+
 Spread capacitance_spread(const std::vector<bench::Record>& records, const std::string& pin, const std::string& driver,
                           const std::string& edge) {
     Spread spread;

@@ -12,6 +12,7 @@
 
 #include "bench/records.h"
 #include "liberty/table.h"
+#include "validate/checks.h"
 
 namespace opcorner::stages {
 
@@ -39,6 +40,10 @@ struct Spread {
 };
 Spread capacitance_spread(const std::vector<bench::Record>& records, const std::string& pin, const std::string& driver,
                           const std::string& edge);  // throws std::runtime_error when the pin has no such record
+
+// Worst error of each written table (cell_rise, cell_fall, rise_transition, fall_transition),
+// interpolated bilinearly, against the slowest run at every point
+std::map<std::string, Worst> written_table_errors(const PinTables& tables, const std::map<PointKey, double>& slowest);
 
 // Keys of signoff/pending; throws std::runtime_error when the file is missing
 std::set<std::string> read_pending(const std::filesystem::path& file);
