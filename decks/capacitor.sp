@@ -1,5 +1,5 @@
 * opcorner capacitor bench {cell} at {corner}
-.lib "{models}" {process}
+{models}
 .temp {temperature}
 .options {options}
 {subcircuits}

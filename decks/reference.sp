@@ -1,5 +1,5 @@
 * opcorner reference slew bench {driver} at {corner}
-.lib "{models}" {process}
+{models}
 .temp {temperature}
 .options {options}
 {subcircuits}

@@ -182,3 +182,18 @@ Findings 1 to 13 come from the review of the plan that preceded design work, in 
      - minor
      - Not fixed here: two such workers take 0.6 GB of the 24 GB machine, and splitting the pins job per pin would add a model load per pin. The peak of every job is printed, and the budget of the design is not met for these two jobs.
      - the per-job table printed by ``opcorner run``; "Job costs and CI time"
+   * - 27
+     - The whole .lib section of the combined model library took 7 to 16 s to parse in every worker. Over the 84 jobs of one characterisation and the 45 fanout jobs, that was 936 of 8,476 CPU-seconds on 8 cores.
+     - serious
+     - Each deck loads the corner's section reduced to the kit devices of its cells: every parameter, option and function statement in order, and only the subcircuits that the cells use. The reducer fails on a device that is missing or defined twice and on any statement it does not know. The three libraries written this way were byte-equal to those written with the whole section.
+     - unit tests ``DeviceLibrary`` (made-up library in tests/cases/library, and inv_2 delays equal with the whole and the reduced tt section)
+   * - 28
+     - With k separate copies in every fanout bench, the 45 fanout jobs took 3,859 CPU-seconds on 8 cores, and the characterisation would have run past the 60-minute CI budget on 2 cores.
+     - serious
+     - The k copies of one bench share their input, side state and load, so they are one instance of the cell whose kit devices carry m = k, loaded with k times the copy load. The fanout jobs then took 903 CPU-seconds.
+     - unit tests ``ParallelCopies`` (a line that cannot be multiplied fails; inv_2 and nand3_1 into six copies, separate and as one instance, equal to 1 ppm)
+   * - 29
+     - The step check characterised inv_2 again at half the step, fanout jobs included, but compared only the capacitor sweep.
+     - minor
+     - The step check compares the inv_2 fanout runs as well. At the three corners the worst change stayed in the sweep (74.5% of the bound at tt_025C_1v40).
+     - ``opcorner steps`` on inv_2 at every corner in CI

@@ -54,8 +54,10 @@ int main(int argc, char** argv) {
     auto* worker_command = app.add_subcommand("worker", "run one job of one corner (started by characterise)");
     worker_command->add_option("--corner", corner)->required();
     worker_command->add_option("--job", job)->required()->check(
-        CLI::IsMember({"reference", "pins", "capacitor", "study"}));
+        CLI::IsMember({"reference", "pins", "capacitor", "study", "fanout"}));
     worker_command->add_option("--cell", cell)->required();
+    std::string pin;
+    worker_command->add_option("--pin", pin, "input pin of a fanout job");
     auto* characterise_command = app.add_subcommand("characterise", "run every job of the corners");
     characterise_command->add_option("--corner", corners)->required();
     characterise_command->add_option("-j", parallel, "workers at once");
@@ -101,8 +103,8 @@ int main(int argc, char** argv) {
         }
         if (*worker_command) {
             bench::Worker worker(config, open(config), corner, paths.build);
-            flow::run_job(worker, job, cell, paths.build);
-            worker.write_stats(worker.run_folder(cell, job) / "stats.json");
+            flow::run_job(worker, job, cell, paths.build, pin);
+            worker.write_stats(worker.run_folder(cell, job) / pin / "stats.json");
             return 0;
         }
         if (*characterise_command) {
@@ -132,8 +134,14 @@ int main(int argc, char** argv) {
             characterise(fine, kit, corners, {cell}, paths.build / "steps", parallel);
             int failed = 0;
             for (const auto& name : corners) {
+                // Compare the sweep and the fanout runs
+                auto inputs = kit::read_cell(kit, cell).inputs();
                 auto records = [&](const std::filesystem::path& root) {
-                    return bench::read_records(root / "run" / name / cell / "capacitor" / "measurements.csv");
+                    auto folder = root / "run" / name / cell;
+                    auto all = bench::read_records(folder / "capacitor" / "measurements.csv");
+                    auto fanout = bench::read_fanout_records(folder / "fanout", inputs);
+                    all.insert(all.end(), fanout.begin(), fanout.end());
+                    return all;
                 };
                 auto worst = stages::compare_steps(records(paths.build), records(paths.build / "steps"));
                 std::cout << "steps " << name << " " << cell << ": max step " << config.max_step_ps << " ps against "

@@ -1,6 +1,7 @@
 // Pin capacitance cross-check of the committed Liberty
 #include "measure/waveform.h"
 #include "scratch.h"
+#include "spice/library.h"
 #include "spice/session.h"
 
 #include <gtest/gtest.h>
@@ -89,7 +90,8 @@ std::string inverter(const std::string& instance, const std::string& input, cons
 std::string deck_header(const fs::path& root, const std::string& title, double vdd) {
     std::ostringstream text;
     text << "* " << title << "\n"
-         << ".lib \"" << (root / "sky130A/libs.tech/combined/sky130.lib.spice").string() << "\" tt\n"
+         << spice::device_library(root / "sky130A/libs.tech/combined/sky130.lib.spice", "tt",
+                                  {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"})
          << ".temp 25\n"
          << ".options reltol=1e-5 abstol=1e-14 vntol=1e-7 trtol=1\n"
          << subcircuit(root / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice", cell)

@@ -280,3 +280,42 @@ TEST(Records, BrokenConfigsThrow) {
     std::cout << "missing file" << std::endl;
     EXPECT_THROW(read_config(scratch.path / "absent.toml"), ConfigError);
 }
+
+// Replaces the line that starts with key inside one [section] only
+std::string replace_in_section(const std::string& text, const std::string& section, const std::string& key,
+                               const std::string& line) {
+    auto start = text.find("[" + section + "]\n");
+    if (start == std::string::npos) throw std::runtime_error("configuration has no section " + section);
+    auto end = text.find("\n[", start + 1);
+    auto part = text.substr(start, end == std::string::npos ? std::string::npos : end + 1 - start);
+    return text.substr(0, start) + replace_line(part, key, line) +
+           (end == std::string::npos ? "" : text.substr(end + 1));
+}
+
+TEST(Config, FanoutSectionChecked) {
+    Scratch scratch("config_fanout");
+    const auto text = read_text(repository_config());
+    const auto config = read_config(repository_config());
+    EXPECT_GT(config.fanout.settle_s_ref, 0);
+
+    struct Case {
+        const char* what;
+        std::string key, line;
+    };
+    for (const Case& c : {Case{"no settle time", "settle_s_ref", ""},
+                          Case{"a settle time of zero", "settle_s_ref", "settle_s_ref = 0"},
+                          Case{"no slew at s_ref", "slew_factors", "slew_factors = [0.125, 0.25, 2]"},
+                          Case{"a fit k outside the copies", "fit_copies", "fit_copies = [1, 2, 5]"},
+                          Case{"every k in the fit", "fit_copies", "fit_copies = [1, 2, 3, 4, 6, 8]"},
+                          Case{"a check k among the copies", "check_copies", "check_copies = 4"},
+                          Case{"a fractional k", "copies", "copies = [1, 2, 3.5, 4, 6, 8]"},
+                          Case{"ring cells as text", "ring_cells", "ring_cells = \"inv_2\""}}) {
+        std::cout << c.what << std::endl;
+        auto path = scratch.write("fanout.toml", replace_in_section(text, "fanout", c.key, c.line));
+        EXPECT_THROW(read_config(path), ConfigError) << c.what;
+    }
+
+    std::cout << "a settle time just above zero" << std::endl;
+    auto path = scratch.write("small.toml", replace_in_section(text, "fanout", "settle_s_ref", "settle_s_ref = 0.001"));
+    EXPECT_DOUBLE_EQ(read_config(path).fanout.settle_s_ref, 0.001);
+}

@@ -5,6 +5,7 @@
 #include <functional>
 #include <map>
 #include <memory>
+#include <set>
 #include <string>
 #include <vector>
 
@@ -91,7 +92,12 @@ private:
     std::string models_hash_;
     std::string loaded_deck_;
     mutable double sweep_settle_ps_ = 0;
+    mutable std::map<std::set<std::string>, std::string> device_models_;
 };
+
+// The cell as k copies in parallel: its subcircuit renamed, with every kit device given m = k.
+// Throws on a line that is not a kit device, because such a line would not be multiplied
+kit::CellView parallel_copies(const kit::CellView& cell, int copies);
 
 // Instance line of a kit cell with its signal pins on the given nodes and its supplies on the rails
 std::string instance(const std::string& name, const kit::CellView& cell, const std::map<std::string, std::string>& nodes);
@@ -119,5 +125,11 @@ PinFacts run_pins(Worker& worker, const std::string& cell, double s_ref_ps);
 
 // Capacitor sweep and unseen points of every side state; reads the pins job's facts
 void run_capacitor(Worker& worker, const std::string& cell, double s_ref_ps);
+
+// Fanout sweep of one pin's slowest side state per output edge, its unseen k, the second-look
+// k and, for the ring cells, the ring's fixed-point slew; reads the capacitor job. Each pin's
+// job writes to fanout/PIN/ of the cell's run folder, and read_fanout_records joins them
+void run_fanout(Worker& worker, const std::string& cell, const std::string& pin, double s_ref_ps);
+std::vector<Record> read_fanout_records(const std::filesystem::path& folder, const std::vector<std::string>& inputs);
 
 }  // namespace opcorner::bench

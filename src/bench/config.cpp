@@ -4,6 +4,7 @@
 #include <toml++/toml.hpp>
 
 #include <algorithm>
+#include <cmath>
 
 namespace opcorner::bench {
 
@@ -94,6 +95,38 @@ Config read_config(const std::filesystem::path& file) {
     config.capacitance_iterations = int(required<int64_t>(root["capacitance"]["iterations"], "capacitance.iterations"));
     config.capacitance_settle_ps = required<double>(root["capacitance"]["settle_ps"], "capacitance.settle_ps");
     if (!(config.capacitance_settle_ps > 0)) throw ConfigError("capacitance.settle_ps must be positive");
+    auto names = [&](const toml::node_view<const toml::node>& node, const std::string& key) {
+        auto* array = node.as_array();
+        if (!array) throw ConfigError("configuration key " + key + " must be a list of names");
+        std::vector<std::string> out;
+        for (const auto& item : *array) out.push_back(required<std::string>(toml::node_view<const toml::node>{item}, key));
+        return out;
+    };
+    auto& fanout = config.fanout;
+    fanout.copies = numbers(root["fanout"]["copies"], "fanout.copies");
+    fanout.fit_copies = numbers(root["fanout"]["fit_copies"], "fanout.fit_copies");
+    fanout.slew_factors = numbers(root["fanout"]["slew_factors"], "fanout.slew_factors");
+    fanout.check_copies = required<double>(root["fanout"]["check_copies"], "fanout.check_copies");
+    fanout.copy_load = required<double>(root["fanout"]["copy_load"], "fanout.copy_load");
+    fanout.settle_s_ref = required<double>(root["fanout"]["settle_s_ref"], "fanout.settle_s_ref");
+    fanout.check_cells = names(root["fanout"]["check_cells"], "fanout.check_cells");
+    fanout.ring_cells = names(root["fanout"]["ring_cells"], "fanout.ring_cells");
+    fanout.ring_pin = required<std::string>(root["fanout"]["ring_pin"], "fanout.ring_pin");
+    fanout.ring_iterations = int(required<int64_t>(root["fanout"]["ring_iterations"], "fanout.ring_iterations"));
+    for (double k : fanout.copies)
+        if (k != std::floor(k)) throw ConfigError("fanout.copies must hold whole numbers");
+    for (double k : fanout.fit_copies)
+        if (std::find(fanout.copies.begin(), fanout.copies.end(), k) == fanout.copies.end())
+            throw ConfigError("fanout.fit_copies must be a part of fanout.copies");
+    if (fanout.fit_copies.size() < 2 || fanout.fit_copies.size() >= fanout.copies.size())
+        throw ConfigError("fanout.fit_copies must leave copies unseen and hold at least two");
+    if (fanout.check_copies != std::floor(fanout.check_copies) || !(fanout.check_copies > 0) ||
+        std::find(fanout.copies.begin(), fanout.copies.end(), fanout.check_copies) != fanout.copies.end())
+        throw ConfigError("fanout.check_copies must be a whole number outside fanout.copies");
+    if (!(fanout.copy_load > 0) || !(fanout.settle_s_ref > 0) || fanout.ring_iterations < 1)
+        throw ConfigError("fanout.copy_load, fanout.settle_s_ref and fanout.ring_iterations must be positive");
+    if (std::find(fanout.slew_factors.begin(), fanout.slew_factors.end(), 1.0) == fanout.slew_factors.end())
+        throw ConfigError("fanout.slew_factors must hold 1, where g and p are fitted");
     config.options = required<std::string>(root["simulation"]["options"], "simulation.options");
     config.max_step_ps = required<double>(root["simulation"]["max_step_ps"], "simulation.max_step_ps");
     config.settle_ps = required<double>(root["simulation"]["settle_ps"], "simulation.settle_ps");

@@ -31,6 +31,13 @@ struct Config {
     int reference_iterations = 0;
     int capacitance_copies = 0, capacitance_iterations = 0;
     double capacitance_settle_ps = 0;
+    struct Fanout {
+        std::vector<double> copies, fit_copies, slew_factors;
+        double check_copies = 0, copy_load = 0, settle_s_ref = 0;
+        std::vector<std::string> check_cells, ring_cells;
+        std::string ring_pin;
+        int ring_iterations = 0;
+    } fanout;
     std::string options;
     double max_step_ps = 0, settle_ps = 0, settle_s_ref = 0;
     std::string basis;

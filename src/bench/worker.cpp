@@ -1,6 +1,8 @@
 // Worker context and cached points
 #include "bench/bench.h"
+#include "spice/library.h"
 
+#include <algorithm>
 #include <chrono>
 #include <cmath>
 #include <cstdio>
@@ -69,8 +71,17 @@ std::map<std::string, std::string> Worker::deck_values(const std::vector<std::st
         done.push_back(name);
         subcircuits += cell(name).subckt + "\n";
     }
-    return {{"models", kit_.model_library().string()},
-            {"process", corner_.process},
+
+    // Load only the kit devices that the cells use: the whole section takes about 11 s to parse
+    auto devices = spice::kit_devices(subcircuits);
+    auto& models = device_models_[devices];
+    if (models.empty()) {
+        std::string names;
+        for (const auto& device : devices) names += " " + device;
+        models = "* Section " + corner_.process + " of " + kit_.model_library().string() + " for" + names + "\n" +
+                 spice::device_library(kit_.model_library(), corner_.process, devices);
+    }
+    return {{"models", models},
             {"temperature", number(corner_.temperature)},
             {"options", config_.options},
             {"vdd", number(corner_.vdd)},
@@ -219,6 +230,46 @@ std::string instance(const std::string& name, const kit::CellView& cell, const s
         line += " " + node;
     }
     return line + " " + cell.name;
+}
+
+kit::CellView parallel_copies(const kit::CellView& cell, int copies) {
+    if (copies < 1) throw std::runtime_error(cell.name + ": " + std::to_string(copies) + " parallel copies");
+    kit::CellView out = cell;
+    out.name = cell.name + "_x" + std::to_string(copies);
+    out.subckt.clear();
+    std::istringstream lines(cell.subckt);
+    for (std::string line; std::getline(lines, line);) {
+        std::istringstream words(line);
+        std::vector<std::string> fields;
+        for (std::string word; words >> word;) fields.push_back(word);
+        if (fields.empty() || fields[0][0] == '*') {
+            out.subckt += line + "\n";
+            continue;
+        }
+        auto first = fields[0];
+        std::transform(first.begin(), first.end(), first.begin(), [](unsigned char c) { return std::tolower(c); });
+
+        // Rename the subcircuit
+        if (first == ".subckt" || first == ".ends") {
+            if (fields.size() > 1 && fields[1] != cell.name)
+                throw std::runtime_error(cell.name + ": subcircuit line names " + fields[1]);
+            out.subckt += fields[0] + (first == ".subckt" || fields.size() > 1 ? " " + out.name : "");
+            for (std::size_t i = 2; i < fields.size(); ++i) out.subckt += " " + fields[i];
+            out.subckt += "\n";
+            continue;
+        }
+
+        // Multiply each kit device
+        bool device = first[0] == 'x' && std::any_of(fields.begin() + 1, fields.end(), [](const std::string& word) {
+                          return word.rfind("sky130_fd_pr__", 0) == 0;
+                      });
+        if (!device) throw std::runtime_error(cell.name + ": cannot multiply the line '" + line + "'");
+        for (const auto& word : fields)
+            if (word.size() > 2 && (word[0] == 'm' || word[0] == 'M') && word[1] == '=')
+                throw std::runtime_error(cell.name + ": the line '" + line + "' has a multiplier already");
+        out.subckt += line + " m=" + std::to_string(copies) + "\n";
+    }
+    return out;
 }
 
 }  // namespace opcorner::bench

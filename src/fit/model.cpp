@@ -124,6 +124,15 @@ Model Model::from_json(const nlohmann::json& json) {
 }
 
 Model fit_model(const std::vector<Sample>& samples, const Basis& basis) {
+    std::vector<double> scale_ps;
+    for (const Sample& sample : samples) scale_ps.push_back(sample.value);
+    return fit_model(samples, basis, scale_ps);
+}
+
+Model fit_model(const std::vector<Sample>& samples, const Basis& basis, const std::vector<double>& scale_ps) {
+    if (scale_ps.size() != samples.size())
+        throw FitError("fit has " + std::to_string(samples.size()) + " samples and " +
+                       std::to_string(scale_ps.size()) + " weights");
     const auto rows = static_cast<Eigen::Index>(samples.size());
     const auto columns = static_cast<Eigen::Index>(basis.size());
     if (rows < columns)
@@ -135,9 +144,9 @@ Model fit_model(const std::vector<Sample>& samples, const Basis& basis) {
     Eigen::VectorXd target(rows);
     for (Eigen::Index r = 0; r < rows; ++r) {
         const Sample& sample = samples[r];
-        if (!finite(sample.h) || !finite(sample.x) || !finite(sample.value))
+        if (!finite(sample.h) || !finite(sample.x) || !finite(sample.value) || !finite(scale_ps[r]))
             throw FitError("non-finite sample at row " + std::to_string(r));
-        double weight = 1.0 / std::max(std::abs(sample.value), kWeightFloorPs);
+        double weight = 1.0 / std::max(std::abs(scale_ps[r]), kWeightFloorPs);
         std::vector<double> values = basis.row(sample.h, sample.x);
         for (Eigen::Index c = 0; c < columns; ++c) matrix(r, c) = weight * values[c];
         target(r) = weight * sample.value;

@@ -57,6 +57,10 @@ struct Model {
 // terms, a non-finite sample or a non-finite coefficient
 Model fit_model(const std::vector<Sample>& samples, const Basis& basis);
 
+// Same, with each row weighted by its entry of scale_ps instead of its own value. Use it to fit
+// a residual with the weights of the measured values it was taken from
+Model fit_model(const std::vector<Sample>& samples, const Basis& basis, const std::vector<double>& scale_ps);
+
 // Same weighted least-squares line v = a + b h, for comparing g and p
 struct Line {
     double intercept = 0, slope = 0;

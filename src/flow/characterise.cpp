@@ -26,7 +26,8 @@ fs::path self_path() {
 // Runs the job in the parent from the cache alone; false at the first point that would need
 // a simulation, before any circuit or model is loaded
 bool answer_from_cache(const bench::Config& config, const kit::Kit& kit, const std::string& corner,
-                       const std::string& job, const std::string& cell, const fs::path& build, const fs::path& folder) {
+                       const std::string& job, const std::string& cell, const std::string& pin, const fs::path& build,
+                       const fs::path& folder) {
     fs::create_directories(folder);
     std::ofstream log(folder / "job.log");
     auto* console = std::cout.rdbuf(log.rdbuf());
@@ -34,7 +35,7 @@ bool answer_from_cache(const bench::Config& config, const kit::Kit& kit, const s
         bench::Worker worker(config, kit, corner, build);
         worker.cache_only = true;
         std::cout << "answering " << job << " of " << cell << " at " << corner << " from the cache" << std::endl;
-        run_job(worker, job, cell, build);
+        run_job(worker, job, cell, build, pin);
         worker.write_stats(folder / "stats.json");
     } catch (const bench::CacheMiss&) {
         std::cout.rdbuf(console);
@@ -49,7 +50,8 @@ bool answer_from_cache(const bench::Config& config, const kit::Kit& kit, const s
 
 }  // namespace
 
-void run_job(bench::Worker& worker, const std::string& job, const std::string& cell, const fs::path& build) {
+void run_job(bench::Worker& worker, const std::string& job, const std::string& cell, const fs::path& build,
+             const std::string& pin) {
     if (job == "reference") {
         bench::run_reference(worker);
         return;
@@ -59,6 +61,7 @@ void run_job(bench::Worker& worker, const std::string& job, const std::string& c
     if (job == "pins") bench::run_pins(worker, cell, s_ref);
     else if (job == "capacitor") bench::run_capacitor(worker, cell, s_ref);
     else if (job == "study") bench::run_study(worker, cell, s_ref);
+    else if (job == "fanout") bench::run_fanout(worker, cell, pin, s_ref);
     else throw std::runtime_error("unknown job " + job);
 }
 
@@ -70,21 +73,24 @@ std::vector<bench::JobCost> characterise(const bench::Config& config, const kit:
     auto config_file = fs::absolute(config.file).string();
     std::vector<bench::JobSpec> jobs;
 
-    // One job per corner, cell and kind; its folder holds its log, stats and results
+    // One job per corner, cell and kind, and per pin for the fanout; its folder holds its log,
+    // stats and results
     auto add = [&](const std::string& corner, const std::string& job, const std::string& cell,
-                   std::vector<std::string> needs, double cost) {
+                   std::vector<std::string> needs, double cost, const std::string& pin = "") {
         auto folder = build / "run" / corner / cell / job;
+        if (!pin.empty()) folder /= pin;
         bench::JobSpec spec;
-        spec.label = corner + "/" + (job == "reference" ? "" : cell + "/") + job;
+        spec.label = corner + "/" + (job == "reference" ? "" : cell + "/") + job + (pin.empty() ? "" : "/" + pin);
         spec.argv = {self,     "--config", config_file, "--build",  build.string(),
                      "--max-step-ps", std::to_string(config.max_step_ps), "worker", "--corner", corner,
                      "--job",  job,         "--cell",    cell};
+        if (!pin.empty()) spec.argv.insert(spec.argv.end(), {"--pin", pin});
         spec.log = folder / "job.log";
         spec.stats = folder / "stats.json";
         spec.needs = std::move(needs);
         spec.cost = cost;
-        spec.from_cache = [&config, &kit, corner, job, cell, build, folder] {
-            return answer_from_cache(config, kit, corner, job, cell, build, folder);
+        spec.from_cache = [&config, &kit, corner, job, cell, pin, build, folder] {
+            return answer_from_cache(config, kit, corner, job, cell, pin, build, folder);
         };
         jobs.push_back(spec);
         return jobs.back().label;
@@ -94,9 +100,11 @@ std::vector<bench::JobCost> characterise(const bench::Config& config, const kit:
     for (const auto& corner : corners) {
         auto reference = add(corner, "reference", config.reference_driver, {}, 10);
         for (const auto& cell : cells) {
-            double inputs = double(kit::read_cell(kit, cell).inputs().size());
+            auto cell_inputs = kit::read_cell(kit, cell).inputs();
+            double inputs = double(cell_inputs.size());
             auto pins = add(corner, "pins", cell, {reference}, 20 * inputs);
-            add(corner, "capacitor", cell, {reference, pins}, 30 * inputs * inputs);
+            auto capacitor = add(corner, "capacitor", cell, {reference, pins}, 30 * inputs * inputs);
+            for (const auto& pin : cell_inputs) add(corner, "fanout", cell, {reference, pins, capacitor}, 10 * inputs, pin);
             if (study) add(corner, "study", cell, {reference, pins}, 15 * inputs * inputs);
         }
     }

@@ -14,7 +14,7 @@ namespace opcorner::flow {
 
 // Runs one job of one corner in this process: reference, pins, capacitor or study
 void run_job(bench::Worker& worker, const std::string& job, const std::string& cell,
-             const std::filesystem::path& build);
+             const std::filesystem::path& build, const std::string& pin = "");
 
 // Runs the reference job of every corner and the pins and capacitor jobs of every cell, one
 // worker process each, at most `parallel` at once; a job wholly in the cache starts no worker.

@@ -14,6 +14,7 @@
 
 #include "bench/records.h"
 #include "fit/model.h"
+#include "flow/le.h"
 #include "kit/logic.h"
 #include "liberty/library.h"
 #include "validate/checks.h"
@@ -52,23 +53,6 @@ struct ArcKey {
         return std::tie(pin, side, input_edge) < std::tie(other.pin, other.side, other.input_edge);
     }
 };
-
-// Table 1 of "Lecture 12: Logical Effort" gives g per gate type as printed; the usual
-// (n + 2)/3 and (2n + 1)/3 for an n-input NAND and NOR are added where they differ
-std::string lecture_g(const std::string& cell, std::size_t inputs) {
-    auto kind = cell.substr(cell.find("__") + 2);
-    auto type = kind.substr(0, kind.find_last_of('_'));
-    auto own = [&](int numerator, const std::string& table) {
-        auto value = std::to_string(numerator) + "/3";
-        return value == table ? table : table + ", " + value + " for " + std::to_string(inputs) + " inputs";
-    };
-    if (type == "inv") return "1 (inverter)";
-    if (type.rfind("nand", 0) == 0) return own(int(inputs) + 2, "4/3") + " (NAND)";
-    if (type.rfind("nor", 0) == 0) return own(2 * int(inputs) + 1, "5/3") + " (NOR)";
-    if (type.rfind("mux", 0) == 0) return "2 (multiplexer)";
-    if (type.rfind("xor", 0) == 0 || type.rfind("xnor", 0) == 0) return "4 (XOR, XNOR)";
-    return "none";
-}
 
 }  // namespace
 
@@ -149,47 +133,33 @@ json fit_json(const bench::Config& config, const std::string& corner, const Path
             arc["line_ps"] = {{"intercept", line.intercept}, {"slope", line.slope}};
         }
 
-    // Provisional tau and p_inv from the reference inverter's capacitor fit
-    if (!model["cells"].contains(config.reference_driver))
-        throw std::runtime_error("tau needs " + config.reference_driver + " among the cells");
-    double slope_sum = 0, intercept_sum = 0;
-    int count = 0;
-    for (const auto& arc : model["cells"][config.reference_driver]["arcs"]) {
-        slope_sum += arc["line_ps"]["slope"].get<double>();
-        intercept_sum += arc["line_ps"]["intercept"].get<double>();
-        ++count;
-    }
-    double tau = slope_sum / count, p_inv = intercept_sum / count / tau;
-    model["tau_ps"] = tau;
-    model["p_inv"] = p_inv;
-    model["tau_provisional"] = true;
-    model["tau_source"] = "mean delay slope of " + config.reference_driver + " in the capacitor sweep at s_ref";
-
-    // Report g and p beside the lecture's table values
+    // Report the table model's line at s_ref
     if (print) {
         auto reference = read_json(paths.build / "run" / corner / config.reference_driver / "reference" / "result.json");
         std::cout << "fit " << corner << ": s_ref " << s_ref << " ps (residual "
                   << reference.at("residual_ps").get<double>() << " ps after "
                   << reference.at("sequence_ps").size() - 1 << " iterations from "
-                  << reference.at("start_ps").get<double>() << " ps), tau " << tau << " ps (provisional), p_inv "
-                  << p_inv << ", basis " << basis.name << "\n";
-    }
-    for (auto& [cell, data] : model["cells"].items()) {
-        for (auto& arc : data["arcs"]) {
-            arc["g"] = arc["line_ps"]["slope"].get<double>() / tau;
-            arc["p"] = arc["line_ps"]["intercept"].get<double>() / tau;
-            if (print)
+                  << reference.at("start_ps").get<double>() << " ps), table basis " << basis.name << "\n";
+        for (auto& [cell, data] : model["cells"].items())
+            for (auto& arc : data["arcs"])
                 std::cout << "  " << cell << " " << arc["pin"].get<std::string>() << " ["
                           << arc["side"].get<std::string>() << "] output " << arc["output_edge"].get<std::string>()
-                          << ": g " << std::setprecision(3) << arc["g"].get<double>() << ", p " << arc["p"].get<double>()
-                          << ", lecture g " << lecture_g(cell, data["inputs"].size()) << std::setprecision(6) << "\n";
-        }
+                          << ": table line at s_ref " << std::setprecision(4)
+                          << arc["line_ps"]["intercept"].get<double>() << " ps + "
+                          << arc["line_ps"]["slope"].get<double>() << " ps per h" << std::setprecision(6) << "\n";
     }
     return model;
 }
 
 void fit_corner(const bench::Config& config, const kit::Kit&, const std::string& corner, const Paths& paths) {
     auto model = fit_json(config, corner, paths, fit::basis_by_name(config.basis), true);
+
+    // Add the logical-effort model of the fanout runs
+    model["le"] = le_json(config, corner, paths.build, true);
+    double s_ref = model["s_ref_ps"].get<double>(), le_s_ref = model["le"]["s_ref_ps"].get<double>();
+    if (std::fabs(le_s_ref - s_ref) > 1e-9 * s_ref)
+        throw std::runtime_error(corner + ": the fanout runs used s_ref " + std::to_string(le_s_ref) +
+                                 " ps, the capacitor runs " + std::to_string(s_ref) + " ps; rerun characterise");
     write_json(model_path(paths, corner), model);
 }
 
@@ -289,25 +259,39 @@ json compare_json(const bench::Config& config, const std::string& corner, const 
 }
 
 int validate_corner(const bench::Config& config, const std::string& corner, const Paths& paths) {
-    auto report = compare_json(config, corner, paths, read_json(model_path(paths, corner)), true);
+    auto model = read_json(model_path(paths, corner));
+    auto report = compare_json(config, corner, paths, model, true);
     std::vector<json> misses = report["misses"];
+
+    // Compare the logical-effort model
+    if (!model.contains("le")) throw std::runtime_error(model_path(paths, corner).string() + " has no le section; rerun fit");
+    auto effort = le_compare(config, corner, paths.build, model["le"], true);
+    report["le"] = effort;
 
     // Hold the misses to the pending list
     std::set<std::string> missed;
-    for (const auto& miss : misses) {
+    auto note = [&](const json& miss) {
         missed.insert(miss["key"].get<std::string>());
         std::cout << "  miss " << miss["key"].get<std::string>() << ":";
         for (const auto& why : miss["why"]) std::cout << " " << why.get<std::string>() << ";";
         std::cout << "\n";
-    }
-    std::vector<std::string> judged;
+    };
+    for (const auto& miss : misses) note(miss);
+    for (const auto& miss : effort["misses"]) note(miss);
+    auto pending = read_pending(paths.project / "signoff" / "pending");
+    std::vector<std::string> judged = judged_model_keys(pending, config.cells, corner);
     for (const auto& cell : config.cells) judged.push_back("opcorner:liberty:" + cell + "/" + corner + "/present");
-    auto found = pending_problems(missed, read_pending(paths.project / "signoff" / "pending"), judged);
+    auto found = pending_problems(missed, pending, judged);
     for (const auto& problem : found) std::cout << "  FAIL: " << problem << "\n";
     int problems = int(found.size());
     report["problems"] = problems;
     write_json(misses_path(paths, corner), report);
-    std::cout << "validate " << corner << ": " << misses.size() << " cells miss, " << problems << " problems" << std::endl;
+
+    // Leave the missing pins and edges out of the logical-effort model
+    mark_left_out(model["le"], effort["misses"]);
+    write_json(model_path(paths, corner), model);
+    std::cout << "validate " << corner << ": " << misses.size() << " cells miss, " << effort["misses"].size()
+              << " logical-effort pins and edges miss, " << problems << " problems" << std::endl;
     return problems;
 }
 

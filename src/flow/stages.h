@@ -21,11 +21,13 @@ struct Paths {
 nlohmann::json fit_json(const bench::Config& config, const std::string& corner, const Paths& paths,
                         const fit::Basis& basis, bool print);
 
-// Fits every arc of every cell of the corner and writes build/model/CORNER.json
+// Fits every arc of every cell of the corner, adds the logical-effort model of the fanout runs
+// under "le" and writes build/model/CORNER.json
 void fit_corner(const bench::Config& config, const kit::Kit& kit, const std::string& corner, const Paths& paths);
 
 // Compares the models and written tables with unseen runs; returns the number of problems
-// (a miss not listed in signoff/pending, or a listed miss that no longer misses)
+// (a miss not listed in signoff/pending, or a listed miss that no longer misses). Logical-effort
+// misses are keyed model:CELL/CORNER/PIN/EDGE and marked left_out in the model file
 int validate_corner(const bench::Config& config, const std::string& corner, const Paths& paths);
 
 // Writes build/lib/opcorner_sky130_fd_sc_hd__CORNER.lib from the model, leaving out cells that miss

@@ -25,6 +25,22 @@ std::map<std::string, std::string> slowest_sides(const std::vector<bench::Record
     return sides;
 }
 
+std::map<std::string, std::map<std::string, std::string>> slowest_sides_by_edge(
+    const std::vector<bench::Record>& records, double slew_ps, double load_ff) {
+    std::map<std::string, std::map<std::string, std::pair<double, std::string>>> slowest;
+    for (const auto& r : records) {
+        if (r.kind != "delay" || r.set != "grid") continue;
+        if (std::fabs(r.slew_ps - slew_ps) > 1e-6 * slew_ps || std::fabs(r.load_ff - load_ff) > 1e-6 * load_ff) continue;
+        auto& edges = slowest[r.pin];
+        auto found = edges.find(r.output_edge);
+        if (found == edges.end() || r.value > found->second.first) edges[r.output_edge] = {r.value, r.side};
+    }
+    std::map<std::string, std::map<std::string, std::string>> sides;
+    for (const auto& [pin, edges] : slowest)
+        for (const auto& [edge, entry] : edges) sides[pin][edge] = entry.second;
+    return sides;
+}
+
 namespace {
 
 liberty::Table empty_table(const std::vector<double>& slews, const std::vector<double>& loads) {

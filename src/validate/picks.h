@@ -20,6 +20,10 @@ namespace opcorner::stages {
 std::map<std::string, std::string> slowest_sides(const std::vector<bench::Record>& records, double slew_ps,
                                                  double load_ff);
 
+// Side state of each pin's slowest grid delay per output edge at one sweep point
+std::map<std::string, std::map<std::string, std::string>> slowest_sides_by_edge(
+    const std::vector<bench::Record>& records, double slew_ps, double load_ff);
+
 // Liberty tables of one related pin in ps and fF: each entry the slowest side state and input
 // edge for that output edge, from the cell's fitted models
 struct PinTables {

@@ -28,10 +28,13 @@ StepWorst compare_steps(const std::vector<bench::Record>& coarse, const std::vec
         double change = a.value - b.value;
         double ratio = std::fabs(change) / std::max(pct / 100 * std::fabs(b.value), floor_ps);
         ++compared;
-        if (ratio > worst.ratio)
+        if (ratio > worst.ratio) {
+            bool fanout = a.set == "fanout" || a.set == "unseen" || a.set == "check" || a.set == "ring";
+            auto load = fanout ? "k = " + std::to_string(int(a.load_ff)) : std::to_string(a.load_ff) + " fF";
             worst = {ratio, change,
                      a.kind + " " + a.pin + " input " + a.input_edge + " at " + std::to_string(a.slew_ps) + " ps, " +
-                         std::to_string(a.load_ff) + " fF (" + a.set + ")"};
+                         load + " (" + a.set + ")"};
+        }
     }
     if (!compared) throw std::runtime_error("step runs hold no delay or slew");
     return worst;

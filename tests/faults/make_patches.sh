@@ -37,6 +37,26 @@ s=s.replace(old,old+'''            // Deliberate test bug: nand3_1 arcs are writ
             if (cell == \"sky130_fd_sc_hd__nand3_1\") arc.timing_sense = \"positive_unate\";
 ''')
 open(p,'w').write(s)"
+# Swap the rise and fall g of nor2_2 in the logical-effort fit
+mkdir -p "$work/a/src/flow" "$work/b/src/flow"
+cp src/flow/le.cpp "$work/a/src/flow/le.cpp"
+cp src/flow/le.cpp "$work/b/src/flow/le.cpp"
+WORK=$work python3 - <<'EOF'
+import os
+p = os.environ['WORK'] + '/b/src/flow/le.cpp'
+s = open(p).read()
+old = "    // Report g and p beside the lecture's tables\n"
+assert old in s
+bug = ('    // Deliberate test bug: the rise and fall g of nor2_2 are swapped\n'
+       '    if (le["cells"].contains("sky130_fd_sc_hd__nor2_2"))\n'
+       '        for (auto& [pin, edges] : le["cells"]["sky130_fd_sc_hd__nor2_2"]["pins"].items())\n'
+       '            std::swap(edges["rise"]["delay"]["g"], edges["fall"]["delay"]["g"]);\n\n')
+open(p, 'w').write(s.replace(old, bug + old))
+EOF
+{ printf 'Deliberate test bug: the logical-effort fit swaps the rise and fall g of every nor2_2 pin,\nso its model no longer matches the fanout runs it never saw. opcorner validate must fail\nnaming the nor2_2 pins and edges.\nWritten by tests/faults/make_patches.sh.\n\n'
+  (cd "$work" && diff -u a/src/flow/le.cpp b/src/flow/le.cpp || true); } > tests/faults/nor2_g_swapped.patch
+echo "wrote tests/faults/nor2_g_swapped.patch"
+
 # Copy the kit's nor2_2 with X2 twice as long and name it as the override netlist
 mkdir -p "$work/a/config" "$work/b/config" "$work/b/tests/fixtures"
 cp config/opcorner.toml "$work/a/config/"

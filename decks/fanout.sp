@@ -1,0 +1,14 @@
+* opcorner fanout bench {cell} at {corner}
+{models}
+.temp {temperature}
+.options {options}
+{subcircuits}
+vvpwr vpwr 0 {vdd}
+vvgnd vgnd 0 0
+
+* Per input: the cell from its own source into k copies through the same pin, for every k;
+* the copies' other inputs sit at the side state and each copy drives four times Cin_cell
+{benches}
+
+.save {saved}
+.end

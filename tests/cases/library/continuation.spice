@@ -1,0 +1,2 @@
++ tox_nom = 4.1e-9
+.param tox_ratio = 1

@@ -41,7 +41,7 @@ A side state is an assignment of the other inputs under which the output follows
 
 ## Simulation
 
-Each job runs in its own worker process with its own run folder, because libngspice holds one circuit per process and slows down sharply on a second load. A worker loads `libs.tech/combined/sky130.lib.spice` with the corner's section once, together with the job's benches, and runs every point by `alter` and `tran` through the shared API. ngspice runs with one thread and a fixed `rndseed`, and only the measured nodes are saved. A point is cached in `build/cache/` under the SHA-256 of the deck text, the point's commands and measurements, every model file that the corner's section loads, the ngspice version and the revision of the measurement code, so a changed netlist, template, PDK or measurement misses the cache.
+Each job runs in its own worker process with its own run folder, because libngspice holds one circuit per process and slows down sharply on a second load. A worker loads the kit devices of the corner's section of `libs.tech/combined/sky130.lib.spice` once, together with the job's benches, and runs every point by `alter` and `tran` through the shared API. ngspice runs with one thread and a fixed `rndseed`, and only the measured nodes are saved. A point is cached in `build/cache/` under the SHA-256 of the deck text, the point's commands and measurements, every model file that the corner's section loads, the ngspice version and the revision of the measurement code, so a changed netlist, template, PDK or measurement misses the cache.
 
 | job | per | contents | reads |
 |---|---|---|---|
@@ -59,7 +59,7 @@ Crossings are found on the parabola through the two samples around the threshold
 
 ## Benches
 
-Deck templates are in `decks/`. Input edges are straight ramps whose time between the slew thresholds equals the Liberty input transition. Each edge is followed by a settle time before the opposite edge: 35 s_ref in the sweeps (2.5 ns at tt_025C_1v80 and 3.9 ns at tt_025C_1v40), 2.5 ns in the reference bench and 1 ns in the pin benches. The sweep's settle time follows s_ref, because with 2.5 ns at 1.40 V the output of mux2i_1 (S into h = 16) still sat at 92% of its rail when the next edge came, and the rail check stopped the run.
+Deck templates are in `decks/`. Each deck loads only the kit devices that its cells use: the worker takes the corner's `.lib` section of the kit's combined model library and keeps every `.param`, `.option` and `.func` statement in the order ngspice reads them, with the subcircuits of those devices alone (`sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt` for the six cells). The whole section takes about 11 s to parse and this part under 0.5 s, and the libraries written with it are byte-equal to those written with the whole section. A unit test simulates inv_2 into four copies with both and requires equal delays. Input edges are straight ramps whose time between the slew thresholds equals the Liberty input transition. Each edge is followed by a settle time before the opposite edge: 35 s_ref in the sweeps (2.5 ns at tt_025C_1v80 and 3.9 ns at tt_025C_1v40), 2.5 ns in the reference bench and 1 ns in the pin benches. The sweep's settle time follows s_ref, because with 2.5 ns at 1.40 V the output of mux2i_1 (S into h = 16) still sat at 92% of its rail when the next edge came, and the rail check stopped the run.
 
 | job | bench | result |
 |---|---|---|
@@ -67,8 +67,11 @@ Deck templates are in `decks/`. Input edges are straight ramps whose time betwee
 | pins | one copy at every input vector, by operating points | function, timing sense, side states |
 | pins | inv_2 (and inv_4) at s_ref driving four copies of the pin, secant search for the lumped capacitor with the same 50% delay, every side state | rise and fall pin capacitance, Cin_cell |
 | capacitor | every side state of every pin driving lumped loads h x Cin_cell at every grid slew, and the midpoints between | delay and output slew, full-swing charge at s_ref |
+| fanout, one job per pin | the slowest side state of each output edge (from the capacitor sweep at s_ref and h = 4) driving k copies of the cell through the same pin, k = 1, 2, 3, 4, 6 and 8 (and 5 for inv_2 and nand3_1) in one transient, at s_ref x {1/8, 1/4, 1/2, 1, 2, 4} | delay and output slew for every k; the ring slew of inv_2 and nand3_1 |
 
 The four copies in the pin bench each drive four times the cell's own input capacitance, found by a first search with open outputs. A copy with an open output switches so early that its Miller charge made the inv_2 rise value depend on the driver. The full-swing charge of every pin, from the sweep at s_ref, is printed beside the written value as the margin to signoff's factor of 1.35. The pin benches settle within 1 ns: with 2.5 ns no pin capacitance at any corner moved by more than 0.07%, and the pins job took half the time.
+
+In the fanout bench the copies' other inputs sit at the same side state, so they switch, and each copy's output carries four times Cin_cell. The k copies of one bench share their input and see equal loads, so they are simulated as one instance of the cell whose devices carry m = k, loaded with k times the copy load. A unit test compares that instance with six separate copies for inv_2 and nand3_1 and finds the delays equal to 1 ppm, and a whole fanout run with separate copies moved no delay or slew by more than 0.11 ps (88% of the step check's bound). The ring slew is found inside the fanout job, because the model that would predict it is fitted from the same job: the cell at k = 1 is driven at its own mean output slew for four iterations from s_ref, and the last step must be within the s_ref search's limits. The fanout transients settle for 35 s_ref like the sweeps. At 18 s_ref the mux2i_1 S output at k = 8 and 4 s_ref still sat at 1.25 V of 1.40 V at tt_025C_1v40 when the falling edge came.
 
 The slew grid is s_ref x {1/8, 1/4, 1/2, 1, sqrt 2, 2, 4, 4 sqrt 2, 8}. The point 4 sqrt 2 splits the top interval because bilinear interpolation of the measured inv_2 rise delay between 4 and 8 s_ref reached 95% of the bound. The point sqrt 2 splits the interval above s_ref, where the output slew turns from following the load to following the input slew. Without it the written rise_transition tables at tt_025C_1v40 missed by up to 5.9% (nand3_1 B at 1.41 s_ref and the smallest unseen load), and at tt_025C_1v80 they came within 0.95 of the bound. The load grid is h x Cin_cell with h in {1/4, 1/2, 1, 2, 4, 8, 16}, where Cin_cell is the mean delay-equivalent capacitance over the cell's pins and side states. The unseen points are the geometric midpoints between adjacent grid slews and loads, which the fit never uses.
 
@@ -78,7 +81,11 @@ Delay and output slew are fitted per pin, side state and input edge by weighted 
 
     d(h, x) = sum_j c_j B_j(h) + sum_ij c_ij (A_i(x) - A_i(1)) B_j(h),   x = s / s_ref,  h = C / Cin
 
-The slew part vanishes at s_ref and is additive, so a zero or negative delay is represented. The basis is set in `config/opcorner.toml` and `opcorner study` fits every candidate and reports its worst error. The full tensor basis `full4x4` is used: B = {1, h, sqrt h, ln h} and A = {x, sqrt x, ln x}. The logical-effort line at s_ref is the least-squares line through the delay model over the grid's h. g and p are its slope and intercept in units of tau. Until the fanout sweep is built, tau and p_inv come from inv_2 in this sweep and the model file marks them provisional. `opcorner fit` prints, per corner, s_ref, tau and p_inv, and every g beside the value that Table 1 of "Lecture 12: Logical Effort" gives for the gate type (NAND 4/3, NOR 5/3), with the usual value for the cell's own number of inputs beside it where that differs (5/3 for a three-input NAND), for comparison only.
+The slew part vanishes at s_ref and is additive, so a zero or negative delay is represented. The basis is set in `config/opcorner.toml` and `opcorner study` fits every candidate and reports its worst error. The full tensor basis `full4x4` is used: B = {1, h, sqrt h, ln h} and A = {x, sqrt x, ln x}. The logical-effort model of each pin and output edge is fitted on the fanout runs at k = 1, 2, 4 and 8:
+
+    d(h, x) = tau (g h + p) + tau Q(h, x),   h = k
+
+At s_ref, d is the least-squares line in k, with the same weights as above, so g and p are exact there. Q is fitted to what the line leaves at the other fanout slews with the same slew and load terms as the table model and no core, so it vanishes at s_ref. The output slew has a model of the same form. tau is the mean of the inv_2 rise and fall delay slopes per unit k at s_ref, and p_inv is the mean of its intercepts over tau. `opcorner fit` prints, per corner, s_ref, tau and p_inv, and every g beside the value that Table 1 of "Lecture 12: Logical Effort" gives for the gate type (inverter 1, NAND 4/3, NOR 5/3, multiplexer 2, XOR and XNOR 4), with the usual value for the cell's own number of inputs beside it where that differs (5/3 for a three-input NAND), and every p beside Table 2 (n p_inv for an n-input NAND or NOR, 2n p_inv for an n-way multiplexer, 4n p_inv for XOR and XNOR), all for comparison only. The figures of each corner are in [Logical effort of the kit cells](logical_effort.md).
 
 Each Liberty table entry is the model at the grid point, taken from the slowest side state for that output edge. For a non_unate input the entry is the slower of every input edge and side state that gives the output edge, so the delay that STA takes for either input edge is never below the transistor-level one. One timing group per related pin carries the four tables.
 
@@ -91,10 +98,13 @@ Each Liberty table entry is the model at the grid point, taken from the slowest 
 | table model, delay and slew | capacitor runs at every unseen midpoint, per side state | 5% or 2 ps, worst point | the cell |
 | written table, interpolated bilinearly as OpenSTA does | the slowest side state's unseen run at each midpoint | 5% or 2 ps, worst point | the cell |
 | pin capacitance, rise and fall | the same search with inv_4 as driver, 3% of the inv_2 value or 0.05 fF | 3% or 0.05 fF | the cell |
+| logical-effort model, delay and slew | fanout runs at k = 3 and 6 at every fanout slew, and at k = 1 at the ring slew of inv_2 and nand3_1 | 5% or 2 ps, worst point | the pin and edge from the model file |
+| g and p | the same weighted least-squares line through all six k at s_ref | 0.05 | the pin and edge from the model file |
+| tau (5 g + p) | the k = 5 run of inv_2 and of each nand3_1 pin at s_ref, each output edge | 5% or 2 ps | the pin and edge from the model file |
 
 validate also prints, for every pin and edge, the spread of the pin capacitance over its side states and the written capacitance over the full-swing charge. signoff compares the two within a factor of 1.35, so the ratio must lie between 0.741 and 1.35, and a pin outside that range is marked.
 
-A cell that misses is left out of the library and is printed with its measured error. validate exits nonzero when a miss is not listed in `signoff/pending` under `opcorner:liberty:CELL/CORNER/present`, or when a listed cell no longer misses. The tool never writes that file.
+A cell that misses is left out of the library and is printed with its measured error. A logical-effort pin and edge that misses is marked left out in the model file and never touches the library. validate exits nonzero when a miss is not listed in `signoff/pending` under `opcorner:liberty:CELL/CORNER/present` or `model:CELL/CORNER/PIN/EDGE`, or when a listed row no longer misses. The tool never writes that file.
 
 ## Sign-off
 
@@ -106,6 +116,7 @@ Each planted fault is a patch that signoff applies to a copy of the project. Its
 |---|---|---|---|
 | positive_unate on nand3_1 | `tests/faults/nand3_positive_unate.patch` | `opcorner liberty --corner tt_025C_1v80` | signoff liberty, nand3_1 senses |
 | capacitance written in pF as fF | `tests/faults/capacitance_pf_as_ff.patch` | `opcorner liberty --corner tt_025C_1v80` | signoff arcs, inv_2 capacitance |
+| rise and fall g of nor2_2 swapped in the fit | `tests/faults/nor2_g_swapped.patch` | `opcorner fit --corner tt_025C_1v80`, then `opcorner validate` | validate, the nor2_2 A rise model |
 
 ## Results
 
@@ -115,8 +126,6 @@ These figures come from `bash .ci/run`, pinned to six cores, on a fresh clone of
 |---|---|---|---|
 | s_ref (ps) | 71.91 | 110.20 | 77.52 |
 | residual (ps) | 0.296 | 0.208 | 0.509 |
-| tau, provisional (ps) | 10.52 | 16.08 | 10.91 |
-| p_inv, provisional | 2.87 | 3.89 | 2.53 |
 | slew grid (ps) | 9.0 to 575.3 | 13.8 to 881.6 | 9.7 to 620.1 |
 | load grid inv_2 (fF) | 0.883 to 56.5 | 0.816 to 52.2 | 0.917 to 58.7 |
 | load grid nand3_1 (fF) | 0.432 to 27.7 | 0.402 to 25.7 | 0.449 to 28.7 |
@@ -125,7 +134,7 @@ These figures come from `bash .ci/run`, pinned to six cores, on a fresh clone of
 | load grid mux2i_1 (fF) | 0.575 to 36.8 | 0.533 to 34.1 | 0.596 to 38.1 |
 | load grid xnor2_1 (fF) | 0.831 to 53.2 | 0.768 to 49.2 | 0.865 to 55.4 |
 
-The residual is the last step of the fixed-point search for s_ref, which must lie within 1% of s_ref or 0.2 ps. tau and p_inv are provisional until the fanout sweep is built.
+The residual is the last step of the fixed-point search for s_ref, which must lie within 1% of s_ref or 0.2 ps. tau and p_inv from the fanout sweep are in [Logical effort of the kit cells](logical_effort.md).
 
 Halving the 6 ps maximum step moved no delay or slew of inv_2 by more than 35.5% of 0.1 ps or 0.5% at tt_025C_1v80, 74.5% at tt_025C_1v40 and 34.9% at tt_125C_1v80. signoff's kit median error at tt_025C_1v80 is 9.13% over 2,464 entries of the five cells in that library (bound 25%), with a22oi_1 furthest at 12.4%.
 

@@ -73,24 +73,26 @@ The same run gave these stage times.
 
 The whole run took 51 minutes, within the 60 minutes of the budget. Inside `signoff run`, the faults check took 156 s for the three fault copies. The two writer faults rebuild only the `opcorner` target through ccache and rewrite one library: timed alone on the same two cores in a copy of the project (commit 6d5fa59), `bash tests/faults/rebuild.sh liberty --corner tt_025C_1v80` took 19.4 s for positive_unate on nand3_1 and 21.0 s for capacitance in pF as fF, with ccache answering 22 of the 23 compilations. The netlist fault relinks the tool from ccache and characterises nor2_2 again at tt_025C_1v80, with every other job answered from the cache: 76 s on an 8-core machine, and most of the rest of the 156 s on 2 cores.
 
-## The fanout jobs still to come
+## Fanout jobs
 
-The fanout sweep of the logical-effort model is not part of CI yet. A trial version of its job (each pin's six k benches in one transient, k = 1, 2, 3, 4, 6 and 8 copies each loaded with four Cin_cell, six slews, and k = 5 for inv_2 and nand3_1) was run at tt_025C_1v80 with six workers on six cores.
+The fanout sweep runs one job per corner, cell and pin, 45 jobs in all, after the capacitor job of its cell. Two runs of the whole characterisation on 8 cores, both from an empty fanout cache, gave these fanout totals.
 
-| circuit per job | transients | s per transient | CPU for the corner (s) |
-|---|---|---|---|
-| every pin of the cell (nand3_1, 648 transistors) | 22 | 28 (CPU) | 612 for nand3_1 alone |
-| one pin (the six cells, 15 jobs) | 134 | 2.2 to 10.4 | 1,052 |
-
-With one pin per job, the three corners would add about 3,150 CPU-seconds, about 26 minutes on 2 cores. The characterisation would then take about 68 minutes and the whole CI about 77, over both budgets. A fanout transient costs about 0.025 s per transistor, 2.5 times a sweep transient, because every copy switches and each drives its own load.
+| fanout bench | models loaded | CPU of the 45 jobs (s) | of which model load (s) | transients |
+|---|---|---|---|---|
+| k separate copies, each with its own load | whole section | 3,859 | 550 | 402 |
+| one instance with m = k for the k copies | the cells' devices | 903 | 22 | 402 |
 
 ## Changes made for cost
 
-Two changes cut the cost without dropping a point, a side state or a check, and the step check holds at every corner after both.
+Four changes cut the cost without dropping a point, a side state or a check, and the step check holds at every corner after all four. The step check now also compares the inv_2 fanout runs.
 
 | change | effect | evidence |
 |---|---|---|
 | pin benches settle 1 ns instead of 2.5 ns | pins transients about half as long | no pin capacitance at any corner moved by more than 0.07% against 2.5 ns |
 | maximum step 6 ps instead of 4 ps, after crossings were taken on a parabola | sweep transients about 40% shorter | halving the step moves inv_2 by at most 74% of the bound (tt_025C_1v40), and nand3_1 at tt_025C_1v40 by 65% |
+| each deck loads the kit devices of its cells, not the whole model section | model load about 0.5 s instead of 7 to 16 s per job, and sweep transients 13% to 29% shorter on 8 busy cores | the three libraries written this way are byte-equal to those written with the whole section, and a unit test finds equal inv_2 delays with both |
+| the k copies of a fanout bench are one instance whose devices carry m = k | fanout transients about 2.5 times shorter | a unit test finds inv_2 and nand3_1 delays into six copies equal to 1 ppm, and a whole fanout run with separate copies moved no value by more than 0.11 ps (88% of the step check's bound) |
 
 The sweeps settle for 35 s_ref (2.5 ns at tt_025C_1v80, 3.9 ns at tt_025C_1v40), which costs the slow corner more. A shorter sweep settle time was tried at tt_025C_1v80 and rejected: at 0.8 ns, the written nand3_1 C rise delay at the fastest input into the largest load moved by 2.9 ps (1.2%), because the output had not settled before the next edge. Doubling the settle time from 2.5 to 5 ns at the two new corners moved no delay or slew of inv_2 or nand3_1 by 0.1% of the step bound.
+
+The fanout transients settle for 35 s_ref like the sweeps. A trial at 18 s_ref stopped at tt_025C_1v40, where the mux2i_1 S output at k = 8 and 4 s_ref still sat at 1.25 V of 1.40 V before the falling edge.
