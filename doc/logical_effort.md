@@ -2,7 +2,7 @@
 
 tau and p_inv come from inv_2 in the fanout sweep. tau is the mean of its rise and fall delay slopes per unit h at s_ref, and p_inv the mean of its intercepts over tau. g and p of every pin and output edge are the slope and intercept of its own line at s_ref over tau, fitted on k = 1, 2, 4 and 8 copies. The lecture's values come from Table 1 and Table 2 of "Lecture 12: Logical Effort" and are given for comparison only.
 
-The tables were printed by `scripts/le_table.py` from the model files of an `opcorner run` on 8 cores of the code and configuration of the commit that added the fanout jobs, from an empty fanout cache. CI prints the same figures in `opcorner fit` on every run. A value marked * belongs to a pin and edge whose model misses and is left out (see below).
+The tables were printed by `scripts/le_table.py` from the model files of `taskset -c 0,1 bash .ci/run` on a fresh clone of commit bb17298, run from an empty cache. CI prints the same figures in `opcorner fit` and `opcorner validate` on every run. A value marked * belongs to a pin and edge whose model misses and is left out (see below).
 
 | corner | s_ref (ps) | tau (ps) | p_inv |
 |---|---|---|---|

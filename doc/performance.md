@@ -1,59 +1,104 @@
 # Job costs and CI time
 
-Characterisation runs one worker process per corner, cell and job, so its cost is the sum of the jobs' costs divided among the cores. Each job pays one model load (7 to 16 s) and then its transients, whose cost grows with the number of transistors in the job's circuit and with the stop time. `opcorner run` prints the table below at the end of every characterisation, and CI prints the time of each stage.
+Characterisation runs one worker process per corner, cell and job, and one fanout job per input pin, so its cost is the sum of the jobs' costs divided among the cores. Each job pays one model load (under 2 s, as a deck loads only the kit devices of its cells) and then its transients, whose cost grows with the number of transistors in the job's circuit and with the stop time. `opcorner run` prints the table below at the end of every characterisation, and CI prints the time of each stage.
 
 The budgets are those of the design: 20 minutes of characterisation for six cells at three corners on 2 cores, and 60 minutes for the whole of `.ci/run` on 2 cores.
 
 ## Per-job cost
 
-The table was printed by `opcorner run` inside `taskset -c 0,1 bash .ci/run`, run with an empty HOME on a fresh clone of commit 0cb2c2e, from an empty cache. The machine has 8 cores, and the process was pinned to two of them, so the default `-j` was 2. Another CI run shared the other six cores for its first half.
+The table was printed by `opcorner run` inside `taskset -c 0,1 bash .ci/run`, run with an empty HOME on a fresh clone of commit bb17298, from an empty cache. The machine has 8 cores, and the process was pinned to two of them, so the default `-j` was 2. Nothing else ran on the machine except a unit-test build on two of the other cores for a few minutes.
 
 | job | wall (s) | CPU (s) | transients | s per transient | model load (s) | peak (MB) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80/reference | 9.0 | 9.0 | 3 | 0.161 | 8.1 | 83 |
-| tt_025C_1v40/reference | 11.7 | 11.6 | 3 | 0.163 | 10.7 | 83 |
-| tt_125C_1v80/reference | 12.4 | 12.4 | 3 | 0.212 | 11.3 | 83 |
-| tt_025C_1v80/inv_2/pins | 12.8 | 12.8 | 10 | 0.404 | 8.3 | 83 |
-| tt_025C_1v40/inv_2/pins | 12.1 | 12.1 | 11 | 0.355 | 7.8 | 83 |
-| tt_125C_1v80/inv_2/pins | 17.9 | 17.8 | 9 | 0.618 | 11.9 | 83 |
-| tt_025C_1v80/nand3_1/pins | 57.9 | 38.7 | 8 | 5.954 | 9.1 | 200 |
-| tt_025C_1v40/nand3_1/pins | 46.0 | 42.0 | 9 | 3.516 | 12.7 | 200 |
-| tt_125C_1v80/nand3_1/pins | 48.2 | 47.4 | 9 | 3.937 | 11.7 | 200 |
-| tt_025C_1v80/nor2_2/pins | 31.7 | 31.5 | 9 | 2.152 | 11.4 | 168 |
-| tt_025C_1v40/nor2_2/pins | 33.1 | 32.9 | 11 | 2.015 | 10.2 | 168 |
-| tt_125C_1v80/nor2_2/pins | 36.9 | 36.7 | 9 | 2.558 | 13.0 | 168 |
-| tt_025C_1v80/a22oi_1/pins | 190.4 | 185.8 | 24 | 7.483 | 8.3 | 298 |
-| tt_025C_1v40/a22oi_1/pins | 190.9 | 186.6 | 26 | 6.974 | 7.8 | 298 |
-| tt_125C_1v80/a22oi_1/pins | 291.6 | 252.3 | 27 | 10.130 | 15.5 | 298 |
-| tt_025C_1v80/mux2i_1/pins | 148.9 | 125.1 | 18 | 7.517 | 10.8 | 265 |
-| tt_025C_1v40/mux2i_1/pins | 127.0 | 126.5 | 19 | 6.049 | 10.7 | 265 |
-| tt_125C_1v80/mux2i_1/pins | 207.8 | 169.1 | 20 | 9.702 | 12.0 | 265 |
-| tt_025C_1v80/xnor2_1/pins | 68.1 | 67.8 | 18 | 3.132 | 10.8 | 190 |
-| tt_025C_1v40/xnor2_1/pins | 65.0 | 64.7 | 20 | 2.697 | 10.2 | 190 |
-| tt_125C_1v80/xnor2_1/pins | 83.9 | 83.3 | 19 | 3.716 | 12.3 | 190 |
-| tt_025C_1v80/inv_2/capacitor | 25.7 | 25.5 | 17 | 0.785 | 12.0 | 83 |
-| tt_025C_1v40/inv_2/capacitor | 27.1 | 27.0 | 17 | 0.880 | 11.6 | 83 |
-| tt_125C_1v80/inv_2/capacitor | 24.2 | 24.1 | 17 | 0.824 | 9.7 | 83 |
-| tt_025C_1v80/nand3_1/capacitor | 56.7 | 56.6 | 51 | 0.927 | 9.0 | 86 |
-| tt_025C_1v40/nand3_1/capacitor | 92.2 | 90.1 | 51 | 1.583 | 10.8 | 86 |
-| tt_125C_1v80/nand3_1/capacitor | 71.0 | 70.6 | 51 | 1.156 | 11.5 | 86 |
-| tt_025C_1v80/nor2_2/capacitor | 62.1 | 61.9 | 34 | 1.536 | 9.3 | 102 |
-| tt_025C_1v40/nor2_2/capacitor | 88.4 | 87.9 | 34 | 2.221 | 12.2 | 102 |
-| tt_125C_1v80/nor2_2/capacitor | 71.8 | 70.8 | 34 | 1.838 | 8.9 | 102 |
-| tt_025C_1v80/a22oi_1/capacitor | 408.4 | 406.4 | 204 | 1.941 | 11.8 | 105 |
-| tt_025C_1v40/a22oi_1/capacitor | 550.3 | 546.9 | 204 | 2.633 | 12.6 | 105 |
-| tt_125C_1v80/a22oi_1/capacitor | 406.3 | 400.9 | 204 | 1.934 | 11.0 | 105 |
-| tt_025C_1v80/mux2i_1/capacitor | 246.9 | 240.7 | 102 | 2.318 | 10.0 | 120 |
-| tt_025C_1v40/mux2i_1/capacitor | 342.5 | 341.8 | 102 | 3.243 | 11.3 | 120 |
-| tt_125C_1v80/mux2i_1/capacitor | 251.8 | 250.8 | 102 | 2.339 | 12.5 | 120 |
-| tt_025C_1v80/xnor2_1/capacitor | 154.8 | 154.4 | 68 | 2.116 | 10.4 | 119 |
-| tt_025C_1v40/xnor2_1/capacitor | 227.6 | 226.0 | 68 | 3.192 | 9.8 | 119 |
-| tt_125C_1v80/xnor2_1/capacitor | 170.7 | 170.1 | 68 | 2.358 | 9.7 | 119 |
-| total | 4981.8 | 4818.4 | 1713 | 2.643 | 418.8 | 298 |
+| tt_025C_1v80/reference | 3.3 | 1.5 | 3 | 0.244 | 0.2 | 40 |
+| tt_025C_1v40/reference | 1.0 | 1.0 | 3 | 0.163 | 0.1 | 40 |
+| tt_125C_1v80/reference | 1.0 | 1.0 | 3 | 0.169 | 0.1 | 40 |
+| tt_025C_1v80/inv_2/pins | 5.0 | 5.0 | 10 | 0.424 | 0.3 | 72 |
+| tt_025C_1v40/inv_2/pins | 6.1 | 6.1 | 11 | 0.460 | 0.4 | 72 |
+| tt_125C_1v80/inv_2/pins | 4.7 | 4.7 | 9 | 0.387 | 0.4 | 72 |
+| tt_025C_1v80/nand3_1/pins | 19.6 | 19.6 | 8 | 2.171 | 1.0 | 191 |
+| tt_025C_1v40/nand3_1/pins | 26.5 | 26.5 | 9 | 2.715 | 1.0 | 191 |
+| tt_125C_1v80/nand3_1/pins | 21.9 | 21.9 | 9 | 2.198 | 1.0 | 191 |
+| tt_025C_1v80/nor2_2/pins | 18.5 | 18.5 | 9 | 1.870 | 0.8 | 159 |
+| tt_025C_1v40/nor2_2/pins | 20.4 | 20.4 | 11 | 1.700 | 0.8 | 159 |
+| tt_125C_1v80/nor2_2/pins | 18.3 | 18.3 | 9 | 1.836 | 0.8 | 159 |
+| tt_025C_1v80/a22oi_1/pins | 175.5 | 175.5 | 24 | 7.147 | 1.5 | 288 |
+| tt_025C_1v40/a22oi_1/pins | 153.1 | 153.1 | 26 | 5.749 | 1.2 | 288 |
+| tt_125C_1v80/a22oi_1/pins | 152.6 | 152.6 | 27 | 5.523 | 1.4 | 289 |
+| tt_025C_1v80/mux2i_1/pins | 110.0 | 109.8 | 18 | 5.967 | 1.2 | 256 |
+| tt_025C_1v40/mux2i_1/pins | 96.9 | 96.9 | 19 | 4.982 | 1.1 | 256 |
+| tt_125C_1v80/mux2i_1/pins | 83.1 | 83.1 | 20 | 4.053 | 0.9 | 256 |
+| tt_025C_1v80/xnor2_1/pins | 41.8 | 41.8 | 18 | 2.251 | 0.6 | 181 |
+| tt_025C_1v40/xnor2_1/pins | 42.7 | 42.7 | 20 | 2.053 | 0.9 | 181 |
+| tt_125C_1v80/xnor2_1/pins | 42.2 | 42.1 | 19 | 2.132 | 0.8 | 181 |
+| tt_025C_1v80/inv_2/capacitor | 11.4 | 11.4 | 17 | 0.631 | 0.2 | 60 |
+| tt_025C_1v40/inv_2/capacitor | 14.7 | 14.7 | 17 | 0.829 | 0.2 | 60 |
+| tt_125C_1v80/inv_2/capacitor | 9.6 | 9.6 | 17 | 0.518 | 0.3 | 59 |
+| tt_025C_1v80/nand3_1/capacitor | 47.2 | 47.2 | 51 | 0.911 | 0.2 | 76 |
+| tt_025C_1v40/nand3_1/capacitor | 84.1 | 83.9 | 51 | 1.627 | 0.3 | 76 |
+| tt_125C_1v80/nand3_1/capacitor | 42.8 | 42.8 | 51 | 0.823 | 0.3 | 76 |
+| tt_025C_1v80/nor2_2/capacitor | 47.1 | 47.0 | 34 | 1.352 | 0.5 | 93 |
+| tt_025C_1v40/nor2_2/capacitor | 64.6 | 64.6 | 34 | 1.859 | 0.5 | 92 |
+| tt_125C_1v80/nor2_2/capacitor | 52.5 | 52.5 | 34 | 1.519 | 0.4 | 93 |
+| tt_025C_1v80/a22oi_1/capacitor | 300.9 | 300.5 | 204 | 1.466 | 0.4 | 95 |
+| tt_025C_1v40/a22oi_1/capacitor | 417.9 | 417.5 | 204 | 2.041 | 0.4 | 95 |
+| tt_125C_1v80/a22oi_1/capacitor | 281.2 | 281.1 | 204 | 1.372 | 0.3 | 95 |
+| tt_025C_1v80/mux2i_1/capacitor | 218.4 | 218.2 | 102 | 2.126 | 0.6 | 110 |
+| tt_025C_1v40/mux2i_1/capacitor | 302.9 | 302.7 | 102 | 2.955 | 0.5 | 110 |
+| tt_125C_1v80/mux2i_1/capacitor | 219.2 | 219.1 | 102 | 2.138 | 0.4 | 110 |
+| tt_025C_1v80/xnor2_1/capacitor | 125.7 | 125.7 | 68 | 1.829 | 0.6 | 109 |
+| tt_025C_1v40/xnor2_1/capacitor | 177.7 | 177.6 | 68 | 2.598 | 0.4 | 109 |
+| tt_125C_1v80/xnor2_1/capacitor | 133.4 | 133.4 | 68 | 1.946 | 0.4 | 109 |
+| tt_025C_1v80/inv_2/fanout/A | 6.7 | 6.7 | 10 | 0.617 | 0.2 | 62 |
+| tt_025C_1v40/inv_2/fanout/A | 8.7 | 8.7 | 10 | 0.806 | 0.2 | 62 |
+| tt_125C_1v80/inv_2/fanout/A | 7.0 | 7.0 | 10 | 0.594 | 0.4 | 62 |
+| tt_025C_1v80/nand3_1/fanout/A | 11.9 | 11.9 | 10 | 1.106 | 0.3 | 80 |
+| tt_025C_1v40/nand3_1/fanout/A | 13.3 | 13.3 | 10 | 1.269 | 0.3 | 80 |
+| tt_125C_1v80/nand3_1/fanout/A | 9.2 | 9.2 | 10 | 0.845 | 0.3 | 80 |
+| tt_025C_1v80/nand3_1/fanout/B | 7.5 | 7.5 | 6 | 1.117 | 0.3 | 80 |
+| tt_025C_1v40/nand3_1/fanout/B | 8.5 | 8.5 | 6 | 1.273 | 0.4 | 80 |
+| tt_125C_1v80/nand3_1/fanout/B | 6.3 | 6.3 | 6 | 0.914 | 0.3 | 80 |
+| tt_025C_1v80/nand3_1/fanout/C | 6.9 | 6.9 | 6 | 0.982 | 0.5 | 80 |
+| tt_025C_1v40/nand3_1/fanout/C | 7.9 | 7.9 | 6 | 1.215 | 0.3 | 80 |
+| tt_125C_1v80/nand3_1/fanout/C | 7.1 | 7.1 | 6 | 1.085 | 0.3 | 80 |
+| tt_025C_1v80/nor2_2/fanout/A | 7.6 | 7.6 | 6 | 1.148 | 0.3 | 88 |
+| tt_025C_1v40/nor2_2/fanout/A | 9.8 | 9.8 | 6 | 1.509 | 0.4 | 88 |
+| tt_125C_1v80/nor2_2/fanout/A | 9.4 | 9.4 | 6 | 1.397 | 0.4 | 88 |
+| tt_025C_1v80/nor2_2/fanout/B | 7.2 | 7.2 | 6 | 1.098 | 0.3 | 88 |
+| tt_025C_1v40/nor2_2/fanout/B | 9.8 | 9.8 | 6 | 1.526 | 0.3 | 88 |
+| tt_125C_1v80/nor2_2/fanout/B | 8.3 | 8.2 | 6 | 1.225 | 0.4 | 88 |
+| tt_025C_1v80/a22oi_1/fanout/A1 | 14.4 | 14.4 | 12 | 1.149 | 0.3 | 89 |
+| tt_025C_1v40/a22oi_1/fanout/A1 | 21.0 | 21.0 | 12 | 1.687 | 0.4 | 89 |
+| tt_125C_1v80/a22oi_1/fanout/A1 | 18.8 | 18.8 | 12 | 1.512 | 0.3 | 89 |
+| tt_025C_1v80/a22oi_1/fanout/A2 | 16.3 | 16.3 | 12 | 1.299 | 0.4 | 89 |
+| tt_025C_1v40/a22oi_1/fanout/A2 | 23.0 | 23.0 | 12 | 1.843 | 0.4 | 89 |
+| tt_125C_1v80/a22oi_1/fanout/A2 | 16.8 | 16.8 | 12 | 1.329 | 0.4 | 89 |
+| tt_025C_1v80/a22oi_1/fanout/B1 | 8.3 | 8.3 | 6 | 1.282 | 0.3 | 89 |
+| tt_025C_1v40/a22oi_1/fanout/B1 | 11.1 | 11.1 | 6 | 1.719 | 0.4 | 89 |
+| tt_125C_1v80/a22oi_1/fanout/B1 | 9.9 | 9.9 | 6 | 1.486 | 0.5 | 89 |
+| tt_025C_1v80/a22oi_1/fanout/B2 | 10.6 | 10.6 | 6 | 1.604 | 0.4 | 89 |
+| tt_025C_1v40/a22oi_1/fanout/B2 | 10.9 | 10.8 | 6 | 1.648 | 0.5 | 89 |
+| tt_125C_1v80/a22oi_1/fanout/B2 | 10.1 | 10.1 | 6 | 1.495 | 0.5 | 89 |
+| tt_025C_1v80/mux2i_1/fanout/A0 | 20.5 | 20.5 | 12 | 1.642 | 0.4 | 103 |
+| tt_025C_1v40/mux2i_1/fanout/A0 | 24.2 | 24.2 | 12 | 1.959 | 0.3 | 103 |
+| tt_125C_1v80/mux2i_1/fanout/A0 | 18.3 | 18.3 | 12 | 1.461 | 0.3 | 103 |
+| tt_025C_1v80/mux2i_1/fanout/A1 | 22.0 | 22.0 | 12 | 1.770 | 0.3 | 103 |
+| tt_025C_1v40/mux2i_1/fanout/A1 | 24.5 | 24.5 | 12 | 1.968 | 0.3 | 103 |
+| tt_125C_1v80/mux2i_1/fanout/A1 | 18.2 | 18.1 | 12 | 1.430 | 0.5 | 103 |
+| tt_025C_1v80/mux2i_1/fanout/S | 11.8 | 11.8 | 6 | 1.820 | 0.4 | 103 |
+| tt_025C_1v40/mux2i_1/fanout/S | 13.6 | 13.6 | 6 | 2.123 | 0.3 | 103 |
+| tt_125C_1v80/mux2i_1/fanout/S | 11.3 | 11.3 | 6 | 1.768 | 0.3 | 103 |
+| tt_025C_1v80/xnor2_1/fanout/A | 16.8 | 16.8 | 12 | 1.337 | 0.3 | 103 |
+| tt_025C_1v40/xnor2_1/fanout/A | 25.1 | 25.0 | 12 | 2.029 | 0.3 | 103 |
+| tt_125C_1v80/xnor2_1/fanout/A | 21.0 | 21.0 | 12 | 1.676 | 0.3 | 103 |
+| tt_025C_1v80/xnor2_1/fanout/B | 16.3 | 16.3 | 12 | 1.295 | 0.3 | 103 |
+| tt_025C_1v40/xnor2_1/fanout/B | 24.3 | 24.3 | 12 | 1.958 | 0.4 | 103 |
+| tt_125C_1v80/xnor2_1/fanout/B | 20.4 | 20.4 | 12 | 1.623 | 0.5 | 103 |
+| total | 4208.2 | 4203.7 | 2115 | 1.944 | 39.3 | 289 |
 
-The characterisation took 2,505 s of wall time, 42 minutes, against the budget of 20. The three a22oi_1 capacitor jobs (204 transients each) and the pins jobs of a22oi_1 and mux2i_1 are the largest. A pins job runs fewer transients than its planned searches, because a search that holds its capacitor repeats a point that the cache answers. A job whose points are all cached is answered by the parent without a worker and without a model load, in 0.3 to 0.6 s (the step check of the same run found its configured-step jobs so).
+The characterisation took 2,121 s of wall time, 35 minutes, against the budget of 20. The 45 fanout jobs took 653 CPU-seconds of the 4,204. The three a22oi_1 capacitor jobs (204 transients each) and the pins jobs of a22oi_1 and mux2i_1 are the largest. A pins job runs fewer transients than its planned searches, because a search that holds its capacitor repeats a point that the cache answers. A job whose points are all cached is answered by the parent without a worker and without a model load, in 0.3 to 0.6 s.
 
-The pins jobs of a22oi_1 (298 MB) and mux2i_1 (265 MB) exceed the design's 250 MB per worker. Two such workers take 0.6 GB of the 24 GB machine.
+The pins jobs of a22oi_1 (289 MB) and mux2i_1 (256 MB) exceed the design's 250 MB per worker. Two such workers take 0.6 GB of the 24 GB machine.
 
 ## CI stages on 2 cores
 
@@ -63,15 +108,15 @@ The same run gave these stage times.
 |---|---|
 | install packages | 4 |
 | check tools | 0 |
-| build (through ccache, empty) | 212 |
-| unit tests (162) | 17 |
-| characterise and write, six cells at three corners | 2506 |
-| time-step check, inv_2 at three corners | 112 |
-| signoff run, whole | 181 |
+| build (through ccache, empty) | 220 |
+| unit tests (182) | 18 |
+| characterise and write, six cells at three corners | 2123 |
+| time-step check, inv_2 at three corners, sweep and fanout | 73 |
+| signoff run, whole | 139 |
 | histograms | 3 |
-| total | 3035 |
+| total | 2580 |
 
-The whole run took 51 minutes, within the 60 minutes of the budget. Inside `signoff run`, the faults check took 156 s for the three fault copies. The two writer faults rebuild only the `opcorner` target through ccache and rewrite one library: timed alone on the same two cores in a copy of the project (commit 6d5fa59), `bash tests/faults/rebuild.sh liberty --corner tt_025C_1v80` took 19.4 s for positive_unate on nand3_1 and 21.0 s for capacitance in pF as fF, with ccache answering 22 of the 23 compilations. The netlist fault relinks the tool from ccache and characterises nor2_2 again at tt_025C_1v80, with every other job answered from the cache: 76 s on an 8-core machine, and most of the rest of the 156 s on 2 cores.
+The whole run took 43 minutes, within the 60 minutes of the budget, and ended with SIGNOFF OPEN. Inside `signoff run`, the faults check took 121 s for the four fault copies. The two writer faults rebuild only the `opcorner` target through ccache and rewrite one library. The netlist fault relinks the tool from ccache and characterises nor2_2 again at tt_025C_1v80, fanout jobs included, with every other job answered from the cache. The g-swap fault builds the tool in the clean copy and in the fault copy, refits tt_025C_1v80 and runs `opcorner validate`.
 
 ## Fanout jobs
 
@@ -81,6 +126,8 @@ The fanout sweep runs one job per corner, cell and pin, 45 jobs in all, after th
 |---|---|---|---|---|
 | k separate copies, each with its own load | whole section | 3,859 | 550 | 402 |
 | one instance with m = k for the k copies | the cells' devices | 903 | 22 | 402 |
+
+In the 2-core CI run above the 45 fanout jobs took 653 CPU-seconds. All six fanout slews are kept, because the whole run ends in 43 minutes on 2 cores. With separate copies and the whole model section, the fanout jobs took 3,859 CPU-seconds, which is about 32 minutes of wall time on 2 cores on their own, and the run would have passed 60 minutes.
 
 ## Changes made for cost
 
