@@ -197,3 +197,8 @@ Findings 1 to 13 come from the review of the plan that preceded design work, in 
      - minor
      - The step check compares the inv_2 fanout runs as well. At the three corners the worst change stayed in the sweep (74.5% of the bound at tt_025C_1v40).
      - ``opcorner steps`` on inv_2 at every corner in CI
+   * - 30
+     - A mistyped corner started three workers that each failed, and fit, validate and liberty on such a corner, or on a corner never characterised, named only a missing file under build/.
+     - minor
+     - Every command checks its corners and cell against the configuration before it starts a worker or reads a file, and stops with one line that lists the configured names. fit, validate and liberty check their input files first and name the command that writes a missing one.
+     - unit tests ``Commands`` (an unknown corner for every command, an unknown cell for steps and worker, each stage before its input; build/ gains nothing)

@@ -84,6 +84,12 @@ int main(int argc, char** argv) {
     try {
         auto config = bench::read_config(config_file);
         if (max_step_ps > 0) config.max_step_ps = max_step_ps;
+
+        // Check the asked corners and cell before any worker starts or any file is read
+        auto asked = corners;
+        if (!corner.empty()) asked.push_back(corner);
+        bench::require_corners(config, asked);
+        if (!cell.empty()) bench::require_cells(config, {cell});
         auto project = std::filesystem::absolute(config_file).parent_path().parent_path();
         flow::Paths paths{project, std::filesystem::absolute(build)};
 

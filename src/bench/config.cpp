@@ -10,6 +10,12 @@ namespace opcorner::bench {
 
 namespace {
 
+std::string joined(const std::vector<std::string>& names) {
+    std::string out;
+    for (const auto& name : names) out += (out.empty() ? "" : ", ") + name;
+    return out;
+}
+
 template <typename T>
 T required(const toml::node_view<const toml::node>& node, const std::string& key) {
     auto value = node.value<T>();
@@ -37,6 +43,20 @@ const CornerSpec& Config::corner(const std::string& name) const {
     for (const auto& spec : corners)
         if (spec.name == name) return spec;
     throw ConfigError("corner " + name + " is not configured in " + file.string());
+}
+
+void require_corners(const Config& config, const std::vector<std::string>& names) {
+    std::vector<std::string> known;
+    for (const auto& spec : config.corners) known.push_back(spec.name);
+    for (const auto& name : names)
+        if (std::find(known.begin(), known.end(), name) == known.end())
+            throw ConfigError("unknown corner '" + name + "'; the configured corners are " + joined(known));
+}
+
+void require_cells(const Config& config, const std::vector<std::string>& names) {
+    for (const auto& name : names)
+        if (std::find(config.cells.begin(), config.cells.end(), name) == config.cells.end())
+            throw ConfigError("unknown cell '" + name + "'; the configured cells are " + joined(config.cells));
 }
 
 Config read_config(const std::filesystem::path& file) {

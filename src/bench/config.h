@@ -45,6 +45,11 @@ struct Config {
     const CornerSpec& corner(const std::string& name) const;  // throws ConfigError for an unknown corner
 };
 
+// Throw ConfigError with a one-line message naming the configured corners or cells when a name
+// is not among them
+void require_corners(const Config& config, const std::vector<std::string>& names);
+void require_cells(const Config& config, const std::vector<std::string>& names);
+
 Config read_config(const std::filesystem::path& file);
 
 }  // namespace opcorner::bench

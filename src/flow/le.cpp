@@ -13,6 +13,7 @@
 #include "bench/bench.h"
 #include "bench/records.h"
 #include "fit/le.h"
+#include "flow/stages.h"
 
 namespace opcorner::flow {
 
@@ -20,16 +21,6 @@ using nlohmann::json;
 namespace fs = std::filesystem;
 
 namespace {
-
-json read_facts(const fs::path& path) {
-    std::ifstream file(path);
-    if (!file) throw std::runtime_error(path.string() + " is missing; run the fanout job first");
-    try {
-        return json::parse(file);
-    } catch (const json::exception& error) {
-        throw std::runtime_error(path.string() + " is garbled: " + error.what());
-    }
-}
 
 fs::path fanout_folder(const fs::path& build, const std::string& corner, const std::string& cell) {
     return build / "run" / corner / cell / "fanout";
@@ -70,7 +61,7 @@ struct FanoutFacts {
 
 FanoutFacts read_pin_folder(const fs::path& folder, const std::string& pin) {
     auto path = folder / "cell.json";
-    auto facts = read_facts(path);
+    auto facts = read_json(path);
     FanoutFacts out;
     try {
         if (facts.at("pin").get<std::string>() != pin) throw std::runtime_error(path.string() + " is not of pin " + pin);

@@ -17,6 +17,7 @@
 #include "flow/le.h"
 #include "kit/logic.h"
 #include "liberty/library.h"
+#include "bench/bench.h"
 #include "validate/checks.h"
 #include "validate/picks.h"
 
@@ -25,8 +26,6 @@ namespace opcorner::flow {
 using namespace opcorner::stages;
 using nlohmann::json;
 namespace fs = std::filesystem;
-
-namespace {
 
 json read_json(const fs::path& path) {
     std::ifstream file(path);
@@ -37,6 +36,12 @@ json read_json(const fs::path& path) {
         throw std::runtime_error(path.string() + " is garbled: " + error.what());
     }
 }
+
+void require_stage(const fs::path& file, const std::string& command) {
+    if (!fs::exists(file)) throw std::runtime_error(file.string() + " is missing; run `" + command + "` first");
+}
+
+namespace {
 
 void write_json(const fs::path& path, const json& value) {
     fs::create_directories(path.parent_path());
@@ -152,6 +157,16 @@ json fit_json(const bench::Config& config, const std::string& corner, const Path
 }
 
 void fit_corner(const bench::Config& config, const kit::Kit&, const std::string& corner, const Paths& paths) {
+    // Check that the corner was characterised before reading any run
+    const std::string characterise = "opcorner characterise --corner " + corner;
+    for (const auto& cell : config.cells) {
+        auto folder = paths.build / "run" / corner / cell;
+        for (const char* file : {"pins/cell.json", "pins/measurements.csv", "capacitor/cell.json", "capacitor/measurements.csv"})
+            require_stage(folder / file, characterise);
+        for (const auto& pin : bench::read_pin_facts(folder / "pins" / "cell.json").inputs)
+            for (const char* file : {"cell.json", "measurements.csv"}) require_stage(folder / "fanout" / pin / file, characterise);
+    }
+
     auto model = fit_json(config, corner, paths, fit::basis_by_name(config.basis), true);
 
     // Add the logical-effort model of the fanout runs
@@ -259,6 +274,7 @@ json compare_json(const bench::Config& config, const std::string& corner, const 
 }
 
 int validate_corner(const bench::Config& config, const std::string& corner, const Paths& paths) {
+    require_stage(model_path(paths, corner), "opcorner fit --corner " + corner);
     auto model = read_json(model_path(paths, corner));
     auto report = compare_json(config, corner, paths, model, true);
     std::vector<json> misses = report["misses"];
@@ -297,6 +313,8 @@ int validate_corner(const bench::Config& config, const std::string& corner, cons
 
 void liberty_corner(const bench::Config& config, const kit::Kit& kit, const std::string& corner, const Paths& paths,
                     const std::string& run_label) {
+    require_stage(model_path(paths, corner), "opcorner fit --corner " + corner);
+    require_stage(misses_path(paths, corner), "opcorner validate --corner " + corner);
     auto model = read_json(model_path(paths, corner));
     auto report = read_json(misses_path(paths, corner));
     std::set<std::string> left_out;

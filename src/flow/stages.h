@@ -17,6 +17,12 @@ struct Paths {
     std::filesystem::path build;
 };
 
+// JSON file of a stage; throws when it is missing or garbled
+nlohmann::json read_json(const std::filesystem::path& path);
+
+// Throws when a file that a stage reads is missing, naming the command that writes it
+void require_stage(const std::filesystem::path& file, const std::string& command);
+
 // Model of every arc of every cell of the corner in the given basis, fitted on the grid runs
 nlohmann::json fit_json(const bench::Config& config, const std::string& corner, const Paths& paths,
                         const fit::Basis& basis, bool print);

@@ -10,6 +10,8 @@ opcorner characterises sky130_fd_sc_hd cells at operating corners that the PDK d
 | liberty | `opcorner liberty --corner C` | `build/lib/opcorner_sky130_fd_sc_hd__C.lib` |
 | all five | `opcorner run [-j N]` | all of the above, for every configured corner |
 
+Every command checks the corners and the cell that you give it against `config/opcorner.toml` before it starts a worker or reads a file. An unknown name stops the command with one line that lists the configured corners or cells, and nothing is written under `build/`. A stage whose input is missing stops with the name of the missing file and the command that writes it. For example, `opcorner fit` on a corner that was never characterised tells you to run `opcorner characterise --corner C` first.
+
 The kit is found through `$PDK_ROOT` (variant sky130A). The thresholds, `slew_derate_from_library` and units are read from the header of every shipped Liberty file, which must agree, and are written unchanged into every library. Cell pins and area come from the LEF, and the subcircuit from the kit's SPICE file.
 
 ## Corners
