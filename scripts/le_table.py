@@ -5,13 +5,15 @@ import json
 import sys
 from pathlib import Path
 
-# Table 1 and Table 2 of "Lecture 12: Logical Effort", by gate type
+# Table 1 and Table 2 of "Lecture 12: Logical Effort", by gate type, with the usual g for the
+# cell's own input count n where it differs from the table's
 LECTURE = {
-    "inv": ("1", "p_inv"),
-    "nand": ("4/3", "n p_inv"),
-    "nor": ("5/3", "n p_inv"),
-    "mux": ("2", "2n p_inv"),
-    "xnor": ("4", "4n p_inv"),
+    "inv": ("1", None, 0),
+    "nand": ("4/3", lambda n: (n + 2, 3), 1),
+    "nor": ("5/3", lambda n: (2 * n + 1, 3), 1),
+    "mux": ("2", None, 2),
+    "xor": ("4", None, 4),
+    "xnor": ("4", None, 4),
 }
 
 
@@ -21,8 +23,20 @@ def short(cell):
 
 def lecture(cell):
     kind = short(cell).rsplit("_", 1)[0]
-    base = kind.rstrip("0123456789")
-    return LECTURE.get(base, ("none", "none"))
+    letters = len(kind) - len(kind.lstrip("abcdefghijklmnopqrstuvwxyz"))
+    base, rest = kind[:letters], kind[letters:]
+    digits = len(rest) - len(rest.lstrip("0123456789"))
+    if base not in LECTURE:
+        return "none", "none"
+    g_table, own, p_per_input = LECTURE[base]
+    inputs = int(rest[:digits]) if digits else 1
+    p_table = f"{p_per_input * inputs} p_inv" if p_per_input else "p_inv"
+    if own and digits:
+        numerator, denominator = own(int(rest[:digits]))
+        own_text = str(numerator // denominator) if numerator % denominator == 0 else f"{numerator}/{denominator}"
+        if own_text != g_table:
+            g_table += f" ({own_text} for {rest[:digits]} inputs)"
+    return g_table, p_table
 
 
 def load(path):
