@@ -139,9 +139,9 @@ int main(int argc, char** argv) {
             fine.max_step_ps = config.max_step_ps / 2;
             characterise(fine, kit, corners, {cell}, paths.build / "steps", parallel);
             int failed = 0;
+            auto inputs = kit::read_cell(kit, cell).inputs();
             for (const auto& name : corners) {
                 // Compare the sweep and the fanout runs
-                auto inputs = kit::read_cell(kit, cell).inputs();
                 auto records = [&](const std::filesystem::path& root) {
                     auto folder = root / "run" / name / cell;
                     auto all = bench::read_records(folder / "capacitor" / "measurements.csv");

@@ -28,11 +28,10 @@ struct FanoutBench {
 
 std::string group(const std::string& pin, int k) { return lower(pin) + "_" + std::to_string(k); }
 
-// The cell under test for every k, each into k copies through the pin. The job holds one pin
-// only, because a circuit of every pin's benches cost about four times as much per transistor
-// and transient as the capacitor sweep (nand3_1: 648 transistors, 28 CPU-seconds a transient)
-FanoutBench fanout_bench(Worker& worker, const PinFacts& pins, const std::string& only_pin,
-                         const std::vector<int>& copies, double copy_load_ff) {
+// The cell under test for every k, each into k copies through the pin. The job holds one pin,
+// because a circuit of every pin's benches grew too large for one transient
+FanoutBench fanout_bench(Worker& worker, const PinFacts& pins, const std::string& pin, const std::vector<int>& copies,
+                         double copy_load_ff) {
     FanoutBench bench;
     bench.cell = worker.cell(pins.cell);
     bench.output = pins.output;
@@ -40,37 +39,35 @@ FanoutBench fanout_bench(Worker& worker, const PinFacts& pins, const std::string
 
     std::string benches, saved;
     std::map<int, kit::CellView> multiplied;
-    for (const auto& pin : pins.inputs) {
-        if (pin != only_pin) continue;
-        const auto tag = lower(pin);
-        std::map<std::string, std::string> sides;
-        benches += "vin_" + tag + " in_" + tag + " vgnd pulse(0 0 0 1p 1p 1n 2n)\n";
-        bench.quiet.sources["vin_" + tag] = worker.level_alter("vin_" + tag, 0);
-        saved += " v(in_" + tag + ")";
-        for (const auto& other : pins.inputs) {
-            if (other == pin) continue;
-            auto source = "vside_" + tag + "_" + lower(other);
-            sides[other] = "side_" + tag + "_" + lower(other);
-            benches += source + " " + sides[other] + " vgnd pulse(0 0 0 1p 1p 1n 2n)\n";
-            bench.quiet.sources[source] = worker.level_alter(source, 0);
-        }
-        for (int k : copies) {
-            auto name = group(pin, k);
-            auto nodes = sides;
-            nodes[pin] = "in_" + tag;
-            nodes[pins.output] = "y_" + name;
-            benches += instance("xd_" + name, bench.cell, nodes) + "\n";
-
-            // The k copies see the same input and load, so one instance with m = k stands for them
-            auto copy_nodes = sides;
-            copy_nodes[pin] = "y_" + name;
-            copy_nodes[pins.output] = "z_" + name;
-            const auto& copy = k == 1 ? bench.cell : multiplied.emplace(k, parallel_copies(bench.cell, k)).first->second;
-            benches += instance("xc_" + name, copy, copy_nodes) + "\n";
-            benches += "cz_" + name + " z_" + name + " vgnd " + farad(k * copy_load_ff) + "\n";
-            saved += " v(y_" + name + ")";
-        }
+    const auto tag = lower(pin);
+    std::map<std::string, std::string> sides;
+    benches += "vin_" + tag + " in_" + tag + " vgnd pulse(0 0 0 1p 1p 1n 2n)\n";
+    bench.quiet.sources["vin_" + tag] = worker.level_alter("vin_" + tag, 0);
+    saved += " v(in_" + tag + ")";
+    for (const auto& other : pins.inputs) {
+        if (other == pin) continue;
+        auto source = "vside_" + tag + "_" + lower(other);
+        sides[other] = "side_" + tag + "_" + lower(other);
+        benches += source + " " + sides[other] + " vgnd pulse(0 0 0 1p 1p 1n 2n)\n";
+        bench.quiet.sources[source] = worker.level_alter(source, 0);
     }
+    for (int k : copies) {
+        auto name = group(pin, k);
+        auto nodes = sides;
+        nodes[pin] = "in_" + tag;
+        nodes[pins.output] = "y_" + name;
+        benches += instance("xd_" + name, bench.cell, nodes) + "\n";
+
+        // The k copies see the same input and load, so one instance with m = k stands for them
+        auto copy_nodes = sides;
+        copy_nodes[pin] = "y_" + name;
+        copy_nodes[pins.output] = "z_" + name;
+        const auto& copy = k == 1 ? bench.cell : multiplied.emplace(k, parallel_copies(bench.cell, k)).first->second;
+        benches += instance("xc_" + name, copy, copy_nodes) + "\n";
+        benches += "cz_" + name + " z_" + name + " vgnd " + farad(k * copy_load_ff) + "\n";
+        saved += " v(y_" + name + ")";
+    }
+
     auto values = worker.deck_values({bench.cell.name});
     for (const auto& [k, copy] : multiplied) values["subcircuits"] += copy.subckt + "\n";
     values["cell"] = bench.cell.name;
@@ -172,26 +169,23 @@ void run_fanout(Worker& worker, const std::string& cell_name, const std::string&
             }
     };
 
-    // Fanout sweep: the slowest side state of each pin and output edge at every fanout slew
+    // Fanout sweep: the slowest side state of the pin for each output edge at every fanout slew
     nlohmann::json sides_json;
-    for (const auto& pin : pins.inputs) {
-        if (pin != only_pin) continue;
-        if (!slowest.count(pin) || slowest[pin].size() != 2)
-            throw std::runtime_error(cell_name + ": no slowest side state of " + pin + " for both output edges");
-        std::map<std::string, std::vector<std::string>> edges_of_side;
-        for (const auto& [edge, label] : slowest[pin]) {
-            edges_of_side[label].push_back(edge);
-            sides_json[pin][edge] = label;
+    if (!slowest.count(only_pin) || slowest[only_pin].size() != 2)
+        throw std::runtime_error(cell_name + ": no slowest side state of " + only_pin + " for both output edges");
+    std::map<std::string, std::vector<std::string>> edges_of_side;
+    for (const auto& [edge, label] : slowest[only_pin]) {
+        edges_of_side[label].push_back(edge);
+        sides_json[only_pin][edge] = label;
+    }
+    for (const auto& [label, edges] : edges_of_side) {
+        auto side = side_by_label(pins.table, only_pin, label);
+        auto out_after_rise = output_after_rise(pins, only_pin, side);
+        for (double factor : fanout.slew_factors) {
+            auto figures = fanout_point(worker, bench, only_pin, side, out_after_rise, factor * s_ref_ps);
+            for (const auto& edge : edges) keep(only_pin, label, out_after_rise, factor * s_ref_ps, figures, edge, "");
         }
-        for (const auto& [label, edges] : edges_of_side) {
-            auto side = side_by_label(pins.table, pin, label);
-            auto out_after_rise = output_after_rise(pins, pin, side);
-            for (double factor : fanout.slew_factors) {
-                auto figures = fanout_point(worker, bench, pin, side, out_after_rise, factor * s_ref_ps);
-                for (const auto& edge : edges) keep(pin, label, out_after_rise, factor * s_ref_ps, figures, edge, "");
-            }
-            std::cout << cell_name << " " << pin << " [" << label << "]: fanout done" << std::endl;
-        }
+        std::cout << cell_name << " " << only_pin << " [" << label << "]: fanout done" << std::endl;
     }
 
     // Ring slew: the cell at k = 1 driven at its own output slew, a fixed count of iterations
