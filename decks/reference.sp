@@ -10,5 +10,10 @@ vvgnd vgnd 0 0
 vin in vgnd pulse(0 0 0 1p 1p 1n 2n)
 {bench}
 
-.save v(in) v(out)
+* Chain of drivers from a straight edge, each loaded by the next; the driver waveform is taken
+* from {shape_node}
+vchain chain0 vgnd pulse(0 0 0 1p 1p 1n 2n)
+{chain}
+
+.save v(in) v(out) v({shape_node})
 .end

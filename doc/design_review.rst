@@ -202,3 +202,28 @@ Findings 1 to 13 come from the review of the plan that preceded design work, in 
      - minor
      - Every command checks its corners and cell against the configuration before it starts a worker or reads a file, and stops with one line that lists the configured names. fit, validate and liberty check their input files first and name the command that writes a missing one.
      - unit tests ``Commands`` (an unknown corner for every command, an unknown cell for steps and worker, each stage before its input; build/ gains nothing)
+   * - 3.7
+     - A nand3_1 stage inside a nand3_1 chain at tt_025C_1v80 took 49.7 ps (output rising) and 40.1 ps (falling), while straight ramps of the same 20-80% time gave 44.1 and 38.3 ps. A lumped load in place of the next stage moved these by under 2%, so rings and chains predicted from ramp-driven runs would be fast by about 4% (inv_2) to 8% (nand3_1).
+     - serious
+     - Every input edge of every job takes one normalized driver waveform, the mean of the rising and the mirrored falling edge at stage four of the reference job's inv_2 chain. Each library carries it as ``normalized_driver_waveform``, and signoff/opcorner.toml gives it as ``[models] waveform``. With the waveform, signoff's own runs of inv_2 and nand3_1 at tt_025C_1v80 came within 0.5% of the project's at the same grid points, and with a straight ramp 9 of 32 of them missed the written tables by up to 20%.
+     - the reference job in CI; signoff arcs at every corner; unit tests ``Shape``, ``Flow.PulseTakesTheDriverWaveform``, ``LibertyWriter.DriverWaveform``
+   * - 3.8
+     - A stale-shape check at every corner would stop every run: the kit's own waveform tables move inv_2's 90% point by 0.08 of the 20-80% time between two of its corners, and rising and falling edges differ by 0.04 to 0.11 there.
+     - serious
+     - The shape is held only at tt_025C_1v80, the corner named in ``[driver]``. At the other corners each point's move is printed and not held. The measured moves were up to 1.2% of the swing at tt_025C_1v40 and 0.9% at tt_125C_1v80.
+     - the reference job at every corner in CI
+   * - 3.9
+     - The edge never crosses shares 0 and 1, so a shape measured from 0 to 1 fails on a missing crossing; near 0.98 a time tolerance of 2% is under 1 mV, below ngspice's own tolerance.
+     - serious
+     - The shape is measured at shares 0.02 to 0.98 and closed by straight end segments, used alike in the benches, the Liberty and signoff. The stale test is a share difference of 0.5% of the swing at each configured time, and ``opcorner steps`` holds the shape as well.
+     - unit tests ``Shape.EndSegmentsKeepTheEndSlopes`` and ``Shape.StaleAtJustPastHalfAPercent``; ``opcorner steps`` in CI
+   * - 3.10
+     - The slew term written as (A_i(x) - A_i(1)) B_j(h) over A = {1, x, sqrt x, ln x} has four zero columns.
+     - minor
+     - A_i is taken from {x, sqrt x, ln x}, and the fit refuses a slew term of one.
+     - unit test ``LeFit.FitWeightsResidualsByMeasuredValue`` (a slew term of one fails)
+   * - 3.11
+     - The inv_4 cross-check of pin capacitance: inv_4 is two inv_2 in parallel, so the check measures the copy-count spread in disguise, and the reviewer expected it to drop inv_2.
+     - not a fault as stated
+     - The check measures how much a pin's capacitance depends on its edge rate at about twice the rate. inv_2 A stays within it at every corner (see "Pin capacitance" in the user guide).
+     - the pin check of ``opcorner validate`` in CI

@@ -3,7 +3,9 @@
 
 #include <chrono>
 #include <cstdlib>
+#include <iomanip>
 #include <iostream>
+#include <sstream>
 
 #include "bench/bench.h"
 #include "bench/config.h"
@@ -75,6 +77,9 @@ int main(int argc, char** argv) {
     steps_command->add_option("--corner", corners, "corners, each run in parallel with the others")->required();
     steps_command->add_option("--cell", cell)->required();
     steps_command->add_option("-j", parallel, "workers at once");
+    auto* shape_command =
+        app.add_subcommand("shape", "print the driver waveform that the reference job of a corner measured");
+    shape_command->add_option("--corner", corner)->required();
     auto* run_command = app.add_subcommand("run", "characterise, fit, validate and write every configured corner");
     run_command->add_option("-j", parallel, "workers at once");
     run_command->add_option("--corner", corners, "corners (default: every configured one)");
@@ -131,6 +136,31 @@ int main(int argc, char** argv) {
             flow::liberty_corner(config, open(config), corner, paths, run_label);
             return 0;
         }
+        if (*shape_command) {
+            auto measured = bench::read_reference_shape(paths.build, corner);
+            auto moves = bench::shape_moves(config.driver.shape, measured);
+            for (auto& move : moves) move *= 100;
+            auto list = [](const std::vector<double>& values, int digits) {
+                std::ostringstream text;
+                text << std::setprecision(digits) << "[";
+                for (std::size_t i = 0; i < values.size(); ++i) text << (i ? ", " : "") << values[i];
+                return text.str() + "]";
+            };
+            std::cout << "# driver waveform of the reference job of " << corner << "\n"
+                      << "shares = " << list(measured.shares, 6) << "\n"
+                      << "times = " << list(measured.times, 5) << "\n"
+                      << "# share moves at the configured times, in % of the swing: " << list(moves, 3) << "\n";
+
+            // Print the configured points closed and counted from the start of the edge, as signoff takes them
+            auto closed = config.driver.shape.closed();
+            std::ostringstream waveform;
+            waveform << std::setprecision(5) << "waveform = [";
+            for (std::size_t i = 0; i < closed.size(); ++i)
+                waveform << (i ? ", " : "") << "[" << closed[i].first - closed.front().first << ", " << closed[i].second
+                         << "]";
+            std::cout << "# [models] waveform for signoff, from the configured points\n" << waveform.str() << "]\n";
+            return 0;
+        }
         if (*steps_command) {
             // Configured step into the main build, half the step into its own folder and cache
             auto kit = open(config);
@@ -154,6 +184,15 @@ int main(int argc, char** argv) {
                           << fine.max_step_ps << " ps, worst change " << worst.change_ps << " ps at " << worst.where
                           << " (" << 100 * worst.ratio << "% of 0.1 ps or 0.5%)" << std::endl;
                 if (worst.ratio > 1) ++failed;
+
+                // Hold the driver waveform that the reference job measured at both steps
+                auto move = measure::largest_move(bench::read_reference_shape(paths.build, name),
+                                                  bench::read_reference_shape(paths.build / "steps", name));
+                bool stale = bench::shape_is_stale(move);
+                std::cout << "steps " << name << " driver waveform: largest move " << 100 * move.share
+                          << "% of the swing at share " << move.at_share << " against "
+                          << 100 * bench::kShapeTolerance << "%" << (stale ? ", FAIL" : "") << std::endl;
+                if (stale) ++failed;
             }
             return failed ? 1 : 0;
         }

@@ -8,6 +8,7 @@
 
 #include <cmath>
 #include <iostream>
+#include <sstream>
 
 using namespace opcorner;
 
@@ -135,4 +136,56 @@ TEST(Flow, SweepSettleScalesWithReferenceSlew) {
     std::cout << "an explicit settle time wins" << std::endl;
     auto held = worker.pulse(50, 1000);
     EXPECT_NEAR(held.fall_start - held.rise_start - 2 * held.rise_ramp, 1000e-12, 1e-18);
+}
+
+TEST(Flow, PulseTakesTheDriverWaveform) {
+    const char* root = std::getenv("PDK_ROOT");
+    ASSERT_TRUE(root && *root) << "PDK_ROOT is not set";
+    Scratch scratch("driver_pulse");
+    auto config = bench::read_config(fs::path(OPCORNER_SOURCE_DIR) / "config" / "opcorner.toml");
+    auto kit = kit::open_kit(root, config.variant, config.library);
+    bench::Worker worker(config, kit, "tt_025C_1v40", scratch.path);
+    const double vdd = 1.4;
+
+    // Read the source's points back from the alter line
+    auto points = [](const std::string& line) {
+        auto open = line.find("= [") + 2, close = line.rfind(']');
+        std::istringstream numbers(line.substr(open + 1, close - open - 1));
+        std::vector<std::pair<double, double>> out;
+        for (double time, volts; numbers >> time >> volts;) out.emplace_back(time, volts);
+        return out;
+    };
+    auto crossing = [](const std::vector<std::pair<double, double>>& wave, double level, bool rising, double after) {
+        for (std::size_t i = 1; i < wave.size(); ++i) {
+            auto [t0, v0] = wave[i - 1];
+            auto [t1, v1] = wave[i];
+            if (t1 < after || v0 == v1) continue;
+            if (rising ? (v0 <= level && v1 >= level) : (v0 >= level && v1 <= level))
+                return t0 + (t1 - t0) * (level - v0) / (v1 - v0);
+        }
+        throw std::runtime_error("no crossing");
+    };
+
+    for (double slew_ps : {10.0, 126.8, 900.0}) {
+        auto pulse = worker.pulse(slew_ps, 1000);
+        auto line = worker.pulse_alter("vin", pulse);
+        std::cout << "transition " << slew_ps << " ps: " << line.substr(0, 60) << "..." << std::endl;
+        ASSERT_EQ(line.rfind("alter @vin[pwl] = [ 0 0 ", 0), 0u) << line;
+        auto wave = points(line);
+        ASSERT_EQ(wave.size(), 1 + 2 * (config.driver.shape.shares.size() + 2));
+        EXPECT_NEAR(wave[1].first, pulse.rise_start, 1e-20);
+        EXPECT_NEAR(wave.back().second, 0, 1e-12);
+
+        // Slew thresholds one transition apart on both edges, falling mirrored
+        double rise = crossing(wave, 0.8 * vdd, true, 0) - crossing(wave, 0.2 * vdd, true, 0);
+        double fall = crossing(wave, 0.2 * vdd, false, pulse.fall_start) - crossing(wave, 0.8 * vdd, false, pulse.fall_start);
+        EXPECT_NEAR(rise, slew_ps * 1e-12, 1e-8 * slew_ps * 1e-12);
+        EXPECT_NEAR(fall, slew_ps * 1e-12, 1e-8 * slew_ps * 1e-12);
+        EXPECT_NEAR(pulse.fall_start + pulse.fall_ramp, wave.back().first, 1e-8 * pulse.fall_ramp);
+    }
+
+    std::cout << "a straight pulse keeps the ramp" << std::endl;
+    auto straight = worker.pulse(50, 1000, true);
+    EXPECT_EQ(worker.pulse_alter("vin", straight).rfind("alter @vin[pulse] = [ 0 1.4 ", 0), 0u);
+    EXPECT_NEAR(straight.rise_ramp, 50e-12 / 0.6, 1e-20);
 }

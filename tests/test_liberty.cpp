@@ -91,6 +91,11 @@ Library make_library() {
     library.units.capacitance_scale = 1e-12;
     library.units.time_scale = 1e-9;
 
+    library.driver.transitions = {0.01, 0.1, 0.5};
+    library.driver.shares = {0, 0.2, 0.5, 0.8, 1};
+    for (double transition : library.driver.transitions)
+        library.driver.times.push_back({0, 0.4 * transition, 0.9 * transition, 1.4 * transition, 2.2 * transition});
+
     const std::vector<double> inverter_slews = {0.01, 0.1, 0.5};
     const std::vector<double> inverter_loads = {0.001, 0.004, 0.016};
     Cell inv;
@@ -247,7 +252,7 @@ TEST(LibertyWriter, Templates) {
                         "        index_1 (\"0.01, 0.1, 0.5\");\n        index_2 (\"0.001, 0.004, 0.016\");\n    }");
     expect_contains(text, "lu_table_template (\"tmg_" + nand + "\") {");
     expect_contains(text, "index_1 (\"0.01, 0.05, 0.2, 0.6\");\n        index_2 (\"0.002, 0.008, 0.032\");");
-    EXPECT_EQ(count(text, "lu_table_template"), 2u);
+    EXPECT_EQ(count(text, "lu_table_template"), 3u);
     EXPECT_LT(text.rfind("lu_table_template"), text.find("cell ("));
 }
 
@@ -306,7 +311,7 @@ TEST(LibertyWriter, TableValues) {
 
     // Rows are continued with a backslash
     expect_contains(text, "\", \\\n");
-    EXPECT_EQ(count(text, "values ("), 12u);
+    EXPECT_EQ(count(text, "values ("), 13u);
 }
 
 TEST(LibertyWriter, ValuesRoundTrip) {
@@ -424,6 +429,27 @@ TEST(LibertyWriter, MalformedLibraries) {
     expect_invalid("millivolt unit", [](Library& l) { l.units.voltage_unit = "1mV"; });
     expect_invalid("unset capacitance scale", [](Library& l) { l.units.capacitance_scale = 0; });
     expect_invalid("unset time scale", [](Library& l) { l.units.time_scale = 0; });
+}
+
+TEST(LibertyWriter, DriverWaveform) {
+    std::cout << "write the driver waveform with its template ahead of the cells\n";
+    const std::string text = write_liberty(make_library());
+    expect_contains(text, "    lu_table_template (\"driver_waveform_template\") {\n"
+                          "        variable_1 : input_net_transition;\n"
+                          "        variable_2 : normalized_voltage;\n");
+    expect_contains(text, "    normalized_driver_waveform (\"driver_waveform_template\") {\n"
+                          "        index_1 (\"0.01, 0.1, 0.5\");\n"
+                          "        index_2 (\"0, 0.2, 0.5, 0.8, 1\");\n"
+                          "        values (\"0, 0.004, 0.009, 0.014, 0.022\", \\\n");
+    EXPECT_LT(text.find("normalized_driver_waveform"), text.find("cell ("));
+
+    expect_invalid("no driver waveform", [](Library& l) { l.driver = {}; });
+    expect_invalid("shares that stop short of 1", [](Library& l) { l.driver.shares.back() = 0.98; });
+    expect_invalid("shares that do not rise", [](Library& l) { std::swap(l.driver.shares[1], l.driver.shares[2]); });
+    expect_invalid("times that do not rise", [](Library& l) { l.driver.times[1][3] = l.driver.times[1][2]; });
+    expect_invalid("a row too short", [](Library& l) { l.driver.times[2].pop_back(); });
+    expect_invalid("transitions that do not rise", [](Library& l) { l.driver.transitions[2] = 0.1; });
+    expect_invalid("a row missing", [](Library& l) { l.driver.times.pop_back(); });
 }
 
 TEST(LibertyWriter, SmallestValuesAccepted) {

@@ -32,14 +32,19 @@ struct Probe {
 };
 
 // Part of every cached point's key; raise it when the way a figure is measured from the
-// waveforms changes, so that no figure of the old method is reused (2: crossings by parabola)
-constexpr int kMeasureRevision = 2;
+// waveforms changes, so that no figure of the old method is reused (2: crossings by parabola,
+// 3: input edges of the driver waveform)
+constexpr int kMeasureRevision = 3;
 
-// Input pulse of one point: rises at start, falls after settling
+// Input pulse of one point: rises at start, falls after settling. Its edges take the configured
+// driver waveform, or straight ramps where straight is set; a ramp lasts from the first to the
+// last point of its edge
 struct Pulse {
     double slew_ps = 0;
     double rise_start = 0, fall_start = 0, stop = 0, max_step = 0;  // s
     double rise_ramp = 0, fall_ramp = 0;                              // s
+    bool straight = false;
+    std::vector<std::pair<double, double>> rise_edge, fall_edge;      // s from the edge's start, share
 };
 
 // A point that a cache-only worker would have to simulate
@@ -60,7 +65,7 @@ public:
 
     // Input pulse whose edges are held apart by settle_ps, or by default by the sweep settle time
     // of simulation.settle_s_ref times the corner's s_ref
-    Pulse pulse(double slew_ps, double settle_ps = 0) const;
+    Pulse pulse(double slew_ps, double settle_ps = 0, bool straight = false) const;
     std::string pulse_alter(const std::string& source, const Pulse& pulse) const;
     std::string level_alter(const std::string& source, double volts) const;
 
@@ -109,6 +114,19 @@ double run_reference(Worker& worker);
 // True when the last fixed-point step is within 1% of s_ref or 0.2 ps
 bool reference_converged(double s_ref_ps, double residual_ps);
 double read_reference(const std::filesystem::path& build, const std::string& corner);
+
+// The reference job also drives a chain of kChainStages drivers, the last loaded by one more
+// copy, from a straight edge at s_ref, and measures the driver waveform at stage kShapeStage,
+// whose edges no longer depend on the chain's input edge
+constexpr int kChainStages = 6, kShapeStage = 4;
+// Largest share of the swing by which a measured waveform may move at a configured time
+constexpr double kShapeTolerance = 0.005;
+// Share moves of a measured waveform at each configured time, measured minus configured
+std::vector<double> shape_moves(const measure::Shape& configured, const measure::Shape& measured);
+// True when a move is larger than kShapeTolerance; throws on a move that is not finite
+bool shape_is_stale(const measure::ShapeMove& move);
+// Driver waveform measured by the corner's reference job; throws when missing or garbled
+measure::Shape read_reference_shape(const std::filesystem::path& build, const std::string& corner);
 
 // What the pins job found: function, side states and the mean input capacitance
 struct PinFacts {

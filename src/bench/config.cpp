@@ -147,6 +147,24 @@ Config read_config(const std::filesystem::path& file) {
         throw ConfigError("fanout.copy_load, fanout.settle_s_ref and fanout.ring_iterations must be positive");
     if (std::find(fanout.slew_factors.begin(), fanout.slew_factors.end(), 1.0) == fanout.slew_factors.end())
         throw ConfigError("fanout.slew_factors must hold 1, where g and p are fitted");
+    auto& driver = config.driver;
+    driver.corner = required<std::string>(root["driver"]["corner"], "driver.corner");
+    config.corner(driver.corner);
+    for (const char* key : {"shares", "times"}) {
+        auto* array = root["driver"][key].as_array();
+        if (!array) throw ConfigError(std::string("configuration key driver.") + key + " must be a list of numbers");
+        auto& out = std::string(key) == "shares" ? driver.shape.shares : driver.shape.times;
+        for (const auto& item : *array) {
+            auto value = item.value<double>();
+            if (!value) throw ConfigError(std::string("configuration key driver.") + key + " holds a non-number");
+            out.push_back(*value);
+        }
+    }
+    try {
+        driver.shape.check();
+    } catch (const measure::MeasureError& error) {
+        throw ConfigError(std::string("driver waveform in ") + file.string() + ": " + error.what());
+    }
     config.options = required<std::string>(root["simulation"]["options"], "simulation.options");
     config.max_step_ps = required<double>(root["simulation"]["max_step_ps"], "simulation.max_step_ps");
     config.settle_ps = required<double>(root["simulation"]["settle_ps"], "simulation.settle_ps");

@@ -7,6 +7,8 @@
 #include <string>
 #include <vector>
 
+#include "measure/shape.h"
+
 namespace opcorner::bench {
 
 struct ConfigError : std::runtime_error {
@@ -38,6 +40,10 @@ struct Config {
         std::string ring_pin;
         int ring_iterations = 0;
     } fanout;
+    struct Driver {
+        measure::Shape shape;
+        std::string corner;  // where the shape was measured, and where the reference job holds it
+    } driver;
     std::string options;
     double max_step_ps = 0, settle_ps = 0, settle_s_ref = 0;
     std::string basis;

@@ -89,12 +89,20 @@ std::map<std::string, std::string> Worker::deck_values(const std::vector<std::st
             {"subcircuits", subcircuits}};
 }
 
-Pulse Worker::pulse(double slew_ps, double settle_ps) const {
+Pulse Worker::pulse(double slew_ps, double settle_ps, bool straight) const {
     Pulse p;
     p.slew_ps = slew_ps;
+    p.straight = straight;
     double slew = slew_ps * 1e-12;
-    p.rise_ramp = measure::ramp_time(slew, measure::Edge::rise, levels_);
-    p.fall_ramp = measure::ramp_time(slew, measure::Edge::fall, levels_);
+    if (straight) {
+        p.rise_ramp = measure::ramp_time(slew, measure::Edge::rise, levels_);
+        p.fall_ramp = measure::ramp_time(slew, measure::Edge::fall, levels_);
+    } else {
+        p.rise_edge = measure::scaled_edge(config_.driver.shape, slew, measure::Edge::rise, levels_);
+        p.fall_edge = measure::scaled_edge(config_.driver.shape, slew, measure::Edge::fall, levels_);
+        p.rise_ramp = p.rise_edge.back().first;
+        p.fall_ramp = p.fall_edge.back().first;
+    }
     // Scale the sweep settle with s_ref, because a slow corner needs longer for its slowest
     // output (mux2i_1 S into h = 16 at 1.40 V reaches 96% of its rail only after 3 ns)
     if (!(settle_ps > 0)) {
@@ -111,9 +119,20 @@ Pulse Worker::pulse(double slew_ps, double settle_ps) const {
 }
 
 std::string Worker::pulse_alter(const std::string& source, const Pulse& p) const {
-    double width = p.fall_start - p.rise_start - p.rise_ramp;
-    return "alter @" + source + "[pulse] = [ 0 " + number(corner_.vdd) + " " + number(p.rise_start) + " " +
-           number(p.rise_ramp) + " " + number(p.fall_ramp) + " " + number(width) + " " + number(4 * p.stop) + " ]";
+    if (p.straight) {
+        double width = p.fall_start - p.rise_start - p.rise_ramp;
+        return "alter @" + source + "[pulse] = [ 0 " + number(corner_.vdd) + " " + number(p.rise_start) + " " +
+               number(p.rise_ramp) + " " + number(p.fall_ramp) + " " + number(width) + " " + number(4 * p.stop) +
+               " ]";
+    }
+
+    // Hold the rail from time zero, then both edges; the source keeps its last value to the end
+    std::string points = "0 0";
+    for (const auto& [time, share] : p.rise_edge)
+        points += " " + number(p.rise_start + time) + " " + number(share * corner_.vdd);
+    for (const auto& [time, share] : p.fall_edge)
+        points += " " + number(p.fall_start + time) + " " + number(share * corner_.vdd);
+    return "alter @" + source + "[pwl] = [ " + points + " ]";
 }
 
 // Put a held source's pulse corners a second away: corners of two sources a rounding error
@@ -180,7 +199,14 @@ std::map<std::string, double> Worker::point(const std::string& deck, const std::
                                        levels_, probe.start) * 1e12;
             else if (probe.kind == "slew")
                 value = measure::slew(waves.time, out, probe.output_edge, levels_, probe.start) * 1e12;
-            else
+            else if (probe.kind == "shape") {
+                // Store the edge's normalized time at each configured share as NAME_INDEX
+                auto shape = measure::measure_shape(waves.time, out, probe.output_edge, levels_,
+                                                    config_.driver.shape.shares, probe.start);
+                for (std::size_t i = 0; i < shape.times.size(); ++i)
+                    figures[probe.name + "_" + std::to_string(i)] = shape.times[i];
+                continue;
+            } else
                 throw measure::MeasureError("unknown probe kind " + probe.kind);
         }
         figures[probe.name] = value;

@@ -330,7 +330,23 @@ void liberty_corner(const bench::Config& config, const kit::Kit& kit, const std:
     library.thresholds = kit.thresholds;
     library.units = kit.units;
 
+    // Write the input edge of every run at each grid transition
     const double ps = 1e-3, ff = 1e-3;  // to ns and pF
+    measure::Levels levels;
+    levels.slew_lower_rise = kit.thresholds.slew_lower_rise / 100;
+    levels.slew_upper_rise = kit.thresholds.slew_upper_rise / 100;
+    levels.slew_lower_fall = kit.thresholds.slew_lower_fall / 100;
+    levels.slew_upper_fall = kit.thresholds.slew_upper_fall / 100;
+    levels.slew_derate = kit.thresholds.slew_derate;
+    for (double factor : config.slew_factors) {
+        auto edge = measure::scaled_edge(config.driver.shape, factor * s_ref * ps, measure::Edge::rise, levels);
+        library.driver.transitions.push_back(factor * s_ref * ps);
+        library.driver.times.emplace_back();
+        if (library.driver.shares.empty())
+            for (const auto& point : edge) library.driver.shares.push_back(point.second);
+        for (const auto& point : edge) library.driver.times.back().push_back(point.first);
+    }
+
     for (const auto& cell : config.cells) {
         if (left_out.count(cell)) {
             std::cout << "liberty " << corner << ": " << cell << " left out, it misses" << std::endl;

@@ -45,12 +45,21 @@ struct Cell {
     std::vector<OutputPin> outputs;
 };
 
+// normalized_driver_waveform: index_1 input transitions, index_2 shares of the swing from 0 to 1,
+// values the times from the start of the edge at which each share is reached
+struct DriverWaveform {
+    std::vector<double> transitions;
+    std::vector<double> shares;
+    std::vector<std::vector<double>> times;
+};
+
 struct Library {
     std::string name;       // opcorner_sky130_fd_sc_hd__tt_025C_1v80
     std::string generator;  // comment line naming the generator and the run
     kit::Corner corner;
     kit::Thresholds thresholds;
     kit::Units units;
+    DriverWaveform driver;
     std::vector<Cell> cells;
 };
 

@@ -170,6 +170,45 @@ void write_header(std::ostream& out, const Library& library) {
     out << "    voltage_map (\"VNB\", 0);\n";
 }
 
+// Library default input edge, as a template and the table that names it
+void write_driver_waveform(std::ostream& out, const DriverWaveform& driver, const Scale& scale) {
+    const std::string where = "normalized_driver_waveform";
+    if (driver.transitions.empty() || driver.shares.size() < 2 || driver.times.size() != driver.transitions.size())
+        fail(where, "needs transitions, at least two shares and one row of times per transition");
+    if (driver.shares.front() != 0 || driver.shares.back() != 1)
+        fail(where, "shares must run from 0 to 1");
+    for (std::size_t i = 1; i < driver.shares.size(); ++i)
+        if (!(driver.shares[i] > driver.shares[i - 1]))
+            fail(where, "shares must rise");
+    for (std::size_t i = 0; i < driver.transitions.size(); ++i) {
+        if (!(driver.transitions[i] > 0) || (i > 0 && !(driver.transitions[i] > driver.transitions[i - 1])))
+            fail(where, "transitions must be positive and rise");
+        const auto& row = driver.times[i];
+        if (row.size() != driver.shares.size())
+            fail(where, "a row of times does not match the shares");
+        for (std::size_t j = 1; j < row.size(); ++j)
+            if (!(row[j] > row[j - 1]))
+                fail(where, "times must rise along the edge");
+    }
+    out << "    lu_table_template (\"driver_waveform_template\") {\n";
+    out << "        variable_1 : input_net_transition;\n";
+    out << "        variable_2 : normalized_voltage;\n";
+    out << "        index_1 (\"" << list(driver.transitions, scale.time, where) << "\");\n";
+    out << "        index_2 (\"" << list(driver.shares, 1, where) << "\");\n";
+    out << "    }\n";
+    out << "    normalized_driver_waveform (\"driver_waveform_template\") {\n";
+    out << "        index_1 (\"" << list(driver.transitions, scale.time, where) << "\");\n";
+    out << "        index_2 (\"" << list(driver.shares, 1, where) << "\");\n";
+    out << "        values (";
+    for (std::size_t i = 0; i < driver.times.size(); ++i) {
+        if (i > 0)
+            out << ", \\\n                ";
+        out << "\"" << list(driver.times[i], scale.time, where) << "\"";
+    }
+    out << ");\n";
+    out << "    }\n";
+}
+
 std::string template_name(const Cell& cell) {
     return "tmg_" + cell.name;
 }
@@ -338,6 +377,7 @@ std::string write_liberty(const Library& library) {
     const Scale scale = unit_scale(library.units);
     std::ostringstream out;
     write_header(out, library);
+    write_driver_waveform(out, library.driver, scale);
     if (library.cells.empty())
         fail("library " + library.name, "has no cells");
 

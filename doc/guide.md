@@ -61,19 +61,31 @@ Crossings are found on the parabola through the two samples around the threshold
 
 ## Benches
 
-Deck templates are in `decks/`. Each deck loads only the kit devices that its cells use: the worker takes the corner's `.lib` section of the kit's combined model library and keeps every `.param`, `.option` and `.func` statement in the order ngspice reads them, with the subcircuits of those devices alone (`sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt` for the six cells). The whole section takes about 11 s to parse and this part under 0.5 s, and the libraries written with it are byte-equal to those written with the whole section. A unit test simulates inv_2 into four copies with both and requires equal delays. Input edges are straight ramps whose time between the slew thresholds equals the Liberty input transition. Each edge is followed by a settle time before the opposite edge: 35 s_ref in the sweeps (2.5 ns at tt_025C_1v80 and 3.9 ns at tt_025C_1v40), 2.5 ns in the reference bench and 1 ns in the pin benches. The sweep's settle time follows s_ref, because with 2.5 ns at 1.40 V the output of mux2i_1 (S into h = 16) still sat at 92% of its rail when the next edge came, and the rail check stopped the run.
+Deck templates are in `decks/`. Each deck loads only the kit devices that its cells use: the worker takes the corner's `.lib` section of the kit's combined model library and keeps every `.param`, `.option` and `.func` statement in the order ngspice reads them, with the subcircuits of those devices alone (`sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt` for the six cells). The whole section takes about 11 s to parse and this part under 0.5 s, and the libraries written with it are byte-equal to those written with the whole section. A unit test simulates inv_2 into four copies with both and requires equal delays. Each edge is followed by a settle time before the opposite edge: 35 s_ref in the sweeps (2.9 ns at tt_025C_1v80 and 4.4 ns at tt_025C_1v40), 2.5 ns in the reference bench and 1 ns in the pin benches. The sweep's settle time follows s_ref, because with 2.5 ns at 1.40 V the output of mux2i_1 (S into h = 16) still sat at 92% of its rail when the next edge came, and the rail check stopped the run.
 
 | job | bench | result |
 |---|---|---|
-| reference | inv_2 driving four copies of itself, three fixed-point iterations from 20 ps x 1.80 V / VDD | s_ref, the mean output slew, and the last step as its residual |
+| reference | inv_2 driving four copies of itself, five fixed-point iterations from 80 ps x 1.80 V / VDD | s_ref, the mean output slew, and the last step as its residual |
+| reference | a chain of six inv_2, each loaded by the next and the last by one more copy, from a straight edge at s_ref | the driver waveform at the fourth stage |
 | pins | one copy at every input vector, by operating points | function, timing sense, side states |
 | pins | inv_2 (and inv_4) at s_ref driving four copies of the pin, secant search for the lumped capacitor with the same 50% delay, every side state | rise and fall pin capacitance, Cin_cell |
 | capacitor | every side state of every pin driving lumped loads h x Cin_cell at every grid slew, and the midpoints between | delay and output slew, full-swing charge at s_ref |
 | fanout, one job per pin | the slowest side state of each output edge (from the capacitor sweep at s_ref and h = 4) driving k copies of the cell through the same pin, k = 1, 2, 3, 4, 6 and 8 (and 5 for inv_2 and nand3_1) in one transient, at s_ref x {1/8, 1/4, 1/2, 1, 2, 4} | delay and output slew for every k; the ring slew of inv_2 and nand3_1 |
 
+### Input edges
+
+Every input edge of every job has the shape of a gate's output, because a cell inside a chain or ring never sees a straight ramp. At tt_025C_1v80 a nand3_1 stage inside a nand3_1 chain took 49.7 ps on its rising output and 40.1 ps on its falling output, while straight ramps of the same 20-80% time gave 44.1 and 38.3 ps. The shape is one normalized driver waveform, given in `[driver]` of `config/opcorner.toml` as the time at each share of the swing (0.02, 0.05, 0.1, 0.2 to 0.8 in steps of 0.1, 0.9, 0.95 and 0.98), in units of the edge's own 20-80% time and counted from its 50% point. Straight end segments with the slopes of the first and last intervals close it at 0 and 1, and a falling edge is its mirror. Each job scales the closed edge so that its time between the slew thresholds equals the input transition, and drives it as a PWL source.
+
+The points are measured by the reference job. It drives a chain of six inv_2 from a straight edge at s_ref and takes the mean of the fourth stage's rising edge and its mirrored falling edge, whose shape no longer depends on the chain's input. At tt_025C_1v80, the corner named in `[driver]`, the job fails when the measured edge's share at any configured time moves by more than 0.5% of the swing, so that a changed kit, simulator or bench cannot leave a stale shape in use. At the other corners each point's move is printed and not held, because the shape changes with supply and temperature and one waveform serves every library. `opcorner steps` also holds the shape measured at half the step to 0.5% of the swing. After a change, run the reference job and print the new points:
+
+    opcorner worker --job reference --corner tt_025C_1v80 --cell sky130_fd_sc_hd__inv_2
+    opcorner shape --corner tt_025C_1v80
+
+`opcorner shape` prints the `shares` and `times` lines for `[driver]`, the moves against the configured points, and the closed points as the `[models] waveform` line of `signoff/opcorner.toml`. A unit test holds that line to the configuration. Each library carries the same closed edge as its `normalized_driver_waveform`, at every grid transition.
+
 The four copies in the pin bench each drive four times the cell's own input capacitance, found by a first search with open outputs. A copy with an open output switches so early that its Miller charge made the inv_2 rise value depend on the driver. The full-swing charge of every pin, from the sweep at s_ref, is printed beside the written value as the margin to signoff's factor of 1.35. The pin benches settle within 1 ns: with 2.5 ns no pin capacitance at any corner moved by more than 0.07%, and the pins job took half the time.
 
-In the fanout bench the copies' other inputs sit at the same side state, so they switch, and each copy's output carries four times Cin_cell. The k copies of one bench share their input and see equal loads, so they are simulated as one instance of the cell whose devices carry m = k, loaded with k times the copy load. A unit test compares that instance with six separate copies for inv_2 and nand3_1 and finds the delays equal to 1 ppm, and a whole fanout run with separate copies moved no delay or slew by more than 0.11 ps (88% of the step check's bound). The ring slew is found inside the fanout job, because the model that would predict it is fitted from the same job: the cell at k = 1 is driven at its own mean output slew for four iterations from s_ref, and the last step must be within the s_ref search's limits. The fanout transients settle for 35 s_ref like the sweeps. At 18 s_ref the mux2i_1 S output at k = 8 and 4 s_ref still sat at 1.25 V of 1.40 V at tt_025C_1v40 when the falling edge came.
+In the fanout bench the copies' other inputs sit at the same side state, so they switch, and each copy's output carries four times Cin_cell. The k copies of one bench share their input and see equal loads, so they are simulated as one instance of the cell whose devices carry m = k, loaded with k times the copy load. A unit test compares that instance with six separate copies for inv_2 and nand3_1 and finds the delays equal to 1 ppm, and a whole fanout run with separate copies moved no delay or slew by more than 0.11 ps (88% of the step check's bound). The ring slew is found inside the fanout job, because the model that would predict it is fitted from the same job: the cell at k = 1 is driven at its own mean output slew for six iterations from s_ref, and the last step must be within the s_ref search's limits. The fanout transients settle for 35 s_ref like the sweeps. At 18 s_ref the mux2i_1 S output at k = 8 and 4 s_ref still sat at 1.25 V of 1.40 V at tt_025C_1v40 when the falling edge came.
 
 The slew grid is s_ref x {1/8, 1/4, 1/2, 1, sqrt 2, 2, 4, 4 sqrt 2, 8}. The point 4 sqrt 2 splits the top interval because bilinear interpolation of the measured inv_2 rise delay between 4 and 8 s_ref reached 95% of the bound. The point sqrt 2 splits the interval above s_ref, where the output slew turns from following the load to following the input slew. Without it the written rise_transition tables at tt_025C_1v40 missed by up to 5.9% (nand3_1 B at 1.41 s_ref and the smallest unseen load), and at tt_025C_1v80 they came within 0.95 of the bound. The load grid is h x Cin_cell with h in {1/4, 1/2, 1, 2, 4, 8, 16}, where Cin_cell is the mean delay-equivalent capacitance over the cell's pins and side states. The unseen points are the geometric midpoints between adjacent grid slews and loads, which the fit never uses.
 
