@@ -32,7 +32,7 @@ struct PinsBench {
     double s_ref_ps = 0;
 };
 
-// Truth-table copy and, per pin and driver, four loaded copies and two searched capacitors
+// Truth-table copy and, per pin and driver, the loaded copies as one instance and two searched capacitors
 PinsBench pins_bench(Worker& worker, const std::string& cell_name, double s_ref_ps) {
     const auto& config = worker.config();
     PinsBench bench;
@@ -57,7 +57,8 @@ PinsBench pins_bench(Worker& worker, const std::string& cell_name, double s_ref_
     }
     std::string truth_copy = instance("xtruth", bench.cell, truth_nodes) + "\ncy y vgnd 1f\n";
 
-    // Pin benches
+    // Pin benches: the copies share their input and load, so one instance with m = copies stands for them
+    const auto multiplied = parallel_copies(bench.cell, copies);
     std::string pin_benches;
     saved += " v(drive)";
     for (const auto& pin : inputs) {
@@ -71,14 +72,11 @@ PinsBench pins_bench(Worker& worker, const std::string& cell_name, double s_ref_
             std::string tag = bench_tag(kDriverTags[d], pin);
             auto din = driver.inputs().at(0), dout = driver.outputs().at(0);
             pin_benches += instance("xdc" + tag, driver, {{din, "drive"}, {dout, "c" + tag}}) + "\n";
-            for (int j = 1; j <= copies; ++j) {
-                auto out_node = "out" + tag + std::to_string(j);
-                std::map<std::string, std::string> nodes{{pin, "c" + tag}, {output, out_node}};
-                for (const auto& other : inputs)
-                    if (other != pin) nodes[other] = "side_" + pin_tag + "_" + lower(other);
-                pin_benches += instance("xpc" + tag + std::to_string(j), bench.cell, nodes) + "\n";
-                pin_benches += "cq" + tag + std::to_string(j) + " " + out_node + " vgnd 1f\n";
-            }
+            std::map<std::string, std::string> nodes{{pin, "c" + tag}, {output, "out" + tag}};
+            for (const auto& other : inputs)
+                if (other != pin) nodes[other] = "side_" + pin_tag + "_" + lower(other);
+            pin_benches += instance("xpc" + tag, multiplied, nodes) + "\n";
+            pin_benches += "cq" + tag + " out" + tag + " vgnd 1f\n";
             pin_benches += instance("xdr" + tag, driver, {{din, "drive"}, {dout, "r" + tag}}) + "\n";
             pin_benches += "cr" + tag + " r" + tag + " vgnd 1f\n";
             pin_benches += instance("xdf" + tag, driver, {{din, "drive"}, {dout, "f" + tag}}) + "\n";
@@ -90,6 +88,7 @@ PinsBench pins_bench(Worker& worker, const std::string& cell_name, double s_ref_
     std::vector<std::string> subcircuit_cells{bench.cell.name};
     for (const auto& driver : bench.drivers) subcircuit_cells.push_back(driver.name);
     auto values = worker.deck_values(subcircuit_cells);
+    values["subcircuits"] += multiplied.subckt + "\n";
     values["cell"] = bench.cell.name;
     values["truth_sources"] = truth_sources;
     values["truth_copy"] = truth_copy;
@@ -113,7 +112,7 @@ PinsBench pins_bench(Worker& worker, const std::string& cell_name, double s_ref_
             auto tag = bench_tag(driver_tag, pin);
             quiet.capacitors["cr" + tag] = 1;
             quiet.capacitors["cf" + tag] = 1;
-            for (int j = 1; j <= copies; ++j) quiet.capacitors["cq" + tag + std::to_string(j)] = 1e-3;
+            quiet.capacitors["cq" + tag] = copies * 1e-3;
         }
     return bench;
 }
@@ -160,8 +159,7 @@ std::map<std::string, double> search_round(Worker& worker, const PinsBench& benc
             state.sources[source] = worker.level_alter(source, level * vdd);
         }
         for (const auto& driver_tag : kDriverTags)
-            for (int j = 1; j <= copies; ++j)
-                state.capacitors["cq" + bench_tag(driver_tag, pin) + std::to_string(j)] = copy_load_ff;
+            state.capacitors["cq" + bench_tag(driver_tag, pin)] = copies * copy_load_ff;
     }
 
     // Start each search at one copy per fF unless a seed is given
