@@ -319,3 +319,50 @@ TEST(Config, FanoutSectionChecked) {
     auto path = scratch.write("small.toml", replace_in_section(text, "fanout", "settle_s_ref", "settle_s_ref = 0.001"));
     EXPECT_DOUBLE_EQ(read_config(path).fanout.settle_s_ref, 0.001);
 }
+
+TEST(Config, CapacitanceSectionChecked) {
+    Scratch scratch("config_capacitance");
+    const auto text = read_text(repository_config());
+    const auto config = read_config(repository_config());
+    std::cout << "spread copies " << config.capacitance_spread_copies.front() << " and "
+              << config.capacitance_spread_copies.back() << ", " << config.capacitance_study_drivers.size()
+              << " study drivers" << std::endl;
+    EXPECT_EQ(config.capacitance_spread_copies, (std::vector<int>{1, 8}));
+    EXPECT_EQ(config.capacitance_study_drivers.size(), 4u);
+
+    struct Case {
+        const char* what;
+        std::string key, line;
+    };
+    for (const Case& c :
+         {Case{"no spread copies", "spread_copies", ""},
+          Case{"the configured count among the spread", "spread_copies", "spread_copies = [1, 4]"},
+          Case{"both counts below the configured one", "spread_copies", "spread_copies = [1, 3]"},
+          Case{"both counts above the configured one", "spread_copies", "spread_copies = [5, 8]"},
+          Case{"a fractional count", "spread_copies", "spread_copies = [1, 7.5]"},
+          Case{"a zero count", "spread_copies", "spread_copies = [0, 8]"},
+          Case{"a negative count", "spread_copies", "spread_copies = [-1, 8]"},
+          Case{"counts falling", "spread_copies", "spread_copies = [8, 1]"},
+          Case{"one count", "spread_copies", "spread_copies = [1]"},
+          Case{"three counts", "spread_copies", "spread_copies = [1, 2, 8]"},
+          Case{"counts as text", "spread_copies", "spread_copies = \"1, 8\""},
+          Case{"no study drivers", "study_drivers", ""},
+          Case{"study drivers without the reference", "study_drivers",
+               "study_drivers = [\"sky130_fd_sc_hd__inv_1\", \"sky130_fd_sc_hd__inv_4\"]"},
+          Case{"a study driver twice", "study_drivers",
+               "study_drivers = [\"sky130_fd_sc_hd__inv_2\", \"sky130_fd_sc_hd__inv_4\", \"sky130_fd_sc_hd__inv_4\"]"},
+          Case{"a study driver as a number", "study_drivers", "study_drivers = [\"sky130_fd_sc_hd__inv_2\", 4]"}}) {
+        std::cout << c.what << std::endl;
+        auto path = scratch.write("capacitance.toml", replace_in_section(text, "capacitance", c.key, c.line));
+        EXPECT_THROW(read_config(path), ConfigError) << c.what;
+    }
+
+    std::cout << "counts just inside the configured one" << std::endl;
+    auto path = scratch.write("near.toml", replace_in_section(text, "capacitance", "spread_copies", "spread_copies = [3, 5]"));
+    EXPECT_EQ(read_config(path).capacitance_spread_copies, (std::vector<int>{3, 5}));
+
+    std::cout << "the reference driver alone" << std::endl;
+    path = scratch.write("alone.toml", replace_in_section(text, "capacitance", "study_drivers",
+                                                          "study_drivers = [\"sky130_fd_sc_hd__inv_2\"]"));
+    EXPECT_EQ(read_config(path).capacitance_study_drivers.size(), 1u);
+}

@@ -122,6 +122,23 @@ Config read_config(const std::filesystem::path& file) {
         for (const auto& item : *array) out.push_back(required<std::string>(toml::node_view<const toml::node>{item}, key));
         return out;
     };
+
+    // Check the copy counts of the spread and the study's drivers
+    if (config.capacitance_copies < 1) throw ConfigError("capacitance.copies must be positive");
+    auto spread = numbers(root["capacitance"]["spread_copies"], "capacitance.spread_copies");
+    if (spread.size() != 2 || !(spread[0] < config.capacitance_copies) || !(spread[1] > config.capacitance_copies))
+        throw ConfigError("capacitance.spread_copies must hold two counts, one below and one above capacitance.copies");
+    for (double count : spread) {
+        if (count != std::floor(count)) throw ConfigError("capacitance.spread_copies must hold whole numbers");
+        config.capacitance_spread_copies.push_back(int(count));
+    }
+    config.capacitance_study_drivers = names(root["capacitance"]["study_drivers"], "capacitance.study_drivers");
+    auto& drivers = config.capacitance_study_drivers;
+    if (std::find(drivers.begin(), drivers.end(), config.reference_driver) == drivers.end())
+        throw ConfigError("capacitance.study_drivers must hold the reference driver " + config.reference_driver);
+    for (auto at = drivers.begin(); at != drivers.end(); ++at)
+        if (std::find(at + 1, drivers.end(), *at) != drivers.end())
+            throw ConfigError("capacitance.study_drivers names " + *at + " twice");
     auto& fanout = config.fanout;
     fanout.copies = numbers(root["fanout"]["copies"], "fanout.copies");
     fanout.fit_copies = numbers(root["fanout"]["fit_copies"], "fanout.fit_copies");

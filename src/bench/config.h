@@ -31,6 +31,8 @@ struct Config {
     int reference_iterations = 0;
     int capacitance_copies = 0, capacitance_iterations = 0;
     double capacitance_settle_ps = 0;
+    std::vector<int> capacitance_spread_copies;         // fewer and more copies than capacitance_copies
+    std::vector<std::string> capacitance_study_drivers;  // drivers of `opcorner drivers`
     struct Fanout {
         std::vector<double> copies, fit_copies, slew_factors;
         double check_copies = 0, copy_load = 0, settle_s_ref = 0;
