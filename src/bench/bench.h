@@ -120,7 +120,8 @@ struct PinFacts {
 void write_pin_facts(const std::filesystem::path& path, const PinFacts& facts);
 PinFacts read_pin_facts(const std::filesystem::path& path);  // throws when missing or garbled
 
-// Truth table and pin capacitance of every side state of every pin, with both drivers
+// Truth table and pin capacitance of every side state of every pin, with both drivers into the
+// configured copies and with the reference driver into each spread count
 PinFacts run_pins(Worker& worker, const std::string& cell, double s_ref_ps);
 
 // Capacitor sweep and unseen points of every side state; reads the pins job's facts

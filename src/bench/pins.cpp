@@ -1,7 +1,9 @@
 // Pins job
 #include <algorithm>
+#include <cmath>
 #include <fstream>
 #include <iostream>
+#include <tuple>
 
 #include "bench/bench.h"
 #include "bench/search.h"
@@ -15,38 +17,53 @@ using measure::Edge;
 
 namespace {
 
-const std::vector<std::string> kDriverTags{"reference", "second"};
-
-// Names of one pin bench: driver tag letter and pin
-std::string bench_tag(const std::string& driver_tag, const std::string& pin) {
-    return driver_tag.substr(0, 1) + lower(pin);
-}
+// One driver into one instance of the pin's copies, on every benched pin
+struct CopyGroup {
+    std::string set;
+    kit::CellView driver;
+    int copies = 0;
+};
 
 struct PinsBench {
     kit::CellView cell;
-    std::vector<kit::CellView> drivers;
-    std::vector<std::string> inputs;
+    std::vector<std::string> inputs, pins;
     std::string output;
+    std::vector<CopyGroup> groups;
     std::string deck;
     State quiet;
     double s_ref_ps = 0;
 };
 
-// Truth-table copy and, per pin and driver, the loaded copies as one instance and two searched capacitors
-PinsBench pins_bench(Worker& worker, const std::string& cell_name, double s_ref_ps) {
-    const auto& config = worker.config();
+// Search of one group, pin and pin edge
+using SearchKey = std::tuple<std::size_t, std::string, std::string>;
+
+std::string bench_tag(std::size_t group, const std::string& pin) { return "g" + std::to_string(group) + "_" + lower(pin); }
+
+// Node of the lumped capacitor, and the rest of the search's name
+std::string search_name(const SearchKey& key) {
+    const auto& [group, pin, edge] = key;
+    return (edge == "rise" ? "r" : "f") + bench_tag(group, pin);
+}
+
+// Truth-table copy and, per benched pin and group, the driver into the copies as one instance
+// and two drivers into searched capacitors
+PinsBench pins_bench(Worker& worker, const std::string& cell_name, const std::vector<std::string>& pins,
+                     const std::vector<CopyGroup>& groups, double s_ref_ps) {
     PinsBench bench;
     bench.s_ref_ps = s_ref_ps;
     bench.cell = worker.cell(cell_name);
-    bench.drivers = {worker.cell(config.reference_driver), worker.cell(config.second_driver)};
+    bench.groups = groups;
     bench.inputs = bench.cell.inputs();
+    bench.pins = pins;
     auto outputs = bench.cell.outputs();
     if (outputs.size() != 1)
         throw std::runtime_error(bench.cell.name + " has " + std::to_string(outputs.size()) + " outputs; one is supported");
     bench.output = outputs[0];
     const auto& inputs = bench.inputs;
     const auto& output = bench.output;
-    const int copies = config.capacitance_copies;
+    for (const auto& pin : pins)
+        if (std::find(inputs.begin(), inputs.end(), pin) == inputs.end())
+            throw std::runtime_error(bench.cell.name + " has no input pin '" + pin + "'");
 
     // Truth-table copy
     std::string truth_sources, saved = " v(y)";
@@ -57,25 +74,35 @@ PinsBench pins_bench(Worker& worker, const std::string& cell_name, double s_ref_
     }
     std::string truth_copy = instance("xtruth", bench.cell, truth_nodes) + "\ncy y vgnd 1f\n";
 
-    // Pin benches: the copies share their input and load, so one instance with m = copies stands for them
-    const auto multiplied = parallel_copies(bench.cell, copies);
+    // Multiply the cell once per copy count: the copies share their input and load, so one
+    // instance with m = copies stands for them
+    std::map<int, kit::CellView> multiplied;
+    for (const auto& group : groups)
+        if (group.copies > 1 && !multiplied.count(group.copies))
+            multiplied.emplace(group.copies, parallel_copies(bench.cell, group.copies));
+        else if (group.copies < 1)
+            throw std::runtime_error(bench.cell.name + ": " + std::to_string(group.copies) + " copies in set " + group.set);
+
+    // Pin benches
     std::string pin_benches;
     saved += " v(drive)";
-    for (const auto& pin : inputs) {
+    for (const auto& pin : pins) {
         std::string pin_tag = lower(pin);
         for (const auto& other : inputs)
             if (other != pin)
                 pin_benches += "vside_" + pin_tag + "_" + lower(other) + " side_" + pin_tag + "_" + lower(other) +
                                " vgnd pulse(0 0 0 1p 1p 1n 2n)\n";
-        for (std::size_t d = 0; d < bench.drivers.size(); ++d) {
-            const auto& driver = bench.drivers[d];
-            std::string tag = bench_tag(kDriverTags[d], pin);
+        for (std::size_t g = 0; g < groups.size(); ++g) {
+            const auto& group = groups[g];
+            const auto& driver = group.driver;
+            std::string tag = bench_tag(g, pin);
             auto din = driver.inputs().at(0), dout = driver.outputs().at(0);
             pin_benches += instance("xdc" + tag, driver, {{din, "drive"}, {dout, "c" + tag}}) + "\n";
             std::map<std::string, std::string> nodes{{pin, "c" + tag}, {output, "out" + tag}};
             for (const auto& other : inputs)
                 if (other != pin) nodes[other] = "side_" + pin_tag + "_" + lower(other);
-            pin_benches += instance("xpc" + tag, multiplied, nodes) + "\n";
+            const auto& copy = group.copies == 1 ? bench.cell : multiplied.at(group.copies);
+            pin_benches += instance("xpc" + tag, copy, nodes) + "\n";
             pin_benches += "cq" + tag + " out" + tag + " vgnd 1f\n";
             pin_benches += instance("xdr" + tag, driver, {{din, "drive"}, {dout, "r" + tag}}) + "\n";
             pin_benches += "cr" + tag + " r" + tag + " vgnd 1f\n";
@@ -86,9 +113,9 @@ PinsBench pins_bench(Worker& worker, const std::string& cell_name, double s_ref_
     }
 
     std::vector<std::string> subcircuit_cells{bench.cell.name};
-    for (const auto& driver : bench.drivers) subcircuit_cells.push_back(driver.name);
+    for (const auto& group : groups) subcircuit_cells.push_back(group.driver.name);
     auto values = worker.deck_values(subcircuit_cells);
-    values["subcircuits"] += multiplied.subckt + "\n";
+    for (const auto& [count, copy] : multiplied) values["subcircuits"] += copy.subckt + "\n";
     values["cell"] = bench.cell.name;
     values["truth_sources"] = truth_sources;
     values["truth_copy"] = truth_copy;
@@ -98,21 +125,20 @@ PinsBench pins_bench(Worker& worker, const std::string& cell_name, double s_ref_
 
     // Quiet state: every source at zero, every searched capacitor at 1 fF
     auto& quiet = bench.quiet;
-    for (const auto& pin : inputs) {
-        quiet.sources["vin_" + lower(pin)] = worker.level_alter("vin_" + lower(pin), 0);
+    for (const auto& pin : inputs) quiet.sources["vin_" + lower(pin)] = worker.level_alter("vin_" + lower(pin), 0);
+    for (const auto& pin : pins)
         for (const auto& other : inputs)
             if (other != pin) {
                 auto name = "vside_" + lower(pin) + "_" + lower(other);
                 quiet.sources[name] = worker.level_alter(name, 0);
             }
-    }
     quiet.sources["vcap"] = worker.level_alter("vcap", 0);
-    for (const auto& pin : inputs)
-        for (const auto& driver_tag : kDriverTags) {
-            auto tag = bench_tag(driver_tag, pin);
+    for (const auto& pin : pins)
+        for (std::size_t g = 0; g < groups.size(); ++g) {
+            auto tag = bench_tag(g, pin);
             quiet.capacitors["cr" + tag] = 1;
             quiet.capacitors["cf" + tag] = 1;
-            quiet.capacitors["cq" + tag] = copies * 1e-3;
+            quiet.capacitors["cq" + tag] = groups[g].copies * 1e-3;
         }
     return bench;
 }
@@ -139,71 +165,89 @@ kit::TruthTable truth_table(Worker& worker, const PinsBench& bench) {
 
 using Sides = std::map<std::string, std::vector<std::map<std::string, int>>>;
 
-// Secant searches of every pin, driver and edge in one round of side states; returns the
-// capacitor of each search (four copies' worth)
-std::map<std::string, double> search_round(Worker& worker, const PinsBench& bench, const Sides& sides,
-                                           std::size_t round, double copy_load_ff,
-                                           const std::map<std::string, double>& seeds) {
+// Searched capacitor (every copy's worth) and, when asked for, the pin's own slew
+struct Found {
+    double capacitor_ff = 0, pin_slew_ps = 0;
+};
+
+// Secant searches of every benched pin, group and edge in one round of side states, each copy
+// loaded with copy_load_ff
+std::map<SearchKey, Found> search_round(Worker& worker, const PinsBench& bench, const Sides& sides, std::size_t round,
+                                        double copy_load_ff, const std::map<SearchKey, double>& seeds,
+                                        bool pin_slews) {
     const auto& config = worker.config();
     const double vdd = worker.corner().vdd;
-    const int copies = config.capacitance_copies;
     auto pulse = worker.pulse(bench.s_ref_ps, config.capacitance_settle_ps);
 
     State state = bench.quiet;
     state.sources["vcap"] = worker.pulse_alter("vcap", pulse);
-    for (const auto& pin : bench.inputs) {
+    for (const auto& pin : bench.pins) {
         const auto& pin_sides = sides.at(pin);
         const auto& side = pin_sides[std::min(round, pin_sides.size() - 1)];
         for (const auto& [other, level] : side) {
             auto source = "vside_" + lower(pin) + "_" + lower(other);
             state.sources[source] = worker.level_alter(source, level * vdd);
         }
-        for (const auto& driver_tag : kDriverTags)
-            state.capacitors["cq" + bench_tag(driver_tag, pin)] = copies * copy_load_ff;
+        for (std::size_t g = 0; g < bench.groups.size(); ++g)
+            state.capacitors["cq" + bench_tag(g, pin)] = bench.groups[g].copies * copy_load_ff;
     }
 
     // Start each search at one copy per fF unless a seed is given
-    std::map<std::string, Search> searches;
-    for (const auto& pin : bench.inputs)
-        for (const auto& driver_tag : kDriverTags)
-            for (const char* edge : {"r", "f"}) {
-                auto name = edge + bench_tag(driver_tag, pin);
-                searches[name].c = seeds.count(name) ? seeds.at(name) : 1.0 * copies;
+    std::map<SearchKey, Search> searches;
+    for (const auto& pin : bench.pins)
+        for (std::size_t g = 0; g < bench.groups.size(); ++g)
+            for (const char* edge : {"rise", "fall"}) {
+                SearchKey key{g, pin, edge};
+                searches[key].c = seeds.count(key) ? seeds.at(key) : 1.0 * bench.groups[g].copies;
             }
     std::vector<Probe> probes;
-    for (const auto& [name, search] : searches) {
-        bool rise = name[0] == 'r';
+    for (const auto& [key, search] : searches) {
+        auto name = search_name(key);
+        bool rise = std::get<2>(key) == "rise";
         Edge in_edge = rise ? Edge::fall : Edge::rise, out_edge = rise ? Edge::rise : Edge::fall;
         double start = rise ? pulse.fall_start : pulse.rise_start;
         probes.push_back({"target_" + name, "delay", "drive", "c" + name.substr(1), in_edge, out_edge, start, 0});
         probes.push_back({"lumped_" + name, "delay", "drive", name, in_edge, out_edge, start, 0});
+        if (pin_slews) probes.push_back({"slew_" + name, "slew", "drive", "c" + name.substr(1), in_edge, out_edge, start, 0});
     }
 
     // Iterate a fixed count, then require every residual within tolerance
+    std::map<std::string, double> figures;
     for (int iteration = 0; iteration <= config.capacitance_iterations; ++iteration) {
-        for (auto& [name, search] : searches) state.capacitors["c" + name] = search.c;
-        auto figures = worker.point(bench.deck, state.alters(), pulse, probes);
-        for (auto& [name, search] : searches) {
+        for (auto& [key, search] : searches) state.capacitors["c" + search_name(key)] = search.c;
+        figures = worker.point(bench.deck, state.alters(), pulse, probes);
+        for (auto& [key, search] : searches) {
+            auto name = search_name(key);
             double residual = figures.at("lumped_" + name) - figures.at("target_" + name);
             if (iteration < config.capacitance_iterations) {
                 search.step(residual, search.c * 1.1);
             } else if (!Search::converged(residual)) {
-                throw std::runtime_error(bench.cell.name + ": capacitance search " + name + " did not converge (" +
-                                         std::to_string(residual) + " ps left after " + std::to_string(iteration) +
-                                         " steps)");
+                throw std::runtime_error(bench.cell.name + ": capacitance search " + std::get<1>(key) + " " +
+                                         std::get<2>(key) + " of " + bench.groups[std::get<0>(key)].set +
+                                         " did not converge (" + std::to_string(residual) + " ps left after " +
+                                         std::to_string(iteration) + " steps)");
             }
         }
     }
-    std::map<std::string, double> found;
-    for (const auto& [name, search] : searches) found[name] = search.c;
+    std::map<SearchKey, Found> found;
+    for (const auto& [key, search] : searches)
+        found[key] = {search.c, pin_slews ? figures.at("slew_" + search_name(key)) : 0};
     return found;
 }
 
 }  // namespace
 
 PinFacts run_pins(Worker& worker, const std::string& cell_name, double s_ref_ps) {
-    const int copies = worker.config().capacitance_copies;
-    auto bench = pins_bench(worker, cell_name, s_ref_ps);
+    const auto& config = worker.config();
+    const int copies = config.capacitance_copies;
+
+    // Both drivers into the configured copies, then the reference driver into each spread count
+    auto reference = worker.cell(config.reference_driver);
+    std::vector<CopyGroup> groups{{"reference", reference, copies},
+                                  {"second", worker.cell(config.second_driver), copies}};
+    const std::size_t driver_groups = groups.size();
+    for (int count : config.capacitance_spread_copies) groups.push_back({copies_set(count), reference, count});
+    auto bench = pins_bench(worker, cell_name, worker.cell(cell_name).inputs(), groups, s_ref_ps);
 
     // Function and side states from the truth table
     auto table = truth_table(worker, bench);
@@ -217,28 +261,34 @@ PinFacts run_pins(Worker& worker, const std::string& cell_name, double s_ref_ps)
 
     // Load every copy as a gate in a fanout-of-four chain: a copy with an open output switches
     // so early that its Miller charge makes the result depend on the driver (inv_2 rise 4.00 fF
-    // against 3.73 fF with inv_4 when open, 3.81 against 3.78 fF with a fanout-of-four load)
+    // against 3.73 fF with inv_4 when open, 3.81 against 3.78 fF with a fanout-of-four load).
+    // The copy load comes from the two drivers' searches alone, so the spread counts leave it as it was
     std::vector<Record> records;
     std::size_t rounds = 0;
     for (const auto& [pin, states] : sides) rounds = std::max(rounds, states.size());
     for (std::size_t round = 0; round < rounds; ++round) {
-        auto open = search_round(worker, bench, sides, round, 1e-3, {});
+        auto open = search_round(worker, bench, sides, round, 1e-3, {}, false);
         double open_sum = 0;
-        for (const auto& [name, value] : open) open_sum += value / copies;
-        double copy_load = 4 * open_sum / open.size();
-        auto searched = search_round(worker, bench, sides, round, copy_load, open);
+        int open_count = 0;
+        std::map<SearchKey, double> seeds;
+        for (const auto& [key, found] : open) {
+            seeds[key] = found.capacitor_ff;
+            if (std::get<0>(key) >= driver_groups) continue;
+            open_sum += found.capacitor_ff / groups[std::get<0>(key)].copies;
+            ++open_count;
+        }
+        double copy_load = 4 * open_sum / open_count;
+        auto searched = search_round(worker, bench, sides, round, copy_load, seeds, false);
         for (const auto& pin : bench.inputs) {
             if (round >= sides[pin].size()) continue;
             auto label = kit::side_state_label(sides[pin][round]);
-            for (const auto& driver_tag : kDriverTags)
-                for (const char* edge : {"r", "f"}) {
-                    std::string edge_name = edge[0] == 'r' ? "rise" : "fall";
-                    double value = searched.at(edge + bench_tag(driver_tag, pin)) / copies;
-                    records.push_back({"capacitance", driver_tag, pin, "", label, edge_name, "", s_ref_ps,
-                                       copy_load, value});
-                    std::cout << bench.cell.name << " " << pin << " [" << label << "] " << edge_name
-                              << " capacitance (" << driver_tag << " driver, copies loaded with " << copy_load
-                              << " fF): " << value << " fF" << std::endl;
+            for (std::size_t g = 0; g < groups.size(); ++g)
+                for (const char* edge : {"rise", "fall"}) {
+                    double value = searched.at({g, pin, edge}).capacitor_ff / groups[g].copies;
+                    records.push_back({"capacitance", groups[g].set, pin, "", label, edge, "", s_ref_ps, copy_load, value});
+                    std::cout << bench.cell.name << " " << pin << " [" << label << "] " << edge << " capacitance ("
+                              << groups[g].set << ": " << groups[g].driver.name << " into " << groups[g].copies
+                              << " copies, each loaded with " << copy_load << " fF): " << value << " fF" << std::endl;
                 }
         }
     }
