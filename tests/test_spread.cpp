@@ -83,3 +83,66 @@ TEST(Spread, WrittenTableErrorsPerTable) {
     EXPECT_THROW(stages::written_table_errors(tables, {{{"charge", "rise", 15, 2}, 1}}), std::runtime_error);
     EXPECT_THROW(stages::written_table_errors(tables, {{{"delay", "up", 15, 2}, 1}}), std::runtime_error);
 }
+
+// Pin capacitance spread over copy counts
+
+namespace {
+
+bench::Record per_copy(const std::string& set, const std::string& side, const std::string& edge, double value) {
+    return {"capacitance", set, "S", "", side, edge, "", 72, 14, value};
+}
+
+std::vector<bench::Record> copy_runs(double one, double four, double eight) {
+    return {per_copy("copies_1", "A0=0 A1=1", "rise", one),   per_copy("reference", "A0=0 A1=1", "rise", four),
+            per_copy("copies_8", "A0=0 A1=1", "rise", eight), per_copy("second", "A0=0 A1=1", "rise", 9.0),
+            per_copy("copies_1", "A0=1 A1=0", "rise", 9.0),   per_copy("copies_8", "A0=0 A1=1", "fall", 9.0)};
+}
+
+}  // namespace
+
+TEST(Spread, CopySpreadInBothOrders) {
+    std::cout << "fewer copies above more: (4.0 - 3.7) / 3.8" << std::endl;
+    auto records = copy_runs(4.0, 3.8, 3.7);
+    auto spread = stages::copy_spread(records, "S", "A0=0 A1=1", "rise", 1, 8);
+    EXPECT_DOUBLE_EQ(spread.fewer_ff, 4.0);
+    EXPECT_DOUBLE_EQ(spread.configured_ff, 3.8);
+    EXPECT_DOUBLE_EQ(spread.more_ff, 3.7);
+    EXPECT_NEAR(spread.spread_pct, 100 * 0.3 / 3.8, 1e-12);
+
+    std::cout << "the same records reversed" << std::endl;
+    std::vector<bench::Record> reversed(records.rbegin(), records.rend());
+    EXPECT_NEAR(stages::copy_spread(reversed, "S", "A0=0 A1=1", "rise", 1, 8).spread_pct, 100 * 0.3 / 3.8, 1e-12);
+
+    std::cout << "fewer copies below more: a negative spread" << std::endl;
+    auto below = stages::copy_spread(copy_runs(3.7, 3.8, 4.0), "S", "A0=0 A1=1", "rise", 1, 8);
+    EXPECT_NEAR(below.spread_pct, -100 * 0.3 / 3.8, 1e-12);
+
+    std::cout << "the smallest positive value is taken" << std::endl;
+    EXPECT_NO_THROW(stages::copy_spread(copy_runs(1e-6, 3.8, 3.7), "S", "A0=0 A1=1", "rise", 1, 8));
+}
+
+TEST(Spread, CopySpreadMissingOrGarbledThrows) {
+    std::cout << "no record at the side state, edge or copy count" << std::endl;
+    auto records = copy_runs(4.0, 3.8, 3.7);
+    EXPECT_THROW(stages::copy_spread(records, "S", "A0=1 A1=1", "rise", 1, 8), std::runtime_error);
+    EXPECT_THROW(stages::copy_spread(records, "S", "A0=0 A1=1", "fall", 1, 8), std::runtime_error);
+    EXPECT_THROW(stages::copy_spread(records, "S", "A0=0 A1=1", "rise", 2, 8), std::runtime_error);
+    EXPECT_THROW(stages::copy_spread(records, "A0", "A0=0 A1=1", "rise", 1, 8), std::runtime_error);
+    EXPECT_THROW(stages::copy_spread({}, "S", "A0=0 A1=1", "rise", 1, 8), std::runtime_error);
+
+    std::cout << "a copy count measured twice" << std::endl;
+    auto twice = records;
+    twice.push_back(per_copy("reference", "A0=0 A1=1", "rise", 3.8));
+    EXPECT_THROW(stages::copy_spread(twice, "S", "A0=0 A1=1", "rise", 1, 8), std::runtime_error);
+
+    std::cout << "a zero, negative or non-finite capacitance" << std::endl;
+    for (double bad : {0.0, -3.8, std::nan(""), double(INFINITY)}) {
+        EXPECT_THROW(stages::copy_spread(copy_runs(4.0, bad, 3.7), "S", "A0=0 A1=1", "rise", 1, 8), std::runtime_error);
+        EXPECT_THROW(stages::copy_spread(copy_runs(bad, 3.8, 3.7), "S", "A0=0 A1=1", "rise", 1, 8), std::runtime_error);
+    }
+
+    std::cout << "copy counts out of order or not positive" << std::endl;
+    EXPECT_THROW(stages::copy_spread(records, "S", "A0=0 A1=1", "rise", 8, 1), std::runtime_error);
+    EXPECT_THROW(stages::copy_spread(records, "S", "A0=0 A1=1", "rise", 8, 8), std::runtime_error);
+    EXPECT_THROW(stages::copy_spread(records, "S", "A0=0 A1=1", "rise", 0, 8), std::runtime_error);
+}

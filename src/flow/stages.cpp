@@ -229,11 +229,20 @@ json compare_json(const bench::Config& config, const std::string& corner, const 
             if (worst.size() != 4) throw std::runtime_error(cell + " " + pin + ": unseen runs lack a table kind");
         }
 
-        // Pin capacitance against the second driver, and its spread over the side states
+        // Pin capacitance against the second driver, its spread over the side states and over
+        // the copy counts; the copy spread is reported and never a miss
         auto pin_records = bench::read_records(paths.build / "run" / corner / cell / "pins" / "measurements.csv");
+        const int fewer = config.capacitance_spread_copies.at(0), more = config.capacitance_spread_copies.at(1);
         for (auto& [pin, entry] : data["pins"].items()) {
             json pin_report;
             for (const char* edge : {"rise", "fall"}) {
+                const auto side = entry["side"].get<std::string>();
+                auto copies = copy_spread(pin_records, pin, side, edge, fewer, more);
+                out << "  " << cell << " " << pin << " " << edge << " capacitance per copy [" << side << "] at "
+                    << fewer << ", " << config.capacitance_copies << " and " << more << " copies: "
+                    << std::setprecision(4) << copies.fewer_ff << ", " << copies.configured_ff << ", "
+                    << copies.more_ff << " fF, copy spread " << std::setprecision(3) << copies.spread_pct << "%"
+                    << std::setprecision(6) << "\n";
                 auto spread = capacitance_spread(pin_records, pin, "reference", edge);
                 out << "  " << cell << " " << pin << " " << edge << " capacitance over " << spread.sides
                     << " side states: " << std::setprecision(4) << spread.least << " fF [" << spread.least_side
@@ -250,6 +259,10 @@ json compare_json(const bench::Config& config, const std::string& corner, const 
                                     {"charge_ratio", ratio},          {"within_charge_factor", inside},
                                     {"side", entry["side"]},          {"spread_sides", spread.sides},
                                     {"spread_least_ff", spread.least}, {"spread_greatest_ff", spread.greatest}};
+                pin_report[edge]["copy_spread"] = {
+                    {"copies", {fewer, config.capacitance_copies, more}},
+                    {"per_copy_ff", {copies.fewer_ff, copies.configured_ff, copies.more_ff}},
+                    {"spread_pct", copies.spread_pct}};
                 out << "  " << cell << " " << pin << " " << edge << " capacitance " << std::setprecision(4) << first
                     << " fF, second driver " << second << " fF (" << 100 * (second - first) / first
                     << "%), full-swing charge " << charge << " fF, ratio " << ratio << " against signoff's factor "

@@ -126,6 +126,36 @@ Spread capacitance_spread(const std::vector<bench::Record>& records, const std::
     return spread;
 }
 
+CopySpread copy_spread(const std::vector<bench::Record>& records, const std::string& pin, const std::string& side,
+                       const std::string& edge, int fewer, int more) {
+    if (!(fewer > 0) || !(more > fewer))
+        throw std::runtime_error("copy spread of " + std::to_string(fewer) + " and " + std::to_string(more) + " copies");
+
+    // Take exactly one value of each set
+    auto one = [&](const std::string& set) {
+        double value = 0;
+        int found = 0;
+        for (const auto& r : records) {
+            if (r.kind != "capacitance" || r.pin != pin || r.side != side || r.input_edge != edge || r.set != set)
+                continue;
+            value = r.value;
+            ++found;
+        }
+        if (found != 1)
+            throw std::runtime_error("pin " + pin + " [" + side + "] " + edge + " has " + std::to_string(found) + " " +
+                                     set + " capacitances, not one");
+        if (!std::isfinite(value) || !(value > 0))
+            throw std::runtime_error("pin " + pin + " [" + side + "] has a " + set + " capacitance that is not positive");
+        return value;
+    };
+    CopySpread spread;
+    spread.fewer_ff = one(bench::copies_set(fewer));
+    spread.configured_ff = one("reference");
+    spread.more_ff = one(bench::copies_set(more));
+    spread.spread_pct = 100 * (spread.fewer_ff - spread.more_ff) / spread.configured_ff;
+    return spread;
+}
+
 std::set<std::string> read_pending(const std::filesystem::path& file) {
     std::ifstream stream(file);
     if (!stream) throw std::runtime_error(file.string() + " is missing");

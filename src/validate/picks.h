@@ -45,6 +45,16 @@ struct Spread {
 Spread capacitance_spread(const std::vector<bench::Record>& records, const std::string& pin, const std::string& driver,
                           const std::string& edge);  // throws std::runtime_error when the pin has no such record
 
+// Pin capacitance per copy of one side state and input edge with the reference driver into
+// fewer, the configured (set "reference") and more copies, and the copy spread
+// (fewer - more) / configured in percent. Throws std::runtime_error unless each of the three is
+// measured exactly once, positive and finite, and unless 0 < fewer < more
+struct CopySpread {
+    double fewer_ff = 0, configured_ff = 0, more_ff = 0, spread_pct = 0;
+};
+CopySpread copy_spread(const std::vector<bench::Record>& records, const std::string& pin, const std::string& side,
+                       const std::string& edge, int fewer, int more);
+
 // Worst error of each written table (cell_rise, cell_fall, rise_transition, fall_transition),
 // interpolated bilinearly, against the slowest run at every point
 std::map<std::string, Worst> written_table_errors(const PinTables& tables, const std::map<PointKey, double>& slowest);
