@@ -9,6 +9,7 @@
 #include "bench/config.h"
 #include "bench/jobs.h"
 #include "flow/characterise.h"
+#include "flow/drivers.h"
 #include "flow/stages.h"
 #include "flow/study.h"
 #include "kit/kit.h"
@@ -54,10 +55,10 @@ int main(int argc, char** argv) {
     auto* worker_command = app.add_subcommand("worker", "run one job of one corner (started by characterise)");
     worker_command->add_option("--corner", corner)->required();
     worker_command->add_option("--job", job)->required()->check(
-        CLI::IsMember({"reference", "pins", "capacitor", "study", "fanout"}));
+        CLI::IsMember({"reference", "pins", "capacitor", "study", "fanout", "drivers"}));
     worker_command->add_option("--cell", cell)->required();
     std::string pin;
-    worker_command->add_option("--pin", pin, "input pin of a fanout job");
+    worker_command->add_option("--pin", pin, "input pin of a fanout or drivers job");
     auto* characterise_command = app.add_subcommand("characterise", "run every job of the corners");
     characterise_command->add_option("--corner", corners)->required();
     characterise_command->add_option("-j", parallel, "workers at once");
@@ -75,6 +76,12 @@ int main(int argc, char** argv) {
     steps_command->add_option("--corner", corners, "corners, each run in parallel with the others")->required();
     steps_command->add_option("--cell", cell)->required();
     steps_command->add_option("-j", parallel, "workers at once");
+    auto* drivers_command = app.add_subcommand("drivers", "pin capacitance with every study driver (a study)");
+    drivers_command->add_option("--corner", corner)->required();
+    drivers_command->add_option("--cell", cell)->required();
+    std::vector<std::string> pins;
+    drivers_command->add_option("--pin", pins, "input pins, one per job")->required();
+    drivers_command->add_option("-j", parallel, "workers at once");
     auto* run_command = app.add_subcommand("run", "characterise, fit, validate and write every configured corner");
     run_command->add_option("-j", parallel, "workers at once");
     run_command->add_option("--corner", corners, "corners (default: every configured one)");
@@ -156,6 +163,10 @@ int main(int argc, char** argv) {
                 if (worst.ratio > 1) ++failed;
             }
             return failed ? 1 : 0;
+        }
+        if (*drivers_command) {
+            flow::drivers(config, open(config), corner, cell, pins, paths.build, parallel);
+            return 0;
         }
         if (*run_command) {
             if (corners.empty())

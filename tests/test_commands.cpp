@@ -69,7 +69,8 @@ TEST(Commands, UnknownCornerRefusedAtOnce) {
           "liberty --corner " + unknown_corner, "study --corner " + unknown_corner, "run --corner " + unknown_corner,
           "steps --corner " + unknown_corner + " --cell sky130_fd_sc_hd__inv_2",
           "characterise --corner tt_025C_1v80 --corner " + unknown_corner,
-          "worker --corner " + unknown_corner + " --job reference --cell sky130_fd_sc_hd__inv_2"})
+          "worker --corner " + unknown_corner + " --job reference --cell sky130_fd_sc_hd__inv_2",
+          "drivers --corner " + unknown_corner + " --cell sky130_fd_sc_hd__inv_2 --pin A"})
         expect_refused(build, arguments, says);
     EXPECT_FALSE(fs::exists(build));
 }
@@ -80,8 +81,17 @@ TEST(Commands, UnknownCellRefusedAtOnce) {
     const std::vector<std::string> says{"unknown cell '" + unknown_cell + "'", "sky130_fd_sc_hd__inv_2",
                                         "sky130_fd_sc_hd__xnor2_1"};
     for (const std::string& arguments : {"steps --corner tt_025C_1v80 --cell " + unknown_cell,
-                                         "worker --corner tt_025C_1v80 --job pins --cell " + unknown_cell})
+                                         "worker --corner tt_025C_1v80 --job pins --cell " + unknown_cell,
+                                         "drivers --corner tt_025C_1v80 --cell " + unknown_cell + " --pin A"})
         expect_refused(build, arguments, says);
+    EXPECT_FALSE(fs::exists(build));
+}
+
+TEST(Commands, UnknownPinRefusedAtOnce) {
+    Scratch scratch("commands_pin");
+    const auto build = scratch.path / "build";
+    expect_refused(build, "drivers --corner tt_025C_1v80 --cell sky130_fd_sc_hd__nand3_1 --pin A --pin D",
+                   {"sky130_fd_sc_hd__nand3_1 has no input pin 'D'"});
     EXPECT_FALSE(fs::exists(build));
 }
 

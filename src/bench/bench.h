@@ -124,6 +124,10 @@ PinFacts read_pin_facts(const std::filesystem::path& path);  // throws when miss
 // configured copies and with the reference driver into each spread count
 PinFacts run_pins(Worker& worker, const std::string& cell, double s_ref_ps);
 
+// Pin capacitance and the pin's own slew of one pin with every study driver, at every side
+// state and with the pins job's copy loads; writes to drivers/PIN/ of the cell's run folder
+void run_drivers(Worker& worker, const std::string& cell, const std::string& pin, double s_ref_ps);
+
 // Capacitor sweep and unseen points of every side state; reads the pins job's facts
 void run_capacitor(Worker& worker, const std::string& cell, double s_ref_ps);
 

@@ -316,6 +316,55 @@ PinFacts run_pins(Worker& worker, const std::string& cell_name, double s_ref_ps)
     return facts;
 }
 
+void run_drivers(Worker& worker, const std::string& cell_name, const std::string& pin, double s_ref_ps) {
+    const auto& config = worker.config();
+    auto pins_folder = worker.run_folder(cell_name, "pins");
+    auto facts = read_pin_facts(pins_folder / "cell.json");
+    if (std::find(facts.inputs.begin(), facts.inputs.end(), pin) == facts.inputs.end())
+        throw std::runtime_error(cell_name + " has no input pin '" + pin + "'");
+    auto written = read_records(pins_folder / "measurements.csv");
+
+    // Every study driver into the configured copies of the one pin
+    std::vector<CopyGroup> groups;
+    for (const auto& name : config.capacitance_study_drivers)
+        groups.push_back({name, worker.cell(name), config.capacitance_copies});
+    auto bench = pins_bench(worker, cell_name, {pin}, groups, s_ref_ps);
+    Sides sides{{pin, kit::side_states(facts.table, pin)}};
+
+    std::vector<Record> records;
+    for (std::size_t round = 0; round < sides[pin].size(); ++round) {
+        auto label = kit::side_state_label(sides[pin][round]);
+
+        // Take the copy load and the seeds from the pins job's reference driver at this side state
+        double copy_load = 0;
+        std::map<SearchKey, double> seeds;
+        int edges = 0;
+        for (const auto& r : written) {
+            if (r.kind != "capacitance" || r.set != "reference" || r.pin != pin || r.side != label) continue;
+            if (edges > 0 && r.load_ff != copy_load)
+                throw std::runtime_error(cell_name + " " + pin + " [" + label + "]: the pins job loaded the copies unequally");
+            copy_load = r.load_ff;
+            ++edges;
+            for (std::size_t g = 0; g < groups.size(); ++g) seeds[{g, pin, r.input_edge}] = r.value * groups[g].copies;
+        }
+        if (edges != 2 || !(copy_load > 0))
+            throw std::runtime_error(cell_name + " " + pin + " [" + label + "]: the pins job holds " +
+                                     std::to_string(edges) + " reference capacitances, not one per edge; rerun it");
+
+        auto found = search_round(worker, bench, sides, round, copy_load, seeds, true);
+        for (std::size_t g = 0; g < groups.size(); ++g)
+            for (const char* edge : {"rise", "fall"}) {
+                const auto& result = found.at({g, pin, edge});
+                double value = result.capacitor_ff / groups[g].copies;
+                records.push_back({"capacitance", groups[g].set, pin, "", label, edge, "", s_ref_ps, copy_load, value});
+                records.push_back({"slew", groups[g].set, pin, "", label, edge, "", s_ref_ps, copy_load, result.pin_slew_ps});
+                std::cout << cell_name << " " << pin << " [" << label << "] " << edge << " with " << groups[g].set
+                          << ": pin slew " << result.pin_slew_ps << " ps, capacitance " << value << " fF" << std::endl;
+            }
+    }
+    write_records(worker.run_folder(cell_name, "drivers") / pin / "measurements.csv", records);
+}
+
 void write_pin_facts(const std::filesystem::path& path, const PinFacts& facts) {
     nlohmann::json sides;
     for (const auto& pin : facts.inputs)

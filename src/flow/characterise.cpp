@@ -50,6 +50,27 @@ bool answer_from_cache(const bench::Config& config, const kit::Kit& kit, const s
 
 }  // namespace
 
+bench::JobSpec worker_job(const bench::Config& config, const kit::Kit& kit, const std::string& corner,
+                          const std::string& job, const std::string& cell, const std::string& pin,
+                          const fs::path& build, std::vector<std::string> needs, double cost) {
+    auto folder = build / "run" / corner / cell / job;
+    if (!pin.empty()) folder /= pin;
+    bench::JobSpec spec;
+    spec.label = corner + "/" + (job == "reference" ? "" : cell + "/") + job + (pin.empty() ? "" : "/" + pin);
+    spec.argv = {self_path().string(), "--config", fs::absolute(config.file).string(), "--build", build.string(),
+                 "--max-step-ps", std::to_string(config.max_step_ps), "worker", "--corner", corner,
+                 "--job", job, "--cell", cell};
+    if (!pin.empty()) spec.argv.insert(spec.argv.end(), {"--pin", pin});
+    spec.log = folder / "job.log";
+    spec.stats = folder / "stats.json";
+    spec.needs = std::move(needs);
+    spec.cost = cost;
+    spec.from_cache = [&config, &kit, corner, job, cell, pin, build, folder] {
+        return answer_from_cache(config, kit, corner, job, cell, pin, build, folder);
+    };
+    return spec;
+}
+
 void run_job(bench::Worker& worker, const std::string& job, const std::string& cell, const fs::path& build,
              const std::string& pin) {
     if (job == "reference") {
@@ -62,6 +83,7 @@ void run_job(bench::Worker& worker, const std::string& job, const std::string& c
     else if (job == "capacitor") bench::run_capacitor(worker, cell, s_ref);
     else if (job == "study") bench::run_study(worker, cell, s_ref);
     else if (job == "fanout") bench::run_fanout(worker, cell, pin, s_ref);
+    else if (job == "drivers") bench::run_drivers(worker, cell, pin, s_ref);
     else throw std::runtime_error("unknown job " + job);
 }
 
@@ -69,30 +91,10 @@ std::vector<bench::JobCost> characterise(const bench::Config& config, const kit:
                                          const std::vector<std::string>& corners,
                                          const std::vector<std::string>& cells, const fs::path& build,
                                          int parallel, bool study) {
-    auto self = self_path().string();
-    auto config_file = fs::absolute(config.file).string();
     std::vector<bench::JobSpec> jobs;
-
-    // One job per corner, cell and kind, and per pin for the fanout; its folder holds its log,
-    // stats and results
     auto add = [&](const std::string& corner, const std::string& job, const std::string& cell,
                    std::vector<std::string> needs, double cost, const std::string& pin = "") {
-        auto folder = build / "run" / corner / cell / job;
-        if (!pin.empty()) folder /= pin;
-        bench::JobSpec spec;
-        spec.label = corner + "/" + (job == "reference" ? "" : cell + "/") + job + (pin.empty() ? "" : "/" + pin);
-        spec.argv = {self,     "--config", config_file, "--build",  build.string(),
-                     "--max-step-ps", std::to_string(config.max_step_ps), "worker", "--corner", corner,
-                     "--job",  job,         "--cell",    cell};
-        if (!pin.empty()) spec.argv.insert(spec.argv.end(), {"--pin", pin});
-        spec.log = folder / "job.log";
-        spec.stats = folder / "stats.json";
-        spec.needs = std::move(needs);
-        spec.cost = cost;
-        spec.from_cache = [&config, &kit, corner, job, cell, pin, build, folder] {
-            return answer_from_cache(config, kit, corner, job, cell, pin, build, folder);
-        };
-        jobs.push_back(spec);
+        jobs.push_back(worker_job(config, kit, corner, job, cell, pin, build, std::move(needs), cost));
         return jobs.back().label;
     };
 

@@ -12,7 +12,13 @@
 
 namespace opcorner::flow {
 
-// Runs one job of one corner in this process: reference, pins, capacitor or study
+// Worker process of one job (and pin), whose folder under build/run holds its log, stats and
+// results; the job is answered in this process when the cache holds every point
+bench::JobSpec worker_job(const bench::Config& config, const kit::Kit& kit, const std::string& corner,
+                          const std::string& job, const std::string& cell, const std::string& pin,
+                          const std::filesystem::path& build, std::vector<std::string> needs, double cost);
+
+// Runs one job of one corner in this process: reference, pins, capacitor, study, fanout or drivers
 void run_job(bench::Worker& worker, const std::string& job, const std::string& cell,
              const std::filesystem::path& build, const std::string& pin = "");
 
