@@ -39,7 +39,7 @@ using SearchKey = std::tuple<std::size_t, std::string, std::string>;
 
 std::string bench_tag(std::size_t group, const std::string& pin) { return "g" + std::to_string(group) + "_" + lower(pin); }
 
-// Node of the lumped capacitor, and the rest of the search's name
+// Name of a search, which is also the node of its lumped capacitor
 std::string search_name(const SearchKey& key) {
     const auto& [group, pin, edge] = key;
     return (edge == "rise" ? "r" : "f") + bench_tag(group, pin);
@@ -77,11 +77,12 @@ PinsBench pins_bench(Worker& worker, const std::string& cell_name, const std::ve
     // Multiply the cell once per copy count: the copies share their input and load, so one
     // instance with m = copies stands for them
     std::map<int, kit::CellView> multiplied;
-    for (const auto& group : groups)
+    for (const auto& group : groups) {
+        if (group.copies < 1)
+            throw std::runtime_error(bench.cell.name + ": " + std::to_string(group.copies) + " copies in set " + group.set);
         if (group.copies > 1 && !multiplied.count(group.copies))
             multiplied.emplace(group.copies, parallel_copies(bench.cell, group.copies));
-        else if (group.copies < 1)
-            throw std::runtime_error(bench.cell.name + ": " + std::to_string(group.copies) + " copies in set " + group.set);
+    }
 
     // Pin benches
     std::string pin_benches;
