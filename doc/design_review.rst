@@ -61,7 +61,7 @@ Findings 1 to 13 come from the review of the plan that preceded design work, in 
      - inv_2 fall capacitance sits near signoff's 1.35 margin, and a half-swing charge cross-check compared two different quantities.
      - minor
      - The cross-check repeats the delay-equivalent search with inv_4. ``opcorner validate`` prints the full-swing charge ratio of every pin.
-     - ``opcorner validate`` pin lines; signoff's capacitance items; the spread at one and eight copies stands under ``project:capacitance_spread``
+     - ``opcorner validate`` pin lines, with the copy spread at one, four and eight copies; signoff's capacitance items
    * - 11
      - Saving every node of the fanout circuit needs about 230 MB over four plots.
      - minor
