@@ -48,8 +48,9 @@ Each job runs in its own worker process with its own run folder, because libngsp
 | job | per | contents | reads |
 |---|---|---|---|
 | reference | corner | inv_2 driving four copies of itself | |
-| pins | corner and cell | DC truth table, pin-capacitance benches with both drivers | s_ref |
+| pins | corner and cell | DC truth table, pin-capacitance benches with both drivers and the spread copy counts | s_ref |
 | capacitor | corner and cell | capacitor sweep and unseen points, every side state | s_ref, the pins job |
+| drivers | corner, cell and pin, from `opcorner drivers` only | pin-capacitance benches with every study driver | s_ref, the pins job |
 
 The parent runs at most `-j N` workers at once. The default is the number of CPUs that the process may run on, so a run under `taskset -c 0,1` uses two. A job starts once the jobs it reads have finished. Among the jobs that can start, those that another job reads go first and the longest next. Before a job is started, the parent tries to answer it from the cache alone, in its own process. If every point is cached, the job's results are written without a worker and without loading the models. As each job finishes, its wall time, CPU time, transients, mean time per transient, model-load time and peak memory are printed, and `opcorner characterise` and `opcorner run` end with that table and its total. "Job costs and CI time" holds the table of a whole run, the CI stage times on 2 cores and the projection for all six cells.
 
@@ -67,11 +68,11 @@ Deck templates are in `decks/`. Each deck loads only the kit devices that its ce
 |---|---|---|
 | reference | inv_2 driving four copies of itself, three fixed-point iterations from 20 ps x 1.80 V / VDD | s_ref, the mean output slew, and the last step as its residual |
 | pins | one copy at every input vector, by operating points | function, timing sense, side states |
-| pins | inv_2 (and inv_4) at s_ref driving four copies of the pin, secant search for the lumped capacitor with the same 50% delay, every side state | rise and fall pin capacitance, Cin_cell |
+| pins | inv_2 (and inv_4) at s_ref driving four copies of the pin, and inv_2 driving one and eight copies, secant search for the lumped capacitor with the same 50% delay, every side state | rise and fall pin capacitance, Cin_cell, the capacitance at one and eight copies |
 | capacitor | every side state of every pin driving lumped loads h x Cin_cell at every grid slew, and the midpoints between | delay and output slew, full-swing charge at s_ref |
 | fanout, one job per pin | the slowest side state of each output edge (from the capacitor sweep at s_ref and h = 4) driving k copies of the cell through the same pin, k = 1, 2, 3, 4, 6 and 8 (and 5 for inv_2 and nand3_1) in one transient, at s_ref x {1/8, 1/4, 1/2, 1, 2, 4} | delay and output slew for every k; the ring slew of inv_2 and nand3_1 |
 
-The four copies in the pin bench each drive four times the cell's own input capacitance, found by a first search with open outputs. A copy with an open output switches so early that its Miller charge made the inv_2 rise value depend on the driver. The full-swing charge of every pin, from the sweep at s_ref, is printed beside the written value as the margin to signoff's factor of 1.35. The pin benches settle within 1 ns: with 2.5 ns no pin capacitance at any corner moved by more than 0.07%, and the pins job took half the time.
+The four copies in the pin bench each drive four times the cell's own input capacitance, found by a first search with open outputs. A copy with an open output switches so early that its Miller charge made the inv_2 rise value depend on the driver. As in the fanout bench, the copies are one instance whose devices carry m = 4, loaded with four times the copy load. Against four separate copies, each with its own load, this moved the inv_2 A capacitance by at most 3.7e-5 of its value at tt_025C_1v80, and the nand3_1 A capacitance by at most 1.1e-5 with inv_2 as driver and 1.5e-4 with inv_4. The same transient holds inv_2 driving one copy and eight copies (`spread_copies` in `config/opcorner.toml`, an instance with m = 8), each copy with the same copy load. The copy load is the mean of the inv_2 and inv_4 searches alone, so these benches do not change it. Their results are written with the sets `copies_1` and `copies_8`. The full-swing charge of every pin, from the sweep at s_ref, is printed beside the written value as the margin to signoff's factor of 1.35. The pin benches settle within 1 ns: with 2.5 ns no pin capacitance at any corner moved by more than 0.07%, and the pins job took half the time.
 
 In the fanout bench the copies' other inputs sit at the same side state, so they switch, and each copy's output carries four times Cin_cell. The k copies of one bench share their input and see equal loads, so they are simulated as one instance of the cell whose devices carry m = k, loaded with k times the copy load. A unit test compares that instance with six separate copies for inv_2 and nand3_1 and finds the delays equal to 1 ppm, and a whole fanout run with separate copies moved no delay or slew by more than 0.11 ps (88% of the step check's bound). The ring slew is found inside the fanout job, because the model that would predict it is fitted from the same job: the cell at k = 1 is driven at its own mean output slew for four iterations from s_ref, and the last step must be within the s_ref search's limits. The fanout transients settle for 35 s_ref like the sweeps. At 18 s_ref the mux2i_1 S output at k = 8 and 4 s_ref still sat at 1.25 V of 1.40 V at tt_025C_1v40 when the falling edge came.
 
@@ -104,7 +105,7 @@ Each Liberty table entry is the model at the grid point, taken from the slowest 
 | g and p | the same weighted least-squares line through all six k at s_ref | 0.05 | the pin and edge from the model file |
 | tau (5 g + p) | the k = 5 run of inv_2 and of each nand3_1 pin at s_ref, each output edge | 5% or 2 ps | the pin and edge from the model file |
 
-validate also prints, for every pin and edge, the spread of the pin capacitance over its side states and the written capacitance over the full-swing charge. signoff compares the two within a factor of 1.35, so the ratio must lie between 0.741 and 1.35, and a pin outside that range is marked.
+validate also prints, for every pin and edge, the spread of the pin capacitance over its side states, the written capacitance over the full-swing charge, and the capacitance per copy at one, four and eight copies at the written side state with the copy spread (C1 - C8) / C4. The copy spread goes into `build/validate/C.json` and is never a miss. signoff compares the two within a factor of 1.35, so the ratio must lie between 0.741 and 1.35, and a pin outside that range is marked.
 
 A cell that misses is left out of the library and is printed with its measured error. A logical-effort pin and edge that misses is marked left out in the model file and never touches the library. validate exits nonzero when a miss is not listed in `signoff/pending` under `opcorner:liberty:CELL/CORNER/present` or `model:CELL/CORNER/PIN/EDGE`, or when a listed row no longer misses. The tool never writes that file.
 
@@ -214,6 +215,64 @@ Each entry gives the written value in fF (inv_2 as the driver, side state of the
 
 
 mux2i_1 S misses the cross-check at tt_025C_1v80 by 0.113 fF against a bound of 0.112 fF, and comes within 0.5 and 0.8 of it at the other corners. xnor2_1 B is the only pin whose capacitance changes much with its side state (16 to 22%), and the value at its slowest arc is the one written.
+
+### Copy spread
+
+A lumped pin capacitance holds only for the load it was found with. The pins job therefore also searches with inv_2 into one copy and into eight copies of the pin, each copy with the same copy load, and validate reports the copy spread (C1 - C8) / C4 at the side state that is written. The figures below come from `opcorner characterise --corner tt_025C_1v80 -j 2` and `opcorner validate --corner tt_025C_1v80` at commit 42a2d65 on two cores. Each entry gives the capacitance per copy in fF at one, four and eight copies.
+
+| pin | side state | rise | rise spread | fall | fall spread |
+|---|---|---|---|---|---|
+| inv_2 A | - | 3.757, 3.812, 3.871 | -3.0% | 3.240, 3.254, 3.264 | -0.7% |
+| nand3_1 A | B=1 C=1 | 1.839, 1.853, 1.869 | -1.6% | 1.569, 1.582, 1.590 | -1.3% |
+| nand3_1 B | A=1 C=1 | 1.821, 1.843, 1.879 | -3.1% | 1.587, 1.601, 1.608 | -1.3% |
+| nand3_1 C | A=1 B=1 | 1.848, 1.870, 1.910 | -3.3% | 1.617, 1.624, 1.628 | -0.7% |
+| nor2_2 A | B=0 | 3.733, 3.801, 3.850 | -3.1% | 3.210, 3.221, 3.229 | -0.6% |
+| nor2_2 B | A=0 | 3.639, 3.745, 3.834 | -5.2% | 3.171, 3.199, 3.218 | -1.5% |
+| a22oi_1 A1 | A2=1 B1=1 B2=0 | 1.838, 1.860, 1.878 | -2.2% | 1.588, 1.598, 1.604 | -1.0% |
+| a22oi_1 A2 | A1=1 B1=1 B2=0 | 1.829, 1.866, 1.915 | -4.6% | 1.610, 1.617, 1.620 | -0.6% |
+| a22oi_1 B1 | A1=1 A2=0 B2=1 | 1.784, 1.814, 1.845 | -3.4% | 1.558, 1.574, 1.584 | -1.6% |
+| a22oi_1 B2 | A1=1 A2=0 B1=1 | 1.791, 1.829, 1.885 | -5.1% | 1.585, 1.597, 1.604 | -1.2% |
+| mux2i_1 A0 | A1=1 S=0 | 1.796, 1.825, 1.854 | -3.1% | 1.558, 1.575, 1.585 | -1.7% |
+| mux2i_1 A1 | A0=1 S=1 | 1.796, 1.826, 1.854 | -3.1% | 1.558, 1.574, 1.584 | -1.7% |
+| mux2i_1 S | A0=1 A1=0 | 3.556, 3.725, 3.845 | -7.8% | 3.184, 3.213, 3.232 | -1.5% |
+| xnor2_1 A | B=0 | 3.701, 3.790, 3.856 | -4.1% | 3.223, 3.248, 3.266 | -1.3% |
+| xnor2_1 B | A=0 | 3.540, 3.639, 3.702 | -4.5% | 2.686, 2.711, 2.727 | -1.5% |
+
+Every copy spread is negative: the capacitance per copy grows with the number of copies, because more copies slow the pin's edge, and it grows in the same way with a weaker driver (see the driver study below). The rise spreads are the larger, up to 7.8% for mux2i_1 S. The written value at four copies lies between the other two for every pin and edge.
+
+The inv_2 A figures were checked by hand with `tests/cases/copy_spread/run.sh`, which runs its own ngspice deck with the `ngspice` command. The deck drives one, four and eight separate copies (not an instance with m = k) from inv_2 at the s_ref and copy load of the run above, and next to each drives two lumped capacitors per edge that bracket the searched value by 0.05 fF per copy. It runs one transient with a 0.5 ps maximum step, takes the 50% delays with `.meas`, and interpolates the capacitance linearly between the two brackets.
+
+| copies | rise, search (fF) | rise, by hand (fF) | fall, search (fF) | fall, by hand (fF) |
+|---|---|---|---|---|
+| 1 | 3.7575 | 3.7555 | 3.2400 | 3.2384 |
+| 4 | 3.8125 | 3.8124 | 3.2541 | 3.2534 |
+| 8 | 3.8712 | 3.8709 | 3.2636 | 3.2636 |
+| copy spread | -2.98% | -3.03% | -0.73% | -0.78% |
+
+The largest difference, 0.0020 fF at one copy, is 0.009 ps of the driver's delay (4.5 ps per fF into one copy), well within the 0.05 ps that a search must reach.
+
+### Driver study
+
+`opcorner drivers --corner C --cell CELL --pin P [--pin Q] [-j N]` repeats the pins job's search for the named pins with every driver in `study_drivers` (inv_1, inv_2, inv_4 and inv_8), each into four copies, at every side state and for both edges. The copies carry the copy load that the pins job found for the side state, and the searches start from the pins job's inv_2 values, so the command first runs the corner's reference job and the cell's pins job, from the cache where it can. The 20-80% slew of the pin node itself is measured in the same transient. Each pin is one job, which writes `build/run/C/CELL/drivers/PIN/measurements.csv` (a capacitance and a slew record per driver, side state and edge), and the command prints the table. The study is not part of `opcorner run` or CI.
+
+The table below was printed by `opcorner drivers --corner tt_025C_1v80 -j 2` for mux2i_1 S and for xnor2_1 A and B, with the input ramp of commit 42a2d65. Each entry gives the pin's own slew, the capacitance and its difference against inv_2. Every inv_2 value is within 2e-4 of the pins job's value, and every inv_4 value within 4e-4 of the pins job's second-driver value.
+
+| pin | side state | edge | inv_1 | inv_2 | inv_4 | inv_8 |
+|---|---|---|---|---|---|---|
+| mux2i_1 S | A0=1 A1=0 | rise | 177.3 ps, 3.846 fF, +3.2% | 92.3 ps, 3.725 fF | 48.8 ps, 3.612 fF, -3.0% | 31.6 ps, 3.556 fF, -4.5% |
+| mux2i_1 S | A0=1 A1=0 | fall | 66.3 ps, 3.232 fF, +0.6% | 38.9 ps, 3.213 fF | 27.8 ps, 3.198 fF, -0.5% | 20.9 ps, 3.183 fF, -0.9% |
+| mux2i_1 S | A0=0 A1=1 | rise | 184.2 ps, 3.966 fF, +3.5% | 95.5 ps, 3.833 fF | 50.6 ps, 3.714 fF, -3.1% | 32.4 ps, 3.657 fF, -4.6% |
+| mux2i_1 S | A0=0 A1=1 | fall | 66.4 ps, 3.241 fF, +0.5% | 39.3 ps, 3.225 fF | 28.0 ps, 3.214 fF, -0.4% | 21.1 ps, 3.202 fF, -0.7% |
+| xnor2_1 A | B=0 | rise | 163.6 ps, 3.856 fF, +1.7% | 84.6 ps, 3.790 fF | 47.5 ps, 3.734 fF, -1.5% | 31.6 ps, 3.700 fF, -2.4% |
+| xnor2_1 A | B=0 | fall | 66.1 ps, 3.266 fF, +0.5% | 39.5 ps, 3.248 fF | 28.2 ps, 3.235 fF, -0.4% | 21.2 ps, 3.221 fF, -0.8% |
+| xnor2_1 A | B=1 | rise | 175.5 ps, 3.873 fF, +2.5% | 87.2 ps, 3.778 fF | 48.2 ps, 3.683 fF, -2.5% | 31.8 ps, 3.634 fF, -3.8% |
+| xnor2_1 A | B=1 | fall | 66.2 ps, 3.247 fF, +0.4% | 39.2 ps, 3.235 fF | 27.9 ps, 3.226 fF, -0.3% | 21.1 ps, 3.217 fF, -0.5% |
+| xnor2_1 B | A=0 | rise | 148.5 ps, 3.703 fF, +1.8% | 77.2 ps, 3.639 fF | 44.1 ps, 3.574 fF, -1.8% | 30.0 ps, 3.538 fF, -2.8% |
+| xnor2_1 B | A=0 | fall | 58.1 ps, 2.727 fF, +0.6% | 36.5 ps, 2.710 fF | 26.6 ps, 2.696 fF, -0.5% | 20.2 ps, 2.684 fF, -1.0% |
+| xnor2_1 B | A=1 | rise | 159.2 ps, 3.056 fF, +2.4% | 76.5 ps, 2.986 fF | 43.0 ps, 2.930 fF, -1.9% | 29.7 ps, 2.904 fF, -2.8% |
+| xnor2_1 B | A=1 | fall | 66.5 ps, 3.215 fF, +0.7% | 39.3 ps, 3.192 fF | 28.0 ps, 3.172 fF, -0.6% | 21.1 ps, 3.155 fF, -1.2% |
+
+The capacitance falls with a stronger driver and a faster pin edge at every side state and edge. Between inv_1 and inv_8 the rise values of mux2i_1 S move by 8%, and the fall values of every pin by under 2%.
 
 ### Basis study
 

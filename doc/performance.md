@@ -129,15 +129,32 @@ The fanout sweep runs one job per corner, cell and pin, 45 jobs in all, after th
 
 In the 2-core CI run above the 45 fanout jobs took 653 CPU-seconds. All six fanout slews are kept, because the whole run ends in 43 minutes on 2 cores. With separate copies and the whole model section, the fanout jobs took 3,859 CPU-seconds, which is about 32 minutes of wall time on 2 cores on their own, and the run would have passed 60 minutes.
 
+## Pins jobs
+
+Each pin bench drives its copies as one instance whose devices carry m = k, and since the copy spread was added the same transient also holds inv_2 into one copy and into eight copies. The table compares the pins jobs at tt_025C_1v80 before and after. The first column was measured with `/usr/bin/time -v opcorner worker --job pins` on one pinned core, built from commit f24fa29 (four separate copies per driver, no spread benches). The second was measured the same way at commit e55cb65 (one instance with m = 4, no spread benches), for two cells only. The last columns come from the cost table of `opcorner characterise --corner tt_025C_1v80 -j 2` on two pinned cores at commit 42a2d65.
+
+| cell | f24fa29 CPU (s) | f24fa29 peak (MB) | e55cb65 CPU (s) | e55cb65 peak (MB) | 42a2d65 CPU (s) | 42a2d65 peak (MB) | 42a2d65 transients |
+|---|---|---|---|---|---|---|---|
+| inv_2 | 7.0 | 72 | 4.5 | 57 | 9.1 | 77 | 11 |
+| nand3_1 | 25.7 | 191 | 12.9 | 122 | 35.3 | 192 | 9 |
+| nor2_2 | 20.8 | 159 | | | 24.8 | 149 | 10 |
+| a22oi_1 | 151.3 | 289 | | | 168.9 | 268 | 25 |
+| mux2i_1 | 109.6 | 256 | | | 96.2 | 225 | 18 |
+| xnor2_1 | 53.1 | 181 | | | 49.2 | 161 | 19 |
+| total | 367.5 | 289 | | | 383.5 | 268 | 92 |
+
+The instance with m = 4 halves the cost of a pins job on its own. The benches at one and eight copies take that back, so the six pins jobs cost 4% more CPU than before the change and the largest peak fell from 289 to 268 MB. a22oi_1 is still above the design's 250 MB per worker. The whole characterisation of tt_025C_1v80 took 1,478 CPU-seconds and 12.8 minutes of wall time on the two cores.
+
 ## Changes made for cost
 
-Four changes cut the cost without dropping a point, a side state or a check, and the step check holds at every corner after all four. The step check now also compares the inv_2 fanout runs.
+Five changes cut the cost without dropping a point, a side state or a check. The step check holds at every corner after the first four, and it now also compares the inv_2 fanout runs. After the fifth, `opcorner steps --corner tt_025C_1v80 --cell sky130_fd_sc_hd__inv_2` moved no inv_2 delay or slew by more than 35.3% of its bound.
 
 | change | effect | evidence |
 |---|---|---|
 | pin benches settle 1 ns instead of 2.5 ns | pins transients about half as long | no pin capacitance at any corner moved by more than 0.07% against 2.5 ns |
 | maximum step 6 ps instead of 4 ps, after crossings were taken on a parabola | sweep transients about 40% shorter | halving the step moves inv_2 by at most 74% of the bound (tt_025C_1v40), and nand3_1 at tt_025C_1v40 by 65% |
 | each deck loads the kit devices of its cells, not the whole model section | model load about 0.5 s instead of 7 to 16 s per job, and sweep transients 13% to 29% shorter on 8 busy cores | the three libraries written this way are byte-equal to those written with the whole section, and a unit test finds equal inv_2 delays with both |
+| the four copies of a pin bench are one instance whose devices carry m = 4 | pins jobs about half as costly (inv_2 7.0 to 4.5 CPU-seconds, nand3_1 25.7 to 12.9) | no inv_2 A capacitance moved by more than 3.7e-5 of its value at tt_025C_1v80 |
 | the k copies of a fanout bench are one instance whose devices carry m = k | fanout transients about 2.5 times shorter | a unit test finds inv_2 and nand3_1 delays into six copies equal to 1 ppm, and a whole fanout run with separate copies moved no value by more than 0.11 ps (88% of the step check's bound) |
 
 The sweeps settle for 35 s_ref (2.5 ns at tt_025C_1v80, 3.9 ns at tt_025C_1v40), which costs the slow corner more. A shorter sweep settle time was tried at tt_025C_1v80 and rejected: at 0.8 ns, the written nand3_1 C rise delay at the fastest input into the largest load moved by 2.9 ps (1.2%), because the output had not settled before the next edge. Doubling the settle time from 2.5 to 5 ns at the two new corners moved no delay or slew of inv_2 or nand3_1 by 0.1% of the step bound.
