@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 13 come from the review of the plan that preceded design work, in which each fault was shown with a concrete failing case. Findings 14 to 17, 19 and 20 were found while building the first cells, finding 18 is a case of the second review of the plan, findings 21 to 23 were found while adding the two new corners, and findings 24 to 26 while adding the four remaining cells. Findings 2.1 to 2.8 come from the second review round, which looked for budget and limit failures in the design as changed for the two new corners (tt_025C_1v40 and tt_125C_1v80), with its separate pins job and recounted CI budget. The column "covered by" names the test or run that shows the fix, or the pending row under which the part is still to be built.
+Findings 1 to 13 come from the review of the plan that preceded design work, in which each fault was shown with a concrete failing case. Findings 14 to 17, 19 and 20 were found while building the first cells, finding 18 is a case of the second review of the plan, findings 21 to 23 were found while adding the two new corners, findings 24 to 26 while adding the four remaining cells, and findings 27 to 30 while adding the fanout sweep and the checks of every command. Findings 2.1 to 2.8 come from the second review round, which looked for budget and limit failures in the design as changed for the two new corners (tt_025C_1v40 and tt_125C_1v80), with its separate pins job and recounted CI budget. Findings 3.7 to 3.11 come from the third review round, on the input edges and the logical-effort model, and findings 31 to 33 were found while the driver waveform was put into every bench. The column "covered by" names the test or run that shows the fix, or the pending row under which the part is still to be built.
 
 .. list-table::
    :header-rows: 1
@@ -227,3 +227,18 @@ Findings 1 to 13 come from the review of the plan that preceded design work, in 
      - not a fault as stated
      - The check measures how much a pin's capacitance depends on its edge rate at about twice the rate. inv_2 A stays within it at every corner (see "Pin capacitance" in the user guide).
      - the pin check of ``opcorner validate`` in CI
+   * - 31
+     - With the driver waveform, each step of the s_ref fixed point closed only about three quarters of its gap. From 20 ps, three iterations ended 2.8 ps short of the fixed point at tt_025C_1v80 (69.4, 80.1 and 82.9 ps), and the reference job stopped on its convergence check.
+     - serious
+     - The fixed point starts at 80 ps x 1.80 V / VDD and takes five iterations. The last step was 0.016 ps at tt_025C_1v80 and 0.057 ps at tt_025C_1v40.
+     - the reference job's convergence check at every corner in CI
+   * - 32
+     - The ring slew of inv_2, started from s_ref, closed about four fifths of its gap per step with the driver waveform, and four iterations left a step of 0.46 ps at 19.9 ps, over the 0.2 ps that the fixed point allows.
+     - serious
+     - The ring fixed point takes six iterations.
+     - the fanout jobs of inv_2 and nand3_1 at every corner in CI
+   * - 33
+     - With the driver waveform s_ref grew by 17% (71.9 to 84.0 ps at tt_025C_1v80), so every settle time of 35 s_ref grew with it, and a nand3_1 sweep transient took 27% longer than before (58.7 against 74.6 CPU-seconds for the job on one core). The shape itself cost 2% against straight edges at the same s_ref. The 2-core CI run was estimated near its 60-minute budget.
+     - serious
+     - The sweeps and fanout benches settle for 30 s_ref, which keeps 2.5 ns at tt_025C_1v80 as 35 s_ref did before. Against 35 s_ref no figure of the nand3_1 sweep moved by more than 0.022 ps, and the job took 7% less time.
+     - the rail check of every point in CI; the 2-core CI stage times in "Job costs and CI time"

@@ -77,6 +77,26 @@ grep -q "l=300000u" "$work/b/tests/fixtures/nor2_2_long_pmos.spice"
     > tests/faults/nor2_pmos_length.patch
 echo "wrote tests/faults/nor2_pmos_length.patch"
 
+# Move the configured driver waveform's 0.9 point later by 0.05 of the 20-80% time
+mkdir -p "$work/c/config"
+cp config/opcorner.toml "$work/c/config/opcorner.toml"
+WORK=$work python3 - <<'EOF'
+import os, re
+p = os.environ['WORK'] + '/c/config/opcorner.toml'
+s = open(p).read()
+section = s.index('[driver]')
+match = re.search(r'\ntimes = \[(.*?)\]\n', s[section:])
+times = [float(t) for t in match.group(1).split(',')]
+times[10] = round(times[10] + 0.05, 5)
+line = '# Deliberate test bug: the 0.9 point of the driver waveform lies 0.05 late\ntimes = [' + ', '.join(f'{t:g}' for t in times) + ']'
+start, end = section + match.start() + 1, section + match.end() - 1
+open(p, 'w').write(s[:start] + line + s[end:])
+EOF
+{ printf 'Deliberate test bug: the configured driver waveform reaches 90%% of the swing 0.05 of its\n20-80%% time later than the edge that the reference job measures, so the shape is stale. The\nreference job at tt_025C_1v80 must fail on the move of the waveform.\nWritten by tests/faults/make_patches.sh.\n\n'
+  (cd "$work" && diff -u a/config/opcorner.toml c/config/opcorner.toml | sed 's|^+++ c/|+++ b/|' || true); } \
+    > tests/faults/driver_shape_stale.patch
+echo "wrote tests/faults/driver_shape_stale.patch"
+
 # Check that every patch applies
 for patch in tests/faults/*.patch; do patch -p1 --dry-run --quiet < "$patch"; done
 echo "every patch applies"

@@ -4,14 +4,20 @@
 .temp 25
 .options reltol=1e-5 abstol=1e-14 vntol=1e-7 trtol=1
 
-* s_ref and the copy load of the pins job at tt_025C_1v80; ramps whose 20-80% time is s_ref
-.param sref=71.9147908783p load=14.1204171063f ramp={sref/0.6} settle=1000p
+* s_ref and the copy load of the pins job at tt_025C_1v80; edges of the configured driver
+* waveform (signoff's [models] waveform) whose 20-80% time is s_ref, held 1 ns apart
+.param sref=83.9521351519p load=14.3457285975f
 vvpwr vpwr 0 1.8
 vvgnd vgnd 0 0
-vdrive drive vgnd pulse(0 1.8 50p {ramp} {ramp} {settle+ramp} 10n)
+vdrive drive vgnd pwl(0 0 50.0000p 0.0000 53.2406p 0.0360 58.1014p 0.0900 65.3548p 0.1800 78.3725p
++ 0.3600 90.5967p 0.5400 102.9117p 0.7200 115.8101p 0.9000 129.8116p 1.0800 144.6896p 1.2600
++ 162.3280p 1.4400 196.1187p 1.6200 224.8387p 1.7100 263.7589p 1.7640 289.7085p 1.8000 1529.4171p
++ 1.8000 1532.6576p 1.7640 1537.5184p 1.7100 1544.7719p 1.6200 1557.7895p 1.4400 1570.0138p 1.2600
++ 1582.3287p 1.0800 1595.2271p 0.9000 1609.2287p 0.7200 1624.1067p 0.5400 1641.7450p 0.3600
++ 1675.5358p 0.1800 1704.2558p 0.0900 1743.1760p 0.0360 1769.1256p 0.0000)
 
 * 1 copy, each loaded, and per edge two lumped capacitors of 1 times the bracket
-.param r1lo=3.7f r1hi=3.8f f1lo=3.2f f1hi=3.3f
+.param r1lo=3.75f r1hi=3.8f f1lo=3.2f f1hi=3.3f
 xd1 drive vgnd vgnd vpwr vpwr p1 sky130_fd_sc_hd__inv_2
 xc1_1 p1 vgnd vgnd vpwr vpwr q1_1 sky130_fd_sc_hd__inv_2
 cq1_1 q1_1 vgnd {load}
@@ -25,7 +31,7 @@ xl1fhi drive vgnd vgnd vpwr vpwr l1fhi sky130_fd_sc_hd__inv_2
 cl1fhi l1fhi vgnd {1*f1hi}
 
 * 4 copies, each loaded, and per edge two lumped capacitors of 4 times the bracket
-.param r4lo=3.75f r4hi=3.85f f4lo=3.2f f4hi=3.3f
+.param r4lo=3.8f r4hi=3.85f f4lo=3.2f f4hi=3.3f
 xd4 drive vgnd vgnd vpwr vpwr p4 sky130_fd_sc_hd__inv_2
 xc4_1 p4 vgnd vgnd vpwr vpwr q4_1 sky130_fd_sc_hd__inv_2
 cq4_1 q4_1 vgnd {load}
@@ -45,7 +51,7 @@ xl4fhi drive vgnd vgnd vpwr vpwr l4fhi sky130_fd_sc_hd__inv_2
 cl4fhi l4fhi vgnd {4*f4hi}
 
 * 8 copies, each loaded, and per edge two lumped capacitors of 8 times the bracket
-.param r8lo=3.8f r8hi=3.9f f8lo=3.2f f8hi=3.3f
+.param r8lo=3.85f r8hi=3.9f f8lo=3.25f f8hi=3.3f
 xd8 drive vgnd vgnd vpwr vpwr p8 sky130_fd_sc_hd__inv_2
 xc8_1 p8 vgnd vgnd vpwr vpwr q8_1 sky130_fd_sc_hd__inv_2
 cq8_1 q8_1 vgnd {load}
@@ -72,7 +78,7 @@ cl8flo l8flo vgnd {8*f8lo}
 xl8fhi drive vgnd vgnd vpwr vpwr l8fhi sky130_fd_sc_hd__inv_2
 cl8fhi l8fhi vgnd {8*f8hi}
 
-.tran 0.5p 2540p 0 0.5p
+.tran 0.5p 2800p 0 0.5p
 
 * 50% delays from the driver's input; the pin rises while the input falls
 .meas tran d1r trig v(drive) val=0.9 fall=1 targ v(p1) val=0.9 rise=1

@@ -62,7 +62,7 @@ Crossings are found on the parabola through the two samples around the threshold
 
 ## Benches
 
-Deck templates are in `decks/`. Each deck loads only the kit devices that its cells use: the worker takes the corner's `.lib` section of the kit's combined model library and keeps every `.param`, `.option` and `.func` statement in the order ngspice reads them, with the subcircuits of those devices alone (`sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt` for the six cells). The whole section takes about 11 s to parse and this part under 0.5 s, and the libraries written with it are byte-equal to those written with the whole section. A unit test simulates inv_2 into four copies with both and requires equal delays. Each edge is followed by a settle time before the opposite edge: 35 s_ref in the sweeps (2.9 ns at tt_025C_1v80 and 4.4 ns at tt_025C_1v40), 2.5 ns in the reference bench and 1 ns in the pin benches. The sweep's settle time follows s_ref, because with 2.5 ns at 1.40 V the output of mux2i_1 (S into h = 16) still sat at 92% of its rail when the next edge came, and the rail check stopped the run.
+Deck templates are in `decks/`. Each deck loads only the kit devices that its cells use: the worker takes the corner's `.lib` section of the kit's combined model library and keeps every `.param`, `.option` and `.func` statement in the order ngspice reads them, with the subcircuits of those devices alone (`sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8_hvt` for the six cells). The whole section takes about 11 s to parse and this part under 0.5 s, and the libraries written with it are byte-equal to those written with the whole section. A unit test simulates inv_2 into four copies with both and requires equal delays. Each edge is followed by a settle time before the opposite edge: 30 s_ref in the sweeps (2.5 ns at tt_025C_1v80 and 3.8 ns at tt_025C_1v40), 2.5 ns in the reference bench and 1 ns in the pin benches. The sweep's settle time follows s_ref, because with 2.5 ns at 1.40 V the output of mux2i_1 (S into h = 16) still sat at 92% of its rail when the next edge came, and the rail check stopped the run. With the driver waveform s_ref grew by 17%, so the settle time went from 35 to 30 s_ref, which keeps it at 2.5 ns at tt_025C_1v80. Against 35 s_ref no figure of the nand3_1 sweep there moved by more than 0.022 ps, and each transient took 7% less time.
 
 | job | bench | result |
 |---|---|---|
@@ -88,7 +88,7 @@ The points are measured by the reference job. It drives a chain of six inv_2 fro
 
 The four copies in the pin bench each drive four times the cell's own input capacitance, found by a first search with open outputs. A copy with an open output switches so early that its Miller charge made the inv_2 rise value depend on the driver. As in the fanout bench, the copies are one instance whose devices carry m = 4, loaded with four times the copy load. Against four separate copies, each with its own load, this moved the inv_2 A capacitance by at most 3.7e-5 of its value at tt_025C_1v80, and the nand3_1 A capacitance by at most 1.1e-5 with inv_2 as driver and 1.5e-4 with inv_4. The same transient holds inv_2 driving one copy and eight copies (`spread_copies` in `config/opcorner.toml`, an instance with m = 8), each copy with the same copy load. The copy load is the mean of the inv_2 and inv_4 searches alone, so these benches do not change it. Their results are written with the sets `copies_1` and `copies_8`. The full-swing charge of every pin, from the sweep at s_ref, is printed beside the written value as the margin to signoff's factor of 1.35. The pin benches settle within 1 ns: with 2.5 ns no pin capacitance at any corner moved by more than 0.07%, and the pins job took half the time.
 
-In the fanout bench the copies' other inputs sit at the same side state, so they switch, and each copy's output carries four times Cin_cell. The k copies of one bench share their input and see equal loads, so they are simulated as one instance of the cell whose devices carry m = k, loaded with k times the copy load. A unit test compares that instance with six separate copies for inv_2 and nand3_1 and finds the delays equal to 1 ppm, and a whole fanout run with separate copies moved no delay or slew by more than 0.11 ps (88% of the step check's bound). The ring slew is found inside the fanout job, because the model that would predict it is fitted from the same job: the cell at k = 1 is driven at its own mean output slew for six iterations from s_ref, and the last step must be within the s_ref search's limits. The fanout transients settle for 35 s_ref like the sweeps. At 18 s_ref the mux2i_1 S output at k = 8 and 4 s_ref still sat at 1.25 V of 1.40 V at tt_025C_1v40 when the falling edge came.
+In the fanout bench the copies' other inputs sit at the same side state, so they switch, and each copy's output carries four times Cin_cell. The k copies of one bench share their input and see equal loads, so they are simulated as one instance of the cell whose devices carry m = k, loaded with k times the copy load. A unit test compares that instance with six separate copies for inv_2 and nand3_1 and finds the delays equal to 1 ppm, and a whole fanout run with separate copies moved no delay or slew by more than 0.11 ps (88% of the step check's bound). The ring slew is found inside the fanout job, because the model that would predict it is fitted from the same job: the cell at k = 1 is driven at its own mean output slew for six iterations from s_ref, and the last step must be within the s_ref search's limits. The fanout transients settle for 30 s_ref like the sweeps. At 18 s_ref the mux2i_1 S output at k = 8 and 4 s_ref still sat at 1.25 V of 1.40 V at tt_025C_1v40 when the falling edge came.
 
 The slew grid is s_ref x {1/8, 1/4, 1/2, 1, sqrt 2, 2, 4, 4 sqrt 2, 8}. The point 4 sqrt 2 splits the top interval because bilinear interpolation of the measured inv_2 rise delay between 4 and 8 s_ref reached 95% of the bound. The point sqrt 2 splits the interval above s_ref, where the output slew turns from following the load to following the input slew. Without it the written rise_transition tables at tt_025C_1v40 missed by up to 5.9% (nand3_1 B at 1.41 s_ref and the smallest unseen load), and at tt_025C_1v80 they came within 0.95 of the bound. The load grid is h x Cin_cell with h in {1/4, 1/2, 1, 2, 4, 8, 16}, where Cin_cell is the mean delay-equivalent capacitance over the cell's pins and side states. The unseen points are the geometric midpoints between adjacent grid slews and loads, which the fit never uses.
 
@@ -134,28 +134,29 @@ Each planted fault is a patch that signoff applies to a copy of the project. Its
 | positive_unate on nand3_1 | `tests/faults/nand3_positive_unate.patch` | `opcorner liberty --corner tt_025C_1v80` | signoff liberty, nand3_1 senses |
 | capacitance written in pF as fF | `tests/faults/capacitance_pf_as_ff.patch` | `opcorner liberty --corner tt_025C_1v80` | signoff arcs, inv_2 capacitance |
 | rise and fall g of nor2_2 swapped in the fit | `tests/faults/nor2_g_swapped.patch` | `opcorner fit --corner tt_025C_1v80`, then `opcorner validate` | validate, the nor2_2 A rise model |
+| the configured driver waveform's 0.9 point 0.05 late | `tests/faults/driver_shape_stale.patch` | the reference job of tt_025C_1v80 | the reference job, on the waveform's move |
 
 ## Results
 
-These figures come from `bash .ci/run`, pinned to six cores, on a fresh clone of commit 0cb2c2e with an empty HOME and an empty cache. The committed libraries are equal to the ones that run wrote, and the CI log shows every figure afresh on each run.
+These figures come from `opcorner run -j 8` on the tree of the commit that put the driver waveform into every bench, with an empty cache, and from `signoff run signoff/opcorner.toml` on its libraries, which are the committed ones. The CI log shows every figure afresh on each run.
 
 | figure | tt_025C_1v80 | tt_025C_1v40 | tt_125C_1v80 |
 |---|---|---|---|
-| s_ref (ps) | 71.91 | 110.20 | 77.52 |
-| residual (ps) | 0.296 | 0.208 | 0.509 |
-| slew grid (ps) | 9.0 to 575.3 | 13.8 to 881.6 | 9.7 to 620.1 |
-| load grid inv_2 (fF) | 0.883 to 56.5 | 0.816 to 52.2 | 0.917 to 58.7 |
-| load grid nand3_1 (fF) | 0.432 to 27.7 | 0.402 to 25.7 | 0.449 to 28.7 |
-| load grid nor2_2 (fF) | 0.873 to 55.9 | 0.812 to 52.0 | 0.903 to 57.8 |
-| load grid a22oi_1 (fF) | 0.431 to 27.6 | 0.402 to 25.8 | 0.446 to 28.5 |
-| load grid mux2i_1 (fF) | 0.575 to 36.8 | 0.533 to 34.1 | 0.596 to 38.1 |
-| load grid xnor2_1 (fF) | 0.831 to 53.2 | 0.768 to 49.2 | 0.865 to 55.4 |
+| s_ref (ps) | 83.95 | 126.82 | 91.41 |
+| residual (ps) | 0.016 | 0.057 | 0.042 |
+| slew grid (ps) | 10.5 to 671.6 | 15.9 to 1014.5 | 11.4 to 731.2 |
+| load grid a22oi_1 (fF) | 0.433 to 27.7 | 0.404 to 25.8 | 0.449 to 28.7 |
+| load grid inv_2 (fF) | 0.886 to 56.7 | 0.817 to 52.3 | 0.920 to 58.9 |
+| load grid mux2i_1 (fF) | 0.578 to 37.0 | 0.536 to 34.3 | 0.600 to 38.4 |
+| load grid nand3_1 (fF) | 0.435 to 27.8 | 0.403 to 25.8 | 0.451 to 28.9 |
+| load grid nor2_2 (fF) | 0.876 to 56.0 | 0.814 to 52.1 | 0.907 to 58.0 |
+| load grid xnor2_1 (fF) | 0.834 to 53.4 | 0.772 to 49.4 | 0.870 to 55.7 |
 
-The residual is the last step of the fixed-point search for s_ref, which must lie within 1% of s_ref or 0.2 ps. tau and p_inv from the fanout sweep are in [Logical effort of the kit cells](logical_effort.md).
+The residual is the last step of the fixed-point search for s_ref, which must lie within 1% of s_ref or 0.2 ps. s_ref is 17% larger than with straight ramps (71.91 ps at tt_025C_1v80), because an input edge with a gate's slow tail slows the fanout-of-four output as well. tau and p_inv from the fanout sweep are in [Logical effort of the kit cells](logical_effort.md).
 
-Halving the 6 ps maximum step moved no delay or slew of inv_2 by more than 35.5% of 0.1 ps or 0.5% at tt_025C_1v80, 74.5% at tt_025C_1v40 and 34.9% at tt_125C_1v80. signoff's kit median error at tt_025C_1v80 is 9.13% over 2,464 entries of the five cells in that library (bound 25%), with a22oi_1 furthest at 12.4%.
+signoff's kit median error at tt_025C_1v80 is 7.88% over 3,528 entries of the six cells in that library (bound 25%), with inv_2 furthest at 9.27%. With straight ramps it was 9.13% over 2,464 entries of five cells. Every cell is in every library with all its arcs, and signoff's own runs, which take the same driver waveform, met every delay and slew item (405 of 405).
 
-mux2i_1 is left out of the tt_025C_1v80 library, because the pin-capacitance cross-check of its pin S misses (below). Every other cell is in every library with all its arcs.
+The measured driver waveform moves against the configured one of tt_025C_1v80 by at most 1.16% of the swing at tt_025C_1v40 (share 0.05) and 0.86% at tt_125C_1v80 (share 0.98). These moves are printed by the reference job and not held.
 
 ### Written tables
 
@@ -163,32 +164,32 @@ Each entry below is the worst error of a cell's written table over its pins, int
 
 | cell | table | tt_025C_1v80 | tt_025C_1v40 | tt_125C_1v80 |
 |---|---|---|---|---|
-| inv_2 | cell_rise | A -3.46% (-4.73 ps), 0.69 | A -2.78% (-6.06 ps), 0.56 | A -3.58% (-4.31 ps), 0.72 |
-| inv_2 | cell_fall | A -3.83% (-2.71 ps), 0.77 | A -3.00% (-4.46 ps), 0.60 | A -3.58% (-3.97 ps), 0.72 |
-| inv_2 | rise_transition | A -4.27% (-4.69 ps), 0.85 | A -4.03% (-4.95 ps), 0.81 | A -4.38% (-5.18 ps), 0.88 |
-| inv_2 | fall_transition | A 4.07% (2.05 ps), 0.81 | A 4.24% (2.80 ps), 0.85 | A 4.12% (2.47 ps), 0.82 |
-| nand3_1 | cell_rise | A -3.26% (-4.59 ps), 0.65 | A -2.66% (-6.06 ps), 0.53 | A -3.53% (-4.40 ps), 0.71 |
-| nand3_1 | cell_fall | A -3.81% (-4.25 ps), 0.76 | A -3.19% (-6.68 ps), 0.64 | A -3.45% (-4.34 ps), 0.69 |
-| nand3_1 | rise_transition | A -4.10% (-4.63 ps), 0.82 | A -3.83% (-5.00 ps), 0.77 | B -4.34% (-5.52 ps), 0.87 |
-| nand3_1 | fall_transition | A -3.19% (-3.67 ps), 0.64 | A 3.51% (1.44 ps), 0.70 | A -3.08% (-4.14 ps), 0.62 |
-| nor2_2 | cell_rise | B -2.91% (-4.13 ps), 0.58 | B -2.15% (-4.57 ps), 0.43 | B -2.75% (-4.57 ps), 0.55 |
-| nor2_2 | cell_fall | B -3.72% (-2.72 ps), 0.74 | B -3.00% (-5.74 ps), 0.60 | B -3.62% (-4.06 ps), 0.72 |
-| nor2_2 | rise_transition | B -3.86% (-4.58 ps), 0.77 | B 3.26% (4.63 ps), 0.65 | B -4.22% (-4.25 ps), 0.84 |
-| nor2_2 | fall_transition | B 4.00% (2.02 ps), 0.80 | B 4.06% (2.72 ps), 0.81 | B 4.04% (2.42 ps), 0.81 |
-| a22oi_1 | cell_rise | B1 -2.37% (-3.15 ps), 0.47 | B1 -1.60% (-5.76 ps), 0.32 | B1 -2.59% (-3.82 ps), 0.52 |
-| a22oi_1 | cell_fall | B1 -3.84% (-3.68 ps), 0.77 | B1 -3.31% (-6.13 ps), 0.66 | B1 -3.62% (-3.86 ps), 0.72 |
-| a22oi_1 | rise_transition | B1 -3.46% (-2.56 ps), 0.69 | B2 3.60% (4.22 ps), 0.72 | B1 -3.64% (-5.01 ps), 0.73 |
-| a22oi_1 | fall_transition | A1 -3.00% (-3.37 ps), 0.60 | B1 3.90% (1.51 ps), 0.76 | A1 3.05% (1.22 ps), 0.61 |
-| mux2i_1 | cell_rise | A1 -2.32% (-3.20 ps), 0.46 | A1 -1.55% (-5.75 ps), 0.31 | A1 -2.52% (-6.54 ps), 0.50 |
-| mux2i_1 | cell_fall | A0 -3.62% (-4.39 ps), 0.72 | A0 -3.08% (-6.68 ps), 0.62 | A0 -3.43% (-4.69 ps), 0.69 |
-| mux2i_1 | rise_transition | A0 -3.09% (-2.99 ps), 0.62 | A0 2.61% (3.80 ps), 0.52 | A0 -3.14% (-3.39 ps), 0.63 |
-| mux2i_1 | fall_transition | A0 -3.16% (-3.80 ps), 0.63 | A0 4.02% (1.41 ps), 0.70 | A0 -3.13% (-4.39 ps), 0.63 |
-| xnor2_1 | cell_rise | B -2.31% (-3.31 ps), 0.46 | B -1.47% (-5.57 ps), 0.29 | B -2.45% (-5.59 ps), 0.49 |
-| xnor2_1 | cell_fall | A -1.82% (-2.70 ps), 0.36 | B -1.79% (-4.80 ps), 0.36 | A -1.50% (-2.01 ps), 0.30 |
-| xnor2_1 | rise_transition | B -2.86% (-2.95 ps), 0.57 | B 3.32% (3.86 ps), 0.66 | B -3.49% (-3.09 ps), 0.70 |
-| xnor2_1 | fall_transition | B 2.96% (4.40 ps), 0.59 | B 3.43% (1.20 ps), 0.60 | B 4.00% (1.26 ps), 0.63 |
+| a22oi_1 | cell_rise | B1 -1.57% (-3.80 ps), 0.31 | B1 -1.40% (-6.76 ps), 0.28 | B1 -1.47% (-3.10 ps), 0.29 |
+| a22oi_1 | cell_fall | B1 -2.94% (-2.20 ps), 0.59 | B1 -2.15% (-3.56 ps), 0.43 | B2 -2.64% (-2.10 ps), 0.53 |
+| a22oi_1 | rise_transition | B1 1.23% (3.15 ps), 0.25 | B1 -1.74% (-4.63 ps), 0.35 | A1 1.57% (1.28 ps), 0.31 |
+| a22oi_1 | fall_transition | B1 -1.65% (-0.99 ps), 0.33 | A1 1.20% (1.69 ps), 0.24 | B1 -1.22% (-0.83 ps), 0.24 |
+| inv_2 | cell_rise | A -2.13% (-2.57 ps), 0.43 | A -2.08% (-6.79 ps), 0.42 | A -2.26% (-3.01 ps), 0.45 |
+| inv_2 | cell_fall | A -3.86% (-1.98 ps), 0.77 | A -2.75% (-3.60 ps), 0.55 | A -3.32% (-2.68 ps), 0.66 |
+| inv_2 | rise_transition | A -2.02% (-0.95 ps), 0.40 | A -2.49% (-4.43 ps), 0.50 | A -2.39% (-1.81 ps), 0.48 |
+| inv_2 | fall_transition | A -2.42% (-1.19 ps), 0.48 | A -2.11% (-1.02 ps), 0.42 | A -2.19% (-1.21 ps), 0.44 |
+| mux2i_1 | cell_rise | A1 -1.59% (-4.34 ps), 0.32 | A1 -1.41% (-6.01 ps), 0.28 | A1 -1.64% (-3.94 ps), 0.33 |
+| mux2i_1 | cell_fall | A0 -2.28% (-2.32 ps), 0.46 | A0 -1.82% (-5.93 ps), 0.36 | A0 -1.97% (-2.24 ps), 0.39 |
+| mux2i_1 | rise_transition | A0 1.09% (3.60 ps), 0.22 | A1 -1.47% (-4.75 ps), 0.29 | A0 -1.10% (-2.86 ps), 0.22 |
+| mux2i_1 | fall_transition | A0 -1.55% (-0.96 ps), 0.31 | S 1.41% (0.54 ps), 0.27 | S -1.23% (-1.20 ps), 0.25 |
+| nand3_1 | cell_rise | A -1.88% (-4.11 ps), 0.38 | A -1.89% (-6.39 ps), 0.38 | A -2.12% (-2.92 ps), 0.42 |
+| nand3_1 | cell_fall | A -2.73% (-2.37 ps), 0.55 | A -1.91% (-3.55 ps), 0.38 | B -2.27% (-2.27 ps), 0.45 |
+| nand3_1 | rise_transition | A -1.73% (-0.96 ps), 0.35 | A -2.28% (-4.25 ps), 0.46 | A -1.82% (-1.49 ps), 0.36 |
+| nand3_1 | fall_transition | A -1.70% (-0.85 ps), 0.34 | A 1.17% (2.05 ps), 0.23 | A -1.39% (-1.20 ps), 0.28 |
+| nor2_2 | cell_rise | B -1.93% (-4.14 ps), 0.39 | B -1.81% (-7.89 ps), 0.36 | B -1.63% (-3.03 ps), 0.33 |
+| nor2_2 | cell_fall | B -3.54% (-2.77 ps), 0.71 | B -2.57% (-4.35 ps), 0.51 | B -3.32% (-2.75 ps), 0.66 |
+| nor2_2 | rise_transition | B 1.29% (3.09 ps), 0.26 | B -1.96% (-6.65 ps), 0.39 | A -1.54% (-1.05 ps), 0.31 |
+| nor2_2 | fall_transition | B -2.20% (-1.10 ps), 0.44 | B -1.99% (-0.98 ps), 0.40 | B -2.05% (-1.15 ps), 0.41 |
+| xnor2_1 | cell_rise | B -1.64% (-3.91 ps), 0.33 | B -1.46% (-6.89 ps), 0.29 | B -1.63% (-4.69 ps), 0.33 |
+| xnor2_1 | cell_fall | B -1.00% (-1.50 ps), 0.20 | A -1.12% (-3.93 ps), 0.22 | A -1.12% (-1.63 ps), 0.22 |
+| xnor2_1 | rise_transition | B -1.42% (-2.88 ps), 0.28 | B -1.96% (-6.82 ps), 0.39 | B -1.27% (-3.75 ps), 0.25 |
+| xnor2_1 | fall_transition | B 4.29% (1.05 ps), 0.52 | B 2.08% (0.74 ps), 0.37 | B 2.18% (0.90 ps), 0.44 |
 
-At its own grid points the table model reached 1.06 of the bound once, at tt_025C_1v40: nand3_1 B output-rise slew at 8 s_ref into h = 2 is 5.3% (8.1 ps) above the run. The grid points are the fit points, which the unseen-point gate does not judge, so this error stands in the written table at that point.
+Against the run with straight ramps (commit f24fa29), the worst share of the bound over every cell and corner stayed at 0.77 for cell_fall (a22oi_1 B1 then, inv_2 A now, both at tt_025C_1v80) and fell from 0.72 to 0.45 for cell_rise, from 0.88 to 0.50 for rise_transition and from 0.85 to 0.52 for fall_transition. `scripts/compare_runs.py` prints that comparison per corner from two build folders.
 
 ### Pin capacitance
 
@@ -196,103 +197,153 @@ Each entry gives the written value in fF (inv_2 as the driver, side state of the
 
 | pin | edge | tt_025C_1v80 | tt_025C_1v40 | tt_125C_1v80 |
 |---|---|---|---|---|
-| a22oi_1 A1 | rise | 1.860, -0.6%, 0.92, 0.5% | 1.734, -0.7%, 0.92, 0.4% | 1.888, -0.5%, 0.89, 0.4% |
-| a22oi_1 A1 | fall | 1.598, -0.3%, 0.79, 0.2% | 1.510, -0.1%, 0.80, 0.1% | 1.692, -0.4%, 0.80, 0.1% |
-| a22oi_1 A2 | rise | 1.866, -1.2%, 0.94, 0.5% | 1.700, -0.7%, 0.93, 0.4% | 1.915, -1.0%, 0.91, 0.3% |
-| a22oi_1 A2 | fall | 1.617, -0.2%, 0.82, 0.0% | 1.522, -0.0%, 0.84, 0.1% | 1.711, -0.2%, 0.83, 0.0% |
-| a22oi_1 B1 | rise | 1.814, -0.9%, 0.88, 1.3% | 1.707, -1.0%, 0.89, 0.7% | 1.836, -0.8%, 0.86, 1.3% |
-| a22oi_1 B1 | fall | 1.574, -0.5%, 0.77, 0.7% | 1.499, -0.3%, 0.78, 0.3% | 1.647, -0.6%, 0.77, 1.1% |
-| a22oi_1 B2 | rise | 1.829, -1.2%, 0.90, 1.1% | 1.682, -0.9%, 0.90, 0.7% | 1.871, -1.2%, 0.88, 1.1% |
-| a22oi_1 B2 | fall | 1.597, -0.4%, 0.80, 0.6% | 1.514, -0.1%, 0.82, 0.3% | 1.671, -0.4%, 0.80, 1.0% |
-| inv_2 A | rise | 3.813, -1.0%, 0.93, 0.0% | 3.475, -0.4%, 0.91, 0.0% | 3.887, -1.0%, 0.91, 0.0% |
-| inv_2 A | fall | 3.254, -0.2%, 0.79, 0.0% | 3.050, -0.1%, 0.80, 0.0% | 3.449, -0.4%, 0.80, 0.0% |
-| mux2i_1 A0 | rise | 1.825, -0.9%, 0.89, 0.4% | 1.715, -1.0%, 0.90, 0.1% | 1.846, -0.7%, 0.86, 0.4% |
-| mux2i_1 A0 | fall | 1.575, -0.5%, 0.77, 0.2% | 1.501, -0.3%, 0.78, 0.2% | 1.646, -0.7%, 0.77, 0.2% |
-| mux2i_1 A1 | rise | 1.826, -0.9%, 0.89, 0.4% | 1.715, -1.0%, 0.90, 0.1% | 1.847, -0.7%, 0.86, 0.4% |
-| mux2i_1 A1 | fall | 1.574, -0.6%, 0.77, 0.2% | 1.500, -0.3%, 0.78, 0.2% | 1.645, -0.7%, 0.77, 0.2% |
-| mux2i_1 S | rise | 3.725, -3.0%, 0.97, 2.9% | 3.324, -1.6%, 0.93, 2.2% | 3.834, -2.5%, 0.95, 2.6% |
-| mux2i_1 S | fall | 3.213, -0.5%, 0.84, 0.4% | 2.995, -0.3%, 0.85, 0.9% | 3.413, -0.6%, 0.85, 0.5% |
-| nand3_1 A | rise | 1.853, -0.4%, 0.90, 0.0% | 1.724, -0.4%, 0.90, 0.0% | 1.881, -0.3%, 0.88, 0.0% |
-| nand3_1 A | fall | 1.582, -0.4%, 0.77, 0.0% | 1.493, -0.3%, 0.78, 0.0% | 1.676, -0.5%, 0.78, 0.0% |
-| nand3_1 B | rise | 1.843, -0.7%, 0.91, 0.0% | 1.696, -0.3%, 0.90, 0.0% | 1.878, -0.7%, 0.89, 0.0% |
-| nand3_1 B | fall | 1.601, -0.4%, 0.80, 0.0% | 1.509, -0.3%, 0.82, 0.0% | 1.693, -0.5%, 0.81, 0.0% |
-| nand3_1 C | rise | 1.870, -0.8%, 0.93, 0.0% | 1.702, -0.2%, 0.91, 0.0% | 1.919, -0.8%, 0.91, 0.0% |
-| nand3_1 C | fall | 1.624, -0.2%, 0.81, 0.0% | 1.525, -0.1%, 0.83, 0.0% | 1.718, -0.2%, 0.82, 0.0% |
-| nor2_2 A | rise | 3.801, -1.1%, 0.94, 0.0% | 3.490, -0.4%, 0.93, 0.0% | 3.872, -1.0%, 0.91, 0.0% |
-| nor2_2 A | fall | 3.221, -0.2%, 0.79, 0.0% | 3.032, -0.0%, 0.81, 0.0% | 3.419, -0.4%, 0.81, 0.0% |
-| nor2_2 B | rise | 3.745, -1.9%, 0.91, 0.0% | 3.448, -0.7%, 0.90, 0.0% | 3.803, -1.7%, 0.89, 0.0% |
-| nor2_2 B | fall | 3.198, -0.5%, 0.78, 0.0% | 3.027, -0.2%, 0.79, 0.0% | 3.348, -0.6%, 0.78, 0.0% |
-| xnor2_1 A | rise | 3.790, -1.5%, 0.99, 0.3% | 3.440, -0.1%, 0.98, 1.7% | 3.877, -1.6%, 0.97, 0.3% |
-| xnor2_1 A | fall | 3.248, -0.4%, 0.86, 0.4% | 3.028, -0.3%, 0.88, 0.4% | 3.476, -0.6%, 0.88, 1.4% |
-| xnor2_1 B | rise | 3.639, -1.8%, 1.06, 21.9% | 3.332, -0.4%, 1.04, 19.6% | 3.682, -1.6%, 1.02, 20.8% |
-| xnor2_1 B | fall | 2.711, -0.5%, 0.78, 17.8% | 2.571, -0.2%, 0.80, 17.0% | 2.914, -0.7%, 0.80, 16.0% |
+| a22oi_1 A1 | rise | 1.870, -0.6%, 0.92, 0.4% | 1.739, -0.3%, 0.93, 0.3% | 1.898, -0.7%, 0.89, 0.3% |
+| a22oi_1 A1 | fall | 1.602, -0.4%, 0.79, 0.1% | 1.514, -0.2%, 0.81, 0.1% | 1.696, -0.4%, 0.80, 0.1% |
+| a22oi_1 A2 | rise | 1.888, -1.3%, 0.95, 0.3% | 1.705, -0.3%, 0.93, 0.3% | 1.942, -1.8%, 0.93, 0.2% |
+| a22oi_1 A2 | fall | 1.619, -0.2%, 0.82, 0.0% | 1.524, -0.1%, 0.84, 0.1% | 1.715, -0.3%, 0.83, 0.0% |
+| a22oi_1 B1 | rise | 1.831, -1.0%, 0.89, 1.1% | 1.715, -0.5%, 0.90, 0.5% | 1.852, -1.1%, 0.86, 1.2% |
+| a22oi_1 B1 | fall | 1.579, -0.6%, 0.77, 0.6% | 1.504, -0.3%, 0.79, 0.3% | 1.653, -0.6%, 0.77, 1.1% |
+| a22oi_1 B2 | rise | 1.856, -1.6%, 0.92, 0.9% | 1.689, -0.5%, 0.90, 0.5% | 1.901, -2.0%, 0.90, 1.0% |
+| a22oi_1 B2 | fall | 1.601, -0.4%, 0.80, 0.6% | 1.517, -0.2%, 0.82, 0.3% | 1.676, -0.5%, 0.80, 1.0% |
+| inv_2 A | rise | 3.827, -0.9%, 0.93, 0.0% | 3.482, -0.3%, 0.91, 0.0% | 3.906, -0.9%, 0.91, 0.0% |
+| inv_2 A | fall | 3.260, -0.3%, 0.79, 0.0% | 3.056, -0.1%, 0.80, 0.0% | 3.457, -0.4%, 0.81, 0.0% |
+| mux2i_1 A0 | rise | 1.841, -0.9%, 0.90, 0.3% | 1.725, -0.5%, 0.90, 0.3% | 1.862, -1.0%, 0.87, 0.3% |
+| mux2i_1 A0 | fall | 1.580, -0.6%, 0.77, 0.2% | 1.506, -0.3%, 0.79, 0.1% | 1.652, -0.7%, 0.77, 0.1% |
+| mux2i_1 A1 | rise | 1.842, -0.9%, 0.90, 0.3% | 1.725, -0.5%, 0.90, 0.3% | 1.862, -1.0%, 0.87, 0.3% |
+| mux2i_1 A1 | fall | 1.580, -0.6%, 0.77, 0.2% | 1.506, -0.3%, 0.79, 0.1% | 1.652, -0.7%, 0.77, 0.1% |
+| mux2i_1 S | rise | 3.862, -2.3%, 0.95, 2.9% | 3.411, -0.7%, 0.91, 2.1% | 3.872, -2.1%, 0.96, 2.8% |
+| mux2i_1 S | fall | 3.234, -0.4%, 0.80, 0.3% | 3.031, -0.2%, 0.81, 0.7% | 3.428, -0.7%, 0.86, 0.5% |
+| nand3_1 A | rise | 1.863, -0.5%, 0.91, 0.0% | 1.729, -0.3%, 0.90, 0.0% | 1.889, -0.5%, 0.88, 0.0% |
+| nand3_1 A | fall | 1.587, -0.5%, 0.77, 0.0% | 1.499, -0.4%, 0.78, 0.0% | 1.681, -0.5%, 0.78, 0.0% |
+| nand3_1 B | rise | 1.859, -1.0%, 0.92, 0.0% | 1.699, -0.2%, 0.91, 0.0% | 1.898, -1.3%, 0.90, 0.0% |
+| nand3_1 B | fall | 1.605, -0.5%, 0.80, 0.0% | 1.514, -0.3%, 0.82, 0.0% | 1.699, -0.5%, 0.81, 0.0% |
+| nand3_1 C | rise | 1.889, -1.1%, 0.94, 0.0% | 1.705, -0.1%, 0.91, 0.0% | 1.940, -1.4%, 0.92, 0.0% |
+| nand3_1 C | fall | 1.627, -0.3%, 0.82, 0.0% | 1.528, -0.1%, 0.83, 0.0% | 1.721, -0.2%, 0.82, 0.0% |
+| nor2_2 A | rise | 3.811, -0.8%, 0.94, 0.0% | 3.494, -0.3%, 0.93, 0.0% | 3.886, -0.8%, 0.92, 0.0% |
+| nor2_2 A | fall | 3.226, -0.2%, 0.80, 0.0% | 3.035, -0.1%, 0.81, 0.0% | 3.431, -0.6%, 0.81, 0.0% |
+| nor2_2 B | rise | 3.765, -1.4%, 0.92, 0.0% | 3.457, -0.5%, 0.90, 0.0% | 3.833, -1.5%, 0.89, 0.0% |
+| nor2_2 B | fall | 3.209, -0.6%, 0.78, 0.0% | 3.036, -0.3%, 0.79, 0.0% | 3.360, -0.7%, 0.78, 0.0% |
+| xnor2_1 A | rise | 3.804, -1.1%, 1.00, 0.1% | 3.450, -0.1%, 0.98, 1.6% | 3.902, -1.3%, 0.97, 0.4% |
+| xnor2_1 A | fall | 3.258, -0.5%, 0.87, 0.5% | 3.040, -0.3%, 0.88, 0.2% | 3.491, -0.7%, 0.88, 1.5% |
+| xnor2_1 B | rise | 3.654, -1.2%, 1.06, 21.5% | 3.365, -0.4%, 1.05, 20.4% | 3.707, -1.3%, 1.03, 20.7% |
+| xnor2_1 B | fall | 2.720, -0.6%, 0.79, 17.9% | 2.580, -0.3%, 0.80, 17.1% | 2.926, -0.7%, 0.81, 16.2% |
 
-
-mux2i_1 S misses the cross-check at tt_025C_1v80 by 0.113 fF against a bound of 0.112 fF, and comes within 0.5 and 0.8 of it at the other corners. xnor2_1 B is the only pin whose capacitance changes much with its side state (16 to 22%), and the value at its slowest arc is the one written.
+With the driver waveform every written capacitance rose by 0.1% to 1.5% against the run with straight ramps, except mux2i_1 S rise, which rose by 3.7% at tt_025C_1v80 (3.725 to 3.862 fF) and 2.6% at tt_025C_1v40. The S cross-check now holds at every corner: -2.3% at tt_025C_1v80 against -3.04% with ramps, so mux2i_1 is back in the tt_025C_1v80 library. The driver study below shows why. xnor2_1 B is the only pin whose capacitance changes much with its side state (16 to 22%), and the value at its slowest arc is the one written.
 
 ### Copy spread
 
-A lumped pin capacitance holds only for the load it was found with. The pins job therefore also searches with inv_2 into one copy and into eight copies of the pin, each copy with the same copy load, and validate reports the copy spread (C1 - C8) / C4 at the side state that is written. The figures below come from `opcorner characterise --corner tt_025C_1v80 -j 2` and `opcorner validate --corner tt_025C_1v80` at commit 42a2d65 on two cores. Each entry gives the capacitance per copy in fF at one, four and eight copies.
+A lumped pin capacitance holds only for the load it was found with. The pins job therefore also searches with inv_2 into one copy and into eight copies of the pin, each copy with the same copy load, and validate reports the copy spread (C1 - C8) / C4 at the side state that is written. It is a reported figure, never a miss. The figures below come from the run of the Results above. Each entry gives the capacitance per copy in fF at one, four and eight copies, and the copy spread.
 
-| pin | side state | rise | rise spread | fall | fall spread |
-|---|---|---|---|---|---|
-| inv_2 A | - | 3.757, 3.812, 3.871 | -3.0% | 3.240, 3.254, 3.264 | -0.7% |
-| nand3_1 A | B=1 C=1 | 1.839, 1.853, 1.869 | -1.6% | 1.569, 1.582, 1.590 | -1.3% |
-| nand3_1 B | A=1 C=1 | 1.821, 1.843, 1.879 | -3.1% | 1.587, 1.601, 1.608 | -1.3% |
-| nand3_1 C | A=1 B=1 | 1.848, 1.870, 1.910 | -3.3% | 1.617, 1.624, 1.628 | -0.7% |
-| nor2_2 A | B=0 | 3.733, 3.801, 3.850 | -3.1% | 3.210, 3.221, 3.229 | -0.6% |
-| nor2_2 B | A=0 | 3.639, 3.745, 3.834 | -5.2% | 3.171, 3.199, 3.218 | -1.5% |
-| a22oi_1 A1 | A2=1 B1=1 B2=0 | 1.838, 1.860, 1.878 | -2.2% | 1.588, 1.598, 1.604 | -1.0% |
-| a22oi_1 A2 | A1=1 B1=1 B2=0 | 1.829, 1.866, 1.915 | -4.6% | 1.610, 1.617, 1.620 | -0.6% |
-| a22oi_1 B1 | A1=1 A2=0 B2=1 | 1.784, 1.814, 1.845 | -3.4% | 1.558, 1.574, 1.584 | -1.6% |
-| a22oi_1 B2 | A1=1 A2=0 B1=1 | 1.791, 1.829, 1.885 | -5.1% | 1.585, 1.597, 1.604 | -1.2% |
-| mux2i_1 A0 | A1=1 S=0 | 1.796, 1.825, 1.854 | -3.1% | 1.558, 1.575, 1.585 | -1.7% |
-| mux2i_1 A1 | A0=1 S=1 | 1.796, 1.826, 1.854 | -3.1% | 1.558, 1.574, 1.584 | -1.7% |
-| mux2i_1 S | A0=1 A1=0 | 3.556, 3.725, 3.845 | -7.8% | 3.184, 3.213, 3.232 | -1.5% |
-| xnor2_1 A | B=0 | 3.701, 3.790, 3.856 | -4.1% | 3.223, 3.248, 3.266 | -1.3% |
-| xnor2_1 B | A=0 | 3.540, 3.639, 3.702 | -4.5% | 2.686, 2.711, 2.727 | -1.5% |
+| pin | edge | tt_025C_1v80 | tt_025C_1v40 | tt_125C_1v80 |
+|---|---|---|---|---|
+| a22oi_1 A1 | rise | 1.847, 1.870, 1.883, -1.9% | 1.731, 1.739, 1.744, -0.8% | 1.877, 1.898, 1.911, -1.8% |
+| a22oi_1 A1 | fall | 1.592, 1.602, 1.609, -1.0% | 1.509, 1.514, 1.517, -0.5% | 1.686, 1.696, 1.706, -1.2% |
+| a22oi_1 A2 | rise | 1.842, 1.888, 1.927, -4.5% | 1.697, 1.705, 1.711, -0.8% | 1.890, 1.942, 1.985, -4.9% |
+| a22oi_1 A2 | fall | 1.613, 1.619, 1.623, -0.6% | 1.523, 1.524, 1.526, -0.2% | 1.708, 1.715, 1.722, -0.8% |
+| a22oi_1 B1 | rise | 1.796, 1.831, 1.855, -3.2% | 1.700, 1.715, 1.725, -1.4% | 1.819, 1.852, 1.878, -3.2% |
+| a22oi_1 B1 | fall | 1.563, 1.579, 1.591, -1.7% | 1.496, 1.504, 1.511, -1.0% | 1.635, 1.653, 1.666, -1.9% |
+| a22oi_1 B2 | rise | 1.804, 1.856, 1.900, -5.2% | 1.677, 1.689, 1.698, -1.3% | 1.844, 1.901, 1.949, -5.5% |
+| a22oi_1 B2 | fall | 1.589, 1.601, 1.609, -1.2% | 1.513, 1.517, 1.521, -0.5% | 1.662, 1.676, 1.685, -1.3% |
+| inv_2 A | rise | 3.773, 3.827, 3.874, -2.7% | 3.464, 3.482, 3.497, -0.9% | 3.846, 3.906, 3.969, -3.1% |
+| inv_2 A | fall | 3.243, 3.260, 3.270, -0.8% | 3.052, 3.056, 3.061, -0.3% | 3.435, 3.457, 3.474, -1.1% |
+| mux2i_1 A0 | rise | 1.808, 1.841, 1.861, -2.8% | 1.709, 1.725, 1.732, -1.3% | 1.831, 1.862, 1.883, -2.8% |
+| mux2i_1 A0 | fall | 1.564, 1.580, 1.592, -1.8% | 1.498, 1.506, 1.512, -0.9% | 1.632, 1.652, 1.665, -2.0% |
+| mux2i_1 A1 | rise | 1.809, 1.842, 1.861, -2.8% | 1.710, 1.725, 1.732, -1.3% | 1.831, 1.862, 1.883, -2.8% |
+| mux2i_1 A1 | fall | 1.563, 1.580, 1.592, -1.8% | 1.498, 1.506, 1.512, -0.9% | 1.631, 1.652, 1.665, -2.0% |
+| mux2i_1 S | rise | 3.707, 3.862, 3.969, -6.8% | 3.365, 3.411, 3.440, -2.2% | 3.719, 3.872, 3.974, -6.6% |
+| mux2i_1 S | fall | 3.209, 3.234, 3.248, -1.2% | 3.019, 3.031, 3.039, -0.6% | 3.384, 3.428, 3.456, -2.1% |
+| nand3_1 A | rise | 1.845, 1.863, 1.875, -1.6% | 1.722, 1.729, 1.736, -0.8% | 1.873, 1.889, 1.902, -1.6% |
+| nand3_1 A | fall | 1.573, 1.587, 1.597, -1.5% | 1.490, 1.499, 1.507, -1.1% | 1.668, 1.681, 1.694, -1.5% |
+| nand3_1 B | rise | 1.828, 1.859, 1.891, -3.3% | 1.696, 1.699, 1.705, -0.5% | 1.861, 1.898, 1.934, -3.8% |
+| nand3_1 B | fall | 1.592, 1.605, 1.614, -1.4% | 1.507, 1.514, 1.519, -0.8% | 1.684, 1.699, 1.710, -1.5% |
+| nand3_1 C | rise | 1.855, 1.889, 1.922, -3.6% | 1.702, 1.705, 1.709, -0.4% | 1.900, 1.940, 1.978, -4.0% |
+| nand3_1 C | fall | 1.620, 1.627, 1.631, -0.7% | 1.525, 1.528, 1.530, -0.3% | 1.715, 1.721, 1.728, -0.7% |
+| nor2_2 A | rise | 3.758, 3.811, 3.852, -2.5% | 3.475, 3.494, 3.505, -0.9% | 3.828, 3.886, 3.932, -2.7% |
+| nor2_2 A | fall | 3.212, 3.226, 3.235, -0.7% | 3.034, 3.035, 3.038, -0.1% | 3.401, 3.431, 3.460, -1.7% |
+| nor2_2 B | rise | 3.674, 3.765, 3.838, -4.4% | 3.423, 3.457, 3.477, -1.6% | 3.729, 3.833, 3.924, -5.1% |
+| nor2_2 B | fall | 3.176, 3.209, 3.229, -1.7% | 3.024, 3.036, 3.046, -0.7% | 3.320, 3.360, 3.383, -1.9% |
+| xnor2_1 A | rise | 3.731, 3.804, 3.860, -3.4% | 3.440, 3.450, 3.453, -0.4% | 3.808, 3.902, 3.963, -4.0% |
+| xnor2_1 A | fall | 3.229, 3.258, 3.273, -1.4% | 3.022, 3.040, 3.050, -0.9% | 3.448, 3.491, 3.520, -2.1% |
+| xnor2_1 B | rise | 3.574, 3.654, 3.707, -3.6% | 3.338, 3.365, 3.373, -1.1% | 3.613, 3.707, 3.766, -4.1% |
+| xnor2_1 B | fall | 2.691, 2.720, 2.738, -1.7% | 2.566, 2.580, 2.589, -0.9% | 2.889, 2.926, 2.950, -2.1% |
 
-Every copy spread is negative: the capacitance per copy grows with the number of copies, because more copies slow the pin's edge, and it grows in the same way with a weaker driver (see the driver study below). The rise spreads are the larger, up to 7.8% for mux2i_1 S. The written value at four copies lies between the other two for every pin and edge.
+Every copy spread is negative: the capacitance per copy grows with the number of copies, because more copies slow the pin's edge, and it grows in the same way with a weaker driver (see the driver study below). The rise spreads are the larger, up to 6.8% for mux2i_1 S at tt_025C_1v80, and every spread is smallest at tt_025C_1v40. The written value at four copies lies between the other two for every pin, edge and corner.
 
-The inv_2 A figures were checked by hand with `tests/cases/copy_spread/run.sh`, which runs its own ngspice deck with the `ngspice` command. The deck drives one, four and eight separate copies (not an instance with m = k) from inv_2 at the s_ref and copy load of the run above, and next to each drives two lumped capacitors per edge that bracket the searched value by 0.05 fF per copy. It runs one transient with a 0.5 ps maximum step, takes the 50% delays with `.meas`, and interpolates the capacitance linearly between the two brackets.
+The inv_2 A figures at tt_025C_1v80 were checked by hand with `tests/cases/copy_spread/run.sh`, which runs its own ngspice deck with the `ngspice` command. The deck drives one, four and eight separate copies (not an instance with m = k) from inv_2 with the configured driver waveform at the s_ref and copy load of the run above, and next to each drives two lumped capacitors per edge that bracket the searched value by 0.05 fF per copy. It runs one transient with a 0.5 ps maximum step, takes the 50% delays with `.meas`, and interpolates the capacitance linearly between the two brackets.
 
 | copies | rise, search (fF) | rise, by hand (fF) | fall, search (fF) | fall, by hand (fF) |
 |---|---|---|---|---|
-| 1 | 3.7575 | 3.7555 | 3.2400 | 3.2384 |
-| 4 | 3.8125 | 3.8124 | 3.2541 | 3.2534 |
-| 8 | 3.8712 | 3.8709 | 3.2636 | 3.2636 |
-| copy spread | -2.98% | -3.03% | -0.73% | -0.78% |
+| 1 | 3.7728 | 3.7717 | 3.2433 | 3.2429 |
+| 4 | 3.8265 | 3.8263 | 3.2597 | 3.2594 |
+| 8 | 3.8745 | 3.8746 | 3.2700 | 3.2699 |
+| copy spread | -2.66% | -2.69% | -0.82% | -0.83% |
 
-The largest difference, 0.0020 fF at one copy, is 0.009 ps of the driver's delay (4.5 ps per fF into one copy), well within the 0.05 ps that a search must reach.
+The largest difference, 0.0011 fF at one copy on the rising edge, is 0.007 ps of the driver's delay (6.2 ps per fF into one copy), well within the 0.05 ps that a search must reach.
 
 ### Driver study
 
 `opcorner drivers --corner C --cell CELL --pin P [--pin Q] [-j N]` repeats the pins job's search for the named pins with every driver in `study_drivers` (inv_1, inv_2, inv_4 and inv_8), each into four copies, at every side state and for both edges. The copies carry the copy load that the pins job found for the side state, and the searches start from the pins job's inv_2 values, so the command first runs the corner's reference job and the cell's pins job, from the cache where it can. The 20-80% slew of the pin node itself is measured in the same transient. Each pin is one job, which writes `build/run/C/CELL/drivers/PIN/measurements.csv` (a capacitance and a slew record per driver, side state and edge), and the command prints the table. The study is not part of `opcorner run` or CI.
 
-The table below was printed by `opcorner drivers --corner tt_025C_1v80 -j 2` for mux2i_1 S and for xnor2_1 A and B, with the input ramp of commit 42a2d65. Each entry gives the pin's own slew, the capacitance and its difference against inv_2. Every inv_2 value is within 2e-4 of the pins job's value, and every inv_4 value within 4e-4 of the pins job's second-driver value.
+The tables below were printed by `opcorner drivers --corner C -j 2`, for mux2i_1 S and for xnor2_1 A and B, at each corner after the run of the Results above, with the driver waveform. Each entry gives the pin's own 20-80% time, the capacitance and its difference against inv_2. The inv_2 values equal the pins job's to 2.6e-4 of their value.
+
+#### tt_025C_1v80
 
 | pin | side state | edge | inv_1 | inv_2 | inv_4 | inv_8 |
 |---|---|---|---|---|---|---|
-| mux2i_1 S | A0=1 A1=0 | rise | 177.3 ps, 3.846 fF, +3.2% | 92.3 ps, 3.725 fF | 48.8 ps, 3.612 fF, -3.0% | 31.6 ps, 3.556 fF, -4.5% |
-| mux2i_1 S | A0=1 A1=0 | fall | 66.3 ps, 3.232 fF, +0.6% | 38.9 ps, 3.213 fF | 27.8 ps, 3.198 fF, -0.5% | 20.9 ps, 3.183 fF, -0.9% |
-| mux2i_1 S | A0=0 A1=1 | rise | 184.2 ps, 3.966 fF, +3.5% | 95.5 ps, 3.833 fF | 50.6 ps, 3.714 fF, -3.1% | 32.4 ps, 3.657 fF, -4.6% |
-| mux2i_1 S | A0=0 A1=1 | fall | 66.4 ps, 3.241 fF, +0.5% | 39.3 ps, 3.225 fF | 28.0 ps, 3.214 fF, -0.4% | 21.1 ps, 3.202 fF, -0.7% |
-| xnor2_1 A | B=0 | rise | 163.6 ps, 3.856 fF, +1.7% | 84.6 ps, 3.790 fF | 47.5 ps, 3.734 fF, -1.5% | 31.6 ps, 3.700 fF, -2.4% |
-| xnor2_1 A | B=0 | fall | 66.1 ps, 3.266 fF, +0.5% | 39.5 ps, 3.248 fF | 28.2 ps, 3.235 fF, -0.4% | 21.2 ps, 3.221 fF, -0.8% |
-| xnor2_1 A | B=1 | rise | 175.5 ps, 3.873 fF, +2.5% | 87.2 ps, 3.778 fF | 48.2 ps, 3.683 fF, -2.5% | 31.8 ps, 3.634 fF, -3.8% |
-| xnor2_1 A | B=1 | fall | 66.2 ps, 3.247 fF, +0.4% | 39.2 ps, 3.235 fF | 27.9 ps, 3.226 fF, -0.3% | 21.1 ps, 3.217 fF, -0.5% |
-| xnor2_1 B | A=0 | rise | 148.5 ps, 3.703 fF, +1.8% | 77.2 ps, 3.639 fF | 44.1 ps, 3.574 fF, -1.8% | 30.0 ps, 3.538 fF, -2.8% |
-| xnor2_1 B | A=0 | fall | 58.1 ps, 2.727 fF, +0.6% | 36.5 ps, 2.710 fF | 26.6 ps, 2.696 fF, -0.5% | 20.2 ps, 2.684 fF, -1.0% |
-| xnor2_1 B | A=1 | rise | 159.2 ps, 3.056 fF, +2.4% | 76.5 ps, 2.986 fF | 43.0 ps, 2.930 fF, -1.9% | 29.7 ps, 2.904 fF, -2.8% |
-| xnor2_1 B | A=1 | fall | 66.5 ps, 3.215 fF, +0.7% | 39.3 ps, 3.192 fF | 28.0 ps, 3.172 fF, -0.6% | 21.1 ps, 3.155 fF, -1.2% |
+| mux2i_1 S | A0=1 A1=0 | rise | 182.9 ps, 3.849 fF, +2.5% | 104.6 ps, 3.753 fF | 62.7 ps, 3.672 fF, -2.1% | 41.6 ps, 3.607 fF, -3.9% |
+| mux2i_1 S | A0=1 A1=0 | fall | 79.5 ps, 3.241 fF, +0.5% | 48.7 ps, 3.224 fF | 32.3 ps, 3.206 fF, -0.6% | 23.6 ps, 3.190 fF, -1.0% |
+| mux2i_1 S | A0=0 A1=1 | rise | 189.8 ps, 3.969 fF, +2.8% | 107.9 ps, 3.862 fF | 64.7 ps, 3.772 fF, -2.3% | 42.7 ps, 3.708 fF, -4.0% |
+| mux2i_1 S | A0=0 A1=1 | fall | 79.5 ps, 3.248 fF, +0.4% | 49.0 ps, 3.234 fF | 32.6 ps, 3.220 fF, -0.4% | 23.8 ps, 3.208 fF, -0.8% |
+| xnor2_1 A | B=0 | rise | 169.3 ps, 3.860 fF, +1.5% | 96.9 ps, 3.804 fF | 60.8 ps, 3.761 fF, -1.1% | 41.2 ps, 3.729 fF, -2.0% |
+| xnor2_1 A | B=0 | fall | 79.1 ps, 3.274 fF, +0.5% | 49.2 ps, 3.258 fF | 32.8 ps, 3.242 fF, -0.5% | 23.9 ps, 3.228 fF, -0.9% |
+| xnor2_1 A | B=1 | rise | 181.1 ps, 3.876 fF, +2.0% | 99.7 ps, 3.800 fF | 61.7 ps, 3.733 fF, -1.8% | 41.6 ps, 3.679 fF, -3.2% |
+| xnor2_1 A | B=1 | fall | 79.3 ps, 3.252 fF, +0.3% | 48.9 ps, 3.242 fF | 32.5 ps, 3.231 fF, -0.3% | 23.7 ps, 3.222 fF, -0.6% |
+| xnor2_1 B | A=0 | rise | 154.3 ps, 3.707 fF, +1.5% | 89.5 ps, 3.653 fF | 56.9 ps, 3.608 fF, -1.2% | 39.1 ps, 3.574 fF, -2.2% |
+| xnor2_1 B | A=0 | fall | 70.7 ps, 2.738 fF, +0.7% | 45.0 ps, 2.719 fF | 30.6 ps, 2.703 fF, -0.6% | 22.7 ps, 2.690 fF, -1.1% |
+| xnor2_1 B | A=1 | rise | 167.0 ps, 3.061 fF, +1.8% | 90.9 ps, 3.007 fF | 56.4 ps, 2.962 fF, -1.5% | 38.5 ps, 2.925 fF, -2.7% |
+| xnor2_1 B | A=1 | fall | 79.8 ps, 3.227 fF, +0.7% | 49.0 ps, 3.205 fF | 32.6 ps, 3.183 fF, -0.7% | 23.8 ps, 3.164 fF, -1.3% |
 
-The capacitance falls with a stronger driver and a faster pin edge at every side state and edge. Between inv_1 and inv_8 the rise values of mux2i_1 S move by 8%, and the fall values of every pin by under 2%.
+#### tt_025C_1v40
+
+| pin | side state | edge | inv_1 | inv_2 | inv_4 | inv_8 |
+|---|---|---|---|---|---|---|
+| mux2i_1 S | A0=1 A1=0 | rise | 297.7 ps, 3.378 fF, +1.1% | 162.6 ps, 3.340 fF | 98.3 ps, 3.306 fF, -1.0% | 66.7 ps, 3.279 fF, -1.8% |
+| mux2i_1 S | A0=1 A1=0 | fall | 103.4 ps, 3.022 fF, +0.4% | 65.6 ps, 3.009 fF | 44.2 ps, 2.996 fF, -0.4% | 31.9 ps, 2.986 fF, -0.8% |
+| mux2i_1 S | A0=0 A1=1 | rise | 309.9 ps, 3.440 fF, +0.9% | 169.2 ps, 3.410 fF | 101.5 ps, 3.385 fF, -0.8% | 68.5 ps, 3.365 fF, -1.3% |
+| mux2i_1 S | A0=0 A1=1 | fall | 104.9 ps, 3.039 fF, +0.2% | 66.5 ps, 3.031 fF | 44.8 ps, 3.024 fF, -0.2% | 32.2 ps, 3.019 fF, -0.4% |
+| xnor2_1 A | B=0 | rise | 268.9 ps, 3.453 fF, +0.1% | 151.8 ps, 3.450 fF | 96.1 ps, 3.445 fF, -0.1% | 66.5 ps, 3.440 fF, -0.3% |
+| xnor2_1 A | B=0 | fall | 105.3 ps, 3.050 fF, +0.3% | 66.8 ps, 3.039 fF | 45.0 ps, 3.029 fF, -0.3% | 32.4 ps, 3.021 fF, -0.6% |
+| xnor2_1 A | B=1 | rise | 283.4 ps, 3.428 fF, +1.0% | 155.5 ps, 3.395 fF | 97.6 ps, 3.365 fF, -0.9% | 67.3 ps, 3.340 fF, -1.6% |
+| xnor2_1 A | B=1 | fall | 104.5 ps, 3.052 fF, +0.2% | 66.3 ps, 3.046 fF | 44.8 ps, 3.041 fF, -0.2% | 32.3 ps, 3.038 fF, -0.3% |
+| xnor2_1 B | A=0 | rise | 248.3 ps, 3.373 fF, +0.2% | 142.2 ps, 3.365 fF | 91.0 ps, 3.351 fF, -0.4% | 63.8 ps, 3.337 fF, -0.8% |
+| xnor2_1 B | A=0 | fall | 98.0 ps, 2.589 fF, +0.4% | 63.0 ps, 2.580 fF | 43.0 ps, 2.571 fF, -0.3% | 31.3 ps, 2.565 fF, -0.6% |
+| xnor2_1 B | A=1 | rise | 272.7 ps, 2.818 fF, +0.8% | 145.2 ps, 2.794 fF | 90.9 ps, 2.773 fF, -0.7% | 63.5 ps, 2.757 fF, -1.3% |
+| xnor2_1 B | A=1 | fall | 104.4 ps, 3.034 fF, +0.4% | 66.3 ps, 3.021 fF | 44.8 ps, 3.008 fF, -0.4% | 32.3 ps, 2.998 fF, -0.8% |
+
+#### tt_125C_1v80
+
+| pin | side state | edge | inv_1 | inv_2 | inv_4 | inv_8 |
+|---|---|---|---|---|---|---|
+| mux2i_1 S | A0=1 A1=0 | rise | 181.1 ps, 3.974 fF, +2.6% | 105.2 ps, 3.872 fF | 63.7 ps, 3.792 fF, -2.1% | 43.0 ps, 3.719 fF, -3.9% |
+| mux2i_1 S | A0=1 A1=0 | fall | 98.4 ps, 3.457 fF, +0.8% | 59.2 ps, 3.428 fF | 38.6 ps, 3.402 fF, -0.8% | 27.7 ps, 3.383 fF, -1.3% |
+| mux2i_1 S | A0=0 A1=1 | rise | 188.0 ps, 4.088 fF, +2.8% | 108.8 ps, 3.979 fF | 66.0 ps, 3.885 fF, -2.4% | 44.3 ps, 3.807 fF, -4.3% |
+| mux2i_1 S | A0=0 A1=1 | fall | 97.8 ps, 3.474 fF, +0.9% | 59.0 ps, 3.444 fF | 38.8 ps, 3.419 fF, -0.7% | 27.8 ps, 3.402 fF, -1.2% |
+| xnor2_1 A | B=0 | rise | 169.4 ps, 3.963 fF, +1.6% | 98.9 ps, 3.901 fF | 62.5 ps, 3.850 fF, -1.3% | 43.0 ps, 3.806 fF, -2.4% |
+| xnor2_1 A | B=0 | fall | 95.7 ps, 3.521 fF, +0.8% | 58.9 ps, 3.491 fF | 38.9 ps, 3.465 fF, -0.7% | 28.0 ps, 3.447 fF, -1.3% |
+| xnor2_1 A | B=1 | rise | 178.9 ps, 4.000 fF, +2.1% | 100.6 ps, 3.918 fF | 63.0 ps, 3.852 fF, -1.7% | 43.1 ps, 3.788 fF, -3.3% |
+| xnor2_1 A | B=1 | fall | 97.4 ps, 3.460 fF, +0.7% | 59.1 ps, 3.438 fF | 38.8 ps, 3.420 fF, -0.5% | 27.8 ps, 3.408 fF, -0.9% |
+| xnor2_1 B | A=0 | rise | 154.8 ps, 3.765 fF, +1.6% | 91.3 ps, 3.706 fF | 58.5 ps, 3.656 fF, -1.3% | 40.7 ps, 3.611 fF, -2.6% |
+| xnor2_1 B | A=0 | fall | 84.5 ps, 2.950 fF, +0.8% | 53.1 ps, 2.926 fF | 35.8 ps, 2.904 fF, -0.7% | 26.2 ps, 2.888 fF, -1.3% |
+| xnor2_1 B | A=1 | rise | 161.1 ps, 3.125 fF, +1.7% | 88.9 ps, 3.072 fF | 56.2 ps, 3.028 fF, -1.4% | 39.0 ps, 2.994 fF, -2.5% |
+| xnor2_1 B | A=1 | fall | 99.1 ps, 3.437 fF, +1.1% | 59.5 ps, 3.400 fF | 38.9 ps, 3.367 fF, -1.0% | 27.9 ps, 3.343 fF, -1.7% |
+
+The capacitance falls with a stronger driver and a faster pin edge at every side state, edge and corner, and the rising-output values move most. With straight ramps at tt_025C_1v80 (commit 42a2d65), mux2i_1 S [A0=0 A1=1] rise read 3.833 fF with inv_2 and 3.714 fF with inv_4 (-3.1%), at pin edges of 95.5 and 50.6 ps. With the driver waveform the same pin edges take 107.9 and 64.7 ps, the two drivers differ by -2.3%, and the pin-capacitance cross-check holds. The inv_4 check therefore measures how much a pin depends on its own edge rate, and for S that dependence is larger than for any other pin.
 
 ### Basis study
 
 `opcorner study` chooses the basis on points of its own, which neither the fit nor validate uses: one third of the way along every grid interval in both axes (a^(2/3) b^(1/3) between grid values a and b), for every side state of every cell at every corner. It runs the `study` jobs (a capacitor bench with a copy per study load), fits every candidate basis to the grid runs, and accepts a basis only if the table model of every arc and every written table stay within 5% or 2 ps at every study point. The accepted basis with the fewest terms is chosen and copied into `config/opcorner.toml` by hand, and the unseen midpoints then judge only that basis. The study runs outside CI (it costs about 520 CPU-seconds, 672 transients, on top of a full run) and writes `build/study/study.json`.
 
-The figures below come from `opcorner study` on the measurements of a full `opcorner run` of all six cells at the three corners, with the configuration of commit 0cb2c2e, whose libraries are the committed ones. Each entry is the worst error as a share of the bound.
+The figures below come from `opcorner study` on the measurements of a full `opcorner run` of all six cells at the three corners, with the configuration of commit 0cb2c2e, whose input edges were straight ramps. The study has not been run again with the driver waveform. Each entry is the worst error as a share of the bound.
 
 | basis | terms | model, study points | written tables, study points | accepted |
 |---|---|---|---|---|
@@ -324,15 +375,17 @@ The worst study points lie on output-rise slew (nand3_1 at tt_025C_1v80 and tt_1
 
 ### Against the kit's tables
 
-signoff compares every table entry of the shipped corner with the kit's own table. `scripts/plot_reference.py` reads the comparison (`build/signoff/opcorner/models/reference.tt_025C_1v80.csv`), draws one histogram per arc class and fails unless its overall median equals signoff's. CI writes the plot to `build/plots/`. The figure below was drawn by the same script from the run above.
+signoff compares every table entry of the shipped corner with the kit's own table. `scripts/plot_reference.py` reads the comparison (`build/signoff/opcorner/models/reference.tt_025C_1v80.csv`), draws one histogram per arc class and fails unless its overall median equals signoff's. CI writes the plot to `build/plots/`. The figure below was drawn by the same script from the signoff run of the Results above.
 
 | arc class | entries | median of abs(error) |
 |---|---|---|
-| cell_rise | 616 | 7.50% |
-| cell_fall | 616 | 12.40% |
-| rise_transition | 616 | 9.40% |
-| fall_transition | 616 | 8.38% |
-| all | 2464 | 9.13% (bound 25%) |
+| cell_rise | 882 | 6.94% |
+| cell_fall | 882 | 9.53% |
+| rise_transition | 882 | 7.88% |
+| fall_transition | 882 | 7.38% |
+| all | 3528 | 7.88% (bound 25%) |
+
+With straight ramps (commit f24fa29, five cells) the medians were 7.50%, 12.40%, 9.40% and 8.38%, and 9.13% in all.
 
 ![Error against the kit's tables per arc class](reference_tt_025C_1v80.png)
 
