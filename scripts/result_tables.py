@@ -2,18 +2,10 @@
 """Print the result tables of the user guide from the model and validate files of a build."""
 import argparse
 import glob
-import json
 import sys
 from pathlib import Path
 
-TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
-
-
-def load(path):
-    try:
-        return json.loads(Path(path).read_text())
-    except (OSError, ValueError) as error:
-        sys.exit(f"result_tables: cannot read {path}: {error}")
+from compare_runs import TABLES, load
 
 
 def short(cell):
@@ -63,38 +55,30 @@ def written(corners, validates):
     print()
 
 
-def capacitance(corners, validates):
+def pin_rows(corners, validates, text):
+    # One row per cell, pin and edge, one column per corner
     print("| pin | edge | " + " | ".join(corners) + " |")
     print("|---|---" + "|---" * len(corners) + "|")
     for cell in sorted(validates[0]["cells"]):
         for pin in validates[0]["cells"][cell]["pins"]:
             for edge in ("rise", "fall"):
-                entries = []
-                for validate in validates:
-                    e = validate["cells"][cell]["pins"][pin][edge]
-                    spread = 100 * (e["spread_greatest_ff"] - e["spread_least_ff"]) / e["spread_least_ff"]
-                    second = 100 * e["difference_ff"] / e["reference_ff"]
-                    entries.append(f"{e['reference_ff']:.3f}, {second:.1f}%, {e['charge_ratio']:.2f}, {spread:.1f}%")
+                entries = [text(cell, pin, edge, validate["cells"][cell]["pins"][pin][edge]) for validate in validates]
                 print(f"| {short(cell)} {pin} | {edge} | " + " | ".join(entries) + " |")
     print()
 
 
-def copy_spread(corners, validates):
+def capacitance(cell, pin, edge, e):
+    spread = 100 * (e["spread_greatest_ff"] - e["spread_least_ff"]) / e["spread_least_ff"]
+    second = 100 * e["difference_ff"] / e["reference_ff"]
+    return f"{e['reference_ff']:.3f}, {second:.1f}%, {e['charge_ratio']:.2f}, {spread:.1f}%"
+
+
+def copy_spread(cell, pin, edge, e):
     # Capacitance per copy at one, four and eight copies, and (C1 - C8) / C4, at the written side state
-    print("| pin | edge | " + " | ".join(corners) + " |")
-    print("|---|---" + "|---" * len(corners) + "|")
-    for cell in sorted(validates[0]["cells"]):
-        for pin in validates[0]["cells"][cell]["pins"]:
-            for edge in ("rise", "fall"):
-                entries = []
-                for validate in validates:
-                    spread = validate["cells"][cell]["pins"][pin][edge].get("copy_spread")
-                    if spread is None:
-                        sys.exit(f"result_tables: {cell} {pin} {edge} has no copy spread")
-                    entries.append(", ".join(f"{value:.3f}" for value in spread["per_copy_ff"])
-                                   + f", {spread['spread_pct']:.1f}%")
-                print(f"| {short(cell)} {pin} | {edge} | " + " | ".join(entries) + " |")
-    print()
+    spread = e.get("copy_spread")
+    if spread is None:
+        sys.exit(f"result_tables: {cell} {pin} {edge} has no copy spread")
+    return ", ".join(f"{value:.3f}" for value in spread["per_copy_ff"]) + f", {spread['spread_pct']:.1f}%"
 
 
 def main():
@@ -109,9 +93,9 @@ def main():
     print("## Written tables")
     written(args.corner, validates)
     print("## Pin capacitance")
-    capacitance(args.corner, validates)
+    pin_rows(args.corner, validates, capacitance)
     print("## Copy spread")
-    copy_spread(args.corner, validates)
+    pin_rows(args.corner, validates, copy_spread)
 
 
 if __name__ == "__main__":

@@ -47,18 +47,19 @@ Each job runs in its own worker process with its own run folder, because libngsp
 
 | job | per | contents | reads |
 |---|---|---|---|
-| reference | corner | inv_2 driving four copies of itself | |
+| reference | corner | inv_2 driving four copies of itself; a chain of six inv_2 for the driver waveform | |
 | pins | corner and cell | DC truth table, pin-capacitance benches with both drivers and the spread copy counts | s_ref |
 | capacitor | corner and cell | capacitor sweep and unseen points, every side state | s_ref, the pins job |
+| fanout | corner, cell and pin | k copies of the cell through the pin, every fanout slew; the ring slew | s_ref, the capacitor job |
 | drivers | corner, cell and pin, from `opcorner drivers` only | pin-capacitance benches with every study driver | s_ref, the pins job |
 
-The parent runs at most `-j N` workers at once. The default is the number of CPUs that the process may run on, so a run under `taskset -c 0,1` uses two. A job starts once the jobs it reads have finished. Among the jobs that can start, those that another job reads go first and the longest next. Before a job is started, the parent tries to answer it from the cache alone, in its own process. If every point is cached, the job's results are written without a worker and without loading the models. As each job finishes, its wall time, CPU time, transients, mean time per transient, model-load time and peak memory are printed, and `opcorner characterise` and `opcorner run` end with that table and its total. "Job costs and CI time" holds the table of a whole run, the CI stage times on 2 cores and the projection for all six cells.
+The parent runs at most `-j N` workers at once. The default is the number of CPUs that the process may run on, so a run under `taskset -c 0,1` uses two. A job starts once the jobs it reads have finished. Among the jobs that can start, those that another job reads go first and the longest next. Before a job is started, the parent tries to answer it from the cache alone, in its own process. If every point is cached, the job's results are written without a worker and without loading the models. As each job finishes, its wall time, CPU time, transients, mean time per transient, model-load time and peak memory are printed, and `opcorner characterise` and `opcorner run` end with that table and its total. "Job costs and CI time" holds the table of a whole run, and the CI stage times on 2 cores.
 
 Every run is checked. An ngspice error, a transient that stops short, an output that has not settled at its rail before an edge, or a missing crossing stops `opcorner run` with a nonzero exit and the ngspice message. Only a completed comparison over its bound is a miss.
 
-The simulator options are `reltol=1e-5 trtol=1` with a maximum step of 6 ps. Only the switching source of a point has pulse corners inside its transient, because corners of two sources a rounding error apart stop ngspice. `opcorner steps` reruns a cell at half the maximum step in `build/steps/` and compares every delay and slew. Halving must move none by more than 0.1 ps or 0.5%, and CI holds inv_2 to that at every corner.
+The simulator options are `reltol=1e-5 trtol=1` with a maximum step of 6 ps. Only the switching source of a point has corners inside its transient, because corners of two sources a rounding error apart stop ngspice. `opcorner steps` reruns a cell at half the maximum step in `build/steps/` and compares every delay and slew, and the driver waveform that the reference job measures. Halving must move no delay or slew by more than 0.1 ps or 0.5%, and the waveform by no more than 0.5% of the swing at any configured time. CI holds inv_2 to that at every corner.
 
-Crossings are found on the parabola through the two samples around the threshold and the nearer neighbour, and on a straight line where the samples stop or turn back (a source corner). ngspice restarts with small steps at the input ramp's corner and lengthens them again to the maximum step in the middle of a fast output edge, where a straight line between samples made a 19 ps output slew at 1.40 V up to 0.3 ps too long. With straight lines, halving a 4 ps step moved a 24 ps slew by 129% of the bound at tt_025C_1v40. With the parabola, halving 6 ps moves no figure of inv_2 by more than 75% of it at any corner, and the larger step shortens every sweep transient by about 40%.
+Crossings are found on the parabola through the two samples around the threshold and the nearer neighbour, and on a straight line where the samples stop or turn back (a source corner). ngspice restarts with small steps at each corner of the input edge and lengthens them again to the maximum step in the middle of a fast output edge, where a straight line between samples made a 19 ps output slew at 1.40 V up to 0.3 ps too long. With straight lines, halving a 4 ps step moved a 24 ps slew by 129% of the bound at tt_025C_1v40. With the parabola, halving 6 ps moves no figure of inv_2 by more than 75% of it at any corner, and the larger step shortens every sweep transient by about 40%.
 
 ## Benches
 
@@ -127,6 +128,17 @@ A cell that misses is left out of the library and is printed with its measured e
 
 `signoff run signoff/opcorner.toml` reads every written library with OpenSTA and Yosys, compares the tables with its own ngspice runs on and between grid points at every corner, compares the tables of the shipped corner with the kit's, and runs the planted faults. Only SIGNOFF PASS is signed off. The committed libraries in `lib/`, one per corner, are generated by `opcorner run`, and signoff holds each to the library just built.
 
+signoff's own runs take the driver waveform from `[models] waveform` in `signoff/opcorner.toml`, which holds the same closed points as every library's `normalized_driver_waveform`. One arc per cell at tt_025C_1v80 shows that signoff applies the edge as the project does. The table gives the project's own run at the grid point that signoff chose (`build/run/tt_025C_1v80/CELL/capacitor/measurements.csv`), signoff's `ngspice_ps` for it in `build/signoff/opcorner/report.json`, both from the run of the Results below, and signoff's `ngspice_ps` for a straight ramp. The last column comes from an earlier trial library of inv_2 and nand3_1 at tt_025C_1v80 from which the waveform group was removed, and signoff's `--only arcs` then fell back to a ramp.
+
+| arc, slew and load | own run (ps) | signoff, driver waveform (ps) | signoff, straight ramp (ps) |
+|---|---|---|---|
+| inv_2 A to Y fall delay, 335.8 ps, 28.35 fF | 153.97 | 153.75 (-0.14%) | 150.96 (-1.96%) |
+| inv_2 A to Y fall slew, same point | 125.87 | 126.39 (+0.41%) | 120.32 (-4.41%) |
+| nand3_1 B to Y rise delay [A=1 C=1], 474.9 ps, 6.953 fF | 281.83 | 281.79 (-0.01%) | 271.33 (-3.73%) |
+| nand3_1 B to Y rise slew, same point | 179.63 | 179.97 (+0.19%) | 158.72 (-11.64%) |
+
+With the ramp, 9 of the 32 delay and slew items of those two cells missed the written tables by up to 20%, and with the driver waveform none did.
+
 Each planted fault is a patch that signoff applies to a copy of the project. Its build, `tests/faults/rebuild.sh`, builds only the `opcorner` target in `build/fault` through the ccache that the copy carries in `build/ccache`, and reruns only the stage that the patch touches. The copy keeps `build/cache` and the run folders, so no cell is characterised again.
 
 | planted fault | patch | rerun | caught by |
@@ -138,7 +150,7 @@ Each planted fault is a patch that signoff applies to a copy of the project. Its
 
 ## Results
 
-These figures come from `opcorner run -j 8` on the tree of the commit that put the driver waveform into every bench, with an empty cache, and from `signoff run signoff/opcorner.toml` on its libraries, which are the committed ones. The CI log shows every figure afresh on each run.
+These figures come from `opcorner run -j 8` on the tree of commit d57a5c2 with an empty cache, and from `signoff run signoff/opcorner.toml` on its libraries, which are the committed ones (SIGNOFF PASS, faults 5 of 5). The CI log shows every figure afresh on each run.
 
 | figure | tt_025C_1v80 | tt_025C_1v40 | tt_125C_1v80 |
 |---|---|---|---|
@@ -228,7 +240,7 @@ Each entry gives the written value in fF (inv_2 as the driver, side state of the
 | xnor2_1 B | rise | 3.654, -1.2%, 1.06, 21.5% | 3.365, -0.4%, 1.05, 20.4% | 3.707, -1.3%, 1.03, 20.7% |
 | xnor2_1 B | fall | 2.720, -0.6%, 0.79, 17.9% | 2.580, -0.3%, 0.80, 17.1% | 2.926, -0.7%, 0.81, 16.2% |
 
-With the driver waveform every written capacitance rose by 0.1% to 1.5% against the run with straight ramps, except mux2i_1 S rise, which rose by 3.7% at tt_025C_1v80 (3.725 to 3.862 fF) and 2.6% at tt_025C_1v40. The S cross-check now holds at every corner: -2.3% at tt_025C_1v80 against -3.04% with ramps, so mux2i_1 is back in the tt_025C_1v80 library. The driver study below shows why. xnor2_1 B is the only pin whose capacitance changes much with its side state (16 to 22%), and the value at its slowest arc is the one written.
+With the driver waveform every written capacitance rose by 0.1% to 1.6% against the run with straight ramps, except mux2i_1 S rise, which rose by 3.7% at tt_025C_1v80 (3.725 to 3.862 fF) and 2.6% at tt_025C_1v40. The S cross-check now holds at every corner: -2.3% at tt_025C_1v80 against -3.04% with ramps, so mux2i_1 is back in the tt_025C_1v80 library. The driver study below shows why. xnor2_1 B is the only pin whose capacitance changes much with its side state (16 to 22%), and the value at its slowest arc is the one written.
 
 ### Copy spread
 

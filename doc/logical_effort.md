@@ -2,7 +2,7 @@
 
 tau and p_inv come from inv_2 in the fanout sweep. tau is the mean of its rise and fall delay slopes per unit h at s_ref, and p_inv the mean of its intercepts over tau. g and p of every pin and output edge are the slope and intercept of its own line at s_ref over tau, fitted on k = 1, 2, 4 and 8 copies. The lecture's values come from Table 1 and Table 2 of "Lecture 12: Logical Effort" and are given for comparison only.
 
-The tables were printed by `scripts/le_table.py` from the model files of `opcorner run -j 8` on the commit that put the driver waveform into every bench, run from an empty cache. Every input edge of those runs has the shape of a gate's output (see "Input edges" in the user guide), so s_ref and tau are larger than with the straight ramps before it (71.91 ps and 10.62 ps at tt_025C_1v80). CI prints the same figures in `opcorner fit` and `opcorner validate` on every run. A value marked * belongs to a pin and edge whose model misses and is left out (see below).
+The tables were printed by `scripts/le_table.py` from the model files of `opcorner run -j 8` on the tree of commit d57a5c2, run from an empty cache. Every input edge of those runs has the shape of a gate's output (see "Input edges" in the user guide), so s_ref and tau are larger than with the straight ramps before it (71.91 ps and 10.62 ps at tt_025C_1v80). CI prints the same figures in `opcorner fit` and `opcorner validate` on every run. A value marked * belongs to a pin and edge whose model misses and is left out (see below).
 
 | corner | s_ref (ps) | tau (ps) | p_inv |
 |---|---|---|---|
