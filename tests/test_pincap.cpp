@@ -5,6 +5,7 @@
 #include "spice/session.h"
 
 #include <gtest/gtest.h>
+#include <toml++/toml.hpp>
 
 #include <cmath>
 #include <cstdlib>
@@ -101,6 +102,29 @@ std::string deck_header(const fs::path& root, const std::string& title, double v
 
 double relative(double value, double reference) { return std::fabs(value - reference) / std::fabs(reference); }
 
+// PWL source with signoff's copy of the driver waveform, scaled so that its 20-80% time is the
+// transition, rising at start and falling fall_after later
+std::string driver_source(const std::string& name, const std::string& node, double start, double fall_after,
+                          double transition, double vdd) {
+    auto signoff = toml::parse_file((fs::path(OPCORNER_SOURCE_DIR) / "signoff" / "opcorner.toml").string());
+    auto* waveform = signoff["models"]["waveform"].as_array();
+    if (!waveform) throw std::runtime_error("signoff/opcorner.toml has no [models] waveform");
+    std::vector<std::pair<double, double>> edge;
+    for (const auto& point : *waveform) {
+        auto* pair = point.as_array();
+        if (!pair || pair->size() != 2) throw std::runtime_error("a [models] waveform point is not a pair");
+        edge.emplace_back(pair->get(0)->value<double>().value(), pair->get(1)->value<double>().value());
+    }
+    std::ostringstream line;
+    line.precision(9);
+    line << name << " " << node << " vgnd pwl(0 0";
+    for (const auto& [time, share] : edge) line << " " << start + time * transition << " " << share * vdd;
+    for (const auto& [time, share] : edge)
+        line << " " << start + fall_after + time * transition << " " << (1 - share) * vdd;
+    line << ")\n";
+    return line.str();
+}
+
 }  // namespace
 
 TEST(PinCapacitance, Inv2MatchesFanoutOfFour) {
@@ -115,14 +139,13 @@ TEST(PinCapacitance, Inv2MatchesFanoutOfFour) {
     ASSERT_GT(facts.fall_ff, 0);
     ASSERT_GT(facts.s_ref_ps, 0);
 
-    // Input ramp whose 20-80% time is s_ref, falling 2.5 ns after it rises
-    const double vdd = 1.8, ramp = facts.s_ref_ps * ps / 0.6;
+    // Input edge of the driver waveform whose 20-80% time is s_ref, falling 2.5 ns after it rises
+    const double vdd = 1.8;
     const double rise_start = 50 * ps, fall_start = rise_start + 2500 * ps, stop = 5500 * ps;
     std::ostringstream deck;
     deck.precision(9);
     deck << deck_header(root, "inv_2 pin capacitance cross-check", vdd)
-         << "vin in vgnd pulse(0 " << vdd << " " << rise_start << " " << ramp << " " << ramp << " "
-         << fall_start - rise_start - ramp << " 20e-9)\n";
+         << driver_source("vin", "in", rise_start, fall_start - rise_start, facts.s_ref_ps * ps, vdd);
 
     // Add the drivers: four loaded copies, then lumped capacitors
     deck << inverter("xd1", "in", "y1");
@@ -190,12 +213,10 @@ TEST(PinCapacitance, ReferenceSlewIsItsOwnFixedPoint) {
     deck.precision(9);
     deck << deck_header(root, "inv_2 reference slew cross-check", vdd);
     for (int bench = 1; bench <= 2; ++bench) {
-        double ramp = bench * s_ref * ps / 0.6;
         auto in = "in" + std::to_string(bench), out = "y" + std::to_string(bench);
         // Keep the two benches' corners apart: breakpoints a rounding error apart stop ngspice
         double start = rise_start + (bench - 1) * 100 * ps;
-        deck << "vin" << bench << " " << in << " vgnd pulse(0 " << vdd << " " << start << " " << ramp << " "
-             << ramp << " " << fall_start - rise_start - ramp << " 20e-9)\n"
+        deck << driver_source("vin" + std::to_string(bench), in, start, fall_start - rise_start, bench * s_ref * ps, vdd)
              << inverter("xd" + std::to_string(bench), in, out);
         for (int copy = 1; copy <= 4; ++copy)
             deck << inverter("xl" + std::to_string(bench) + std::to_string(copy), out,
