@@ -243,3 +243,23 @@ TEST(Shape, SignoffTakesTheConfiguredPoints) {
         EXPECT_NEAR(share, closed[i].second, 1e-9);
     }
 }
+
+TEST(Shape, ReferenceResultMissingOrGarbledFails) {
+    Scratch scratch("reference_shape");
+    const auto result = "run/tt_025C_1v80/sky130_fd_sc_hd__inv_2/reference/result.json";
+    std::cout << "no reference job yet" << std::endl;
+    scratch.write("run/tt_025C_1v80/sky130_fd_sc_hd__inv_2/pins/cell.json", "{}\n");
+    EXPECT_THROW(bench::read_reference_shape(scratch.path, "tt_025C_1v80"), std::runtime_error);
+
+    std::cout << "a result without a shape, and one with times that do not rise" << std::endl;
+    scratch.write(result, "{\"s_ref_ps\": 84}\n");
+    EXPECT_THROW(bench::read_reference_shape(scratch.path, "tt_025C_1v80"), std::runtime_error);
+    scratch.write(result, "{\"shape\": {\"shares\": [0.2, 0.5, 0.8], \"times\": [-0.5, 0.1, 0]}}\n");
+    EXPECT_THROW(bench::read_reference_shape(scratch.path, "tt_025C_1v80"), std::runtime_error);
+    scratch.write(result, "{\"shape\": {\"shares\": [0.2, 0.5, 0.8], \"times\": [-0.5, 0, ");
+    EXPECT_THROW(bench::read_reference_shape(scratch.path, "tt_025C_1v80"), std::runtime_error);
+
+    std::cout << "a whole result" << std::endl;
+    scratch.write(result, "{\"shape\": {\"shares\": [0.2, 0.5, 0.8], \"times\": [-0.5, 0, 0.5]}}\n");
+    EXPECT_EQ(bench::read_reference_shape(scratch.path, "tt_025C_1v80").times.size(), 3u);
+}
