@@ -150,7 +150,7 @@ Each planted fault is a patch that signoff applies to a copy of the project. Its
 
 ## Results
 
-These figures come from `opcorner run -j 8` on the tree of commit d57a5c2 with an empty cache, and from `signoff run signoff/opcorner.toml` on its libraries, which are the committed ones (SIGNOFF PASS, faults 5 of 5). The CI log shows every figure afresh on each run.
+These figures come from `opcorner run -j 8` on the tree of commit d57a5c2 with an empty cache, and from `signoff run signoff/opcorner.toml` on its libraries, which are the committed ones (SIGNOFF PASS, faults 5 of 5). Two clean-clone CI runs of commit 9883299, on two and on six cores, wrote libraries byte-equal to them. The CI log shows every figure afresh on each run.
 
 | figure | tt_025C_1v80 | tt_025C_1v40 | tt_125C_1v80 |
 |---|---|---|---|
@@ -166,7 +166,7 @@ These figures come from `opcorner run -j 8` on the tree of commit d57a5c2 with a
 
 The residual is the last step of the fixed-point search for s_ref, which must lie within 1% of s_ref or 0.2 ps. s_ref is 17% larger than with straight ramps (71.91 ps at tt_025C_1v80), because an input edge with a gate's slow tail slows the fanout-of-four output as well. tau and p_inv from the fanout sweep are in [Logical effort of the kit cells](logical_effort.md).
 
-signoff's kit median error at tt_025C_1v80 is 7.88% over 3,528 entries of the six cells in that library (bound 25%), with inv_2 furthest at 9.27%. With straight ramps it was 9.13% over 2,464 entries of five cells. Every cell is in every library with all its arcs, and signoff's own runs, which take the same driver waveform, met every delay and slew item (405 of 405).
+Halving the 6 ps maximum step moved no delay or slew of inv_2 by more than 33.5% of 0.1 ps or 0.5% at tt_025C_1v80, 35.6% at tt_025C_1v40 and 31.4% at tt_125C_1v80, and the driver waveform by at most 0.029% of the swing (2-core CI run of commit 9883299). signoff's kit median error at tt_025C_1v80 is 7.88% over 3,528 entries of the six cells in that library (bound 25%), with inv_2 furthest at 9.27%. With straight ramps it was 9.13% over 2,464 entries of five cells. Every cell is in every library with all its arcs, and signoff's own runs, which take the same driver waveform, met every delay and slew item (405 of 405).
 
 The measured driver waveform moves against the configured one of tt_025C_1v80 by at most 1.16% of the swing at tt_025C_1v40 (share 0.05) and 0.86% at tt_125C_1v80 (share 0.98). These moves are printed by the reference job and not held.
 
