@@ -197,3 +197,74 @@ TEST(ParallelCopies, SameDelayAsSeparateCopies) {
         }
     }
 }
+
+// m drivers in parallel into k copies must switch as one driver into k/m copies, so that a
+// fanout bench gives h = k/m exactly
+TEST(ParallelDrivers, SameDelayAsOneDriverIntoFewerCopies) {
+    const char* root = std::getenv("PDK_ROOT");
+    ASSERT_TRUE(root && *root) << "PDK_ROOT is not set";
+    const auto kit = opcorner::kit::open_kit(root, "sky130A", "sky130_fd_sc_hd");
+    const auto library = fs::path(root) / "sky130A/libs.tech/combined/sky130.lib.spice";
+    Scratch scratch("parallel_drivers");
+
+    struct Pair {
+        int drivers, copies, single_copies;
+    };
+    for (const char* name : {"sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__nand3_1"}) {
+        auto cell = opcorner::kit::read_cell(kit, name);
+        std::string subckts = cell.subckt, benches;
+        std::vector<std::string> added{cell.name};
+        auto copies_of = [&](int count) {
+            auto copies = opcorner::bench::parallel_copies(cell, count);
+            if (std::find(added.begin(), added.end(), copies.name) == added.end()) {
+                subckts += copies.subckt;
+                added.push_back(copies.name);
+            }
+            return copies;
+        };
+
+        // Two benches of the same h per pair, each with its own source node and 10 fF per copy
+        std::map<std::string, std::string> nodes{{"A", "a"}, {"B", "vpwr"}, {"C", "vpwr"}};
+        const std::vector<Pair> pairs{{2, 8, 4}, {4, 8, 2}};
+        std::string measures;
+        for (std::size_t i = 0; i < pairs.size(); ++i) {
+            const auto& pair = pairs[i];
+            for (const char* side : {"m", "s"}) {
+                int drivers = side[0] == 'm' ? pair.drivers : 1;
+                int copies = side[0] == 'm' ? pair.copies : pair.single_copies;
+                auto tag = std::string(side) + std::to_string(i);
+                auto driver = drivers == 1 ? cell : copies_of(drivers);
+                auto load = copies == 1 ? cell : copies_of(copies);
+                nodes["A"] = "a";
+                nodes["Y"] = "y" + tag;
+                benches += opcorner::bench::instance("xd" + tag, driver, nodes) + "\n";
+                nodes["A"] = "y" + tag;
+                nodes["Y"] = "z" + tag;
+                benches += opcorner::bench::instance("xl" + tag, load, nodes) + "\ncz" + tag + " z" + tag + " 0 " +
+                           std::to_string(10 * copies) + "f\n";
+                measures += ".measure tran fall" + tag + " trig v(a) val=0.9 rise=1 targ v(y" + tag +
+                            ") val=0.9 fall=1\n.measure tran rise" + tag + " trig v(a) val=0.9 fall=1 targ v(y" +
+                            tag + ") val=0.9 rise=1\n";
+            }
+        }
+        std::string deck = "* " + std::string(name) + " with parallel drivers\n" +
+                           device_library(library, "tt", kit_devices(cell.subckt)) + ".temp 25\n" + subckts +
+                           "vvpwr vpwr 0 1.8\nvvgnd vgnd 0 0\nvin a 0 pulse(0 1.8 50p 120p 120p 1n 2.5n)\n" + benches +
+                           ".tran 6p 2.5n 0 6p\n" + measures + ".end\n";
+        std::vector<std::string> names;
+        for (std::size_t i = 0; i < pairs.size(); ++i)
+            for (const char* edge : {"fall", "rise"})
+                for (const char* side : {"m", "s"}) names.push_back(edge + std::string(side) + std::to_string(i));
+        auto values = batch_measure(scratch.write(std::string(name) + ".sp", deck), names);
+        for (std::size_t i = 0; i < pairs.size(); ++i)
+            for (const char* edge : {"fall", "rise"}) {
+                double merged = values[edge + std::string("m") + std::to_string(i)];
+                double single = values[edge + std::string("s") + std::to_string(i)];
+                std::cout << name << " " << edge << ": " << pairs[i].drivers << " drivers into " << pairs[i].copies
+                          << " copies " << merged << " s, one into " << pairs[i].single_copies << " " << single
+                          << " s" << std::endl;
+                EXPECT_GT(single, 1e-12);
+                EXPECT_NEAR(merged, single, 1e-6 * single);
+            }
+    }
+}
