@@ -145,7 +145,7 @@ int main(int argc, char** argv) {
         }
         if (*shape_command) {
             auto measured = bench::read_reference_shape(paths.build, corner);
-            auto moves = bench::shape_moves(config.driver.shape, measured);
+            auto moves = measure::share_moves(config.driver.shape, measured);
             for (auto& move : moves) move *= 100;
             auto list = [](const std::vector<double>& values, int digits) {
                 std::ostringstream text;

@@ -14,6 +14,15 @@ using namespace opcorner;
 
 namespace {
 
+// Worker of the repository's configuration at a corner, writing below build
+bench::Worker repository_worker(const std::string& corner, const fs::path& build) {
+    const char* root = std::getenv("PDK_ROOT");
+    if (!root || !*root) throw std::runtime_error("PDK_ROOT is not set");
+    auto config = bench::read_config(fs::path(OPCORNER_SOURCE_DIR) / "config" / "opcorner.toml");
+    auto kit = kit::open_kit(root, config.variant, config.library);
+    return bench::Worker(config, kit, corner, build);
+}
+
 bench::PinFacts nand2_facts() {
     bench::PinFacts facts;
     facts.cell = "sky130_fd_sc_hd__nand2_1";
@@ -94,14 +103,10 @@ TEST(Flow, PinFactsMissingOrGarbledThrow) {
 
 // Runs in its own process, like every test that touches the ngspice session
 TEST(Flow, CacheOnlyWorkerStopsBeforeLoading) {
-    const char* root = std::getenv("PDK_ROOT");
-    ASSERT_TRUE(root && *root) << "PDK_ROOT is not set";
     Scratch scratch("cacheonly");
-    auto config = bench::read_config(fs::path(OPCORNER_SOURCE_DIR) / "config" / "opcorner.toml");
-    auto kit = kit::open_kit(root, config.variant, config.library);
 
     std::cout << "a cache-only worker with an empty cache" << std::endl;
-    bench::Worker worker(config, kit, "tt_025C_1v80", scratch.path);
+    auto worker = repository_worker("tt_025C_1v80", scratch.path);
     worker.cache_only = true;
     auto pulse = worker.pulse(72, 2500);
     EXPECT_THROW(worker.point("* never loaded\n.end\n", {}, pulse, {}), bench::CacheMiss);
@@ -117,12 +122,9 @@ TEST(Flow, CacheOnlyWorkerStopsBeforeLoading) {
 }
 
 TEST(Flow, SweepSettleScalesWithReferenceSlew) {
-    const char* root = std::getenv("PDK_ROOT");
-    ASSERT_TRUE(root && *root) << "PDK_ROOT is not set";
     Scratch scratch("settle");
-    auto config = bench::read_config(fs::path(OPCORNER_SOURCE_DIR) / "config" / "opcorner.toml");
-    auto kit = kit::open_kit(root, config.variant, config.library);
-    bench::Worker worker(config, kit, "tt_025C_1v40", scratch.path);
+    auto worker = repository_worker("tt_025C_1v40", scratch.path);
+    const auto& config = worker.config();
 
     std::cout << "no reference slew yet: the sweep settle cannot be set" << std::endl;
     EXPECT_THROW(worker.pulse(50), std::runtime_error);
@@ -139,12 +141,9 @@ TEST(Flow, SweepSettleScalesWithReferenceSlew) {
 }
 
 TEST(Flow, PulseTakesTheDriverWaveform) {
-    const char* root = std::getenv("PDK_ROOT");
-    ASSERT_TRUE(root && *root) << "PDK_ROOT is not set";
     Scratch scratch("driver_pulse");
-    auto config = bench::read_config(fs::path(OPCORNER_SOURCE_DIR) / "config" / "opcorner.toml");
-    auto kit = kit::open_kit(root, config.variant, config.library);
-    bench::Worker worker(config, kit, "tt_025C_1v40", scratch.path);
+    auto worker = repository_worker("tt_025C_1v40", scratch.path);
+    const auto& config = worker.config();
     const double vdd = 1.4;
 
     // Read the source's points back from the alter line

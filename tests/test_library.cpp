@@ -17,6 +17,18 @@ using namespace opcorner::spice;
 
 namespace {
 
+// The kit and its combined model library
+struct KitFiles {
+    opcorner::kit::Kit kit;
+    fs::path library;
+};
+KitFiles kit_files() {
+    const char* root = std::getenv("PDK_ROOT");
+    if (!root || !*root) throw std::runtime_error("PDK_ROOT is not set");
+    return {opcorner::kit::open_kit(root, "sky130A", "sky130_fd_sc_hd"),
+            fs::path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"};
+}
+
 fs::path cases() { return fs::path(OPCORNER_SOURCE_DIR) / "tests" / "cases" / "library"; }
 
 void expect_error(const fs::path& library, const std::set<std::string>& devices, const std::string& says) {
@@ -157,10 +169,7 @@ TEST(ParallelCopies, RenamesAndMultipliesEveryDevice) {
 
 // One instance with m = k must switch as k separate copies, each with its own load
 TEST(ParallelCopies, SameDelayAsSeparateCopies) {
-    const char* root = std::getenv("PDK_ROOT");
-    ASSERT_TRUE(root && *root) << "PDK_ROOT is not set";
-    const auto kit = opcorner::kit::open_kit(root, "sky130A", "sky130_fd_sc_hd");
-    const auto library = fs::path(root) / "sky130A/libs.tech/combined/sky130.lib.spice";
+    const auto [kit, library] = kit_files();
     Scratch scratch("parallel_copies");
 
     for (const char* name : {"sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__nand3_1"}) {
@@ -201,10 +210,7 @@ TEST(ParallelCopies, SameDelayAsSeparateCopies) {
 // m drivers in parallel into k copies must switch as one driver into k/m copies, so that a
 // fanout bench gives h = k/m exactly
 TEST(ParallelDrivers, SameDelayAsOneDriverIntoFewerCopies) {
-    const char* root = std::getenv("PDK_ROOT");
-    ASSERT_TRUE(root && *root) << "PDK_ROOT is not set";
-    const auto kit = opcorner::kit::open_kit(root, "sky130A", "sky130_fd_sc_hd");
-    const auto library = fs::path(root) / "sky130A/libs.tech/combined/sky130.lib.spice";
+    const auto [kit, library] = kit_files();
     Scratch scratch("parallel_drivers");
 
     struct Pair {

@@ -104,6 +104,9 @@ private:
 // Throws on a line that is not a kit device, because such a line would not be multiplied
 kit::CellView parallel_copies(const kit::CellView& cell, int copies);
 
+// The kit's thresholds as fractions of the supply
+measure::Levels kit_levels(const kit::Thresholds& thresholds, double vdd);
+
 // Instance line of a kit cell with its signal pins on the given nodes and its supplies on the rails
 std::string instance(const std::string& name, const kit::CellView& cell, const std::map<std::string, std::string>& nodes);
 
@@ -121,8 +124,6 @@ double read_reference(const std::filesystem::path& build, const std::string& cor
 constexpr int kChainStages = 6, kShapeStage = 4;
 // Largest share of the swing by which a measured waveform may move at a configured time
 constexpr double kShapeTolerance = 0.005;
-// Share moves of a measured waveform at each configured time, measured minus configured
-std::vector<double> shape_moves(const measure::Shape& configured, const measure::Shape& measured);
 // True when a move is larger than kShapeTolerance; throws on a move that is not finite
 bool shape_is_stale(const measure::ShapeMove& move);
 // Driver waveform measured by the corner's reference job; throws when missing or garbled

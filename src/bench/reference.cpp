@@ -80,7 +80,7 @@ double run_reference(Worker& worker) {
         fall.times.push_back(figures.at("fall_" + std::to_string(i)));
     }
     auto shape = measure::mean_shape(rise, fall);
-    auto moves = shape_moves(configured, shape);
+    auto moves = measure::share_moves(configured, shape);
     const bool held = worker.corner().name == config.driver.corner;
     std::cout << "driver waveform at " << worker.corner().name << " from " << shape_node << " against the configured one of "
               << config.driver.corner << (held ? ", held to " : ", reported only; held at the configured corner to ")
@@ -112,15 +112,6 @@ double run_reference(Worker& worker) {
                                  std::to_string(100 * kShapeTolerance) +
                                  "%; print the new points with `opcorner shape` and put them in the configuration");
     return last;
-}
-
-std::vector<double> shape_moves(const measure::Shape& configured, const measure::Shape& measured) {
-    configured.check();
-    measured.check();
-    std::vector<double> moves;
-    for (std::size_t i = 0; i < configured.times.size(); ++i)
-        moves.push_back(measured.share_at(configured.times[i]) - configured.shares[i]);
-    return moves;
 }
 
 bool shape_is_stale(const measure::ShapeMove& move) {

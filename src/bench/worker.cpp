@@ -34,23 +34,28 @@ std::string Probe::text() const {
 Worker::Worker(Config config, kit::Kit kit, const std::string& corner, std::filesystem::path build)
     : config_(std::move(config)), kit_(std::move(kit)), corner_(config_.corner(corner)), build_(std::move(build)),
       cache_(build_ / "cache") {
-    const auto& t = kit_.thresholds;
-    levels_.vdd = corner_.vdd;
-    levels_.input_rise = t.input_rise / 100;
-    levels_.input_fall = t.input_fall / 100;
-    levels_.output_rise = t.output_rise / 100;
-    levels_.output_fall = t.output_fall / 100;
-    levels_.slew_lower_rise = t.slew_lower_rise / 100;
-    levels_.slew_upper_rise = t.slew_upper_rise / 100;
-    levels_.slew_lower_fall = t.slew_lower_fall / 100;
-    levels_.slew_upper_fall = t.slew_upper_fall / 100;
-    levels_.slew_derate = t.slew_derate;
+    levels_ = kit_levels(kit_.thresholds, corner_.vdd);
 
     // Hash every model file that the corner's section loads
     std::string hashes;
     for (const auto& file : spice::model_files(kit_.model_library(), corner_.process))
         hashes += spice::sha256_file(file) + "\n";
     models_hash_ = spice::sha256_hex(hashes);
+}
+
+measure::Levels kit_levels(const kit::Thresholds& thresholds, double vdd) {
+    measure::Levels levels;
+    levels.vdd = vdd;
+    levels.input_rise = thresholds.input_rise / 100;
+    levels.input_fall = thresholds.input_fall / 100;
+    levels.output_rise = thresholds.output_rise / 100;
+    levels.output_fall = thresholds.output_fall / 100;
+    levels.slew_lower_rise = thresholds.slew_lower_rise / 100;
+    levels.slew_upper_rise = thresholds.slew_upper_rise / 100;
+    levels.slew_lower_fall = thresholds.slew_lower_fall / 100;
+    levels.slew_upper_fall = thresholds.slew_upper_fall / 100;
+    levels.slew_derate = thresholds.slew_derate;
+    return levels;
 }
 
 std::filesystem::path Worker::run_folder(const std::string& cell, const std::string& job) const {

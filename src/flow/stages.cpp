@@ -345,12 +345,7 @@ void liberty_corner(const bench::Config& config, const kit::Kit& kit, const std:
 
     // Write the input edge of every run at each grid transition
     const double ps = 1e-3, ff = 1e-3;  // to ns and pF
-    measure::Levels levels;
-    levels.slew_lower_rise = kit.thresholds.slew_lower_rise / 100;
-    levels.slew_upper_rise = kit.thresholds.slew_upper_rise / 100;
-    levels.slew_lower_fall = kit.thresholds.slew_lower_fall / 100;
-    levels.slew_upper_fall = kit.thresholds.slew_upper_fall / 100;
-    levels.slew_derate = kit.thresholds.slew_derate;
+    auto levels = bench::kit_levels(kit.thresholds, spec.vdd);
     for (double factor : config.slew_factors) {
         auto edge = measure::scaled_edge(config.driver.shape, factor * s_ref * ps, measure::Edge::rise, levels);
         library.driver.transitions.push_back(factor * s_ref * ps);

@@ -120,16 +120,20 @@ Shape mean_shape(const Shape& first, const Shape& second) {
     return mean;
 }
 
-ShapeMove largest_move(const Shape& configured, const Shape& measured) {
+std::vector<double> share_moves(const Shape& configured, const Shape& measured) {
     configured.check();
     measured.check();
-    ShapeMove worst;
-    bool found = false;
-    for (std::size_t i = 0; i < configured.times.size(); ++i) {
-        double move = measured.share_at(configured.times[i]) - configured.shares[i];
-        if (!found || std::fabs(move) > std::fabs(worst.share)) worst = {move, configured.shares[i]};
-        found = true;
-    }
+    std::vector<double> moves;
+    for (std::size_t i = 0; i < configured.times.size(); ++i)
+        moves.push_back(measured.share_at(configured.times[i]) - configured.shares[i]);
+    return moves;
+}
+
+ShapeMove largest_move(const Shape& configured, const Shape& measured) {
+    auto moves = share_moves(configured, measured);
+    ShapeMove worst{moves[0], configured.shares[0]};
+    for (std::size_t i = 1; i < moves.size(); ++i)
+        if (std::fabs(moves[i]) > std::fabs(worst.share)) worst = {moves[i], configured.shares[i]};
     return worst;
 }
 

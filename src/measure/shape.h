@@ -39,7 +39,10 @@ Shape measure_shape(const std::vector<double>& time, const std::vector<double>& 
 // Time-wise mean of two shapes on the same shares
 Shape mean_shape(const Shape& first, const Shape& second);
 
-// Largest share difference, at the configured shape's own times, between a measured shape and it
+// Share of a measured shape at each of the configured shape's own times, less the configured share
+std::vector<double> share_moves(const Shape& configured, const Shape& measured);
+
+// Largest of those moves, with the configured share where it lies
 struct ShapeMove {
     double share = 0;  // signed, measured minus configured
     double at_share = 0;
