@@ -13,9 +13,9 @@
 #include "flow/characterise.h"
 #include "flow/drivers.h"
 #include "flow/stages.h"
+#include "flow/steps.h"
 #include "flow/study.h"
 #include "kit/kit.h"
-#include "validate/steps.h"
 
 using namespace opcorner;
 
@@ -74,9 +74,10 @@ int main(int argc, char** argv) {
     auto* liberty_command = app.add_subcommand("liberty", "write the Liberty file of a corner");
     liberty_command->add_option("--corner", corner)->required();
     liberty_command->add_option("--label", run_label, "run named in the file's comment");
-    auto* steps_command = app.add_subcommand("steps", "rerun a cell at half the maximum step and compare");
+    auto* steps_command = app.add_subcommand("steps", "rerun cells at a fine maximum step and compare every job");
     steps_command->add_option("--corner", corners, "corners, each run in parallel with the others")->required();
-    steps_command->add_option("--cell", cell)->required();
+    std::vector<std::string> step_cells;
+    steps_command->add_option("--cell", step_cells, "cells")->required();
     steps_command->add_option("-j", parallel, "workers at once");
     auto* shape_command =
         app.add_subcommand("shape", "print the driver waveform that the reference job of a corner measured");
@@ -102,6 +103,7 @@ int main(int argc, char** argv) {
         if (!corner.empty()) asked.push_back(corner);
         bench::require_corners(config, asked);
         if (!cell.empty()) bench::require_cells(config, {cell});
+        bench::require_cells(config, step_cells);
         auto project = std::filesystem::absolute(config_file).parent_path().parent_path();
         flow::Paths paths{project, std::filesystem::absolute(build)};
 
@@ -168,41 +170,7 @@ int main(int argc, char** argv) {
             std::cout << "# [models] waveform for signoff, from the configured points\n" << waveform.str() << "]\n";
             return 0;
         }
-        if (*steps_command) {
-            // Configured step into the main build, half the step into its own folder and cache
-            auto kit = open(config);
-            characterise(config, kit, corners, {cell}, paths.build, parallel);
-            auto fine = config;
-            fine.max_step_ps = config.max_step_ps / 2;
-            characterise(fine, kit, corners, {cell}, paths.build / "steps", parallel);
-            int failed = 0;
-            auto inputs = kit::read_cell(kit, cell).inputs();
-            for (const auto& name : corners) {
-                // Compare the sweep and the fanout runs
-                auto records = [&](const std::filesystem::path& root) {
-                    auto folder = root / "run" / name / cell;
-                    auto all = bench::read_records(folder / "capacitor" / "measurements.csv");
-                    auto fanout = bench::read_fanout_records(folder / "fanout", inputs);
-                    all.insert(all.end(), fanout.begin(), fanout.end());
-                    return all;
-                };
-                auto worst = stages::compare_steps(records(paths.build), records(paths.build / "steps"));
-                std::cout << "steps " << name << " " << cell << ": max step " << config.max_step_ps << " ps against "
-                          << fine.max_step_ps << " ps, worst change " << worst.change_ps << " ps at " << worst.where
-                          << " (" << 100 * worst.ratio << "% of 0.1 ps or 0.5%)" << std::endl;
-                if (worst.ratio > 1) ++failed;
-
-                // Hold the driver waveform that the reference job measured at both steps
-                auto move = measure::largest_move(bench::read_reference_shape(paths.build, name),
-                                                  bench::read_reference_shape(paths.build / "steps", name));
-                bool stale = bench::shape_is_stale(move);
-                std::cout << "steps " << name << " driver waveform: largest move " << 100 * move.share
-                          << "% of the swing at share " << move.at_share << " against "
-                          << 100 * bench::kShapeTolerance << "%" << (stale ? ", FAIL" : "") << std::endl;
-                if (stale) ++failed;
-            }
-            return failed ? 1 : 0;
-        }
+        if (*steps_command) return flow::check_steps(config, open(config), corners, step_cells, paths.build, parallel) ? 1 : 0;
         if (*drivers_command) {
             flow::drivers(config, open(config), corner, cell, pins, paths.build, parallel);
             return 0;

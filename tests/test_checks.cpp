@@ -1,6 +1,8 @@
 // Validation check tests
 #include "validate/checks.h"
 #include "validate/steps.h"
+#include "flow/steps.h"
+#include "scratch.h"
 
 #include <gtest/gtest.h>
 
@@ -24,10 +26,11 @@ Record delay_record(const std::string& pin, double slew_ps, double load_ff, doub
     return {"delay", "grid", pin, "Y", "", "rise", "fall", slew_ps, load_ff, value};
 }
 
-// Two delays and one capacitance; the second delay carries the given value
-std::vector<Record> step_run(double second_delay) {
-    return {delay_record("A", 50, 4, 30), delay_record("A", 50, 8, second_delay),
-            {"capacitance", "reference", "A", "", "", "rise", "", 72, 14, 3.8}};
+Record capacitance_record(double value) { return {"capacitance", "reference", "A", "", "", "rise", "", 72, 14, value}; }
+
+// Two delays and one capacitance; the second delay and the capacitance carry the given values
+std::vector<Record> step_run(double second_delay, double capacitance = 3.8) {
+    return {delay_record("A", 50, 4, 30), delay_record("A", 50, 8, second_delay), capacitance_record(capacitance)};
 }
 
 }  // namespace
@@ -137,14 +140,14 @@ TEST(Checks, CapacitanceRejectsBadValues) {
     }
 }
 
-// Time-step check, 0.5% or 0.1 ps
+// Time-step check, 0.5% or 0.1 ps, and 0.5% or 0.005 fF
 
 TEST(Checks, StepsJustPastEachLimit) {
     std::cout << "0.1 ps floor on 10 ps" << std::endl;
     auto result = compare_steps(step_run(10.11), step_run(10));
     std::cout << "  0.11 ps: ratio " << result.ratio << " at " << result.where << std::endl;
     EXPECT_GT(result.ratio, 1);
-    EXPECT_NEAR(result.change_ps, 0.11, 1e-9);
+    EXPECT_NEAR(result.change, 0.11, 1e-9);
     result = compare_steps(step_run(10.09), step_run(10));
     std::cout << "  0.09 ps: ratio " << result.ratio << std::endl;
     EXPECT_LT(result.ratio, 1);
@@ -156,6 +159,34 @@ TEST(Checks, StepsJustPastEachLimit) {
     result = compare_steps(step_run(100.4), step_run(100));
     std::cout << "  0.4%: ratio " << result.ratio << std::endl;
     EXPECT_LT(result.ratio, 1);
+
+    std::cout << "0.005 fF floor on 0.5 fF" << std::endl;
+    result = compare_steps(step_run(10, 0.5055), step_run(10, 0.5));
+    std::cout << "  0.0055 fF: ratio " << result.ratio << " at " << result.where << std::endl;
+    EXPECT_GT(result.ratio, 1);
+    EXPECT_NEAR(result.change, 0.0055, 1e-9);
+    EXPECT_NE(result.where.find("capacitance A rise"), std::string::npos);
+    result = compare_steps(step_run(10, 0.4955), step_run(10, 0.5));
+    std::cout << "  -0.0045 fF: ratio " << result.ratio << std::endl;
+    EXPECT_LT(result.ratio, 1);
+
+    std::cout << "0.5% of 3.8 fF" << std::endl;
+    result = compare_steps(step_run(10, 3.8195), step_run(10, 3.8));
+    std::cout << "  0.0195 fF: ratio " << result.ratio << std::endl;
+    EXPECT_GT(result.ratio, 1);
+    result = compare_steps(step_run(10, 3.7815), step_run(10, 3.8));
+    std::cout << "  -0.0185 fF: ratio " << result.ratio << std::endl;
+    EXPECT_LT(result.ratio, 1);
+
+    std::cout << "s_ref of 80 ps, 0.41 and 0.39 ps apart" << std::endl;
+    const Record s_ref{"slew", "s_ref", "", "", "", "", "", 0, 0, 80};
+    auto moved = s_ref;
+    moved.value = 80.41;
+    result = compare_steps({moved}, {s_ref});
+    EXPECT_GT(result.ratio, 1);
+    EXPECT_EQ(result.where, "s_ref");
+    moved.value = 79.61;
+    EXPECT_LT(compare_steps({moved}, {s_ref}).ratio, 1);
 
     std::cout << "identical runs" << std::endl;
     EXPECT_EQ(compare_steps(step_run(10), step_run(10)).ratio, 0);
@@ -170,7 +201,7 @@ TEST(Checks, StepsPickWorstInBothOrders) {
     auto result = compare_steps(coarse, fine);
     std::cout << "  worst " << result.ratio << " at " << result.where << std::endl;
     EXPECT_NEAR(result.ratio, 0.9, 1e-9);
-    EXPECT_NEAR(result.change_ps, 0.45, 1e-9);
+    EXPECT_NEAR(result.change, 0.45, 1e-9);
     EXPECT_NE(result.where.find(" B "), std::string::npos);
 
     std::cout << "smaller change last" << std::endl;
@@ -184,7 +215,29 @@ TEST(Checks, StepsPickWorstInBothOrders) {
     std::cout << "a decrease counts by its size" << std::endl;
     result = compare_steps({delay_record("A", 50, 4, 99.4)}, {delay_record("A", 50, 4, 100)});
     EXPECT_NEAR(result.ratio, 1.2, 1e-9);
-    EXPECT_NEAR(result.change_ps, -0.6, 1e-9);
+    EXPECT_NEAR(result.change, -0.6, 1e-9);
+
+    // A capacitance 0.0035 fF off on 0.5 fF (ratio 0.7) against a delay at ratio 0.9, in both orders
+    std::cout << "a capacitance and a delay" << std::endl;
+    std::vector<Record> mixed_fine{capacitance_record(0.5), delay_record("B", 50, 4, 100)};
+    std::vector<Record> mixed_coarse{capacitance_record(0.5035), delay_record("B", 50, 4, 100.45)};
+    EXPECT_NEAR(compare_steps(mixed_coarse, mixed_fine).ratio, 0.9, 1e-9);
+    std::swap(mixed_fine[0], mixed_fine[1]);
+    std::swap(mixed_coarse[0], mixed_coarse[1]);
+    EXPECT_NEAR(compare_steps(mixed_coarse, mixed_fine).ratio, 0.9, 1e-9);
+    mixed_coarse[0].value = 100.2;
+    result = compare_steps(mixed_coarse, mixed_fine);
+    std::cout << "  worst " << result.ratio << " at " << result.where << std::endl;
+    EXPECT_NEAR(result.ratio, 0.7, 1e-9);
+    EXPECT_NE(result.where.find("capacitance"), std::string::npos);
+}
+
+TEST(Checks, StepsNameTheLoadUnit) {
+    auto result = compare_steps({delay_record("A", 50, 4, 10.2)}, {delay_record("A", 50, 4, 10)}, "copies");
+    std::cout << "  " << result.where << std::endl;
+    EXPECT_NE(result.where.find("into 4 copies"), std::string::npos);
+    result = compare_steps({delay_record("A", 50, 4, 10.2)}, {delay_record("A", 50, 4, 10)});
+    EXPECT_NE(result.where.find("into 4 fF"), std::string::npos);
 }
 
 TEST(Checks, StepsRejectUnpairedRuns) {
@@ -192,19 +245,26 @@ TEST(Checks, StepsRejectUnpairedRuns) {
     auto longer = step_run(10);
     longer.push_back(delay_record("A", 50, 16, 40));
     EXPECT_THROW(compare_steps(longer, step_run(10)), std::runtime_error);
+    EXPECT_THROW(compare_steps(step_run(10), longer), std::runtime_error);
 
     std::cout << "different pin" << std::endl;
     auto other_pin = step_run(10);
     other_pin[1].pin = "B";
     EXPECT_THROW(compare_steps(other_pin, step_run(10)), std::runtime_error);
 
-    std::cout << "no delay or slew" << std::endl;
-    std::vector<Record> capacitances{{"capacitance", "reference", "A", "", "", "rise", "", 72, 14, 3.8}};
-    EXPECT_THROW(compare_steps(capacitances, capacitances), std::runtime_error);
+    std::cout << "other capacitance set" << std::endl;
+    auto other_set = step_run(10);
+    other_set[2].set = "second";
+    EXPECT_THROW(compare_steps(other_set, step_run(10)), std::runtime_error);
+
+    std::cout << "no delay, slew or capacitance" << std::endl;
+    std::vector<Record> charges{{"charge", "grid", "A", "", "", "rise", "", 72, 0, 8.1}};
+    EXPECT_THROW(compare_steps(charges, charges), std::runtime_error);
     EXPECT_THROW(compare_steps({}, {}), std::runtime_error);
 
-    std::cout << "non-finite delay" << std::endl;
+    std::cout << "non-finite delay or capacitance" << std::endl;
     EXPECT_THROW(compare_steps(step_run(std::nan("")), step_run(10)), std::runtime_error);
+    EXPECT_THROW(compare_steps(step_run(10), step_run(10, INFINITY)), std::runtime_error);
 }
 
 TEST(Checks, StepsRejectRecordsAtOtherPoints) {
@@ -234,4 +294,28 @@ TEST(Checks, ChargeFactorBothSides) {
     EXPECT_THROW(within_charge_factor(3.0, -1), std::invalid_argument);
     EXPECT_THROW(within_charge_factor(std::nan(""), 3.0), std::invalid_argument);
     EXPECT_THROW(within_charge_factor(3.0, INFINITY), std::invalid_argument);
+}
+
+// Records of one job for the step check
+
+TEST(StepRecords, MissingOrUnknownJobFails) {
+    Scratch scratch("step_records");
+    const std::string corner = "tt_025C_1v80", cell = "sky130_fd_sc_hd__nand3_1";
+    for (const char* job : {"reference", "pins", "capacitor", "fanout"}) {
+        std::cout << "no " << job << " result" << std::endl;
+        EXPECT_THROW(opcorner::flow::step_records(scratch.path, corner, cell, job, {"A"}), std::runtime_error);
+    }
+    std::cout << "a job the check does not know" << std::endl;
+    EXPECT_THROW(opcorner::flow::step_records(scratch.path, corner, cell, "drivers", {"A"}), std::runtime_error);
+
+    std::cout << "s_ref of the reference job" << std::endl;
+    scratch.write("run/" + corner + "/sky130_fd_sc_hd__inv_2/reference/result.json", "{\"s_ref_ps\": 83.96}\n");
+    auto records = opcorner::flow::step_records(scratch.path, corner, cell, "reference", {});
+    ASSERT_EQ(records.size(), 1u);
+    EXPECT_EQ(records[0].set, "s_ref");
+    EXPECT_DOUBLE_EQ(records[0].value, 83.96);
+
+    std::cout << "a garbled pins result" << std::endl;
+    scratch.write("run/" + corner + "/" + cell + "/pins/measurements.csv", "kind,set\ncapacitance,reference\n");
+    EXPECT_THROW(opcorner::flow::step_records(scratch.path, corner, cell, "pins", {"A"}), std::runtime_error);
 }
