@@ -44,11 +44,12 @@ bash .ci/run
 | `opcorner validate --corner C` | compares the models and the written tables with runs the fit never saw |
 | `opcorner liberty --corner C` | writes `build/lib/opcorner_sky130_fd_sc_hd__C.lib`, leaving out cells that miss |
 | `opcorner run [-j N]` | all of the above for every configured corner; `-j` defaults to the cores the process may run on |
-| `opcorner steps --corner C [--corner C2 ...] --cell X` | reruns a cell at half the maximum time step at each corner and compares every delay and slew, and the driver waveform |
+| `opcorner steps --corner C [--corner C2 ...] --cell X [--cell X2 ...]` | reruns the cells at a fine maximum step of 3 ps at each corner and compares s_ref, every pin capacitance, delay and slew, and the driver waveform with the runs at the configured step |
 | `opcorner shape --corner C` | prints the driver waveform that the corner's reference job measured, its moves against the configured one, and the configured one in signoff's form |
 | `opcorner drivers --corner C --cell X --pin P [--pin P2 ...]` | measures the pins' capacitance with each study driver and the pin's own 20-80% time; outside CI |
 | `opcorner study [--corner C ...]` | runs the study points of every cell and chooses the simplest basis that meets 5% or 2 ps on them; outside CI |
 | `scripts/plot_reference.py` | draws signoff's comparison with the kit's tables as histograms per arc class |
 | `scripts/compare_runs.py BEFORE AFTER --corner C` | tables the worst unseen error per written table kind and every pin capacitance of two build folders |
+| `scripts/compare_libraries.py BEFORE.lib AFTER.lib [...]` | tables the largest change of any table entry, pin capacitance and grid index between two libraries of the same corner |
 
 Corners, cells, grids and simulator settings are in `config/opcorner.toml`. The "opcorner user guide" and "Job costs and CI time", which gives the cost of every job and of CI, are in `doc/`.

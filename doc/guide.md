@@ -57,7 +57,28 @@ The parent runs at most `-j N` workers at once. The default is the number of CPU
 
 Every run is checked. An ngspice error, a transient that stops short, an output that has not settled at its rail before an edge, or a missing crossing stops `opcorner run` with a nonzero exit and the ngspice message. Only a completed comparison over its bound is a miss.
 
-The simulator options are `reltol=1e-5 trtol=1` with a maximum step of 6 ps. Only the switching source of a point has corners inside its transient, because corners of two sources a rounding error apart stop ngspice. `opcorner steps` reruns a cell at half the maximum step in `build/steps/` and compares every delay and slew, and the driver waveform that the reference job measures. Halving must move no delay or slew by more than 0.1 ps or 0.5%, and the waveform by no more than 0.5% of the swing at any configured time. CI holds inv_2 to that at every corner.
+The simulator options are `reltol=1e-5 trtol=1` with a maximum step of 12 ps. ngspice's truncation-error control shortens the step on every edge, and the maximum step bounds it between edges, where most of a transient's steps lie. Only the switching source of a point has corners inside its transient, because corners of two sources a rounding error apart stop ngspice. ngspice places a time point on every corner of the driver waveform and restarts with a short step there, so no step is forced by the benches.
+
+`opcorner steps` runs its cells again at a fine maximum step of 3 ps in `build/steps/`, every job from the reference job on, and compares each job with the run at the configured step. Every delay and slew, s_ref included, must agree within 0.1 ps or 0.5%, whichever is larger, every pin capacitance within 0.005 fF or 0.5%, and the driver waveform that the reference job measures within 0.5% of the swing at every configured time. It prints the worst change of each job at each corner as a share of its bound. CI holds inv_2 and nand3_1 to it at every corner.
+
+The maximum step is the largest of 12, 25, 50 and 100 ps that the check passes at every corner. The worst shares were:
+
+| maximum step | tt_025C_1v80 | tt_025C_1v40 | tt_125C_1v80 |
+|---|---|---|---|
+| 12 ps | 0.56 | 0.90 | 0.60 |
+| 25 ps | 0.62 | 1.13 | 0.79 |
+| 50 ps | 0.63 | 1.14 | 0.73 |
+| 100 ps | 0.77 | 1.14 | 0.72 |
+
+Above 12 ps the nand3_1 capacitor job misses at tt_025C_1v40 on the A rise slew after a falling input at sqrt 2 s_ref into h = 1/4 (63 ps), by 0.36 ps. The samples themselves move there: ngspice took steps of up to 19 ps inside that output edge, and a cubic through four samples gives the same slew as the parabola within 0.004 ps. Extra time points every 15 ps across both input edges, from an idle source, brought the slew within 0.03 ps of the fine run at 50 ps, but the transient then held 724 samples against 936 at a plain 12 ps, so the benches keep a plain maximum step.
+
+Against the libraries written at 6 ps (commit d5d161b), the libraries written at 12 ps moved by at most the figures below. `scripts/compare_libraries.py` pairs every table entry by its position and prints them.
+
+| corner | largest table change | largest relative table change | largest pin capacitance change |
+|---|---|---|---|
+| tt_025C_1v80 | +0.150 ps (a22oi_1 B1 rise_transition, 671.6 ps, 0.433 fF) | +0.62% (inv_2 cell_fall, 671.6 ps, 0.886 fF) | +0.0001 fF (-0.002% at most) |
+| tt_025C_1v40 | +0.228 ps (nand3_1 C rise_transition, 507.3 ps, 0.403 fF) | +0.26% (nand3_1 A rise_transition, 253.6 ps, 0.403 fF) | -0.0001 fF (-0.001% at most) |
+| tt_125C_1v80 | +0.182 ps (nand3_1 A rise_transition, 731.3 ps, 0.451 fF) | -0.23% (nor2_2 B cell_fall, 731.3 ps, 0.907 fF) | +0.0007 fF (+0.034%, a22oi_1 B2 rise) |
 
 Crossings are found on the parabola through the two samples around the threshold and the nearer neighbour, and on a straight line where the samples stop or turn back (a source corner). ngspice restarts with small steps at each corner of the input edge and lengthens them again to the maximum step in the middle of a fast output edge, where a straight line between samples made a 19 ps output slew at 1.40 V up to 0.3 ps too long. With straight lines, halving a 4 ps step moved a 24 ps slew by 129% of the bound at tt_025C_1v40. With the parabola, halving 6 ps moves no figure of inv_2 by more than 75% of it at any corner, and the larger step shortens every sweep transient by about 40%.
 
@@ -150,13 +171,13 @@ Each planted fault is a patch that signoff applies to a copy of the project. Its
 
 ## Results
 
-These figures come from `opcorner run -j 8` on the tree of commit d57a5c2 with an empty cache, and from `signoff run signoff/opcorner.toml` on its libraries, which are the committed ones (SIGNOFF PASS, faults 5 of 5). Two clean-clone CI runs of commit 9883299, on two and on six cores, wrote libraries byte-equal to them. The CI log shows every figure afresh on each run.
+These figures come from `opcorner run -j 8` on the tree of commit 3250db3 with an empty cache and a maximum step of 12 ps, and from `signoff run signoff/opcorner.toml` on its libraries, which are the committed ones (SIGNOFF PASS, faults 5 of 5). The CI log shows every figure afresh on each run.
 
 | figure | tt_025C_1v80 | tt_025C_1v40 | tt_125C_1v80 |
 |---|---|---|---|
-| s_ref (ps) | 83.95 | 126.82 | 91.41 |
-| residual (ps) | 0.016 | 0.057 | 0.042 |
-| slew grid (ps) | 10.5 to 671.6 | 15.9 to 1014.5 | 11.4 to 731.2 |
+| s_ref (ps) | 83.96 | 126.85 | 91.42 |
+| residual (ps) | 0.013 | 0.052 | 0.042 |
+| slew grid (ps) | 10.5 to 671.6 | 15.9 to 1014.8 | 11.4 to 731.4 |
 | load grid a22oi_1 (fF) | 0.433 to 27.7 | 0.404 to 25.8 | 0.449 to 28.7 |
 | load grid inv_2 (fF) | 0.886 to 56.7 | 0.817 to 52.3 | 0.920 to 58.9 |
 | load grid mux2i_1 (fF) | 0.578 to 37.0 | 0.536 to 34.3 | 0.600 to 38.4 |
@@ -166,9 +187,9 @@ These figures come from `opcorner run -j 8` on the tree of commit d57a5c2 with a
 
 The residual is the last step of the fixed-point search for s_ref, which must lie within 1% of s_ref or 0.2 ps. s_ref is 17% larger than with straight ramps (71.91 ps at tt_025C_1v80), because an input edge with a gate's slow tail slows the fanout-of-four output as well. tau and p_inv from the fanout sweep are in [Logical effort of the kit cells](logical_effort.md).
 
-Halving the 6 ps maximum step moved no delay or slew of inv_2 by more than 33.5% of 0.1 ps or 0.5% at tt_025C_1v80, 35.6% at tt_025C_1v40 and 31.4% at tt_125C_1v80, and the driver waveform by at most 0.029% of the swing (2-core CI run of commit 9883299). signoff's kit median error at tt_025C_1v80 is 7.88% over 3,528 entries of the six cells in that library (bound 25%), with inv_2 furthest at 9.27%. With straight ramps it was 9.13% over 2,464 entries of five cells. Every cell is in every library with all its arcs, and signoff's own runs, which take the same driver waveform, met every delay and slew item (405 of 405).
+Against runs at a fine 3 ps step, the 12 ps step moved no delay, slew or pin capacitance of inv_2 and nand3_1 by more than 0.56 of its bound at tt_025C_1v80, 0.90 at tt_025C_1v40 and 0.60 at tt_125C_1v80, and the driver waveform by at most 0.030% of the swing (`opcorner steps` on the run above). signoff's kit median error at tt_025C_1v80 is 7.88% over 3,528 entries of the six cells in that library (bound 25%), with inv_2 furthest at 9.27%. With straight ramps it was 9.13% over 2,464 entries of five cells. Every cell is in every library with all its arcs, and signoff's own runs, which take the same driver waveform, met every delay and slew item (405 of 405).
 
-The measured driver waveform moves against the configured one of tt_025C_1v80 by at most 1.16% of the swing at tt_025C_1v40 (share 0.05) and 0.86% at tt_125C_1v80 (share 0.98). These moves are printed by the reference job and not held.
+The measured driver waveform moves against the configured one of tt_025C_1v80 by at most 1.17% of the swing at tt_025C_1v40 (share 0.05) and 0.86% at tt_125C_1v80 (share 0.98). These moves are printed by the reference job and not held.
 
 ### Written tables
 
@@ -176,32 +197,32 @@ Each entry below is the worst error of a cell's written table over its pins, int
 
 | cell | table | tt_025C_1v80 | tt_025C_1v40 | tt_125C_1v80 |
 |---|---|---|---|---|
-| a22oi_1 | cell_rise | B1 -1.57% (-3.80 ps), 0.31 | B1 -1.40% (-6.76 ps), 0.28 | B1 -1.47% (-3.10 ps), 0.29 |
-| a22oi_1 | cell_fall | B1 -2.94% (-2.20 ps), 0.59 | B1 -2.15% (-3.56 ps), 0.43 | B2 -2.64% (-2.10 ps), 0.53 |
-| a22oi_1 | rise_transition | B1 1.23% (3.15 ps), 0.25 | B1 -1.74% (-4.63 ps), 0.35 | A1 1.57% (1.28 ps), 0.31 |
-| a22oi_1 | fall_transition | B1 -1.65% (-0.99 ps), 0.33 | A1 1.20% (1.69 ps), 0.24 | B1 -1.22% (-0.83 ps), 0.24 |
-| inv_2 | cell_rise | A -2.13% (-2.57 ps), 0.43 | A -2.08% (-6.79 ps), 0.42 | A -2.26% (-3.01 ps), 0.45 |
-| inv_2 | cell_fall | A -3.86% (-1.98 ps), 0.77 | A -2.75% (-3.60 ps), 0.55 | A -3.32% (-2.68 ps), 0.66 |
-| inv_2 | rise_transition | A -2.02% (-0.95 ps), 0.40 | A -2.49% (-4.43 ps), 0.50 | A -2.39% (-1.81 ps), 0.48 |
-| inv_2 | fall_transition | A -2.42% (-1.19 ps), 0.48 | A -2.11% (-1.02 ps), 0.42 | A -2.19% (-1.21 ps), 0.44 |
-| mux2i_1 | cell_rise | A1 -1.59% (-4.34 ps), 0.32 | A1 -1.41% (-6.01 ps), 0.28 | A1 -1.64% (-3.94 ps), 0.33 |
-| mux2i_1 | cell_fall | A0 -2.28% (-2.32 ps), 0.46 | A0 -1.82% (-5.93 ps), 0.36 | A0 -1.97% (-2.24 ps), 0.39 |
-| mux2i_1 | rise_transition | A0 1.09% (3.60 ps), 0.22 | A1 -1.47% (-4.75 ps), 0.29 | A0 -1.10% (-2.86 ps), 0.22 |
-| mux2i_1 | fall_transition | A0 -1.55% (-0.96 ps), 0.31 | S 1.41% (0.54 ps), 0.27 | S -1.23% (-1.20 ps), 0.25 |
-| nand3_1 | cell_rise | A -1.88% (-4.11 ps), 0.38 | A -1.89% (-6.39 ps), 0.38 | A -2.12% (-2.92 ps), 0.42 |
-| nand3_1 | cell_fall | A -2.73% (-2.37 ps), 0.55 | A -1.91% (-3.55 ps), 0.38 | B -2.27% (-2.27 ps), 0.45 |
-| nand3_1 | rise_transition | A -1.73% (-0.96 ps), 0.35 | A -2.28% (-4.25 ps), 0.46 | A -1.82% (-1.49 ps), 0.36 |
-| nand3_1 | fall_transition | A -1.70% (-0.85 ps), 0.34 | A 1.17% (2.05 ps), 0.23 | A -1.39% (-1.20 ps), 0.28 |
-| nor2_2 | cell_rise | B -1.93% (-4.14 ps), 0.39 | B -1.81% (-7.89 ps), 0.36 | B -1.63% (-3.03 ps), 0.33 |
-| nor2_2 | cell_fall | B -3.54% (-2.77 ps), 0.71 | B -2.57% (-4.35 ps), 0.51 | B -3.32% (-2.75 ps), 0.66 |
-| nor2_2 | rise_transition | B 1.29% (3.09 ps), 0.26 | B -1.96% (-6.65 ps), 0.39 | A -1.54% (-1.05 ps), 0.31 |
-| nor2_2 | fall_transition | B -2.20% (-1.10 ps), 0.44 | B -1.99% (-0.98 ps), 0.40 | B -2.05% (-1.15 ps), 0.41 |
-| xnor2_1 | cell_rise | B -1.64% (-3.91 ps), 0.33 | B -1.46% (-6.89 ps), 0.29 | B -1.63% (-4.69 ps), 0.33 |
-| xnor2_1 | cell_fall | B -1.00% (-1.50 ps), 0.20 | A -1.12% (-3.93 ps), 0.22 | A -1.12% (-1.63 ps), 0.22 |
-| xnor2_1 | rise_transition | B -1.42% (-2.88 ps), 0.28 | B -1.96% (-6.82 ps), 0.39 | B -1.27% (-3.75 ps), 0.25 |
-| xnor2_1 | fall_transition | B 4.29% (1.05 ps), 0.52 | B 2.08% (0.74 ps), 0.37 | B 2.18% (0.90 ps), 0.44 |
+| a22oi_1 | cell_rise | B1 -1.56% (-3.78 ps), 0.31 | B1 -1.40% (-6.76 ps), 0.28 | B1 -1.47% (-3.09 ps), 0.29 |
+| a22oi_1 | cell_fall | B1 -2.93% (-2.20 ps), 0.59 | B1 -2.14% (-3.55 ps), 0.43 | B2 -2.64% (-2.10 ps), 0.53 |
+| a22oi_1 | rise_transition | B1 1.23% (3.16 ps), 0.25 | B1 -1.73% (-4.62 ps), 0.35 | A1 1.56% (1.28 ps), 0.31 |
+| a22oi_1 | fall_transition | B1 -1.64% (-0.99 ps), 0.33 | A1 1.21% (1.70 ps), 0.24 | B1 -1.21% (-0.83 ps), 0.24 |
+| inv_2 | cell_rise | A -2.13% (-2.57 ps), 0.43 | A -2.08% (-6.78 ps), 0.42 | A -2.26% (-3.01 ps), 0.45 |
+| inv_2 | cell_fall | A -3.85% (-1.98 ps), 0.77 | A -2.74% (-3.59 ps), 0.55 | A -3.32% (-2.68 ps), 0.66 |
+| inv_2 | rise_transition | A -1.99% (-0.94 ps), 0.40 | A -2.50% (-4.44 ps), 0.50 | A -2.39% (-1.81 ps), 0.48 |
+| inv_2 | fall_transition | A -2.43% (-1.20 ps), 0.49 | A -2.10% (-1.02 ps), 0.42 | A -2.18% (-1.20 ps), 0.44 |
+| mux2i_1 | cell_rise | A1 -1.58% (-4.33 ps), 0.32 | A1 -1.41% (-6.03 ps), 0.28 | A1 -1.63% (-3.94 ps), 0.33 |
+| mux2i_1 | cell_fall | A0 -2.28% (-2.31 ps), 0.46 | A0 -1.82% (-5.93 ps), 0.36 | A0 -1.97% (-2.23 ps), 0.39 |
+| mux2i_1 | rise_transition | A1 1.09% (3.60 ps), 0.22 | A1 -1.46% (-4.71 ps), 0.29 | A1 -1.10% (-2.88 ps), 0.22 |
+| mux2i_1 | fall_transition | A0 -1.57% (-0.97 ps), 0.31 | S 1.40% (0.54 ps), 0.27 | S -1.22% (-1.19 ps), 0.24 |
+| nand3_1 | cell_rise | A -1.88% (-4.10 ps), 0.38 | A -1.90% (-6.41 ps), 0.38 | A -2.11% (-2.91 ps), 0.42 |
+| nand3_1 | cell_fall | A -2.72% (-2.37 ps), 0.54 | A -1.91% (-3.55 ps), 0.38 | B -2.27% (-2.26 ps), 0.45 |
+| nand3_1 | rise_transition | A -1.74% (-0.97 ps), 0.35 | A -2.29% (-4.28 ps), 0.46 | A -1.81% (-1.49 ps), 0.36 |
+| nand3_1 | fall_transition | A -1.73% (-0.86 ps), 0.35 | A 1.16% (2.04 ps), 0.23 | A -1.39% (-1.20 ps), 0.28 |
+| nor2_2 | cell_rise | B -1.93% (-4.14 ps), 0.39 | B -1.82% (-7.90 ps), 0.36 | B -1.63% (-3.03 ps), 0.33 |
+| nor2_2 | cell_fall | B -3.54% (-2.77 ps), 0.71 | B -2.56% (-4.34 ps), 0.51 | B -3.32% (-2.75 ps), 0.66 |
+| nor2_2 | rise_transition | B -1.29% (-2.50 ps), 0.26 | B -1.96% (-6.65 ps), 0.39 | A -1.52% (-1.03 ps), 0.30 |
+| nor2_2 | fall_transition | B -2.20% (-1.10 ps), 0.44 | B -1.98% (-0.98 ps), 0.40 | B -2.05% (-1.15 ps), 0.41 |
+| xnor2_1 | cell_rise | B -1.64% (-3.90 ps), 0.33 | B -1.46% (-6.90 ps), 0.29 | B -1.63% (-4.69 ps), 0.33 |
+| xnor2_1 | cell_fall | B -0.99% (-1.49 ps), 0.20 | A -1.13% (-3.94 ps), 0.23 | A -1.11% (-1.62 ps), 0.22 |
+| xnor2_1 | rise_transition | B -1.42% (-2.88 ps), 0.28 | B -1.96% (-6.82 ps), 0.39 | B -1.27% (-3.76 ps), 0.25 |
+| xnor2_1 | fall_transition | B 4.30% (1.05 ps), 0.53 | B 2.08% (0.74 ps), 0.37 | B 2.18% (0.90 ps), 0.44 |
 
-Against the run with straight ramps (commit f24fa29), the worst share of the bound over every cell and corner stayed at 0.77 for cell_fall (a22oi_1 B1 then, inv_2 A now, both at tt_025C_1v80) and fell from 0.72 to 0.45 for cell_rise, from 0.88 to 0.50 for rise_transition and from 0.85 to 0.52 for fall_transition. `scripts/compare_runs.py` prints that comparison per corner from two build folders.
+Against the run with straight ramps (commit f24fa29), the worst share of the bound over every cell and corner stayed at 0.77 for cell_fall (a22oi_1 B1 then, inv_2 A now, both at tt_025C_1v80) and fell from 0.72 to 0.45 for cell_rise, from 0.88 to 0.50 for rise_transition and from 0.85 to 0.53 for fall_transition. `scripts/compare_runs.py` prints that comparison per corner from two build folders.
 
 ### Pin capacitance
 
@@ -209,13 +230,13 @@ Each entry gives the written value in fF (inv_2 as the driver, side state of the
 
 | pin | edge | tt_025C_1v80 | tt_025C_1v40 | tt_125C_1v80 |
 |---|---|---|---|---|
-| a22oi_1 A1 | rise | 1.870, -0.6%, 0.92, 0.4% | 1.739, -0.3%, 0.93, 0.3% | 1.898, -0.7%, 0.89, 0.3% |
+| a22oi_1 A1 | rise | 1.870, -0.6%, 0.92, 0.4% | 1.739, -0.3%, 0.93, 0.3% | 1.898, -0.7%, 0.90, 0.3% |
 | a22oi_1 A1 | fall | 1.602, -0.4%, 0.79, 0.1% | 1.514, -0.2%, 0.81, 0.1% | 1.696, -0.4%, 0.80, 0.1% |
 | a22oi_1 A2 | rise | 1.888, -1.3%, 0.95, 0.3% | 1.705, -0.3%, 0.93, 0.3% | 1.942, -1.8%, 0.93, 0.2% |
 | a22oi_1 A2 | fall | 1.619, -0.2%, 0.82, 0.0% | 1.524, -0.1%, 0.84, 0.1% | 1.715, -0.3%, 0.83, 0.0% |
 | a22oi_1 B1 | rise | 1.831, -1.0%, 0.89, 1.1% | 1.715, -0.5%, 0.90, 0.5% | 1.852, -1.1%, 0.86, 1.2% |
-| a22oi_1 B1 | fall | 1.579, -0.6%, 0.77, 0.6% | 1.504, -0.3%, 0.79, 0.3% | 1.653, -0.6%, 0.77, 1.1% |
-| a22oi_1 B2 | rise | 1.856, -1.6%, 0.92, 0.9% | 1.689, -0.5%, 0.90, 0.5% | 1.901, -2.0%, 0.90, 1.0% |
+| a22oi_1 B1 | fall | 1.579, -0.6%, 0.77, 0.6% | 1.504, -0.3%, 0.78, 0.3% | 1.653, -0.6%, 0.77, 1.1% |
+| a22oi_1 B2 | rise | 1.856, -1.6%, 0.92, 0.9% | 1.689, -0.5%, 0.90, 0.5% | 1.902, -2.0%, 0.90, 1.0% |
 | a22oi_1 B2 | fall | 1.601, -0.4%, 0.80, 0.6% | 1.517, -0.2%, 0.82, 0.3% | 1.676, -0.5%, 0.80, 1.0% |
 | inv_2 A | rise | 3.827, -0.9%, 0.93, 0.0% | 3.482, -0.3%, 0.91, 0.0% | 3.906, -0.9%, 0.91, 0.0% |
 | inv_2 A | fall | 3.260, -0.3%, 0.79, 0.0% | 3.056, -0.1%, 0.80, 0.0% | 3.457, -0.4%, 0.81, 0.0% |
@@ -227,7 +248,7 @@ Each entry gives the written value in fF (inv_2 as the driver, side state of the
 | mux2i_1 S | fall | 3.234, -0.4%, 0.80, 0.3% | 3.031, -0.2%, 0.81, 0.7% | 3.428, -0.7%, 0.86, 0.5% |
 | nand3_1 A | rise | 1.863, -0.5%, 0.91, 0.0% | 1.729, -0.3%, 0.90, 0.0% | 1.889, -0.5%, 0.88, 0.0% |
 | nand3_1 A | fall | 1.587, -0.5%, 0.77, 0.0% | 1.499, -0.4%, 0.78, 0.0% | 1.681, -0.5%, 0.78, 0.0% |
-| nand3_1 B | rise | 1.859, -1.0%, 0.92, 0.0% | 1.699, -0.2%, 0.91, 0.0% | 1.898, -1.3%, 0.90, 0.0% |
+| nand3_1 B | rise | 1.859, -1.0%, 0.92, 0.0% | 1.700, -0.2%, 0.91, 0.0% | 1.898, -1.3%, 0.90, 0.0% |
 | nand3_1 B | fall | 1.605, -0.5%, 0.80, 0.0% | 1.514, -0.3%, 0.82, 0.0% | 1.699, -0.5%, 0.81, 0.0% |
 | nand3_1 C | rise | 1.889, -1.1%, 0.94, 0.0% | 1.705, -0.1%, 0.91, 0.0% | 1.940, -1.4%, 0.92, 0.0% |
 | nand3_1 C | fall | 1.627, -0.3%, 0.82, 0.0% | 1.528, -0.1%, 0.83, 0.0% | 1.721, -0.2%, 0.82, 0.0% |
@@ -249,39 +270,39 @@ A lumped pin capacitance holds only for the load it was found with. The pins job
 | pin | edge | tt_025C_1v80 | tt_025C_1v40 | tt_125C_1v80 |
 |---|---|---|---|---|
 | a22oi_1 A1 | rise | 1.847, 1.870, 1.883, -1.9% | 1.731, 1.739, 1.744, -0.8% | 1.877, 1.898, 1.911, -1.8% |
-| a22oi_1 A1 | fall | 1.592, 1.602, 1.609, -1.0% | 1.509, 1.514, 1.517, -0.5% | 1.686, 1.696, 1.706, -1.2% |
-| a22oi_1 A2 | rise | 1.842, 1.888, 1.927, -4.5% | 1.697, 1.705, 1.711, -0.8% | 1.890, 1.942, 1.985, -4.9% |
+| a22oi_1 A1 | fall | 1.592, 1.602, 1.609, -1.0% | 1.509, 1.514, 1.517, -0.6% | 1.686, 1.696, 1.706, -1.2% |
+| a22oi_1 A2 | rise | 1.841, 1.888, 1.927, -4.5% | 1.697, 1.705, 1.711, -0.8% | 1.890, 1.942, 1.985, -4.9% |
 | a22oi_1 A2 | fall | 1.613, 1.619, 1.623, -0.6% | 1.523, 1.524, 1.526, -0.2% | 1.708, 1.715, 1.722, -0.8% |
-| a22oi_1 B1 | rise | 1.796, 1.831, 1.855, -3.2% | 1.700, 1.715, 1.725, -1.4% | 1.819, 1.852, 1.878, -3.2% |
+| a22oi_1 B1 | rise | 1.796, 1.831, 1.855, -3.2% | 1.700, 1.715, 1.725, -1.5% | 1.819, 1.852, 1.878, -3.2% |
 | a22oi_1 B1 | fall | 1.563, 1.579, 1.591, -1.7% | 1.496, 1.504, 1.511, -1.0% | 1.635, 1.653, 1.666, -1.9% |
-| a22oi_1 B2 | rise | 1.804, 1.856, 1.900, -5.2% | 1.677, 1.689, 1.698, -1.3% | 1.844, 1.901, 1.949, -5.5% |
-| a22oi_1 B2 | fall | 1.589, 1.601, 1.609, -1.2% | 1.513, 1.517, 1.521, -0.5% | 1.662, 1.676, 1.685, -1.3% |
+| a22oi_1 B2 | rise | 1.804, 1.856, 1.900, -5.2% | 1.677, 1.689, 1.698, -1.3% | 1.844, 1.902, 1.949, -5.5% |
+| a22oi_1 B2 | fall | 1.590, 1.601, 1.609, -1.2% | 1.513, 1.517, 1.521, -0.6% | 1.663, 1.676, 1.685, -1.3% |
 | inv_2 A | rise | 3.773, 3.827, 3.874, -2.7% | 3.464, 3.482, 3.497, -0.9% | 3.846, 3.906, 3.969, -3.1% |
 | inv_2 A | fall | 3.243, 3.260, 3.270, -0.8% | 3.052, 3.056, 3.061, -0.3% | 3.435, 3.457, 3.474, -1.1% |
-| mux2i_1 A0 | rise | 1.808, 1.841, 1.861, -2.8% | 1.709, 1.725, 1.732, -1.3% | 1.831, 1.862, 1.883, -2.8% |
+| mux2i_1 A0 | rise | 1.809, 1.841, 1.861, -2.8% | 1.709, 1.725, 1.732, -1.4% | 1.831, 1.862, 1.883, -2.8% |
 | mux2i_1 A0 | fall | 1.564, 1.580, 1.592, -1.8% | 1.498, 1.506, 1.512, -0.9% | 1.632, 1.652, 1.665, -2.0% |
-| mux2i_1 A1 | rise | 1.809, 1.842, 1.861, -2.8% | 1.710, 1.725, 1.732, -1.3% | 1.831, 1.862, 1.883, -2.8% |
-| mux2i_1 A1 | fall | 1.563, 1.580, 1.592, -1.8% | 1.498, 1.506, 1.512, -0.9% | 1.631, 1.652, 1.665, -2.0% |
+| mux2i_1 A1 | rise | 1.809, 1.842, 1.861, -2.8% | 1.709, 1.725, 1.732, -1.4% | 1.831, 1.862, 1.883, -2.8% |
+| mux2i_1 A1 | fall | 1.563, 1.580, 1.592, -1.8% | 1.498, 1.506, 1.512, -1.0% | 1.631, 1.652, 1.665, -2.0% |
 | mux2i_1 S | rise | 3.707, 3.862, 3.969, -6.8% | 3.365, 3.411, 3.440, -2.2% | 3.719, 3.872, 3.974, -6.6% |
 | mux2i_1 S | fall | 3.209, 3.234, 3.248, -1.2% | 3.019, 3.031, 3.039, -0.6% | 3.384, 3.428, 3.456, -2.1% |
 | nand3_1 A | rise | 1.845, 1.863, 1.875, -1.6% | 1.722, 1.729, 1.736, -0.8% | 1.873, 1.889, 1.902, -1.6% |
 | nand3_1 A | fall | 1.573, 1.587, 1.597, -1.5% | 1.490, 1.499, 1.507, -1.1% | 1.668, 1.681, 1.694, -1.5% |
-| nand3_1 B | rise | 1.828, 1.859, 1.891, -3.3% | 1.696, 1.699, 1.705, -0.5% | 1.861, 1.898, 1.934, -3.8% |
+| nand3_1 B | rise | 1.828, 1.859, 1.891, -3.3% | 1.696, 1.700, 1.705, -0.5% | 1.861, 1.898, 1.934, -3.8% |
 | nand3_1 B | fall | 1.592, 1.605, 1.614, -1.4% | 1.507, 1.514, 1.519, -0.8% | 1.684, 1.699, 1.710, -1.5% |
-| nand3_1 C | rise | 1.855, 1.889, 1.922, -3.6% | 1.702, 1.705, 1.709, -0.4% | 1.900, 1.940, 1.978, -4.0% |
+| nand3_1 C | rise | 1.855, 1.889, 1.922, -3.6% | 1.703, 1.705, 1.709, -0.4% | 1.901, 1.940, 1.978, -4.0% |
 | nand3_1 C | fall | 1.620, 1.627, 1.631, -0.7% | 1.525, 1.528, 1.530, -0.3% | 1.715, 1.721, 1.728, -0.7% |
-| nor2_2 A | rise | 3.758, 3.811, 3.852, -2.5% | 3.475, 3.494, 3.505, -0.9% | 3.828, 3.886, 3.932, -2.7% |
+| nor2_2 A | rise | 3.758, 3.811, 3.852, -2.5% | 3.475, 3.494, 3.505, -0.9% | 3.828, 3.886, 3.933, -2.7% |
 | nor2_2 A | fall | 3.212, 3.226, 3.235, -0.7% | 3.034, 3.035, 3.038, -0.1% | 3.401, 3.431, 3.460, -1.7% |
-| nor2_2 B | rise | 3.674, 3.765, 3.838, -4.4% | 3.423, 3.457, 3.477, -1.6% | 3.729, 3.833, 3.924, -5.1% |
+| nor2_2 B | rise | 3.674, 3.765, 3.838, -4.3% | 3.423, 3.457, 3.477, -1.6% | 3.729, 3.833, 3.924, -5.1% |
 | nor2_2 B | fall | 3.176, 3.209, 3.229, -1.7% | 3.024, 3.036, 3.046, -0.7% | 3.320, 3.360, 3.383, -1.9% |
-| xnor2_1 A | rise | 3.731, 3.804, 3.860, -3.4% | 3.440, 3.450, 3.453, -0.4% | 3.808, 3.902, 3.963, -4.0% |
+| xnor2_1 A | rise | 3.731, 3.804, 3.860, -3.4% | 3.441, 3.450, 3.453, -0.4% | 3.808, 3.902, 3.963, -4.0% |
 | xnor2_1 A | fall | 3.229, 3.258, 3.273, -1.4% | 3.022, 3.040, 3.050, -0.9% | 3.448, 3.491, 3.520, -2.1% |
-| xnor2_1 B | rise | 3.574, 3.654, 3.707, -3.6% | 3.338, 3.365, 3.373, -1.1% | 3.613, 3.707, 3.766, -4.1% |
+| xnor2_1 B | rise | 3.574, 3.654, 3.707, -3.6% | 3.339, 3.365, 3.373, -1.0% | 3.613, 3.707, 3.766, -4.1% |
 | xnor2_1 B | fall | 2.691, 2.720, 2.738, -1.7% | 2.566, 2.580, 2.589, -0.9% | 2.889, 2.926, 2.950, -2.1% |
 
 Every copy spread is negative: the capacitance per copy grows with the number of copies, because more copies slow the pin's edge, and it grows in the same way with a weaker driver (see the driver study below). The rise spreads are the larger, up to 6.8% for mux2i_1 S at tt_025C_1v80, and every spread is smallest at tt_025C_1v40. The written value at four copies lies between the other two for every pin, edge and corner.
 
-The inv_2 A figures at tt_025C_1v80 were checked by hand with `tests/cases/copy_spread/run.sh`, which runs its own ngspice deck with the `ngspice` command. The deck drives one, four and eight separate copies (not an instance with m = k) from inv_2 with the configured driver waveform at the s_ref and copy load of the run above, and next to each drives two lumped capacitors per edge that bracket the searched value by 0.05 fF per copy. It runs one transient with a 0.5 ps maximum step, takes the 50% delays with `.meas`, and interpolates the capacitance linearly between the two brackets.
+The inv_2 A figures at tt_025C_1v80 were checked with `tests/cases/copy_spread/run.sh` against the run of commit d57a5c2, at 6 ps, whose search values below differ from those of the run above by at most 0.0002 fF. The script runs its own ngspice deck with the `ngspice` command. The deck drives one, four and eight separate copies (not an instance with m = k) from inv_2 with the configured driver waveform at the s_ref and copy load of that run, and next to each drives two lumped capacitors per edge that bracket the searched value by 0.05 fF per copy. It runs one transient with a 0.5 ps maximum step, takes the 50% delays with `.meas`, and interpolates the capacitance linearly between the two brackets.
 
 | copies | rise, search (fF) | rise, by hand (fF) | fall, search (fF) | fall, by hand (fF) |
 |---|---|---|---|---|

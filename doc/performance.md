@@ -1,104 +1,129 @@
 # Job costs and CI time
 
-Characterisation runs one worker process per corner, cell and job, and one fanout job per input pin, so its cost is the sum of the jobs' costs divided among the cores. Each job pays one model load (under 2 s, as a deck loads only the kit devices of its cells) and then its transients, whose cost grows with the number of transistors in the job's circuit and with the stop time. `opcorner run` prints the table below at the end of every characterisation, and CI prints the time of each stage.
+Characterisation runs one worker process per corner, cell and job, and one fanout job per input pin, so its cost is the sum of the jobs' costs divided among the cores. Each job pays one model load (under 2 s, as a deck loads only the kit devices of its cells) and then its transients, whose cost grows with the number of transistors in the job's circuit, with the stop time and, between edges, with the stop time over the maximum step. `opcorner run` prints the table below at the end of every characterisation, and CI prints the time of each stage.
 
 The budgets are those of the design: 20 minutes of characterisation for six cells at three corners on 2 cores, and 60 minutes for the whole of `.ci/run` on 2 cores.
 
 ## Per-job cost
 
-The table was printed by `opcorner run` inside `taskset -c 0,1 bash .ci/run`, run with an empty HOME on a fresh clone of commit 9883299, from an empty cache. The machine has 8 cores, and the process was pinned to two of them, so the default `-j` was 2. From 90 s after its start, for 20 minutes, a second clean-clone CI run shared the machine, pinned to the other six cores.
+The table was printed by `opcorner run -j 8` on the tree of commit 3250db3, from an empty cache, on the 8-core machine with no other load. The maximum step was 12 ps.
 
 | job | wall (s) | CPU (s) | transients | s per transient | model load (s) | peak (MB) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80/reference | 8.3 | 4.5 | 6 | 0.608 | 0.3 | 58 |
-| tt_025C_1v40/reference | 4.4 | 4.3 | 6 | 0.597 | 0.2 | 58 |
-| tt_125C_1v80/reference | 4.5 | 4.5 | 6 | 0.610 | 0.3 | 58 |
-| tt_025C_1v80/inv_2/pins | 7.2 | 7.2 | 10 | 0.633 | 0.3 | 77 |
-| tt_025C_1v40/inv_2/pins | 6.8 | 6.8 | 10 | 0.609 | 0.3 | 77 |
-| tt_125C_1v80/inv_2/pins | 6.3 | 6.3 | 10 | 0.551 | 0.3 | 77 |
-| tt_025C_1v80/nand3_1/pins | 35.5 | 35.3 | 8 | 4.078 | 1.2 | 191 |
-| tt_025C_1v40/nand3_1/pins | 28.9 | 28.9 | 9 | 2.946 | 1.0 | 192 |
-| tt_125C_1v80/nand3_1/pins | 32.7 | 32.7 | 9 | 3.379 | 1.0 | 192 |
-| tt_025C_1v80/nor2_2/pins | 24.1 | 24.1 | 10 | 2.271 | 0.6 | 149 |
-| tt_025C_1v40/nor2_2/pins | 16.8 | 16.8 | 10 | 1.576 | 0.5 | 149 |
-| tt_125C_1v80/nor2_2/pins | 23.1 | 23.1 | 10 | 2.191 | 0.5 | 149 |
-| tt_025C_1v80/a22oi_1/pins | 193.1 | 192.7 | 25 | 7.565 | 1.3 | 268 |
-| tt_025C_1v40/a22oi_1/pins | 206.4 | 204.6 | 27 | 7.504 | 1.4 | 268 |
-| tt_125C_1v80/a22oi_1/pins | 142.3 | 142.3 | 27 | 5.134 | 1.4 | 268 |
-| tt_025C_1v80/mux2i_1/pins | 72.7 | 72.6 | 19 | 3.721 | 0.9 | 225 |
-| tt_025C_1v40/mux2i_1/pins | 85.7 | 85.7 | 20 | 4.163 | 1.0 | 225 |
-| tt_125C_1v80/mux2i_1/pins | 82.9 | 82.9 | 19 | 4.209 | 1.5 | 225 |
-| tt_025C_1v80/xnor2_1/pins | 43.9 | 43.9 | 18 | 2.356 | 0.7 | 160 |
-| tt_025C_1v40/xnor2_1/pins | 38.8 | 38.8 | 19 | 1.982 | 0.5 | 161 |
-| tt_125C_1v80/xnor2_1/pins | 43.8 | 43.8 | 19 | 2.240 | 0.5 | 161 |
-| tt_025C_1v80/inv_2/capacitor | 11.2 | 11.2 | 17 | 0.612 | 0.3 | 60 |
-| tt_025C_1v40/inv_2/capacitor | 15.4 | 15.4 | 17 | 0.857 | 0.4 | 60 |
-| tt_125C_1v80/inv_2/capacitor | 10.0 | 10.0 | 17 | 0.554 | 0.2 | 60 |
-| tt_025C_1v80/nand3_1/capacitor | 67.4 | 67.1 | 51 | 1.305 | 0.3 | 76 |
-| tt_025C_1v40/nand3_1/capacitor | 69.8 | 69.7 | 51 | 1.352 | 0.2 | 76 |
-| tt_125C_1v80/nand3_1/capacitor | 59.5 | 59.4 | 51 | 1.145 | 0.4 | 76 |
-| tt_025C_1v80/nor2_2/capacitor | 45.8 | 45.8 | 34 | 1.325 | 0.3 | 93 |
-| tt_025C_1v40/nor2_2/capacitor | 69.7 | 69.7 | 34 | 2.029 | 0.3 | 93 |
-| tt_125C_1v80/nor2_2/capacitor | 44.9 | 44.8 | 34 | 1.296 | 0.3 | 92 |
-| tt_025C_1v80/a22oi_1/capacitor | 397.3 | 394.5 | 204 | 1.938 | 0.5 | 95 |
-| tt_025C_1v40/a22oi_1/capacitor | 547.0 | 546.0 | 204 | 2.672 | 0.5 | 95 |
-| tt_125C_1v80/a22oi_1/capacitor | 333.1 | 332.9 | 204 | 1.626 | 0.3 | 95 |
-| tt_025C_1v80/mux2i_1/capacitor | 214.8 | 214.7 | 102 | 2.092 | 0.5 | 110 |
-| tt_025C_1v40/mux2i_1/capacitor | 286.8 | 286.8 | 102 | 2.802 | 0.4 | 110 |
-| tt_125C_1v80/mux2i_1/capacitor | 236.5 | 236.4 | 102 | 2.304 | 0.5 | 110 |
-| tt_025C_1v80/xnor2_1/capacitor | 120.1 | 120.0 | 68 | 1.745 | 0.5 | 109 |
-| tt_025C_1v40/xnor2_1/capacitor | 196.3 | 196.2 | 68 | 2.872 | 0.4 | 109 |
-| tt_125C_1v80/xnor2_1/capacitor | 147.0 | 146.9 | 68 | 2.142 | 0.5 | 109 |
-| tt_025C_1v80/inv_2/fanout/A | 8.9 | 8.9 | 12 | 0.683 | 0.3 | 62 |
-| tt_025C_1v40/inv_2/fanout/A | 11.8 | 11.8 | 12 | 0.908 | 0.3 | 62 |
-| tt_125C_1v80/inv_2/fanout/A | 8.9 | 8.9 | 12 | 0.663 | 0.3 | 62 |
-| tt_025C_1v80/nand3_1/fanout/A | 12.7 | 12.7 | 12 | 0.994 | 0.4 | 80 |
-| tt_025C_1v40/nand3_1/fanout/A | 17.4 | 17.4 | 12 | 1.402 | 0.3 | 80 |
-| tt_125C_1v80/nand3_1/fanout/A | 13.8 | 13.8 | 12 | 1.080 | 0.4 | 80 |
-| tt_025C_1v80/nand3_1/fanout/B | 7.9 | 7.9 | 6 | 1.147 | 0.4 | 80 |
-| tt_025C_1v40/nand3_1/fanout/B | 9.9 | 9.9 | 6 | 1.546 | 0.3 | 80 |
-| tt_125C_1v80/nand3_1/fanout/B | 7.2 | 7.2 | 6 | 1.087 | 0.3 | 80 |
-| tt_025C_1v80/nand3_1/fanout/C | 9.0 | 9.0 | 6 | 1.394 | 0.3 | 80 |
-| tt_025C_1v40/nand3_1/fanout/C | 9.3 | 9.3 | 6 | 1.438 | 0.3 | 80 |
-| tt_125C_1v80/nand3_1/fanout/C | 9.0 | 9.0 | 6 | 1.337 | 0.4 | 80 |
-| tt_025C_1v80/nor2_2/fanout/A | 9.0 | 9.0 | 6 | 1.387 | 0.3 | 88 |
-| tt_025C_1v40/nor2_2/fanout/A | 14.0 | 14.0 | 6 | 2.162 | 0.5 | 88 |
-| tt_125C_1v80/nor2_2/fanout/A | 12.6 | 12.6 | 6 | 1.919 | 0.4 | 88 |
-| tt_025C_1v80/nor2_2/fanout/B | 9.1 | 9.1 | 6 | 1.392 | 0.4 | 88 |
-| tt_025C_1v40/nor2_2/fanout/B | 16.2 | 16.2 | 6 | 2.522 | 0.5 | 88 |
-| tt_125C_1v80/nor2_2/fanout/B | 8.0 | 8.0 | 6 | 1.219 | 0.3 | 88 |
-| tt_025C_1v80/a22oi_1/fanout/A1 | 14.1 | 14.1 | 12 | 1.111 | 0.3 | 89 |
-| tt_025C_1v40/a22oi_1/fanout/A1 | 22.1 | 22.1 | 12 | 1.758 | 0.5 | 89 |
-| tt_125C_1v80/a22oi_1/fanout/A1 | 17.7 | 17.7 | 12 | 1.408 | 0.5 | 89 |
-| tt_025C_1v80/a22oi_1/fanout/A2 | 17.3 | 17.3 | 12 | 1.388 | 0.4 | 89 |
-| tt_025C_1v40/a22oi_1/fanout/A2 | 23.7 | 23.7 | 12 | 1.888 | 0.5 | 89 |
-| tt_125C_1v80/a22oi_1/fanout/A2 | 18.0 | 18.0 | 12 | 1.445 | 0.3 | 89 |
-| tt_025C_1v80/a22oi_1/fanout/B1 | 7.9 | 7.9 | 6 | 1.222 | 0.3 | 89 |
-| tt_025C_1v40/a22oi_1/fanout/B1 | 12.8 | 12.8 | 6 | 2.020 | 0.3 | 89 |
-| tt_125C_1v80/a22oi_1/fanout/B1 | 9.6 | 9.6 | 6 | 1.437 | 0.5 | 89 |
-| tt_025C_1v80/a22oi_1/fanout/B2 | 10.5 | 10.5 | 6 | 1.649 | 0.3 | 89 |
-| tt_025C_1v40/a22oi_1/fanout/B2 | 11.6 | 11.6 | 6 | 1.817 | 0.4 | 89 |
-| tt_125C_1v80/a22oi_1/fanout/B2 | 9.9 | 9.9 | 6 | 1.495 | 0.5 | 89 |
-| tt_025C_1v80/mux2i_1/fanout/A0 | 25.9 | 25.8 | 12 | 2.057 | 0.5 | 103 |
-| tt_025C_1v40/mux2i_1/fanout/A0 | 30.6 | 30.6 | 12 | 2.453 | 0.5 | 104 |
-| tt_125C_1v80/mux2i_1/fanout/A0 | 26.7 | 26.7 | 12 | 2.164 | 0.3 | 103 |
-| tt_025C_1v80/mux2i_1/fanout/A1 | 26.1 | 26.1 | 12 | 2.082 | 0.5 | 103 |
-| tt_025C_1v40/mux2i_1/fanout/A1 | 28.2 | 28.2 | 12 | 2.265 | 0.5 | 103 |
-| tt_125C_1v80/mux2i_1/fanout/A1 | 25.2 | 25.2 | 12 | 2.002 | 0.5 | 103 |
-| tt_025C_1v80/mux2i_1/fanout/S | 24.2 | 24.2 | 12 | 1.918 | 0.5 | 103 |
-| tt_025C_1v40/mux2i_1/fanout/S | 33.1 | 33.1 | 12 | 2.696 | 0.4 | 103 |
-| tt_125C_1v80/mux2i_1/fanout/S | 15.4 | 15.4 | 6 | 2.441 | 0.4 | 104 |
-| tt_025C_1v80/xnor2_1/fanout/A | 24.8 | 24.8 | 12 | 1.987 | 0.4 | 103 |
-| tt_025C_1v40/xnor2_1/fanout/A | 29.3 | 29.3 | 12 | 2.371 | 0.3 | 103 |
-| tt_125C_1v80/xnor2_1/fanout/A | 26.5 | 26.4 | 12 | 2.103 | 0.5 | 103 |
-| tt_025C_1v80/xnor2_1/fanout/B | 26.6 | 26.6 | 12 | 2.126 | 0.5 | 103 |
-| tt_025C_1v40/xnor2_1/fanout/B | 28.1 | 28.1 | 12 | 2.278 | 0.3 | 103 |
-| tt_125C_1v80/xnor2_1/fanout/B | 24.9 | 24.9 | 12 | 1.981 | 0.5 | 103 |
-| total | 4746.5 | 4734.6 | 2151 | 2.159 | 40.0 | 268 |
+| tt_025C_1v80/reference | 1.6 | 1.6 | 6 | 0.201 | 0.2 | 57 |
+| tt_025C_1v40/reference | 3.4 | 1.9 | 6 | 0.250 | 0.1 | 58 |
+| tt_125C_1v80/reference | 5.5 | 1.7 | 6 | 0.213 | 0.1 | 57 |
+| tt_025C_1v80/inv_2/pins | 5.6 | 5.6 | 10 | 0.497 | 0.3 | 77 |
+| tt_025C_1v40/inv_2/pins | 5.0 | 5.0 | 10 | 0.442 | 0.3 | 78 |
+| tt_125C_1v80/inv_2/pins | 5.3 | 5.3 | 10 | 0.459 | 0.3 | 77 |
+| tt_025C_1v80/nand3_1/pins | 17.9 | 17.9 | 8 | 2.064 | 0.6 | 192 |
+| tt_025C_1v40/nand3_1/pins | 19.2 | 19.0 | 9 | 1.989 | 0.6 | 192 |
+| tt_125C_1v80/nand3_1/pins | 20.7 | 20.6 | 9 | 2.113 | 0.8 | 192 |
+| tt_025C_1v80/nor2_2/pins | 14.3 | 14.2 | 10 | 1.321 | 0.5 | 149 |
+| tt_025C_1v40/nor2_2/pins | 14.8 | 14.8 | 10 | 1.362 | 0.6 | 149 |
+| tt_125C_1v80/nor2_2/pins | 13.8 | 13.8 | 10 | 1.262 | 0.6 | 149 |
+| tt_025C_1v80/a22oi_1/pins | 100.2 | 100.0 | 27 | 3.629 | 0.8 | 268 |
+| tt_025C_1v40/a22oi_1/pins | 103.8 | 103.6 | 27 | 3.760 | 0.9 | 268 |
+| tt_125C_1v80/a22oi_1/pins | 108.5 | 107.8 | 29 | 3.656 | 0.9 | 268 |
+| tt_025C_1v80/mux2i_1/pins | 63.0 | 62.9 | 18 | 3.396 | 0.9 | 225 |
+| tt_025C_1v40/mux2i_1/pins | 61.1 | 61.0 | 20 | 2.947 | 1.0 | 225 |
+| tt_125C_1v80/mux2i_1/pins | 59.1 | 59.0 | 19 | 3.007 | 0.9 | 225 |
+| tt_025C_1v80/xnor2_1/pins | 28.0 | 27.9 | 18 | 1.501 | 0.4 | 160 |
+| tt_025C_1v40/xnor2_1/pins | 27.6 | 27.6 | 19 | 1.408 | 0.4 | 160 |
+| tt_125C_1v80/xnor2_1/pins | 30.0 | 30.0 | 19 | 1.514 | 0.6 | 160 |
+| tt_025C_1v80/inv_2/capacitor | 6.5 | 6.5 | 17 | 0.342 | 0.3 | 59 |
+| tt_025C_1v40/inv_2/capacitor | 8.5 | 8.5 | 17 | 0.468 | 0.2 | 60 |
+| tt_125C_1v80/inv_2/capacitor | 7.3 | 7.3 | 17 | 0.393 | 0.3 | 59 |
+| tt_025C_1v80/nand3_1/capacitor | 34.8 | 34.4 | 51 | 0.667 | 0.3 | 76 |
+| tt_025C_1v40/nand3_1/capacitor | 41.2 | 41.1 | 51 | 0.794 | 0.3 | 76 |
+| tt_125C_1v80/nand3_1/capacitor | 29.6 | 29.5 | 51 | 0.566 | 0.3 | 76 |
+| tt_025C_1v80/nor2_2/capacitor | 32.7 | 32.5 | 34 | 0.937 | 0.4 | 93 |
+| tt_025C_1v40/nor2_2/capacitor | 35.0 | 35.0 | 34 | 1.012 | 0.2 | 93 |
+| tt_125C_1v80/nor2_2/capacitor | 28.9 | 28.8 | 34 | 0.831 | 0.2 | 93 |
+| tt_025C_1v80/a22oi_1/capacitor | 169.6 | 169.3 | 204 | 0.827 | 0.3 | 95 |
+| tt_025C_1v40/a22oi_1/capacitor | 211.1 | 210.7 | 204 | 1.031 | 0.2 | 95 |
+| tt_125C_1v80/a22oi_1/capacitor | 183.3 | 183.1 | 204 | 0.894 | 0.3 | 95 |
+| tt_025C_1v80/mux2i_1/capacitor | 113.7 | 113.6 | 102 | 1.107 | 0.4 | 110 |
+| tt_025C_1v40/mux2i_1/capacitor | 148.0 | 147.6 | 102 | 1.444 | 0.3 | 110 |
+| tt_125C_1v80/mux2i_1/capacitor | 121.2 | 121.1 | 102 | 1.180 | 0.4 | 110 |
+| tt_025C_1v80/xnor2_1/capacitor | 77.8 | 77.6 | 68 | 1.130 | 0.5 | 109 |
+| tt_025C_1v40/xnor2_1/capacitor | 92.6 | 92.0 | 68 | 1.351 | 0.4 | 109 |
+| tt_125C_1v80/xnor2_1/capacitor | 71.5 | 71.4 | 68 | 1.041 | 0.4 | 109 |
+| tt_025C_1v80/inv_2/fanout/A | 5.3 | 5.3 | 12 | 0.407 | 0.2 | 62 |
+| tt_025C_1v40/inv_2/fanout/A | 6.4 | 6.4 | 12 | 0.481 | 0.2 | 62 |
+| tt_125C_1v80/inv_2/fanout/A | 5.5 | 5.5 | 12 | 0.424 | 0.2 | 62 |
+| tt_025C_1v80/nand3_1/fanout/A | 9.5 | 9.4 | 12 | 0.730 | 0.3 | 80 |
+| tt_025C_1v40/nand3_1/fanout/A | 9.4 | 9.3 | 12 | 0.734 | 0.2 | 80 |
+| tt_125C_1v80/nand3_1/fanout/A | 9.0 | 9.0 | 12 | 0.688 | 0.3 | 80 |
+| tt_025C_1v80/nand3_1/fanout/B | 5.4 | 5.4 | 6 | 0.780 | 0.3 | 80 |
+| tt_025C_1v40/nand3_1/fanout/B | 6.0 | 6.0 | 6 | 0.889 | 0.3 | 80 |
+| tt_125C_1v80/nand3_1/fanout/B | 4.1 | 4.1 | 6 | 0.604 | 0.2 | 80 |
+| tt_025C_1v80/nand3_1/fanout/C | 4.7 | 4.7 | 6 | 0.683 | 0.3 | 80 |
+| tt_025C_1v40/nand3_1/fanout/C | 6.3 | 6.3 | 6 | 0.933 | 0.3 | 80 |
+| tt_125C_1v80/nand3_1/fanout/C | 4.0 | 4.0 | 6 | 0.594 | 0.2 | 80 |
+| tt_025C_1v80/nor2_2/fanout/A | 5.3 | 5.3 | 6 | 0.771 | 0.3 | 88 |
+| tt_025C_1v40/nor2_2/fanout/A | 7.3 | 6.8 | 6 | 1.019 | 0.3 | 88 |
+| tt_125C_1v80/nor2_2/fanout/A | 5.5 | 5.5 | 6 | 0.831 | 0.2 | 88 |
+| tt_025C_1v80/nor2_2/fanout/B | 5.5 | 5.5 | 6 | 0.802 | 0.4 | 88 |
+| tt_025C_1v40/nor2_2/fanout/B | 5.6 | 5.6 | 6 | 0.822 | 0.3 | 88 |
+| tt_125C_1v80/nor2_2/fanout/B | 4.8 | 4.8 | 6 | 0.703 | 0.3 | 88 |
+| tt_025C_1v80/a22oi_1/fanout/A1 | 8.9 | 8.9 | 12 | 0.688 | 0.3 | 89 |
+| tt_025C_1v40/a22oi_1/fanout/A1 | 10.3 | 10.3 | 12 | 0.812 | 0.2 | 89 |
+| tt_125C_1v80/a22oi_1/fanout/A1 | 9.9 | 9.9 | 12 | 0.774 | 0.3 | 89 |
+| tt_025C_1v80/a22oi_1/fanout/A2 | 9.5 | 9.5 | 12 | 0.751 | 0.2 | 89 |
+| tt_025C_1v40/a22oi_1/fanout/A2 | 11.4 | 11.4 | 12 | 0.911 | 0.3 | 89 |
+| tt_125C_1v80/a22oi_1/fanout/A2 | 9.3 | 9.3 | 12 | 0.737 | 0.2 | 89 |
+| tt_025C_1v80/a22oi_1/fanout/B1 | 4.1 | 4.1 | 6 | 0.602 | 0.2 | 89 |
+| tt_025C_1v40/a22oi_1/fanout/B1 | 6.6 | 6.6 | 6 | 0.995 | 0.3 | 89 |
+| tt_125C_1v80/a22oi_1/fanout/B1 | 4.9 | 4.9 | 6 | 0.749 | 0.2 | 89 |
+| tt_025C_1v80/a22oi_1/fanout/B2 | 4.4 | 4.4 | 6 | 0.664 | 0.2 | 89 |
+| tt_025C_1v40/a22oi_1/fanout/B2 | 6.2 | 6.2 | 6 | 0.956 | 0.2 | 89 |
+| tt_125C_1v80/a22oi_1/fanout/B2 | 4.6 | 4.6 | 6 | 0.669 | 0.3 | 89 |
+| tt_025C_1v80/mux2i_1/fanout/A0 | 12.7 | 12.6 | 12 | 0.985 | 0.4 | 103 |
+| tt_025C_1v40/mux2i_1/fanout/A0 | 15.0 | 14.9 | 12 | 1.197 | 0.3 | 103 |
+| tt_125C_1v80/mux2i_1/fanout/A0 | 12.5 | 12.4 | 12 | 0.992 | 0.3 | 103 |
+| tt_025C_1v80/mux2i_1/fanout/A1 | 13.1 | 13.1 | 12 | 1.031 | 0.4 | 103 |
+| tt_025C_1v40/mux2i_1/fanout/A1 | 14.9 | 14.9 | 12 | 1.176 | 0.4 | 103 |
+| tt_125C_1v80/mux2i_1/fanout/A1 | 11.3 | 11.3 | 12 | 0.888 | 0.3 | 104 |
+| tt_025C_1v80/mux2i_1/fanout/S | 17.0 | 17.0 | 12 | 1.357 | 0.4 | 103 |
+| tt_025C_1v40/mux2i_1/fanout/S | 16.4 | 16.3 | 12 | 1.326 | 0.3 | 103 |
+| tt_125C_1v80/mux2i_1/fanout/S | 8.3 | 8.3 | 6 | 1.293 | 0.3 | 103 |
+| tt_025C_1v80/xnor2_1/fanout/A | 13.0 | 13.0 | 12 | 1.038 | 0.2 | 103 |
+| tt_025C_1v40/xnor2_1/fanout/A | 15.9 | 15.8 | 12 | 1.275 | 0.3 | 103 |
+| tt_125C_1v80/xnor2_1/fanout/A | 12.9 | 12.9 | 12 | 1.027 | 0.3 | 103 |
+| tt_025C_1v80/xnor2_1/fanout/B | 10.5 | 10.5 | 12 | 0.832 | 0.3 | 103 |
+| tt_025C_1v40/xnor2_1/fanout/B | 14.7 | 14.6 | 12 | 1.149 | 0.4 | 103 |
+| tt_125C_1v80/xnor2_1/fanout/B | 12.5 | 12.5 | 12 | 1.001 | 0.3 | 103 |
+| total | 2521.9 | 2509.9 | 2154 | 1.137 | 30.2 | 268 |
 
-The characterisation took 2,396 s of wall time, 40 minutes, against the budget of 20. Of the 4,735 CPU-seconds, the capacitor jobs took 2,868, the pins jobs 1,089, the 45 fanout jobs 765 and the reference jobs 13. The three a22oi_1 capacitor jobs (204 transients each) and the pins jobs of a22oi_1 and mux2i_1 are the largest. A pins job runs fewer transients than its planned searches, because a search that holds its capacitor repeats a point that the cache answers. A job whose points are all cached is answered by the parent without a worker and without a model load.
+The characterisation took 333 s of wall time on 8 cores. Of the 2,510 CPU-seconds, the capacitor jobs took 1,410, the pins jobs 696, the 45 fanout jobs 399 and the reference jobs 5. The three a22oi_1 capacitor jobs (204 transients each) and the pins jobs of a22oi_1 and mux2i_1 are the largest. A pins job runs fewer transients than its planned searches, because a search that holds its capacitor repeats a point that the cache answers. A job whose points are all cached is answered by the parent without a worker and without a model load.
 
-The pins jobs of a22oi_1 peak at 268 MB, over the design's 250 MB per worker. Two such workers take 0.5 GB of the 24 GB machine.
+The pins jobs of a22oi_1 still peak at 268 MB, over the design's 250 MB per worker, at 12 ps as at 6 ps. Only the measured nodes are saved, so the peak is set by the circuit and not by the number of time points. Two such workers take 0.5 GB of the 24 GB machine.
+
+## Maximum step
+
+The run above and the same command on the tree of commit d5d161b, with the 6 ps step, were both run from an empty cache on the idle 8-core machine. They compare job kind by job kind as follows.
+
+| job kind | jobs | CPU at 6 ps (s) | CPU at 12 ps (s) | change |
+|---|---|---|---|---|
+| reference | 3 | 6.9 | 5.2 | -25% |
+| pins | 18 | 667.3 | 696.0 | +4% |
+| capacitor | 18 | 2,062.9 | 1,410.0 | -32% |
+| fanout | 45 | 491.2 | 399.1 | -19% |
+| total | 84 | 3,228.1 | 2,509.9 | -22% |
+| characterisation, wall on 8 cores | | 477 s | 333 s | -30% |
+
+The pins jobs gain nothing: their benches settle for 1 ns, so their transients are mostly edges, where ngspice's error control and not the maximum step sets the step. The change of +4% is smaller than what the load of the other workers moves a job's CPU time by: the nand3_1 capacitor job at tt_025C_1v80 and 12 ps took 34.4 CPU-seconds in this run and 27.0 in the candidate run below.
+
+While the step was chosen, `opcorner --max-step-ps N steps` characterised inv_2 and nand3_1 at the three corners at each candidate. Their reference, pins, capacitor and fanout jobs together took the CPU times below. The 3 ps and 100 ps runs had the machine to themselves with `-j 8`. The 12, 25 and 50 ps runs ran at the same time with `-j 3` each, so they carry a little more load.
+
+| maximum step | CPU (s) | passes the step check |
+|---|---|---|
+| 3 ps (the check's fine run) | 694.7 | |
+| 12 ps | 238.1 | at every corner |
+| 25 ps | 181.3 | not at tt_025C_1v40 |
+| 50 ps | 160.3 | not at tt_025C_1v40 |
+| 100 ps | 133.4 | not at tt_025C_1v40 |
 
 ## CI stages on 2 cores
 
@@ -172,7 +197,7 @@ All six fanout slews are kept. With separate copies and the whole model section,
 
 ## Changes made for cost
 
-Six changes cut the cost without dropping a point, a side state or a check. The step check holds at every corner after all of them, and it compares the inv_2 fanout runs and the driver waveform as well. In the 2-core run of 9883299 halving the step moved no inv_2 delay or slew by more than 35.6% of its bound (tt_025C_1v40), and the waveform by at most 0.029% of the swing.
+Seven changes cut the cost without dropping a point, a side state or a check. After all of them `opcorner steps` holds every job of inv_2 and nand3_1 at every corner to runs at a fine 3 ps step, with a worst share of 0.90 of its bound (nand3_1 capacitor job at tt_025C_1v40), and the driver waveform moves by at most 0.030% of the swing.
 
 | change | effect | evidence |
 |---|---|---|
@@ -182,5 +207,6 @@ Six changes cut the cost without dropping a point, a side state or a check. The 
 | the four copies of a pin bench are one instance whose devices carry m = 4 | pins jobs about half as costly (inv_2 7.0 to 4.5 CPU-seconds, nand3_1 25.7 to 12.9) | no inv_2 A capacitance moved by more than 3.7e-5 of its value at tt_025C_1v80 |
 | the k copies of a fanout bench are one instance whose devices carry m = k | fanout transients about 2.5 times shorter | a unit test finds inv_2 and nand3_1 delays into six copies equal to 1 ppm, and a whole fanout run with separate copies moved no value by more than 0.11 ps (88% of the step check's bound) |
 | sweeps and fanout benches settle 30 s_ref instead of 35 s_ref, after s_ref grew with the driver waveform | sweep transients 7% shorter | 2.5 ns at tt_025C_1v80 as before; no figure of the nand3_1 sweep there moved by more than 0.022 ps |
+| maximum step 12 ps instead of 6 ps, chosen against a fine 3 ps step | capacitor jobs 32% and fanout jobs 19% cheaper, the whole characterisation 22% | the step check holds inv_2 and nand3_1 at every corner within 0.90 of its bound, and no written table entry moved by more than 0.25 ps (see "Simulation" in the user guide) |
 
 A shorter sweep settle time was tried at tt_025C_1v80 with straight ramps and rejected: at 0.8 ns, the written nand3_1 C rise delay at the fastest input into the largest load moved by 2.9 ps (1.2%), because the output had not settled before the next edge. Doubling the settle time from 2.5 to 5 ns at the two new corners moved no delay or slew of inv_2 or nand3_1 by 0.1% of the step bound. A trial of the fanout benches at 18 s_ref stopped at tt_025C_1v40, where the mux2i_1 S output at k = 8 and 4 s_ref still sat at 1.25 V of 1.40 V before the falling edge.
