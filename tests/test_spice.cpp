@@ -226,6 +226,23 @@ TEST(Spice, SessionAlterMovesEdge) {
     EXPECT_NEAR(late - early, 40 * ps, 0.1 * ps);
 }
 
+TEST(Spice, SessionRefusesCommandsOverTheLimit) {
+    auto& session = Session::instance();
+    session.load(rc_deck);
+
+    // Pad a PWL alter with spaces to the limit and one past it; its last point sets the final level
+    auto alter = [](std::size_t length) {
+        std::string head = "alter @v1[pwl] = [ 0 0 10p 0 20p 1", tail = " 100p 0.25 ]";
+        return head + std::string(length - head.size() - tail.size(), ' ') + tail;
+    };
+    std::cout << "alter of " << kCommandLimit << " characters" << std::endl;
+    auto waves = session.transient({alter(kCommandLimit)}, 1 * ps, 200 * ps, 1 * ps, {"in", "out"});
+    EXPECT_NEAR(waves.node("in").back(), 0.25, 1e-9);
+
+    std::cout << "alter of " << kCommandLimit + 1 << " characters" << std::endl;
+    EXPECT_THROW(session.transient({alter(kCommandLimit + 1)}, 1 * ps, 200 * ps, 1 * ps, {"in", "out"}), SpiceError);
+}
+
 TEST(Spice, SessionSingularDeckThrows) {
     auto& session = Session::instance();
     std::cout << "two sources of 1 V and 2 V on one node" << std::endl;

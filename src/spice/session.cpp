@@ -86,6 +86,9 @@ Session::Session() {
 }
 
 void Session::run(const std::string& line) {
+    if (line.size() > kCommandLimit)
+        throw SpiceError("a command of " + std::to_string(line.size()) + " characters is longer than the " +
+                         std::to_string(kCommandLimit) + " that are sent to ngspice: '" + line.substr(0, 60) + "...'");
     std::string copy = line;
     std::size_t first = log_.size();
     if (ngSpice_Command(copy.data()) != 0) throw SpiceError("ngspice rejected '" + line + "'");

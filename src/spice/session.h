@@ -18,6 +18,10 @@ struct Waveforms {
     const std::vector<double>& node(const std::string& name) const;  // throws SpiceError if absent
 };
 
+// Longest command line that is sent. ngspice 45 cuts a command of more than 1,026 characters and
+// runs the rest, so a long PWL alter would silently lose its last points; a longer line is refused
+constexpr std::size_t kCommandLimit = 1000;
+
 // True when a transient's last time point lies within a thousandth of the maximum step of its stop
 bool reached_stop(double last_time, double stop, double max_step);
 
