@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 13 come from the review of the plan that preceded design work, in which each fault was shown with a concrete failing case. Findings 14 to 17, 19 and 20 were found while building the first cells, finding 18 is a case of the second review of the plan, findings 21 to 23 were found while adding the two new corners, findings 24 to 26 while adding the four remaining cells, and findings 27 to 30 while adding the fanout sweep and the checks of every command. Findings 2.1 to 2.8 come from the second review round, which looked for budget and limit failures in the design as changed for the two new corners (tt_025C_1v40 and tt_125C_1v80), with its separate pins job and recounted CI budget. Findings 3.7 to 3.11 come from the third review round, on the input edges and the logical-effort model, findings 31 to 33 were found while the driver waveform was put into every bench, and finding 34 while the maximum time step was chosen against a fine step. The column "covered by" names the test or run that shows the fix, or the pending row under which the part is still to be built.
+Findings 1 to 13 come from the review of the plan that preceded design work, in which each fault was shown with a concrete failing case. Findings 14 to 17, 19 and 20 were found while building the first cells, finding 18 is a case of the second review of the plan, findings 21 to 23 were found while adding the two new corners, findings 24 to 26 while adding the four remaining cells, and findings 27 to 30 while adding the fanout sweep and the checks of every command. Findings 2.1 to 2.8 come from the second review round, which looked for budget and limit failures in the design as changed for the two new corners (tt_025C_1v40 and tt_125C_1v80), with its separate pins job and recounted CI budget. Findings 3.7 to 3.11 come from the third review round, on the input edges and the logical-effort model, findings 31 to 33 were found while the driver waveform was put into every bench, and findings 34 and 35 while the maximum time step was chosen against a fine step. The column "covered by" names the test or run that shows the fix, or the pending row under which the part is still to be built.
 
 .. list-table::
    :header-rows: 1
@@ -245,5 +245,10 @@ Findings 1 to 13 come from the review of the plan that preceded design work, in 
    * - 34
      - The step check compared the configured 6 ps with half of it, which proves little once ngspice's error control sets the step on the edges. Between edges the 6 ps bound set most of the step count, and the 2-core characterisation took 40 minutes against its budget of 20.
      - serious
-     - ``opcorner steps`` compares every job of its cells (s_ref, pin capacitances, sweep and fanout delays and slews, the driver waveform) with runs at a fixed 3 ps, within 0.1 ps or 0.5% (0.005 fF or 0.5% for a capacitance). Of the candidates 12, 25, 50 and 100 ps only 12 ps passed at every corner, with a worst share of 0.90 at tt_025C_1v40. From 25 ps on, the nand3_1 A rise slew at sqrt 2 s_ref into h = 1/4 at tt_025C_1v40 moved by 1.13 to 1.14 of its bound, because the samples inside the 63 ps output edge moved. The maximum step is 12 ps.
+     - ``opcorner steps`` compares every job of its cells (s_ref, pin capacitances, sweep and fanout delays and slews, the driver waveform) with runs at a fixed 3 ps, within 0.1 ps or 0.5% (0.005 fF or 0.5% for a capacitance). Of the candidates 12, 25, 50 and 100 ps only 12 ps passed at every corner, with a worst share of 0.90 at tt_025C_1v40. From 25 ps on, the nand3_1 A rise slew at sqrt 2 s_ref into h = 1/4 at tt_025C_1v40 moved by 1.13 to 1.14 of its bound, because the samples inside the 63 ps output edge moved. The maximum step is 12 ps. Run over every cell outside CI, the check found mux2i_1 at tt_025C_1v80 over its bound (1.22 on the A0 delay at 8 s_ref into h = 1/4), and that miss stands in signoff/pending.
      - unit tests ``Checks.Steps*`` (just past each bound, worst in both orders, unpaired and non-finite records) and ``StepRecords`` (a missing job result); ``opcorner steps`` on inv_2 and nand3_1 at every corner in CI
+   * - 35
+     - A driver waveform cut into more points for a trial made an alter line of over 1,026 characters. ngspice 45 cut the line there and ran the rest, so the source lost its last points without an error, and a still longer line made ngspice hand the remainder to the shell.
+     - serious
+     - The session refuses any command of more than 1,000 characters with an error naming its length. The longest line the benches send today is an alter of about 640 characters.
+     - unit test ``Spice.SessionRefusesCommandsOverTheLimit`` (1,000 characters applied whole, 1,001 refused)

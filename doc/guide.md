@@ -72,6 +72,8 @@ The maximum step is the largest of 12, 25, 50 and 100 ps that the check passes a
 
 Above 12 ps the nand3_1 capacitor job misses at tt_025C_1v40 on the A rise slew after a falling input at sqrt 2 s_ref into h = 1/4 (63 ps), by 0.36 ps. The samples themselves move there: ngspice took steps of up to 19 ps inside that output edge, and a cubic through four samples gives the same slew as the parabola within 0.004 ps. Extra time points every 15 ps across both input edges, from an idle source, brought the slew within 0.03 ps of the fine run at 50 ps, but the transient then held 724 samples against 936 at a plain 12 ps, so the benches keep a plain maximum step.
 
+CI runs the check on inv_2 and nand3_1 only, because the 3 ps runs of all six cells take about 5,900 CPU-seconds. Run once over every cell at 12 ps, outside CI, the check held nor2_2, a22oi_1 and xnor2_1 within 0.87 of the bound at every corner, but mux2i_1 missed at tt_025C_1v80: its A0 delay after a rising input at 8 s_ref into h = 1/4 (39.9 ps) moved by +0.243 ps, 1.22 of the bound. In the 6 ps run of commit d5d161b the same delay lay 0.065 ps from the 3 ps run. The miss stands in `signoff/pending`. It is 0.6% of a delay whose written table is held to 5% or 2 ps.
+
 Against the libraries written at 6 ps (commit d5d161b), the libraries written at 12 ps moved by at most the figures below. `scripts/compare_libraries.py` pairs every table entry by its position and prints them.
 
 | corner | largest table change | largest relative table change | largest pin capacitance change |

@@ -125,23 +125,27 @@ While the step was chosen, `opcorner --max-step-ps N steps` characterised inv_2 
 | 50 ps | 160.3 | not at tt_025C_1v40 |
 | 100 ps | 133.4 | not at tt_025C_1v40 |
 
+The 3 ps runs of all six cells at the three corners, which CI does not make, took 5,893 CPU-seconds and 16 minutes of wall time with `-j 8`.
+
 ## CI stages on 2 cores
 
-| stage | commit bb17298 (s) | commit 9883299 (s) |
-|---|---|---|
-| install packages | 4 | 5 |
-| check tools | 0 | 0 |
-| build (through ccache, empty) | 220 | 254 |
-| unit tests | 18 (182 tests) | 22 (204 tests) |
-| characterise and write, six cells at three corners | 2123 | 2397 |
-| time-step check, inv_2 at three corners, sweep and fanout | 73 | 102 |
-| signoff run, whole | 139 | 152 |
-| histograms | 3 | 2 |
-| total | 2580 | 2934 |
+The last two columns were measured here side by side, each on a fresh clone with an empty HOME and pinned to two cores of its own (`taskset -c 0,1` for d5d161b, `taskset -c 2,3` for 6515e0d). The run of 6515e0d started 1.5 minutes earlier and ended while d5d161b was still characterising, so each shared the machine with the other for most of its time. The first two columns are the runs recorded before.
 
-The run of 9883299 took 49 minutes, within the 60 minutes of the budget, and ended with SIGNOFF PASS. Inside `signoff run`, the faults check took 128 s for the five fault copies. The two writer faults rebuild only the `opcorner` target through ccache and rewrite one library. The netlist fault relinks the tool from ccache and characterises nor2_2 again at tt_025C_1v80, fanout jobs included, with every other job answered from the cache. The g-swap fault builds the tool in the clean copy and in the fault copy, refits tt_025C_1v80 and runs `opcorner validate`. The stale-waveform fault builds the tool the same way and runs the reference job of tt_025C_1v80, which simulates again because the configured waveform is part of every point's key.
+| stage | commit bb17298 (s) | commit 9883299 (s) | commit d5d161b, 6 ps (s) | commit 6515e0d, 12 ps (s) |
+|---|---|---|---|---|
+| install packages | 4 | 5 | 4 | 4 |
+| check tools | 0 | 0 | 0 | 0 |
+| build (through ccache, empty) | 220 | 254 | 201 | 206 |
+| unit tests | 18 (182 tests) | 22 (204 tests) | 45 (206 tests) | 44 (209 tests) |
+| characterise and write, six cells at three corners | 2123 | 2397 | 2005 | 1342 |
+| time-step check | 73 | 102 | 71 | 362 |
+| signoff run, whole | 139 | 152 | 127 | 107 |
+| histograms | 3 | 2 | 2 | 2 |
+| total | 2580 | 2934 | 2455 | 2067 |
 
-A clean-clone run of the same commit pinned to six cores (`taskset -c 2-7`) took 1,213 s: build 104 s, unit tests 11 s, characterise and write 896 s (5,217 CPU-seconds), step check 67 s, signoff 129 s.
+The characterisation of 6515e0d took 22.4 minutes, 2.4 minutes over the design's 20, and the whole run 34.5 minutes, within the 60 minutes of the budget. Both runs ended with SIGNOFF PASS. Its characterisation took 2,644 CPU-seconds against 3,963 for d5d161b: the capacitor jobs 1,457 against 2,424, the pins jobs 680 against 932, the fanout jobs 500 against 596 and the reference jobs 7 against 11. The capacitor jobs are still the largest part (55%), led by the three a22oi_1 jobs (589 CPU-seconds) and the three mux2i_1 jobs (399). Until d5d161b the time-step check ran inv_2 alone at half the step. It now runs every job of inv_2 and nand3_1 at 3 ps, 692 CPU-seconds on two cores, while the runs at the configured step are answered from the cache.
+
+Inside `signoff run`, the faults check took 90 s for the five fault copies. The two writer faults rebuild only the `opcorner` target through ccache and rewrite one library. The netlist fault relinks the tool from ccache and characterises nor2_2 again at tt_025C_1v80, fanout jobs included, with every other job answered from the cache. The g-swap fault builds the tool in the clean copy and in the fault copy, refits tt_025C_1v80 and runs `opcorner validate`. The stale-waveform fault builds the tool the same way and runs the reference job of tt_025C_1v80, which simulates again because the configured waveform is part of every point's key.
 
 ## Driver waveform
 
