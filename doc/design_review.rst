@@ -250,5 +250,5 @@ Findings 1 to 13 come from the review of the plan that preceded design work, in 
    * - 35
      - A driver waveform cut into more points for a trial made an alter line of over 1,026 characters. ngspice 45 cut the line there and ran the rest, so the source lost its last points without an error, and a still longer line made ngspice hand the remainder to the shell.
      - serious
-     - The session refuses any command of more than 1,000 characters with an error naming its length. The longest line the benches send today is an alter of about 640 characters.
+     - The session refuses any command of more than 1,000 characters with an error naming its length. The longest line the benches send today is a PWL alter of about 610 characters.
      - unit test ``Spice.SessionRefusesCommandsOverTheLimit`` (1,000 characters applied whole, 1,001 refused)
