@@ -6,7 +6,8 @@ import re
 import sys
 from pathlib import Path
 
-KINDS = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+from compare_runs import TABLES as KINDS
+
 CAPACITANCES = ["capacitance", "rise_capacitance", "fall_capacitance"]
 
 GROUP = re.compile(r'(\w+)\s*\(\s*(?:"([^"]*)")?\s*\)\s*\{')

@@ -1,10 +1,8 @@
 // Time-step check of the characterisation jobs
 #include "flow/steps.h"
 
-#include <algorithm>
 #include <iomanip>
 #include <iostream>
-#include <sstream>
 #include <tuple>
 
 #include "bench/bench.h"
@@ -48,12 +46,10 @@ int check_steps(const bench::Config& config, const kit::Kit& kit, const std::vec
     auto report = [&](const std::string& corner, const std::string& what, const stages::StepWorst& worst,
                       const std::string& unit) {
         bool fails = worst.ratio > 1;
-        std::ostringstream line;
-        line << "steps " << corner << " " << what << ": " << config.max_step_ps << " ps against "
-             << stages::kFineStepPs << " ps, worst change " << std::setprecision(4) << worst.change << " " << unit
-             << " at " << worst.where << ", " << std::setprecision(3) << worst.ratio << " of its bound"
-             << (fails ? ", FAIL" : "");
-        std::cout << line.str() << std::endl;
+        std::cout << "steps " << corner << " " << what << ": " << config.max_step_ps << " ps against "
+                  << stages::kFineStepPs << " ps, worst change " << std::setprecision(4) << worst.change << " " << unit
+                  << " at " << worst.where << ", " << std::setprecision(3) << worst.ratio << " of its bound"
+                  << (fails ? ", FAIL" : "") << std::setprecision(6) << std::endl;
         if (fails) ++failed;
     };
     for (const auto& corner : corners) {
