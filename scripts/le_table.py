@@ -66,27 +66,28 @@ def main():
         print(f"| {corner} | {le['s_ref_ps']:.2f} | {le['tau_ps']:.2f} | {le['p_inv']:.2f} |")
     print()
 
-    # g and p of every pin and output edge, corners side by side
+    # g and p of every model, corners side by side
     names = " / ".join(corner.replace("tt_", "") for corner in args.corner)
-    print(f"| cell | pin | edge | g: {names} | Table 1 | p: {names} | Table 2 |")
-    print("|---|---|---|---|---|---|---|")
+    print(f"| cell | pin | model | g: {names} | Table 1 | p: {names} | Table 2 | c: {names} |")
+    print("|---|---|---|---|---|---|---|---|")
     first = models[args.corner[0]]
     for cell, data in first["cells"].items():
         g_table, p_table = lecture(cell)
-        for pin, edges in data["pins"].items():
-            for edge in ("rise", "fall"):
-                g, p = [], []
+        for pin, pin_entry in data["pins"].items():
+            for group in pin_entry["models"]:
+                g, p, c = [], [], []
                 for corner in args.corner:
                     try:
-                        fitted = models[corner]["cells"][cell]["pins"][pin][edge]
+                        fitted = models[corner]["cells"][cell]["pins"][pin]["models"][group]
                         entry = fitted["delay"]
                     except KeyError:
-                        sys.exit(f"le_table: {corner} has no model of {short(cell)} {pin} {edge}")
+                        sys.exit(f"le_table: {corner} has no model of {short(cell)} {pin} {group}")
                     mark = "*" if "left_out" in fitted else ""
                     g.append(f"{entry['g']:.2f}{mark}")
                     p.append(f"{entry['p']:.2f}{mark}")
-                print(f"| {short(cell)} | {pin} | {edge} | {' / '.join(g)} | {g_table} | {' / '.join(p)} | {p_table} |")
-
+                    c.append(f"{entry['c']:.2f}{mark}")
+                print(f"| {short(cell)} | {pin} | {group} | {' / '.join(g)} | {g_table} | {' / '.join(p)} | "
+                      f"{p_table} | {' / '.join(c)} |")
 
 if __name__ == "__main__":
     main()

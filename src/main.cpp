@@ -57,10 +57,10 @@ int main(int argc, char** argv) {
     auto* worker_command = app.add_subcommand("worker", "run one job of one corner (started by characterise)");
     worker_command->add_option("--corner", corner)->required();
     worker_command->add_option("--job", job)->required()->check(
-        CLI::IsMember({"reference", "pins", "capacitor", "study", "fanout", "drivers"}));
+        CLI::IsMember({"reference", "pins", "capacitor", "study", "fanout", "fanout_study", "drivers"}));
     worker_command->add_option("--cell", cell)->required();
     std::string pin;
-    worker_command->add_option("--pin", pin, "input pin of a fanout or drivers job");
+    worker_command->add_option("--pin", pin, "input pin of a fanout, fanout_study or drivers job");
     auto* characterise_command = app.add_subcommand("characterise", "run every job of the corners");
     characterise_command->add_option("--corner", corners)->required();
     characterise_command->add_option("-j", parallel, "workers at once");

@@ -233,9 +233,9 @@ TEST(Checks, StepsPickWorstInBothOrders) {
 }
 
 TEST(Checks, StepsNameTheLoadUnit) {
-    auto result = compare_steps({delay_record("A", 50, 4, 10.2)}, {delay_record("A", 50, 4, 10)}, "copies");
+    auto result = compare_steps({delay_record("A", 50, 4, 10.2)}, {delay_record("A", 50, 4, 10)}, "h");
     std::cout << "  " << result.where << std::endl;
-    EXPECT_NE(result.where.find("into 4 copies"), std::string::npos);
+    EXPECT_NE(result.where.find("into h = 4"), std::string::npos);
     result = compare_steps({delay_record("A", 50, 4, 10.2)}, {delay_record("A", 50, 4, 10)});
     EXPECT_NE(result.where.find("into 4 fF"), std::string::npos);
 }

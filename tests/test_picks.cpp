@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <iostream>
+#include <map>
 
 #include "fit/model.h"
 #include "scratch.h"
@@ -247,4 +248,39 @@ TEST(Picks, PendingRowsHeldToTheMisses) {
     EXPECT_EQ(stages::pending_problems({}, pending, judged).size(), 1u);
     std::cout << "rows of cells not judged here are left alone" << std::endl;
     EXPECT_TRUE(stages::pending_problems({"opcorner:liberty:x/c/present"}, pending, {"opcorner:liberty:x/c/present"}).empty());
+}
+
+// Side state of each sense of a non_unate pin, by the sum of its rise and fall delays
+TEST(Picks, SlowestSideBySenseEitherOrder) {
+    auto run = [](const std::string& side, const std::string& input_edge, const std::string& output_edge, double value) {
+        return Record{"delay", "grid", "S", "Y", side, input_edge, output_edge, 50, 4, value};
+    };
+    // [A0=0 A1=1] and [A0=1 A1=0] invert, [B=1] follows; sums 100, 110 and 90
+    std::vector<Record> records{run("A0=0 A1=1", "rise", "fall", 60), run("A0=0 A1=1", "fall", "rise", 40),
+                                run("A0=1 A1=0", "rise", "fall", 50), run("A0=1 A1=0", "fall", "rise", 60),
+                                run("B=1", "rise", "rise", 45),       run("B=1", "fall", "fall", 45),
+                                run("A0=1 A1=0", "rise", "fall", 900)};
+    records.back().slew_ps = 25;
+    std::cout << "largest rise plus fall delay per sense" << std::endl;
+    auto picked = stages::slowest_side_by_sense(records, "S", 50, 4);
+    EXPECT_EQ(picked, (std::map<std::string, std::string>{{"negative_unate", "A0=1 A1=0"}, {"positive_unate", "B=1"}}));
+    std::reverse(records.begin(), records.end());
+    EXPECT_EQ(stages::slowest_side_by_sense(records, "S", 50, 4), picked);
+
+    std::cout << "a state with one edge, or with both senses, fails" << std::endl;
+    auto lacking = records;
+    lacking.erase(lacking.begin() + 1);
+    EXPECT_THROW(stages::slowest_side_by_sense(lacking, "S", 50, 4), std::runtime_error);
+    auto mixed = records;
+    mixed.push_back(run("B=1", "rise", "fall", 45));
+    EXPECT_THROW(stages::slowest_side_by_sense(mixed, "S", 50, 4), std::runtime_error);
+
+    std::cout << "sense and model names" << std::endl;
+    EXPECT_EQ(stages::arc_sense("rise", "rise"), "positive_unate");
+    EXPECT_EQ(stages::arc_sense("fall", "rise"), "negative_unate");
+    EXPECT_THROW(stages::arc_sense("up", "rise"), std::runtime_error);
+    EXPECT_EQ(stages::model_group("rise", ""), "rise");
+    EXPECT_EQ(stages::model_group("fall", "positive_unate"), "fall/positive_unate");
+    EXPECT_THROW(stages::model_group("fall", "non_unate"), std::runtime_error);
+    EXPECT_THROW(stages::model_group("both", ""), std::runtime_error);
 }

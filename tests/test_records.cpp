@@ -1,10 +1,12 @@
 // Record and configuration tests
+#include "bench/bench.h"
 #include "bench/config.h"
 #include "bench/records.h"
 #include "scratch.h"
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <fstream>
 #include <cmath>
 #include <iostream>
@@ -305,10 +307,20 @@ TEST(Config, FanoutSectionChecked) {
     for (const Case& c : {Case{"no settle time", "settle_s_ref", ""},
                           Case{"a settle time of zero", "settle_s_ref", "settle_s_ref = 0"},
                           Case{"no slew at s_ref", "slew_factors", "slew_factors = [0.125, 0.25, 2]"},
-                          Case{"a fit k outside the copies", "fit_copies", "fit_copies = [1, 2, 5]"},
-                          Case{"every k in the fit", "fit_copies", "fit_copies = [1, 2, 3, 4, 6, 8]"},
-                          Case{"a check k among the copies", "check_copies", "check_copies = 4"},
-                          Case{"a fractional k", "copies", "copies = [1, 2, 3.5, 4, 6, 8]"},
+                          Case{"three fit efforts", "fit_efforts", "fit_efforts = [\"1\", \"2\", \"4\"]"},
+                          Case{"no fit effort at 1", "fit_efforts", "fit_efforts = [\"1/4\", \"1/2\", \"2\", \"4\"]"},
+                          Case{"an unseen effort among the fit", "unseen_efforts", "unseen_efforts = [\"3/8\", \"4\"]"},
+                          Case{"a study effort among the unseen", "study_efforts", "study_efforts = [\"1/3\", \"3\"]"},
+                          Case{"the check among the fit", "check_effort", "check_effort = \"4\""},
+                          Case{"efforts out of order", "unseen_efforts", "unseen_efforts = [\"3/4\", \"3/8\"]"},
+                          Case{"an effort as a number", "unseen_efforts", "unseen_efforts = [0.375, 0.75]"},
+                          Case{"an effort not in lowest terms", "unseen_efforts", "unseen_efforts = [\"6/16\"]"},
+                          Case{"an effort of one driver written as /1", "unseen_efforts", "unseen_efforts = [\"3/1\"]"},
+                          Case{"an effort of no driver", "unseen_efforts", "unseen_efforts = [\"3/0\"]"},
+                          Case{"a garbled effort", "unseen_efforts", "unseen_efforts = [\"3/8x\"]"},
+                          Case{"a negative effort", "unseen_efforts", "unseen_efforts = [\"-3/8\"]"},
+                          Case{"an unknown bend", "bend_delay", "bend_delay = \"cube h\""},
+                          Case{"no slew bend", "bend_slew", ""},
                           Case{"ring cells as text", "ring_cells", "ring_cells = \"inv_2\""}}) {
         std::cout << c.what << std::endl;
         auto path = scratch.write("fanout.toml", replace_in_section(text, "fanout", c.key, c.line));
@@ -318,6 +330,16 @@ TEST(Config, FanoutSectionChecked) {
     std::cout << "a settle time just above zero" << std::endl;
     auto path = scratch.write("small.toml", replace_in_section(text, "fanout", "settle_s_ref", "settle_s_ref = 0.001"));
     EXPECT_DOUBLE_EQ(read_config(path).fanout.settle_s_ref, 0.001);
+
+    std::cout << "efforts as drivers and copies" << std::endl;
+    auto effort = opcorner::bench::parse_effort("3/8");
+    EXPECT_EQ(effort.copies, 3);
+    EXPECT_EQ(effort.drivers, 8);
+    EXPECT_DOUBLE_EQ(effort.h(), 0.375);
+    EXPECT_EQ(effort.text(), "3/8");
+    EXPECT_EQ(opcorner::bench::parse_effort("16").drivers, 1);
+    EXPECT_EQ(config.fanout.line_efforts(),
+              (std::vector<double>{0.25, 0.375, 0.5, 0.75, 1, 1.5, 2, 3, 4, 6, 8, 12, 16}));
 }
 
 TEST(Config, CapacitanceSectionChecked) {
@@ -365,4 +387,47 @@ TEST(Config, CapacitanceSectionChecked) {
     path = scratch.write("alone.toml", replace_in_section(text, "capacitance", "study_drivers",
                                                           "study_drivers = [\"sky130_fd_sc_hd__inv_2\"]"));
     EXPECT_EQ(read_config(path).capacitance_study_drivers.size(), 1u);
+}
+
+// Settle time of a fanout transient from the pin's capacitor sweep
+TEST(FanoutSettle, TailRuleAgainstTheFloor) {
+    auto config = read_config(repository_config());
+    config.fanout.settle_s_ref = 30;
+    config.fanout.settle_tail = 1.6;
+    config.fanout.slew_factors = {0.5, 1, 4};
+    const double s_ref = 100, largest = 40, slew = 400;
+    PinFacts pins;
+    pins.cell = "sky130_fd_sc_hd__mux2i_1";
+    pins.cin_cell_ff = 2;
+    auto run = [&](const std::string& kind, const std::string& side, double slew_ps, double load, double value) {
+        return Record{kind, "grid", "S", "Y", side, "rise", "fall", slew_ps, load, value};
+    };
+    auto capacitance = [](const std::string& side, double value) {
+        return Record{"capacitance", "reference", "S", "", side, "rise", "", 0, 0, value};
+    };
+
+    std::cout << "floor of 30 s_ref where the tail is shorter" << std::endl;
+    std::vector<Record> sweep{run("delay", "A0=0", slew, largest, 500), run("slew", "A0=0", slew, largest, 400)};
+    std::vector<Record> pin_records{capacitance("A0=0", 2)};
+    EXPECT_DOUBLE_EQ(fanout_settle_ps(config, sweep, pin_records, pins, "S", s_ref, largest), 3000);
+
+    std::cout << "tail just past the floor" << std::endl;
+    sweep = {run("delay", "A0=0", slew, largest, 1000), run("slew", "A0=0", slew, largest, 875.1)};
+    EXPECT_NEAR(fanout_settle_ps(config, sweep, pin_records, pins, "S", s_ref, largest), 1.6 * 1875.1, 1e-9);
+
+    std::cout << "slowest side state and largest capacitance, in both orders" << std::endl;
+    sweep = {run("delay", "A0=0", slew, largest, 1000), run("slew", "A0=0", slew, largest, 900),
+             run("delay", "A0=1", slew, largest, 1200), run("slew", "A0=1", slew, largest, 800),
+             run("delay", "A0=1", s_ref, largest, 5000), run("slew", "A0=1", slew, 20, 5000)};
+    pin_records = {capacitance("A0=0", 3), capacitance("A0=1", 2)};
+    double expected = 1.6 * (1200 + 900) * 3 / 2;
+    EXPECT_NEAR(fanout_settle_ps(config, sweep, pin_records, pins, "S", s_ref, largest), expected, 1e-9);
+    std::reverse(sweep.begin(), sweep.end());
+    std::reverse(pin_records.begin(), pin_records.end());
+    EXPECT_NEAR(fanout_settle_ps(config, sweep, pin_records, pins, "S", s_ref, largest), expected, 1e-9);
+
+    std::cout << "no sweep run or no capacitance fails" << std::endl;
+    EXPECT_THROW(fanout_settle_ps(config, {}, pin_records, pins, "S", s_ref, largest), std::runtime_error);
+    EXPECT_THROW(fanout_settle_ps(config, sweep, {}, pins, "S", s_ref, largest), std::runtime_error);
+    EXPECT_THROW(fanout_settle_ps(config, sweep, pin_records, pins, "A0", s_ref, largest), std::runtime_error);
 }

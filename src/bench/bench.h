@@ -150,10 +150,18 @@ void run_drivers(Worker& worker, const std::string& cell, const std::string& pin
 // Capacitor sweep and unseen points of every side state; reads the pins job's facts
 void run_capacitor(Worker& worker, const std::string& cell, double s_ref_ps);
 
-// Fanout sweep of one pin's slowest side state per output edge, its unseen k, the second-look
-// k and, for the ring cells, the ring's fixed-point slew; reads the capacitor job. Each pin's
-// job writes to fanout/PIN/ of the cell's run folder, and read_fanout_records joins them
-void run_fanout(Worker& worker, const std::string& cell, const std::string& pin, double s_ref_ps);
+// Fanout sweep of one pin: a unate pin's slowest side state per output edge, a non_unate pin's
+// slowest of each sense, at the fit, unseen and second-look efforts and, for the ring cells, the
+// ring's fixed-point slew; reads the capacitor job. Each pin's job writes to fanout/PIN/ of the
+// cell's run folder, and read_fanout_records joins them. With study set it runs the study
+// efforts alone and writes to fanout_study/PIN/
+void run_fanout(Worker& worker, const std::string& cell, const std::string& pin, double s_ref_ps, bool study = false);
+// Time between the edges of a pin's fanout transient: settle_s_ref s_ref, or settle_tail times the
+// pin's slowest delay plus slew at the capacitor sweep's largest load and the largest fanout slew,
+// scaled by the pin's largest capacitance over Cin_cell, whichever is longer. Throws when the sweep
+// or the pin capacitance is missing
+double fanout_settle_ps(const Config& config, const std::vector<Record>& sweep, const std::vector<Record>& pin_records,
+                        const PinFacts& pins, const std::string& pin, double s_ref_ps, double largest_load_ff);
 std::vector<Record> read_fanout_records(const std::filesystem::path& folder, const std::vector<std::string>& inputs);
 
 }  // namespace opcorner::bench

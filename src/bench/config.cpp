@@ -3,8 +3,11 @@
 
 #include <toml++/toml.hpp>
 
+#include "fit/le.h"
+
 #include <algorithm>
 #include <cmath>
+#include <numeric>
 
 namespace opcorner::bench {
 
@@ -38,6 +41,37 @@ std::vector<double> numbers(const toml::node_view<const toml::node>& node, const
 }
 
 }  // namespace
+
+std::string FanoutEffort::text() const {
+    return drivers == 1 ? std::to_string(copies) : std::to_string(copies) + "/" + std::to_string(drivers);
+}
+
+FanoutEffort parse_effort(const std::string& text) {
+    auto whole = [&](const std::string& part) {
+        if (part.empty() || part.size() > 4 || !std::all_of(part.begin(), part.end(), ::isdigit))
+            throw ConfigError("effort '" + text + "' is not k/m or k with whole k and m");
+        return std::stoi(part);
+    };
+    auto slash = text.find('/');
+    FanoutEffort effort{whole(text.substr(0, slash)), slash == std::string::npos ? 1 : whole(text.substr(slash + 1))};
+    if (effort.copies < 1 || effort.drivers < 1) throw ConfigError("effort '" + text + "' needs k and m of at least 1");
+    if (std::gcd(effort.copies, effort.drivers) != 1 || (slash != std::string::npos && effort.drivers == 1))
+        throw ConfigError("effort '" + text + "' is not in lowest terms");
+    return effort;
+}
+
+std::vector<double> effort_values(const std::vector<FanoutEffort>& efforts) {
+    std::vector<double> out;
+    for (const auto& effort : efforts) out.push_back(effort.h());
+    return out;
+}
+
+std::vector<double> Config::Fanout::line_efforts() const {
+    auto out = effort_values(fit_efforts);
+    for (double h : effort_values(unseen_efforts)) out.push_back(h);
+    std::sort(out.begin(), out.end());
+    return out;
+}
 
 const CornerSpec& Config::corner(const std::string& name) const {
     for (const auto& spec : corners)
@@ -140,28 +174,57 @@ Config read_config(const std::filesystem::path& file) {
         if (std::find(at + 1, drivers.end(), *at) != drivers.end())
             throw ConfigError("capacitance.study_drivers names " + *at + " twice");
     auto& fanout = config.fanout;
-    fanout.copies = numbers(root["fanout"]["copies"], "fanout.copies");
-    fanout.fit_copies = numbers(root["fanout"]["fit_copies"], "fanout.fit_copies");
+    auto efforts = [&](const char* key) {
+        auto* array = root["fanout"][key].as_array();
+        std::string name = std::string("fanout.") + key;
+        if (!array || array->empty()) throw ConfigError("configuration key " + name + " must be a list of efforts");
+        std::vector<FanoutEffort> out;
+        for (const auto& item : *array) {
+            auto text = item.value<std::string>();
+            if (!text) throw ConfigError("configuration key " + name + " holds an entry that is not a string like \"3/8\"");
+            out.push_back(parse_effort(*text));
+        }
+        for (std::size_t i = 1; i < out.size(); ++i)
+            if (!(out[i].h() > out[i - 1].h())) throw ConfigError("configuration key " + name + " must rise strictly");
+        return out;
+    };
+    fanout.fit_efforts = efforts("fit_efforts");
+    fanout.unseen_efforts = efforts("unseen_efforts");
+    fanout.study_efforts = efforts("study_efforts");
+    fanout.check_effort = parse_effort(required<std::string>(root["fanout"]["check_effort"], "fanout.check_effort"));
     fanout.slew_factors = numbers(root["fanout"]["slew_factors"], "fanout.slew_factors");
-    fanout.check_copies = required<double>(root["fanout"]["check_copies"], "fanout.check_copies");
     fanout.copy_load = required<double>(root["fanout"]["copy_load"], "fanout.copy_load");
     fanout.settle_s_ref = required<double>(root["fanout"]["settle_s_ref"], "fanout.settle_s_ref");
+    fanout.settle_tail = required<double>(root["fanout"]["settle_tail"], "fanout.settle_tail");
     fanout.check_cells = names(root["fanout"]["check_cells"], "fanout.check_cells");
     fanout.ring_cells = names(root["fanout"]["ring_cells"], "fanout.ring_cells");
     fanout.ring_pin = required<std::string>(root["fanout"]["ring_pin"], "fanout.ring_pin");
     fanout.ring_iterations = int(required<int64_t>(root["fanout"]["ring_iterations"], "fanout.ring_iterations"));
-    for (double k : fanout.copies)
-        if (k != std::floor(k)) throw ConfigError("fanout.copies must hold whole numbers");
-    for (double k : fanout.fit_copies)
-        if (std::find(fanout.copies.begin(), fanout.copies.end(), k) == fanout.copies.end())
-            throw ConfigError("fanout.fit_copies must be a part of fanout.copies");
-    if (fanout.fit_copies.size() < 2 || fanout.fit_copies.size() >= fanout.copies.size())
-        throw ConfigError("fanout.fit_copies must leave copies unseen and hold at least two");
-    if (fanout.check_copies != std::floor(fanout.check_copies) || !(fanout.check_copies > 0) ||
-        std::find(fanout.copies.begin(), fanout.copies.end(), fanout.check_copies) != fanout.copies.end())
-        throw ConfigError("fanout.check_copies must be a whole number outside fanout.copies");
-    if (!(fanout.copy_load > 0) || !(fanout.settle_s_ref > 0) || fanout.ring_iterations < 1)
-        throw ConfigError("fanout.copy_load, fanout.settle_s_ref and fanout.ring_iterations must be positive");
+    fanout.bend_delay = required<std::string>(root["fanout"]["bend_delay"], "fanout.bend_delay");
+    fanout.bend_slew = required<std::string>(root["fanout"]["bend_slew"], "fanout.bend_slew");
+    for (const auto* bend : {&fanout.bend_delay, &fanout.bend_slew}) try {
+            fit::bend_from_name(*bend);
+        } catch (const fit::FitError& error) {
+            throw ConfigError(std::string("fanout.bend_delay or fanout.bend_slew: ") + error.what());
+        }
+    if (fanout.fit_efforts.size() < 4)
+        throw ConfigError("fanout.fit_efforts must hold at least four efforts, one more than the bent core's terms");
+    if (std::find(fanout.fit_efforts.begin(), fanout.fit_efforts.end(), FanoutEffort{}) == fanout.fit_efforts.end())
+        throw ConfigError("fanout.fit_efforts must hold 1, where the ring slew is found");
+    std::vector<FanoutEffort> seen;
+    for (const auto* list : {&fanout.fit_efforts, &fanout.unseen_efforts, &fanout.study_efforts})
+        for (const auto& effort : *list) {
+            for (const auto& other : seen)
+                if (std::fabs(other.h() - effort.h()) <= 1e-12 * effort.h())
+                    throw ConfigError("effort " + effort.text() + " stands in two of fanout.fit_efforts, "
+                                      "fanout.unseen_efforts and fanout.study_efforts");
+            seen.push_back(effort);
+        }
+    for (const auto& other : seen)
+        if (std::fabs(other.h() - fanout.check_effort.h()) <= 1e-12 * other.h())
+            throw ConfigError("fanout.check_effort must lie outside the fit, validation and study efforts");
+    if (!(fanout.copy_load > 0) || !(fanout.settle_s_ref > 0) || !(fanout.settle_tail > 0) || fanout.ring_iterations < 1)
+        throw ConfigError("fanout.copy_load, fanout.settle_s_ref, fanout.settle_tail and fanout.ring_iterations must be positive");
     if (std::find(fanout.slew_factors.begin(), fanout.slew_factors.end(), 1.0) == fanout.slew_factors.end())
         throw ConfigError("fanout.slew_factors must hold 1, where g and p are fitted");
     auto& driver = config.driver;

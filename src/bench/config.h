@@ -21,6 +21,17 @@ struct CornerSpec {
     std::string kind;  // shipped, new
 };
 
+// Effort h = copies / drivers of a fanout bench: m drivers in parallel into k copies
+struct FanoutEffort {
+    int copies = 1, drivers = 1;
+    double h() const { return double(copies) / drivers; }
+    std::string text() const;  // "3/8", or "4" for one driver
+    bool operator==(const FanoutEffort& other) const { return copies == other.copies && drivers == other.drivers; }
+};
+// Reads "k/m" or "k" in lowest terms with k, m >= 1; throws ConfigError otherwise
+FanoutEffort parse_effort(const std::string& text);
+std::vector<double> effort_values(const std::vector<FanoutEffort>& efforts);
+
 struct Config {
     std::filesystem::path file;
     std::string variant, library;
@@ -36,11 +47,17 @@ struct Config {
     std::vector<int> capacitance_spread_copies;         // fewer and more copies than capacitance_copies
     std::vector<std::string> capacitance_study_drivers;  // drivers of `opcorner drivers`
     struct Fanout {
-        std::vector<double> copies, fit_copies, slew_factors;
-        double check_copies = 0, copy_load = 0, settle_s_ref = 0;
+        // Efforts of the fit, of validate and of the study, and the second look's
+        std::vector<FanoutEffort> fit_efforts, unseen_efforts, study_efforts;
+        FanoutEffort check_effort;
+        std::vector<double> slew_factors;
+        double copy_load = 0, settle_s_ref = 0, settle_tail = 0;
         std::vector<std::string> check_cells, ring_cells;
         std::string ring_pin;
         int ring_iterations = 0;
+        std::string bend_delay, bend_slew;  // shapes of u(h), by name
+        // h of the fit and validation efforts together, rising
+        std::vector<double> line_efforts() const;
     } fanout;
     struct Driver {
         measure::Shape shape;

@@ -22,23 +22,30 @@ struct FanoutBench {
     std::string output;
     std::string deck;
     State quiet;
-    std::vector<int> copies;
+    std::vector<FanoutEffort> efforts;
     double settle_ps = 0;
 };
 
-std::string group(const std::string& pin, int k) { return lower(pin) + "_" + std::to_string(k); }
+std::string group(const std::string& pin, const FanoutEffort& effort) {
+    return lower(pin) + "_" + std::to_string(effort.copies) + "_" + std::to_string(effort.drivers);
+}
 
-// The cell under test for every k, each into k copies through the pin. The job holds one pin,
-// because a circuit of every pin's benches grew too large for one transient
-FanoutBench fanout_bench(Worker& worker, const PinFacts& pins, const std::string& pin, const std::vector<int>& copies,
-                         double copy_load_ff) {
+// The cell under test at every effort: m drivers in parallel (one instance whose devices carry
+// m) into k copies through the pin (one instance with m = k, with k times the copy load), so
+// h = k/m. The job holds one pin, because a circuit of every pin's benches grew too large for
+// one transient
+FanoutBench fanout_bench(Worker& worker, const PinFacts& pins, const std::string& pin,
+                         const std::vector<FanoutEffort>& efforts, double copy_load_ff) {
     FanoutBench bench;
     bench.cell = worker.cell(pins.cell);
     bench.output = pins.output;
-    bench.copies = copies;
+    bench.efforts = efforts;
 
     std::string benches, saved;
     std::map<int, kit::CellView> multiplied;
+    auto multiply = [&](int count) -> const kit::CellView& {
+        return count == 1 ? bench.cell : multiplied.emplace(count, parallel_copies(bench.cell, count)).first->second;
+    };
     const auto tag = lower(pin);
     std::map<std::string, std::string> sides;
     benches += "vin_" + tag + " in_" + tag + " vgnd pulse(0 0 0 1p 1p 1n 2n)\n";
@@ -51,25 +58,24 @@ FanoutBench fanout_bench(Worker& worker, const PinFacts& pins, const std::string
         benches += source + " " + sides[other] + " vgnd pulse(0 0 0 1p 1p 1n 2n)\n";
         bench.quiet.sources[source] = worker.level_alter(source, 0);
     }
-    for (int k : copies) {
-        auto name = group(pin, k);
+    for (const auto& effort : efforts) {
+        auto name = group(pin, effort);
         auto nodes = sides;
         nodes[pin] = "in_" + tag;
         nodes[pins.output] = "y_" + name;
-        benches += instance("xd_" + name, bench.cell, nodes) + "\n";
+        benches += instance("xd_" + name, multiply(effort.drivers), nodes) + "\n";
 
         // The k copies see the same input and load, so one instance with m = k stands for them
         auto copy_nodes = sides;
         copy_nodes[pin] = "y_" + name;
         copy_nodes[pins.output] = "z_" + name;
-        const auto& copy = k == 1 ? bench.cell : multiplied.emplace(k, parallel_copies(bench.cell, k)).first->second;
-        benches += instance("xc_" + name, copy, copy_nodes) + "\n";
-        benches += "cz_" + name + " z_" + name + " vgnd " + farad(k * copy_load_ff) + "\n";
+        benches += instance("xc_" + name, multiply(effort.copies), copy_nodes) + "\n";
+        benches += "cz_" + name + " z_" + name + " vgnd " + farad(effort.copies * copy_load_ff) + "\n";
         saved += " v(y_" + name + ")";
     }
 
     auto values = worker.deck_values({bench.cell.name});
-    for (const auto& [k, copy] : multiplied) values["subcircuits"] += copy.subckt + "\n";
+    for (const auto& [count, copy] : multiplied) values["subcircuits"] += copy.subckt + "\n";
     values["cell"] = bench.cell.name;
     values["benches"] = benches;
     values["saved"] = saved.substr(1);
@@ -77,38 +83,39 @@ FanoutBench fanout_bench(Worker& worker, const PinFacts& pins, const std::string
     return bench;
 }
 
-// One transient of one pin and side state: delay and slew of every k for both input edges
-std::map<int, std::map<std::string, double>> fanout_point(Worker& worker, const FanoutBench& bench,
-                                                          const std::string& pin,
-                                                          const std::map<std::string, int>& side,
-                                                          Edge out_after_rise, double slew_ps) {
-    const double vdd = worker.corner().vdd;
+// One transient of one pin and side state: delay and slew at every effort for both input
+// edges, keyed by the effort's text
+std::map<std::string, std::map<std::string, double>> fanout_point(Worker& worker, const FanoutBench& bench,
+                                                                  const std::string& pin,
+                                                                  const std::map<std::string, int>& side,
+                                                                  Edge out_after_rise, double slew_ps) {
     const auto tag = lower(pin);
     auto pulse = worker.pulse(slew_ps, bench.settle_ps);
     State state = bench.quiet;
     state.sources["vin_" + tag] = worker.pulse_alter("vin_" + tag, pulse);
     for (const auto& [other, level] : side) {
         auto source = "vside_" + tag + "_" + lower(other);
-        state.sources[source] = worker.level_alter(source, level * vdd);
+        state.sources[source] = worker.level_alter(source, level * worker.corner().vdd);
     }
 
     std::vector<Probe> probes;
-    for (int k : bench.copies)
+    for (const auto& effort : bench.efforts)
         for (Edge in_edge : {Edge::rise, Edge::fall}) {
             Edge out_edge = in_edge == Edge::rise ? out_after_rise : measure::opposite(out_after_rise);
             double start = in_edge == Edge::rise ? pulse.rise_start : pulse.fall_start;
-            auto name = group(pin, k) + "_" + measure::edge_name(in_edge);
-            probes.push_back({"delay_" + name, "delay", "in_" + tag, "y_" + group(pin, k), in_edge, out_edge, start, 0});
-            probes.push_back({"slew_" + name, "slew", "in_" + tag, "y_" + group(pin, k), in_edge, out_edge, start, 0});
+            auto name = group(pin, effort) + "_" + measure::edge_name(in_edge);
+            auto output = "y_" + group(pin, effort);
+            probes.push_back({"delay_" + name, "delay", "in_" + tag, output, in_edge, out_edge, start, 0});
+            probes.push_back({"slew_" + name, "slew", "in_" + tag, output, in_edge, out_edge, start, 0});
         }
     auto figures = worker.point(bench.deck, state.alters(), pulse, probes);
 
-    std::map<int, std::map<std::string, double>> out;
-    for (int k : bench.copies)
+    std::map<std::string, std::map<std::string, double>> out;
+    for (const auto& effort : bench.efforts)
         for (Edge in_edge : {Edge::rise, Edge::fall})
             for (const char* kind : {"delay", "slew"})
-                out[k][std::string(kind) + "_" + measure::edge_name(in_edge)] =
-                    figures.at(std::string(kind) + "_" + group(pin, k) + "_" + measure::edge_name(in_edge));
+                out[effort.text()][std::string(kind) + "_" + measure::edge_name(in_edge)] =
+                    figures.at(std::string(kind) + "_" + group(pin, effort) + "_" + measure::edge_name(in_edge));
     return out;
 }
 
@@ -120,7 +127,34 @@ std::map<std::string, int> side_by_label(const kit::TruthTable& table, const std
 
 }  // namespace
 
-void run_fanout(Worker& worker, const std::string& cell_name, const std::string& only_pin, double s_ref_ps) {
+double fanout_settle_ps(const Config& config, const std::vector<Record>& sweep, const std::vector<Record>& pin_records,
+                        const PinFacts& pins, const std::string& pin, double s_ref_ps, double largest_load_ff) {
+    const auto& fanout = config.fanout;
+    double slew_ps = fanout.slew_factors.back() * s_ref_ps;
+
+    // Slowest delay and slew of the pin at the largest grid load and fanout slew
+    double delay = 0, slew = 0;
+    int found = 0;
+    for (const auto& r : sweep) {
+        if (r.set != "grid" || r.pin != pin) continue;
+        if (std::fabs(r.slew_ps - slew_ps) > 1e-6 * slew_ps || std::fabs(r.load_ff - largest_load_ff) > 1e-6 * largest_load_ff)
+            continue;
+        if (r.kind == "delay") delay = std::max(delay, r.value), ++found;
+        if (r.kind == "slew") slew = std::max(slew, r.value), ++found;
+    }
+    if (found < 2) throw std::runtime_error(pins.cell + " " + pin + ": the capacitor sweep has no run at the largest load and fanout slew");
+
+    // Scale by the pin's largest capacitance over the cell's mean
+    double capacitance = 0;
+    for (const auto& r : pin_records)
+        if (r.kind == "capacitance" && r.set == "reference" && r.pin == pin) capacitance = std::max(capacitance, r.value);
+    if (!(capacitance > 0) || !(pins.cin_cell_ff > 0))
+        throw std::runtime_error(pins.cell + " " + pin + ": no pin capacitance to scale the fanout settle time");
+    return std::max(fanout.settle_s_ref * s_ref_ps, fanout.settle_tail * (delay + slew) * capacitance / pins.cin_cell_ff);
+}
+
+void run_fanout(Worker& worker, const std::string& cell_name, const std::string& only_pin, double s_ref_ps,
+                bool study) {
     const auto& config = worker.config();
     const auto& fanout = config.fanout;
     auto pins = read_pin_facts(worker.run_folder(cell_name, "pins") / "cell.json");
@@ -132,66 +166,86 @@ void run_fanout(Worker& worker, const std::string& cell_name, const std::string&
     if (!facts_file) throw std::runtime_error((capacitor / "cell.json").string() + " is missing; run the capacitor job first");
     auto facts = nlohmann::json::parse(facts_file);
 
-    // Slowest side state per pin and output edge, from the capacitor sweep at s_ref and h = 4
+    // The benches of the job and the set of each effort
+    std::vector<std::pair<FanoutEffort, std::string>> sets;
+    if (study) {
+        for (const auto& effort : fanout.study_efforts) sets.push_back({effort, "study"});
+    } else {
+        for (const auto& effort : fanout.fit_efforts) sets.push_back({effort, "fanout"});
+        for (const auto& effort : fanout.unseen_efforts) sets.push_back({effort, "unseen"});
+        if (std::find(fanout.check_cells.begin(), fanout.check_cells.end(), cell_name) != fanout.check_cells.end())
+            sets.push_back({fanout.check_effort, "check"});
+    }
+    std::sort(sets.begin(), sets.end(), [](const auto& a, const auto& b) { return a.first.h() < b.first.h(); });
+    std::vector<FanoutEffort> efforts;
+    for (const auto& [effort, set] : sets) efforts.push_back(effort);
+    auto bench = fanout_bench(worker, pins, only_pin, efforts, fanout.copy_load * pins.cin_cell_ff);
+    auto pin_records = read_records(worker.run_folder(cell_name, "pins") / "measurements.csv");
+    bench.settle_ps = fanout_settle_ps(config, sweep, pin_records, pins, only_pin, s_ref_ps,
+                                       facts.at("loads_ff").get<std::vector<double>>().back());
+
+    // Side states from the capacitor sweep at s_ref and h = 4: a unate pin's slowest per output
+    // edge, a non_unate pin's slowest (largest rise plus fall delay) of each sense
     auto loads = facts.at("loads_ff").get<std::vector<double>>();
     auto at_four = std::find(config.effort.begin(), config.effort.end(), 4.0);
     if (at_four == config.effort.end()) throw std::runtime_error("the effort grid has no h = 4");
-    auto slowest = stages::slowest_sides_by_edge(sweep, s_ref_ps, loads[at_four - config.effort.begin()]);
+    double load_four = loads[at_four - config.effort.begin()];
+    auto sense = kit::timing_sense(pins.table, only_pin);
+    bool non_unate = sense == kit::Sense::non_unate;
+    std::map<std::string, std::vector<std::string>> edges_of_side;  // side, the model groups it serves
+    if (non_unate) {
+        auto by_sense = stages::slowest_side_by_sense(sweep, only_pin, s_ref_ps, load_four);
+        if (by_sense.size() != 2) throw std::runtime_error(cell_name + ": " + only_pin + " lacks a side state of a sense");
+        for (const auto& [arc_sense, label] : by_sense)
+            for (const char* edge : {"rise", "fall"}) edges_of_side[label].push_back(stages::model_group(edge, arc_sense));
+    } else {
+        auto slowest = stages::slowest_sides_by_edge(sweep, s_ref_ps, load_four);
+        if (!slowest.count(only_pin) || slowest[only_pin].size() != 2)
+            throw std::runtime_error(cell_name + ": no slowest side state of " + only_pin + " for both output edges");
+        for (const auto& [edge, label] : slowest[only_pin]) edges_of_side[label].push_back(edge);
+    }
 
-    // Bench with every k, and the check k for the second look
-    std::vector<int> copies;
-    for (double k : fanout.copies) copies.push_back(int(k));
-    bool check = std::find(fanout.check_cells.begin(), fanout.check_cells.end(), cell_name) != fanout.check_cells.end();
-    if (check) copies.push_back(int(fanout.check_copies));
-    std::sort(copies.begin(), copies.end());
-    auto bench = fanout_bench(worker, pins, only_pin, copies, fanout.copy_load * pins.cin_cell_ff);
-    bench.settle_ps = fanout.settle_s_ref * s_ref_ps;
-
-    // Sort each k into the fit, the unseen runs or the check
-    auto set_of = [&](int k) -> std::string {
-        if (std::find(fanout.fit_copies.begin(), fanout.fit_copies.end(), double(k)) != fanout.fit_copies.end())
-            return "fanout";
-        return k == int(fanout.check_copies) ? "check" : "unseen";
-    };
     std::vector<Record> records;
-    auto keep = [&](const std::string& pin, const std::string& label, Edge out_after_rise, double slew_ps,
-                    const std::map<int, std::map<std::string, double>>& figures, const std::string& output_edge,
-                    const std::string& forced_set) {
-        for (const auto& [k, values] : figures)
+    nlohmann::json models = nlohmann::json::object();
+    auto keep = [&](const std::string& label, Edge out_after_rise, double slew_ps,
+                    const std::map<std::string, std::map<std::string, double>>& figures,
+                    const std::vector<std::string>& groups, const std::string& forced_set) {
+        for (const auto& [effort, set] : sets) {
+            if (!forced_set.empty() && !(effort == FanoutEffort{})) continue;
+            const auto& values = figures.at(effort.text());
             for (Edge in_edge : {Edge::rise, Edge::fall}) {
                 Edge out_edge = in_edge == Edge::rise ? out_after_rise : measure::opposite(out_after_rise);
-                if (measure::edge_name(out_edge) != output_edge) continue;
-                if (!forced_set.empty() && k != 1) continue;
+                auto input = measure::edge_name(in_edge), output = measure::edge_name(out_edge);
+                auto name = stages::model_group(output, non_unate ? stages::arc_sense(input, output) : "");
+                if (std::find(groups.begin(), groups.end(), name) == groups.end()) continue;
+                models[name] = {{"side", label}, {"input_edge", input}};
                 for (const char* kind : {"delay", "slew"})
-                    records.push_back({kind, forced_set.empty() ? set_of(k) : forced_set, pin, pins.output, label,
-                                       measure::edge_name(in_edge), output_edge, slew_ps, double(k),
-                                       values.at(std::string(kind) + "_" + measure::edge_name(in_edge))});
+                    records.push_back({kind, forced_set.empty() ? set : forced_set, only_pin, pins.output, label, input,
+                                       output, slew_ps, effort.h(),
+                                       values.at(std::string(kind) + "_" + input)});
             }
+        }
     };
 
-    // Fanout sweep: the slowest side state of the pin for each output edge at every fanout slew
-    nlohmann::json sides_json;
-    if (!slowest.count(only_pin) || slowest[only_pin].size() != 2)
-        throw std::runtime_error(cell_name + ": no slowest side state of " + only_pin + " for both output edges");
-    std::map<std::string, std::vector<std::string>> edges_of_side;
-    for (const auto& [edge, label] : slowest[only_pin]) {
-        edges_of_side[label].push_back(edge);
-        sides_json[only_pin][edge] = label;
-    }
-    for (const auto& [label, edges] : edges_of_side) {
+    // Every effort at every fanout slew for each side state
+    for (const auto& [label, groups] : edges_of_side) {
         auto side = side_by_label(pins.table, only_pin, label);
         auto out_after_rise = output_after_rise(pins, only_pin, side);
         for (double factor : fanout.slew_factors) {
             auto figures = fanout_point(worker, bench, only_pin, side, out_after_rise, factor * s_ref_ps);
-            for (const auto& edge : edges) keep(only_pin, label, out_after_rise, factor * s_ref_ps, figures, edge, "");
+            keep(label, out_after_rise, factor * s_ref_ps, figures, groups, "");
         }
-        std::cout << cell_name << " " << only_pin << " [" << label << "]: fanout done" << std::endl;
+        std::cout << cell_name << " " << only_pin << " [" << label << "]: " << (study ? "fanout study" : "fanout")
+                  << " done" << std::endl;
     }
+    if (models.size() != (non_unate ? 4u : 2u))
+        throw std::runtime_error(cell_name + " " + only_pin + ": the fanout runs lack a model's output edge or sense");
 
-    // Ring slew: the cell at k = 1 driven at its own output slew, a fixed count of iterations
+    // Ring slew: the cell at h = 1 driven at its own output slew, a fixed count of iterations
     nlohmann::json ring;
-    if (only_pin == fanout.ring_pin &&
+    if (!study && only_pin == fanout.ring_pin &&
         std::find(fanout.ring_cells.begin(), fanout.ring_cells.end(), cell_name) != fanout.ring_cells.end()) {
+        if (non_unate) throw std::runtime_error(cell_name + ": a ring pin must be unate");
         const auto& pin = fanout.ring_pin;
         std::map<std::string, int> side;
         for (const auto& other : pins.inputs)
@@ -199,9 +253,10 @@ void run_fanout(Worker& worker, const std::string& cell_name, const std::string&
         auto label = kit::side_state_label(side);
         auto out_after_rise = output_after_rise(pins, pin, side);
         std::vector<double> sequence{s_ref_ps};
+        const auto one = FanoutEffort{}.text();
         for (int i = 0; i < fanout.ring_iterations; ++i) {
             auto figures = fanout_point(worker, bench, pin, side, out_after_rise, sequence.back());
-            sequence.push_back(0.5 * (figures.at(1).at("slew_rise") + figures.at(1).at("slew_fall")));
+            sequence.push_back(0.5 * (figures.at(one).at("slew_rise") + figures.at(one).at("slew_fall")));
             std::cout << cell_name << " ring iteration " << i + 1 << ": input " << sequence[sequence.size() - 2]
                       << " ps, output " << sequence.back() << " ps" << std::endl;
         }
@@ -209,20 +264,26 @@ void run_fanout(Worker& worker, const std::string& cell_name, const std::string&
         if (!reference_converged(ring_slew, residual))
             throw std::runtime_error(cell_name + ": ring slew did not converge: last step " + std::to_string(residual) +
                                      " ps at " + std::to_string(ring_slew) + " ps");
+        for (const auto& [edge, model] : models.items())
+            if (model.at("side").get<std::string>() != label)
+                throw std::runtime_error(cell_name + " " + pin + ": the ring state [" + label + "] is not the model's [" +
+                                         model.at("side").get<std::string>() + "]");
         auto figures = fanout_point(worker, bench, pin, side, out_after_rise, ring_slew);
-        for (const char* edge : {"rise", "fall"}) keep(pin, label, out_after_rise, ring_slew, figures, edge, "ring");
+        keep(label, out_after_rise, ring_slew, figures, {"rise", "fall"}, "ring");
         ring = {{"pin", pin}, {"side", label}, {"slew_ps", ring_slew}, {"sequence_ps", sequence}, {"residual_ps", residual}};
     }
 
     // Write the measurements and facts
-    auto folder = worker.run_folder(cell_name, "fanout") / only_pin;
+    auto folder = worker.run_folder(cell_name, study ? "fanout_study" : "fanout") / only_pin;
     write_records(folder / "measurements.csv", records);
     std::vector<double> slews;
     for (double factor : fanout.slew_factors) slews.push_back(factor * s_ref_ps);
+    nlohmann::json by_set = nlohmann::json::object();
+    for (const auto& [effort, set] : sets) by_set[set].push_back(effort.text());
     nlohmann::json out{{"cell", cell_name}, {"pin", only_pin}, {"s_ref_ps", s_ref_ps}, {"slews_ps", slews},
-                       {"copies", fanout.copies}, {"fit_copies", fanout.fit_copies},
-                       {"check_copies", check ? nlohmann::json(fanout.check_copies) : nlohmann::json()},
-                       {"copy_load_ff", fanout.copy_load * pins.cin_cell_ff}, {"sides", sides_json}, {"ring", ring}};
+                       {"timing_sense", kit::sense_name(sense)}, {"efforts", by_set},
+                       {"copy_load_ff", fanout.copy_load * pins.cin_cell_ff}, {"settle_ps", bench.settle_ps},
+                       {"models", models}, {"ring", ring}};
     std::ofstream file(folder / "cell.json");
     file << out.dump(2) << "\n";
     if (!file) throw std::runtime_error("cannot write " + (folder / "cell.json").string());

@@ -14,37 +14,61 @@ namespace opcorner::fit {
 constexpr double kReferenceSlewTolerance = 1e-9;
 bool at_reference_slew(double x);
 
-// Line through the runs at x = 1 and a slew term fitted to what the line leaves at the other
-// slews, both in ps. The term has no core, so it vanishes at x = 1 and the line stays exact there
+// Two efforts are the same when they agree within this share; records hold 12 digits
+constexpr double kEffortTolerance = 1e-9;
+bool same_effort(double a, double b);
+
+// Bend u(h) of the logical-effort model, simplest first
+enum class Bend { none, sqrt, log, hlog };
+const std::vector<Bend>& all_bends();
+const char* bend_name(Bend bend);  // "none", "sqrt h", "ln h", "h ln h"
+Bend bend_from_name(const std::string& name);  // throws FitError on an unknown shape
+double bend_value(Bend bend, double h);         // throws FitError unless h > 0
+
+// a + b h + c u(h) fitted at x = 1, and a slew term fitted to what it leaves at the other
+// slews, both in ps. The term has no core, so it vanishes at x = 1
 struct EffortFit {
-    Line line;
+    Bend bend = Bend::none;
+    double a = 0, b = 0, c = 0;
     Model term;
+    double core(double h) const;
     double evaluate(double h, double x) const;
 };
 
-// Throws FitError when the runs at x = 1 cannot carry a line, when no run lies elsewhere for a
-// non-empty slew term, or on a non-finite coefficient
-EffortFit fit_effort(const std::vector<Sample>& samples, const std::vector<Term>& slew, const std::vector<Term>& load);
+// a, b and c by weighted least squares on the runs at x = 1 (c is zero for no bend), then the
+// slew term on the other runs, weighted by the measured values. Throws FitError when the runs
+// at x = 1 cannot carry the core, when no run lies elsewhere for a non-empty slew term, or on a
+// non-finite coefficient
+EffortFit fit_effort(const std::vector<Sample>& samples, Bend bend, const std::vector<Term>& slew,
+                     const std::vector<Term>& load);
 
-// One delay or slew model in units of tau: tau (g h + p + Q(h, x))
+// The model's straight line: the weighted least-squares line through its own values at x = 1
+// at the given efforts
+Line model_line(const EffortFit& fit, const std::vector<double>& efforts);
+
+// One delay or slew model in units of tau: tau (a + b h + c u(h) + Q(h, x)), with g and p the
+// model's straight line over tau
 struct Effort {
-    double g = 0, p = 0;
+    Bend bend = Bend::none;
+    double a = 0, b = 0, c = 0, g = 0, p = 0;
     Model term;
     double evaluate(double tau, double h, double x) const;
     nlohmann::json to_json() const;
-    static Effort from_json(const nlohmann::json& json);  // throws FitError when garbled
+    // Throws FitError on a missing, garbled or non-finite coefficient, an unknown shape, a bend
+    // coefficient without a bend, or a slew term with a core
+    static Effort from_json(const nlohmann::json& json);
 };
-Effort in_units_of_tau(const EffortFit& fit, double tau);
+Effort in_units_of_tau(const EffortFit& fit, const Line& line, double tau);
 
-// tau is the mean delay slope per unit h of the reference inverter's two output edges at s_ref,
-// p_inv the mean intercept over tau; throws FitError unless tau is positive and finite
+// tau is the mean slope of the reference inverter's two delay lines in ps, p_inv the mean
+// intercept over tau; throws FitError unless tau is positive and finite
 struct Inverter {
     double tau = 0, p_inv = 0;
 };
 Inverter reference_inverter(const Line& rise, const Line& fall);
 
-// Fitted g and p less those of a line through more runs, in units of tau; each may differ by
-// 0.05 at most
+// Fitted g and p less those of the same line through the runs, in units of tau; each may
+// differ by 0.05 at most
 constexpr double kEffortLimit = 0.05;
 struct LineDifference {
     double g = 0, p = 0;
@@ -59,5 +83,16 @@ struct Largest {
     int count = 0;
     void take(double candidate, const std::string& place);
 };
+
+// Worst share of the bound of one bend at the study efforts
+struct BendScore {
+    Bend bend = Bend::none;
+    double ratio = 0;  // worst share of 5% or 2 ps
+    int points = 0;
+    std::string where;
+};
+// The simplest bend whose worst share is at most 1, or none when no bend meets the bound.
+// Throws FitError on a score of no point or a non-finite share
+bool choose_bend(const std::vector<BendScore>& scores, Bend& chosen);
 
 }  // namespace opcorner::fit

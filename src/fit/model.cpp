@@ -11,12 +11,13 @@ namespace opcorner::fit {
 
 namespace {
 
-constexpr std::array<std::pair<Term, const char*>, 5> kTermNames{{
+constexpr std::array<std::pair<Term, const char*>, 6> kTermNames{{
     {Term::one, "one"},
     {Term::linear, "linear"},
     {Term::sqrt, "sqrt"},
     {Term::log, "log"},
     {Term::square, "square"},
+    {Term::hlog, "hlog"},
 }};
 
 bool finite(double value) { return std::isfinite(value); }
@@ -49,10 +50,12 @@ double term_value(Term term, double value) {
     case Term::square: return value * value;
     case Term::sqrt:
     case Term::log:
+    case Term::hlog:
         if (!(value > 0))
             throw FitError(std::string(term_name(term)) + " term of non-positive value " +
                            std::to_string(value));
-        return term == Term::sqrt ? std::sqrt(value) : std::log(value);
+        if (term == Term::sqrt) return std::sqrt(value);
+        return term == Term::log ? std::log(value) : value * std::log(value);
     }
     throw FitError("unknown term");
 }

@@ -14,7 +14,7 @@ struct FitError : std::runtime_error {
 };
 
 // One basis function of x = s/s_ref or of h
-enum class Term { one, linear, sqrt, log, square };
+enum class Term { one, linear, sqrt, log, square, hlog };  // hlog is h ln h
 double term_value(Term term, double value);
 const char* term_name(Term term);
 Term term_from_name(const std::string& name);  // throws FitError on an unknown name

@@ -83,6 +83,7 @@ void run_job(bench::Worker& worker, const std::string& job, const std::string& c
     else if (job == "capacitor") bench::run_capacitor(worker, cell, s_ref);
     else if (job == "study") bench::run_study(worker, cell, s_ref);
     else if (job == "fanout") bench::run_fanout(worker, cell, pin, s_ref);
+    else if (job == "fanout_study") bench::run_fanout(worker, cell, pin, s_ref, true);
     else if (job == "drivers") bench::run_drivers(worker, cell, pin, s_ref);
     else throw std::runtime_error("unknown job " + job);
 }
@@ -106,8 +107,11 @@ std::vector<bench::JobCost> characterise(const bench::Config& config, const kit:
             double inputs = double(cell_inputs.size());
             auto pins = add(corner, "pins", cell, {reference}, 20 * inputs);
             auto capacitor = add(corner, "capacitor", cell, {reference, pins}, 30 * inputs * inputs);
-            for (const auto& pin : cell_inputs) add(corner, "fanout", cell, {reference, pins, capacitor}, 10 * inputs, pin);
+            for (const auto& pin : cell_inputs) add(corner, "fanout", cell, {reference, pins, capacitor}, 25 * inputs, pin);
             if (study) add(corner, "study", cell, {reference, pins}, 15 * inputs * inputs);
+            if (study)
+                for (const auto& pin : cell_inputs)
+                    add(corner, "fanout_study", cell, {reference, pins, capacitor}, 12 * inputs, pin);
         }
     }
     std::cout << "characterise: " << jobs.size() << " jobs for " << corners.size() << " corners and " << cells.size()

@@ -8,12 +8,13 @@
 #include <iomanip>
 #include <iostream>
 #include <map>
+#include <numeric>
 #include <sstream>
 
 #include "bench/bench.h"
 #include "bench/records.h"
-#include "fit/le.h"
 #include "flow/stages.h"
+#include "validate/picks.h"
 
 namespace opcorner::flow {
 
@@ -21,10 +22,6 @@ using nlohmann::json;
 namespace fs = std::filesystem;
 
 namespace {
-
-fs::path fanout_folder(const fs::path& build, const std::string& corner, const std::string& cell) {
-    return build / "run" / corner / cell / "fanout";
-}
 
 bool contains(const std::vector<std::string>& list, const std::string& item) {
     return std::find(list.begin(), list.end(), item) != list.end();
@@ -49,32 +46,54 @@ std::string signed_fixed(double value, int digits) { return (value >= 0 ? "+" : 
 
 std::string error_text(const stages::Worst& worst) {
     return signed_fixed(worst.error_pct, 2) + "% (" + signed_fixed(worst.error_ps, 2) + " ps) at " +
-           fixed(worst.slew_ps, 1) + " ps, k = " + fixed(worst.load_ff, 0);
+           fixed(worst.slew_ps, 1) + " ps, h = " + effort_text(worst.load_ff);
 }
 
-// Facts of one cell's fanout job
-struct FanoutFacts {
+// Facts of one pin's fanout job
+struct PinFolder {
     double s_ref = 0;
     std::vector<double> slews;
-    std::map<std::string, std::map<std::string, std::string>> sides;  // pin, output edge -> side state
+    std::string timing_sense;
+    std::map<std::string, std::pair<std::string, std::string>> models;  // group -> side, input edge
 };
 
-FanoutFacts read_pin_folder(const fs::path& folder, const std::string& pin) {
+PinFolder read_pin_folder(const fs::path& folder, const std::string& pin, const bench::Config& config) {
     auto path = folder / "cell.json";
     auto facts = read_json(path);
-    FanoutFacts out;
+    PinFolder out;
     try {
         if (facts.at("pin").get<std::string>() != pin) throw std::runtime_error(path.string() + " is not of pin " + pin);
         out.s_ref = facts.at("s_ref_ps").get<double>();
         out.slews = facts.at("slews_ps").get<std::vector<double>>();
-        for (const char* edge : {"rise", "fall"}) out.sides[pin][edge] = facts.at("sides").at(pin).at(edge).get<std::string>();
-        if (facts.at("sides").size() != 1) throw std::runtime_error(path.string() + " lists other pins");
+        out.timing_sense = facts.at("timing_sense").get<std::string>();
+        for (const auto& [group, entry] : facts.at("models").items())
+            out.models[group] = {entry.at("side").get<std::string>(), entry.at("input_edge").get<std::string>()};
+        auto texts = [](const std::vector<bench::FanoutEffort>& efforts) {
+            std::vector<std::string> out;
+            for (const auto& effort : efforts) out.push_back(effort.text());
+            return out;
+        };
+        if (facts.at("efforts").at("fanout").get<std::vector<std::string>>() != texts(config.fanout.fit_efforts) ||
+            facts.at("efforts").at("unseen").get<std::vector<std::string>>() != texts(config.fanout.unseen_efforts))
+            throw std::runtime_error(path.string() + " was run at other efforts than the configured ones; rerun characterise");
     } catch (const json::exception& error) {
         throw std::runtime_error(path.string() + " is garbled: " + error.what());
     }
     if (!std::isfinite(out.s_ref) || !(out.s_ref > 0)) throw std::runtime_error(path.string() + " has no positive s_ref");
     if (std::find(out.slews.begin(), out.slews.end(), out.s_ref) == out.slews.end())
         throw std::runtime_error(path.string() + " has no fanout slew at s_ref");
+    bool non_unate = out.timing_sense == "non_unate";
+    std::set<std::string> expected;
+    for (const char* edge : {"rise", "fall"}) {
+        if (!non_unate) expected.insert(edge);
+        else
+            for (const char* sense : {"positive_unate", "negative_unate"}) expected.insert(stages::model_group(edge, sense));
+    }
+    std::set<std::string> found;
+    for (const auto& [group, entry] : out.models) found.insert(group);
+    if (found != expected)
+        throw std::runtime_error(path.string() + " lists other models than both output edges" +
+                                 (non_unate ? " of both senses" : ""));
     return out;
 }
 
@@ -83,31 +102,44 @@ std::vector<std::string> cell_inputs(const fs::path& build, const std::string& c
     return bench::read_pin_facts(build / "run" / corner / cell / "pins" / "cell.json").inputs;
 }
 
-// Facts of every pin's fanout job, which must agree on s_ref and the slews
-FanoutFacts read_fanout_facts(const fs::path& folder, const std::vector<std::string>& inputs) {
-    FanoutFacts out;
-    for (const auto& pin : inputs) {
-        auto part = read_pin_folder(folder / pin, pin);
-        if (out.sides.empty()) {
-            out.s_ref = part.s_ref;
-            out.slews = part.slews;
-        } else if (part.s_ref != out.s_ref || part.slews != out.slews) {
-            throw std::runtime_error((folder / pin).string() + " has another s_ref or other slews than " +
-                                     (folder / inputs.front()).string());
-        }
-        out.sides[pin] = part.sides[pin];
-    }
-    if (out.sides.empty()) throw std::runtime_error(folder.string() + ": the cell has no input pin");
-    return out;
+fs::path fanout_folder(const fs::path& build, const std::string& corner, const std::string& cell) {
+    return build / "run" / corner / cell / "fanout";
 }
 
-// Fit runs of one pin and output edge
+// Group of a run on a pin of the given sense
+std::string run_group(const bench::Record& r, const std::string& timing_sense) {
+    return stages::model_group(r.output_edge,
+                               timing_sense == "non_unate" ? stages::arc_sense(r.input_edge, r.output_edge) : "");
+}
+
+// Fit runs of one model group
 struct FitRuns {
     std::string side, input_edge;
     std::map<std::string, std::vector<fit::Sample>> samples;  // by kind
 };
 
+double number(const json& entry, const char* key, const std::string& where) {
+    if (!entry.contains(key) || !entry.at(key).is_number()) throw std::runtime_error(where + " has no number " + key);
+    double value = entry.at(key).get<double>();
+    if (!std::isfinite(value)) throw std::runtime_error(where + " has a non-finite " + key);
+    return value;
+}
+
 }  // namespace
+
+std::string effort_text(double h) {
+    for (int m = 1; m <= 8; ++m) {
+        double k = h * m;
+        if (std::fabs(k - std::round(k)) <= 1e-9 * k && std::round(k) >= 1) {
+            int whole = int(std::round(k));
+            if (std::gcd(whole, m) != 1) continue;
+            return m == 1 ? std::to_string(whole) : std::to_string(whole) + "/" + std::to_string(m);
+        }
+    }
+    std::ostringstream text;
+    text << std::setprecision(4) << h;
+    return text.str();
+}
 
 Lecture lecture_values(const std::string& cell, std::size_t inputs) {
     auto kind = short_name(cell);
@@ -130,131 +162,268 @@ Lecture lecture_values(const std::string& cell, std::size_t inputs) {
     return {"none", "none", "", 0, "none"};
 }
 
-json le_json(const bench::Config& config, const std::string& corner, const fs::path& build, bool print) {
-    auto basis = fit::basis_by_name(config.basis);
-    auto fit_copies = config.fanout.fit_copies;
-    std::map<std::string, std::map<std::string, std::map<std::string, FitRuns>>> runs;  // cell, pin, edge
-    std::map<std::string, std::size_t> pin_counts;
-    double s_ref = 0;
+LeModel read_le_model(const json& le) {
+    LeModel out;
+    auto fail = [](const std::string& text) -> void { throw std::runtime_error("the model's le section " + text); };
+    if (!le.is_object()) fail("is not an object");
+    try {
+        out.corner = le.at("corner").get<std::string>();
+        out.reference = le.at("reference").get<std::string>();
+        out.line_efforts = le.at("line_efforts").get<std::vector<double>>();
+        if (le.contains("left_out_cells"))
+            for (const auto& [cell, why] : le.at("left_out_cells").items())
+                out.left_out_cells[cell] = why.get<std::vector<std::string>>();
+    } catch (const json::exception& error) {
+        fail(std::string("is garbled: ") + error.what());
+    }
+    out.s_ref_ps = number(le, "s_ref_ps", "the model's le section");
+    out.tau_ps = number(le, "tau_ps", "the model's le section");
+    out.p_inv = number(le, "p_inv", "the model's le section");
+    if (!(out.tau_ps > 0) || !(out.s_ref_ps > 0)) fail("has no positive tau and s_ref");
+    if (out.line_efforts.size() < 2) fail("has fewer than two line efforts");
+    if (!le.contains("cells") || !le.at("cells").is_object()) fail("has no cells");
 
+    for (const auto& [cell, data] : le.at("cells").items()) {
+        if (out.left_out_cells.count(cell)) fail("both holds and leaves out " + cell);
+        if (!data.contains("pins") || !data.at("pins").is_object() || data.at("pins").empty())
+            fail("has no pins for " + cell);
+        for (const auto& [pin, entry] : data.at("pins").items()) {
+            std::string where = "the model of " + cell + " " + pin;
+            LePin model;
+            if (!entry.contains("timing_sense") || !entry.at("timing_sense").is_string())
+                throw std::runtime_error(where + " has no timing_sense");
+            model.timing_sense = entry.at("timing_sense").get<std::string>();
+            if (model.timing_sense != "positive_unate" && model.timing_sense != "negative_unate" &&
+                model.timing_sense != "non_unate")
+                throw std::runtime_error(where + " has an unknown timing_sense '" + model.timing_sense + "'");
+            model.rise_ff = number(entry, "rise_capacitance_ff", where);
+            model.fall_ff = number(entry, "fall_capacitance_ff", where);
+            if (!(model.rise_ff > 0) || !(model.fall_ff > 0)) throw std::runtime_error(where + " has a non-positive capacitance");
+            if (!entry.contains("models") || !entry.at("models").is_object())
+                throw std::runtime_error(where + " has no models");
+            for (const auto& [group, item] : entry.at("models").items()) {
+                auto slash = group.find('/');
+                auto edge = group.substr(0, slash);
+                auto sense = slash == std::string::npos ? std::string() : group.substr(slash + 1);
+                if (model.timing_sense != "non_unate" && !sense.empty())
+                    throw std::runtime_error(where + " names the sense " + sense + " on a " + model.timing_sense + " pin");
+                if (model.timing_sense == "non_unate" && sense.empty())
+                    throw std::runtime_error(where + " has a model without a sense on a non_unate pin");
+                try {
+                    if (stages::model_group(edge, sense) != group) throw std::runtime_error("");
+                } catch (const std::runtime_error&) {
+                    throw std::runtime_error(where + " has a model named '" + group + "'");
+                }
+                LeEntry parsed;
+                try {
+                    parsed.side = item.at("side").get<std::string>();
+                    parsed.input_edge = item.at("input_edge").get<std::string>();
+                    if (item.contains("left_out")) parsed.left_out = item.at("left_out").get<std::vector<std::string>>();
+                } catch (const json::exception& error) {
+                    throw std::runtime_error(where + " " + group + " is garbled: " + error.what());
+                }
+                auto arc_sense = stages::arc_sense(parsed.input_edge, edge);
+                if (arc_sense != (sense.empty() ? model.timing_sense : sense))
+                    throw std::runtime_error(where + " " + group + " has the input edge of the other sense");
+                try {
+                    if (!item.contains("delay") || !item.contains("slew")) throw fit::FitError("no delay or slew model");
+                    parsed.delay = fit::Effort::from_json(item.at("delay"));
+                    parsed.slew = fit::Effort::from_json(item.at("slew"));
+                } catch (const fit::FitError& error) {
+                    throw std::runtime_error(where + " " + group + ": " + error.what());
+                }
+                model.models[group] = parsed;
+            }
+            std::size_t expected = model.timing_sense == "non_unate" ? 4 : 2;
+            if (model.models.size() != expected)
+                throw std::runtime_error(where + " has " + std::to_string(model.models.size()) + " models, not " +
+                                         std::to_string(expected));
+            out.cells[cell][pin] = model;
+        }
+    }
+    return out;
+}
+
+namespace {
+
+// Fit runs of every model of every cell of a corner, checked against the pins' facts
+struct FitCollection {
+    double s_ref = 0;
+    std::map<std::string, std::map<std::string, std::map<std::string, FitRuns>>> runs;  // cell, pin, group
+    std::map<std::string, std::map<std::string, std::string>> senses;                  // cell, pin
+    std::map<std::string, std::size_t> pin_counts;
+};
+
+FitCollection collect_fit_runs(const bench::Config& config, const std::string& corner, const fs::path& build) {
+    FitCollection out;
+    auto fit_efforts = bench::effort_values(config.fanout.fit_efforts);
     for (const auto& cell : config.cells) {
         auto folder = fanout_folder(build, corner, cell);
         auto inputs = cell_inputs(build, corner, cell);
-        auto facts = read_fanout_facts(folder, inputs);
         auto records = bench::read_fanout_records(folder, inputs);
-        if (s_ref == 0) s_ref = facts.s_ref;
-        if (std::fabs(facts.s_ref - s_ref) > 1e-9 * s_ref)
-            throw std::runtime_error(cell + ": fanout s_ref " + std::to_string(facts.s_ref) + " ps differs from " +
-                                     std::to_string(s_ref) + " ps of the other cells");
-        pin_counts[cell] = facts.sides.size();
+        out.pin_counts[cell] = inputs.size();
+        for (const auto& pin : inputs) {
+            auto facts = read_pin_folder(folder / pin, pin, config);
+            if (out.s_ref == 0) out.s_ref = facts.s_ref;
+            if (std::fabs(facts.s_ref - out.s_ref) > 1e-9 * out.s_ref)
+                throw std::runtime_error(cell + " " + pin + ": fanout s_ref " + std::to_string(facts.s_ref) +
+                                         " ps differs from " + std::to_string(out.s_ref) + " ps of the other pins");
+            out.senses[cell][pin] = facts.timing_sense;
 
-        // Sort the fit runs by pin and output edge
-        auto& cell_runs = runs[cell];
-        for (const auto& r : records) {
-            if (r.set != "fanout") continue;
-            std::string where = (folder / r.pin / "measurements.csv").string() + ": " + r.kind + " of pin " + r.pin +
-                                ", output " + r.output_edge;
-            if (r.kind != "delay" && r.kind != "slew") throw std::runtime_error(where + " is of an unknown kind");
-            if (!facts.sides.count(r.pin) || !facts.sides[r.pin].count(r.output_edge))
-                throw std::runtime_error(where + " is not listed in cell.json");
-            if (r.side != facts.sides[r.pin][r.output_edge])
-                throw std::runtime_error(where + " is on side state [" + r.side + "], cell.json lists [" +
-                                         facts.sides[r.pin][r.output_edge] + "]");
-            if (std::find(fit_copies.begin(), fit_copies.end(), r.load_ff) == fit_copies.end())
-                throw std::runtime_error(where + " has k = " + std::to_string(r.load_ff) + " outside fit_copies");
-            auto& group = cell_runs[r.pin][r.output_edge];
-            if (group.input_edge.empty()) group.input_edge = r.input_edge;
-            if (group.input_edge != r.input_edge)
-                throw std::runtime_error(where + " comes from both input edges");
-            group.side = r.side;
-            group.samples[r.kind].push_back({r.load_ff, r.slew_ps / facts.s_ref, r.value});
-        }
+            // Sort the fit runs by model group
+            auto& pin_runs = out.runs[cell][pin];
+            for (const auto& [group, entry] : facts.models) {
+                pin_runs[group].side = entry.first;
+                pin_runs[group].input_edge = entry.second;
+            }
+            for (const auto& r : records) {
+                if (r.set != "fanout" || r.pin != pin) continue;
+                std::string where = (folder / r.pin / "measurements.csv").string() + ": " + r.kind + " of pin " +
+                                    r.pin + ", output " + r.output_edge;
+                if (r.kind != "delay" && r.kind != "slew") throw std::runtime_error(where + " is of an unknown kind");
+                auto group = run_group(r, facts.timing_sense);
+                if (!facts.models.count(group)) throw std::runtime_error(where + " is of no model in cell.json");
+                auto& fit_runs = pin_runs[group];
+                if (r.side != fit_runs.side)
+                    throw std::runtime_error(where + " is on side state [" + r.side + "], cell.json lists [" +
+                                             fit_runs.side + "]");
+                if (r.input_edge != fit_runs.input_edge) throw std::runtime_error(where + " comes from the other input edge");
+                if (std::none_of(fit_efforts.begin(), fit_efforts.end(), [&](double h) { return fit::same_effort(h, r.load_ff); }))
+                    throw std::runtime_error(where + " has h = " + std::to_string(r.load_ff) + " outside the fit efforts");
+                fit_runs.samples[r.kind].push_back({r.load_ff, r.slew_ps / facts.s_ref, r.value});
+            }
 
-        // Check that every pin, edge, kind, slew and k was run once
-        for (const auto& [pin, edges] : facts.sides)
-            for (const auto& [edge, side] : edges)
+            // Check that every model, kind, slew and effort was run once
+            for (const auto& [group, fit_runs] : pin_runs)
                 for (const char* kind : {"delay", "slew"}) {
-                    const auto& samples = cell_runs[pin][edge].samples[kind];
-                    std::string where = cell + " " + pin + " output " + edge + " " + kind;
-                    if (samples.size() != facts.slews.size() * fit_copies.size())
-                        throw std::runtime_error(where + " has " + std::to_string(samples.size()) + " fit runs, not " +
-                                                 std::to_string(facts.slews.size() * fit_copies.size()));
+                    auto found = fit_runs.samples.find(kind);
+                    std::string where = cell + " " + pin + " " + group + " " + kind;
+                    std::size_t count = found == fit_runs.samples.end() ? 0 : found->second.size();
+                    if (count != facts.slews.size() * fit_efforts.size())
+                        throw std::runtime_error(where + " has " + std::to_string(count) + " fit runs, not " +
+                                                 std::to_string(facts.slews.size() * fit_efforts.size()));
                     for (double slew : facts.slews)
-                        for (double k : fit_copies) {
-                            auto found = std::count_if(samples.begin(), samples.end(), [&](const fit::Sample& sample) {
-                                return sample.h == k && fit::at_reference_slew(sample.x * facts.s_ref / slew);
+                        for (double h : fit_efforts) {
+                            auto at = std::count_if(found->second.begin(), found->second.end(), [&](const fit::Sample& sample) {
+                                return fit::same_effort(sample.h, h) && fit::at_reference_slew(sample.x * facts.s_ref / slew);
                             });
-                            if (found != 1)
-                                throw std::runtime_error(where + " has " + std::to_string(found) + " runs at " +
-                                                         std::to_string(slew) + " ps and k = " + std::to_string(k));
+                            if (at != 1)
+                                throw std::runtime_error(where + " has " + std::to_string(at) + " runs at " +
+                                                         std::to_string(slew) + " ps and h = " + effort_text(h));
                         }
                 }
+        }
     }
+    return out;
+}
 
-    // Fit delay and slew of every pin and edge in ps
+}  // namespace
+
+json le_json(const bench::Config& config, const std::string& corner, const fs::path& build, const json& table_cells,
+             bool print) {
+    auto basis = fit::basis_by_name(config.basis);
+    const auto bend_delay = fit::bend_from_name(config.fanout.bend_delay);
+    const auto bend_slew = fit::bend_from_name(config.fanout.bend_slew);
+    auto fit_efforts = bench::effort_values(config.fanout.fit_efforts);
+    auto line_efforts = config.fanout.line_efforts();
+    auto collection = collect_fit_runs(config, corner, build);
+    auto& runs = collection.runs;
+    auto& senses = collection.senses;
+    auto& pin_counts = collection.pin_counts;
+    double s_ref = collection.s_ref;
+
+    // Fit delay and slew of every model in ps, and its straight line over the line efforts
     std::map<std::string, std::map<std::string, std::map<std::string, std::map<std::string, fit::EffortFit>>>> fits;
+    std::map<std::string, std::map<std::string, std::map<std::string, std::map<std::string, fit::Line>>>> lines;
     for (const auto& [cell, pins] : runs)
-        for (const auto& [pin, edges] : pins)
-            for (const auto& [edge, group] : edges)
-                for (const auto& [kind, samples] : group.samples) {
+        for (const auto& [pin, groups] : pins)
+            for (const auto& [group, fit_runs] : groups)
+                for (const auto& [kind, samples] : fit_runs.samples) {
                     try {
-                        fits[cell][pin][edge][kind] = fit::fit_effort(samples, basis.slew, basis.load);
+                        auto fitted = fit::fit_effort(samples, kind == "delay" ? bend_delay : bend_slew, basis.slew,
+                                                      basis.load);
+                        fits[cell][pin][group][kind] = fitted;
+                        lines[cell][pin][group][kind] = fit::model_line(fitted, line_efforts);
                     } catch (const fit::FitError& error) {
-                        throw fit::FitError(cell + " " + pin + " output " + edge + " " + kind + ": " + error.what());
+                        throw fit::FitError(cell + " " + pin + " " + group + " " + kind + ": " + error.what());
                     }
                 }
 
-    // Take tau and p_inv from the reference inverter
+    // Take tau and p_inv from the reference inverter's delay lines
     const auto& reference = config.reference_driver;
-    if (!fits.count(reference)) throw std::runtime_error("tau needs " + reference + " among the cells");
-    if (fits[reference].size() != 1) throw std::runtime_error(reference + " is not a one-input inverter");
-    const auto& inverter_edges = fits[reference].begin()->second;
-    auto inverter = fit::reference_inverter(inverter_edges.at("rise").at("delay").line,
-                                            inverter_edges.at("fall").at("delay").line);
+    if (!lines.count(reference)) throw std::runtime_error("tau needs " + reference + " among the cells");
+    if (lines[reference].size() != 1) throw std::runtime_error(reference + " is not a one-input inverter");
+    const auto& inverter_groups = lines[reference].begin()->second;
+    if (!inverter_groups.count("rise") || !inverter_groups.count("fall"))
+        throw std::runtime_error(reference + " has no rise and fall model");
+    auto inverter = fit::reference_inverter(inverter_groups.at("rise").at("delay"), inverter_groups.at("fall").at("delay"));
 
     json le{{"corner", corner},
             {"s_ref_ps", s_ref},
             {"tau_ps", inverter.tau},
             {"p_inv", inverter.p_inv},
             {"reference", reference},
-            {"fit_copies", fit_copies},
-            {"cells", json::object()}};
+            {"fit_efforts", fit_efforts},
+            {"line_efforts", line_efforts},
+            {"bend", {{"delay", config.fanout.bend_delay}, {"slew", config.fanout.bend_slew}}},
+            {"cells", json::object()},
+            {"left_out_cells", json::object()}};
     for (const auto& [cell, pins] : fits)
-        for (const auto& [pin, edges] : pins)
-            for (const auto& [edge, kinds] : edges) {
-                const auto& group = runs[cell][pin][edge];
-                json entry{{"side", group.side}, {"input_edge", group.input_edge}};
-                for (const auto& [kind, fitted] : kinds) {
-                    entry[kind] = fit::in_units_of_tau(fitted, inverter.tau).to_json();
-                    entry[kind + "_line_ps"] = {{"intercept", fitted.line.intercept}, {"slope", fitted.line.slope}};
-                }
-                le["cells"][cell]["pins"][pin][edge] = entry;
+        for (const auto& [pin, groups] : pins) {
+            // Capacitance as the Liberty file writes it
+            json capacitance;
+            try {
+                const auto& entry = table_cells.at(cell).at("pins").at(pin);
+                capacitance = {entry.at("reference_rise_ff").get<double>(), entry.at("reference_fall_ff").get<double>()};
+            } catch (const json::exception& error) {
+                throw std::runtime_error(cell + " " + pin + ": the table model has no pin capacitance: " + error.what());
             }
+            json pin_entry{{"timing_sense", senses[cell][pin]},
+                           {"rise_capacitance_ff", capacitance[0]},
+                           {"fall_capacitance_ff", capacitance[1]},
+                           {"models", json::object()}};
+            for (const auto& [group, kinds] : groups) {
+                const auto& fit_runs = runs[cell][pin][group];
+                json entry{{"side", fit_runs.side}, {"input_edge", fit_runs.input_edge}};
+                for (const auto& [kind, fitted] : kinds) {
+                    const auto& line = lines[cell][pin][group][kind];
+                    entry[kind] = fit::in_units_of_tau(fitted, line, inverter.tau).to_json();
+                    entry[kind + "_line_ps"] = {{"intercept", line.intercept}, {"slope", line.slope}};
+                }
+                pin_entry["models"][group] = entry;
+            }
+            le["cells"][cell]["pins"][pin] = pin_entry;
+        }
 
-    // Report g and p beside the lecture's tables
+    // Report g and p beside the lecture's tables, with the bend's coefficient
     if (print) {
         std::cout << "fit " << corner << " logical effort: s_ref " << fixed(s_ref, 2) << " ps, tau "
                   << fixed(inverter.tau, 3) << " ps, p_inv " << fixed(inverter.p_inv, 3) << " from " << reference
-                  << " at k = 1, 2, 4, 8\n";
-        std::cout << "  " << std::left << std::setw(10) << "cell" << std::setw(4) << "pin" << std::setw(6) << "edge"
+                  << "; d = tau (a + b h + c u(h) + Q), u = " << config.fanout.bend_delay << " for delay and "
+                  << config.fanout.bend_slew << " for slew, fitted at h =";
+        for (const auto& effort : config.fanout.fit_efforts) std::cout << " " << effort.text();
+        std::cout << "; g and p the line through the delay model at s_ref over the " << line_efforts.size()
+                  << " fit and validation efforts\n";
+        std::cout << "  " << std::left << std::setw(10) << "cell" << std::setw(4) << "pin" << std::setw(21) << "model"
                   << std::right << std::setw(7) << "g" << "  " << std::left << std::setw(18) << "Table 1"
-                  << std::setw(7) << "own n" << std::right << std::setw(7) << "p" << "  " << std::left
-                  << "Table 2" << std::right << "\n";
+                  << std::setw(7) << "own n" << std::right << std::setw(7) << "p" << "  " << std::left << std::setw(16)
+                  << "Table 2" << std::right << std::setw(8) << "c" << "\n";
         for (const auto& [cell, data] : le["cells"].items()) {
             auto lecture = lecture_values(cell, pin_counts[cell]);
-            for (const auto& [pin, edges] : data["pins"].items())
-                for (const auto& [edge, entry] : edges.items()) {
+            for (const auto& [pin, pin_entry] : data["pins"].items())
+                for (const auto& [group, entry] : pin_entry["models"].items()) {
                     std::string table_p = lecture.p_factor > 0
                                               ? lecture.p_text + " = " + fixed(lecture.p_factor * inverter.p_inv, 2)
                                               : "none";
                     std::string table_g =
                         lecture.g_table == "none" ? "none" : lecture.g_table + " (" + lecture.gate + ")";
                     std::cout << "  " << std::left << std::setw(10) << short_name(cell) << std::setw(4) << pin
-                              << std::setw(6) << edge << std::right << std::setw(7)
+                              << std::setw(21) << group << std::right << std::setw(7)
                               << fixed(entry["delay"]["g"].get<double>(), 3) << "  " << std::left << std::setw(18)
-                              << table_g << std::setw(7) << lecture.g_own
-                              << std::right << std::setw(7) << fixed(entry["delay"]["p"].get<double>(), 3) << "  "
-                              << table_p << "\n";
+                              << table_g << std::setw(7) << lecture.g_own << std::right << std::setw(7)
+                              << fixed(entry["delay"]["p"].get<double>(), 3) << "  " << std::left << std::setw(16)
+                              << table_p << std::right << std::setw(8) << fixed(entry["delay"]["c"].get<double>(), 3)
+                              << "\n";
                 }
         }
         std::cout << std::flush;
@@ -263,8 +432,8 @@ json le_json(const bench::Config& config, const std::string& corner, const fs::p
 }
 
 std::string model_key(const std::string& cell, const std::string& corner, const std::string& pin,
-                      const std::string& edge) {
-    return "model:" + cell + "/" + corner + "/" + pin + "/" + edge;
+                      const std::string& group) {
+    return "model:" + cell + "/" + corner + "/" + pin + "/" + group;
 }
 
 void CornerWorst::take(const stages::Worst& candidate, const std::string& place) {
@@ -279,84 +448,86 @@ json le_compare(const bench::Config& config, const std::string& corner, const fs
                 bool print) {
     std::ostringstream quiet;
     std::ostream& out = print ? std::cout : quiet;
-    double tau = 0, s_ref = 0;
-    try {
-        tau = le.at("tau_ps").get<double>();
-        s_ref = le.at("s_ref_ps").get<double>();
-        if (le.at("corner").get<std::string>() != corner) throw std::runtime_error("the model's le section is of another corner");
-    } catch (const json::exception& error) {
-        throw std::runtime_error(std::string("the model's le section is garbled: ") + error.what());
-    }
-    if (!std::isfinite(tau) || !(tau > 0) || !std::isfinite(s_ref) || !(s_ref > 0))
-        throw std::runtime_error("the model's le section has no positive tau and s_ref");
+    auto model = read_le_model(le);
+    if (model.corner != corner) throw std::runtime_error("the model's le section is of another corner");
+    const double tau = model.tau_ps, s_ref = model.s_ref_ps;
+    auto line_efforts = config.fanout.line_efforts();
+    if (model.line_efforts.size() != line_efforts.size() ||
+        !std::equal(line_efforts.begin(), line_efforts.end(), model.line_efforts.begin(), fit::same_effort))
+        throw std::runtime_error("the model's line efforts are not the configured fit and validation efforts; rerun fit");
 
     json report{{"corner", corner}, {"entries", json::array()}, {"misses", json::array()}};
     CornerWorst worst_unseen, worst_ring, worst_check;
-    std::map<int, CornerWorst> worst_by_k;
+    std::map<double, CornerWorst> worst_by_effort;
     fit::Largest worst_g, worst_p;
-    auto copies = config.fanout.copies;
-    std::sort(copies.begin(), copies.end());
 
     out << "validate " << corner << " logical effort: tau " << fixed(tau, 3) << " ps, unseen and ring runs "
         << stages::kBoundPct << "% or " << stages::kBoundPs << " ps, g and p within " << fit::kEffortLimit
-        << " of the line through all six k\n";
+        << " of the same line through the runs at s_ref over the " << line_efforts.size()
+        << " fit and validation efforts; tau (h g + p) against the second look is reported\n";
     for (const auto& cell : config.cells) {
+        if (model.left_out_cells.count(cell)) {
+            out << "  " << short_name(cell) << ": left out of the model file with the Liberty file\n";
+            continue;
+        }
+        if (!model.cells.count(cell)) throw std::runtime_error(cell + " has no logical-effort model; rerun fit");
         auto folder = fanout_folder(build, corner, cell);
         auto records = bench::read_fanout_records(folder, cell_inputs(build, corner, cell));
-        if (!le.at("cells").contains(cell)) throw std::runtime_error(cell + " has no logical-effort model; rerun fit");
         bool ring_cell = contains(config.fanout.ring_cells, cell);
         bool check_cell = contains(config.fanout.check_cells, cell);
 
-        for (const auto& [pin, edges] : le.at("cells").at(cell).at("pins").items())
-            for (const auto& [edge, entry] : edges.items()) {
-                auto side = entry.at("side").get<std::string>();
-                auto delay = fit::Effort::from_json(entry.at("delay"));
-                auto slew = fit::Effort::from_json(entry.at("slew"));
-                std::string place = short_name(cell) + " " + pin + " " + edge;
+        for (const auto& [pin, pin_model] : model.cells.at(cell))
+            for (const auto& [group, entry] : pin_model.models) {
+                std::string place = short_name(cell) + " " + pin + " " + group;
 
-                // Compare every run of this pin and output edge
+                // Compare every run of this model
                 std::map<std::string, stages::Worst> unseen, ring;
                 stages::Worst check;
-                std::vector<double> all_k, all_delay;
+                std::vector<double> all_h, all_delay;
                 for (const auto& r : records) {
-                    if (r.pin != pin || r.output_edge != edge || (r.kind != "delay" && r.kind != "slew")) continue;
-                    if (r.side != side)
-                        throw std::runtime_error(folder.string() + ": " + r.set + " run of " + pin + " output " + edge +
-                                                 " is on side state [" + r.side + "], the model on [" + side + "]");
-                    const auto& model = r.kind == "delay" ? delay : slew;
-                    double x = r.slew_ps / s_ref, k = r.load_ff;
+                    if (r.pin != pin || (r.kind != "delay" && r.kind != "slew")) continue;
+                    if (run_group(r, pin_model.timing_sense) != group) continue;
+                    if (r.side != entry.side)
+                        throw std::runtime_error(folder.string() + ": " + r.set + " run of " + pin + " " + group +
+                                                 " is on side state [" + r.side + "], the model on [" + entry.side + "]");
+                    const auto& fitted = r.kind == "delay" ? entry.delay : entry.slew;
+                    double x = r.slew_ps / s_ref, h = r.load_ff;
                     if (r.set == "unseen") {
-                        unseen[r.kind].take(model.evaluate(tau, k, x), r.value, r.slew_ps, k);
+                        unseen[r.kind].take(fitted.evaluate(tau, h, x), r.value, r.slew_ps, h);
                         stages::Worst one;
-                        one.take(model.evaluate(tau, k, x), r.value, r.slew_ps, k);
-                        worst_by_k[int(k)].take(one, place + " " + r.kind);
+                        one.take(fitted.evaluate(tau, h, x), r.value, r.slew_ps, h);
+                        worst_by_effort[h].take(one, place + " " + r.kind);
                     }
-                    if (r.set == "ring") ring[r.kind].take(model.evaluate(tau, k, x), r.value, r.slew_ps, k);
+                    if (r.set == "ring") ring[r.kind].take(fitted.evaluate(tau, h, x), r.value, r.slew_ps, h);
                     if (r.kind != "delay" || !fit::at_reference_slew(x)) continue;
                     if (r.set == "fanout" || r.set == "unseen") {
-                        all_k.push_back(k);
+                        all_h.push_back(h);
                         all_delay.push_back(r.value);
                     }
-                    if (r.set == "check") check.take(tau * (k * delay.g + delay.p), r.value, r.slew_ps, k);
+                    if (r.set == "check") check.take(tau * (h * fitted.g + fitted.p), r.value, r.slew_ps, h);
                 }
                 for (const char* kind : {"delay", "slew"})
                     if (unseen[kind].points == 0)
-                        throw std::runtime_error(cell + " " + pin + " output " + edge + " has no unseen " + kind + " runs");
+                        throw std::runtime_error(cell + " " + pin + " " + group + " has no unseen " + kind + " runs");
                 if (ring_cell && pin == config.fanout.ring_pin)
                     for (const char* kind : {"delay", "slew"})
                         if (ring[kind].points == 0)
-                            throw std::runtime_error(cell + " " + pin + " output " + edge + " has no ring " + kind + " run");
+                            throw std::runtime_error(cell + " " + pin + " " + group + " has no ring " + kind + " run");
                 if (check_cell && check.points == 0)
-                    throw std::runtime_error(cell + " " + pin + " output " + edge + " has no check run at s_ref");
+                    throw std::runtime_error(cell + " " + pin + " " + group + " has no second-look run at s_ref");
 
-                // Fit the line through all six k at s_ref
-                auto found = all_k;
-                std::sort(found.begin(), found.end());
-                if (found != copies)
-                    throw std::runtime_error(cell + " " + pin + " output " + edge +
-                                             " lacks a fanout or unseen delay at s_ref for some k, or repeats one");
-                auto line = fit::fit_line(all_k, all_delay);
-                auto difference = fit::line_difference(delay, tau, line);
+                // The same line through the runs at s_ref over the same efforts
+                std::vector<std::size_t> order(all_h.size());
+                for (std::size_t i = 0; i < order.size(); ++i) order[i] = i;
+                std::sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) { return all_h[a] < all_h[b]; });
+                std::vector<double> sorted_h;
+                for (auto i : order) sorted_h.push_back(all_h[i]);
+                if (sorted_h.size() != line_efforts.size() ||
+                    !std::equal(sorted_h.begin(), sorted_h.end(), line_efforts.begin(), fit::same_effort))
+                    throw std::runtime_error(cell + " " + pin + " " + group +
+                                             " lacks a fit or unseen delay at s_ref at some effort, or repeats one");
+                auto line = fit::fit_line(all_h, all_delay);
+                auto difference = fit::line_difference(entry.delay, tau, line);
 
                 // Collect the misses with their errors
                 json why = json::array();
@@ -371,35 +542,39 @@ json le_compare(const bench::Config& config, const std::string& corner, const fs
                 worst_g.take(difference.g, place);
                 worst_p.take(difference.p, place);
                 if (std::fabs(difference.g) > fit::kEffortLimit)
-                    why.push_back("g differs from the all-six line by " + signed_fixed(difference.g, 3));
+                    why.push_back("g differs from the line through the runs by " + signed_fixed(difference.g, 3));
                 if (std::fabs(difference.p) > fit::kEffortLimit)
-                    why.push_back("p differs from the all-six line by " + signed_fixed(difference.p, 3));
+                    why.push_back("p differs from the line through the runs by " + signed_fixed(difference.p, 3));
                 if (check.points) {
                     figures["check"] = check.to_json();
                     worst_check.take(check, place);
-                    if (check.misses()) why.push_back("tau (k g + p) misses the check run by " + error_text(check));
                 }
 
                 report["entries"].push_back({{"cell", cell},
                                              {"pin", pin},
-                                             {"edge", edge},
-                                             {"g", delay.g},
-                                             {"p", delay.p},
+                                             {"group", group},
+                                             {"g", entry.delay.g},
+                                             {"p", entry.delay.p},
+                                             {"c", entry.delay.c},
                                              {"line_g_difference", difference.g},
                                              {"line_p_difference", difference.p},
                                              {"figures", figures},
                                              {"misses", why}});
                 if (!why.empty())
-                    report["misses"].push_back(
-                        {{"key", model_key(cell, corner, pin, edge)}, {"cell", cell}, {"pin", pin}, {"edge", edge}, {"why", why}});
+                    report["misses"].push_back({{"key", model_key(cell, corner, pin, group)},
+                                                {"cell", cell},
+                                                {"pin", pin},
+                                                {"group", group},
+                                                {"why", why}});
 
-                // Print the pin and edge
-                out << "  " << place << ": g " << fixed(delay.g, 3) << ", p " << fixed(delay.p, 3) << "; unseen delay "
-                    << error_text(unseen["delay"]) << ", slew " << error_text(unseen["slew"]);
+                // Print the model
+                out << "  " << place << ": g " << fixed(entry.delay.g, 3) << ", p " << fixed(entry.delay.p, 3)
+                    << "; unseen delay " << error_text(unseen["delay"]) << ", slew " << error_text(unseen["slew"]);
                 if (ring["delay"].points)
                     out << "; ring delay " << error_text(ring["delay"]) << ", slew " << error_text(ring["slew"]);
-                out << "; all-six line g " << signed_fixed(difference.g, 3) << ", p " << signed_fixed(difference.p, 3);
-                if (check.points) out << "; check " << error_text(check);
+                out << "; line through the runs g " << signed_fixed(difference.g, 3) << ", p "
+                    << signed_fixed(difference.p, 3);
+                if (check.points) out << "; second look " << error_text(check) << (check.misses() ? " (over 5% or 2 ps)" : "");
                 out << (why.empty() ? "" : "; MISSES") << "\n";
             }
     }
@@ -408,20 +583,23 @@ json le_compare(const bench::Config& config, const std::string& corner, const fs
     auto worst_json = [](const CornerWorst& worst) {
         return worst.figure.points ? json{{"where", worst.where}, {"figure", worst.figure.to_json()}} : json();
     };
-    json by_k = json::object();
-    for (const auto& [k, worst] : worst_by_k) by_k[std::to_string(k)] = worst_json(worst);
+    json by_effort = json::object();
+    for (const auto& [h, worst] : worst_by_effort) by_effort[effort_text(h)] = worst_json(worst);
     report["worst"] = {{"unseen", worst_json(worst_unseen)},
-                       {"unseen_by_k", by_k},
+                       {"unseen_by_effort", by_effort},
                        {"ring", worst_json(worst_ring)},
                        {"check", worst_json(worst_check)},
                        {"g_difference", {{"where", worst_g.where}, {"value", worst_g.value}}},
                        {"p_difference", {{"where", worst_p.where}, {"value", worst_p.value}}}};
     out << "validate " << corner << " logical effort worst: unseen";
-    for (const auto& [k, worst] : worst_by_k)
-        out << (k == worst_by_k.begin()->first ? " " : ", ") << error_text(worst.figure) << " (" << worst.where << ")";
+    bool first = true;
+    for (const auto& [h, worst] : worst_by_effort) {
+        out << (first ? " " : ", ") << error_text(worst.figure) << " (" << worst.where << ")";
+        first = false;
+    }
     if (worst_ring.figure.points) out << ", ring " << error_text(worst_ring.figure) << " (" << worst_ring.where << ")";
     if (worst_check.figure.points)
-        out << ", check " << error_text(worst_check.figure) << " (" << worst_check.where << ")";
+        out << ", second look " << error_text(worst_check.figure) << " (" << worst_check.where << ")";
     out << ", g " << signed_fixed(worst_g.value, 3) << " (" << worst_g.where << "), p " << signed_fixed(worst_p.value, 3)
         << " (" << worst_p.where << ")\n"
         << std::flush;
@@ -430,13 +608,150 @@ json le_compare(const bench::Config& config, const std::string& corner, const fs
 
 void mark_left_out(json& le, const json& misses) {
     for (auto& [cell, data] : le.at("cells").items())
-        for (auto& [pin, edges] : data.at("pins").items())
-            for (auto& [edge, entry] : edges.items()) entry.erase("left_out");
+        for (auto& [pin, pin_entry] : data.at("pins").items())
+            for (auto& [group, entry] : pin_entry.at("models").items()) entry.erase("left_out");
     for (const auto& miss : misses) {
-        auto& entry = le.at("cells").at(miss.at("cell").get<std::string>()).at("pins").at(miss.at("pin").get<std::string>()).at(
-            miss.at("edge").get<std::string>());
+        auto& entry = le.at("cells")
+                          .at(miss.at("cell").get<std::string>())
+                          .at("pins")
+                          .at(miss.at("pin").get<std::string>())
+                          .at("models")
+                          .at(miss.at("group").get<std::string>());
         entry["left_out"] = miss.at("why");
     }
+}
+
+void leave_out_cells(json& le, const std::map<std::string, std::vector<std::string>>& cells) {
+    if (!le.contains("left_out_cells")) le["left_out_cells"] = json::object();
+    for (const auto& [cell, why] : cells) {
+        le.at("cells").erase(cell);
+        le["left_out_cells"][cell] = why;
+    }
+}
+
+json bend_study(const bench::Config& config, const std::vector<std::string>& corners, const fs::path& build,
+                bool print) {
+    auto basis = fit::basis_by_name(config.basis);
+    auto study_efforts = bench::effort_values(config.fanout.study_efforts);
+    // Worst per shape and kind over everything, and per model
+    std::map<std::string, std::map<fit::Bend, CornerWorst>> worst;  // kind, shape
+    std::map<std::string, std::map<fit::Bend, std::map<std::string, stages::Worst>>> per_model;  // kind, shape, place
+    std::map<std::string, std::map<fit::Bend, std::map<std::string, CornerWorst>>> per_corner;  // kind, shape, corner
+    for (const auto& corner : corners) {
+        auto collection = collect_fit_runs(config, corner, build);
+        for (const auto& [cell, pins] : collection.runs)
+            for (const auto& [pin, groups] : pins) {
+                auto folder = build / "run" / corner / cell / "fanout_study" / pin;
+                auto facts = read_json(folder / "cell.json");
+                std::vector<std::string> texts;
+                for (const auto& effort : config.fanout.study_efforts) texts.push_back(effort.text());
+                try {
+                    if (facts.at("efforts").at("study").get<std::vector<std::string>>() != texts)
+                        throw std::runtime_error((folder / "cell.json").string() +
+                                                 " was run at other study efforts than the configured ones");
+                } catch (const json::exception& error) {
+                    throw std::runtime_error((folder / "cell.json").string() + " is garbled: " + error.what());
+                }
+                auto records = bench::read_records(folder / "measurements.csv");
+                const auto& sense = collection.senses[cell][pin];
+                std::map<std::string, std::map<std::string, std::vector<bench::Record>>> study;  // group, kind
+                for (const auto& r : records) {
+                    std::string where = (folder / "measurements.csv").string() + ": " + r.kind + " " + r.output_edge;
+                    if (r.set != "study" || (r.kind != "delay" && r.kind != "slew"))
+                        throw std::runtime_error(where + " is not a study delay or slew");
+                    auto group = run_group(r, sense);
+                    if (!groups.count(group)) throw std::runtime_error(where + " is of no model");
+                    if (r.side != groups.at(group).side)
+                        throw std::runtime_error(where + " is on side state [" + r.side + "], the fit runs on [" +
+                                                 groups.at(group).side + "]");
+                    if (std::none_of(study_efforts.begin(), study_efforts.end(),
+                                     [&](double h) { return fit::same_effort(h, r.load_ff); }))
+                        throw std::runtime_error(where + " lies off the study efforts");
+                    study[group][r.kind].push_back(r);
+                }
+                std::size_t expected = study_efforts.size() * config.fanout.slew_factors.size();
+                for (const auto& [group, fit_runs] : groups)
+                    for (const char* kind : {"delay", "slew"}) {
+                        std::string place = corner + " " + short_name(cell) + " " + pin + " " + group;
+                        if (study[group][kind].size() != expected)
+                            throw std::runtime_error(place + " has " + std::to_string(study[group][kind].size()) +
+                                                     " study " + kind + " runs, not " + std::to_string(expected));
+                        for (fit::Bend bend : fit::all_bends()) {
+                            auto fitted = fit::fit_effort(fit_runs.samples.at(kind), bend, basis.slew, basis.load);
+                            stages::Worst figure;
+                            for (const auto& r : study[group][kind])
+                                figure.take(fitted.evaluate(r.load_ff, r.slew_ps / collection.s_ref), r.value, r.slew_ps,
+                                            r.load_ff);
+                            worst[kind][bend].take(figure, place);
+                            per_corner[kind][bend][corner].take(figure, place);
+                            per_model[kind][bend][place] = figure;
+                        }
+                    }
+            }
+    }
+
+    // Choose per kind and report every shape
+    json report{{"corners", corners}, {"study_efforts", study_efforts}, {"kinds", json::object()}};
+    std::ostream& out = std::cout;
+    if (print) {
+        out << "study bend: worst share of " << stages::kBoundPct << "% or " << stages::kBoundPs
+            << " ps at the study efforts h =";
+        for (const auto& effort : config.fanout.study_efforts) out << " " << effort.text();
+        out << " at every fanout slew, each shape fitted at h =";
+        for (const auto& effort : config.fanout.fit_efforts) out << " " << effort.text();
+        out << "\n";
+    }
+    for (const char* kind : {"delay", "slew"}) {
+        std::vector<fit::BendScore> scores;
+        json shapes = json::array();
+        for (fit::Bend bend : fit::all_bends()) {
+            const auto& figure = worst[kind][bend];
+            if (figure.figure.points == 0) throw std::runtime_error("the bend study compared no run");
+            int over = 0, models = 0;
+            for (const auto& [place, one] : per_model[kind][bend]) {
+                ++models;
+                if (one.ratio > 1) ++over;
+            }
+            scores.push_back({bend, figure.figure.ratio, figure.figure.points, figure.where});
+            json corners_json = json::object();
+            for (const auto& [corner, item] : per_corner[kind][bend])
+                corners_json[corner] = {{"where", item.where}, {"figure", item.figure.to_json()}};
+            shapes.push_back({{"shape", fit::bend_name(bend)},
+                              {"worst", {{"where", figure.where}, {"figure", figure.figure.to_json()}}},
+                              {"models", models},
+                              {"models_over", over},
+                              {"corners", corners_json}});
+            if (print) {
+                out << "  " << kind << " " << std::left << std::setw(7) << fit::bend_name(bend) << std::right
+                    << " worst " << fixed(figure.figure.ratio, 3) << " of the bound, " << error_text(figure.figure)
+                    << " (" << figure.where << "); " << over << " of " << models << " models over the bound; per corner:";
+                for (const auto& [corner, item] : per_corner[kind][bend]) out << " " << corner << " " << fixed(item.figure.ratio, 3);
+                out << "\n";
+            }
+        }
+        fit::Bend chosen = fit::Bend::none;
+        bool met = fit::choose_bend(scores, chosen);
+        auto least = std::min_element(scores.begin(), scores.end(),
+                                      [](const fit::BendScore& a, const fit::BendScore& b) { return a.ratio < b.ratio; });
+        report["kinds"][kind] = {{"shapes", shapes},
+                                 {"chosen", met ? json(fit::bend_name(chosen)) : json()},
+                                 {"least_worst", fit::bend_name(least->bend)}};
+        if (print) {
+            if (met) out << "study bend: " << kind << " chose " << fit::bend_name(chosen)
+                         << ", the simplest shape within the bound at every study run\n";
+            else out << "study bend: " << kind << ": no shape meets the bound at every study run, so none is chosen; "
+                     << fit::bend_name(least->bend) << " has the least worst share, " << fixed(least->ratio, 3) << "\n";
+            // The models over the bound with the configured shape
+            auto configured = fit::bend_from_name(std::string(kind) == "delay" ? config.fanout.bend_delay
+                                                                               : config.fanout.bend_slew);
+            for (const auto& [place, one] : per_model[kind][configured])
+                if (one.ratio > 1)
+                    out << "  " << kind << " " << fit::bend_name(configured) << " (configured) over the bound: " << place
+                        << " " << error_text(one) << ", " << fixed(one.ratio, 3) << " of the bound\n";
+        }
+    }
+    out << std::flush;
+    return report;
 }
 
 std::vector<std::string> judged_model_keys(const std::set<std::string>& pending, const std::vector<std::string>& cells,

@@ -170,7 +170,7 @@ void fit_corner(const bench::Config& config, const kit::Kit&, const std::string&
     auto model = fit_json(config, corner, paths, fit::basis_by_name(config.basis), true);
 
     // Add the logical-effort model of the fanout runs
-    model["le"] = le_json(config, corner, paths.build, true);
+    model["le"] = le_json(config, corner, paths.build, model["cells"], true);
     double s_ref = model["s_ref_ps"].get<double>(), le_s_ref = model["le"]["s_ref_ps"].get<double>();
     if (std::fabs(le_s_ref - s_ref) > 1e-9 * s_ref)
         throw std::runtime_error(corner + ": the fanout runs used s_ref " + std::to_string(le_s_ref) +
@@ -316,11 +316,16 @@ int validate_corner(const bench::Config& config, const std::string& corner, cons
     report["problems"] = problems;
     write_json(misses_path(paths, corner), report);
 
-    // Leave the missing pins and edges out of the logical-effort model
+    // Leave the missing models out of the logical-effort model, and the cells left out of the
+    // Liberty file out of it as well
     mark_left_out(model["le"], effort["misses"]);
+    std::map<std::string, std::vector<std::string>> left_out_cells;
+    for (const auto& miss : misses)
+        left_out_cells[miss["cell"].get<std::string>()] = miss["why"].get<std::vector<std::string>>();
+    leave_out_cells(model["le"], left_out_cells);
     write_json(model_path(paths, corner), model);
     std::cout << "validate " << corner << ": " << misses.size() << " cells miss, " << effort["misses"].size()
-              << " logical-effort pins and edges miss, " << problems << " problems" << std::endl;
+              << " logical-effort models miss, " << problems << " problems" << std::endl;
     return problems;
 }
 

@@ -56,7 +56,7 @@ int check_steps(const bench::Config& config, const kit::Kit& kit, const std::vec
         auto compare = [&](const std::string& cell, const std::string& job, const std::vector<std::string>& inputs) {
             return stages::compare_steps(step_records(build, corner, cell, job, inputs),
                                          step_records(fine_build, corner, cell, job, inputs),
-                                         job == "fanout" ? "copies" : "fF");
+                                         job == "fanout" ? "h" : "fF");
         };
         report(corner, "reference", compare(config.reference_driver, "reference", {}), "ps");
         for (const auto& cell : cells) {

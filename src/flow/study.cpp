@@ -13,6 +13,7 @@
 #include "bench/sweep.h"
 #include "fit/model.h"
 #include "flow/characterise.h"
+#include "flow/le.h"
 #include "validate/picks.h"
 
 namespace opcorner::flow {
@@ -203,6 +204,12 @@ bool study(const bench::Config& config, const kit::Kit& kit, const std::vector<s
     std::cout << "cost of every job\n";
     bench::print_costs(std::cout, costs);
 
+    // The bend of the logical-effort model at the study efforts
+    auto bends = bend_study(config, corners, paths.build, true);
+    write_json(paths.build / "study" / "bend.json", bends);
+    bool bends_chosen = !bends["kinds"]["delay"]["chosen"].is_null() && !bends["kinds"]["slew"]["chosen"].is_null();
+    std::cout << "study: wrote " << (paths.build / "study" / "bend.json").string() << std::endl;
+
     // Models and runs of one corner in one basis
     auto cell_folder = [&](const std::string& corner, const std::string& cell) {
         return paths.build / "run" / corner / cell;
@@ -305,7 +312,7 @@ bool study(const bench::Config& config, const kit::Kit& kit, const std::vector<s
     out["chosen_corners"] = chosen_corners;
     write_json(path, out);
     std::cout << "study: wrote " << path.string() << std::endl;
-    return true;
+    return bends_chosen;
 }
 
 }  // namespace opcorner::flow

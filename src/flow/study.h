@@ -58,8 +58,10 @@ struct BasisScore {
 // std::runtime_error when no basis is accepted
 std::size_t choose_basis(const std::vector<BasisScore>& scores);
 
-// Characterises the corners with their study jobs, scores every candidate basis at the study
-// points, prints the choice and writes build/study/study.json; false when no basis is accepted
+// Characterises the corners with their study jobs, scores every bend of the logical-effort model
+// at the study efforts and every candidate basis at the study points, prints the choices and
+// writes build/study/bend.json and build/study/study.json; false when no basis is accepted or
+// no bend meets the bound for delay or for slew
 bool study(const bench::Config& config, const kit::Kit& kit, const std::vector<std::string>& corners,
            const Paths& paths, int parallel);
 

@@ -41,6 +41,48 @@ std::map<std::string, std::map<std::string, std::string>> slowest_sides_by_edge(
     return sides;
 }
 
+std::string arc_sense(const std::string& input_edge, const std::string& output_edge) {
+    if ((input_edge != "rise" && input_edge != "fall") || (output_edge != "rise" && output_edge != "fall"))
+        throw std::runtime_error("arc of edges '" + input_edge + "' and '" + output_edge + "' has no sense");
+    return input_edge == output_edge ? "positive_unate" : "negative_unate";
+}
+
+std::string model_group(const std::string& output_edge, const std::string& sense) {
+    if (output_edge != "rise" && output_edge != "fall") throw std::runtime_error("no output edge '" + output_edge + "'");
+    if (sense.empty()) return output_edge;
+    if (sense != "positive_unate" && sense != "negative_unate")
+        throw std::runtime_error("a model's sense must be positive_unate or negative_unate, not '" + sense + "'");
+    return output_edge + "/" + sense;
+}
+
+std::map<std::string, std::string> slowest_side_by_sense(const std::vector<bench::Record>& records,
+                                                         const std::string& pin, double slew_ps, double load_ff) {
+    // Sum of both output edges and the sense of each side state
+    std::map<std::string, std::map<std::string, double>> delays;  // side, output edge
+    std::map<std::string, std::string> senses;
+    for (const auto& r : records) {
+        if (r.kind != "delay" || r.set != "grid" || r.pin != pin) continue;
+        if (std::fabs(r.slew_ps - slew_ps) > 1e-6 * slew_ps || std::fabs(r.load_ff - load_ff) > 1e-6 * load_ff) continue;
+        auto sense = arc_sense(r.input_edge, r.output_edge);
+        if (senses.count(r.side) && senses[r.side] != sense)
+            throw std::runtime_error(pin + " [" + r.side + "] gives both senses");
+        senses[r.side] = sense;
+        if (delays[r.side].count(r.output_edge))
+            throw std::runtime_error(pin + " [" + r.side + "] has two " + r.output_edge + " delays at one point");
+        delays[r.side][r.output_edge] = r.value;
+    }
+    std::map<std::string, std::pair<double, std::string>> slowest;
+    for (const auto& [side, edges] : delays) {
+        if (edges.size() != 2) throw std::runtime_error(pin + " [" + side + "] lacks an output edge at the point");
+        double sum = edges.at("rise") + edges.at("fall");
+        auto found = slowest.find(senses[side]);
+        if (found == slowest.end() || sum > found->second.first) slowest[senses[side]] = {sum, side};
+    }
+    std::map<std::string, std::string> out;
+    for (const auto& [sense, entry] : slowest) out[sense] = entry.second;
+    return out;
+}
+
 namespace {
 
 liberty::Table empty_table(const std::vector<double>& slews, const std::vector<double>& loads) {

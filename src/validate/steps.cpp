@@ -20,7 +20,10 @@ std::string describe(const bench::Record& r, const std::string& load_unit) {
         text << " " << r.input_edge << " (" << r.set << ")";
         return text.str();
     }
-    text << " input " << r.input_edge << " at " << r.slew_ps << " ps into " << r.load_ff << " " << load_unit << " (" << r.set << ")";
+    text << " input " << r.input_edge << " at " << r.slew_ps << " ps into ";
+    if (load_unit == "h") text << "h = " << r.load_ff;
+    else text << r.load_ff << " " << load_unit;
+    text << " (" << r.set << ")";
     return text.str();
 }
 

@@ -45,15 +45,15 @@ WORK=$work python3 - <<'EOF'
 import os
 p = os.environ['WORK'] + '/b/src/flow/le.cpp'
 s = open(p).read()
-old = "    // Report g and p beside the lecture's tables\n"
+old = "    // Report g and p beside the lecture's tables, with the bend's coefficient\n"
 assert old in s
 bug = ('    // Deliberate test bug: the rise and fall g of nor2_2 are swapped\n'
        '    if (le["cells"].contains("sky130_fd_sc_hd__nor2_2"))\n'
-       '        for (auto& [pin, edges] : le["cells"]["sky130_fd_sc_hd__nor2_2"]["pins"].items())\n'
-       '            std::swap(edges["rise"]["delay"]["g"], edges["fall"]["delay"]["g"]);\n\n')
+       '        for (auto& [pin, entry] : le["cells"]["sky130_fd_sc_hd__nor2_2"]["pins"].items())\n'
+       '            std::swap(entry["models"]["rise"]["delay"]["g"], entry["models"]["fall"]["delay"]["g"]);\n\n')
 open(p, 'w').write(s.replace(old, bug + old))
 EOF
-{ printf 'Deliberate test bug: the logical-effort fit swaps the rise and fall g of every nor2_2 pin,\nso its model no longer matches the fanout runs it never saw. opcorner validate must fail\nnaming the nor2_2 pins and edges.\nWritten by tests/faults/make_patches.sh.\n\n'
+{ printf 'Deliberate test bug: the logical-effort fit swaps the rise and fall g of every nor2_2 pin,\nso g no longer matches the line through the fanout runs at s_ref. opcorner validate must\nfail naming the nor2_2 pins and edges.\nWritten by tests/faults/make_patches.sh.\n\n'
   (cd "$work" && diff -u a/src/flow/le.cpp b/src/flow/le.cpp || true); } > tests/faults/nor2_g_swapped.patch
 echo "wrote tests/faults/nor2_g_swapped.patch"
 
