@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 13 come from the review of the plan that preceded design work, in which each fault was shown with a concrete failing case. Findings 14 to 17, 19 and 20 were found while building the first cells, finding 18 is a case of the second review of the plan, findings 21 to 23 were found while adding the two new corners, findings 24 to 26 while adding the four remaining cells, and findings 27 to 30 while adding the fanout sweep and the checks of every command. Findings 2.1 to 2.8 come from the second review round, which looked for budget and limit failures in the design as changed for the two new corners (tt_025C_1v40 and tt_125C_1v80), with its separate pins job and recounted CI budget. Findings 3.7 to 3.11 come from the third review round, on the input edges and the logical-effort model, findings 31 to 33 were found while the driver waveform was put into every bench, and findings 34 and 35 while the maximum time step was chosen against a fine step. The column "covered by" names the test or run that shows the fix, or the pending row under which the part is still to be built.
+Findings 1 to 13 come from the review of the plan that preceded design work, in which each fault was shown with a concrete failing case. Findings 14 to 17, 19 and 20 were found while building the first cells, finding 18 is a case of the second review of the plan, findings 21 to 23 were found while adding the two new corners, findings 24 to 26 while adding the four remaining cells, and findings 27 to 30 while adding the fanout sweep and the checks of every command. Findings 2.1 to 2.8 come from the second review round, which looked for budget and limit failures in the design as changed for the two new corners (tt_025C_1v40 and tt_125C_1v80), with its separate pins job and recounted CI budget. Findings 3.7 to 3.11 come from the third review round, on the input edges and the logical-effort model, findings 31 to 33 were found while the driver waveform was put into every bench, and findings 34 and 35 while the maximum time step was chosen against a fine step. Findings 3.1, 3.2, 3.3 and 3.5 of the third round were answered with the wider fanout sweep, and finding 36 was found while building it. The column "covered by" names the test or run that shows the fix, or the pending row under which the part is still to be built.
 
 .. list-table::
    :header-rows: 1
@@ -227,6 +227,26 @@ Findings 1 to 13 come from the review of the plan that preceded design work, in 
      - not a fault as stated
      - The check measures how much a pin's capacitance depends on its edge rate at about twice the rate. inv_2 A stays within it at every corner (see "Pin capacitance" in the user guide).
      - the pin check of ``opcorner validate`` in CI
+   * - 3.1
+     - A path with inv_2 driving one nand3_1 pin A has h = 0.52, below the fanout sweep's k = 1 to 8. Bend shapes that agree within 1.1% at k = 3 to 7 part by 3 to 9% at h = 1/2 and 8 to 30% at h = 1/4, and no gate saw a stage below h = 1.
+     - serious
+     - The fanout bench drives k copies from m drivers in parallel, so h = k/m exactly. The fit uses h = 1/4, 1/2, 1, 2, 4, 8 and 16, validate h = 3/8, 3/4, 3/2, 3, 6 and 12, and the bend study h = 1/3 to 32/3. The delay model takes a sqrt h bend, whose worst study run is 0.30 of the bound, and every delay model meets its unseen runs within 0.32 of the bound. Output-rise slew bends at h = 6 to 12 in a way no shape follows, and eleven models that miss there stand in the pending list. The range check of ``opcorner path`` is built with the path calculator.
+     - unit test ``ParallelDrivers.SameDelayAsOneDriverIntoFewerCopies`` (1 ppm); validate's unseen efforts in CI; ``opcorner study`` (see "Bend study" in the user guide); the range check stands under ``project:path_calculator``
+   * - 3.2
+     - A path through xnor2_1 A with B = 0 (one stage) took the model of the slowest side state, which for that output edge is B = 1 through the internal node (two stages). mux2i_1 S is alike.
+     - serious
+     - A non_unate pin is swept at the slowest side state of each sense and keeps a model per sense, keyed ``model:CELL/CORNER/PIN/EDGE/SENSE``. The two senses of xnor2_1 A differ by a factor of two in rise g (2.37 against 4.75 at tt_025C_1v80). The path calculator, still to be built, must refuse a stage that names a sense without a model.
+     - unit tests ``LeNonUnate.SensesKeptApart`` and ``Picks.SlowestSideBySenseEitherOrder``; validate in CI; the mixed chain stands under ``project:chains``
+   * - 3.3
+     - mux2i_1 was out of the tt_025C_1v80 Liberty file (pin S) but stayed in the model file, so a path through it, or an h that needs its capacitance, would use a value that validation rejected.
+     - serious
+     - validate moves a cell left out of a corner's Liberty file out of that corner's model file (``le.left_out_cells``). Every pin in the model file carries its rise and fall capacitance as the Liberty file writes it.
+     - unit tests ``LeLeftOut.CellMovesOutOfTheModel`` and ``LeFiles.GarbledModelSectionFails``; the path calculator's refusal stands under ``project:path_calculator``
+   * - 3.5
+     - The g and p check compared the line through the fit points with the line through all six runs. On a bent curve the two differ even when the model meets every run (0.03 for inv_2, up to 0.07 to 0.11 for xnor2_1 rise with an inv_2-like bend), so the check measured curvature rather than error.
+     - minor
+     - g and p are the weighted least-squares line through the model's own values at s_ref over the thirteen fit and validation efforts, and validate fits the same line through the runs at the same efforts. The largest difference is 0.013 in g and 0.023 in p (mux2i_1 S rise/negative_unate at tt_025C_1v80). The straight line's second look at h = 5 is reported and not held, because it measures curvature (inv_2 A fall is 6.9% over the line there, while the model meets the run within 0.7%). The g-swap fault still fails on its nor2_2 rows.
+     - unit tests ``LeChecks.LineLimitThroughCompare`` (just inside and just past 0.05 in g and in p) and ``LeFit.AllThirteenLineOnConvexPoints``; the g-swap fault in signoff
    * - 31
      - With the driver waveform, each step of the s_ref fixed point closed only about three quarters of its gap. From 20 ps, three iterations ended 2.8 ps short of the fixed point at tt_025C_1v80 (69.4, 80.1 and 82.9 ps), and the reference job stopped on its convergence check.
      - serious
@@ -252,3 +272,8 @@ Findings 1 to 13 come from the review of the plan that preceded design work, in 
      - serious
      - The session refuses any command of more than 1,000 characters with an error naming its length. The longest line the benches send today is a PWL alter of about 610 characters.
      - unit test ``Spice.SessionRefusesCommandsOverTheLimit`` (1,000 characters applied whole, 1,001 refused)
+   * - 36
+     - With h up to 16, the mux2i_1 S output at tt_025C_1v40 (fall delay up to 2.3 ns) still sat at 1.26 V of 1.40 V when the next edge came after 30 s_ref, and the rail check stopped the run. At 40 s_ref the run passed the rail check, yet its h = 16 delays were still 12 ps (5.3 times the step check's bound) short of those at 80 s_ref.
+     - serious
+     - A pin's fanout transient settles for the longer of 30 s_ref and 1.6 times its slowest delay plus slew in the capacitor sweep at the largest load and 4 s_ref, scaled by its largest capacitance over Cin_cell. That gives 60 s_ref for mux2i_1 S there, where the figures lay within 0.20 of the step bound of those at 80 s_ref.
+     - unit test ``FanoutSettle.TailRuleAgainstTheFloor``; the rail check of every fanout point in CI

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Print the logical-effort tables of doc/logical_effort.md from the model and validate files."""
+"""Print the logical-effort tables of doc/logical_effort.md from the model and validation files."""
 import argparse
 import json
 import sys
@@ -88,6 +88,28 @@ def main():
                     c.append(f"{entry['c']:.2f}{mark}")
                 print(f"| {short(cell)} | {pin} | {group} | {' / '.join(g)} | {g_table} | {' / '.join(p)} | "
                       f"{p_table} | {' / '.join(c)} |")
+
+    # Worst unseen delay and slew of every model, as a share of the bound, corners side by side
+    reports = {}
+    for corner in args.corner:
+        report = load(Path(args.build) / "validate" / f"{corner}.json")
+        if "le" not in report:
+            sys.exit(f"le_table: the {corner} validation report has no logical-effort section")
+        reports[corner] = {(entry["cell"], entry["pin"], entry["group"]): entry for entry in report["le"]["entries"]}
+    print()
+    print(f"| cell | pin | model | worst unseen delay: {names} | worst unseen slew: {names} |")
+    print("|---|---|---|---|---|")
+    for (cell, pin, group) in reports[args.corner[0]]:
+        shares = {"delay": [], "slew": []}
+        for corner in args.corner:
+            entry = reports[corner].get((cell, pin, group))
+            if entry is None:
+                sys.exit(f"le_table: {corner} has no validation of {short(cell)} {pin} {group}")
+            for kind in shares:
+                figure = entry["figures"]["unseen"][kind]
+                mark = "*" if figure["ratio"] > 1 else ""
+                shares[kind].append(f"{figure['error_pct']:+.2f}%{mark}")
+        print(f"| {short(cell)} | {pin} | {group} | {' / '.join(shares['delay'])} | {' / '.join(shares['slew'])} |")
 
 if __name__ == "__main__":
     main()

@@ -40,16 +40,17 @@ bash .ci/run
 |---|---|
 | `opcorner corners` | lists the kit's shipped corners and the configured ones, each marked shipped or new |
 | `opcorner characterise --corner C` | runs the reference, pins, capacitor and fanout jobs of a corner, one worker process per job, and prints the cost of each |
-| `opcorner fit --corner C` | fits every arc and writes `build/model/C.json` |
+| `opcorner fit --corner C` | fits every arc and the logical-effort model of every input, and writes `build/model/C.json` |
 | `opcorner validate --corner C` | compares the models and the written tables with runs the fit never saw |
 | `opcorner liberty --corner C` | writes `build/lib/opcorner_sky130_fd_sc_hd__C.lib`, leaving out cells that miss |
 | `opcorner run [-j N]` | all of the above for every configured corner; `-j` defaults to the cores the process may run on |
 | `opcorner steps --corner C [--corner C2 ...] --cell X [--cell X2 ...]` | reruns the cells at a fine maximum step of 3 ps at each corner and compares s_ref, every pin capacitance, delay and slew, and the driver waveform with the runs at the configured step |
 | `opcorner shape --corner C` | prints the driver waveform that the corner's reference job measured, its moves against the configured one, and the configured one in signoff's form |
 | `opcorner drivers --corner C --cell X --pin P [--pin P2 ...]` | measures the pins' capacitance with each study driver and the pin's own 20-80% time; outside CI |
-| `opcorner study [--corner C ...]` | runs the study points of every cell and chooses the simplest basis that meets 5% or 2 ps on them; outside CI |
+| `opcorner study [--corner C ...]` | runs the study points of every cell and the study efforts of every fanout pin, and chooses the simplest table basis and the simplest bend of the logical-effort model that meet 5% or 2 ps on them; outside CI |
 | `scripts/plot_reference.py` | draws signoff's comparison with the kit's tables as histograms per arc class |
 | `scripts/compare_runs.py BEFORE AFTER --corner C` | tables the worst unseen error per written table kind and every pin capacitance of two build folders |
+| `scripts/le_table.py --corner C [--corner C2 ...]` | prints the logical-effort tables of the model and validation files, corners side by side |
 | `scripts/compare_libraries.py BEFORE.lib AFTER.lib [...]` | tables the largest change of any table entry, pin capacitance and grid index between two libraries of the same corner |
 
 Corners, cells, grids and simulator settings are in `config/opcorner.toml`. The "opcorner user guide" and "Job costs and CI time", which gives the cost of every job and of CI, are in `doc/`.

@@ -95,7 +95,8 @@ Deck templates are in `decks/`. Each deck loads only the kit devices that its ce
 | pins | one copy at every input vector, by operating points | function, timing sense, side states |
 | pins | inv_2 (and inv_4) at s_ref driving four copies of the pin, and inv_2 driving one and eight copies, secant search for the lumped capacitor with the same 50% delay, every side state | rise and fall pin capacitance, Cin_cell, the capacitance at one and eight copies |
 | capacitor | every side state of every pin driving lumped loads h x Cin_cell at every grid slew, and the midpoints between | delay and output slew, full-swing charge at s_ref |
-| fanout, one job per pin | the slowest side state of each output edge (from the capacitor sweep at s_ref and h = 4) driving k copies of the cell through the same pin, k = 1, 2, 3, 4, 6 and 8 (and 5 for inv_2 and nand3_1) in one transient, at s_ref x {1/8, 1/4, 1/2, 1, 2, 4} | delay and output slew for every k; the ring slew of inv_2 and nand3_1 |
+| fanout, one job per pin | m drivers in parallel into k copies of the cell through the same pin, h = k/m at 1/4, 1/2, 1, 2, 4, 8 and 16 (fit) and 3/8, 3/4, 3/2, 3, 6 and 12 (validation), and 5 for inv_2 and nand3_1, in one transient, at s_ref x {1/8, 1/4, 1/2, 1, 2, 4}. A unate pin runs its slowest side state of each output edge, a non_unate pin its slowest of each sense | delay and output slew at every effort; the ring slew of inv_2 and nand3_1 |
+| fanout_study, one job per pin (`opcorner study` only) | the same benches at h = 1/3, 2/3, 4/3, 8/3, 16/3 and 32/3 | the runs that choose the bend |
 
 ### Input edges
 
@@ -112,7 +113,7 @@ The points are measured by the reference job. It drives a chain of six inv_2 fro
 
 The four copies in the pin bench each drive four times the cell's own input capacitance, found by a first search with open outputs. A copy with an open output switches so early that its Miller charge made the inv_2 rise value depend on the driver. As in the fanout bench, the copies are one instance whose devices carry m = 4, loaded with four times the copy load. Against four separate copies, each with its own load, this moved the inv_2 A capacitance by at most 3.7e-5 of its value at tt_025C_1v80, and the nand3_1 A capacitance by at most 1.1e-5 with inv_2 as driver and 1.5e-4 with inv_4. The same transient holds inv_2 driving one copy and eight copies (`spread_copies` in `config/opcorner.toml`, an instance with m = 8), each copy with the same copy load. The copy load is the mean of the inv_2 and inv_4 searches alone, so these benches do not change it. Their results are written with the sets `copies_1` and `copies_8`. The full-swing charge of every pin, from the sweep at s_ref, is printed beside the written value as the margin to signoff's factor of 1.35. The pin benches settle within 1 ns: with 2.5 ns no pin capacitance at any corner moved by more than 0.07%, and the pins job took half the time.
 
-In the fanout bench the copies' other inputs sit at the same side state, so they switch, and each copy's output carries four times Cin_cell. The k copies of one bench share their input and see equal loads, so they are simulated as one instance of the cell whose devices carry m = k, loaded with k times the copy load. A unit test compares that instance with six separate copies for inv_2 and nand3_1 and finds the delays equal to 1 ppm, and a whole fanout run with separate copies moved no delay or slew by more than 0.11 ps (88% of the step check's bound). The ring slew is found inside the fanout job, because the model that would predict it is fitted from the same job: the cell at k = 1 is driven at its own mean output slew for six iterations from s_ref, and the last step must be within the s_ref search's limits. The fanout transients settle for 30 s_ref like the sweeps. At 18 s_ref the mux2i_1 S output at k = 8 and 4 s_ref still sat at 1.25 V of 1.40 V at tt_025C_1v40 when the falling edge came.
+In the fanout bench the copies' other inputs sit at the same side state, so they switch, and each copy's output carries four times Cin_cell. The k copies of one bench share their input and see equal loads, so they are simulated as one instance of the cell whose devices carry m = k, loaded with k times the copy load. The m drivers of a bench are one instance whose devices carry m, so h = k/m holds exactly and no measured capacitance enters it. The efforts are written as k/m in `[fanout]` of `config/opcorner.toml`, and a unit test finds two drivers into eight copies and four drivers into eight copies equal to one driver into four and two copies within 1 ppm. A unit test compares that instance with six separate copies for inv_2 and nand3_1 and finds the delays equal to 1 ppm, and a whole fanout run with separate copies moved no delay or slew by more than 0.11 ps (88% of the step check's bound). The ring slew is found inside the fanout job, because the model that would predict it is fitted from the same job: the cell at k = 1 is driven at its own mean output slew for six iterations from s_ref, and the last step must be within the s_ref search's limits. The fanout transients settle for 30 s_ref like the sweeps, or longer for a slow pin. At h = 16 the mux2i_1 S fall delay reaches 2.3 ns at tt_025C_1v40, and at 30 s_ref the output still sat at 1.26 V of 1.40 V when the next edge came. A pin's settle time is therefore at least 1.6 times its slowest delay plus slew in the capacitor sweep at the largest load and 4 s_ref, scaled by its largest capacitance over Cin_cell (`settle_tail`). Against 80 s_ref, the mux2i_1 S figures moved by up to 5.3, 0.89 and 0.20 of the step check's bound at 40, 50 and 60 s_ref, and the rule gives 60 s_ref there. It gives 38 to 61 s_ref for mux2i_1 S and xnor2_1 A and B at every corner and 31 to 33 s_ref for a22oi_1, nor2_2 and mux2i_1 A0 and A1 at tt_025C_1v40, and leaves every other pin, inv_2 and nand3_1 among them, at 30 s_ref.
 
 The slew grid is s_ref x {1/8, 1/4, 1/2, 1, sqrt 2, 2, 4, 4 sqrt 2, 8}. The point 4 sqrt 2 splits the top interval because bilinear interpolation of the measured inv_2 rise delay between 4 and 8 s_ref reached 95% of the bound. The point sqrt 2 splits the interval above s_ref, where the output slew turns from following the load to following the input slew. Without it the written rise_transition tables at tt_025C_1v40 missed by up to 5.9% (nand3_1 B at 1.41 s_ref and the smallest unseen load), and at tt_025C_1v80 they came within 0.95 of the bound. The load grid is h x Cin_cell with h in {1/4, 1/2, 1, 2, 4, 8, 16}, where Cin_cell is the mean delay-equivalent capacitance over the cell's pins and side states. The unseen points are the geometric midpoints between adjacent grid slews and loads, which the fit never uses.
 
@@ -122,11 +123,15 @@ Delay and output slew are fitted per pin, side state and input edge by weighted 
 
     d(h, x) = sum_j c_j B_j(h) + sum_ij c_ij (A_i(x) - A_i(1)) B_j(h),   x = s / s_ref,  h = C / Cin
 
-The slew part vanishes at s_ref and is additive, so a zero or negative delay is represented. The basis is set in `config/opcorner.toml` and `opcorner study` fits every candidate and reports its worst error. The full tensor basis `full4x4` is used: B = {1, h, sqrt h, ln h} and A = {x, sqrt x, ln x}. The logical-effort model of each pin and output edge is fitted on the fanout runs at k = 1, 2, 4 and 8:
+The slew part vanishes at s_ref and is additive, so a zero or negative delay is represented. The basis is set in `config/opcorner.toml` and `opcorner study` fits every candidate and reports its worst error. The full tensor basis `full4x4` is used: B = {1, h, sqrt h, ln h} and A = {x, sqrt x, ln x}. The logical-effort model of each pin, output edge and, on a non_unate pin, sense is fitted on the fanout runs at h = 1/4, 1/2, 1, 2, 4, 8 and 16:
 
-    d(h, x) = tau (g h + p) + tau Q(h, x),   h = k
+    d(h, x) = tau (a + b h + c u(h) + Q(h, x)),   h = k / m
 
-At s_ref, d is the least-squares line in k, with the same weights as above, so g and p are exact there. Q is fitted to what the line leaves at the other fanout slews with the same slew and load terms as the table model and no core, so it vanishes at s_ref. The output slew has a model of the same form. tau is the mean of the inv_2 rise and fall delay slopes per unit k at s_ref, and p_inv is the mean of its intercepts over tau. `opcorner fit` prints, per corner, s_ref, tau and p_inv, and every g beside the value that Table 1 of "Lecture 12: Logical Effort" gives for the gate type (inverter 1, NAND 4/3, NOR 5/3, multiplexer 2, XOR and XNOR 4), with the usual value for the cell's own number of inputs beside it where that differs (5/3 for a three-input NAND), and every p beside Table 2 (n p_inv for an n-input NAND or NOR, 2n p_inv for an n-way multiplexer, 4n p_inv for XOR and XNOR), all for comparison only. The figures of each corner are in [Logical effort of the kit cells](logical_effort.md).
+a, b and c are fitted at s_ref by weighted least squares with the weights above. Q is fitted to what they leave at the other fanout slews with the same slew and load terms as the table model and no core, so it vanishes at s_ref. The output slew has a model of the same form. The bend u(h) is a fixed shape, sqrt h for delay and h ln h for slew, set by `bend_delay` and `bend_slew` and chosen by the bend study below. g and p are the model's straight line, the weighted least-squares line through the delay model at s_ref over the thirteen fit and validation efforts, divided by tau. tau is the mean slope of the inv_2 rise and fall lines in ps, and p_inv is the mean of their intercepts over tau. The lecture's method in units of tau uses g and p alone, and delays in ps use the whole model.
+
+A non_unate input has a model per sense, because the two senses of xnor2_1 A or mux2i_1 S are different circuits, one stage against two through the internal inverter. Each sense runs its own slowest side state (largest rise plus fall delay in the capacitor sweep at s_ref and h = 4), and the model is named by edge and sense (`rise/positive_unate`). A unate input runs the slowest side state of each output edge.
+
+The model file `build/model/C.json` holds the logical-effort models under `le`, with every pin's rise and fall capacitance as the Liberty file writes it. A cell left out of the corner's Liberty file is moved to `le.left_out_cells`, and a model that misses keeps its fit and is marked `left_out`. Reading the section fails on a missing or garbled coefficient, an unknown bend shape, a sense on a unate pin or a non_unate pin without both senses. `opcorner fit` prints, per corner, s_ref, tau and p_inv, and every g beside the value that Table 1 of "Lecture 12: Logical Effort" gives for the gate type (inverter 1, NAND 4/3, NOR 5/3, multiplexer 2, XOR and XNOR 4), with the usual value for the cell's own number of inputs beside it where that differs (5/3 for a three-input NAND), and every p beside Table 2 (n p_inv for an n-input NAND or NOR, 2n p_inv for an n-way multiplexer, 4n p_inv for XOR and XNOR), all for comparison only. The figures of each corner are in [Logical effort of the kit cells](logical_effort.md).
 
 Each Liberty table entry is the model at the grid point, taken from the slowest side state for that output edge. For a non_unate input the entry is the slower of every input edge and side state that gives the output edge, so the delay that STA takes for either input edge is never below the transistor-level one. One timing group per related pin carries the four tables.
 
@@ -139,13 +144,12 @@ Each Liberty table entry is the model at the grid point, taken from the slowest 
 | table model, delay and slew | capacitor runs at every unseen midpoint, per side state | 5% or 2 ps, worst point | the cell |
 | written table, interpolated bilinearly as OpenSTA does | the slowest side state's unseen run at each midpoint | 5% or 2 ps, worst point | the cell |
 | pin capacitance, rise and fall | the same search with inv_4 as driver, 3% of the inv_2 value or 0.05 fF | 3% or 0.05 fF | the cell |
-| logical-effort model, delay and slew | fanout runs at k = 3 and 6 at every fanout slew, and at k = 1 at the ring slew of inv_2 and nand3_1 | 5% or 2 ps, worst point | the pin and edge from the model file |
-| g and p | the same weighted least-squares line through all six k at s_ref | 0.05 | the pin and edge from the model file |
-| tau (5 g + p) | the k = 5 run of inv_2 and of each nand3_1 pin at s_ref, each output edge | 5% or 2 ps | the pin and edge from the model file |
+| logical-effort model, delay and slew | fanout runs at h = 3/8, 3/4, 3/2, 3, 6 and 12 at every fanout slew, and at h = 1 at the ring slew of inv_2 and nand3_1 | 5% or 2 ps, worst point | the model from the model file |
+| g and p | the same weighted least-squares line through the runs at s_ref over the thirteen fit and validation efforts | 0.05 | the model from the model file |
 
-validate also prints, for every pin and edge, the spread of the pin capacitance over its side states, the written capacitance over the full-swing charge, and the capacitance per copy at one, four and eight copies at the written side state with the copy spread (C1 - C8) / C4. The copy spread goes into `build/validate/C.json` and is never a miss. signoff compares the two within a factor of 1.35, so the ratio must lie between 0.741 and 1.35, and a pin outside that range is marked.
+validate also prints tau (5 g + p) against the h = 5 run of inv_2 and of each nand3_1 pin at s_ref as the second look, which is never a miss because g and p are a straight line through a bent curve. For every pin and edge it prints the spread of the pin capacitance over its side states, the written capacitance over the full-swing charge, and the capacitance per copy at one, four and eight copies at the written side state with the copy spread (C1 - C8) / C4. The copy spread goes into `build/validate/C.json` and is never a miss. signoff compares the two within a factor of 1.35, so the ratio must lie between 0.741 and 1.35, and a pin outside that range is marked.
 
-A cell that misses is left out of the library and is printed with its measured error. A logical-effort pin and edge that misses is marked left out in the model file and never touches the library. validate exits nonzero when a miss is not listed in `signoff/pending` under `opcorner:liberty:CELL/CORNER/present` or `model:CELL/CORNER/PIN/EDGE`, or when a listed row no longer misses. The tool never writes that file.
+A cell that misses is left out of the library and is printed with its measured error. A logical-effort model that misses is marked left out in the model file and never touches the library. validate exits nonzero when a miss is not listed in `signoff/pending` under `opcorner:liberty:CELL/CORNER/present`, `model:CELL/CORNER/PIN/EDGE` or, on a non_unate pin, `model:CELL/CORNER/PIN/EDGE/SENSE`, or when a listed row no longer misses. The tool never writes that file.
 
 ## Sign-off
 
@@ -168,7 +172,7 @@ Each planted fault is a patch that signoff applies to a copy of the project. Its
 |---|---|---|---|
 | positive_unate on nand3_1 | `tests/faults/nand3_positive_unate.patch` | `opcorner liberty --corner tt_025C_1v80` | signoff liberty, nand3_1 senses |
 | capacitance written in pF as fF | `tests/faults/capacitance_pf_as_ff.patch` | `opcorner liberty --corner tt_025C_1v80` | signoff arcs, inv_2 capacitance |
-| rise and fall g of nor2_2 swapped in the fit | `tests/faults/nor2_g_swapped.patch` | `opcorner fit --corner tt_025C_1v80`, then `opcorner validate` | validate, the nor2_2 A rise model |
+| rise and fall g of nor2_2 swapped in the fit | `tests/faults/nor2_g_swapped.patch` | `opcorner fit --corner tt_025C_1v80`, then `opcorner validate` | validate, the nor2_2 B rise model |
 | the configured driver waveform's 0.9 point 0.05 late | `tests/faults/driver_shape_stale.patch` | the reference job of tt_025C_1v80 | the reference job, on the waveform's move |
 
 ## Results
@@ -376,37 +380,52 @@ The capacitance falls with a stronger driver and a faster pin edge at every side
 
 ### Basis study
 
-`opcorner study` chooses the basis on points of its own, which neither the fit nor validate uses: one third of the way along every grid interval in both axes (a^(2/3) b^(1/3) between grid values a and b), for every side state of every cell at every corner. It runs the `study` jobs (a capacitor bench with a copy per study load), fits every candidate basis to the grid runs, and accepts a basis only if the table model of every arc and every written table stay within 5% or 2 ps at every study point. The accepted basis with the fewest terms is chosen and copied into `config/opcorner.toml` by hand, and the unseen midpoints then judge only that basis. The study runs outside CI (it costs about 520 CPU-seconds, 672 transients, on top of a full run) and writes `build/study/study.json`.
+`opcorner study` chooses the basis on points of its own, which neither the fit nor validate uses: one third of the way along every grid interval in both axes (a^(2/3) b^(1/3) between grid values a and b), for every side state of every cell at every corner. It runs the `study` jobs (a capacitor bench with a copy per study load), fits every candidate basis to the grid runs, and accepts a basis only if the table model of every arc and every written table stay within 5% or 2 ps at every study point. The accepted basis with the fewest terms is chosen and copied into `config/opcorner.toml` by hand, and the unseen midpoints then judge only that basis. The study runs outside CI and writes `build/study/study.json`. Its `study` jobs cost 315 CPU-seconds in 672 transients and its `fanout_study` jobs 486 CPU-seconds in 396 transients, on top of a full run.
 
-The figures below come from `opcorner study` on the measurements of a full `opcorner run` of all six cells at the three corners, with the configuration of commit 0cb2c2e, whose input edges were straight ramps. The study has not been run again with the driver waveform. Each entry is the worst error as a share of the bound.
+The figures below come from `opcorner study -j 8` on the sources of commit b875a97 (maximum step 12 ps, driver waveform on every input edge). Each entry is the worst error as a share of the bound.
 
 | basis | terms | model, study points | written tables, study points | accepted |
 |---|---|---|---|---|
-| le | 2 | 16.35 | 16.35 | no |
-| lin1 | 3 | 9.45 | 9.45 | no |
-| lin2 | 4 | 6.25 | 6.25 | no |
-| t2x2 | 6 | 4.92 | 4.95 | no |
-| t3x3 | 11 | 2.23 | 2.30 | no |
-| t3x4 | 14 | 2.28 | 2.28 | no |
-| t4x4 | 18 | 2.32 | 2.36 | no |
-| full4x4 | 16 | 0.887 | 0.896 | yes |
-| full5x4 | 20 | 0.852 | 0.899 | yes |
-| full5x5 | 25 | 0.840 | 0.886 | yes |
+| le | 2 | 16.14 | 16.14 | no |
+| lin1 | 3 | 9.72 | 9.72 | no |
+| lin2 | 4 | 6.19 | 6.19 | no |
+| t2x2 | 6 | 4.78 | 4.81 | no |
+| t3x3 | 11 | 2.46 | 2.51 | no |
+| t3x4 | 14 | 2.47 | 2.51 | no |
+| t4x4 | 18 | 2.27 | 2.30 | no |
+| full4x4 | 16 | 0.421 | 0.667 | yes |
+| full5x4 | 20 | 0.368 | 0.667 | yes |
+| full5x5 | 25 | 0.308 | 0.647 | yes |
 
 The study chose full4x4, the basis already configured, so nothing changed. Its worst error per arc class:
 
 | class | study points | unseen midpoints |
 |---|---|---|
-| cell_rise | -3.37% (-3.66 ps), 0.67 | -3.58% (-4.31 ps), 0.72 |
-| cell_fall | -3.53% (-3.08 ps), 0.71 | -3.84% (-3.68 ps), 0.77 |
-| rise_transition | -4.48% (-5.29 ps), 0.90 | -4.38% (-5.18 ps), 0.88 |
-| fall_transition | 4.16% (2.49 ps), 0.83 | 4.24% (2.80 ps), 0.85 |
-| model delay, output rise | -2.30% (-5.13 ps), 0.46 | -2.18% (-5.28 ps), 0.44 |
-| model delay, output fall | 2.49% (2.33 ps), 0.50 | 2.29% (2.35 ps), 0.46 |
-| model slew, output rise | -4.43% (-4.65 ps), 0.89 | -4.20% (-4.75 ps), 0.84 |
-| model slew, output fall | -4.26% (-5.96 ps), 0.85 | -3.97% (-6.00 ps), 0.79 |
+| cell_rise | -2.06% (-2.48 ps), 0.41 | -2.26% (-3.01 ps), 0.45 |
+| cell_fall | -3.33% (-1.56 ps), 0.67 | -3.85% (-1.98 ps), 0.77 |
+| rise_transition | -2.40% (-3.82 ps), 0.48 | -2.50% (-4.44 ps), 0.50 |
+| fall_transition | -2.10% (-0.93 ps), 0.42 | +4.30% (+1.05 ps), 0.53 |
+| model delay, output rise | +1.18% (+4.36 ps), 0.24 | +1.10% (+4.43 ps), 0.22 |
+| model delay, output fall | -1.21% (-1.84 ps), 0.24 | -1.18% (-1.38 ps), 0.24 |
+| model slew, output rise | +2.10% (+2.57 ps), 0.42 | +2.31% (+1.81 ps), 0.46 |
+| model slew, output fall | +1.64% (+0.96 ps), 0.33 | +1.51% (+1.17 ps), 0.30 |
 
-The worst study points lie on output-rise slew (nand3_1 at tt_025C_1v80 and tt_125C_1v80, about 4.5 s_ref into h = 2 to 3). Every basis whose line at s_ref is straight in h misses by two times the bound or more.
+The worst study points lie on the inv_2 written cell_fall table at tt_025C_1v80 (2.5 s_ref into h = 1/2 to 1). Every basis whose line at s_ref is straight in h misses by two times the bound or more. With straight input edges (commit 0cb2c2e) full4x4 had reached 0.887 and 0.896.
+
+### Bend study
+
+The bend u(h) of the logical-effort model is chosen on efforts of its own, h = 1/3, 2/3, 4/3, 8/3, 16/3 and 32/3 (three drivers into one to 32 copies), which neither the fit nor validate uses. `opcorner study` runs them as the `fanout_study` jobs, on the same side states as the fanout jobs, and fits every model of every cell at every corner with each shape on the fit efforts. A shape is accepted for delay or for slew when every model of that kind meets 5% or 2 ps at every study run, at every fanout slew. The simplest accepted shape, in the order none, sqrt h, ln h and h ln h, is chosen and copied into `config/opcorner.toml` by hand, and the validation efforts then judge only that shape. The study writes `build/study/bend.json`.
+
+The figures below come from `opcorner study -j 8` on the sources of commit b875a97 (before its least-worst line was added), over 108 models of each kind. Each entry is the worst error as a share of the bound, with the number of models over the bound.
+
+| shape | delay | delay models over | slew | slew models over |
+|---|---|---|---|---|
+| none | 2.17 | 23 | 2.31 | 29 |
+| sqrt h | 0.303 | 0 | 1.43 | 15 |
+| ln h | 0.499 | 0 | 1.60 | 19 |
+| h ln h | 0.410 | 0 | 1.36 | 10 |
+
+For delay the study chose sqrt h. Its worst study run is nor2_2 B rise at s_ref and h = 16/3 at tt_125C_1v80 (+1.51%, +3.16 ps). Without a bend the inv_2 A fall delay at h = 8/3 is 10.9% below the run at tt_125C_1v80. No shape meets the bound for slew. Every study run over it is an output-rise slew at h = 16/3 or 32/3, worst on mux2i_1 A0 and A1 at s_ref and h = 32/3 at tt_025C_1v80 (-6.8% with h ln h). h ln h has the least worst share and the fewest models over the bound, so it is configured for slew, and the models whose slew misses at the validation efforts stand in `signoff/pending`.
 
 ### Against the kit's tables
 
