@@ -6,8 +6,8 @@
 vvpwr vpwr 0 {vdd}
 vvgnd vgnd 0 0
 
-* Per input: the cell from its own source into k copies through the same pin, for every k;
-* the copies' other inputs sit at the side state and each copy drives four times Cin_cell
+* Per input: m drivers from one source into k copies through the same pin, for every effort
+* h = k/m; the copies' other inputs sit at the side state and each copy drives four times Cin_cell
 {benches}
 
 .save {saved}

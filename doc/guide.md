@@ -72,7 +72,7 @@ The maximum step is the largest of 12, 25, 50 and 100 ps that the check passes a
 
 Above 12 ps the nand3_1 capacitor job misses at tt_025C_1v40 on the A rise slew after a falling input at sqrt 2 s_ref into h = 1/4 (63 ps), by 0.36 ps. The samples themselves move there: ngspice took steps of up to 19 ps inside that output edge, and a cubic through four samples gives the same slew as the parabola within 0.004 ps. Extra time points every 15 ps across both input edges, from an idle source, brought the slew within 0.03 ps of the fine run at 50 ps, but the transient then held 724 samples against 936 at a plain 12 ps, so the benches keep a plain maximum step.
 
-CI runs the check on inv_2 and nand3_1 only, because the 3 ps runs of all six cells take about 5,900 CPU-seconds. Run once over every cell at 12 ps, outside CI, the check held nor2_2, a22oi_1 and xnor2_1 within 0.87 of the bound at every corner, but mux2i_1 missed at tt_025C_1v80: its A0 delay after a rising input at 8 s_ref into h = 1/4 (39.9 ps) moved by +0.243 ps, 1.22 of the bound. In the 6 ps run of commit d5d161b the same delay lay 0.065 ps from the 3 ps run. The miss stands in `signoff/pending`. It is 0.6% of a delay whose written table is held to 5% or 2 ps.
+CI runs the check on inv_2 and nand3_1 only, because the 3 ps runs of all six cells take about 5,900 CPU-seconds. Run once over every cell at 12 ps, outside CI, the check held nor2_2, a22oi_1 and xnor2_1 within 0.87 of the bound at every corner, but mux2i_1 missed at tt_025C_1v80: its A0 delay after a rising input at 8 s_ref into h = 1/4 (39.9 ps) moved by +0.243 ps, 1.22 of the bound. In the 6 ps run of commit d5d161b the same delay lay 0.065 ps from the 3 ps run. The miss stands in `signoff/pending`. It is 0.6% of a delay whose written table is held to 5% or 2 ps. Run over every cell again with the benches of commit 18f7502, whose fanout sweep spans h = 1/4 to 16, the check found the same mux2i_1 miss and held every fanout job within 0.66 of the bound (xnor2_1 at tt_025C_1v40). Its 3 ps fanout runs of nor2_2, a22oi_1, mux2i_1 and xnor2_1 took 2,526 CPU-seconds.
 
 Against the libraries written at 6 ps (commit d5d161b), the libraries written at 12 ps moved by at most the figures below. `scripts/compare_libraries.py` pairs every table entry by its position and prints them.
 
@@ -146,6 +146,8 @@ Each Liberty table entry is the model at the grid point, taken from the slowest 
 | pin capacitance, rise and fall | the same search with inv_4 as driver, 3% of the inv_2 value or 0.05 fF | 3% or 0.05 fF | the cell |
 | logical-effort model, delay and slew | fanout runs at h = 3/8, 3/4, 3/2, 3, 6 and 12 at every fanout slew, and at h = 1 at the ring slew of inv_2 and nand3_1 | 5% or 2 ps, worst point | the model from the model file |
 | g and p | the same weighted least-squares line through the runs at s_ref over the thirteen fit and validation efforts | 0.05 | the model from the model file |
+
+The figures of every model are in [Logical effort of the kit cells](logical_effort.md). With the wider sweep the a22oi_1 B1 rise model of tt_025C_1v80 came off `signoff/pending` (worst unseen slew +3.66%, 0.73 of the bound), and ten output-rise slew models joined nor2_2 B rise of tt_025C_1v40 there, so eleven models miss, each at h = 6 or 12 by -5.1 to -6.1%.
 
 validate also prints tau (5 g + p) against the h = 5 run of inv_2 and of each nand3_1 pin at s_ref as the second look, which is never a miss because g and p are a straight line through a bent curve. For every pin and edge it prints the spread of the pin capacitance over its side states, the written capacitance over the full-swing charge, and the capacitance per copy at one, four and eight copies at the written side state with the copy spread (C1 - C8) / C4. The copy spread goes into `build/validate/C.json` and is never a miss. signoff compares the two within a factor of 1.35, so the ratio must lie between 0.741 and 1.35, and a pin outside that range is marked.
 

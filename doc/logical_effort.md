@@ -6,7 +6,7 @@ Each input of each cell drives copies of the same cell through the same pin, and
 
 where m drivers in parallel drive k copies. a, b and c are fitted at s_ref on h = 1/4, 1/2, 1, 2, 4, 8 and 16, and Q, which vanishes at s_ref, on the other fanout slews. The bend u(h) is sqrt h for delay and h ln h for slew (see "Bend study" in the user guide). g and p are the model's straight line: the weighted least-squares line through the delay model at s_ref over the thirteen fit and validation efforts, divided by tau. tau is the mean slope of the inv_2 rise and fall lines in ps, and p_inv the mean of their intercepts over tau. A non_unate input (xnor2_1 A and B, mux2i_1 S) has a model per sense, named by output edge and sense. The lecture's values come from Table 1 and Table 2 of "Lecture 12: Logical Effort" and are given for comparison only.
 
-The tables were printed by `scripts/le_table.py` from the model and validation files of `opcorner run -j 8` on commit b875a97 (maximum step 12 ps). Its fanout runs were simulated by `opcorner study -j 8` on the same benches just before, and its pin and capacitor runs came from the cache of the runs of commit 8978b57, which the change left as they were. A value marked * belongs to a model that misses and is left out of the model file (see below).
+The tables were printed by `scripts/le_table.py` from the model and validation files of the clean-clone CI run of commit 18f7502 (`.ci/run` from an empty cache on 8 cores, maximum step 12 ps). A value marked * belongs to a model that misses and is left out of the model file (see below).
 
 | corner | s_ref (ps) | tau (ps) | p_inv |
 |---|---|---|---|
@@ -123,4 +123,4 @@ Each model is compared with the fanout runs at h = 3/8, 3/4, 3/2, 3, 6 and 12 at
 
 The bound is 5% or 2 ps for the unseen and ring runs and 0.05 for g and p. The second look is reported and never a miss, because g and p are a straight line through a bent curve. At h = 5 the line lies below the inv_2 fall delay by 6.9%, while the whole model meets the unseen runs there within 0.7%.
 
-Every delay model meets its unseen runs. Eleven models miss on their output-rise slew and stand in the pending list with their errors: a22oi_1 A1 (tt_025C_1v80, tt_125C_1v80) and B1 (tt_025C_1v40), inv_2 A (tt_025C_1v40), mux2i_1 A0 and A1 (tt_025C_1v80, tt_125C_1v80), and nor2_2 A (tt_025C_1v80) and B (tt_025C_1v40, tt_125C_1v80). Each misses at h = 6 or 12, by -5.1 to -6.1%. Between h = 8 and 12 the rising output slew changes its slope (mux2i_1 A1 at tt_025C_1v80 rises by 66 ps per unit h from 8 to 32/3 and by 50 ps per unit h from 32/3 to 12), which no bend shape follows. A trial with two bend terms on the runs at s_ref did no better (sqrt h with ln h 1.30 of the bound at the study efforts, sqrt h with h ln h 1.42, against 1.36 for h ln h alone). The a22oi_1 B1 rise model of tt_025C_1v80, which missed at k = 3 before, now meets the bound.
+Every delay model meets its unseen runs. Eleven models miss on their output-rise slew and stand in the pending list with their errors: a22oi_1 A1 (tt_025C_1v80, tt_125C_1v80) and B1 (tt_025C_1v40), inv_2 A (tt_025C_1v40), mux2i_1 A0 and A1 (tt_025C_1v80, tt_125C_1v80), and nor2_2 A (tt_025C_1v80) and B (tt_025C_1v40, tt_125C_1v80). Each misses at h = 6 or 12, by -5.1 to -6.1%. Between h = 8 and 12 the rising output slew changes its slope (mux2i_1 A1 at tt_025C_1v80 rises by 66 ps per unit h from 8 to 32/3 and by 50 ps per unit h from 32/3 to 12), which no bend shape follows. The copies switch while the output rises, and their falling outputs pull it back through their gate-drain capacitance, which leaves a shelf in the rising edge just below the 80% threshold. In a trial deck of inv_2 at tt_025C_1v80 (kit netlists, a straight input edge of 101 ps from rail to rail) the edge took 61 ps from 60% to 70% of the swing and 41 ps from 70% to 80% at h = 32/3, and the shelf moved along the edge as h grew, so the 20-80% time does not follow a smooth curve there. The settle time is not the cause: with 60 s_ref instead of 30, no figure of the mux2i_1 A1 fanout and fanout_study jobs at tt_025C_1v80 moved by more than 0.12 of the step check's bound. A trial with two bend terms on the runs at s_ref did no better (sqrt h with ln h 1.30 of the bound at the study efforts, sqrt h with h ln h 1.42, against 1.36 for h ln h alone). The a22oi_1 B1 rise model of tt_025C_1v80, which missed at k = 3 before (+6.13%), now meets the bound: its worst unseen slew is +3.66% (+11.31 ps) at 2 s_ref and h = 6, 0.73 of the bound, and its worst unseen delay +0.73%. nor2_2 B rise at tt_025C_1v40 still misses, now by -5.93% at s_ref/2 and h = 6.

@@ -6,103 +6,103 @@ The budgets are those of the design: 20 minutes of characterisation for six cell
 
 ## Per-job cost
 
-The table was printed by `opcorner run -j 8` on the tree of commit 3250db3, from an empty cache, on the 8-core machine with no other load. The maximum step was 12 ps.
+The table was printed by `opcorner run` inside the clean-clone CI run of commit 18f7502 on the 8-core machine (`HOME=$(mktemp -d) bash .ci/run`, 8 workers), from an empty cache with nothing else running. The maximum step was 12 ps.
 
 | job | wall (s) | CPU (s) | transients | s per transient | model load (s) | peak (MB) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80/reference | 1.6 | 1.6 | 6 | 0.201 | 0.2 | 57 |
-| tt_025C_1v40/reference | 3.4 | 1.9 | 6 | 0.250 | 0.1 | 58 |
-| tt_125C_1v80/reference | 5.5 | 1.7 | 6 | 0.213 | 0.1 | 57 |
-| tt_025C_1v80/inv_2/pins | 5.6 | 5.6 | 10 | 0.497 | 0.3 | 77 |
-| tt_025C_1v40/inv_2/pins | 5.0 | 5.0 | 10 | 0.442 | 0.3 | 78 |
-| tt_125C_1v80/inv_2/pins | 5.3 | 5.3 | 10 | 0.459 | 0.3 | 77 |
-| tt_025C_1v80/nand3_1/pins | 17.9 | 17.9 | 8 | 2.064 | 0.6 | 192 |
-| tt_025C_1v40/nand3_1/pins | 19.2 | 19.0 | 9 | 1.989 | 0.6 | 192 |
-| tt_125C_1v80/nand3_1/pins | 20.7 | 20.6 | 9 | 2.113 | 0.8 | 192 |
-| tt_025C_1v80/nor2_2/pins | 14.3 | 14.2 | 10 | 1.321 | 0.5 | 149 |
-| tt_025C_1v40/nor2_2/pins | 14.8 | 14.8 | 10 | 1.362 | 0.6 | 149 |
-| tt_125C_1v80/nor2_2/pins | 13.8 | 13.8 | 10 | 1.262 | 0.6 | 149 |
-| tt_025C_1v80/a22oi_1/pins | 100.2 | 100.0 | 27 | 3.629 | 0.8 | 268 |
-| tt_025C_1v40/a22oi_1/pins | 103.8 | 103.6 | 27 | 3.760 | 0.9 | 268 |
-| tt_125C_1v80/a22oi_1/pins | 108.5 | 107.8 | 29 | 3.656 | 0.9 | 268 |
-| tt_025C_1v80/mux2i_1/pins | 63.0 | 62.9 | 18 | 3.396 | 0.9 | 225 |
-| tt_025C_1v40/mux2i_1/pins | 61.1 | 61.0 | 20 | 2.947 | 1.0 | 225 |
-| tt_125C_1v80/mux2i_1/pins | 59.1 | 59.0 | 19 | 3.007 | 0.9 | 225 |
-| tt_025C_1v80/xnor2_1/pins | 28.0 | 27.9 | 18 | 1.501 | 0.4 | 160 |
-| tt_025C_1v40/xnor2_1/pins | 27.6 | 27.6 | 19 | 1.408 | 0.4 | 160 |
-| tt_125C_1v80/xnor2_1/pins | 30.0 | 30.0 | 19 | 1.514 | 0.6 | 160 |
-| tt_025C_1v80/inv_2/capacitor | 6.5 | 6.5 | 17 | 0.342 | 0.3 | 59 |
-| tt_025C_1v40/inv_2/capacitor | 8.5 | 8.5 | 17 | 0.468 | 0.2 | 60 |
-| tt_125C_1v80/inv_2/capacitor | 7.3 | 7.3 | 17 | 0.393 | 0.3 | 59 |
-| tt_025C_1v80/nand3_1/capacitor | 34.8 | 34.4 | 51 | 0.667 | 0.3 | 76 |
-| tt_025C_1v40/nand3_1/capacitor | 41.2 | 41.1 | 51 | 0.794 | 0.3 | 76 |
-| tt_125C_1v80/nand3_1/capacitor | 29.6 | 29.5 | 51 | 0.566 | 0.3 | 76 |
-| tt_025C_1v80/nor2_2/capacitor | 32.7 | 32.5 | 34 | 0.937 | 0.4 | 93 |
-| tt_025C_1v40/nor2_2/capacitor | 35.0 | 35.0 | 34 | 1.012 | 0.2 | 93 |
-| tt_125C_1v80/nor2_2/capacitor | 28.9 | 28.8 | 34 | 0.831 | 0.2 | 93 |
-| tt_025C_1v80/a22oi_1/capacitor | 169.6 | 169.3 | 204 | 0.827 | 0.3 | 95 |
-| tt_025C_1v40/a22oi_1/capacitor | 211.1 | 210.7 | 204 | 1.031 | 0.2 | 95 |
-| tt_125C_1v80/a22oi_1/capacitor | 183.3 | 183.1 | 204 | 0.894 | 0.3 | 95 |
-| tt_025C_1v80/mux2i_1/capacitor | 113.7 | 113.6 | 102 | 1.107 | 0.4 | 110 |
-| tt_025C_1v40/mux2i_1/capacitor | 148.0 | 147.6 | 102 | 1.444 | 0.3 | 110 |
-| tt_125C_1v80/mux2i_1/capacitor | 121.2 | 121.1 | 102 | 1.180 | 0.4 | 110 |
-| tt_025C_1v80/xnor2_1/capacitor | 77.8 | 77.6 | 68 | 1.130 | 0.5 | 109 |
-| tt_025C_1v40/xnor2_1/capacitor | 92.6 | 92.0 | 68 | 1.351 | 0.4 | 109 |
-| tt_125C_1v80/xnor2_1/capacitor | 71.5 | 71.4 | 68 | 1.041 | 0.4 | 109 |
-| tt_025C_1v80/inv_2/fanout/A | 5.3 | 5.3 | 12 | 0.407 | 0.2 | 62 |
-| tt_025C_1v40/inv_2/fanout/A | 6.4 | 6.4 | 12 | 0.481 | 0.2 | 62 |
-| tt_125C_1v80/inv_2/fanout/A | 5.5 | 5.5 | 12 | 0.424 | 0.2 | 62 |
-| tt_025C_1v80/nand3_1/fanout/A | 9.5 | 9.4 | 12 | 0.730 | 0.3 | 80 |
-| tt_025C_1v40/nand3_1/fanout/A | 9.4 | 9.3 | 12 | 0.734 | 0.2 | 80 |
-| tt_125C_1v80/nand3_1/fanout/A | 9.0 | 9.0 | 12 | 0.688 | 0.3 | 80 |
-| tt_025C_1v80/nand3_1/fanout/B | 5.4 | 5.4 | 6 | 0.780 | 0.3 | 80 |
-| tt_025C_1v40/nand3_1/fanout/B | 6.0 | 6.0 | 6 | 0.889 | 0.3 | 80 |
-| tt_125C_1v80/nand3_1/fanout/B | 4.1 | 4.1 | 6 | 0.604 | 0.2 | 80 |
-| tt_025C_1v80/nand3_1/fanout/C | 4.7 | 4.7 | 6 | 0.683 | 0.3 | 80 |
-| tt_025C_1v40/nand3_1/fanout/C | 6.3 | 6.3 | 6 | 0.933 | 0.3 | 80 |
-| tt_125C_1v80/nand3_1/fanout/C | 4.0 | 4.0 | 6 | 0.594 | 0.2 | 80 |
-| tt_025C_1v80/nor2_2/fanout/A | 5.3 | 5.3 | 6 | 0.771 | 0.3 | 88 |
-| tt_025C_1v40/nor2_2/fanout/A | 7.3 | 6.8 | 6 | 1.019 | 0.3 | 88 |
-| tt_125C_1v80/nor2_2/fanout/A | 5.5 | 5.5 | 6 | 0.831 | 0.2 | 88 |
-| tt_025C_1v80/nor2_2/fanout/B | 5.5 | 5.5 | 6 | 0.802 | 0.4 | 88 |
-| tt_025C_1v40/nor2_2/fanout/B | 5.6 | 5.6 | 6 | 0.822 | 0.3 | 88 |
-| tt_125C_1v80/nor2_2/fanout/B | 4.8 | 4.8 | 6 | 0.703 | 0.3 | 88 |
-| tt_025C_1v80/a22oi_1/fanout/A1 | 8.9 | 8.9 | 12 | 0.688 | 0.3 | 89 |
-| tt_025C_1v40/a22oi_1/fanout/A1 | 10.3 | 10.3 | 12 | 0.812 | 0.2 | 89 |
-| tt_125C_1v80/a22oi_1/fanout/A1 | 9.9 | 9.9 | 12 | 0.774 | 0.3 | 89 |
-| tt_025C_1v80/a22oi_1/fanout/A2 | 9.5 | 9.5 | 12 | 0.751 | 0.2 | 89 |
-| tt_025C_1v40/a22oi_1/fanout/A2 | 11.4 | 11.4 | 12 | 0.911 | 0.3 | 89 |
-| tt_125C_1v80/a22oi_1/fanout/A2 | 9.3 | 9.3 | 12 | 0.737 | 0.2 | 89 |
-| tt_025C_1v80/a22oi_1/fanout/B1 | 4.1 | 4.1 | 6 | 0.602 | 0.2 | 89 |
-| tt_025C_1v40/a22oi_1/fanout/B1 | 6.6 | 6.6 | 6 | 0.995 | 0.3 | 89 |
-| tt_125C_1v80/a22oi_1/fanout/B1 | 4.9 | 4.9 | 6 | 0.749 | 0.2 | 89 |
-| tt_025C_1v80/a22oi_1/fanout/B2 | 4.4 | 4.4 | 6 | 0.664 | 0.2 | 89 |
-| tt_025C_1v40/a22oi_1/fanout/B2 | 6.2 | 6.2 | 6 | 0.956 | 0.2 | 89 |
-| tt_125C_1v80/a22oi_1/fanout/B2 | 4.6 | 4.6 | 6 | 0.669 | 0.3 | 89 |
-| tt_025C_1v80/mux2i_1/fanout/A0 | 12.7 | 12.6 | 12 | 0.985 | 0.4 | 103 |
-| tt_025C_1v40/mux2i_1/fanout/A0 | 15.0 | 14.9 | 12 | 1.197 | 0.3 | 103 |
-| tt_125C_1v80/mux2i_1/fanout/A0 | 12.5 | 12.4 | 12 | 0.992 | 0.3 | 103 |
-| tt_025C_1v80/mux2i_1/fanout/A1 | 13.1 | 13.1 | 12 | 1.031 | 0.4 | 103 |
-| tt_025C_1v40/mux2i_1/fanout/A1 | 14.9 | 14.9 | 12 | 1.176 | 0.4 | 103 |
-| tt_125C_1v80/mux2i_1/fanout/A1 | 11.3 | 11.3 | 12 | 0.888 | 0.3 | 104 |
-| tt_025C_1v80/mux2i_1/fanout/S | 17.0 | 17.0 | 12 | 1.357 | 0.4 | 103 |
-| tt_025C_1v40/mux2i_1/fanout/S | 16.4 | 16.3 | 12 | 1.326 | 0.3 | 103 |
-| tt_125C_1v80/mux2i_1/fanout/S | 8.3 | 8.3 | 6 | 1.293 | 0.3 | 103 |
-| tt_025C_1v80/xnor2_1/fanout/A | 13.0 | 13.0 | 12 | 1.038 | 0.2 | 103 |
-| tt_025C_1v40/xnor2_1/fanout/A | 15.9 | 15.8 | 12 | 1.275 | 0.3 | 103 |
-| tt_125C_1v80/xnor2_1/fanout/A | 12.9 | 12.9 | 12 | 1.027 | 0.3 | 103 |
-| tt_025C_1v80/xnor2_1/fanout/B | 10.5 | 10.5 | 12 | 0.832 | 0.3 | 103 |
-| tt_025C_1v40/xnor2_1/fanout/B | 14.7 | 14.6 | 12 | 1.149 | 0.4 | 103 |
-| tt_125C_1v80/xnor2_1/fanout/B | 12.5 | 12.5 | 12 | 1.001 | 0.3 | 103 |
-| total | 2521.9 | 2509.9 | 2154 | 1.137 | 30.2 | 268 |
+| tt_025C_1v80/reference | 5.5 | 2.8 | 6 | 0.370 | 0.3 | 58 |
+| tt_025C_1v40/reference | 8.5 | 2.8 | 6 | 0.354 | 0.3 | 57 |
+| tt_125C_1v80/reference | 2.7 | 2.7 | 6 | 0.338 | 0.2 | 58 |
+| tt_025C_1v80/inv_2/pins | 4.9 | 4.9 | 10 | 0.428 | 0.3 | 77 |
+| tt_025C_1v40/inv_2/pins | 5.5 | 5.5 | 10 | 0.469 | 0.3 | 78 |
+| tt_125C_1v80/inv_2/pins | 6.6 | 6.1 | 10 | 0.543 | 0.4 | 77 |
+| tt_025C_1v80/nand3_1/pins | 20.6 | 19.7 | 8 | 2.363 | 0.8 | 192 |
+| tt_025C_1v40/nand3_1/pins | 21.4 | 21.3 | 9 | 2.187 | 0.8 | 192 |
+| tt_125C_1v80/nand3_1/pins | 21.8 | 21.1 | 9 | 2.193 | 0.8 | 191 |
+| tt_025C_1v80/nor2_2/pins | 14.1 | 14.1 | 10 | 1.277 | 0.6 | 149 |
+| tt_025C_1v40/nor2_2/pins | 12.4 | 12.4 | 10 | 1.159 | 0.4 | 149 |
+| tt_125C_1v80/nor2_2/pins | 19.1 | 18.0 | 10 | 1.767 | 0.8 | 149 |
+| tt_025C_1v80/a22oi_1/pins | 123.6 | 121.1 | 27 | 4.453 | 1.1 | 268 |
+| tt_025C_1v40/a22oi_1/pins | 114.5 | 112.5 | 27 | 4.132 | 1.2 | 268 |
+| tt_125C_1v80/a22oi_1/pins | 126.8 | 123.7 | 29 | 4.252 | 1.2 | 268 |
+| tt_025C_1v80/mux2i_1/pins | 68.3 | 67.5 | 18 | 3.683 | 1.0 | 225 |
+| tt_025C_1v40/mux2i_1/pins | 66.8 | 66.6 | 20 | 3.235 | 1.0 | 225 |
+| tt_125C_1v80/mux2i_1/pins | 66.9 | 64.3 | 19 | 3.404 | 1.0 | 225 |
+| tt_025C_1v80/xnor2_1/pins | 26.6 | 26.6 | 18 | 1.426 | 0.5 | 161 |
+| tt_025C_1v40/xnor2_1/pins | 32.3 | 32.0 | 19 | 1.634 | 0.5 | 161 |
+| tt_125C_1v80/xnor2_1/pins | 38.0 | 36.8 | 19 | 1.913 | 0.7 | 160 |
+| tt_025C_1v80/inv_2/capacitor | 7.8 | 7.5 | 17 | 0.411 | 0.2 | 60 |
+| tt_025C_1v40/inv_2/capacitor | 8.4 | 8.4 | 17 | 0.466 | 0.2 | 60 |
+| tt_125C_1v80/inv_2/capacitor | 7.6 | 7.6 | 17 | 0.409 | 0.3 | 60 |
+| tt_025C_1v80/nand3_1/capacitor | 35.5 | 34.5 | 51 | 0.681 | 0.3 | 76 |
+| tt_025C_1v40/nand3_1/capacitor | 44.2 | 43.6 | 51 | 0.845 | 0.3 | 76 |
+| tt_125C_1v80/nand3_1/capacitor | 37.9 | 36.2 | 51 | 0.726 | 0.3 | 76 |
+| tt_025C_1v80/nor2_2/capacitor | 21.4 | 21.4 | 34 | 0.614 | 0.2 | 93 |
+| tt_025C_1v40/nor2_2/capacitor | 37.5 | 37.4 | 34 | 1.080 | 0.4 | 93 |
+| tt_125C_1v80/nor2_2/capacitor | 37.3 | 35.5 | 34 | 1.065 | 0.7 | 93 |
+| tt_025C_1v80/a22oi_1/capacitor | 180.9 | 180.1 | 204 | 0.882 | 0.4 | 95 |
+| tt_025C_1v40/a22oi_1/capacitor | 228.7 | 226.9 | 204 | 1.117 | 0.4 | 95 |
+| tt_125C_1v80/a22oi_1/capacitor | 174.9 | 174.2 | 204 | 0.853 | 0.4 | 96 |
+| tt_025C_1v80/mux2i_1/capacitor | 108.7 | 108.3 | 102 | 1.056 | 0.5 | 110 |
+| tt_025C_1v40/mux2i_1/capacitor | 142.4 | 142.1 | 102 | 1.387 | 0.4 | 110 |
+| tt_125C_1v80/mux2i_1/capacitor | 123.0 | 122.7 | 102 | 1.195 | 0.5 | 110 |
+| tt_025C_1v80/xnor2_1/capacitor | 72.4 | 72.0 | 68 | 1.046 | 0.4 | 109 |
+| tt_025C_1v40/xnor2_1/capacitor | 104.7 | 103.2 | 68 | 1.528 | 0.4 | 109 |
+| tt_125C_1v80/xnor2_1/capacitor | 89.7 | 87.9 | 68 | 1.299 | 0.6 | 109 |
+| tt_025C_1v80/inv_2/fanout/A | 17.0 | 17.0 | 12 | 1.355 | 0.4 | 98 |
+| tt_025C_1v40/inv_2/fanout/A | 18.0 | 17.8 | 12 | 1.429 | 0.4 | 98 |
+| tt_125C_1v80/inv_2/fanout/A | 15.4 | 15.4 | 12 | 1.216 | 0.4 | 98 |
+| tt_025C_1v80/nand3_1/fanout/A | 19.4 | 19.4 | 12 | 1.539 | 0.5 | 134 |
+| tt_025C_1v40/nand3_1/fanout/A | 28.6 | 27.9 | 12 | 2.312 | 0.5 | 134 |
+| tt_125C_1v80/nand3_1/fanout/A | 22.0 | 21.9 | 12 | 1.755 | 0.6 | 134 |
+| tt_025C_1v80/nand3_1/fanout/B | 10.6 | 10.5 | 6 | 1.604 | 0.5 | 134 |
+| tt_025C_1v40/nand3_1/fanout/B | 17.0 | 15.0 | 6 | 2.457 | 0.5 | 134 |
+| tt_125C_1v80/nand3_1/fanout/B | 12.5 | 12.4 | 6 | 1.912 | 0.6 | 134 |
+| tt_025C_1v80/nand3_1/fanout/C | 11.1 | 11.1 | 6 | 1.703 | 0.5 | 134 |
+| tt_025C_1v40/nand3_1/fanout/C | 15.8 | 15.4 | 6 | 2.463 | 0.6 | 134 |
+| tt_125C_1v80/nand3_1/fanout/C | 12.2 | 12.2 | 6 | 1.875 | 0.6 | 134 |
+| tt_025C_1v80/nor2_2/fanout/A | 17.8 | 17.8 | 6 | 2.810 | 0.6 | 160 |
+| tt_025C_1v40/nor2_2/fanout/A | 23.0 | 23.0 | 6 | 3.658 | 0.6 | 160 |
+| tt_125C_1v80/nor2_2/fanout/A | 18.9 | 18.8 | 6 | 2.989 | 0.6 | 160 |
+| tt_025C_1v80/nor2_2/fanout/B | 15.3 | 15.3 | 6 | 2.401 | 0.5 | 160 |
+| tt_025C_1v40/nor2_2/fanout/B | 21.6 | 21.6 | 6 | 3.432 | 0.7 | 159 |
+| tt_125C_1v80/nor2_2/fanout/B | 17.3 | 17.2 | 6 | 2.719 | 0.6 | 160 |
+| tt_025C_1v80/a22oi_1/fanout/A1 | 38.8 | 37.4 | 12 | 3.137 | 0.8 | 161 |
+| tt_025C_1v40/a22oi_1/fanout/A1 | 39.5 | 39.4 | 12 | 3.209 | 0.7 | 161 |
+| tt_125C_1v80/a22oi_1/fanout/A1 | 34.2 | 33.5 | 12 | 2.757 | 0.7 | 161 |
+| tt_025C_1v80/a22oi_1/fanout/A2 | 37.8 | 37.0 | 12 | 3.058 | 0.7 | 161 |
+| tt_025C_1v40/a22oi_1/fanout/A2 | 42.5 | 42.2 | 12 | 3.460 | 0.7 | 161 |
+| tt_125C_1v80/a22oi_1/fanout/A2 | 36.0 | 35.2 | 12 | 2.906 | 0.7 | 161 |
+| tt_025C_1v80/a22oi_1/fanout/B1 | 19.0 | 18.5 | 6 | 2.992 | 0.6 | 161 |
+| tt_025C_1v40/a22oi_1/fanout/B1 | 21.7 | 21.6 | 6 | 3.455 | 0.6 | 161 |
+| tt_125C_1v80/a22oi_1/fanout/B1 | 18.4 | 18.1 | 6 | 2.887 | 0.7 | 161 |
+| tt_025C_1v80/a22oi_1/fanout/B2 | 19.8 | 19.2 | 6 | 3.074 | 0.8 | 161 |
+| tt_025C_1v40/a22oi_1/fanout/B2 | 20.7 | 20.7 | 6 | 3.265 | 0.7 | 161 |
+| tt_125C_1v80/a22oi_1/fanout/B2 | 18.8 | 18.0 | 6 | 2.893 | 0.7 | 161 |
+| tt_025C_1v80/mux2i_1/fanout/A0 | 39.4 | 38.8 | 12 | 3.199 | 0.7 | 194 |
+| tt_025C_1v40/mux2i_1/fanout/A0 | 50.9 | 50.7 | 12 | 4.136 | 0.8 | 194 |
+| tt_125C_1v80/mux2i_1/fanout/A0 | 37.6 | 37.5 | 12 | 3.048 | 0.5 | 194 |
+| tt_025C_1v80/mux2i_1/fanout/A1 | 42.6 | 42.3 | 12 | 3.462 | 0.7 | 194 |
+| tt_025C_1v40/mux2i_1/fanout/A1 | 50.9 | 50.7 | 12 | 4.155 | 0.7 | 194 |
+| tt_125C_1v80/mux2i_1/fanout/A1 | 39.6 | 39.5 | 12 | 3.221 | 0.6 | 193 |
+| tt_025C_1v80/mux2i_1/fanout/S | 76.3 | 74.6 | 12 | 6.256 | 0.8 | 193 |
+| tt_025C_1v40/mux2i_1/fanout/S | 87.0 | 86.8 | 12 | 7.148 | 0.8 | 194 |
+| tt_125C_1v80/mux2i_1/fanout/S | 58.1 | 57.9 | 12 | 4.754 | 0.7 | 193 |
+| tt_025C_1v80/xnor2_1/fanout/A | 56.7 | 56.6 | 12 | 4.637 | 0.7 | 193 |
+| tt_025C_1v40/xnor2_1/fanout/A | 73.9 | 73.7 | 12 | 6.058 | 0.8 | 193 |
+| tt_125C_1v80/xnor2_1/fanout/A | 48.6 | 48.5 | 12 | 3.948 | 0.8 | 193 |
+| tt_025C_1v80/xnor2_1/fanout/B | 53.6 | 53.2 | 12 | 4.363 | 0.8 | 193 |
+| tt_025C_1v40/xnor2_1/fanout/B | 69.2 | 69.0 | 12 | 5.679 | 0.6 | 193 |
+| tt_125C_1v80/xnor2_1/fanout/B | 43.9 | 43.8 | 12 | 3.554 | 0.8 | 193 |
+| total | 3759.4 | 3705.9 | 2160 | 1.691 | 49.8 | 268 |
 
-The characterisation took 333 s of wall time on 8 cores. Of the 2,510 CPU-seconds, the capacitor jobs took 1,410, the pins jobs 696, the 45 fanout jobs 399 and the reference jobs 5. The three a22oi_1 capacitor jobs (204 transients each) and the pins jobs of a22oi_1 and mux2i_1 are the largest. A pins job runs fewer transients than its planned searches, because a search that holds its capacitor repeats a point that the cache answers. A job whose points are all cached is answered by the parent without a worker and without a model load.
+The characterisation took 497 s of wall time on 8 cores. Of the 3,706 CPU-seconds, the fanout jobs took 1,474, the capacitor jobs 1,450, the pins jobs 774 and the reference jobs 8. The fanout jobs of mux2i_1 S and xnor2_1 A and B are the largest of their kind (44 to 87 CPU-seconds each), because they settle for 38 to 61 s_ref and mux2i_1 S runs two side states, one per sense, where it ran one before. A pins job runs fewer transients than its planned searches, because a search that holds its capacitor repeats a point that the cache answers. A job whose points are all cached is answered by the parent without a worker and without a model load.
 
-The pins jobs of a22oi_1 still peak at 268 MB, over the design's 250 MB per worker, at 12 ps as at 6 ps. Only the measured nodes are saved, so the peak is set by the circuit and not by the number of time points. Two such workers take 0.5 GB of the 24 GB machine.
+The pins jobs of a22oi_1 still peak at 268 MB, over the design's 250 MB per worker. Only the measured nodes are saved, so the peak is set by the circuit and not by the number of time points. Two such workers take 0.5 GB of the 24 GB machine. The largest fanout job peaks at 194 MB (mux2i_1).
 
 ## Maximum step
 
-The run above and the same command on the tree of commit d5d161b, with the 6 ps step, were both run from an empty cache on the idle 8-core machine. They compare job kind by job kind as follows.
+`opcorner run -j 8` on the tree of commit 3250db3, with the 12 ps step and the fanout sweep of k = 1 to 8, and the same command on the tree of commit d5d161b, with the 6 ps step, were both run from an empty cache on the idle 8-core machine. They compare job kind by job kind as follows.
 
 | job kind | jobs | CPU at 6 ps (s) | CPU at 12 ps (s) | change |
 |---|---|---|---|---|
@@ -129,23 +129,23 @@ The 3 ps runs of all six cells at the three corners, which CI does not make, too
 
 ## CI stages on 2 cores
 
-The last two columns were measured here side by side, each on a fresh clone with an empty HOME and pinned to two cores of its own (`taskset -c 0,1` for d5d161b, `taskset -c 2,3` for 6515e0d). The run of 6515e0d started 1.5 minutes earlier and ended while d5d161b was still characterising, so each shared the machine with the other for most of its time. The first two columns are the runs recorded before.
+Each column is one run of `.ci/run` on a fresh clone with an empty HOME, pinned to two cores. The runs of d5d161b (`taskset -c 0,1`) and 6515e0d (`taskset -c 2,3`) ran side by side, so each shared the machine with the other for most of its time. The run of 18f7502 had cores 0 and 1 to itself, while the step check over every cell ran on the other six cores during the first ten minutes of its characterisation.
 
-| stage | commit bb17298 (s) | commit 9883299 (s) | commit d5d161b, 6 ps (s) | commit 6515e0d, 12 ps (s) |
-|---|---|---|---|---|
-| install packages | 4 | 5 | 4 | 4 |
-| check tools | 0 | 0 | 0 | 0 |
-| build (through ccache, empty) | 220 | 254 | 201 | 206 |
-| unit tests | 18 (182 tests) | 22 (204 tests) | 45 (206 tests) | 44 (209 tests) |
-| characterise and write, six cells at three corners | 2123 | 2397 | 2005 | 1342 |
-| time-step check | 73 | 102 | 71 | 362 |
-| signoff run, whole | 139 | 152 | 127 | 107 |
-| histograms | 3 | 2 | 2 | 2 |
-| total | 2580 | 2934 | 2455 | 2067 |
+| stage | commit bb17298 (s) | commit 9883299 (s) | commit d5d161b, 6 ps (s) | commit 6515e0d, 12 ps (s) | commit 18f7502, h = 1/4 to 16 (s) |
+|---|---|---|---|---|---|
+| install packages | 4 | 5 | 4 | 4 | 3 |
+| check tools | 0 | 0 | 0 | 0 | 0 |
+| build (through ccache, empty) | 220 | 254 | 201 | 206 | 186 |
+| unit tests | 18 (182 tests) | 22 (204 tests) | 45 (206 tests) | 44 (209 tests) | 31 (223 tests) |
+| characterise and write, six cells at three corners | 2123 | 2397 | 2005 | 1342 | 1705 |
+| time-step check | 73 | 102 | 71 | 362 | 462 |
+| signoff run, whole | 139 | 152 | 127 | 107 | 97 |
+| histograms | 3 | 2 | 2 | 2 | 2 |
+| total | 2580 | 2934 | 2455 | 2067 | 2486 |
 
-The characterisation of 6515e0d took 22.4 minutes, 2.4 minutes over the design's 20, and the whole run 34.5 minutes, within the 60 minutes of the budget. Both runs ended with SIGNOFF PASS. Its characterisation took 2,644 CPU-seconds against 3,963 for d5d161b: the capacitor jobs 1,457 against 2,424, the pins jobs 680 against 932, the fanout jobs 500 against 596 and the reference jobs 7 against 11. The capacitor jobs are still the largest part (55%), led by the three a22oi_1 jobs (589 CPU-seconds) and the three mux2i_1 jobs (399). Until d5d161b the time-step check ran inv_2 alone at half the step. It now runs every job of inv_2 and nand3_1 at 3 ps, 692 CPU-seconds on two cores, while the runs at the configured step are answered from the cache.
+The run of 18f7502 took 41.4 minutes, within the 60 minutes of the budget, and ended with SIGNOFF PASS. Its characterisation took 28.4 minutes, 8.4 minutes over the design's 20, which the design left to be confirmed or replaced by this measurement. It took 3,366 CPU-seconds: the fanout jobs 1,372 against 500 in the run of 6515e0d, the capacitor jobs 1,344 against 1,457, the pins jobs 643 against 680 and the reference jobs 7 against 7. The fanout jobs grew 2.7 times with the wider sweep (13 or 14 efforts in each transient, and longer settle times for mux2i_1 S and xnor2_1). The time-step check runs every job of inv_2 and nand3_1 at 3 ps, their fanout jobs included, while the runs at the configured step are answered from the cache. The same CI run on 8 cores took 926 s, of which 499 s characterisation and 227 s the step check.
 
-Inside `signoff run`, the faults check took 90 s for the five fault copies. The two writer faults rebuild only the `opcorner` target through ccache and rewrite one library. The netlist fault relinks the tool from ccache and characterises nor2_2 again at tt_025C_1v80, fanout jobs included, with every other job answered from the cache. The g-swap fault builds the tool in the clean copy and in the fault copy, refits tt_025C_1v80 and runs `opcorner validate`. The stale-waveform fault builds the tool the same way and runs the reference job of tt_025C_1v80, which simulates again because the configured waveform is part of every point's key.
+Inside `signoff run`, the faults check took 82 s for the five fault copies. The two writer faults rebuild only the `opcorner` target through ccache and rewrite one library. The netlist fault relinks the tool from ccache and characterises nor2_2 again at tt_025C_1v80, fanout jobs included, with every other job answered from the cache. The g-swap fault builds the tool in the clean copy and in the fault copy, refits tt_025C_1v80 and runs `opcorner validate`. The stale-waveform fault builds the tool the same way and runs the reference job of tt_025C_1v80, which simulates again because the configured waveform is part of every point's key.
 
 ## Driver waveform
 
@@ -198,6 +198,20 @@ The fanout sweep runs one job per corner, cell and pin, 45 jobs in all, after th
 | one instance with m = k for the k copies | the cells' devices | 903 | 22 | 402 |
 
 All six fanout slews are kept. With separate copies and the whole model section, the fanout jobs would take about 32 minutes of wall time on 2 cores on their own, and the run would pass 60 minutes.
+
+The wider sweep of h = 1/4 to 16 puts 13 efforts into each transient (14 for inv_2 and nand3_1 with the second look at h = 5), where k = 1 to 8 put six or seven, and its largest loads need longer settle times for mux2i_1 S and xnor2_1. The table compares the fanout jobs of two runs on 8 cores from an empty cache: `opcorner run -j 8` on the tree of commit 3250db3 and the clean-clone CI run of commit 18f7502 (both idle, maximum step 12 ps).
+
+| cell | jobs | CPU before (s) | transients before | CPU after (s) | transients after | change |
+|---|---|---|---|---|---|---|
+| inv_2 | 3 | 17.2 | 36 | 50.2 | 36 | 2.9 times |
+| nand3_1 | 9 | 58.2 | 72 | 145.8 | 72 | 2.5 times |
+| nor2_2 | 6 | 33.5 | 36 | 113.7 | 36 | 3.4 times |
+| a22oi_1 | 12 | 90.1 | 108 | 340.8 | 108 | 3.8 times |
+| mux2i_1 | 9 | 120.8 | 102 | 478.8 | 108 | 4.0 times |
+| xnor2_1 | 6 | 79.3 | 72 | 344.8 | 72 | 4.3 times |
+| total | 45 | 399.1 | 426 | 1,474.1 | 432 | 3.7 times |
+
+The peak of a fanout job rose from 104 to 194 MB (mux2i_1). mux2i_1 S now runs one side state per sense at every corner, six more transients in all. To set the settle rule, the mux2i_1 S job of tt_025C_1v40 was run with `opcorner worker` at fixed settle times, two at a time. Its 12 transients took 55.3, 70.7, 82.5 and 92.3 s in all at 40, 50, 60 and 80 s_ref.
 
 ## Changes made for cost
 
