@@ -179,14 +179,13 @@ void run_fanout(Worker& worker, const std::string& cell_name, const std::string&
     std::sort(sets.begin(), sets.end(), [](const auto& a, const auto& b) { return a.first.h() < b.first.h(); });
     std::vector<FanoutEffort> efforts;
     for (const auto& [effort, set] : sets) efforts.push_back(effort);
+    auto loads = facts.at("loads_ff").get<std::vector<double>>();
     auto bench = fanout_bench(worker, pins, only_pin, efforts, fanout.copy_load * pins.cin_cell_ff);
     auto pin_records = read_records(worker.run_folder(cell_name, "pins") / "measurements.csv");
-    bench.settle_ps = fanout_settle_ps(config, sweep, pin_records, pins, only_pin, s_ref_ps,
-                                       facts.at("loads_ff").get<std::vector<double>>().back());
+    bench.settle_ps = fanout_settle_ps(config, sweep, pin_records, pins, only_pin, s_ref_ps, loads.back());
 
     // Side states from the capacitor sweep at s_ref and h = 4: a unate pin's slowest per output
     // edge, a non_unate pin's slowest (largest rise plus fall delay) of each sense
-    auto loads = facts.at("loads_ff").get<std::vector<double>>();
     auto at_four = std::find(config.effort.begin(), config.effort.end(), 4.0);
     if (at_four == config.effort.end()) throw std::runtime_error("the effort grid has no h = 4");
     double load_four = loads[at_four - config.effort.begin()];
