@@ -133,8 +133,9 @@ void expect_contains(const std::string& text, const std::string& part) {
     EXPECT_NE(text.find(part), std::string::npos) << "missing: " << part;
 }
 
-void expect_invalid(const std::string& label, const std::function<void(Library&)>& change) {
-    Library library = make_library();
+void expect_invalid(const std::string& label, const std::function<void(Library&)>& change,
+                    const std::function<Library()>& base = make_library) {
+    Library library = base();
     change(library);
     try {
         write_liberty(library);
@@ -429,6 +430,124 @@ TEST(LibertyWriter, MalformedLibraries) {
     expect_invalid("millivolt unit", [](Library& l) { l.units.voltage_unit = "1mV"; });
     expect_invalid("unset capacitance scale", [](Library& l) { l.units.capacitance_scale = 0; });
     expect_invalid("unset time scale", [](Library& l) { l.units.time_scale = 0; });
+}
+
+// Pin A of the two-input cell as two conditional groups, one per level of B
+Library conditional_library() {
+    Library library = make_library();
+    auto& arcs = library.cells[1].outputs[0].arcs;
+    TimingArc low = arcs[0], high = make_arc("A", {0.01, 0.05, 0.2, 0.6}, {0.002, 0.008, 0.032}, 0.05);
+    low.when = "!B";
+    low.sdf_cond = "B == 1'b0";
+    high.when = "B";
+    high.sdf_cond = "B == 1'b1";
+    arcs = {low, high, arcs[1]};
+    return library;
+}
+
+TEST(LibertyWriter, ConditionalGroups) {
+    std::cout << "two groups of pin A with their conditions, one plain group of pin B\n";
+    const std::string text = write_liberty(conditional_library());
+    expect_contains(text, "when : \"!B\";\n                sdf_cond : \"B == 1'b0\";");
+    expect_contains(text, "when : \"B\";\n                sdf_cond : \"B == 1'b1\";");
+    EXPECT_EQ(count(text, "when :"), 2u);
+    EXPECT_EQ(count(text, "sdf_cond :"), 2u);
+    EXPECT_EQ(count(text, "related_pin : \"A\""), 3u);
+
+    std::cout << "a pin of one side state has no when\n";
+    const std::string plain = write_liberty(make_library());
+    EXPECT_EQ(count(plain, "when :"), 0u);
+
+    std::cout << "reject a plain group beside conditional ones, a repeated condition and a half condition\n";
+    auto reject = [](const std::string& label, const std::function<void(Library&)>& change) {
+        expect_invalid(label, change, conditional_library);
+    };
+    auto arcs = [](Library& l) -> std::vector<TimingArc>& { return l.cells[1].outputs[0].arcs; };
+    reject("plain group after conditional ones", [&](Library& l) { arcs(l)[2].related_pin = "A"; });
+    reject("plain group before conditional ones", [&](Library& l) {
+        auto plain = arcs(l)[2];
+        plain.related_pin = "A";
+        arcs(l).insert(arcs(l).begin(), plain);
+    });
+    reject("repeated condition", [&](Library& l) {
+        arcs(l)[1].when = "!B";
+        arcs(l)[1].sdf_cond = "B == 1'b0";
+    });
+    reject("when without sdf_cond", [&](Library& l) { arcs(l)[1].sdf_cond.clear(); });
+    reject("sdf_cond without when", [&](Library& l) { arcs(l)[0].when.clear(); });
+}
+
+// OpenSTA takes the group of the tied side state, and the slowest with the side inputs free
+TEST(LibertyWriter, OpenStaTakesTheTiedState) {
+    const std::string sta = find_on_path("sta");
+    ASSERT_FALSE(sta.empty()) << "sta is not on PATH";
+    const fs::path folder = scratch_folder("liberty_when");
+
+    // Pin B1 of an a22oi_1 with one group per side state, each offset apart, and plain groups elsewhere
+    Library library = make_library();
+    const std::vector<double> slews = {0.01, 0.05, 0.2, 0.6}, loads = {0.002, 0.008, 0.032};
+    Cell cell;
+    cell.name = "sky130_fd_sc_hd__a22oi_1";
+    cell.area = 7.5072;
+    cell.pg_pins = supply_pins();
+    for (const char* pin : {"A1", "A2", "B1", "B2"}) cell.inputs.push_back({pin, 0.0024, 0.0023, 0.6});
+    OutputPin y{"Y", "(!A1&!B1) | (!A1&!B2) | (!A2&!B1) | (!A2&!B2)", 0.032, {}};
+    struct Group {
+        const char *when, *sdf_cond;
+        double offset;
+    };
+    const Group groups[] = {{"!A1&!A2&B2", "A1 == 1'b0 && A2 == 1'b0 && B2 == 1'b1", 0.10},
+                            {"!A1&A2&B2", "A1 == 1'b0 && A2 == 1'b1 && B2 == 1'b1", 0.20},
+                            {"A1&!A2&B2", "A1 == 1'b1 && A2 == 1'b0 && B2 == 1'b1", 0.15}};
+    for (const Group& group : groups) {
+        TimingArc arc = make_arc("B1", slews, loads, group.offset);
+        arc.when = group.when;
+        arc.sdf_cond = group.sdf_cond;
+        y.arcs.push_back(arc);
+    }
+    for (const char* pin : {"A1", "A2", "B2"}) y.arcs.push_back(make_arc(pin, slews, loads, 0.3));
+    cell.outputs = {y};
+    library.cells.push_back(cell);
+    const fs::path liberty = folder / (library_name + ".lib");
+    write_liberty_file(library, liberty);
+
+    // Time a falling B1 into a rising Y at the grid point 0.05 ns, 0.008 pF
+    auto arrival = [&](const std::string& name, const std::string& a1, const std::string& a2) {
+        const bool free = a1.empty();
+        std::string ports = free ? "a1, a2, b1, b2, y" : "b1, y";
+        std::string inputs = free ? "a1, a2, b1, b2" : "b1";
+        write_text(folder / (name + ".v"),
+                   "module chain (" + ports + ");\n  input " + inputs + ";\n  output y;\n"
+                   "  sky130_fd_sc_hd__a22oi_1 u1 (.A1(" + (free ? "a1" : a1) + "), .A2(" + (free ? "a2" : a2) +
+                       "), .B1(b1), .B2(" + (free ? "b2" : "1'b1") + "), .Y(y));\nendmodule\n");
+        write_text(folder / (name + ".tcl"),
+                   "read_liberty " + liberty.string() + "\nread_verilog " + (folder / (name + ".v")).string() +
+                       "\nlink_design chain\nset_input_transition 0.05 [get_ports b1]\nset_load 0.008 [get_ports y]\n"
+                       "report_checks -unconstrained -fall_from [get_ports b1] -to [get_ports y] "
+                       "-digits 6\n");
+        const ToolRun result = run(sta + " -no_init -no_splash -exit " + (folder / (name + ".tcl")).string());
+        EXPECT_EQ(result.status, 0) << name;
+        EXPECT_EQ(lower(result.output).find("warning"), std::string::npos) << result.output;
+        const auto at = result.output.find("data arrival time");
+        if (at == std::string::npos) {
+            ADD_FAILURE() << name << ": no arrival in\n" << result.output;
+            return 0.0;
+        }
+        const auto line_start = result.output.rfind('\n', at);
+        return std::stod(result.output.substr(line_start + 1, at - line_start - 1));
+    };
+    const double grid = 0.3 * 0.05 + 4.0 * 0.008 + 0.5 * 0.05 * 0.008;
+    struct Case {
+        const char *name, *a1, *a2;
+        double offset;
+    };
+    for (const Case& c : {Case{"low", "1'b0", "1'b0", 0.10}, Case{"middle", "1'b1", "1'b0", 0.15},
+                          Case{"slow", "1'b0", "1'b1", 0.20}, Case{"free", "", "", 0.20}}) {
+        double value = arrival(c.name, c.a1, c.a2);
+        std::cout << "  " << c.name << ": arrival " << value << " ns against the group's " << c.offset + grid << "\n";
+        EXPECT_NEAR(value, c.offset + grid, 1e-6) << c.name;
+    }
+    if (!HasFailure()) fs::remove_all(folder);
 }
 
 TEST(LibertyWriter, DriverWaveform) {

@@ -395,3 +395,20 @@ TEST(Logic, RejectsGarbledTables) {
     const std::vector<std::string> nine{"A", "B", "C", "D", "E", "F", "G", "H", "I"};
     EXPECT_THROW(function_string(TruthTable{nine, std::vector<int>(512, 0)}), std::invalid_argument);
 }
+
+TEST(Logic, ConditionsOfASideState) {
+    const std::vector<std::string> order{"A1", "A2", "B1", "B2"};
+    std::cout << "levels low and high, in the cell's order" << std::endl;
+    EXPECT_EQ(when_condition({{"A1", 0}, {"A2", 1}, {"B2", 1}}, order), "!A1&A2&B2");
+    EXPECT_EQ(sdf_condition({{"A1", 0}, {"A2", 1}, {"B2", 1}}, order), "A1 == 1'b0 && A2 == 1'b1 && B2 == 1'b1");
+    EXPECT_EQ(when_condition({{"A1", 1}, {"A2", 0}, {"B2", 0}}, order), "A1&!A2&!B2");
+    EXPECT_EQ(sdf_condition({{"A1", 1}, {"A2", 0}, {"B2", 0}}, order), "A1 == 1'b1 && A2 == 1'b0 && B2 == 1'b0");
+
+    std::cout << "the order is the cell's, not the names'" << std::endl;
+    EXPECT_EQ(when_condition({{"A0", 1}, {"S", 0}}, {"S", "A1", "A0"}), "!S&A0");
+
+    std::cout << "an empty state, a level of 2 and an input outside the order fail" << std::endl;
+    EXPECT_THROW(when_condition({}, order), std::invalid_argument);
+    EXPECT_THROW(sdf_condition({{"A1", 2}}, order), std::invalid_argument);
+    EXPECT_THROW(when_condition({{"C", 1}}, order), std::invalid_argument);
+}

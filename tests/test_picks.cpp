@@ -101,15 +101,16 @@ TEST(Picks, TablesTakeTheSlowerArcAtEachPoint) {
     }
 }
 
+// Arcs of mux2i S: output rise comes from S rising with A0=0 A1=1 and S falling with A0=1 A1=0
+std::vector<nlohmann::json> select_arcs() {
+    return {arc("S", "A0=0 A1=1", "rise", "rise", {30, 2}, {20, 1}), arc("S", "A0=1 A1=0", "fall", "rise", {25, 2}, {40, 3}),
+            arc("S", "A0=0 A1=1", "fall", "fall", {12, 1}, {50, 2}), arc("S", "A0=1 A1=0", "rise", "fall", {18, 1}, {15, 1})};
+}
+
 TEST(Picks, NonUnateTablesTakeTheSlowerInputEdge) {
     // Output rise of mux2i S comes from S rising with A0=0 A1=1 and S falling with A0=1 A1=0.
     // The slower delay and the slower slew sit on different arcs, so each table must pick on its own.
-    const std::vector<nlohmann::json> arcs{
-        arc("S", "A0=0 A1=1", "rise", "rise", {30, 2}, {20, 1}),
-        arc("S", "A0=1 A1=0", "fall", "rise", {25, 2}, {40, 3}),
-        arc("S", "A0=0 A1=1", "fall", "fall", {12, 1}, {50, 2}),
-        arc("S", "A0=1 A1=0", "rise", "fall", {18, 1}, {15, 1}),
-    };
+    const std::vector<nlohmann::json> arcs = select_arcs();
     for (bool reversed : {false, true}) {
         std::cout << "non_unate arcs in " << (reversed ? "reversed" : "given") << " order" << std::endl;
         auto ordered = arcs;
@@ -224,6 +225,35 @@ TEST(Picks, SlowestUnseenOverBothInputEdges) {
         EXPECT_DOUBLE_EQ(slowest.at({"delay", "rise", 50, 5}), 51);
         EXPECT_DOUBLE_EQ(slowest.at({"slew", "rise", 50, 5}), 64);
         EXPECT_DOUBLE_EQ(slowest.at({"delay", "fall", 50, 5}), 29);
+    }
+}
+
+// A conditional group's tables and runs are its own state's, never the slower state's
+TEST(Picks, TablesAndRunsOfOneSideState) {
+    const std::vector<nlohmann::json> arcs = select_arcs();
+    for (bool reversed : {false, true}) {
+        std::cout << "tables of each state, arcs in " << (reversed ? "reversed" : "given") << " order" << std::endl;
+        auto ordered = arcs;
+        if (reversed) std::reverse(ordered.begin(), ordered.end());
+        const auto first = stages::pin_tables(cell_of("S", 2.0, ordered), "S", 10, "A0=0 A1=1");
+        expect_line(first.cell_rise, 30, 2, 2.0, "cell_rise");
+        expect_line(first.rise_transition, 20, 1, 2.0, "rise_transition");
+        expect_line(first.cell_fall, 12, 1, 2.0, "cell_fall");
+        const auto second = stages::pin_tables(cell_of("S", 2.0, ordered), "S", 10, "A0=1 A1=0");
+        expect_line(second.cell_rise, 25, 2, 2.0, "cell_rise");
+        expect_line(second.fall_transition, 15, 1, 2.0, "fall_transition");
+    }
+    std::cout << "a state without arcs fails" << std::endl;
+    EXPECT_THROW(stages::pin_tables(cell_of("S", 2.0, arcs), "S", 10, "A0=1 A1=1"), std::runtime_error);
+
+    std::cout << "unseen runs of one state, in both orders" << std::endl;
+    std::vector<Record> records{unseen("delay", "rise", "rise", "A0=0 A1=1", 38),
+                                unseen("delay", "fall", "rise", "A0=1 A1=0", 51)};
+    for (int pass = 0; pass < 2; ++pass) {
+        EXPECT_DOUBLE_EQ(stages::slowest_unseen(records, "S", "unseen", "A0=0 A1=1").at({"delay", "rise", 50, 5}), 38);
+        EXPECT_DOUBLE_EQ(stages::slowest_unseen(records, "S", "unseen", "A0=1 A1=0").at({"delay", "rise", 50, 5}), 51);
+        EXPECT_TRUE(stages::slowest_unseen(records, "S", "unseen", "A0=1 A1=1").empty());
+        std::reverse(records.begin(), records.end());
     }
 }
 

@@ -235,9 +235,9 @@ TEST(Study, ComparesModelAndSlowestRun) {
     ASSERT_EQ(report.written.size(), 4u);
     EXPECT_NEAR(report.model_worst().worst.ratio, 0, 1e-9);
     EXPECT_NEAR(report.written_worst().worst.ratio, 0, 1e-9);
-    EXPECT_EQ(report.written.at("cell_fall").worst.points, 1);
+    EXPECT_EQ(report.written.at("cell_fall").worst.points, 2);
 
-    std::cout << "written table against the slowest side state, runs in both orders" << std::endl;
+    std::cout << "each state's written table against its own runs, in both orders" << std::endl;
     auto reversed = study_runs();
     std::reverse(reversed.begin(), reversed.end());
     EXPECT_NEAR(flow::compare_runs(cell_model(), reversed, "study", 80, "tt inv").written_worst().worst.ratio, 0, 1e-9);
@@ -253,6 +253,14 @@ TEST(Study, ComparesModelAndSlowestRun) {
     EXPECT_GT(report.written.at("cell_fall").worst.ratio, 1);
     EXPECT_NEAR(report.model.at("delay output rise").worst.ratio, 0, 1e-9);
     EXPECT_NEAR(report.written.at("cell_rise").worst.ratio, 0, 1e-9);
+
+    std::cout << "fast side state's fall delay 2.01 ps over the model misses on its own table" << std::endl;
+    runs = study_runs();
+    for (auto& r : runs)
+        if (r.kind == "delay" && r.side == "B=0" && r.output_edge == "fall") r.value += 2.01;
+    report = flow::compare_runs(cell_model(), runs, "study", 80, "tt inv");
+    EXPECT_GT(report.written.at("cell_fall").worst.ratio, 1);
+    EXPECT_EQ(report.written.at("cell_fall").where, "tt inv A [B=0] cell_fall");
 
     std::cout << "runs of another set compare nothing" << std::endl;
     expect_throw_with([&] { flow::compare_runs(cell_model(), study_runs(), "unseen", 80, "tt inv"); },

@@ -216,17 +216,31 @@ json compare_json(const bench::Config& config, const std::string& corner, const 
             }
         }
 
-        // Written tables, interpolated bilinearly, against the slowest unseen run at each midpoint
-        for (const auto& pin : data["inputs"].get<std::vector<std::string>>()) {
-            auto worst = written_table_errors(pin_tables(data, pin, s_ref), slowest_unseen(records, pin));
-            for (const auto& [name, figure] : worst) {
-                cell_report["tables"].push_back({{"pin", pin}, {"table", name}, {"unseen", figure.to_json()}});
-                out << "  " << cell << " " << pin << " written " << name << ": unseen worst " << std::setprecision(3)
-                          << figure.error_pct << "% (" << figure.error_ps << " ps)" << std::setprecision(6) << "\n";
-                if (figure.misses())
-                    cell_misses.push_back("written " + pin + " " + name + " misses by " + std::to_string(figure.error_pct) + "%");
+        // Written tables, interpolated bilinearly, against the unseen runs of each group's own side
+        // state, or the slowest at each midpoint for a pin of one state
+        kit::TruthTable truth;
+        truth.inputs = data["inputs"].get<std::vector<std::string>>();
+        truth.rows = data["truth_rows"].get<std::vector<int>>();
+        for (const auto& pin : truth.inputs) {
+            auto sides = kit::side_states(truth, pin);
+            for (const auto& state : sides) {
+                auto side = sides.size() > 1 ? kit::side_state_label(state) : std::string();
+                auto worst = written_table_errors(pin_tables(data, pin, s_ref, side),
+                                                  slowest_unseen(records, pin, "unseen", side));
+                auto group = side.empty() ? pin : pin + " [" + side + "]";
+                for (const auto& [name, figure] : worst) {
+                    cell_report["tables"].push_back(
+                        {{"pin", pin}, {"side", side}, {"table", name}, {"unseen", figure.to_json()}});
+                    out << "  " << cell << " " << group << " written " << name << ": unseen worst "
+                        << std::setprecision(3) << figure.error_pct << "% (" << figure.error_ps << " ps)"
+                        << std::setprecision(6) << "\n";
+                    if (figure.misses())
+                        cell_misses.push_back("written " + group + " " + name + " misses by " +
+                                              std::to_string(figure.error_pct) + "%");
+                }
+                if (worst.size() != 4) throw std::runtime_error(cell + " " + group + ": unseen runs lack a table kind");
+                if (side.empty()) break;
             }
-            if (worst.size() != 4) throw std::runtime_error(cell + " " + pin + ": unseen runs lack a table kind");
         }
 
         // Pin capacitance against the second driver, its spread over the side states and over
@@ -385,23 +399,33 @@ void liberty_corner(const bench::Config& config, const kit::Kit& kit, const std:
         kit::TruthTable table;
         table.inputs = data["inputs"].get<std::vector<std::string>>();
         table.rows = data["truth_rows"].get<std::vector<int>>();
+        auto scale = [&](liberty::Table t) {
+            for (auto& v : t.index_1) v *= ps;
+            for (auto& v : t.index_2) v *= ff;
+            for (auto& row : t.values)
+                for (auto& v : row) v *= ps;
+            return t;
+        };
         for (const auto& pin : table.inputs) {
-            auto tables = pin_tables(data, pin, s_ref);
-            liberty::TimingArc arc;
-            arc.related_pin = pin;
-            arc.timing_sense = kit::sense_name(kit::timing_sense(table, pin));
-            auto scale = [&](liberty::Table t) {
-                for (auto& v : t.index_1) v *= ps;
-                for (auto& v : t.index_2) v *= ff;
-                for (auto& row : t.values)
-                    for (auto& v : row) v *= ps;
-                return t;
-            };
-            arc.cell_rise = scale(tables.cell_rise);
-            arc.cell_fall = scale(tables.cell_fall);
-            arc.rise_transition = scale(tables.rise_transition);
-            arc.fall_transition = scale(tables.fall_transition);
-            output.arcs.push_back(arc);
+            // One plain group for a pin of one side state, else one conditional group per state
+            auto sides = kit::side_states(table, pin);
+            for (const auto& side : sides) {
+                bool conditional = sides.size() > 1;
+                auto tables = pin_tables(data, pin, s_ref, conditional ? kit::side_state_label(side) : "");
+                liberty::TimingArc arc;
+                arc.related_pin = pin;
+                arc.timing_sense = kit::sense_name(kit::timing_sense(table, pin));
+                if (conditional) {
+                    arc.when = kit::when_condition(side, table.inputs);
+                    arc.sdf_cond = kit::sdf_condition(side, table.inputs);
+                }
+                arc.cell_rise = scale(tables.cell_rise);
+                arc.cell_fall = scale(tables.cell_fall);
+                arc.rise_transition = scale(tables.rise_transition);
+                arc.fall_transition = scale(tables.fall_transition);
+                output.arcs.push_back(arc);
+                if (!conditional) break;
+            }
         }
         out.outputs.push_back(output);
         library.cells.push_back(out);

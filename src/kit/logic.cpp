@@ -205,4 +205,37 @@ std::string side_state_label(const std::map<std::string, int>& state) {
     return label;
 }
 
+namespace {
+
+// The state's inputs in the given order, each with its level
+std::vector<std::pair<std::string, int>> ordered(const std::map<std::string, int>& state,
+                                                 const std::vector<std::string>& order) {
+    if (state.empty()) throw std::invalid_argument("a condition needs a side state");
+    std::vector<std::pair<std::string, int>> out;
+    for (const auto& name : order) {
+        auto found = state.find(name);
+        if (found == state.end()) continue;
+        if (found->second != 0 && found->second != 1)
+            throw std::invalid_argument("input " + name + " has level " + std::to_string(found->second));
+        out.push_back(*found);
+    }
+    if (out.size() != state.size()) throw std::invalid_argument("a side state names an input outside the order");
+    return out;
+}
+
+}  // namespace
+
+std::string when_condition(const std::map<std::string, int>& state, const std::vector<std::string>& order) {
+    std::string text;
+    for (const auto& [name, level] : ordered(state, order)) text += (text.empty() ? "" : "&") + std::string(level ? "" : "!") + name;
+    return text;
+}
+
+std::string sdf_condition(const std::map<std::string, int>& state, const std::vector<std::string>& order) {
+    std::string text;
+    for (const auto& [name, level] : ordered(state, order))
+        text += (text.empty() ? "" : " && ") + name + " == 1'b" + std::to_string(level);
+    return text;
+}
+
 }  // namespace opcorner::kit

@@ -31,4 +31,10 @@ std::vector<std::map<std::string, int>> side_states(const TruthTable& table, con
 // Side state text for reports and keys, e.g. "B=1 C=1" (empty for a one-input cell)
 std::string side_state_label(const std::map<std::string, int>& state);
 
+// Liberty's when and sdf_cond of a side state, its inputs in the given order, e.g. "!A1&A2" and
+// "A1 == 1'b0 && A2 == 1'b1"; throws std::invalid_argument on an empty state, a level other than
+// 0 or 1, or an input missing from the order
+std::string when_condition(const std::map<std::string, int>& state, const std::vector<std::string>& order);
+std::string sdf_condition(const std::map<std::string, int>& state, const std::vector<std::string>& order);
+
 }  // namespace opcorner::kit

@@ -14,6 +14,7 @@ namespace opcorner::liberty {
 struct TimingArc {
     std::string related_pin;
     std::string timing_sense;  // positive_unate, negative_unate, non_unate
+    std::string when, sdf_cond;  // the side state of a conditional group; empty for a plain one
     Table cell_rise, cell_fall, rise_transition, fall_transition;
 };
 

@@ -5,6 +5,7 @@
 #include <cstddef>
 #include <cstdio>
 #include <fstream>
+#include <map>
 #include <set>
 #include <sstream>
 #include <stdexcept>
@@ -344,13 +345,20 @@ void write_cell(std::ostream& out, const Cell& cell, const Scale& scale) {
 
         if (output.arcs.empty())
             fail(pin, "has no timing arcs");
-        std::set<std::string> related;
+        // A related pin has one plain group, or conditional groups of distinct states and no plain one
+        std::map<std::string, std::set<std::string>> conditions;
         for (const TimingArc& arc : output.arcs) {
             const std::string arc_where = where + " arc " + arc.related_pin + " to " + output.name;
+            if (arc.when.empty() != arc.sdf_cond.empty()) fail(arc_where, "has a when without an sdf_cond or the reverse");
+            auto& seen = conditions[arc.related_pin];
+            if (seen.count("") || (!seen.empty() && arc.when.empty()) || !seen.insert(arc.when).second)
+                fail(arc_where, arc.when.empty() ? "appears twice" : "repeats the condition '" + arc.when + "'");
+        }
+        for (const TimingArc& arc : output.arcs) {
+            const std::string arc_where = where + " arc " + arc.related_pin + " to " + output.name +
+                                          (arc.when.empty() ? "" : " when " + arc.when);
             if (!input_names.count(arc.related_pin))
                 fail(arc_where, "related_pin is not an input of the cell");
-            if (!related.insert(arc.related_pin).second)
-                fail(arc_where, "appears twice");
             if (!timing_senses.count(arc.timing_sense))
                 fail(arc_where, "unknown timing_sense '" + arc.timing_sense + "'");
 
@@ -358,6 +366,10 @@ void write_cell(std::ostream& out, const Cell& cell, const Scale& scale) {
             out << "                related_pin : \"" << arc.related_pin << "\";\n";
             out << "                timing_type : combinational;\n";
             out << "                timing_sense : " << arc.timing_sense << ";\n";
+            if (!arc.when.empty()) {
+                out << "                when : \"" << arc.when << "\";\n";
+                out << "                sdf_cond : \"" << arc.sdf_cond << "\";\n";
+            }
             write_table(out, "cell_rise", arc.cell_rise, template_name(cell), scale, arc_where + " cell_rise");
             write_table(out, "cell_fall", arc.cell_fall, template_name(cell), scale, arc_where + " cell_fall");
             write_table(out, "rise_transition", arc.rise_transition, template_name(cell), scale,

@@ -95,7 +95,7 @@ liberty::Table empty_table(const std::vector<double>& slews, const std::vector<d
 
 }  // namespace
 
-PinTables pin_tables(const nlohmann::json& cell, const std::string& pin, double s_ref) {
+PinTables pin_tables(const nlohmann::json& cell, const std::string& pin, double s_ref, const std::string& side) {
     auto slews = cell.at("slews_ps").get<std::vector<double>>();
     auto loads = cell.at("loads_ff").get<std::vector<double>>();
     double cin = cell.at("pins").at(pin).at("cin_ff").get<double>();
@@ -104,6 +104,7 @@ PinTables pin_tables(const nlohmann::json& cell, const std::string& pin, double 
     int found = 0;
     for (const auto& arc : cell.at("arcs")) {
         if (arc.at("pin") != pin) continue;
+        if (!side.empty() && arc.at("side").get<std::string>() != side) continue;
         ++found;
         const auto edge = arc.at("output_edge").get<std::string>();
         if (edge != "rise" && edge != "fall") throw std::runtime_error("arc of pin " + pin + " has output edge " + edge);
@@ -119,7 +120,7 @@ PinTables pin_tables(const nlohmann::json& cell, const std::string& pin, double 
                 slew_table.values[i][j] = std::max(slew_table.values[i][j], slew.evaluate(h, x));
             }
     }
-    if (!found) throw std::runtime_error("no arc of pin " + pin + " in the model");
+    if (!found) throw std::runtime_error("no arc of pin " + pin + (side.empty() ? "" : " [" + side + "]") + " in the model");
     for (auto* table : {&out.cell_rise, &out.cell_fall, &out.rise_transition, &out.fall_transition})
         for (const auto& row : table->values)
             for (double value : row)
@@ -128,10 +129,11 @@ PinTables pin_tables(const nlohmann::json& cell, const std::string& pin, double 
 }
 
 std::map<PointKey, double> slowest_unseen(const std::vector<bench::Record>& records, const std::string& pin,
-                                          const std::string& set) {
+                                          const std::string& set, const std::string& side) {
     std::map<PointKey, double> slowest;
     for (const auto& r : records) {
         if ((r.kind != "delay" && r.kind != "slew") || r.pin != pin || r.set != set) continue;
+        if (!side.empty() && r.side != side) continue;
         auto key = std::make_tuple(r.kind, r.output_edge, r.slew_ps, r.load_ff);
         auto found = slowest.find(key);
         if (found == slowest.end() || r.value > found->second) slowest[key] = r.value;

@@ -38,16 +38,17 @@ std::map<std::string, std::string> slowest_side_by_sense(const std::vector<bench
                                                          const std::string& pin, double slew_ps, double load_ff);
 
 // Liberty tables of one related pin in ps and fF: each entry the slowest side state and input
-// edge for that output edge, from the cell's fitted models
+// edge for that output edge, from the cell's fitted models; with a side state, of that state alone
 struct PinTables {
     liberty::Table cell_rise, cell_fall, rise_transition, fall_transition;
 };
-PinTables pin_tables(const nlohmann::json& cell, const std::string& pin, double s_ref);
+PinTables pin_tables(const nlohmann::json& cell, const std::string& pin, double s_ref, const std::string& side = "");
 
-// Slowest value of one pin per kind, output edge, slew and load among the records of one set
+// Slowest value of one pin per kind, output edge, slew and load among the records of one set, and
+// of one side state where it is given
 using PointKey = std::tuple<std::string, std::string, double, double>;
 std::map<PointKey, double> slowest_unseen(const std::vector<bench::Record>& records, const std::string& pin,
-                                          const std::string& set = "unseen");
+                                          const std::string& set = "unseen", const std::string& side = "");
 
 // Least and greatest pin capacitance over a pin's side states for one driver and input edge
 struct Spread {

@@ -30,12 +30,29 @@ gen nand3_positive_unate "Deliberate test bug: every timing arc of sky130_fd_sc_
 timing_sense positive_unate, although the cell is an inverting NAND. signoff's liberty
 check must fail on the nand3_1 senses." "
 import os; p=os.environ['WORK']+'/b/src/flow/stages.cpp'; s=open(p).read()
-old='''            arc.timing_sense = kit::sense_name(kit::timing_sense(table, pin));
+old='''                arc.timing_sense = kit::sense_name(kit::timing_sense(table, pin));
 '''
 assert old in s
-s=s.replace(old,old+'''            // Deliberate test bug: nand3_1 arcs are written positive_unate
-            if (cell == \"sky130_fd_sc_hd__nand3_1\") arc.timing_sense = \"positive_unate\";
+s=s.replace(old,old+'''                // Deliberate test bug: nand3_1 arcs are written positive_unate
+                if (cell == \"sky130_fd_sc_hd__nand3_1\") arc.timing_sense = \"positive_unate\";
 ''')
+open(p,'w').write(s)"
+gen a22oi_when_swapped "Deliberate test bug: the when and sdf_cond strings of the first two timing groups of
+sky130_fd_sc_hd__a22oi_1 pin B1 are swapped, so each of the two groups names the other's side
+state. signoff's arcs check must fail on the a22oi_1 B1 arcs." "
+import os; p=os.environ['WORK']+'/b/src/flow/stages.cpp'; s=open(p).read()
+old='''        out.outputs.push_back(output);
+'''
+assert old in s
+s=s.replace(old,'''        // Deliberate test bug: the conditions of the first two a22oi_1 B1 groups are swapped
+        if (cell == \"sky130_fd_sc_hd__a22oi_1\") {
+            std::vector<liberty::TimingArc*> groups;
+            for (auto& arc : output.arcs)
+                if (arc.related_pin == \"B1\") groups.push_back(&arc);
+            std::swap(groups.at(0)->when, groups.at(1)->when);
+            std::swap(groups.at(0)->sdf_cond, groups.at(1)->sdf_cond);
+        }
+'''+old)
 open(p,'w').write(s)"
 # Swap the rise and fall g of nor2_2 in the logical-effort fit
 mkdir -p "$work/a/src/flow" "$work/b/src/flow"

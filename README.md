@@ -51,6 +51,7 @@ bash .ci/run
 | `scripts/plot_reference.py` | draws signoff's comparison with the kit's tables as histograms per arc class |
 | `scripts/compare_runs.py BEFORE AFTER --corner C` | tables the worst unseen error per written table kind and every pin capacitance of two build folders |
 | `scripts/le_table.py --corner C [--corner C2 ...]` | prints the logical-effort tables of the model and validation files, corners side by side |
+| `scripts/side_spread.py --corner C [--corner C2 ...]` | tables the delay spread between the fastest and slowest side state of every pin at s_ref and h = 4 |
 | `scripts/compare_libraries.py BEFORE.lib AFTER.lib [...]` | tables the largest change of any table entry, pin capacitance and grid index between two libraries of the same corner |
 
 Corners, cells, grids and simulator settings are in `config/opcorner.toml`. The "opcorner user guide" and "Job costs and CI time", which gives the cost of every job and of CI, are in `doc/`.

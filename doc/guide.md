@@ -133,7 +133,9 @@ A non_unate input has a model per sense, because the two senses of xnor2_1 A or 
 
 The model file `build/model/C.json` holds the logical-effort models under `le`, with every pin's rise and fall capacitance as the Liberty file writes it. A cell left out of the corner's Liberty file is moved to `le.left_out_cells`, and a model that misses keeps its fit and is marked `left_out`. Reading the section fails on a missing or garbled coefficient, an unknown bend shape, a sense on a unate pin or a non_unate pin without both senses. `opcorner fit` prints, per corner, s_ref, tau and p_inv, and every g beside the value that Table 1 of "Lecture 12: Logical Effort" gives for the gate type (inverter 1, NAND 4/3, NOR 5/3, multiplexer 2, XOR and XNOR 4), with the usual value for the cell's own number of inputs beside it where that differs (5/3 for a three-input NAND), and every p beside Table 2 (n p_inv for an n-input NAND or NOR, 2n p_inv for an n-way multiplexer, 4n p_inv for XOR and XNOR), all for comparison only. The figures of each corner are in [Logical effort of the kit cells](logical_effort.md).
 
-Each Liberty table entry is the model at the grid point, taken from the slowest side state for that output edge. For a non_unate input the entry is the slower of every input edge and side state that gives the output edge, so the delay that STA takes for either input edge is never below the transistor-level one. One timing group per related pin carries the four tables.
+Each Liberty table entry is the table model of one side state at the grid point. A pin with one side state (inv_2, nand3_1, nor2_2) has one plain timing group. A pin with more (every pin of a22oi_1 and mux2i_1, xnor2_1 A and B) has one conditional timing group per side state and no plain group. Its `when` and `sdf_cond` give the other inputs' levels (`when : "!A1&!A2&B2"`, `sdf_cond : "A1 == 1'b0 && A2 == 1'b0 && B2 == 1'b1"`), and its tables are that state's own. The timing sense stays the pin's, so xnor2_1 A and B and mux2i_1 S stay non_unate, and each of their groups holds the one input edge that gives each output edge in its state.
+
+OpenSTA disables a group whose `when` is false under inputs tied to constants, so a path with tied side inputs is timed with its own state's tables. With the side inputs free, every group stays enabled and OpenSTA takes the slowest. A unit test writes an a22oi_1 whose three B1 groups differ, ties A1 and A2 in Verilog and finds OpenSTA's arrival equal to each tied state's table value at a grid point, and to the slowest with A1 and A2 free. A plain group beside conditional ones is not written, because OpenSTA would keep it enabled on every path.
 
 ## Validation
 
@@ -142,7 +144,7 @@ Each Liberty table entry is the model at the grid point, taken from the slowest 
 | figure | compared with | bound | a miss drops |
 |---|---|---|---|
 | table model, delay and slew | capacitor runs at every unseen midpoint, per side state | 5% or 2 ps, worst point | the cell |
-| written table, interpolated bilinearly as OpenSTA does | the slowest side state's unseen run at each midpoint | 5% or 2 ps, worst point | the cell |
+| written table of each timing group, interpolated bilinearly as OpenSTA does | the unseen runs of the group's own side state at each midpoint | 5% or 2 ps, worst point | the cell |
 | pin capacitance, rise and fall | the same search with inv_4 as driver, 3% of the inv_2 value or 0.05 fF | 3% or 0.05 fF | the cell |
 | logical-effort model, delay and slew | fanout runs at h = 3/8, 3/4, 3/2, 3, 6 and 12 at every fanout slew, and at h = 1 at the ring slew of inv_2 and nand3_1 | 5% or 2 ps, worst point | the model from the model file |
 | g and p | the same weighted least-squares line through the runs at s_ref over the thirteen fit and validation efforts | 0.05 | the model from the model file |
@@ -174,6 +176,7 @@ Each planted fault is a patch that signoff applies to a copy of the project. Its
 |---|---|---|---|
 | positive_unate on nand3_1 | `tests/faults/nand3_positive_unate.patch` | `opcorner liberty --corner tt_025C_1v80` | signoff liberty, nand3_1 senses |
 | capacitance written in pF as fF | `tests/faults/capacitance_pf_as_ff.patch` | `opcorner liberty --corner tt_025C_1v80` | signoff arcs, inv_2 capacitance |
+| the conditions of the first two a22oi_1 B1 groups swapped | `tests/faults/a22oi_when_swapped.patch` | `opcorner liberty --corner tt_025C_1v80` | signoff arcs, the a22oi_1 B1 rise delay of state !A1&!A2&B2 |
 | rise and fall g of nor2_2 swapped in the fit | `tests/faults/nor2_g_swapped.patch` | `opcorner fit --corner tt_025C_1v80`, then `opcorner validate` | validate, the nor2_2 B rise model |
 | the configured driver waveform's 0.9 point 0.05 late | `tests/faults/driver_shape_stale.patch` | the reference job of tt_025C_1v80 | the reference job, on the waveform's move |
 
@@ -195,7 +198,7 @@ These figures come from `opcorner run -j 8` on the tree of commit 3250db3 with a
 
 The residual is the last step of the fixed-point search for s_ref, which must lie within 1% of s_ref or 0.2 ps. s_ref is 17% larger than with straight ramps (71.91 ps at tt_025C_1v80), because an input edge with a gate's slow tail slows the fanout-of-four output as well. tau and p_inv from the fanout sweep are in [Logical effort of the kit cells](logical_effort.md).
 
-Against runs at a fine 3 ps step, the 12 ps step moved no delay, slew or pin capacitance of inv_2 and nand3_1 by more than 0.56 of its bound at tt_025C_1v80, 0.90 at tt_025C_1v40 and 0.60 at tt_125C_1v80, and the driver waveform by at most 0.030% of the swing (`opcorner steps` on the run above). signoff's kit median error at tt_025C_1v80 is 7.88% over 3,528 entries of the six cells in that library (bound 25%), with inv_2 furthest at 9.27%. With straight ramps it was 9.13% over 2,464 entries of five cells. Every cell is in every library with all its arcs, and signoff's own runs, which take the same driver waveform, met every delay and slew item (405 of 405).
+Against runs at a fine 3 ps step, the 12 ps step moved no delay, slew or pin capacitance of inv_2 and nand3_1 by more than 0.56 of its bound at tt_025C_1v80, 0.90 at tt_025C_1v40 and 0.60 at tt_125C_1v80, and the driver waveform by at most 0.030% of the swing (`opcorner steps` on the run above). signoff's kit median error at tt_025C_1v80 was 7.88% over 3,528 entries of the six cells in that library (bound 25%), with inv_2 furthest at 9.27%. With straight ramps it was 9.13% over 2,464 entries of five cells. Every cell is in every library with all its arcs, and signoff's own runs, which take the same driver waveform, met every delay and slew item (405 of 405). With the conditional timing groups (see "Side states") the libraries hold 28 timing groups each instead of 15, signoff met 717 of 717 delay and slew items, and the kit median is 11.85% over 6,516 entries.
 
 The measured driver waveform moves against the configured one of tt_025C_1v80 by at most 1.17% of the swing at tt_025C_1v40 (share 0.05) and 0.86% at tt_125C_1v80 (share 0.98). These moves are printed by the reference job and not held.
 
@@ -231,6 +234,33 @@ Each entry below is the worst error of a cell's written table over its pins, int
 | xnor2_1 | fall_transition | B 4.30% (1.05 ps), 0.53 | B 2.08% (0.74 ps), 0.37 | B 2.18% (0.90 ps), 0.44 |
 
 Against the run with straight ramps (commit f24fa29), the worst share of the bound over every cell and corner stayed at 0.77 for cell_fall (a22oi_1 B1 then, inv_2 A now, both at tt_025C_1v80) and fell from 0.72 to 0.45 for cell_rise, from 0.88 to 0.50 for rise_transition and from 0.85 to 0.53 for fall_transition. `scripts/compare_runs.py` prints that comparison per corner from two build folders.
+
+### Side states
+
+Each pin with more than one side state has one timing group per state (see "Model" above). The table gives, at s_ref and h = 4 in the capacitor sweep, the fastest and the slowest state of each such pin at tt_025C_1v80 and the spread between them, (slowest - fastest) / fastest, at every corner. It was printed by `scripts/side_spread.py` from the runs of the clean-clone CI run of commit e44576e. The fastest and slowest states are the same at every corner, except that those of mux2i_1 S rise change places at tt_125C_1v80, where the two states differ by 3.1%.
+
+| cell | pin | output edge | fastest state at tt_025C_1v80 | slowest state at tt_025C_1v80 | spread: 025C_1v80 / 025C_1v40 / 125C_1v80 |
+|---|---|---|---|---|---|
+| a22oi_1 | A1 | fall | A2=1 B1=0 B2=1 | A2=1 B1=0 B2=0 | 7.9% / 5.8% / 8.7% |
+| a22oi_1 | A1 | rise | A2=1 B1=0 B2=0 | A2=1 B1=1 B2=0 | 24.1% / 23.3% / 24.1% |
+| a22oi_1 | A2 | fall | A1=1 B1=0 B2=1 | A1=1 B1=0 B2=0 | 7.9% / 5.8% / 8.8% |
+| a22oi_1 | A2 | rise | A1=1 B1=0 B2=0 | A1=1 B1=1 B2=0 | 24.2% / 23.5% / 24.1% |
+| a22oi_1 | B1 | fall | A1=0 A2=0 B2=1 | A1=1 A2=0 B2=1 | 1.1% / 0.5% / 1.6% |
+| a22oi_1 | B1 | rise | A1=0 A2=0 B2=1 | A1=1 A2=0 B2=1 | 33.8% / 34.8% / 33.4% |
+| a22oi_1 | B2 | fall | A1=0 A2=0 B1=1 | A1=1 A2=0 B1=1 | 1.0% / 0.5% / 1.5% |
+| a22oi_1 | B2 | rise | A1=0 A2=0 B1=1 | A1=1 A2=0 B1=1 | 33.6% / 35.2% / 32.9% |
+| mux2i_1 | A0 | fall | A1=1 S=0 | A1=0 S=0 | 8.8% / 6.8% / 9.5% |
+| mux2i_1 | A0 | rise | A1=0 S=0 | A1=1 S=0 | 8.4% / 8.3% / 7.2% |
+| mux2i_1 | A1 | fall | A0=1 S=1 | A0=0 S=1 | 8.7% / 6.7% / 9.5% |
+| mux2i_1 | A1 | rise | A0=0 S=1 | A0=1 S=1 | 8.4% / 8.4% / 7.3% |
+| mux2i_1 | S | fall | A0=0 A1=1 | A0=1 A1=0 | 46.0% / 54.3% / 32.1% |
+| mux2i_1 | S | rise | A0=1 A1=0 | A0=0 A1=1 | 0.6% / 1.6% / 3.1% |
+| xnor2_1 | A | fall | B=0 | B=1 | 40.6% / 48.8% / 26.1% |
+| xnor2_1 | A | rise | B=1 | B=0 | 74.3% / 86.0% / 60.5% |
+| xnor2_1 | B | fall | A=0 | A=1 | 37.5% / 44.9% / 25.1% |
+| xnor2_1 | B | rise | A=1 | A=0 | 72.6% / 82.1% / 58.7% |
+
+Timed with one plain group of the slowest state, a stage in the fast state of xnor2_1 A rise would be 61 to 86% slow, and one of a22oi_1 B1 rise 33 to 35% slow. With the conditional groups each state is timed with its own tables. signoff compares every group of a pin with the kit's one table for that pin, so the groups of the faster states count as errors against the kit, and the kit median at tt_025C_1v80 rose from 7.88% to 11.85% (bound 25%).
 
 ### Pin capacitance
 
@@ -431,17 +461,17 @@ For delay the study chose sqrt h. Its worst study run is nor2_2 B rise at s_ref 
 
 ### Against the kit's tables
 
-signoff compares every table entry of the shipped corner with the kit's own table. `scripts/plot_reference.py` reads the comparison (`build/signoff/opcorner/models/reference.tt_025C_1v80.csv`), draws one histogram per arc class and fails unless its overall median equals signoff's. CI writes the plot to `build/plots/`. The figure below was drawn by the same script from the signoff run of the Results above.
+signoff compares every table entry of the shipped corner with the kit's own table. `scripts/plot_reference.py` reads the comparison (`build/signoff/opcorner/models/reference.tt_025C_1v80.csv`), draws one histogram per arc class and fails unless its overall median equals signoff's. CI writes the plot to `build/plots/`. The figure below was drawn by the same script from `signoff run signoff/opcorner.toml --only reference` on the libraries with conditional timing groups, which are the committed ones.
 
-| arc class | entries | median of abs(error) |
-|---|---|---|
-| cell_rise | 882 | 6.94% |
-| cell_fall | 882 | 9.53% |
-| rise_transition | 882 | 7.88% |
-| fall_transition | 882 | 7.38% |
-| all | 3528 | 7.88% (bound 25%) |
+| arc class | entries | median of abs(error) | before the conditional groups |
+|---|---|---|---|
+| cell_rise | 1629 | 11.13% | 6.94% (882 entries) |
+| cell_fall | 1629 | 13.68% | 9.53% |
+| rise_transition | 1629 | 12.31% | 7.88% |
+| fall_transition | 1629 | 10.13% | 7.38% |
+| all | 6516 | 11.85% (bound 25%) | 7.88% (3528 entries) |
 
-With straight ramps (commit f24fa29, five cells) the medians were 7.50%, 12.40%, 9.40% and 8.38%, and 9.13% in all.
+signoff compares every conditional group with the kit's one table for its pin, whose entries are those of one state. The groups of the other states therefore count their own spread against the kit (see "Side states"), and the median rose by 4 points. With straight ramps and one group per pin (commit f24fa29, five cells) the medians were 7.50%, 12.40%, 9.40% and 8.38%, and 9.13% in all.
 
 ![Error against the kit's tables per arc class](reference_tt_025C_1v80.png)
 
