@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 13 come from the review of the plan that preceded design work, in which each fault was shown with a concrete failing case. Findings 14 to 17, 19 and 20 were found while building the first cells, finding 18 is a case of the second review of the plan, findings 21 to 23 were found while adding the two new corners, findings 24 to 26 while adding the four remaining cells, and findings 27 to 30 while adding the fanout sweep and the checks of every command. Findings 2.1 to 2.8 come from the second review round, which looked for budget and limit failures in the design as changed for the two new corners (tt_025C_1v40 and tt_125C_1v80), with its separate pins job and recounted CI budget. Findings 3.7 to 3.11 come from the third review round, on the input edges and the logical-effort model, findings 31 to 33 were found while the driver waveform was put into every bench, and findings 34 and 35 while the maximum time step was chosen against a fine step. Findings 3.1, 3.2, 3.3 and 3.5 of the third round were answered with the wider fanout sweep, and finding 36 was found while building it. Finding 4.3 of the fourth round was measured when the conditional timing groups were written. The column "covered by" names the test or run that shows the fix, or the pending row under which the part is still to be built.
+Findings 1 to 13 come from the review of the plan that preceded design work, in which each fault was shown with a concrete failing case. Findings 14 to 17, 19 and 20 were found while building the first cells, finding 18 is a case of the second review of the plan, findings 21 to 23 were found while adding the two new corners, findings 24 to 26 while adding the four remaining cells, and findings 27 to 30 while adding the fanout sweep and the checks of every command. Findings 2.1 to 2.8 come from the second review round, which looked for budget and limit failures in the design as changed for the two new corners (tt_025C_1v40 and tt_125C_1v80), with its separate pins job and recounted CI budget. Findings 3.7 to 3.11 come from the third review round, on the input edges and the logical-effort model, findings 31 to 33 were found while the driver waveform was put into every bench, and findings 34 and 35 while the maximum time step was chosen against a fine step. Findings 3.1, 3.2, 3.3 and 3.5 of the third round were answered with the wider fanout sweep, and finding 36 was found while building it. Findings 4.3 and 4.5 of the fourth round were answered when the conditional timing groups and buf_2 were added. The column "covered by" names the test or run that shows the fix, or the pending row under which the part is still to be built.
 
 .. list-table::
    :header-rows: 1
@@ -250,8 +250,13 @@ Findings 1 to 13 come from the review of the plan that preceded design work, in 
    * - 4.3
      - The kit median with conditional groups: signoff compares every group with the kit's one table per pin, so the faster states' groups count 30 to 46% off. On a sample of a22oi_1, mux2i_1 and xnor2_1 the median went from 9.9% to 14.8%, and the library's was expected near 12 to 14% against 7.88%.
      - minor
-     - None for the bound of 25% for plain netlists, which holds. Measured on the libraries with one conditional group per side state, the median at tt_025C_1v80 is 11.85% over 6,516 entries (cell_rise 11.13%, cell_fall 13.68%, rise_transition 12.31%, fall_transition 10.13%). The guide gives the figures per class with the spread between states.
+     - None for the bound of 25% for plain netlists, which holds. Measured on the libraries with one conditional group per side state, the median at tt_025C_1v80 was 11.85% over 6,516 entries of the six cells (cell_rise 11.13%, cell_fall 13.68%, rise_transition 12.31%, fall_transition 10.13%), and is 11.64% over 6,732 entries with buf_2. The guide gives the figures per class with the spread between states.
      - signoff's reference check and the per-class histograms in CI
+   * - 4.5
+     - buf_2 in every library while the locked limits file lists six cells: signoff's liberty check would fail each library on a cell that is not listed.
+     - minor
+     - signoff/opcorner.toml adds buf_2 with a ``[[cell]]`` entry. Included files add up, so the locked file stays as it is. The first whole signoff run with buf_2 judged it in every library (liberty 75 of 75 items against 66, arcs 744 of 744 against 717).
+     - ``signoff run`` in CI
    * - 31
      - With the driver waveform, each step of the s_ref fixed point closed only about three quarters of its gap. From 20 ps, three iterations ended 2.8 ps short of the fixed point at tt_025C_1v80 (69.4, 80.1 and 82.9 ps), and the reference job stopped on its convergence check.
      - serious

@@ -6,7 +6,7 @@ Each input of each cell drives copies of the same cell through the same pin, and
 
 where m drivers in parallel drive k copies. a, b and c are fitted at s_ref on h = 1/4, 1/2, 1, 2, 4, 8 and 16, and Q, which vanishes at s_ref, on the other fanout slews. The bend u(h) is sqrt h for delay and h ln h for slew (see "Bend study" in the user guide). g and p are the model's straight line: the weighted least-squares line through the delay model at s_ref over the thirteen fit and validation efforts, divided by tau. tau is the mean slope of the inv_2 rise and fall lines in ps, and p_inv the mean of their intercepts over tau. A non_unate input (xnor2_1 A and B, mux2i_1 S) has a model per sense, named by output edge and sense. The lecture's values come from Table 1 and Table 2 of "Lecture 12: Logical Effort" and are given for comparison only.
 
-The tables were printed by `scripts/le_table.py` from the model and validation files of the clean-clone CI run of commit 18f7502 (`.ci/run` from an empty cache on 8 cores, maximum step 12 ps). A value marked * belongs to a model that misses and is left out of the model file (see below).
+The tables were printed by `scripts/le_table.py` from the model and validation files of the clean-clone CI run of commit 18f7502 (`.ci/run` from an empty cache on 8 cores, maximum step 12 ps). The buf_2 rows, added later, come from `opcorner run -j 6` with buf_2 among the cells, which printed every other row unchanged. A value marked * belongs to a model that misses and is left out of the model file (see below).
 
 | corner | s_ref (ps) | tau (ps) | p_inv |
 |---|---|---|---|
@@ -54,6 +54,8 @@ Against the straight line through k = 1, 2, 4 and 8 of commit 3250db3, tau grew 
 | xnor2_1 | B | fall/positive_unate | 1.38 / 1.34 / 1.72 | 4 | 7.32 / 9.44 / 6.60 | 8 p_inv | 0.22 / 0.23 / -0.02 |
 | xnor2_1 | B | rise/negative_unate | 4.60 / 5.47 / 4.04 | 4 | 6.87 / 8.88 / 5.81 | 8 p_inv | 0.74 / 0.41 / 0.92 |
 | xnor2_1 | B | rise/positive_unate | 1.84 / 1.99 / 1.65 | 4 | 5.42 / 6.91 / 5.59 | 8 p_inv | 0.12 / 0.22 / 0.28 |
+| buf_2 | A | fall | 0.24 / 0.22 / 0.27 | none | 9.80 / 12.40 / 8.87 | none | 0.71 / 0.64 / 0.69 |
+| buf_2 | A | rise | 0.40 / 0.43 / 0.37 | none | 6.29 / 7.52 / 6.27 | none | 0.34 / 0.31 / 0.45 |
 
 c is the delay model's bend coefficient in units of tau. It is positive for almost every model, so the delay grows more slowly than the straight line at large h. The rise models of mux2i_1 S bend the other way.
 
@@ -69,6 +71,8 @@ The lecture sizes every gate for equal rise and fall drive with a PMOS twice as 
 - The ratio of rise to fall g of inv_2 grows at 1.40 V (2.4 against 2.2 at 1.80 V) and shrinks at 125 C (1.7). The likely cause is that the hvt PMOS loses more drive than the NMOS at low supply and less at high temperature. This was not measured apart.
 
 p departs more than g, because the kit's cells carry more diffusion on their outputs than the lecture's unit gates.
+
+buf_2 has no entry in the lecture's tables, and the fit prints none for it. It is two inverters in series: a small one (0.42 um NMOS, 0.64 um PMOS) that the input drives and one of inv_2's size that drives the load. h counts the load against the small input, while the large stage drives it, so its g of 0.22 to 0.43 lies far below an inverter's, and its p of 6.3 to 12.4 holds the whole first stage. It is not one gate of the lecture's kind, and in the lecture's method it is two stages.
 
 ## Validation
 
@@ -112,6 +116,8 @@ Each model is compared with the fanout runs at h = 3/8, 3/4, 3/2, 3, 6 and 12 at
 | xnor2_1 | B | fall/positive_unate | +0.48% / +0.30% / +0.64% | -3.75% / +1.96% / -3.67% |
 | xnor2_1 | B | rise/negative_unate | -0.96% / -1.16% / +0.94% | -1.76% / -1.79% / -1.44% |
 | xnor2_1 | B | rise/positive_unate | -0.72% / +0.36% / -0.66% | -4.14% / -4.32% / -3.79% |
+| buf_2 | A | fall | -0.27% / +0.48% / +0.46% | -1.75% / -1.17% / -1.57% |
+| buf_2 | A | rise | +0.31% / +0.34% / +0.37% | +1.18% / +1.27% / +1.52% |
 
 | figure | tt_025C_1v80 | tt_025C_1v40 | tt_125C_1v80 |
 |---|---|---|---|
