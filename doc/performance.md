@@ -129,23 +129,25 @@ The 3 ps runs of all six cells at the three corners, which CI does not make, too
 
 ## CI stages on 2 cores
 
-Each column is one run of `.ci/run` on a fresh clone with an empty HOME, pinned to two cores. The runs of d5d161b (`taskset -c 0,1`) and 6515e0d (`taskset -c 2,3`) ran side by side, so each shared the machine with the other for most of its time. The run of 18f7502 had cores 0 and 1 to itself, while the step check over every cell ran on the other six cores during the first ten minutes of its characterisation.
+Each column is one run of `.ci/run` on a fresh clone with an empty HOME, pinned to two cores. The runs of d5d161b (`taskset -c 0,1`) and 6515e0d (`taskset -c 2,3`) ran side by side, so each shared the machine with the other for most of its time. The run of 18f7502 had cores 0 and 1 to itself, while the step check over every cell ran on the other six cores during the first ten minutes of its characterisation. The run of 0b6f33c (cores 0 and 1) shared the machine with a clean-clone run on the other six cores and later with the first characterisation and signoff run of buf_2. The run of 28ad891 (cores 2 and 3) shared it with a clean-clone run on cores 4 to 7 for its first 24 minutes. The cells were six until 28ad891 and seven from it on.
 
-| stage | commit bb17298 (s) | commit 9883299 (s) | commit d5d161b, 6 ps (s) | commit 6515e0d, 12 ps (s) | commit 18f7502, h = 1/4 to 16 (s) |
-|---|---|---|---|---|---|
-| install packages | 4 | 5 | 4 | 4 | 3 |
-| check tools | 0 | 0 | 0 | 0 | 0 |
-| build (through ccache, empty) | 220 | 254 | 201 | 206 | 186 |
-| unit tests | 18 (182 tests) | 22 (204 tests) | 45 (206 tests) | 44 (209 tests) | 31 (223 tests) |
-| characterise and write, six cells at three corners | 2123 | 2397 | 2005 | 1342 | 1705 |
-| time-step check | 73 | 102 | 71 | 362 | 462 |
-| signoff run, whole | 139 | 152 | 127 | 107 | 97 |
-| histograms | 3 | 2 | 2 | 2 | 2 |
-| total | 2580 | 2934 | 2455 | 2067 | 2486 |
+| stage | commit bb17298 (s) | commit 9883299 (s) | commit d5d161b, 6 ps (s) | commit 6515e0d, 12 ps (s) | commit 18f7502, h = 1/4 to 16 (s) | commit 0b6f33c, conditional groups (s) | commit 28ad891, buf_2 (s) |
+|---|---|---|---|---|---|---|---|
+| install packages | 4 | 5 | 4 | 4 | 3 | 3 | 3 |
+| check tools | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| build (through ccache, empty) | 220 | 254 | 201 | 206 | 186 | 210 | 216 |
+| unit tests | 18 (182 tests) | 22 (204 tests) | 45 (206 tests) | 44 (209 tests) | 31 (223 tests) | 23 (227 tests) | 31 (227 tests) |
+| characterise and write, all cells at three corners | 2123 | 2397 | 2005 | 1342 | 1705 | 1778 | 1820 |
+| time-step check | 73 | 102 | 71 | 362 | 462 | 456 | 438 |
+| signoff run, whole | 139 | 152 | 127 | 107 | 97 | 144 | 106 |
+| histograms | 3 | 2 | 2 | 2 | 2 | 1 | 1 |
+| total | 2580 | 2934 | 2455 | 2067 | 2486 | 2615 | 2615 |
 
 The run of 18f7502 took 41.4 minutes, within the 60 minutes of the budget, and ended with SIGNOFF PASS. Its characterisation took 28.4 minutes, 8.4 minutes over the design's 20, which the design left to be confirmed or replaced by this measurement. It took 3,366 CPU-seconds: the fanout jobs 1,372 against 500 in the run of 6515e0d, the capacitor jobs 1,344 against 1,457, the pins jobs 643 against 680 and the reference jobs 7 against 7. The fanout jobs grew 2.7 times with the wider sweep (13 or 14 efforts in each transient, and longer settle times for mux2i_1 S and xnor2_1). The time-step check runs every job of inv_2 and nand3_1 at 3 ps, their fanout jobs included, while the runs at the configured step are answered from the cache. The same CI run on 8 cores took 926 s, of which 499 s characterisation and 227 s the step check.
 
-Inside `signoff run`, the faults check took 82 s for the five fault copies. The two writer faults rebuild only the `opcorner` target through ccache and rewrite one library. The netlist fault relinks the tool from ccache and characterises nor2_2 again at tt_025C_1v80, fanout jobs included, with every other job answered from the cache. The g-swap fault builds the tool in the clean copy and in the fault copy, refits tt_025C_1v80 and runs `opcorner validate`. The stale-waveform fault builds the tool the same way and runs the reference job of tt_025C_1v80, which simulates again because the configured waveform is part of every point's key.
+With the conditional timing groups and buf_2 (commit 28ad891) the run took 2,615 s (43.6 minutes) and its characterisation 30.3 minutes. buf_2's nine jobs took 95 of the 3,588 CPU-seconds, the fanout jobs 1,350, the capacitor jobs 1,479 and the pins jobs 750. signoff took 106 s with 744 delay and slew items and six fault copies, against 97 s with 405 items and five copies.
+
+Inside `signoff run` of 18f7502, the faults check took 82 s for the five fault copies, and in the run of 28ad891 89 s for six. The two writer faults rebuild only the `opcorner` target through ccache and rewrite one library. The netlist fault relinks the tool from ccache and characterises nor2_2 again at tt_025C_1v80, fanout jobs included, with every other job answered from the cache. The g-swap fault builds the tool in the clean copy and in the fault copy, refits tt_025C_1v80 and runs `opcorner validate`. The stale-waveform fault builds the tool the same way and runs the reference job of tt_025C_1v80, which simulates again because the configured waveform is part of every point's key.
 
 ## Driver waveform
 
@@ -212,6 +214,24 @@ The wider sweep of h = 1/4 to 16 puts 13 efforts into each transient (14 for inv
 | total | 45 | 399.1 | 426 | 1,474.1 | 432 | 3.7 times |
 
 The peak of a fanout job rose from 104 to 194 MB (mux2i_1). mux2i_1 S now runs one side state per sense at every corner, six more transients in all. To set the settle rule, the mux2i_1 S job of tt_025C_1v40 was run with `opcorner worker` at fixed settle times, two at a time. Its 12 transients took 55.3, 70.7, 82.5 and 92.3 s in all at 40, 50, 60 and 80 s_ref.
+
+## buf_2
+
+buf_2 runs three jobs per corner like every cell. The table was printed by the clean-clone CI run of commit 28ad891 on four cores (`taskset -c 4-7`), beside the 2-core run of the same commit.
+
+| job | CPU (s) | transients | s per transient | peak (MB) |
+|---|---|---|---|---|
+| tt_025C_1v80/buf_2/pins | 3.7 | 7 | 0.446 | 84 |
+| tt_025C_1v40/buf_2/pins | 4.3 | 7 | 0.516 | 84 |
+| tt_125C_1v80/buf_2/pins | 3.9 | 7 | 0.479 | 84 |
+| tt_025C_1v80/buf_2/capacitor | 9.3 | 17 | 0.517 | 76 |
+| tt_025C_1v40/buf_2/capacitor | 12.7 | 17 | 0.713 | 76 |
+| tt_125C_1v80/buf_2/capacitor | 10.4 | 17 | 0.574 | 76 |
+| tt_025C_1v80/buf_2/fanout/A | 9.0 | 6 | 1.388 | 126 |
+| tt_025C_1v40/buf_2/fanout/A | 10.2 | 6 | 1.596 | 126 |
+| tt_125C_1v80/buf_2/fanout/A | 9.3 | 6 | 1.399 | 126 |
+
+Its nine jobs took 73 CPU-seconds there and 95 in the 2-core run, about 3% of the characterisation.
 
 ## Changes made for cost
 
