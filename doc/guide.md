@@ -262,7 +262,7 @@ Each pin with more than one side state has one timing group per state (see "Mode
 | xnor2_1 | B | fall | A=0 | A=1 | 37.5% / 44.9% / 25.1% |
 | xnor2_1 | B | rise | A=1 | A=0 | 72.6% / 82.1% / 58.7% |
 
-Timed with one plain group of the slowest state, a stage in the fast state of xnor2_1 A rise would be 61 to 86% slow, and one of a22oi_1 B1 rise 33 to 35% slow. With the conditional groups each state is timed with its own tables. signoff compares every group of a pin with the kit's one table for that pin, so the groups of the faster states count as errors against the kit, and the kit median at tt_025C_1v80 rose from 7.88% to 11.85% (bound 25%).
+Timed with one plain group of the slowest state, a stage in the fast state of xnor2_1 A rise would be 61 to 86% slow, and one of a22oi_1 B1 rise 33 to 35% slow. With the conditional groups each state is timed with its own tables. signoff compares every group of a pin with the kit's one table for that pin, so the groups of the faster states count as errors against the kit, and the kit median at tt_025C_1v80 rose from 7.88% to 11.85% for the six cells, and is 11.64% with buf_2 (bound 25%).
 
 ### Pin capacitance
 
