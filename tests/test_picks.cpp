@@ -243,6 +243,12 @@ TEST(Picks, TablesAndRunsOfOneSideState) {
         expect_line(second.cell_rise, 25, 2, 2.0, "cell_rise");
         expect_line(second.fall_transition, 15, 1, 2.0, "fall_transition");
     }
+    std::cout << "group sides: each state of a pin with two, one empty side for a pin with one" << std::endl;
+    EXPECT_EQ(stages::group_sides(cell_of("S", 2.0, arcs), "S"), (std::vector<std::string>{"A0=0 A1=1", "A0=1 A1=0"}));
+    const std::vector<nlohmann::json> one{arcs[0], arcs[2]};
+    EXPECT_EQ(stages::group_sides(cell_of("S", 2.0, one), "S"), (std::vector<std::string>{""}));
+    EXPECT_THROW(stages::group_sides(cell_of("S", 2.0, arcs), "A0"), std::runtime_error);
+
     std::cout << "a state without arcs fails" << std::endl;
     EXPECT_THROW(stages::pin_tables(cell_of("S", 2.0, arcs), "S", 10, "A0=1 A1=1"), std::runtime_error);
 

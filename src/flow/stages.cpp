@@ -218,13 +218,8 @@ json compare_json(const bench::Config& config, const std::string& corner, const 
 
         // Written tables, interpolated bilinearly, against the unseen runs of each group's own side
         // state, or the slowest at each midpoint for a pin of one state
-        kit::TruthTable truth;
-        truth.inputs = data["inputs"].get<std::vector<std::string>>();
-        truth.rows = data["truth_rows"].get<std::vector<int>>();
-        for (const auto& pin : truth.inputs) {
-            auto sides = kit::side_states(truth, pin);
-            for (const auto& state : sides) {
-                auto side = sides.size() > 1 ? kit::side_state_label(state) : std::string();
+        for (const auto& pin : data["inputs"].get<std::vector<std::string>>()) {
+            for (const auto& side : group_sides(data, pin)) {
                 auto worst = written_table_errors(pin_tables(data, pin, s_ref, side),
                                                   slowest_unseen(records, pin, "unseen", side));
                 auto group = side.empty() ? pin : pin + " [" + side + "]";
@@ -239,7 +234,6 @@ json compare_json(const bench::Config& config, const std::string& corner, const 
                                               std::to_string(figure.error_pct) + "%");
                 }
                 if (worst.size() != 4) throw std::runtime_error(cell + " " + group + ": unseen runs lack a table kind");
-                if (side.empty()) break;
             }
         }
 

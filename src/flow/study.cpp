@@ -141,17 +141,12 @@ ClassReport compare_runs(const json& cell_model, const std::vector<bench::Record
 
     // Written tables, interpolated bilinearly, against the runs of each group's own side state
     for (const auto& pin : cell_model.at("inputs").get<std::vector<std::string>>()) {
-        std::set<std::string> sides;
-        for (const auto& arc : cell_model.at("arcs"))
-            if (arc.at("pin") == pin) sides.insert(arc.at("side").get<std::string>());
-        for (const auto& state : sides) {
-            auto side = sides.size() > 1 ? state : std::string();
+        for (const auto& side : stages::group_sides(cell_model, pin)) {
             auto worst = stages::written_table_errors(stages::pin_tables(cell_model, pin, s_ref_ps, side),
                                                       stages::slowest_unseen(records, pin, set, side));
             auto group = side.empty() ? pin : pin + " [" + side + "]";
             if (worst.size() != 4) throw std::runtime_error(label + " " + group + ": the " + set + " runs lack a table kind");
             for (const auto& [name, figure] : worst) report.written[name].keep(figure, label + " " + group + " " + name);
-            if (side.empty()) break;
         }
     }
     return report;

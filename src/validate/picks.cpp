@@ -4,6 +4,7 @@
 #include <cmath>
 #include <fstream>
 #include <limits>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 
@@ -126,6 +127,15 @@ PinTables pin_tables(const nlohmann::json& cell, const std::string& pin, double 
             for (double value : row)
                 if (!std::isfinite(value)) throw std::runtime_error("pin " + pin + " lacks an output edge in the model");
     return out;
+}
+
+std::vector<std::string> group_sides(const nlohmann::json& cell, const std::string& pin) {
+    std::set<std::string> sides;
+    for (const auto& arc : cell.at("arcs"))
+        if (arc.at("pin") == pin) sides.insert(arc.at("side").get<std::string>());
+    if (sides.empty()) throw std::runtime_error("no arc of pin " + pin + " in the model");
+    if (sides.size() == 1) return {""};
+    return {sides.begin(), sides.end()};
 }
 
 std::map<PointKey, double> slowest_unseen(const std::vector<bench::Record>& records, const std::string& pin,

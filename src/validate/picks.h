@@ -44,6 +44,10 @@ struct PinTables {
 };
 PinTables pin_tables(const nlohmann::json& cell, const std::string& pin, double s_ref, const std::string& side = "");
 
+// Side states that a pin's timing groups are written for: one empty label for a pin whose arcs
+// hold one side state, else each state's label; throws std::runtime_error for a pin without arcs
+std::vector<std::string> group_sides(const nlohmann::json& cell, const std::string& pin);
+
 // Slowest value of one pin per kind, output edge, slew and load among the records of one set, and
 // of one side state where it is given
 using PointKey = std::tuple<std::string, std::string, double, double>;
