@@ -66,28 +66,34 @@ def main():
         print(f"| {corner} | {le['s_ref_ps']:.2f} | {le['tau_ps']:.2f} | {le['p_inv']:.2f} |")
     print()
 
-    # g and p of every model, corners side by side
+    # g and p of the reported state of every pin and sense, corners side by side
     names = " / ".join(corner.replace("tt_", "") for corner in args.corner)
-    print(f"| cell | pin | model | g: {names} | Table 1 | p: {names} | Table 2 | c: {names} |")
-    print("|---|---|---|---|---|---|---|---|")
+    print(f"| cell | pin | edge | state: {names} | g: {names} | Table 1 | p: {names} | Table 2 | c: {names} |")
+    print("|---|---|---|---|---|---|---|---|---|")
     first = models[args.corner[0]]
     for cell, data in first["cells"].items():
         g_table, p_table = lecture(cell)
         for pin, pin_entry in data["pins"].items():
-            for group in pin_entry["models"]:
-                g, p, c = [], [], []
-                for corner in args.corner:
-                    try:
-                        fitted = models[corner]["cells"][cell]["pins"][pin]["models"][group]
-                        entry = fitted["delay"]
-                    except KeyError:
-                        sys.exit(f"le_table: {corner} has no model of {short(cell)} {pin} {group}")
-                    mark = "*" if "left_out" in fitted else ""
-                    g.append(f"{entry['g']:.2f}{mark}")
-                    p.append(f"{entry['p']:.2f}{mark}")
-                    c.append(f"{entry['c']:.2f}{mark}")
-                print(f"| {short(cell)} | {pin} | {group} | {' / '.join(g)} | {g_table} | {' / '.join(p)} | "
-                      f"{p_table} | {' / '.join(c)} |")
+            for sense in pin_entry["reported"]:
+                for edge in ("fall", "rise"):
+                    states, g, p, c = [], [], [], []
+                    for corner in args.corner:
+                        try:
+                            other = models[corner]["cells"][cell]["pins"][pin]
+                            state = other["reported"][sense]
+                            name = edge + ("/" + state["condition"] if state["condition"] else "")
+                            fitted = other["models"][name]
+                            entry = fitted["delay"]
+                        except KeyError:
+                            sys.exit(f"le_table: {corner} has no reported {edge} model of {short(cell)} {pin} {sense}")
+                        mark = "*" if "left_out" in fitted else ""
+                        states.append((state["condition"] or "-") + (" (tie)" if state["tie"] else ""))
+                        g.append(f"{entry['g']:.2f}{mark}")
+                        p.append(f"{entry['p']:.2f}{mark}")
+                        c.append(f"{entry['c']:.2f}{mark}")
+                    state_text = states[0] if len(set(states)) == 1 else " / ".join(states)
+                    print(f"| {short(cell)} | {pin} | {edge} | {state_text} | {' / '.join(g)} | {g_table} | "
+                          f"{' / '.join(p)} | {p_table} | {' / '.join(c)} |")
 
     # Worst unseen delay and slew of every model, as a share of the bound, corners side by side
     reports = {}

@@ -98,15 +98,23 @@ void write_cell(const fs::path& build, const std::string& cell, const std::vecto
     const auto& fanout = project_config().fanout;
     auto folder = build / "run" / kCorner / cell / "fanout";
     std::map<std::string, std::vector<bench::Record>> records;
-    std::map<std::string, json> groups;
+    std::map<std::string, json> groups, reported;
     std::map<std::string, std::string> senses;
+    std::map<std::string, std::vector<std::string>> sides;
 
-    // Run every model at every fanout slew
+    // Run every model at every fanout slew; a pin reports the first state of each sense
     for (const auto& model : models) {
         auto slash = model.group.find('/');
         auto output_edge = model.group.substr(0, slash);
-        senses[model.pin] = slash != std::string::npos ? "non_unate" : stages::arc_sense(model.input_edge, output_edge);
-        groups[model.pin][model.group] = {{"side", model.side}, {"input_edge", model.input_edge}};
+        auto condition = slash == std::string::npos ? std::string() : model.group.substr(slash + 1);
+        auto sense = stages::arc_sense(model.input_edge, output_edge);
+        groups[model.pin][model.group] = {{"side", model.side}, {"condition", condition}, {"input_edge", model.input_edge}};
+        auto& pin_sides = sides[model.pin];
+        if (std::find(pin_sides.begin(), pin_sides.end(), model.side) == pin_sides.end()) pin_sides.push_back(model.side);
+        if (!reported[model.pin].contains(sense))
+            reported[model.pin][sense] = {{"side", model.side}, {"condition", condition}, {"tie", false}};
+        if (senses.count(model.pin) && senses[model.pin] != sense) senses[model.pin] = "non_unate";
+        else if (!senses.count(model.pin)) senses[model.pin] = sense;
         auto add = [&](const std::string& set, double slew, double h) {
             for (const auto* kind : {"delay", "slew"}) {
                 const auto& figure = std::string(kind) == "delay" ? model.delay : model.slew;
@@ -135,6 +143,7 @@ void write_cell(const fs::path& build, const std::string& cell, const std::vecto
         json efforts{{"fanout", effort_texts(fanout.fit_efforts)}, {"unseen", effort_texts(fanout.unseen_efforts)}};
         if (check) efforts["check"] = {fanout.check_effort.text()};
         bool ring_pin = ring && pin == fanout.ring_pin;
+        if (senses[pin] != "non_unate") reported[pin] = {{"", reported[pin].begin().value()}};
         json facts{{"cell", cell},
                    {"pin", pin},
                    {"s_ref_ps", kSref},
@@ -142,7 +151,9 @@ void write_cell(const fs::path& build, const std::string& cell, const std::vecto
                    {"timing_sense", senses[pin]},
                    {"efforts", efforts},
                    {"copy_load_ff", fanout.copy_load * pins.cin_cell_ff},
+                   {"sides", sides[pin]},
                    {"models", groups[pin]},
+                   {"reported", reported[pin]},
                    {"ring", ring_pin ? json{{"pin", pin}, {"slew_ps", 21.5}} : json()}};
         std::ofstream(folder / pin / "cell.json") << facts.dump(2) << "\n";
     }
@@ -192,15 +203,19 @@ void write_nand(const fs::path& build) {
     write_cell(build, kNand, models, true, true);
 }
 
+// Conditions of xnor2_1 A's side states, B high and B low
+const std::string high_condition = "B", low_condition = "!B";
+
 // XNOR of two non_unate pins, positive when the other input is high
 void write_xnor(const fs::path& build) {
     std::vector<SyntheticModel> models;
     for (const auto& [pin, other, offset] : {std::tuple{"A", "B", 0.0}, std::tuple{"B", "A", 2.0}}) {
         std::string high = std::string(other) + "=1", low = std::string(other) + "=0";
-        models.push_back({pin, "rise/positive_unate", high, "rise", line(25 + offset, 14), output_slew(30, 16)});
-        models.push_back({pin, "fall/positive_unate", high, "fall", line(22 + offset, 11), output_slew(24, 12)});
-        models.push_back({pin, "rise/negative_unate", low, "fall", line(38 + offset, 21), output_slew(36, 22)});
-        models.push_back({pin, "fall/negative_unate", low, "rise", line(33 + offset, 17), output_slew(28, 15)});
+        std::string high_condition = other, low_condition = "!" + std::string(other);
+        models.push_back({pin, "rise/" + high_condition, high, "rise", line(25 + offset, 14), output_slew(30, 16)});
+        models.push_back({pin, "fall/" + high_condition, high, "fall", line(22 + offset, 11), output_slew(24, 12)});
+        models.push_back({pin, "rise/" + low_condition, low, "fall", line(38 + offset, 21), output_slew(36, 22)});
+        models.push_back({pin, "fall/" + low_condition, low, "rise", line(33 + offset, 17), output_slew(28, 15)});
     }
     write_cell(build, kXnor, models, false, false);
 }
@@ -758,19 +773,45 @@ TEST(LeFiles, GarbledModelSectionFails) {
     refused("missing slew model", [&](json& section) { inverter(section)["models"]["rise"].erase("slew"); });
 
     step("senses and groups");
-    refused("sense on a unate pin", [&](json& section) {
+    refused("condition on a pin of one side state", [&](json& section) {
         auto& models = inverter(section)["models"];
-        models["rise/negative_unate"] = models["rise"];
+        models["rise/" + low_condition] = models["rise"];
         models.erase("rise");
+    });
+    refused("model without a condition on a pin of several states", [&](json& section) {
+        auto& models = xnor(section)["models"];
+        models["rise"] = models["rise/" + high_condition];
+        models.erase("rise/" + high_condition);
     });
     refused("non_unate pin missing a sense", [&](json& section) {
         auto& models = xnor(section)["models"];
-        models["rise"] = models["rise/positive_unate"];
-        models.erase("rise/positive_unate");
+        for (const char* edge : {"rise", "fall"}) {
+            auto low = std::string(edge) + "/" + low_condition;
+            models[low]["input_edge"] = models[low]["input_edge"] == "rise" ? "fall" : "rise";
+        }
     });
-    refused("non_unate pin with three models", [&](json& section) { xnor(section)["models"].erase("fall/negative_unate"); });
+    refused("state named by another state's condition", [&](json& section) {
+        auto& models = xnor(section)["models"];
+        models["rise/" + high_condition]["condition"] = low_condition;
+    });
+    refused("state of no model reported", [&](json& section) { inverter(section)["reported"][""]["side"] = "B=1"; });
+    refused("unate pin reporting a sense", [&](json& section) {
+        auto& reported = inverter(section)["reported"];
+        reported["negative_unate"] = reported[""];
+        reported.erase("");
+    });
+    refused("non_unate pin reporting one sense", [&](json& section) { xnor(section)["reported"].erase("positive_unate"); });
+    refused("reported state of the other sense", [&](json& section) {
+        auto& reported = xnor(section)["reported"];
+        std::swap(reported["positive_unate"], reported["negative_unate"]);
+    });
+    refused("missing reported tie", [&](json& section) { xnor(section)["reported"]["positive_unate"].erase("tie"); });
+    refused("missing side states", [&](json& section) { xnor(section).erase("sides"); });
+    refused("a side state listed twice", [&](json& section) { xnor(section)["sides"].push_back("B=1"); });
+    refused("missing condition", [&](json& section) { inverter(section)["models"]["fall"].erase("condition"); });
+    refused("non_unate pin with three models", [&](json& section) { xnor(section)["models"].erase("fall/" + low_condition); });
     refused("input edge of the other sense", [&](json& section) {
-        xnor(section)["models"]["rise/positive_unate"]["input_edge"] = "fall";
+        xnor(section)["models"]["rise/" + high_condition]["input_edge"] = "fall";
     });
     refused("input edge against a unate pin's sense", [&](json& section) {
         inverter(section)["models"]["rise"]["input_edge"] = "rise";
@@ -896,10 +937,10 @@ TEST(LeNonUnate, SensesKeptApart) {
     auto config = config_of({kInverter, kXnor});
     auto le = fit_le(config, scratch.path);
     const std::map<std::string, std::tuple<std::string, std::string, double, double>> expected{
-        {"rise/positive_unate", {"B=1", "rise", 25, 14}},
-        {"fall/positive_unate", {"B=1", "fall", 22, 11}},
-        {"rise/negative_unate", {"B=0", "fall", 38, 21}},
-        {"fall/negative_unate", {"B=0", "rise", 33, 17}}};
+        {"rise/" + high_condition, {"B=1", "rise", 25, 14}},
+        {"fall/" + high_condition, {"B=1", "fall", 22, 11}},
+        {"rise/" + low_condition, {"B=0", "fall", 38, 21}},
+        {"fall/" + low_condition, {"B=0", "rise", 33, 17}}};
 
     step("four models on pin A, each fitted on its own sense's runs");
     auto& pin = le["cells"][kXnor]["pins"]["A"];
@@ -914,22 +955,22 @@ TEST(LeNonUnate, SensesKeptApart) {
         EXPECT_NEAR(model["delay"]["g"].get<double>(), slope / kTau, 1e-9) << group;
         EXPECT_NEAR(model["delay"]["p"].get<double>(), intercept / kTau, 1e-9) << group;
     }
-    EXPECT_NEAR(entry(le, kXnor, "B", "rise/positive_unate")["delay"]["p"].get<double>(), 27 / kTau, 1e-9);
+    EXPECT_NEAR(entry(le, kXnor, "B", "rise/A")["delay"]["p"].get<double>(), 27 / kTau, 1e-9);
 
     step("validate passes every sense");
     auto report = flow::le_compare(config, kCorner, scratch.path, le, true);
     EXPECT_TRUE(missed_keys(report).empty());
     EXPECT_EQ(report.at("entries").size(), 2u + 8u);
-    EXPECT_NO_THROW(report_entry(report, kXnor, "B", "fall/negative_unate"));
+    EXPECT_NO_THROW(report_entry(report, kXnor, "B", "fall/!A"));
 
-    step("a miss is keyed by edge and sense");
+    step("a miss is keyed by edge and side state");
     auto edited = le;
-    auto& g = entry(edited, kXnor, "A", "rise/positive_unate")["delay"]["g"];
+    auto& g = entry(edited, kXnor, "A", "rise/" + high_condition)["delay"]["g"];
     g = g.get<double>() + 0.2;
     report = flow::le_compare(config, kCorner, scratch.path, edited, false);
     EXPECT_EQ(missed_keys(report),
-              std::set<std::string>{"model:sky130_fd_sc_hd__xnor2_1/tt_025C_1v80/A/rise/positive_unate"});
-    EXPECT_EQ(report.at("misses")[0].at("group"), "rise/positive_unate");
+              std::set<std::string>{"model:sky130_fd_sc_hd__xnor2_1/tt_025C_1v80/A/rise/B"});
+    EXPECT_EQ(report.at("misses")[0].at("group"), "rise/" + high_condition);
 
     step("a run of the other input edge on the positive side state is refused");
     auto csv = scratch.path / "run" / kCorner / kXnor / "fanout" / "A" / "measurements.csv";
@@ -1105,7 +1146,7 @@ TEST(LePending, ModelKeysHeldToTheMisses) {
     EXPECT_EQ(flow::judged_model_keys({"model:" + kNand, "model:" + kNand + "/" + kCorner}, config.cells, kCorner),
               (std::vector<std::string>{"model:" + kNand + "/" + kCorner}));
     step("a key of a non_unate group is judged");
-    EXPECT_EQ(flow::judged_model_keys({flow::model_key(kXnor, kCorner, "A", "rise/negative_unate")}, {kXnor}, kCorner)
+    EXPECT_EQ(flow::judged_model_keys({flow::model_key(kXnor, kCorner, "A", "rise/" + low_condition)}, {kXnor}, kCorner)
                   .size(),
               1u);
 }

@@ -297,26 +297,76 @@ TEST(Picks, SlowestSideBySenseEitherOrder) {
                                 run("B=1", "rise", "rise", 45),       run("B=1", "fall", "fall", 45),
                                 run("A0=1 A1=0", "rise", "fall", 900)};
     records.back().slew_ps = 25;
+    const std::vector<std::string> order{"A0=0 A1=1", "A0=1 A1=0", "B=1"};
+    auto sides = [](const std::map<std::string, stages::SlowestSide>& picked) {
+        std::map<std::string, std::string> out;
+        for (const auto& [sense, pick] : picked) out[sense] = pick.side + (pick.tie ? " (tie)" : "");
+        return out;
+    };
     std::cout << "largest rise plus fall delay per sense" << std::endl;
-    auto picked = stages::slowest_side_by_sense(records, "S", 50, 4);
+    auto picked = sides(stages::slowest_side_by_sense(records, "S", 50, 4, order));
     EXPECT_EQ(picked, (std::map<std::string, std::string>{{"negative_unate", "A0=1 A1=0"}, {"positive_unate", "B=1"}}));
     std::reverse(records.begin(), records.end());
-    EXPECT_EQ(stages::slowest_side_by_sense(records, "S", 50, 4), picked);
+    EXPECT_EQ(sides(stages::slowest_side_by_sense(records, "S", 50, 4, order)), picked);
 
-    std::cout << "a state with one edge, or with both senses, fails" << std::endl;
+    std::cout << "a state with one edge, with both senses, or outside the order fails" << std::endl;
     auto lacking = records;
     lacking.erase(lacking.begin() + 1);
-    EXPECT_THROW(stages::slowest_side_by_sense(lacking, "S", 50, 4), std::runtime_error);
+    EXPECT_THROW(stages::slowest_side_by_sense(lacking, "S", 50, 4, order), std::runtime_error);
     auto mixed = records;
     mixed.push_back(run("B=1", "rise", "fall", 45));
-    EXPECT_THROW(stages::slowest_side_by_sense(mixed, "S", 50, 4), std::runtime_error);
+    EXPECT_THROW(stages::slowest_side_by_sense(mixed, "S", 50, 4, order), std::runtime_error);
+    EXPECT_THROW(stages::slowest_side_by_sense(records, "S", 50, 4, {"A0=0 A1=1", "B=1"}), std::runtime_error);
+    EXPECT_THROW(stages::slowest_side_by_sense(records, "S", 50, 4, {"A0=0 A1=1", "A0=1 A1=0", "B=1", "B=0"}),
+                 std::runtime_error);
 
     std::cout << "sense and model names" << std::endl;
     EXPECT_EQ(stages::arc_sense("rise", "rise"), "positive_unate");
     EXPECT_EQ(stages::arc_sense("fall", "rise"), "negative_unate");
     EXPECT_THROW(stages::arc_sense("up", "rise"), std::runtime_error);
     EXPECT_EQ(stages::model_group("rise", ""), "rise");
-    EXPECT_EQ(stages::model_group("fall", "positive_unate"), "fall/positive_unate");
-    EXPECT_THROW(stages::model_group("fall", "non_unate"), std::runtime_error);
+    EXPECT_EQ(stages::model_group("fall", "!A1&!A2&B2"), "fall/!A1&!A2&B2");
+    EXPECT_THROW(stages::model_group("fall", "A/B"), std::runtime_error);
     EXPECT_THROW(stages::model_group("both", ""), std::runtime_error);
+}
+
+// State whose g and p a unate pin reports: unequal sums in both orders, and a tie
+TEST(Picks, ReportedStateOfAUnatePin) {
+    auto run = [](const std::string& side, const std::string& input_edge, double value) {
+        return Record{"delay", "grid", "B1", "Y", side, input_edge, input_edge == "rise" ? "fall" : "rise", 50, 4, value};
+    };
+    const std::vector<std::string> order{"A1=0 A2=0 B2=1", "A1=0 A2=1 B2=1", "A1=1 A2=0 B2=1"};
+    auto pick = [&](const std::vector<Record>& records, const std::vector<std::string>& states) {
+        auto picked = stages::slowest_side_by_sense(records, "B1", 50, 4, states);
+        EXPECT_EQ(picked.size(), 1u);
+        return picked.at("negative_unate");
+    };
+
+    std::cout << "sums 100, 130 and 120: the second state, whichever order the runs come in" << std::endl;
+    std::vector<Record> records{run(order[0], "rise", 40), run(order[0], "fall", 60), run(order[1], "rise", 70),
+                                run(order[1], "fall", 60), run(order[2], "rise", 50), run(order[2], "fall", 70)};
+    EXPECT_EQ(pick(records, order).side, order[1]);
+    EXPECT_FALSE(pick(records, order).tie);
+    auto reversed = records;
+    std::reverse(reversed.begin(), reversed.end());
+    EXPECT_EQ(pick(reversed, order).side, order[1]);
+
+    std::cout << "sums 100, 120 and 130: the third state" << std::endl;
+    records[3].value = 50;
+    records[5].value = 80;
+    EXPECT_EQ(pick(records, order).side, order[2]);
+    reversed = records;
+    std::reverse(reversed.begin(), reversed.end());
+    EXPECT_EQ(pick(reversed, order).side, order[2]);
+
+    std::cout << "a tie of 130 takes the first state in the pin's order and says so" << std::endl;
+    records[3].value = 60;
+    records[5].value = 80;
+    auto tied = pick(records, order);
+    EXPECT_EQ(tied.side, order[1]);
+    EXPECT_TRUE(tied.tie);
+    std::vector<std::string> other_order{order[2], order[0], order[1]};
+    tied = pick(records, other_order);
+    EXPECT_EQ(tied.side, order[2]);
+    EXPECT_TRUE(tied.tie);
 }

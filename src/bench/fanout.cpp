@@ -184,40 +184,45 @@ void run_fanout(Worker& worker, const std::string& cell_name, const std::string&
     auto pin_records = read_records(worker.run_folder(cell_name, "pins") / "measurements.csv");
     bench.settle_ps = fanout_settle_ps(config, sweep, pin_records, pins, only_pin, s_ref_ps, loads.back());
 
-    // Side states from the capacitor sweep at s_ref and h = 4: a unate pin's slowest per output
-    // edge, a non_unate pin's slowest (largest rise plus fall delay) of each sense
+    // Every side state of the pin, each named by its when condition where the pin has several
+    auto states = kit::side_states(pins.table, only_pin);
+    if (states.empty()) throw std::runtime_error(cell_name + ": " + only_pin + " has no side state");
+    bool several = states.size() > 1;
+    auto sense = kit::timing_sense(pins.table, only_pin);
+    bool non_unate = sense == kit::Sense::non_unate;
+    std::vector<std::string> order;
+    for (const auto& side : states) order.push_back(kit::side_state_label(side));
+
+    // State whose g and p the pin reports: per sense, the largest rise plus fall delay of the
+    // capacitor sweep at s_ref and h = 4
     auto at_four = std::find(config.effort.begin(), config.effort.end(), 4.0);
     if (at_four == config.effort.end()) throw std::runtime_error("the effort grid has no h = 4");
     double load_four = loads[at_four - config.effort.begin()];
-    auto sense = kit::timing_sense(pins.table, only_pin);
-    bool non_unate = sense == kit::Sense::non_unate;
-    std::map<std::string, std::vector<std::string>> edges_of_side;  // side, the model groups it serves
-    if (non_unate) {
-        auto by_sense = stages::slowest_side_by_sense(sweep, only_pin, s_ref_ps, load_four);
-        if (by_sense.size() != 2) throw std::runtime_error(cell_name + ": " + only_pin + " lacks a side state of a sense");
-        for (const auto& [arc_sense, label] : by_sense)
-            for (const char* edge : {"rise", "fall"}) edges_of_side[label].push_back(stages::model_group(edge, arc_sense));
-    } else {
-        auto slowest = stages::slowest_sides_by_edge(sweep, s_ref_ps, load_four);
-        if (!slowest.count(only_pin) || slowest[only_pin].size() != 2)
-            throw std::runtime_error(cell_name + ": no slowest side state of " + only_pin + " for both output edges");
-        for (const auto& [edge, label] : slowest[only_pin]) edges_of_side[label].push_back(edge);
+    auto picked = stages::slowest_side_by_sense(sweep, only_pin, s_ref_ps, load_four, order);
+    if (picked.size() != (non_unate ? 2u : 1u))
+        throw std::runtime_error(cell_name + ": " + only_pin + " lacks a side state of a sense at s_ref and h = 4");
+    nlohmann::json reported = nlohmann::json::object();
+    for (const auto& [arc_sense, pick] : picked) {
+        auto side = side_by_label(pins.table, only_pin, pick.side);
+        reported[non_unate ? arc_sense : ""] = {{"side", pick.side},
+                                                {"condition", several ? kit::when_condition(side, pins.inputs) : ""},
+                                                {"tie", pick.tie}};
     }
 
     std::vector<Record> records;
     nlohmann::json models = nlohmann::json::object();
-    auto keep = [&](const std::string& label, Edge out_after_rise, double slew_ps,
-                    const std::map<std::string, std::map<std::string, double>>& figures,
-                    const std::vector<std::string>& groups, const std::string& forced_set) {
+    auto keep = [&](const std::map<std::string, int>& side, Edge out_after_rise, double slew_ps,
+                    const std::map<std::string, std::map<std::string, double>>& figures, const std::string& forced_set) {
+        auto label = kit::side_state_label(side);
+        auto condition = several ? kit::when_condition(side, pins.inputs) : "";
         for (const auto& [effort, set] : sets) {
             if (!forced_set.empty() && !(effort == FanoutEffort{})) continue;
             const auto& values = figures.at(effort.text());
             for (Edge in_edge : {Edge::rise, Edge::fall}) {
                 Edge out_edge = in_edge == Edge::rise ? out_after_rise : measure::opposite(out_after_rise);
                 auto input = measure::edge_name(in_edge), output = measure::edge_name(out_edge);
-                auto name = stages::model_group(output, non_unate ? stages::arc_sense(input, output) : "");
-                if (std::find(groups.begin(), groups.end(), name) == groups.end()) continue;
-                models[name] = {{"side", label}, {"input_edge", input}};
+                models[stages::model_group(output, condition)] = {
+                    {"side", label}, {"condition", condition}, {"input_edge", input}};
                 for (const char* kind : {"delay", "slew"})
                     records.push_back({kind, forced_set.empty() ? set : forced_set, only_pin, pins.output, label, input,
                                        output, slew_ps, effort.h(),
@@ -227,18 +232,17 @@ void run_fanout(Worker& worker, const std::string& cell_name, const std::string&
     };
 
     // Every effort at every fanout slew for each side state
-    for (const auto& [label, groups] : edges_of_side) {
-        auto side = side_by_label(pins.table, only_pin, label);
+    for (const auto& side : states) {
         auto out_after_rise = output_after_rise(pins, only_pin, side);
         for (double factor : fanout.slew_factors) {
             auto figures = fanout_point(worker, bench, only_pin, side, out_after_rise, factor * s_ref_ps);
-            keep(label, out_after_rise, factor * s_ref_ps, figures, groups, "");
+            keep(side, out_after_rise, factor * s_ref_ps, figures, "");
         }
-        std::cout << cell_name << " " << only_pin << " [" << label << "]: " << (study ? "fanout study" : "fanout")
-                  << " done" << std::endl;
+        std::cout << cell_name << " " << only_pin << " [" << kit::side_state_label(side)
+                  << "]: " << (study ? "fanout study" : "fanout") << " done" << std::endl;
     }
-    if (models.size() != (non_unate ? 4u : 2u))
-        throw std::runtime_error(cell_name + " " + only_pin + ": the fanout runs lack a model's output edge or sense");
+    if (models.size() != 2 * states.size())
+        throw std::runtime_error(cell_name + " " + only_pin + ": the fanout runs lack a model's output edge or state");
 
     // Ring slew: the cell at h = 1 driven at its own output slew, a fixed count of iterations
     nlohmann::json ring;
@@ -263,12 +267,12 @@ void run_fanout(Worker& worker, const std::string& cell_name, const std::string&
         if (!reference_converged(ring_slew, residual))
             throw std::runtime_error(cell_name + ": ring slew did not converge: last step " + std::to_string(residual) +
                                      " ps at " + std::to_string(ring_slew) + " ps");
-        for (const auto& [edge, model] : models.items())
-            if (model.at("side").get<std::string>() != label)
-                throw std::runtime_error(cell_name + " " + pin + ": the ring state [" + label + "] is not the model's [" +
-                                         model.at("side").get<std::string>() + "]");
+        if (several) throw std::runtime_error(cell_name + " " + pin + ": a ring pin must have one side state");
+        if (order.front() != label)
+            throw std::runtime_error(cell_name + " " + pin + ": the ring state [" + label + "] is not the pin's [" +
+                                     order.front() + "]");
         auto figures = fanout_point(worker, bench, pin, side, out_after_rise, ring_slew);
-        keep(label, out_after_rise, ring_slew, figures, {"rise", "fall"}, "ring");
+        keep(side, out_after_rise, ring_slew, figures, "ring");
         ring = {{"pin", pin}, {"side", label}, {"slew_ps", ring_slew}, {"sequence_ps", sequence}, {"residual_ps", residual}};
     }
 
@@ -282,7 +286,7 @@ void run_fanout(Worker& worker, const std::string& cell_name, const std::string&
     nlohmann::json out{{"cell", cell_name}, {"pin", only_pin}, {"s_ref_ps", s_ref_ps}, {"slews_ps", slews},
                        {"timing_sense", kit::sense_name(sense)}, {"efforts", by_set},
                        {"copy_load_ff", fanout.copy_load * pins.cin_cell_ff}, {"settle_ps", bench.settle_ps},
-                       {"models", models}, {"ring", ring}};
+                       {"sides", order}, {"models", models}, {"reported", reported}, {"ring", ring}};
     std::ofstream file(folder / "cell.json");
     file << out.dump(2) << "\n";
     if (!file) throw std::runtime_error("cannot write " + (folder / "cell.json").string());

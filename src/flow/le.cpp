@@ -49,12 +49,92 @@ std::string error_text(const stages::Worst& worst) {
            fixed(worst.slew_ps, 1) + " ps, h = " + effort_text(worst.load_ff);
 }
 
+// Checks the models of one pin: both output edges of every side state, named by the edge and,
+// on a pin of several states, the state's condition, each of the pin's sense, and the state
+// that each sense reports
+void check_pin_models(const std::string& where, const std::string& timing_sense, const std::vector<std::string>& sides,
+                      const std::map<std::string, LeEntry>& models, const std::map<std::string, ReportedState>& reported) {
+    if (sides.empty()) throw std::runtime_error(where + " lists no side state");
+    if (std::set<std::string>(sides.begin(), sides.end()).size() != sides.size())
+        throw std::runtime_error(where + " lists a side state twice");
+    bool several = sides.size() > 1, non_unate = timing_sense == "non_unate";
+    std::map<std::string, std::string> condition_of;  // side
+    std::set<std::pair<std::string, std::string>> edges;  // side, output edge
+    std::set<std::string> senses;
+    for (const auto& [group, entry] : models) {
+        auto edge = group.substr(0, group.find('/'));
+        if (std::find(sides.begin(), sides.end(), entry.side) == sides.end())
+            throw std::runtime_error(where + " " + group + " is on side state [" + entry.side + "], which the pin lacks");
+        if (several == entry.condition.empty())
+            throw std::runtime_error(where + " " + group + (several ? " has no condition on a pin of several side states"
+                                                                    : " has a condition on a pin of one side state"));
+        std::string expected;
+        try {
+            expected = stages::model_group(edge, entry.condition);
+        } catch (const std::runtime_error&) {
+        }
+        if (expected != group) throw std::runtime_error(where + " has a model named '" + group + "'");
+        auto found = condition_of.emplace(entry.side, entry.condition).first;
+        if (found->second != entry.condition)
+            throw std::runtime_error(where + " gives side state [" + entry.side + "] two conditions");
+        auto sense = stages::arc_sense(entry.input_edge, edge);
+        if (!non_unate && sense != timing_sense)
+            throw std::runtime_error(where + " " + group + " has the input edge of the other sense");
+        senses.insert(sense);
+        edges.insert({entry.side, edge});
+    }
+    std::set<std::string> conditions;
+    for (const auto& [side, condition] : condition_of) conditions.insert(condition);
+    if (conditions.size() != condition_of.size()) throw std::runtime_error(where + " gives two side states one condition");
+    if (edges.size() != 2 * sides.size() || models.size() != 2 * sides.size())
+        throw std::runtime_error(where + " has " + std::to_string(models.size()) +
+                                 " models, not both output edges of each of its " + std::to_string(sides.size()) +
+                                 " side states");
+    if (non_unate && senses.size() != 2) throw std::runtime_error(where + " is non_unate without models of both senses");
+
+    // The reported state of each sense
+    std::set<std::string> reported_senses, expected_senses;
+    for (const auto& [sense, state] : reported) reported_senses.insert(sense);
+    if (non_unate) expected_senses = {"negative_unate", "positive_unate"};
+    else expected_senses = {""};
+    if (reported_senses != expected_senses)
+        throw std::runtime_error(where + " reports g and p of other senses than " +
+                                 (non_unate ? std::string("both") : std::string("the pin's")));
+    for (const auto& [sense, state] : reported) {
+        auto found = condition_of.find(state.side);
+        if (found == condition_of.end() || found->second != state.condition)
+            throw std::runtime_error(where + " reports side state [" + state.side + "], which has no models");
+        if (!non_unate) continue;
+        for (const auto& [group, entry] : models)
+            if (entry.side == state.side && stages::arc_sense(entry.input_edge, group.substr(0, group.find('/'))) != sense)
+                throw std::runtime_error(where + " reports [" + state.side + "] for the " + sense + " sense, which it lacks");
+    }
+}
+
+// Model of a run: the one of its side state and output edge, or empty
+std::string model_of_run(const std::map<std::string, LeEntry>& models, const std::string& side,
+                         const std::string& output_edge) {
+    for (const auto& [group, entry] : models)
+        if (entry.side == side && group.substr(0, group.find('/')) == output_edge) return group;
+    return "";
+}
+
+std::map<std::string, ReportedState> read_reported(const json& reported) {
+    std::map<std::string, ReportedState> out;
+    for (const auto& [sense, item] : reported.items())
+        out[sense] = {item.at("side").get<std::string>(), item.at("condition").get<std::string>(),
+                      item.at("tie").get<bool>()};
+    return out;
+}
+
 // Facts of one pin's fanout job
 struct PinFolder {
     double s_ref = 0;
     std::vector<double> slews;
     std::string timing_sense;
-    std::map<std::string, std::pair<std::string, std::string>> models;  // group -> side, input edge
+    std::vector<std::string> sides;
+    std::map<std::string, LeEntry> models;  // side, condition and input edge of each
+    std::map<std::string, ReportedState> reported;
 };
 
 PinFolder read_pin_folder(const fs::path& folder, const std::string& pin, const bench::Config& config) {
@@ -66,8 +146,15 @@ PinFolder read_pin_folder(const fs::path& folder, const std::string& pin, const 
         out.s_ref = facts.at("s_ref_ps").get<double>();
         out.slews = facts.at("slews_ps").get<std::vector<double>>();
         out.timing_sense = facts.at("timing_sense").get<std::string>();
-        for (const auto& [group, entry] : facts.at("models").items())
-            out.models[group] = {entry.at("side").get<std::string>(), entry.at("input_edge").get<std::string>()};
+        out.sides = facts.at("sides").get<std::vector<std::string>>();
+        for (const auto& [group, entry] : facts.at("models").items()) {
+            LeEntry parsed;
+            parsed.side = entry.at("side").get<std::string>();
+            parsed.condition = entry.at("condition").get<std::string>();
+            parsed.input_edge = entry.at("input_edge").get<std::string>();
+            out.models[group] = parsed;
+        }
+        out.reported = read_reported(facts.at("reported"));
         auto texts = [](const std::vector<bench::FanoutEffort>& efforts) {
             std::vector<std::string> out;
             for (const auto& effort : efforts) out.push_back(effort.text());
@@ -82,18 +169,9 @@ PinFolder read_pin_folder(const fs::path& folder, const std::string& pin, const 
     if (!std::isfinite(out.s_ref) || !(out.s_ref > 0)) throw std::runtime_error(path.string() + " has no positive s_ref");
     if (std::find(out.slews.begin(), out.slews.end(), out.s_ref) == out.slews.end())
         throw std::runtime_error(path.string() + " has no fanout slew at s_ref");
-    bool non_unate = out.timing_sense == "non_unate";
-    std::set<std::string> expected;
-    for (const char* edge : {"rise", "fall"}) {
-        if (!non_unate) expected.insert(edge);
-        else
-            for (const char* sense : {"positive_unate", "negative_unate"}) expected.insert(stages::model_group(edge, sense));
-    }
-    std::set<std::string> found;
-    for (const auto& [group, entry] : out.models) found.insert(group);
-    if (found != expected)
-        throw std::runtime_error(path.string() + " lists other models than both output edges" +
-                                 (non_unate ? " of both senses" : ""));
+    if (out.timing_sense != "positive_unate" && out.timing_sense != "negative_unate" && out.timing_sense != "non_unate")
+        throw std::runtime_error(path.string() + " has an unknown timing_sense '" + out.timing_sense + "'");
+    check_pin_models(path.string(), out.timing_sense, out.sides, out.models, out.reported);
     return out;
 }
 
@@ -106,15 +184,9 @@ fs::path fanout_folder(const fs::path& build, const std::string& corner, const s
     return build / "run" / corner / cell / "fanout";
 }
 
-// Group of a run on a pin of the given sense
-std::string run_group(const bench::Record& r, const std::string& timing_sense) {
-    return stages::model_group(r.output_edge,
-                               timing_sense == "non_unate" ? stages::arc_sense(r.input_edge, r.output_edge) : "");
-}
-
 // Fit runs of one model group
 struct FitRuns {
-    std::string side, input_edge;
+    LeEntry facts;  // side, condition and input edge
     std::map<std::string, std::vector<fit::Sample>> samples;  // by kind
 };
 
@@ -170,6 +242,8 @@ LeModel read_le_model(const json& le) {
         out.corner = le.at("corner").get<std::string>();
         out.reference = le.at("reference").get<std::string>();
         out.line_efforts = le.at("line_efforts").get<std::vector<double>>();
+        out.fit_efforts = le.at("fit_efforts").get<std::vector<double>>();
+        out.slews_ps = le.at("slews_ps").get<std::vector<double>>();
         if (le.contains("left_out_cells"))
             for (const auto& [cell, why] : le.at("left_out_cells").items())
                 out.left_out_cells[cell] = why.get<std::vector<std::string>>();
@@ -181,6 +255,9 @@ LeModel read_le_model(const json& le) {
     out.p_inv = number(le, "p_inv", "the model's le section");
     if (!(out.tau_ps > 0) || !(out.s_ref_ps > 0)) fail("has no positive tau and s_ref");
     if (out.line_efforts.size() < 2) fail("has fewer than two line efforts");
+    for (const auto* list : {&out.fit_efforts, &out.slews_ps})
+        if (list->size() < 2 || !std::is_sorted(list->begin(), list->end()) || !(list->front() > 0))
+            fail("has fit efforts or fanout slews that are not positive, ordered and at least two");
     if (!le.contains("cells") || !le.at("cells").is_object()) fail("has no cells");
 
     for (const auto& [cell, data] : le.at("cells").items()) {
@@ -201,30 +278,22 @@ LeModel read_le_model(const json& le) {
             if (!(model.rise_ff > 0) || !(model.fall_ff > 0)) throw std::runtime_error(where + " has a non-positive capacitance");
             if (!entry.contains("models") || !entry.at("models").is_object())
                 throw std::runtime_error(where + " has no models");
+            try {
+                model.sides = entry.at("sides").get<std::vector<std::string>>();
+                model.reported = read_reported(entry.at("reported"));
+            } catch (const json::exception& error) {
+                throw std::runtime_error(where + " has garbled side states: " + error.what());
+            }
             for (const auto& [group, item] : entry.at("models").items()) {
-                auto slash = group.find('/');
-                auto edge = group.substr(0, slash);
-                auto sense = slash == std::string::npos ? std::string() : group.substr(slash + 1);
-                if (model.timing_sense != "non_unate" && !sense.empty())
-                    throw std::runtime_error(where + " names the sense " + sense + " on a " + model.timing_sense + " pin");
-                if (model.timing_sense == "non_unate" && sense.empty())
-                    throw std::runtime_error(where + " has a model without a sense on a non_unate pin");
-                try {
-                    if (stages::model_group(edge, sense) != group) throw std::runtime_error("");
-                } catch (const std::runtime_error&) {
-                    throw std::runtime_error(where + " has a model named '" + group + "'");
-                }
                 LeEntry parsed;
                 try {
                     parsed.side = item.at("side").get<std::string>();
+                    parsed.condition = item.at("condition").get<std::string>();
                     parsed.input_edge = item.at("input_edge").get<std::string>();
                     if (item.contains("left_out")) parsed.left_out = item.at("left_out").get<std::vector<std::string>>();
                 } catch (const json::exception& error) {
                     throw std::runtime_error(where + " " + group + " is garbled: " + error.what());
                 }
-                auto arc_sense = stages::arc_sense(parsed.input_edge, edge);
-                if (arc_sense != (sense.empty() ? model.timing_sense : sense))
-                    throw std::runtime_error(where + " " + group + " has the input edge of the other sense");
                 try {
                     if (!item.contains("delay") || !item.contains("slew")) throw fit::FitError("no delay or slew model");
                     parsed.delay = fit::Effort::from_json(item.at("delay"));
@@ -234,10 +303,7 @@ LeModel read_le_model(const json& le) {
                 }
                 model.models[group] = parsed;
             }
-            std::size_t expected = model.timing_sense == "non_unate" ? 4 : 2;
-            if (model.models.size() != expected)
-                throw std::runtime_error(where + " has " + std::to_string(model.models.size()) + " models, not " +
-                                         std::to_string(expected));
+            check_pin_models(where, model.timing_sense, model.sides, model.models, model.reported);
             out.cells[cell][pin] = model;
         }
     }
@@ -251,7 +317,9 @@ struct FitCollection {
     double s_ref = 0;
     std::map<std::string, std::map<std::string, std::map<std::string, FitRuns>>> runs;  // cell, pin, group
     std::map<std::string, std::map<std::string, std::string>> senses;                  // cell, pin
+    std::map<std::string, std::map<std::string, PinFolder>> folders;                   // cell, pin
     std::map<std::string, std::size_t> pin_counts;
+    std::vector<double> slews;
 };
 
 FitCollection collect_fit_runs(const bench::Config& config, const std::string& corner, const fs::path& build) {
@@ -268,26 +336,26 @@ FitCollection collect_fit_runs(const bench::Config& config, const std::string& c
             if (std::fabs(facts.s_ref - out.s_ref) > 1e-9 * out.s_ref)
                 throw std::runtime_error(cell + " " + pin + ": fanout s_ref " + std::to_string(facts.s_ref) +
                                          " ps differs from " + std::to_string(out.s_ref) + " ps of the other pins");
+            if (out.slews.empty()) out.slews = facts.slews;
+            if (facts.slews != out.slews)
+                throw std::runtime_error(cell + " " + pin + ": fanout slews differ from those of the other pins");
             out.senses[cell][pin] = facts.timing_sense;
+            out.folders[cell][pin] = facts;
 
             // Sort the fit runs by model group
             auto& pin_runs = out.runs[cell][pin];
-            for (const auto& [group, entry] : facts.models) {
-                pin_runs[group].side = entry.first;
-                pin_runs[group].input_edge = entry.second;
-            }
+            for (const auto& [group, entry] : facts.models) pin_runs[group].facts = entry;
             for (const auto& r : records) {
                 if (r.set != "fanout" || r.pin != pin) continue;
                 std::string where = (folder / r.pin / "measurements.csv").string() + ": " + r.kind + " of pin " +
                                     r.pin + ", output " + r.output_edge;
                 if (r.kind != "delay" && r.kind != "slew") throw std::runtime_error(where + " is of an unknown kind");
-                auto group = run_group(r, facts.timing_sense);
-                if (!facts.models.count(group)) throw std::runtime_error(where + " is of no model in cell.json");
+                auto group = model_of_run(facts.models, r.side, r.output_edge);
+                if (group.empty())
+                    throw std::runtime_error(where + " is on side state [" + r.side + "], of no model in cell.json");
                 auto& fit_runs = pin_runs[group];
-                if (r.side != fit_runs.side)
-                    throw std::runtime_error(where + " is on side state [" + r.side + "], cell.json lists [" +
-                                             fit_runs.side + "]");
-                if (r.input_edge != fit_runs.input_edge) throw std::runtime_error(where + " comes from the other input edge");
+                if (r.input_edge != fit_runs.facts.input_edge)
+                    throw std::runtime_error(where + " comes from the other input edge");
                 if (std::none_of(fit_efforts.begin(), fit_efforts.end(), [&](double h) { return fit::same_effort(h, r.load_ff); }))
                     throw std::runtime_error(where + " has h = " + std::to_string(r.load_ff) + " outside the fit efforts");
                 fit_runs.samples[r.kind].push_back({r.load_ff, r.slew_ps / facts.s_ref, r.value});
@@ -364,6 +432,7 @@ json le_json(const bench::Config& config, const std::string& corner, const fs::p
             {"p_inv", inverter.p_inv},
             {"reference", reference},
             {"fit_efforts", fit_efforts},
+            {"slews_ps", collection.slews},
             {"line_efforts", line_efforts},
             {"bend", {{"delay", config.fanout.bend_delay}, {"slew", config.fanout.bend_slew}}},
             {"cells", json::object()},
@@ -381,10 +450,14 @@ json le_json(const bench::Config& config, const std::string& corner, const fs::p
             json pin_entry{{"timing_sense", senses[cell][pin]},
                            {"rise_capacitance_ff", capacitance[0]},
                            {"fall_capacitance_ff", capacitance[1]},
+                           {"sides", collection.folders[cell][pin].sides},
+                           {"reported", json::object()},
                            {"models", json::object()}};
+            for (const auto& [sense, state] : collection.folders[cell][pin].reported)
+                pin_entry["reported"][sense] = {{"side", state.side}, {"condition", state.condition}, {"tie", state.tie}};
             for (const auto& [group, kinds] : groups) {
-                const auto& fit_runs = runs[cell][pin][group];
-                json entry{{"side", fit_runs.side}, {"input_edge", fit_runs.input_edge}};
+                const auto& facts = runs[cell][pin][group].facts;
+                json entry{{"side", facts.side}, {"condition", facts.condition}, {"input_edge", facts.input_edge}};
                 for (const auto& [kind, fitted] : kinds) {
                     const auto& line = lines[cell][pin][group][kind];
                     entry[kind] = fit::in_units_of_tau(fitted, line, inverter.tau).to_json();
@@ -408,24 +481,34 @@ json le_json(const bench::Config& config, const std::string& corner, const fs::p
                   << std::right << std::setw(7) << "g" << "  " << std::left << std::setw(18) << "Table 1"
                   << std::setw(7) << "own n" << std::right << std::setw(7) << "p" << "  " << std::left << std::setw(16)
                   << "Table 2" << std::right << std::setw(8) << "c" << "\n";
+        std::vector<std::string> ties;
         for (const auto& [cell, data] : le["cells"].items()) {
             auto lecture = lecture_values(cell, pin_counts[cell]);
             for (const auto& [pin, pin_entry] : data["pins"].items())
-                for (const auto& [group, entry] : pin_entry["models"].items()) {
-                    std::string table_p = lecture.p_factor > 0
-                                              ? lecture.p_text + " = " + fixed(lecture.p_factor * inverter.p_inv, 2)
-                                              : "none";
-                    std::string table_g =
-                        lecture.g_table == "none" ? "none" : lecture.g_table + " (" + lecture.gate + ")";
-                    std::cout << "  " << std::left << std::setw(10) << short_name(cell) << std::setw(4) << pin
-                              << std::setw(21) << group << std::right << std::setw(7)
-                              << fixed(entry["delay"]["g"].get<double>(), 3) << "  " << std::left << std::setw(18)
-                              << table_g << std::setw(7) << lecture.g_own << std::right << std::setw(7)
-                              << fixed(entry["delay"]["p"].get<double>(), 3) << "  " << std::left << std::setw(16)
-                              << table_p << std::right << std::setw(8) << fixed(entry["delay"]["c"].get<double>(), 3)
-                              << "\n";
-                }
+                for (const auto& [sense, state] : pin_entry["reported"].items())
+                    for (const auto& [group, entry] : pin_entry["models"].items()) {
+                        if (entry["side"] != state["side"]) continue;
+                        std::string table_p = lecture.p_factor > 0
+                                                  ? lecture.p_text + " = " + fixed(lecture.p_factor * inverter.p_inv, 2)
+                                                  : "none";
+                        std::string table_g =
+                            lecture.g_table == "none" ? "none" : lecture.g_table + " (" + lecture.gate + ")";
+                        std::cout << "  " << std::left << std::setw(10) << short_name(cell) << std::setw(4) << pin
+                                  << std::setw(21) << group << std::right << std::setw(7)
+                                  << fixed(entry["delay"]["g"].get<double>(), 3) << "  " << std::left << std::setw(18)
+                                  << table_g << std::setw(7) << lecture.g_own << std::right << std::setw(7)
+                                  << fixed(entry["delay"]["p"].get<double>(), 3) << "  " << std::left << std::setw(16)
+                                  << table_p << std::right << std::setw(8)
+                                  << fixed(entry["delay"]["c"].get<double>(), 3) << "\n";
+                        if (state["tie"].get<bool>() && entry["input_edge"] == "rise")
+                            ties.push_back(short_name(cell) + " " + pin + (sense.empty() ? "" : " " + sense));
+                    }
         }
+        std::cout << "  g and p of a pin of several side states are those of its state of largest rise plus fall "
+                     "delay in the capacitor sweep at s_ref and h = 4, per sense on a non_unate pin; every state's "
+                     "model is in the model file and validated\n";
+        for (const auto& tie : ties)
+            std::cout << "  " << tie << ": two states tie on that sum, so the first in the pin's order is reported\n";
         std::cout << std::flush;
     }
     return le;
@@ -486,10 +569,14 @@ json le_compare(const bench::Config& config, const std::string& corner, const fs
                 std::vector<double> all_h, all_delay;
                 for (const auto& r : records) {
                     if (r.pin != pin || (r.kind != "delay" && r.kind != "slew")) continue;
-                    if (run_group(r, pin_model.timing_sense) != group) continue;
-                    if (r.side != entry.side)
+                    auto run_model = model_of_run(pin_model.models, r.side, r.output_edge);
+                    if (run_model.empty())
+                        throw std::runtime_error(folder.string() + ": " + r.set + " run of " + pin + " is on side state [" +
+                                                 r.side + "], of which the model file has no " + r.output_edge + " model");
+                    if (run_model != group) continue;
+                    if (r.input_edge != entry.input_edge)
                         throw std::runtime_error(folder.string() + ": " + r.set + " run of " + pin + " " + group +
-                                                 " is on side state [" + r.side + "], the model on [" + entry.side + "]");
+                                                 " comes from the other input edge");
                     const auto& fitted = r.kind == "delay" ? entry.delay : entry.slew;
                     double x = r.slew_ps / s_ref, h = r.load_ff;
                     if (r.set == "unseen") {
@@ -653,17 +740,14 @@ json bend_study(const bench::Config& config, const std::vector<std::string>& cor
                     throw std::runtime_error((folder / "cell.json").string() + " is garbled: " + error.what());
                 }
                 auto records = bench::read_records(folder / "measurements.csv");
-                const auto& sense = collection.senses[cell][pin];
                 std::map<std::string, std::map<std::string, std::vector<bench::Record>>> study;  // group, kind
                 for (const auto& r : records) {
                     std::string where = (folder / "measurements.csv").string() + ": " + r.kind + " " + r.output_edge;
                     if (r.set != "study" || (r.kind != "delay" && r.kind != "slew"))
                         throw std::runtime_error(where + " is not a study delay or slew");
-                    auto group = run_group(r, sense);
-                    if (!groups.count(group)) throw std::runtime_error(where + " is of no model");
-                    if (r.side != groups.at(group).side)
-                        throw std::runtime_error(where + " is on side state [" + r.side + "], the fit runs on [" +
-                                                 groups.at(group).side + "]");
+                    auto group = model_of_run(collection.folders[cell][pin].models, r.side, r.output_edge);
+                    if (group.empty())
+                        throw std::runtime_error(where + " is on side state [" + r.side + "], of no model of the fit runs");
                     if (std::none_of(study_efforts.begin(), study_efforts.end(),
                                      [&](double h) { return fit::same_effort(h, r.load_ff); }))
                         throw std::runtime_error(where + " lies off the study efforts");

@@ -28,26 +28,41 @@ Lecture lecture_values(const std::string& cell, std::size_t inputs);
 // four digits
 std::string effort_text(double h);
 
-// The "le" section of the model file, as read back
+// The "le" section of the model file, as read back. A pin of one side state has one model per
+// output edge, named "rise" and "fall". A pin of several states has one per state and output
+// edge, named by the edge and the state's when condition ("rise/!A1&!A2&B2"), and its sense
+// follows from the input edge
 struct LeEntry {
-    std::string side, input_edge;
+    std::string side, condition, input_edge;  // condition is empty on a pin of one side state
     fit::Effort delay, slew;
     std::vector<std::string> left_out;  // why the model misses; empty when it is in
+};
+// State whose g and p a pin reports, the one of largest rise plus fall delay in the capacitor
+// sweep at s_ref and h = 4; tie is set when another state had the same sum and the first in the
+// pin's order of states was taken
+struct ReportedState {
+    std::string side, condition;
+    bool tie = false;
 };
 struct LePin {
     std::string timing_sense;  // negative_unate, positive_unate or non_unate
     double rise_ff = 0, fall_ff = 0;  // as written in the Liberty file
-    std::map<std::string, LeEntry> models;  // by group: "rise", or "rise/positive_unate" on a non_unate pin
+    std::map<std::string, LeEntry> models;  // by model name
+    std::map<std::string, ReportedState> reported;  // by sense on a non_unate pin, else under ""
+    std::vector<std::string> sides;  // side-state labels in the pin's order
 };
 struct LeModel {
     std::string corner, reference;
     double s_ref_ps = 0, tau_ps = 0, p_inv = 0;
+    std::vector<double> fit_efforts;   // the fanout sweep's fit efforts, least first
+    std::vector<double> slews_ps;      // the fanout sweep's input slews, least first
     std::vector<double> line_efforts;  // where g and p are the model's straight line
     std::map<std::string, std::map<std::string, LePin>> cells;  // cell, pin
     std::map<std::string, std::vector<std::string>> left_out_cells;  // cell, why
 };
-// Throws std::runtime_error on a missing or garbled entry or coefficient, an unknown bend shape,
-// a sense on a unate pin, a non_unate pin without both senses, or a pin without both edges
+// Throws std::runtime_error on a missing or garbled entry or coefficient, an unknown bend shape, a
+// side state without both output edges or with a wrong name or condition, an input edge of the
+// wrong sense, a non_unate pin without both senses, or a reported state that has no models
 LeModel read_le_model(const nlohmann::json& le);
 
 // The "le" section of the model file: tau and p_inv from the reference inverter, and per cell,

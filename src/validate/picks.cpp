@@ -1,6 +1,7 @@
 // Slowest-case picks of the stages
 #include "validate/picks.h"
 
+#include <algorithm>
 #include <cmath>
 #include <fstream>
 #include <limits>
@@ -48,22 +49,24 @@ std::string arc_sense(const std::string& input_edge, const std::string& output_e
     return input_edge == output_edge ? "positive_unate" : "negative_unate";
 }
 
-std::string model_group(const std::string& output_edge, const std::string& sense) {
+std::string model_group(const std::string& output_edge, const std::string& condition) {
     if (output_edge != "rise" && output_edge != "fall") throw std::runtime_error("no output edge '" + output_edge + "'");
-    if (sense.empty()) return output_edge;
-    if (sense != "positive_unate" && sense != "negative_unate")
-        throw std::runtime_error("a model's sense must be positive_unate or negative_unate, not '" + sense + "'");
-    return output_edge + "/" + sense;
+    if (condition.find('/') != std::string::npos)
+        throw std::runtime_error("a side state's condition '" + condition + "' holds a slash");
+    return condition.empty() ? output_edge : output_edge + "/" + condition;
 }
 
-std::map<std::string, std::string> slowest_side_by_sense(const std::vector<bench::Record>& records,
-                                                         const std::string& pin, double slew_ps, double load_ff) {
+std::map<std::string, SlowestSide> slowest_side_by_sense(const std::vector<bench::Record>& records,
+                                                         const std::string& pin, double slew_ps, double load_ff,
+                                                         const std::vector<std::string>& order) {
     // Sum of both output edges and the sense of each side state
     std::map<std::string, std::map<std::string, double>> delays;  // side, output edge
     std::map<std::string, std::string> senses;
     for (const auto& r : records) {
         if (r.kind != "delay" || r.set != "grid" || r.pin != pin) continue;
         if (std::fabs(r.slew_ps - slew_ps) > 1e-6 * slew_ps || std::fabs(r.load_ff - load_ff) > 1e-6 * load_ff) continue;
+        if (std::find(order.begin(), order.end(), r.side) == order.end())
+            throw std::runtime_error(pin + " [" + r.side + "] is not among the pin's side states");
         auto sense = arc_sense(r.input_edge, r.output_edge);
         if (senses.count(r.side) && senses[r.side] != sense)
             throw std::runtime_error(pin + " [" + r.side + "] gives both senses");
@@ -72,14 +75,21 @@ std::map<std::string, std::string> slowest_side_by_sense(const std::vector<bench
             throw std::runtime_error(pin + " [" + r.side + "] has two " + r.output_edge + " delays at one point");
         delays[r.side][r.output_edge] = r.value;
     }
-    std::map<std::string, std::pair<double, std::string>> slowest;
-    for (const auto& [side, edges] : delays) {
+
+    // Walk the states in the pin's order so that a tie keeps the first
+    std::map<std::string, std::pair<double, SlowestSide>> slowest;
+    for (const auto& side : order) {
+        auto found = delays.find(side);
+        if (found == delays.end()) throw std::runtime_error(pin + " [" + side + "] has no delay at the point");
+        const auto& edges = found->second;
         if (edges.size() != 2) throw std::runtime_error(pin + " [" + side + "] lacks an output edge at the point");
         double sum = edges.at("rise") + edges.at("fall");
-        auto found = slowest.find(senses[side]);
-        if (found == slowest.end() || sum > found->second.first) slowest[senses[side]] = {sum, side};
+        auto best = slowest.find(senses[side]);
+        if (best == slowest.end()) slowest[senses[side]] = {sum, {side, false}};
+        else if (sum > best->second.first) best->second = {sum, {side, false}};
+        else if (sum == best->second.first) best->second.second.tie = true;
     }
-    std::map<std::string, std::string> out;
+    std::map<std::string, SlowestSide> out;
     for (const auto& [sense, entry] : slowest) out[sense] = entry.second;
     return out;
 }

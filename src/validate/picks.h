@@ -27,15 +27,21 @@ std::map<std::string, std::map<std::string, std::string>> slowest_sides_by_edge(
 // Sense of an arc from its input and output edge: positive_unate when they agree
 std::string arc_sense(const std::string& input_edge, const std::string& output_edge);
 
-// Name of a logical-effort model of one pin: its output edge, and for a non_unate pin the
-// sense as well ("rise/positive_unate")
-std::string model_group(const std::string& output_edge, const std::string& sense);
+// Name of a logical-effort model of one pin: its output edge, and on a pin of several side
+// states the state's when condition as well ("rise/!A1&!A2&B2")
+std::string model_group(const std::string& output_edge, const std::string& condition);
 
-// For one pin, the side state of each sense with the largest sum of its rise and fall grid
-// delays at one sweep point; throws std::runtime_error when a state lacks an edge there or
-// gives both senses
-std::map<std::string, std::string> slowest_side_by_sense(const std::vector<bench::Record>& records,
-                                                         const std::string& pin, double slew_ps, double load_ff);
+// For one pin, per sense, the side state with the largest sum of its rise and fall grid delays
+// at one sweep point. A tie takes the first state in the given order and is marked. Throws
+// std::runtime_error when a state lacks an edge there, gives both senses, repeats an edge or is
+// not in the order
+struct SlowestSide {
+    std::string side;
+    bool tie = false;
+};
+std::map<std::string, SlowestSide> slowest_side_by_sense(const std::vector<bench::Record>& records,
+                                                         const std::string& pin, double slew_ps, double load_ff,
+                                                         const std::vector<std::string>& order);
 
 // Liberty tables of one related pin in ps and fF: each entry the slowest side state and input
 // edge for that output edge, from the cell's fitted models; with a side state, of that state alone
