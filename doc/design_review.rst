@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 13 come from the review of the plan that preceded design work, in which each fault was shown with a concrete failing case. Findings 14 to 17, 19 and 20 were found while building the first cells, finding 18 is a case of the second review of the plan, findings 21 to 23 were found while adding the two new corners, findings 24 to 26 while adding the four remaining cells, and findings 27 to 30 while adding the fanout sweep and the checks of every command. Findings 2.1 to 2.8 come from the second review round, which looked for budget and limit failures in the design as changed for the two new corners (tt_025C_1v40 and tt_125C_1v80), with its separate pins job and recounted CI budget. Findings 3.7 to 3.11 come from the third review round, on the input edges and the logical-effort model, findings 31 to 33 were found while the driver waveform was put into every bench, and findings 34 and 35 while the maximum time step was chosen against a fine step. Findings 3.1, 3.2, 3.3 and 3.5 of the third round were answered with the wider fanout sweep, and finding 36 was found while building it. Findings 4.3 and 4.5 of the fourth round were answered when the conditional timing groups and buf_2 were added. The column "covered by" names the test or run that shows the fix, or the pending row under which the part is still to be built.
+Findings 1 to 13 come from the review of the plan that preceded design work, in which each fault was shown with a concrete failing case. Findings 14 to 17, 19 and 20 were found while building the first cells, finding 18 is a case of the second review of the plan, findings 21 to 23 were found while adding the two new corners, findings 24 to 26 while adding the four remaining cells, and findings 27 to 30 while adding the fanout sweep and the checks of every command. Findings 2.1 to 2.8 come from the second review round, which looked for budget and limit failures in the design as changed for the two new corners (tt_025C_1v40 and tt_125C_1v80), with its separate pins job and recounted CI budget. Findings 3.7 to 3.11 come from the third review round, on the input edges and the logical-effort model, findings 31 to 33 were found while the driver waveform was put into every bench, and findings 34 and 35 while the maximum time step was chosen against a fine step. Findings 3.1, 3.2, 3.3 and 3.5 of the third round were answered with the wider fanout sweep, and finding 36 was found while building it. Findings 4.3 and 4.5 of the fourth round were answered when the conditional timing groups and buf_2 were added, and findings 4.1, 4.2, 4.4 and 4.6 with the logical-effort models per side state and the path calculator. The column "covered by" names the test or run that shows the fix, or the pending row under which the part is still to be built.
 
 .. list-table::
    :header-rows: 1
@@ -46,7 +46,7 @@ Findings 1 to 13 come from the review of the plan that preceded design work, in 
      - Path calculator with N = round(log4 F): a five-stage inv_2 chain has F = 1, so N = 0.
      - serious
      - N is the path's own stage count. The best count max(1, round(log4 F)) is reported apart.
-     - not built: ``project:path_calculator``
+     - unit tests ``PathLecture.BottomOfRange`` (F = 1 and F = 1.9 give N = 1) and ``PathLecture.BestStageCountRounding``
    * - 8
      - Ring slews of inv_2 lie near s_ref/4 to s_ref/2, below the first planned index, so STA would extrapolate.
      - serious
@@ -230,23 +230,33 @@ Findings 1 to 13 come from the review of the plan that preceded design work, in 
    * - 3.1
      - A path with inv_2 driving one nand3_1 pin A has h = 0.52, below the fanout sweep's k = 1 to 8. Bend shapes that agree within 1.1% at k = 3 to 7 part by 3 to 9% at h = 1/2 and 8 to 30% at h = 1/4, and no gate saw a stage below h = 1.
      - serious
-     - The fanout bench drives k copies from m drivers in parallel, so h = k/m exactly. The fit uses h = 1/4, 1/2, 1, 2, 4, 8 and 16, validate h = 3/8, 3/4, 3/2, 3, 6 and 12, and the bend study h = 1/3 to 32/3. The delay model takes a sqrt h bend, whose worst study run is 0.30 of the bound, and every delay model meets its unseen runs within 0.32 of the bound. Output-rise slew bends at h = 6 to 12 in a way no shape follows, and eleven models that miss there stand in the pending list. The range check of ``opcorner path`` is built with the path calculator.
-     - unit test ``ParallelDrivers.SameDelayAsOneDriverIntoFewerCopies`` (1 ppm); validate's unseen efforts in CI; ``opcorner study`` (see "Bend study" in the user guide); the range check stands under ``project:path_calculator``
+     - The fanout bench drives k copies from m drivers in parallel, so h = k/m exactly. The fit uses h = 1/4, 1/2, 1, 2, 4, 8 and 16, validate h = 3/8, 3/4, 3/2, 3, 6 and 12, and the bend study h = 1/3 to 32/3. The delay model takes a sqrt h bend, whose worst study run is 0.30 of the bound, and every delay model meets its unseen runs within 0.32 of the bound. Output-rise slew bends at h = 6 to 12 in a way no shape follows, and eleven models that miss there stand in the pending list. ``opcorner path`` refuses a stage whose h lies outside 1/4 to 16 or whose input slew lies outside s_ref/8 to 4 s_ref.
+     - unit test ``ParallelDrivers.SameDelayAsOneDriverIntoFewerCopies`` (1 ppm); validate's unseen efforts in CI; ``opcorner study`` (see "Bend study" in the user guide); unit test ``PathDelay.RangeLimits`` (just inside and just outside each limit)
    * - 3.2
      - A path through xnor2_1 A with B = 0 (one stage) took the model of the slowest side state, which for that output edge is B = 1 through the internal node (two stages). mux2i_1 S is alike.
      - serious
-     - A non_unate pin is swept at the slowest side state of each sense and keeps a model per sense, keyed ``model:CELL/CORNER/PIN/EDGE/SENSE``. The two senses of xnor2_1 A differ by a factor of two in rise g (2.37 against 4.75 at tt_025C_1v80). The path calculator, still to be built, must refuse a stage that names a sense without a model.
+     - Every side state of a non_unate pin is swept and keeps its own model per output edge, and each state holds one sense (xnor2_1 A with B low is negative_unate, with B high positive_unate). The two senses of xnor2_1 A differ by a factor of two in rise g (2.37 against 4.75 at tt_025C_1v80). A path file gives the levels of the other inputs, which fix the state and so the sense, and ``opcorner path`` refuses a stage whose state has no model.
      - unit tests ``LeNonUnate.SensesKeptApart`` and ``Picks.SlowestSideBySenseEitherOrder``; validate in CI; the mixed chain stands under ``project:chains``
    * - 3.3
      - mux2i_1 was out of the tt_025C_1v80 Liberty file (pin S) but stayed in the model file, so a path through it, or an h that needs its capacitance, would use a value that validation rejected.
      - serious
      - validate moves a cell left out of a corner's Liberty file out of that corner's model file (``le.left_out_cells``). Every pin in the model file carries its rise and fall capacitance as the Liberty file writes it.
-     - unit tests ``LeLeftOut.CellMovesOutOfTheModel`` and ``LeFiles.GarbledModelSectionFails``; the path calculator's refusal stands under ``project:path_calculator``
+     - unit tests ``LeLeftOut.CellMovesOutOfTheModel`` and ``LeFiles.GarbledModelSectionFails``; unit tests ``PathFile.CellsAgainstTheModelFailWithTheirLine`` (a left-out cell) and ``PathDelay.LeftOutAndMissingModels``
    * - 3.5
      - The g and p check compared the line through the fit points with the line through all six runs. On a bent curve the two differ even when the model meets every run (0.03 for inv_2, up to 0.07 to 0.11 for xnor2_1 rise with an inv_2-like bend), so the check measured curvature rather than error.
      - minor
      - g and p are the weighted least-squares line through the model's own values at s_ref over the thirteen fit and validation efforts, and validate fits the same line through the runs at the same efforts. The largest difference is 0.013 in g and 0.023 in p (mux2i_1 S rise/negative_unate at tt_025C_1v80). The straight line's second look at h = 5 is reported and not held, because it measures curvature (inv_2 A fall is 6.9% over the line there, while the model meets the run within 0.7%). The g-swap fault still fails on its nor2_2 rows.
      - unit tests ``LeChecks.LineLimitThroughCompare`` (just inside and just past 0.05 in g and in p) and ``LeFit.AllThirteenLineOnConvexPoints``; the g-swap fault in signoff
+   * - 4.1
+     - A path through a22oi_1 B1 with A1 and A2 tied low, timed by ``opcorner path`` with a model of one state per input (A1 high, picked by the largest rise plus fall delay): the stage rises in 185.9 ps in the model and 134.3 ps in the circuit at tt_025C_1v80, and the calculator gives no error. mux2i_1 A0 wins that pick by 3.5%, so it can flip between corners.
+     - serious
+     - Every side state of every input is swept in the fanout jobs and has its own model per output edge, named by the edge and the state's condition (``rise/!A1&!A2&B2``) and keyed ``model:CELL/CORNER/PIN/EDGE/STATE`` when it misses. In the fanout benches at s_ref and h = 4 the B1 rise models give 158.4 ps at A1 = A2 = 0 and 212.8 ps at A1 high at tt_025C_1v80. A path file gives the side-input levels of every stage on a pin of several states, and ``opcorner path`` fails on a stage without them, with levels that do not sensitise the pin, or with a state whose model is left out, naming the stage and listing the pin's states. g and p are reported at the state of largest rise plus fall delay in the capacitor sweep at s_ref and h = 4, per sense on a non_unate pin, and that state is the same at the three corners in the run of commit 1a51928.
+     - unit tests ``Picks.ReportedStateOfAUnatePin`` (unequal sums in both orders, a tie), ``LeFiles.GarbledModelSectionFails`` ``PathDelay.A22oiTakesItsOwnState`` and ``PathDelay.StatesThatThePinLacks``; validate of every state in CI; both mixed chains stand under ``project:chains``
+   * - 4.2
+     - The mixed chain at another side state as the proof that OpenSTA takes the conditional groups: the two states of mux2i_1 A0 differ by 7.9 ps (fall) and 18.6 ps (rise), which moves an eight-stage chain by 1 to 3%, inside the 10% gate, so a wrong group would pass.
+     - minor
+     - ``sta/chain.tcl`` is to report each stage's arc delay, and validate is to hold every a22oi_1 and mux2i_1 stage to the written table of its tied state within 0.1 ps. Until the chains are built, a unit test ties an a22oi_1's side inputs in three states whose groups differ by 50 ps at a grid point, and OpenSTA's arrival equals each tied state's own table value.
+     - unit test ``LibertyWriter.OpenStaTakesTheTiedState``; the per-stage check stands under ``project:chains``
    * - 4.3
      - The kit median with conditional groups: signoff compares every group with the kit's one table per pin, so the faster states' groups count 30 to 46% off. On a sample of a22oi_1, mux2i_1 and xnor2_1 the median went from 9.9% to 14.8%, and the library's was expected near 12 to 14% against 7.88%.
      - minor
@@ -257,6 +267,16 @@ Findings 1 to 13 come from the review of the plan that preceded design work, in 
      - minor
      - signoff/opcorner.toml adds buf_2 with a ``[[cell]]`` entry. Included files add up, so the locked file stays as it is. The first whole signoff run with buf_2 judged it in every library (liberty 75 of 75 items against 66, arcs 744 of 744 against 717).
      - ``signoff run`` in CI
+   * - 4.4
+     - The budget row claimed 2.5 to 5 times from the step, but the 5 was inv_2 from 3 ps to 50 ps. From today's 6 ps only nand3_1 was measured (2.55 times). The 3 ps runs of the new step check were in no row.
+     - minor
+     - The budget is measured rather than scaled. The 2-core CI run of every change records its stage times, with the step check in a row of its own, and the per-job table gives the fanout jobs before and after the sweep of every side state (see "Job costs and CI time").
+     - 2-core CI with its per-job table in "Job costs and CI time"
+   * - 4.6
+     - A mixed chain through seven cell kinds with xnor2_1 in both senses needs eight stages, not six, and the budget counted four chains per corner where there are now five.
+     - minor
+     - The mixed chains are to have eight stages, and the chain job's cost is to be counted with five chains per corner when it is built.
+     - the chain job stands under ``project:chains``
    * - 31
      - With the driver waveform, each step of the s_ref fixed point closed only about three quarters of its gap. From 20 ps, three iterations ended 2.8 ps short of the fixed point at tt_025C_1v80 (69.4, 80.1 and 82.9 ps), and the reference job stopped on its convergence check.
      - serious

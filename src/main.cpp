@@ -12,6 +12,7 @@
 #include "bench/jobs.h"
 #include "flow/characterise.h"
 #include "flow/drivers.h"
+#include "flow/path.h"
 #include "flow/stages.h"
 #include "flow/steps.h"
 #include "flow/study.h"
@@ -92,6 +93,10 @@ int main(int argc, char** argv) {
     run_command->add_option("-j", parallel, "workers at once");
     run_command->add_option("--corner", corners, "corners (default: every configured one)");
     run_command->add_option("--label", run_label, "run named in the Liberty comment");
+    auto* path_command = app.add_subcommand("path", "time a path by the lecture's method of logical effort");
+    std::string path_file;
+    path_command->add_option("FILE", path_file, "path file (TOML)")->required();
+    path_command->add_option("--corner", corner, "corner whose model file times a path of cells in ps");
 
     CLI11_PARSE(app, argc, argv);
     try {
@@ -173,6 +178,10 @@ int main(int argc, char** argv) {
         if (*steps_command) return flow::check_steps(config, open(config), corners, step_cells, paths.build, parallel) ? 1 : 0;
         if (*drivers_command) {
             flow::drivers(config, open(config), corner, cell, pins, paths.build, parallel);
+            return 0;
+        }
+        if (*path_command) {
+            flow::path_command(std::cout, path_file, corner, paths.build);
             return 0;
         }
         if (*run_command) {

@@ -1,0 +1,8 @@
+# inv_2 has no pin B
+input_capacitance = 3
+end_load = 10
+input_slew_ps = 40
+
+[[stage]]
+cell = "sky130_fd_sc_hd__inv_2"
+pin = "B"

@@ -1,0 +1,7 @@
+# A cell stage without its pin
+input_capacitance = 3
+end_load = 10
+input_slew_ps = 40
+
+[[stage]]
+cell = "sky130_fd_sc_hd__inv_2"

@@ -1,0 +1,11 @@
+# A cell, then a lecture gate
+input_capacitance = 3
+end_load = 10
+input_slew_ps = 40
+
+[[stage]]
+cell = "sky130_fd_sc_hd__inv_2"
+pin = "A"
+
+[[stage]]
+gate = "inverter"

@@ -1,0 +1,5 @@
+# No end load
+input_capacitance = 1
+
+[[stage]]
+gate = "inverter"

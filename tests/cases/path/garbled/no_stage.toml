@@ -1,0 +1,3 @@
+# No stage at all
+input_capacitance = 1
+end_load = 4

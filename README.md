@@ -48,6 +48,7 @@ bash .ci/run
 | `opcorner shape --corner C` | prints the driver waveform that the corner's reference job measured, its moves against the configured one, and the configured one in signoff's form |
 | `opcorner drivers --corner C --cell X --pin P [--pin P2 ...]` | measures the pins' capacitance with each study driver and the pin's own 20-80% time; outside CI |
 | `opcorner study [--corner C ...]` | runs the study points of every cell and the study efforts of every fanout pin, and chooses the simplest table basis and the simplest bend of the logical-effort model that meet 5% or 2 ps on them; outside CI |
+| `opcorner path FILE [--corner C]` | applies the lecture's method of logical effort to a path file of lecture gates or cells (see `paths/`) in units of tau, and with `--corner` also gives each stage's delay and slew in ps for a rising and a falling input from that corner's model file |
 | `scripts/plot_reference.py` | draws signoff's comparison with the kit's tables as histograms per arc class |
 | `scripts/compare_runs.py BEFORE AFTER --corner C` | tables the worst unseen error per written table kind and every pin capacitance of two build folders |
 | `scripts/le_table.py --corner C [--corner C2 ...]` | prints the logical-effort tables of the model and validation files, corners side by side |

@@ -124,15 +124,17 @@ Delay and output slew are fitted per pin, side state and input edge by weighted 
 
     d(h, x) = sum_j c_j B_j(h) + sum_ij c_ij (A_i(x) - A_i(1)) B_j(h),   x = s / s_ref,  h = C / Cin
 
-The slew part vanishes at s_ref and is additive, so a zero or negative delay is represented. The basis is set in `config/opcorner.toml` and `opcorner study` fits every candidate and reports its worst error. The full tensor basis `full4x4` is used: B = {1, h, sqrt h, ln h} and A = {x, sqrt x, ln x}. The logical-effort model of each pin, output edge and, on a non_unate pin, sense is fitted on the fanout runs at h = 1/4, 1/2, 1, 2, 4, 8 and 16:
+The slew part vanishes at s_ref and is additive, so a zero or negative delay is represented. The basis is set in `config/opcorner.toml` and `opcorner study` fits every candidate and reports its worst error. The full tensor basis `full4x4` is used: B = {1, h, sqrt h, ln h} and A = {x, sqrt x, ln x}. The logical-effort model of each pin, side state and output edge is fitted on the fanout runs at h = 1/4, 1/2, 1, 2, 4, 8 and 16:
 
     d(h, x) = tau (a + b h + c u(h) + Q(h, x)),   h = k / m
 
 a, b and c are fitted at s_ref by weighted least squares with the weights above. Q is fitted to what they leave at the other fanout slews with the same slew and load terms as the table model and no core, so it vanishes at s_ref. The output slew has a model of the same form. The bend u(h) is a fixed shape, sqrt h for delay and h ln h for slew, set by `bend_delay` and `bend_slew` and chosen by the bend study below. g and p are the model's straight line, the weighted least-squares line through the delay model at s_ref over the thirteen fit and validation efforts, divided by tau. tau is the mean slope of the inv_2 rise and fall lines in ps, and p_inv is the mean of their intercepts over tau. The lecture's method in units of tau uses g and p alone, and delays in ps use the whole model.
 
-A non_unate input has a model per sense, because the two senses of xnor2_1 A or mux2i_1 S are different circuits, one stage against two through the internal inverter. Each sense runs its own slowest side state (largest rise plus fall delay in the capacitor sweep at s_ref and h = 4), and the model is named by edge and sense (`rise/positive_unate`). A unate input runs the slowest side state of each output edge.
+The fanout jobs run every side state of every input, so a path whose side inputs sit in any state has a model for both of its edges. A pin of one side state has two models, named `rise` and `fall` by the output edge. A pin of several states has two per state, named by the output edge and the state's `when` condition (`rise/!A1&!A2&B2`). The states of a non_unate input each hold one sense, because the two senses of xnor2_1 A or mux2i_1 S are different circuits, one stage against two through the internal inverter. In the fanout benches at s_ref and h = 4 at tt_025C_1v80, the a22oi_1 B1 rise models give 158.4 ps with A1 and A2 low and 212.8 ps with A1 high, so no state can stand for another.
 
-The model file `build/model/C.json` holds the logical-effort models under `le`, with every pin's rise and fall capacitance as the Liberty file writes it. A cell left out of the corner's Liberty file is moved to `le.left_out_cells`, and a model that misses keeps its fit and is marked `left_out`. Reading the section fails on a missing or garbled coefficient, an unknown bend shape, a sense on a unate pin or a non_unate pin without both senses. `opcorner fit` prints, per corner, s_ref, tau and p_inv, and every g beside the value that Table 1 of "Lecture 12: Logical Effort" gives for the gate type (inverter 1, NAND 4/3, NOR 5/3, multiplexer 2, XOR and XNOR 4), with the usual value for the cell's own number of inputs beside it where that differs (5/3 for a three-input NAND), and every p beside Table 2 (n p_inv for an n-input NAND or NOR, 2n p_inv for an n-way multiplexer, 4n p_inv for XOR and XNOR), all for comparison only. The figures of each corner are in [Logical effort of the kit cells](logical_effort.md).
+g and p printed beside the lecture's tables are those of one state per input, and per sense on a non_unate input. It is the state of largest rise plus fall delay in the capacitor sweep at s_ref and h = 4. Where two states give the same sum, the first in the pin's order of states is taken and `opcorner fit` says so. The model file records the state under the pin's `reported`, and `scripts/le_table.py` prints it. Every state's model is validated alike and stays in the model file.
+
+The model file `build/model/C.json` holds the logical-effort models under `le`, with every pin's rise and fall capacitance as the Liberty file writes it. A cell left out of the corner's Liberty file is moved to `le.left_out_cells`, and a model that misses keeps its fit and is marked `left_out`. Reading the section fails on a missing or garbled coefficient, an unknown bend shape, a side state without both output edges, a model whose name or condition does not match its state, an input edge of the wrong sense, a non_unate pin without both senses, or a reported state that has no models. `opcorner fit` prints, per corner, s_ref, tau and p_inv, and every g beside the value that Table 1 of "Lecture 12: Logical Effort" gives for the gate type (inverter 1, NAND 4/3, NOR 5/3, multiplexer 2, XOR and XNOR 4), with the usual value for the cell's own number of inputs beside it where that differs (5/3 for a three-input NAND), and every p beside Table 2 (n p_inv for an n-input NAND or NOR, 2n p_inv for an n-way multiplexer, 4n p_inv for XOR and XNOR), all for comparison only. The figures of each corner are in [Logical effort of the kit cells](logical_effort.md).
 
 Each Liberty table entry is the table model of one side state at the grid point. A pin with one side state (inv_2, nand3_1, nor2_2) has one plain timing group. A pin with more (every pin of a22oi_1 and mux2i_1, xnor2_1 A and B) has one conditional timing group per side state and no plain group. Its `when` and `sdf_cond` give the other inputs' levels (`when : "!A1&!A2&B2"`, `sdf_cond : "A1 == 1'b0 && A2 == 1'b0 && B2 == 1'b1"`), and its tables are that state's own. The timing sense stays the pin's, so xnor2_1 A and B and mux2i_1 S stay non_unate, and each of their groups holds the one input edge that gives each output edge in its state.
 
@@ -147,14 +149,14 @@ OpenSTA disables a group whose `when` is false under inputs tied to constants, s
 | table model, delay and slew | capacitor runs at every unseen midpoint, per side state | 5% or 2 ps, worst point | the cell |
 | written table of each timing group, interpolated bilinearly as OpenSTA does | the unseen runs of the group's own side state at each midpoint | 5% or 2 ps, worst point | the cell |
 | pin capacitance, rise and fall | the same search with inv_4 as driver, 3% of the inv_2 value or 0.05 fF | 3% or 0.05 fF | the cell |
-| logical-effort model, delay and slew | fanout runs at h = 3/8, 3/4, 3/2, 3, 6 and 12 at every fanout slew, and at h = 1 at the ring slew of inv_2 and nand3_1 | 5% or 2 ps, worst point | the model from the model file |
+| logical-effort model of each side state, delay and slew | fanout runs of that state at h = 3/8, 3/4, 3/2, 3, 6 and 12 at every fanout slew, and at h = 1 at the ring slew of inv_2 and nand3_1 | 5% or 2 ps, worst point | the model from the model file |
 | g and p | the same weighted least-squares line through the runs at s_ref over the thirteen fit and validation efforts | 0.05 | the model from the model file |
 
-The figures of every model are in [Logical effort of the kit cells](logical_effort.md). With the wider sweep the a22oi_1 B1 rise model of tt_025C_1v80 came off `signoff/pending` (worst unseen slew +3.66%, 0.73 of the bound), and ten output-rise slew models joined nor2_2 B rise of tt_025C_1v40 there, so eleven models miss, each at h = 6 or 12 by -5.1 to -6.1%.
+The figures of every model are in [Logical effort of the kit cells](logical_effort.md). With every side state modelled there are 58 models per corner. Every delay model meets its unseen runs, worst +1.60% (nor2_2 B rise at tt_125C_1v80), and 22 models miss on their output-rise slew, six at tt_025C_1v80 and eight at each other corner. Each of them misses at h = 6 or 12, 21 by -5.1 to -7.1% and one, a22oi_1 A1 with A2 high at tt_025C_1v40, by +5.2% at 4 s_ref. Each stands in `signoff/pending` with its error.
 
 validate also prints tau (5 g + p) against the h = 5 run of inv_2 and of each nand3_1 pin at s_ref as the second look, which is never a miss because g and p are a straight line through a bent curve. For every pin and edge it prints the spread of the pin capacitance over its side states, the written capacitance over the full-swing charge, and the capacitance per copy at one, four and eight copies at the written side state with the copy spread (C1 - C8) / C4. The copy spread goes into `build/validate/C.json` and is never a miss. signoff compares the two within a factor of 1.35, so the ratio must lie between 0.741 and 1.35, and a pin outside that range is marked.
 
-A cell that misses is left out of the library and is printed with its measured error. A logical-effort model that misses is marked left out in the model file and never touches the library. validate exits nonzero when a miss is not listed in `signoff/pending` under `opcorner:liberty:CELL/CORNER/present`, `model:CELL/CORNER/PIN/EDGE` or, on a non_unate pin, `model:CELL/CORNER/PIN/EDGE/SENSE`, or when a listed row no longer misses. The tool never writes that file.
+A cell that misses is left out of the library and is printed with its measured error. A logical-effort model that misses is marked left out in the model file and never touches the library. validate exits nonzero when a miss is not listed in `signoff/pending` under `opcorner:liberty:CELL/CORNER/present`, `model:CELL/CORNER/PIN/EDGE` or, on a pin of several side states, `model:CELL/CORNER/PIN/EDGE/STATE` with the state's condition, or when a listed row no longer misses. The tool never writes that file.
 
 ## Sign-off
 
@@ -479,6 +481,41 @@ signoff compares every conditional group with the kit's one table for its pin, w
 
 The tail of cell_fall near -80% lies where the kit's delay is close to zero (small load, slow input), so a small difference in ps is a large one in percent.
 
+## Paths
+
+`opcorner path FILE` applies the method of logical effort of "Lecture 12: Logical Effort" to a path file, and `opcorner path FILE --corner C` also times it in ps from that corner's model file. The files under `paths/` are examples. A path file gives the path's input capacitance, its end load and, for `--corner`, its input slew, and then its stages from input to output:
+
+```toml
+input_capacitance = 3.6   # fF
+end_load = 14.4
+input_slew_ps = 80
+
+[[stage]]
+cell = "sky130_fd_sc_hd__a22oi_1"
+pin = "B1"
+levels = { A1 = 0, A2 = 0, B2 = 1 }
+off_path_copies = [{ cell = "sky130_fd_sc_hd__inv_2", pin = "A", count = 3 }]
+```
+
+| stage key | meaning |
+|---|---|
+| `cell`, `pin` | the kit cell and the input that the path enters |
+| `levels` | the other inputs' levels, needed on a pin of several side states; they fix the state, and on a non_unate pin the sense |
+| `off_path_load` | off-path load in the path's unit |
+| `off_path_copies` | off-path copies of cell pins, each at its written capacitance |
+| `gate`, `inputs` | a gate of the lecture's Table 1 in place of a cell: `inverter`, `nand`, `nor`, `mux` or `xor` with its number of inputs, g and p from Table 1 and Table 2 with p_inv = 1 |
+| `input_capacitance` | a lecture gate's input capacitance as built, in the path's unit |
+
+A path is all cells, in fF, or all lecture gates, in any one unit. A path of cells needs `--corner`, because its g, p and pin capacitances come from the model file. Each stage uses the model of its own side state and input edge. A stage on a pin of several states without `levels`, or with levels that do not sensitise the pin, fails naming the stage and listing the pin's states. So does a stage whose model is left out of the model file, whose cell is left out of the corner's library, or whose key is missing, and the message gives the model's key and why it is out. A missing or garbled path file fails with its line. Nothing is filled in from another edge, state, pin or corner.
+
+In units of tau the command prints G, the product of the stages' g, B, the product of their branching efforts (C_on + C_off) / C_on, H = end load / input capacitance, F = G B H and P, the sum of p. For the path's own N it prints f = F^(1/N) and D = N f + P, and for the best stage count max(1, round(log4 F)) its f and D, counting each added or removed stage as an inverter of p_inv. It then sizes the path back from the load with Cin = b Cout g / f. For a path as it stands, either cells or lecture gates that give their input capacitances, it prints each stage's h and D = sum of (g h + p). A path of cells is printed once for a rising and once for a falling input, because rise and fall g and p differ by up to a factor of two in the kit's cells.
+
+With `--corner` each stage's delay and output slew come from the whole logical-effort model, bend and slew term included, at the stage's h and at the slew that the stage before it produced. The first stage sees `input_slew_ps`. h is the stage's load over its own pin capacitance, both at the stage's output edge, because the fanout benches load each cell with copies of its own pin that switch with the output. The load is the next pin's capacitance at that edge, or the end load, plus the off-path load. A stage whose h lies outside 1/4 to 16, or whose input slew lies outside s_ref/8 to 4 s_ref, fails, because the model is validated only there. The path's delay is the sum of its stages'.
+
+The unit tests reproduce the lecture's worked figures: FO4 d = 5, the two-input NAND at h = 3 with d = 6, the branching example with F = 36 = 2GH, the staging table for F = 64 (D = 65, 18, 15 and 15.3 for N = 1 to 4) and the four-stage path from 10 to 20 units with sizes 14.52, 12.65 and 13.77. A two-stage path of inv_2 and nand3_1 in ps is compared with arithmetic written out in the test.
+
+In the model files of commit 1a51928, `paths/inv2_fo4.toml` takes 223.1 ps for a rising and 280.8 ps for a falling input at tt_025C_1v80 and 224.9 and 263.0 ps at tt_125C_1v80. At tt_025C_1v40 it fails on the inv_2 A rise model, which is left out. `paths/mixed_chain.toml` takes 540.6 and 556.6 ps at tt_025C_1v80 and fails at the other corners on left-out rise models. No path is yet compared with ngspice or OpenSTA.
+
 ## Not built yet
 
-`signoff/pending` lists every cell, corner and part that is still to be built, and CI prints it. The path calculator, when it is built, must give D in ps stage by stage with the slew term, with each stage's input slew taken from the stage before and a stated pin and starting edge, because g and p hold only at s_ref while chain slews lie near s_ref/4 to s_ref/2. It is then held to 10% against OpenSTA and ngspice on the inv_2 and nand3_1 chains.
+`signoff/pending` lists every cell, corner and part that is still to be built, and CI prints it. The paths are still to be held to 10% against ngspice and OpenSTA on the inv_2 and nand3_1 chains, and the ring period to 10% against ngspice rings.
