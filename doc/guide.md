@@ -418,50 +418,16 @@ The capacitance falls with a stronger driver and a faster pin edge at every side
 
 `opcorner study` chooses the basis on points of its own, which neither the fit nor validate uses: one third of the way along every grid interval in both axes (a^(2/3) b^(1/3) between grid values a and b), for every side state of every cell at every corner. It runs the `study` jobs (a capacitor bench with a copy per study load), fits every candidate basis to the grid runs, and accepts a basis only if the table model of every arc and every written table stay within 5% or 2 ps at every study point. The accepted basis with the fewest terms is chosen and copied into `config/opcorner.toml` by hand, and the unseen midpoints then judge only that basis. The study runs outside CI and writes `build/study/study.json`. Its `study` jobs cost 315 CPU-seconds in 672 transients and its `fanout_study` jobs 486 CPU-seconds in 396 transients, on top of a full run.
 
-The figures below come from `opcorner study -j 8` on the sources of commit b875a97 (maximum step 12 ps, driver waveform on every input edge). Each entry is the worst error as a share of the bound.
-
-| basis | terms | model, study points | written tables, study points | accepted |
-|---|---|---|---|---|
-| le | 2 | 16.14 | 16.14 | no |
-| lin1 | 3 | 9.72 | 9.72 | no |
-| lin2 | 4 | 6.19 | 6.19 | no |
-| t2x2 | 6 | 4.78 | 4.81 | no |
-| t3x3 | 11 | 2.46 | 2.51 | no |
-| t3x4 | 14 | 2.47 | 2.51 | no |
-| t4x4 | 18 | 2.27 | 2.30 | no |
-| full4x4 | 16 | 0.421 | 0.667 | yes |
-| full5x4 | 20 | 0.368 | 0.667 | yes |
-| full5x5 | 25 | 0.308 | 0.647 | yes |
-
-The study chose full4x4, the basis already configured, so nothing changed. Its worst error per arc class:
-
-| class | study points | unseen midpoints |
-|---|---|---|
-| cell_rise | -2.06% (-2.48 ps), 0.41 | -2.26% (-3.01 ps), 0.45 |
-| cell_fall | -3.33% (-1.56 ps), 0.67 | -3.85% (-1.98 ps), 0.77 |
-| rise_transition | -2.40% (-3.82 ps), 0.48 | -2.50% (-4.44 ps), 0.50 |
-| fall_transition | -2.10% (-0.93 ps), 0.42 | +4.30% (+1.05 ps), 0.53 |
-| model delay, output rise | +1.18% (+4.36 ps), 0.24 | +1.10% (+4.43 ps), 0.22 |
-| model delay, output fall | -1.21% (-1.84 ps), 0.24 | -1.18% (-1.38 ps), 0.24 |
-| model slew, output rise | +2.10% (+2.57 ps), 0.42 | +2.31% (+1.81 ps), 0.46 |
-| model slew, output fall | +1.64% (+0.96 ps), 0.33 | +1.51% (+1.17 ps), 0.30 |
-
-The worst study points lie on the inv_2 written cell_fall table at tt_025C_1v80 (2.5 s_ref into h = 1/2 to 1). Every basis whose line at s_ref is straight in h misses by two times the bound or more. With straight input edges (commit 0cb2c2e) full4x4 had reached 0.887 and 0.896.
-
-### Bend study
-
-The bend u(h) of the logical-effort model is chosen on efforts of its own, h = 1/3, 2/3, 4/3, 8/3, 16/3 and 32/3 (three drivers into one to 32 copies), which neither the fit nor validate uses. `opcorner study` runs them as the `fanout_study` jobs, on the same side states as the fanout jobs, and fits every model of every cell at every corner with each shape on the fit efforts. A shape is accepted for delay or for slew when every model of that kind meets 5% or 2 ps at every study run, at every fanout slew. The simplest accepted shape, in the order none, sqrt h, ln h and h ln h, is chosen and copied into `config/opcorner.toml` by hand, and the validation efforts then judge only that shape. The study writes `build/study/bend.json`.
-
-The figures below come from `opcorner study -j 8` on the sources of commit b875a97 (before its least-worst line was added), over 108 models of each kind. Each entry is the worst error as a share of the bound, with the number of models over the bound.
+The figures below come from `opcorner study -j 4` on commit 5161830, over the 174 models of each kind that the sweep of every side state gives. It took the runs of the states swept before from the cache of the study of commit b875a97, which had 108 models of each kind, and simulated the others. Each entry is the worst error as a share of the bound, with the number of models over the bound.
 
 | shape | delay | delay models over | slew | slew models over |
 |---|---|---|---|---|
-| none | 2.17 | 23 | 2.31 | 29 |
-| sqrt h | 0.303 | 0 | 1.43 | 15 |
-| ln h | 0.499 | 0 | 1.60 | 19 |
-| h ln h | 0.410 | 0 | 1.36 | 10 |
+| none | 2.17 | 35 | 2.51 | 48 |
+| sqrt h | 0.303 | 0 | 1.63 | 32 |
+| ln h | 0.499 | 0 | 1.80 | 37 |
+| h ln h | 0.410 | 0 | 1.56 | 22 |
 
-For delay the study chose sqrt h. Its worst study run is nor2_2 B rise at s_ref and h = 16/3 at tt_125C_1v80 (+1.51%, +3.16 ps). Without a bend the inv_2 A fall delay at h = 8/3 is 10.9% below the run at tt_125C_1v80. No shape meets the bound for slew. Every study run over it is an output-rise slew at h = 16/3 or 32/3, worst on mux2i_1 A0 and A1 at s_ref and h = 32/3 at tt_025C_1v80 (-6.8% with h ln h). h ln h has the least worst share and the fewest models over the bound, so it is configured for slew, and the models whose slew misses at the validation efforts stand in `signoff/pending`.
+For delay the study chose sqrt h, as it did on 108 models. Its worst study run is nor2_2 B rise at s_ref and h = 16/3 at tt_125C_1v80 (+1.51%, +3.16 ps). Without a bend the inv_2 A fall delay at h = 8/3 is 10.9% below the run at tt_125C_1v80. No shape meets the bound for slew. Every study run over it is an output-rise slew at h = 16/3 or 32/3, worst on a22oi_1 B1 with A1 and A2 low at s_ref/2 and h = 32/3 at tt_025C_1v80 (-7.8% with h ln h). h ln h has the least worst share and the fewest models over the bound, as it had on 108 models (1.36), so it stays configured for slew, and the models whose slew misses at the validation efforts stand in `signoff/pending`.
 
 ### Against the kit's tables
 
