@@ -270,7 +270,7 @@ Findings 1 to 13 come from the review of the plan that preceded design work, in 
    * - 4.4
      - The budget row claimed 2.5 to 5 times from the step, but the 5 was inv_2 from 3 ps to 50 ps. From today's 6 ps only nand3_1 was measured (2.55 times). The 3 ps runs of the new step check were in no row.
      - minor
-     - The budget is measured rather than scaled. The 2-core CI run of every change records its stage times, with the step check in a row of its own, and the per-job table gives the fanout jobs before and after the sweep of every side state (see "Job costs and CI time").
+     - The budget is measured rather than scaled. The 2-core CI run of every change records its stage times, with the step check in a row of its own, and the per-job table gives the fanout jobs before and after the sweep of every side state (see "Job costs and CI time"). The run of commit 4f8665d took 43.6 minutes, of which 29.8 minutes characterisation against the design's 20 and 7.4 minutes the step check.
      - 2-core CI with its per-job table in "Job costs and CI time"
    * - 4.6
      - A mixed chain through seven cell kinds with xnor2_1 in both senses needs eight stages, not six, and the budget counted four chains per corner where there are now five.

@@ -6,99 +6,125 @@ The budgets are those of the design: 20 minutes of characterisation for six cell
 
 ## Per-job cost
 
-The table was printed by `opcorner run` inside the clean-clone CI run of commit 18f7502 on the 8-core machine (`HOME=$(mktemp -d) bash .ci/run`, 8 workers), from an empty cache with nothing else running. The maximum step was 12 ps.
+The table was printed by `opcorner run` inside the clean-clone CI run of commit 4f8665d pinned to two cores (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`), from an empty cache. A clean-clone run of the same commit on cores 2 to 7 shared the machine with it for its first 18 minutes. The maximum step was 12 ps.
 
 | job | wall (s) | CPU (s) | transients | s per transient | model load (s) | peak (MB) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80/reference | 5.5 | 2.8 | 6 | 0.370 | 0.3 | 58 |
-| tt_025C_1v40/reference | 8.5 | 2.8 | 6 | 0.354 | 0.3 | 57 |
-| tt_125C_1v80/reference | 2.7 | 2.7 | 6 | 0.338 | 0.2 | 58 |
-| tt_025C_1v80/inv_2/pins | 4.9 | 4.9 | 10 | 0.428 | 0.3 | 77 |
-| tt_025C_1v40/inv_2/pins | 5.5 | 5.5 | 10 | 0.469 | 0.3 | 78 |
-| tt_125C_1v80/inv_2/pins | 6.6 | 6.1 | 10 | 0.543 | 0.4 | 77 |
-| tt_025C_1v80/nand3_1/pins | 20.6 | 19.7 | 8 | 2.363 | 0.8 | 192 |
-| tt_025C_1v40/nand3_1/pins | 21.4 | 21.3 | 9 | 2.187 | 0.8 | 192 |
-| tt_125C_1v80/nand3_1/pins | 21.8 | 21.1 | 9 | 2.193 | 0.8 | 191 |
-| tt_025C_1v80/nor2_2/pins | 14.1 | 14.1 | 10 | 1.277 | 0.6 | 149 |
-| tt_025C_1v40/nor2_2/pins | 12.4 | 12.4 | 10 | 1.159 | 0.4 | 149 |
-| tt_125C_1v80/nor2_2/pins | 19.1 | 18.0 | 10 | 1.767 | 0.8 | 149 |
-| tt_025C_1v80/a22oi_1/pins | 123.6 | 121.1 | 27 | 4.453 | 1.1 | 268 |
-| tt_025C_1v40/a22oi_1/pins | 114.5 | 112.5 | 27 | 4.132 | 1.2 | 268 |
-| tt_125C_1v80/a22oi_1/pins | 126.8 | 123.7 | 29 | 4.252 | 1.2 | 268 |
-| tt_025C_1v80/mux2i_1/pins | 68.3 | 67.5 | 18 | 3.683 | 1.0 | 225 |
-| tt_025C_1v40/mux2i_1/pins | 66.8 | 66.6 | 20 | 3.235 | 1.0 | 225 |
-| tt_125C_1v80/mux2i_1/pins | 66.9 | 64.3 | 19 | 3.404 | 1.0 | 225 |
-| tt_025C_1v80/xnor2_1/pins | 26.6 | 26.6 | 18 | 1.426 | 0.5 | 161 |
-| tt_025C_1v40/xnor2_1/pins | 32.3 | 32.0 | 19 | 1.634 | 0.5 | 161 |
-| tt_125C_1v80/xnor2_1/pins | 38.0 | 36.8 | 19 | 1.913 | 0.7 | 160 |
-| tt_025C_1v80/inv_2/capacitor | 7.8 | 7.5 | 17 | 0.411 | 0.2 | 60 |
-| tt_025C_1v40/inv_2/capacitor | 8.4 | 8.4 | 17 | 0.466 | 0.2 | 60 |
-| tt_125C_1v80/inv_2/capacitor | 7.6 | 7.6 | 17 | 0.409 | 0.3 | 60 |
-| tt_025C_1v80/nand3_1/capacitor | 35.5 | 34.5 | 51 | 0.681 | 0.3 | 76 |
-| tt_025C_1v40/nand3_1/capacitor | 44.2 | 43.6 | 51 | 0.845 | 0.3 | 76 |
-| tt_125C_1v80/nand3_1/capacitor | 37.9 | 36.2 | 51 | 0.726 | 0.3 | 76 |
-| tt_025C_1v80/nor2_2/capacitor | 21.4 | 21.4 | 34 | 0.614 | 0.2 | 93 |
-| tt_025C_1v40/nor2_2/capacitor | 37.5 | 37.4 | 34 | 1.080 | 0.4 | 93 |
-| tt_125C_1v80/nor2_2/capacitor | 37.3 | 35.5 | 34 | 1.065 | 0.7 | 93 |
-| tt_025C_1v80/a22oi_1/capacitor | 180.9 | 180.1 | 204 | 0.882 | 0.4 | 95 |
-| tt_025C_1v40/a22oi_1/capacitor | 228.7 | 226.9 | 204 | 1.117 | 0.4 | 95 |
-| tt_125C_1v80/a22oi_1/capacitor | 174.9 | 174.2 | 204 | 0.853 | 0.4 | 96 |
-| tt_025C_1v80/mux2i_1/capacitor | 108.7 | 108.3 | 102 | 1.056 | 0.5 | 110 |
-| tt_025C_1v40/mux2i_1/capacitor | 142.4 | 142.1 | 102 | 1.387 | 0.4 | 110 |
-| tt_125C_1v80/mux2i_1/capacitor | 123.0 | 122.7 | 102 | 1.195 | 0.5 | 110 |
-| tt_025C_1v80/xnor2_1/capacitor | 72.4 | 72.0 | 68 | 1.046 | 0.4 | 109 |
-| tt_025C_1v40/xnor2_1/capacitor | 104.7 | 103.2 | 68 | 1.528 | 0.4 | 109 |
-| tt_125C_1v80/xnor2_1/capacitor | 89.7 | 87.9 | 68 | 1.299 | 0.6 | 109 |
-| tt_025C_1v80/inv_2/fanout/A | 17.0 | 17.0 | 12 | 1.355 | 0.4 | 98 |
-| tt_025C_1v40/inv_2/fanout/A | 18.0 | 17.8 | 12 | 1.429 | 0.4 | 98 |
-| tt_125C_1v80/inv_2/fanout/A | 15.4 | 15.4 | 12 | 1.216 | 0.4 | 98 |
-| tt_025C_1v80/nand3_1/fanout/A | 19.4 | 19.4 | 12 | 1.539 | 0.5 | 134 |
-| tt_025C_1v40/nand3_1/fanout/A | 28.6 | 27.9 | 12 | 2.312 | 0.5 | 134 |
-| tt_125C_1v80/nand3_1/fanout/A | 22.0 | 21.9 | 12 | 1.755 | 0.6 | 134 |
-| tt_025C_1v80/nand3_1/fanout/B | 10.6 | 10.5 | 6 | 1.604 | 0.5 | 134 |
-| tt_025C_1v40/nand3_1/fanout/B | 17.0 | 15.0 | 6 | 2.457 | 0.5 | 134 |
-| tt_125C_1v80/nand3_1/fanout/B | 12.5 | 12.4 | 6 | 1.912 | 0.6 | 134 |
-| tt_025C_1v80/nand3_1/fanout/C | 11.1 | 11.1 | 6 | 1.703 | 0.5 | 134 |
-| tt_025C_1v40/nand3_1/fanout/C | 15.8 | 15.4 | 6 | 2.463 | 0.6 | 134 |
-| tt_125C_1v80/nand3_1/fanout/C | 12.2 | 12.2 | 6 | 1.875 | 0.6 | 134 |
-| tt_025C_1v80/nor2_2/fanout/A | 17.8 | 17.8 | 6 | 2.810 | 0.6 | 160 |
-| tt_025C_1v40/nor2_2/fanout/A | 23.0 | 23.0 | 6 | 3.658 | 0.6 | 160 |
-| tt_125C_1v80/nor2_2/fanout/A | 18.9 | 18.8 | 6 | 2.989 | 0.6 | 160 |
-| tt_025C_1v80/nor2_2/fanout/B | 15.3 | 15.3 | 6 | 2.401 | 0.5 | 160 |
-| tt_025C_1v40/nor2_2/fanout/B | 21.6 | 21.6 | 6 | 3.432 | 0.7 | 159 |
-| tt_125C_1v80/nor2_2/fanout/B | 17.3 | 17.2 | 6 | 2.719 | 0.6 | 160 |
-| tt_025C_1v80/a22oi_1/fanout/A1 | 38.8 | 37.4 | 12 | 3.137 | 0.8 | 161 |
-| tt_025C_1v40/a22oi_1/fanout/A1 | 39.5 | 39.4 | 12 | 3.209 | 0.7 | 161 |
-| tt_125C_1v80/a22oi_1/fanout/A1 | 34.2 | 33.5 | 12 | 2.757 | 0.7 | 161 |
-| tt_025C_1v80/a22oi_1/fanout/A2 | 37.8 | 37.0 | 12 | 3.058 | 0.7 | 161 |
-| tt_025C_1v40/a22oi_1/fanout/A2 | 42.5 | 42.2 | 12 | 3.460 | 0.7 | 161 |
-| tt_125C_1v80/a22oi_1/fanout/A2 | 36.0 | 35.2 | 12 | 2.906 | 0.7 | 161 |
-| tt_025C_1v80/a22oi_1/fanout/B1 | 19.0 | 18.5 | 6 | 2.992 | 0.6 | 161 |
-| tt_025C_1v40/a22oi_1/fanout/B1 | 21.7 | 21.6 | 6 | 3.455 | 0.6 | 161 |
-| tt_125C_1v80/a22oi_1/fanout/B1 | 18.4 | 18.1 | 6 | 2.887 | 0.7 | 161 |
-| tt_025C_1v80/a22oi_1/fanout/B2 | 19.8 | 19.2 | 6 | 3.074 | 0.8 | 161 |
-| tt_025C_1v40/a22oi_1/fanout/B2 | 20.7 | 20.7 | 6 | 3.265 | 0.7 | 161 |
-| tt_125C_1v80/a22oi_1/fanout/B2 | 18.8 | 18.0 | 6 | 2.893 | 0.7 | 161 |
-| tt_025C_1v80/mux2i_1/fanout/A0 | 39.4 | 38.8 | 12 | 3.199 | 0.7 | 194 |
-| tt_025C_1v40/mux2i_1/fanout/A0 | 50.9 | 50.7 | 12 | 4.136 | 0.8 | 194 |
-| tt_125C_1v80/mux2i_1/fanout/A0 | 37.6 | 37.5 | 12 | 3.048 | 0.5 | 194 |
-| tt_025C_1v80/mux2i_1/fanout/A1 | 42.6 | 42.3 | 12 | 3.462 | 0.7 | 194 |
-| tt_025C_1v40/mux2i_1/fanout/A1 | 50.9 | 50.7 | 12 | 4.155 | 0.7 | 194 |
-| tt_125C_1v80/mux2i_1/fanout/A1 | 39.6 | 39.5 | 12 | 3.221 | 0.6 | 193 |
-| tt_025C_1v80/mux2i_1/fanout/S | 76.3 | 74.6 | 12 | 6.256 | 0.8 | 193 |
-| tt_025C_1v40/mux2i_1/fanout/S | 87.0 | 86.8 | 12 | 7.148 | 0.8 | 194 |
-| tt_125C_1v80/mux2i_1/fanout/S | 58.1 | 57.9 | 12 | 4.754 | 0.7 | 193 |
-| tt_025C_1v80/xnor2_1/fanout/A | 56.7 | 56.6 | 12 | 4.637 | 0.7 | 193 |
-| tt_025C_1v40/xnor2_1/fanout/A | 73.9 | 73.7 | 12 | 6.058 | 0.8 | 193 |
-| tt_125C_1v80/xnor2_1/fanout/A | 48.6 | 48.5 | 12 | 3.948 | 0.8 | 193 |
-| tt_025C_1v80/xnor2_1/fanout/B | 53.6 | 53.2 | 12 | 4.363 | 0.8 | 193 |
-| tt_025C_1v40/xnor2_1/fanout/B | 69.2 | 69.0 | 12 | 5.679 | 0.6 | 193 |
-| tt_125C_1v80/xnor2_1/fanout/B | 43.9 | 43.8 | 12 | 3.554 | 0.8 | 193 |
-| total | 3759.4 | 3705.9 | 2160 | 1.691 | 49.8 | 268 |
+| tt_025C_1v80/reference | 5.7 | 2.9 | 6 | 0.380 | 0.2 | 58 |
+| tt_025C_1v40/reference | 2.3 | 2.3 | 6 | 0.302 | 0.2 | 58 |
+| tt_125C_1v80/reference | 1.5 | 1.5 | 6 | 0.183 | 0.1 | 58 |
+| tt_025C_1v80/inv_2/pins | 5.1 | 5.1 | 10 | 0.454 | 0.2 | 78 |
+| tt_025C_1v40/inv_2/pins | 4.3 | 4.3 | 10 | 0.348 | 0.3 | 78 |
+| tt_125C_1v80/inv_2/pins | 4.8 | 4.8 | 10 | 0.408 | 0.3 | 78 |
+| tt_025C_1v80/nand3_1/pins | 19.5 | 19.4 | 8 | 2.231 | 0.8 | 192 |
+| tt_025C_1v40/nand3_1/pins | 21.6 | 21.5 | 9 | 2.231 | 0.7 | 192 |
+| tt_125C_1v80/nand3_1/pins | 14.8 | 14.8 | 9 | 1.456 | 0.8 | 192 |
+| tt_025C_1v80/nor2_2/pins | 15.0 | 14.9 | 10 | 1.399 | 0.5 | 149 |
+| tt_025C_1v40/nor2_2/pins | 12.9 | 12.9 | 10 | 1.196 | 0.4 | 149 |
+| tt_125C_1v80/nor2_2/pins | 14.8 | 14.8 | 10 | 1.350 | 0.6 | 149 |
+| tt_025C_1v80/a22oi_1/pins | 97.4 | 97.2 | 27 | 3.492 | 1.1 | 268 |
+| tt_025C_1v40/a22oi_1/pins | 105.7 | 105.1 | 27 | 3.801 | 1.2 | 268 |
+| tt_125C_1v80/a22oi_1/pins | 72.2 | 72.1 | 29 | 2.397 | 1.1 | 268 |
+| tt_025C_1v80/mux2i_1/pins | 57.2 | 56.7 | 18 | 3.072 | 0.8 | 225 |
+| tt_025C_1v40/mux2i_1/pins | 57.2 | 56.8 | 20 | 2.766 | 0.7 | 225 |
+| tt_125C_1v80/mux2i_1/pins | 46.3 | 46.3 | 19 | 2.346 | 0.9 | 225 |
+| tt_025C_1v80/xnor2_1/pins | 33.4 | 33.1 | 18 | 1.783 | 0.7 | 161 |
+| tt_025C_1v40/xnor2_1/pins | 26.7 | 26.7 | 19 | 1.354 | 0.4 | 161 |
+| tt_125C_1v80/xnor2_1/pins | 29.6 | 29.6 | 19 | 1.491 | 0.7 | 160 |
+| tt_025C_1v80/buf_2/pins | 5.4 | 5.4 | 7 | 0.671 | 0.4 | 84 |
+| tt_025C_1v40/buf_2/pins | 3.1 | 3.1 | 7 | 0.370 | 0.3 | 84 |
+| tt_125C_1v80/buf_2/pins | 3.3 | 3.3 | 7 | 0.397 | 0.2 | 84 |
+| tt_025C_1v80/inv_2/capacitor | 6.8 | 6.6 | 17 | 0.347 | 0.3 | 60 |
+| tt_025C_1v40/inv_2/capacitor | 8.5 | 8.5 | 17 | 0.473 | 0.2 | 60 |
+| tt_125C_1v80/inv_2/capacitor | 7.9 | 7.9 | 17 | 0.427 | 0.2 | 60 |
+| tt_025C_1v80/nand3_1/capacitor | 31.4 | 31.2 | 51 | 0.600 | 0.3 | 76 |
+| tt_025C_1v40/nand3_1/capacitor | 38.8 | 38.7 | 51 | 0.746 | 0.3 | 76 |
+| tt_125C_1v80/nand3_1/capacitor | 22.4 | 22.4 | 51 | 0.428 | 0.2 | 76 |
+| tt_025C_1v80/nor2_2/capacitor | 29.3 | 29.2 | 34 | 0.839 | 0.4 | 93 |
+| tt_025C_1v40/nor2_2/capacitor | 33.6 | 33.5 | 34 | 0.971 | 0.3 | 93 |
+| tt_125C_1v80/nor2_2/capacitor | 26.4 | 26.4 | 34 | 0.755 | 0.4 | 93 |
+| tt_025C_1v80/a22oi_1/capacitor | 156.3 | 155.7 | 204 | 0.763 | 0.2 | 95 |
+| tt_025C_1v40/a22oi_1/capacitor | 223.1 | 221.8 | 204 | 1.089 | 0.4 | 95 |
+| tt_125C_1v80/a22oi_1/capacitor | 176.9 | 176.6 | 204 | 0.863 | 0.4 | 96 |
+| tt_025C_1v80/mux2i_1/capacitor | 120.0 | 119.8 | 102 | 1.167 | 0.5 | 110 |
+| tt_025C_1v40/mux2i_1/capacitor | 148.8 | 148.5 | 102 | 1.449 | 0.4 | 110 |
+| tt_125C_1v80/mux2i_1/capacitor | 120.0 | 119.8 | 102 | 1.169 | 0.3 | 110 |
+| tt_025C_1v80/xnor2_1/capacitor | 63.3 | 63.2 | 68 | 0.919 | 0.3 | 109 |
+| tt_025C_1v40/xnor2_1/capacitor | 76.5 | 76.5 | 68 | 1.111 | 0.4 | 110 |
+| tt_125C_1v80/xnor2_1/capacitor | 68.1 | 68.1 | 68 | 0.989 | 0.4 | 110 |
+| tt_025C_1v80/buf_2/capacitor | 10.3 | 10.3 | 17 | 0.567 | 0.3 | 76 |
+| tt_025C_1v40/buf_2/capacitor | 9.4 | 9.4 | 17 | 0.529 | 0.2 | 76 |
+| tt_125C_1v80/buf_2/capacitor | 8.9 | 8.9 | 17 | 0.499 | 0.2 | 76 |
+| tt_025C_1v80/inv_2/fanout/A | 12.1 | 12.1 | 12 | 0.944 | 0.4 | 98 |
+| tt_025C_1v40/inv_2/fanout/A | 12.4 | 12.4 | 12 | 0.986 | 0.3 | 98 |
+| tt_125C_1v80/inv_2/fanout/A | 11.9 | 11.8 | 12 | 0.940 | 0.2 | 98 |
+| tt_025C_1v80/nand3_1/fanout/A | 17.7 | 17.7 | 12 | 1.396 | 0.5 | 134 |
+| tt_025C_1v40/nand3_1/fanout/A | 21.2 | 21.2 | 12 | 1.700 | 0.4 | 134 |
+| tt_125C_1v80/nand3_1/fanout/A | 19.6 | 19.6 | 12 | 1.558 | 0.5 | 134 |
+| tt_025C_1v80/nand3_1/fanout/B | 10.8 | 10.8 | 6 | 1.670 | 0.5 | 134 |
+| tt_025C_1v40/nand3_1/fanout/B | 13.3 | 13.3 | 6 | 2.056 | 0.5 | 134 |
+| tt_125C_1v80/nand3_1/fanout/B | 10.7 | 10.7 | 6 | 1.631 | 0.5 | 134 |
+| tt_025C_1v80/nand3_1/fanout/C | 10.7 | 10.7 | 6 | 1.635 | 0.5 | 134 |
+| tt_025C_1v40/nand3_1/fanout/C | 14.0 | 14.0 | 6 | 2.167 | 0.5 | 134 |
+| tt_125C_1v80/nand3_1/fanout/C | 11.1 | 11.1 | 6 | 1.728 | 0.4 | 134 |
+| tt_025C_1v80/nor2_2/fanout/A | 18.7 | 18.7 | 6 | 2.978 | 0.5 | 160 |
+| tt_025C_1v40/nor2_2/fanout/A | 19.0 | 19.0 | 6 | 3.006 | 0.6 | 160 |
+| tt_125C_1v80/nor2_2/fanout/A | 16.4 | 16.3 | 6 | 2.557 | 0.6 | 160 |
+| tt_025C_1v80/nor2_2/fanout/B | 15.3 | 15.2 | 6 | 2.413 | 0.4 | 160 |
+| tt_025C_1v40/nor2_2/fanout/B | 15.1 | 15.1 | 6 | 2.413 | 0.4 | 160 |
+| tt_125C_1v80/nor2_2/fanout/B | 13.7 | 13.7 | 6 | 2.161 | 0.4 | 160 |
+| tt_025C_1v80/a22oi_1/fanout/A1 | 36.2 | 36.2 | 18 | 1.953 | 0.6 | 161 |
+| tt_025C_1v40/a22oi_1/fanout/A1 | 42.9 | 42.9 | 18 | 2.342 | 0.5 | 161 |
+| tt_125C_1v80/a22oi_1/fanout/A1 | 33.2 | 33.2 | 18 | 1.806 | 0.4 | 161 |
+| tt_025C_1v80/a22oi_1/fanout/A2 | 40.1 | 40.1 | 18 | 2.185 | 0.5 | 161 |
+| tt_025C_1v40/a22oi_1/fanout/A2 | 47.2 | 47.2 | 18 | 2.574 | 0.6 | 161 |
+| tt_125C_1v80/a22oi_1/fanout/A2 | 41.2 | 41.2 | 18 | 2.253 | 0.4 | 161 |
+| tt_025C_1v80/a22oi_1/fanout/B1 | 35.5 | 35.4 | 18 | 1.917 | 0.6 | 161 |
+| tt_025C_1v40/a22oi_1/fanout/B1 | 44.6 | 44.5 | 18 | 2.438 | 0.4 | 161 |
+| tt_125C_1v80/a22oi_1/fanout/B1 | 37.6 | 37.5 | 18 | 2.052 | 0.4 | 161 |
+| tt_025C_1v80/a22oi_1/fanout/B2 | 34.5 | 34.5 | 18 | 1.869 | 0.5 | 161 |
+| tt_025C_1v40/a22oi_1/fanout/B2 | 43.5 | 43.5 | 18 | 2.376 | 0.5 | 161 |
+| tt_125C_1v80/a22oi_1/fanout/B2 | 41.2 | 41.2 | 18 | 2.250 | 0.5 | 161 |
+| tt_025C_1v80/mux2i_1/fanout/A0 | 33.4 | 33.4 | 12 | 2.723 | 0.5 | 194 |
+| tt_025C_1v40/mux2i_1/fanout/A0 | 42.5 | 42.4 | 12 | 3.463 | 0.6 | 194 |
+| tt_125C_1v80/mux2i_1/fanout/A0 | 35.2 | 35.2 | 12 | 2.863 | 0.6 | 194 |
+| tt_025C_1v80/mux2i_1/fanout/A1 | 33.8 | 33.8 | 12 | 2.725 | 0.7 | 193 |
+| tt_025C_1v40/mux2i_1/fanout/A1 | 48.3 | 48.2 | 12 | 3.931 | 0.7 | 194 |
+| tt_125C_1v80/mux2i_1/fanout/A1 | 38.9 | 38.7 | 12 | 3.138 | 0.8 | 194 |
+| tt_025C_1v80/mux2i_1/fanout/S | 52.4 | 52.4 | 12 | 4.285 | 0.6 | 194 |
+| tt_025C_1v40/mux2i_1/fanout/S | 75.8 | 75.7 | 12 | 6.216 | 0.8 | 194 |
+| tt_125C_1v80/mux2i_1/fanout/S | 60.2 | 60.1 | 12 | 4.922 | 0.7 | 194 |
+| tt_025C_1v80/xnor2_1/fanout/A | 50.4 | 50.4 | 12 | 4.111 | 0.7 | 193 |
+| tt_025C_1v40/xnor2_1/fanout/A | 65.4 | 65.4 | 12 | 5.362 | 0.8 | 193 |
+| tt_125C_1v80/xnor2_1/fanout/A | 44.5 | 44.5 | 12 | 3.640 | 0.5 | 193 |
+| tt_025C_1v80/xnor2_1/fanout/B | 45.3 | 45.3 | 12 | 3.676 | 0.7 | 193 |
+| tt_025C_1v40/xnor2_1/fanout/B | 59.4 | 59.3 | 12 | 4.876 | 0.5 | 193 |
+| tt_125C_1v80/xnor2_1/fanout/B | 39.9 | 39.9 | 12 | 3.216 | 0.8 | 193 |
+| tt_025C_1v80/buf_2/fanout/A | 9.4 | 9.4 | 6 | 1.451 | 0.4 | 126 |
+| tt_025C_1v40/buf_2/fanout/A | 11.6 | 11.6 | 6 | 1.792 | 0.5 | 126 |
+| tt_125C_1v80/buf_2/fanout/A | 9.1 | 9.1 | 6 | 1.418 | 0.3 | 126 |
+| total | 3543.4 | 3532.8 | 2358 | 1.464 | 46.1 | 268 |
 
-The characterisation took 497 s of wall time on 8 cores. Of the 3,706 CPU-seconds, the fanout jobs took 1,474, the capacitor jobs 1,450, the pins jobs 774 and the reference jobs 8. The fanout jobs of mux2i_1 S and xnor2_1 A and B are the largest of their kind (44 to 87 CPU-seconds each), because they settle for 38 to 61 s_ref and mux2i_1 S runs two side states, one per sense, where it ran one before. A pins job runs fewer transients than its planned searches, because a search that holds its capacitor repeats a point that the cache answers. A job whose points are all cached is answered by the parent without a worker and without a model load.
+The characterisation took 1,790 s of wall time on 2 cores. Of the 3,533 CPU-seconds, the fanout jobs took 1,496, the capacitor jobs 1,383, the pins jobs 648 and the reference jobs 7. The fanout jobs of mux2i_1 S and xnor2_1 A and B are the largest of their kind, because they settle for 38 to 61 s_ref. A pins job runs fewer transients than its planned searches, because a search that holds its capacitor repeats a point that the cache answers. A job whose points are all cached is answered by the parent without a worker and without a model load.
 
 The pins jobs of a22oi_1 still peak at 268 MB, over the design's 250 MB per worker. Only the measured nodes are saved, so the peak is set by the circuit and not by the number of time points. Two such workers take 0.5 GB of the 24 GB machine. The largest fanout job peaks at 194 MB (mux2i_1).
+
+### Fanout jobs with every side state
+
+The fanout jobs run every side state of every input since commit 1a51928, where they ran the slowest state of each output edge (or of each sense) before. Only a22oi_1 gained states: A1 and A2 ran two of their three states and B1 and B2 one. mux2i_1 A0 and A1 already ran both of theirs, and the other pins have one state per edge or sense. The table compares the fanout jobs of the 2-core CI runs of commit 28ad891 and commit 4f8665d, each summed over the three corners.
+
+| cell | CPU before (s) | transients before | CPU after (s) | transients after |
+|---|---|---|---|---|
+| inv_2 | 47.5 | 36 | 36.3 | 36 |
+| nand3_1 | 128.3 | 72 | 129.1 | 72 |
+| nor2_2 | 96.6 | 36 | 98.0 | 36 |
+| a22oi_1 | 281.4 | 108 | 477.4 | 216 |
+| mux2i_1 | 439.3 | 108 | 419.9 | 108 |
+| xnor2_1 | 318.0 | 72 | 304.8 | 72 |
+| buf_2 | 39.3 | 18 | 30.1 | 18 |
+| total | 1,350.4 | 450 | 1,495.6 | 558 |
+
+The sweep of every state added 108 transients and 196 CPU-seconds, all of them a22oi_1's, and 11% to the fanout jobs. The other cells' jobs moved by up to 24% between the two runs with the same transients, which is the load of the run beside each.
 
 ## Maximum step
 
@@ -129,25 +155,27 @@ The 3 ps runs of all six cells at the three corners, which CI does not make, too
 
 ## CI stages on 2 cores
 
-Each column is one run of `.ci/run` on a fresh clone with an empty HOME, pinned to two cores. The runs of d5d161b (`taskset -c 0,1`) and 6515e0d (`taskset -c 2,3`) ran side by side, so each shared the machine with the other for most of its time. The run of 18f7502 had cores 0 and 1 to itself, while the step check over every cell ran on the other six cores during the first ten minutes of its characterisation. The run of 0b6f33c (cores 0 and 1) shared the machine with a clean-clone run on the other six cores and later with the first characterisation and signoff run of buf_2. The run of 28ad891 (cores 2 and 3) shared it with a clean-clone run on cores 4 to 7 for its first 24 minutes. The cells were six until 28ad891 and seven from it on.
+Each column is one run of `.ci/run` on a fresh clone with an empty HOME, pinned to two cores. The runs of d5d161b (`taskset -c 0,1`) and 6515e0d (`taskset -c 2,3`) ran side by side, so each shared the machine with the other for most of its time. The run of 18f7502 had cores 0 and 1 to itself, while the step check over every cell ran on the other six cores during the first ten minutes of its characterisation. The run of 0b6f33c (cores 0 and 1) shared the machine with a clean-clone run on the other six cores and later with the first characterisation and signoff run of buf_2. The run of 28ad891 (cores 2 and 3) shared it with a clean-clone run on cores 4 to 7 for its first 24 minutes, and the run of 4f8665d (cores 0 and 1) with a clean-clone run on cores 2 to 7 for its first 18 minutes. The cells were six until 28ad891 and seven from it on.
 
-| stage | commit bb17298 (s) | commit 9883299 (s) | commit d5d161b, 6 ps (s) | commit 6515e0d, 12 ps (s) | commit 18f7502, h = 1/4 to 16 (s) | commit 0b6f33c, conditional groups (s) | commit 28ad891, buf_2 (s) |
-|---|---|---|---|---|---|---|---|
-| install packages | 4 | 5 | 4 | 4 | 3 | 3 | 3 |
-| check tools | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| build (through ccache, empty) | 220 | 254 | 201 | 206 | 186 | 210 | 216 |
-| unit tests | 18 (182 tests) | 22 (204 tests) | 45 (206 tests) | 44 (209 tests) | 31 (223 tests) | 23 (227 tests) | 31 (227 tests) |
-| characterise and write, all cells at three corners | 2123 | 2397 | 2005 | 1342 | 1705 | 1778 | 1820 |
-| time-step check | 73 | 102 | 71 | 362 | 462 | 456 | 438 |
-| signoff run, whole | 139 | 152 | 127 | 107 | 97 | 144 | 106 |
-| histograms | 3 | 2 | 2 | 2 | 2 | 1 | 1 |
-| total | 2580 | 2934 | 2455 | 2067 | 2486 | 2615 | 2615 |
+| stage | commit bb17298 (s) | commit 9883299 (s) | commit d5d161b, 6 ps (s) | commit 6515e0d, 12 ps (s) | commit 18f7502, h = 1/4 to 16 (s) | commit 0b6f33c, conditional groups (s) | commit 28ad891, buf_2 (s) | commit 4f8665d, every side state (s) |
+|---|---|---|---|---|---|---|---|---|
+| install packages | 4 | 5 | 4 | 4 | 3 | 3 | 3 | 4 |
+| check tools | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| build (through ccache, empty) | 220 | 254 | 201 | 206 | 186 | 210 | 216 | 203 |
+| unit tests | 18 (182 tests) | 22 (204 tests) | 45 (206 tests) | 44 (209 tests) | 31 (223 tests) | 23 (227 tests) | 31 (227 tests) | 39 (249 tests) |
+| characterise and write, all cells at three corners | 2123 | 2397 | 2005 | 1342 | 1705 | 1778 | 1820 | 1790 |
+| time-step check | 73 | 102 | 71 | 362 | 462 | 456 | 438 | 441 |
+| signoff run, whole | 139 | 152 | 127 | 107 | 97 | 144 | 106 | 136 |
+| histograms | 3 | 2 | 2 | 2 | 2 | 1 | 1 | 1 |
+| total | 2580 | 2934 | 2455 | 2067 | 2486 | 2615 | 2615 | 2614 |
 
 The run of 18f7502 took 41.4 minutes, within the 60 minutes of the budget, and ended with SIGNOFF PASS. Its characterisation took 28.4 minutes, 8.4 minutes over the design's 20, which the design left to be confirmed or replaced by this measurement. It took 3,366 CPU-seconds: the fanout jobs 1,372 against 500 in the run of 6515e0d, the capacitor jobs 1,344 against 1,457, the pins jobs 643 against 680 and the reference jobs 7 against 7. The fanout jobs grew 2.7 times with the wider sweep (13 or 14 efforts in each transient, and longer settle times for mux2i_1 S and xnor2_1). The time-step check runs every job of inv_2 and nand3_1 at 3 ps, their fanout jobs included, while the runs at the configured step are answered from the cache. The same CI run on 8 cores took 926 s, of which 499 s characterisation and 227 s the step check.
 
 With the conditional timing groups and buf_2 (commit 28ad891) the run took 2,615 s (43.6 minutes) and its characterisation 30.3 minutes. buf_2's nine jobs took 95 of the 3,588 CPU-seconds, the fanout jobs 1,350, the capacitor jobs 1,479 and the pins jobs 750. signoff took 106 s with 744 delay and slew items and six fault copies, against 97 s with 405 items and five copies.
 
-Inside `signoff run` of 18f7502, the faults check took 82 s for the five fault copies, and in the run of 28ad891 89 s for six. The two writer faults rebuild only the `opcorner` target through ccache and rewrite one library. The netlist fault relinks the tool from ccache and characterises nor2_2 again at tt_025C_1v80, fanout jobs included, with every other job answered from the cache. The g-swap fault builds the tool in the clean copy and in the fault copy, refits tt_025C_1v80 and runs `opcorner validate`. The stale-waveform fault builds the tool the same way and runs the reference job of tt_025C_1v80, which simulates again because the configured waveform is part of every point's key.
+With the sweep of every side state (commit 4f8665d) the run took 2,614 s (43.6 minutes), within the 60 minutes, and ended with SIGNOFF PASS. Its characterisation took 1,790 s (29.8 minutes, against the design's 20) and 3,533 CPU-seconds, of which the fanout jobs took 1,496. signoff itself took 136 s on the two cores, with the same 744 delay and slew items and six fault copies as before, against 106 s in the run of 28ad891. The same commit on cores 2 to 7 took 1,092 s, of which 690 s characterisation, 201 s the step check and 102 s signoff.
+
+Inside `signoff run` of 18f7502, the faults check took 82 s for the five fault copies, in the run of 28ad891 89 s for six, and in the run of 4f8665d 117 s for six. The two writer faults rebuild only the `opcorner` target through ccache and rewrite one library. The netlist fault relinks the tool from ccache and characterises nor2_2 again at tt_025C_1v80, fanout jobs included, with every other job answered from the cache. The g-swap fault builds the tool in the clean copy and in the fault copy, refits tt_025C_1v80 and runs `opcorner validate`. The stale-waveform fault builds the tool the same way and runs the reference job of tt_025C_1v80, which simulates again because the configured waveform is part of every point's key.
 
 ## Driver waveform
 
