@@ -12,6 +12,7 @@
 #include "bench/jobs.h"
 #include "flow/characterise.h"
 #include "flow/drivers.h"
+#include "flow/map.h"
 #include "flow/path.h"
 #include "flow/stages.h"
 #include "flow/steps.h"
@@ -97,6 +98,9 @@ int main(int argc, char** argv) {
     std::string path_file;
     path_command->add_option("FILE", path_file, "path file (TOML)")->required();
     path_command->add_option("--corner", corner, "corner whose model file times a path of cells in ps");
+    auto* map_command =
+        app.add_subcommand("map", "map synth/design.v onto each written library with Yosys and prove it equal");
+    map_command->add_option("--corner", corners, "corners (default: every configured one)");
 
     CLI11_PARSE(app, argc, argv);
     try {
@@ -183,6 +187,11 @@ int main(int argc, char** argv) {
         if (*path_command) {
             flow::path_command(std::cout, path_file, corner, paths.build);
             return 0;
+        }
+        if (*map_command) {
+            if (corners.empty())
+                for (const auto& spec : config.corners) corners.push_back(spec.name);
+            return flow::map_command(std::cout, std::cerr, corners, paths) ? 0 : 1;
         }
         if (*run_command) {
             if (corners.empty())

@@ -10,7 +10,7 @@ On a fresh machine with the PDK in `$PDK_ROOT`, build the tool and characterise 
 cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release && cmake --build build/cmake -j && build/cmake/opcorner run
 ```
 
-The Liberty files are written to `build/lib/`. The test command, which installs the packages, builds, runs the unit tests, characterises from an empty cache and signs off, is:
+The Liberty files are written to `build/lib/` and the logical-effort models to `build/model/`. `build/cmake/opcorner map` then maps the small design in `synth/` onto each library and proves it equal to the RTL, and `build/cmake/opcorner path paths/inv2_fo4.toml --corner tt_025C_1v80` times a path of cells stage by stage. The test command, which installs the packages, builds, runs the unit tests, characterises from an empty cache and signs off, is:
 
 ```sh
 bash .ci/run
@@ -49,6 +49,7 @@ bash .ci/run
 | `opcorner drivers --corner C --cell X --pin P [--pin P2 ...]` | measures the pins' capacitance with each study driver and the pin's own 20-80% time; outside CI |
 | `opcorner study [--corner C ...]` | runs the study points of every cell and the study efforts of every fanout pin, and chooses the simplest table basis and the simplest bend of the logical-effort model that meet 5% or 2 ps on them; outside CI |
 | `opcorner path FILE [--corner C]` | applies the lecture's method of logical effort to a path file of lecture gates or cells (see `paths/`) in units of tau, and with `--corner` also gives each stage's delay and slew in ps for a rising and a falling input from that corner's model file |
+| `opcorner map [--corner C ...]` | maps `synth/design.v` onto each written library with Yosys, checks that every cell used is a cell of that library, proves the mapped netlist equal to the RTL, and writes `build/map/C/` (netlist, logs and `report.json`); every configured corner by default |
 | `scripts/plot_reference.py` | draws signoff's comparison with the kit's tables as histograms per arc class |
 | `scripts/compare_runs.py BEFORE AFTER --corner C` | tables the worst unseen error per written table kind and every pin capacitance of two build folders |
 | `scripts/le_table.py --corner C [--corner C2 ...]` | prints the logical-effort tables of the model and validation files, corners side by side |

@@ -482,6 +482,25 @@ The unit tests reproduce the lecture's worked figures: FO4 d = 5, the two-input 
 
 In the model files of commit 1a51928, `paths/inv2_fo4.toml` takes 223.1 ps for a rising and 280.8 ps for a falling input at tt_025C_1v80 and 224.9 and 263.0 ps at tt_125C_1v80. At tt_025C_1v40 it fails on the inv_2 A rise model, which is left out. `paths/mixed_chain.toml` takes 540.6 and 556.6 ps at tt_025C_1v80 and fails at the other corners on left-out rise models. No path is yet compared with ngspice or OpenSTA.
 
+## Mapping
+
+`opcorner map` maps the small design in `synth/design.v`, a 4-bit adder with carry and a 4-bit magnitude comparator, onto every written library and proves each mapped netlist equal to the RTL. `synth/map.ys` synthesises the design with `synth -flatten`, maps it with `abc -liberty` and reports the cells with `stat -liberty`. `synth/prove.ys` then reads the library without `-lib`, so that every cell carries the logic of its `function`, and proves the mapped netlist equal to the RTL with a miter and `sat -verify -prove-asserts`. Each corner works in `build/map/C/`, and each Yosys run has a temporary folder of its own, because `abc -liberty` keeps its converted library there and a later run must never read another library's conversion.
+
+A corner fails when Yosys is missing or ends with an error, when ABC fails, when Yosys prints any warning, when ABC prints a warning other than its remark that the network is combinational, when a mapped cell is not a cell of that library or an internal `$_` cell is left, when the counts do not add up, or when the proof does not end with "SAT proof finished - no model found: SUCCESS!". A counterexample, a missing result and a log cut short all fail, so an undecided proof never passes. A unit test applies a deliberate wrong connection to a copy of a mapped netlist and shows that the proof finds a counterexample.
+
+With the libraries of commit 4f8665d the three corners map to the same 51 cells, and every proof passes.
+
+| cell | count | area |
+|---|---|---|
+| inv_2 | 19 | 71.318 |
+| nor2_2 | 21 | 131.376 |
+| nand3_1 | 3 | 15.014 |
+| xnor2_1 | 7 | 61.309 |
+| a22oi_1 | 1 | 7.507 |
+| total | 51 | 286.5248 |
+
+The three mapped netlists are the same, byte for byte. mux2i_1 and buf_2 are not used, but the mapper needs a buffer in the library: on a copy of the tt_025C_1v80 library without buf_2, `opcorner map` stops with "ABC failed with status B".
+
 ## Not built yet
 
-`signoff/pending` lists every cell, corner and part that is still to be built, and CI prints it. The paths are still to be held to 10% against ngspice and OpenSTA on the inv_2 and nand3_1 chains, and the ring period to 10% against ngspice rings.
+`signoff/pending` lists every cell, corner and part that is still to be built, and CI prints it. The paths are still to be held to 10% against ngspice and OpenSTA on the chains, and the ring period to 10% against ngspice rings.
