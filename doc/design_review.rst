@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 13 come from the review of the plan that preceded design work, in which each fault was shown with a concrete failing case. Findings 14 to 17, 19 and 20 were found while building the first cells, finding 18 is a case of the second review of the plan, findings 21 to 23 were found while adding the two new corners, findings 24 to 26 while adding the four remaining cells, and findings 27 to 30 while adding the fanout sweep and the checks of every command. Findings 2.1 to 2.8 come from the second review round, which looked for budget and limit failures in the design as changed for the two new corners (tt_025C_1v40 and tt_125C_1v80), with its separate pins job and recounted CI budget. Findings 3.7 to 3.11 come from the third review round, on the input edges and the logical-effort model, findings 31 to 33 were found while the driver waveform was put into every bench, and findings 34 and 35 while the maximum time step was chosen against a fine step. Findings 3.1, 3.2, 3.3 and 3.5 of the third round were answered with the wider fanout sweep, and finding 36 was found while building it. Findings 4.3 and 4.5 of the fourth round were answered when the conditional timing groups and buf_2 were added, and findings 4.1, 4.2, 4.4 and 4.6 with the logical-effort models per side state and the path calculator. The column "covered by" names the test or run that shows the fix, or the pending row under which the part is still to be built.
+Findings 1 to 13 come from the review of the plan that preceded design work, in which each fault was shown with a concrete failing case. Findings 14 to 17, 19 and 20 were found while building the first cells, finding 18 is a case of the second review of the plan, findings 21 to 23 were found while adding the two new corners, findings 24 to 26 while adding the four remaining cells, and findings 27 to 30 while adding the fanout sweep and the checks of every command. Findings 2.1 to 2.8 come from the second review round, which looked for budget and limit failures in the design as changed for the two new corners (tt_025C_1v40 and tt_125C_1v80), with its separate pins job and recounted CI budget. Findings 3.7 to 3.11 come from the third review round, on the input edges and the logical-effort model, findings 31 to 33 were found while the driver waveform was put into every bench, and findings 34 and 35 while the maximum time step was chosen against a fine step. Findings 3.1, 3.2, 3.3 and 3.5 of the third round were answered with the wider fanout sweep, and finding 36 was found while building it. Findings 4.3 and 4.5 of the fourth round were answered when the conditional timing groups and buf_2 were added, findings 4.1, 4.2, 4.4 and 4.6 with the logical-effort models per side state, the path calculator and the chains, and findings 3.4 and 3.6 with the chains. The column "covered by" names the test or run that shows the fix, or the pending row under which the part is still to be built.
 
 .. list-table::
    :header-rows: 1
@@ -202,6 +202,11 @@ Findings 1 to 13 come from the review of the plan that preceded design work, in 
      - minor
      - Every command checks its corners and cell against the configuration before it starts a worker or reads a file, and stops with one line that lists the configured names. fit, validate and liberty check their input files first and name the command that writes a missing one.
      - unit tests ``Commands`` (an unknown corner for every command, an unknown cell for steps and worker, each stage before its input; build/ gains nothing)
+   * - 3.6
+     - The budget line kept 20 min of characterisation, 35 min was measured, and the plan's remedy (thinning the fanout slews) could not reach it and would drop 4 s_ref, where the chains are timed. The new jobs' line undercounted transistors (84 for the fanout-of-four chain) and ring length (about 38 ns for inv_2 at 1.40 V).
+     - minor
+     - Every fanout slew is kept, 4 s_ref included, and the chains are timed there. The 2-core CI run of each change is measured and its stage times recorded, and the chain job has its own line in the per-job table. Characterisation took 29.8 minutes on 2 cores in the run of commit 4f8665d, over the design's 20 and within the 60 of the whole run.
+     - "Job costs and CI time"; 2-core CI
    * - 3.7
      - A nand3_1 stage inside a nand3_1 chain at tt_025C_1v80 took 49.7 ps (output rising) and 40.1 ps (falling), while straight ramps of the same 20-80% time gave 44.1 and 38.3 ps. A lumped load in place of the next stage moved these by under 2%, so rings and chains predicted from ramp-driven runs would be fast by about 4% (inv_2) to 8% (nand3_1).
      - serious
@@ -242,6 +247,11 @@ Findings 1 to 13 come from the review of the plan that preceded design work, in 
      - serious
      - validate moves a cell left out of a corner's Liberty file out of that corner's model file (``le.left_out_cells``). Every pin in the model file carries its rise and fall capacitance as the Liberty file writes it.
      - unit tests ``LeLeftOut.CellMovesOutOfTheModel`` and ``LeFiles.GarbledModelSectionFails``; unit tests ``PathFile.CellsAgainstTheModelFailWithTheirLine`` (a left-out cell) and ``PathDelay.LeftOutAndMissingModels``
+   * - 3.4
+     - A chain whose cell is left out of one corner's library would not be timed by OpenSTA, so a timed-path gate would pass without running.
+     - serious
+     - ``opcorner chains`` fails on a chain whose cell is left out of the corner's library or model file, naming the cell, and a listed miss does not excuse it. No chain is skipped. The calculator's gate against the chains is not built, because today it could not run on the chains that cross left-out rise models, and it stands under ``project:path_slew_term``.
+     - unit test ``Chains.LeftOutCellFails``; ``opcorner chains`` in CI
    * - 3.5
      - The g and p check compared the line through the fit points with the line through all six runs. On a bent curve the two differ even when the model meets every run (0.03 for inv_2, up to 0.07 to 0.11 for xnor2_1 rise with an inv_2-like bend), so the check measured curvature rather than error.
      - minor
@@ -255,8 +265,8 @@ Findings 1 to 13 come from the review of the plan that preceded design work, in 
    * - 4.2
      - The mixed chain at another side state as the proof that OpenSTA takes the conditional groups: the two states of mux2i_1 A0 differ by 7.9 ps (fall) and 18.6 ps (rise), which moves an eight-stage chain by 1 to 3%, inside the 10% gate, so a wrong group would pass.
      - minor
-     - ``sta/chain.tcl`` is to report each stage's arc delay, and validate is to hold every a22oi_1 and mux2i_1 stage to the written table of its tied state within 0.1 ps. Until the chains are built, a unit test ties an a22oi_1's side inputs in three states whose groups differ by 50 ps at a grid point, and OpenSTA's arrival equals each tied state's own table value.
-     - unit test ``LibertyWriter.OpenStaTakesTheTiedState``; the per-stage check stands under ``project:chains``
+     - ``sta/chain.tcl`` reports each stage's arc delay, slew and load, and ``opcorner chains`` holds every stage of every chain to the written table of its tied state at that slew and load within 0.1 ps. All 516 stages lie within 0.0002 ps. With the two mux2i_1 A0 ``when`` strings swapped in a copy of the tt_025C_1v80 library, every chain stays within 10% while the mux2i_1 stage misses its table by 12 to 20 ps.
+     - unit tests ``Chains.SwappedWhenFailsTheStageCheck``, ``Chains.StageTableByHand`` and ``LibertyWriter.OpenStaTakesTheTiedState``; ``opcorner chains`` in CI
    * - 4.3
      - The kit median with conditional groups: signoff compares every group with the kit's one table per pin, so the faster states' groups count 30 to 46% off. On a sample of a22oi_1, mux2i_1 and xnor2_1 the median went from 9.9% to 14.8%, and the library's was expected near 12 to 14% against 7.88%.
      - minor
@@ -275,8 +285,8 @@ Findings 1 to 13 come from the review of the plan that preceded design work, in 
    * - 4.6
      - A mixed chain through seven cell kinds with xnor2_1 in both senses needs eight stages, not six, and the budget counted four chains per corner where there are now five.
      - minor
-     - The mixed chains are to have eight stages, and the chain job's cost is to be counted with five chains per corner when it is built.
-     - the chain job stands under ``project:chains``
+     - The mixed chains have eight stages, and the chain job simulates five chains per corner in one deck, in two transients (the ring slew and 4 s_ref), each with a rising and a falling edge. It took 14.6 to 19.0 CPU-seconds per corner on 8 cores.
+     - unit test ``ChainJob.RepositoryChains``; the chain job's line in "Job costs and CI time"
    * - 31
      - With the driver waveform, each step of the s_ref fixed point closed only about three quarters of its gap. From 20 ps, three iterations ended 2.8 ps short of the fixed point at tt_025C_1v80 (69.4, 80.1 and 82.9 ps), and the reference job stopped on its convergence check.
      - serious

@@ -10,6 +10,7 @@
 #include "bench/bench.h"
 #include "bench/config.h"
 #include "bench/jobs.h"
+#include "flow/chains.h"
 #include "flow/characterise.h"
 #include "flow/drivers.h"
 #include "flow/map.h"
@@ -59,7 +60,7 @@ int main(int argc, char** argv) {
     auto* worker_command = app.add_subcommand("worker", "run one job of one corner (started by characterise)");
     worker_command->add_option("--corner", corner)->required();
     worker_command->add_option("--job", job)->required()->check(
-        CLI::IsMember({"reference", "pins", "capacitor", "study", "fanout", "fanout_study", "drivers"}));
+        CLI::IsMember({"reference", "pins", "capacitor", "study", "fanout", "fanout_study", "drivers", "chain"}));
     worker_command->add_option("--cell", cell)->required();
     std::string pin;
     worker_command->add_option("--pin", pin, "input pin of a fanout, fanout_study or drivers job");
@@ -98,9 +99,15 @@ int main(int argc, char** argv) {
     std::string path_file;
     path_command->add_option("FILE", path_file, "path file (TOML)")->required();
     path_command->add_option("--corner", corner, "corner whose model file times a path of cells in ps");
+    double input_slew_ps = 0;
+    auto* input_slew_option =
+        path_command->add_option("--input-slew-ps", input_slew_ps, "input slew in ps, in place of the file's");
     auto* map_command =
         app.add_subcommand("map", "map synth/design.v onto each written library with Yosys and prove it equal");
     map_command->add_option("--corner", corners, "corners (default: every configured one)");
+    auto* chains_command =
+        app.add_subcommand("chains", "time the chains with OpenSTA and hold them to the ngspice chain runs");
+    chains_command->add_option("--corner", corners, "corners (default: every configured one)");
 
     CLI11_PARSE(app, argc, argv);
     try {
@@ -185,13 +192,19 @@ int main(int argc, char** argv) {
             return 0;
         }
         if (*path_command) {
-            flow::path_command(std::cout, path_file, corner, paths.build);
+            flow::path_command(std::cout, path_file, corner, paths.build,
+                               input_slew_option->count() ? std::optional<double>(input_slew_ps) : std::nullopt);
             return 0;
         }
         if (*map_command) {
             if (corners.empty())
                 for (const auto& spec : config.corners) corners.push_back(spec.name);
             return flow::map_command(std::cout, std::cerr, corners, paths) ? 0 : 1;
+        }
+        if (*chains_command) {
+            if (corners.empty())
+                for (const auto& spec : config.corners) corners.push_back(spec.name);
+            return flow::chains_command(std::cout, std::cerr, corners, paths) ? 0 : 1;
         }
         if (*run_command) {
             if (corners.empty())

@@ -41,6 +41,14 @@ struct Scratch {
     }
 };
 
+// Configuration under config/ of a scratch folder whose paths/ links to the repository's, so that
+// the chain files it names resolve as in the repository
+inline fs::path write_config(const Scratch& scratch, const std::string& name, const std::string& text) {
+    if (!fs::exists(scratch.path / "paths"))
+        fs::create_directory_symlink(fs::path(OPCORNER_SOURCE_DIR) / "paths", scratch.path / "paths");
+    return scratch.write("config/" + name, text);
+}
+
 // Whole text of a file; throws when it cannot be read
 inline std::string read_text(const fs::path& path) {
     std::ifstream file(path);

@@ -158,7 +158,7 @@ flow::PathFile one_inverter(double end_load, double slew_ps) {
     stage.line = 6;
     stage.cell = kInverter;
     stage.pin = "A";
-    return {"range.toml", 3, end_load, slew_ps, true, {stage}};
+    return {"range.toml", 3, end_load, slew_ps, true, {stage}, {}};
 }
 
 }  // namespace
@@ -319,7 +319,11 @@ TEST(PathFile, GarbledFilesFailWithTheirLine) {
         {"mixed.toml", 10, {"stage 2 is a lecture gate but stage 1 is a cell"}},
         {"no_stage.toml", 1, {"no [[stage]]"}},
         {"empty_stages.toml", 4, {"no [[stage]]"}},
-        {"no_end_load.toml", 1, {"no end_load"}},
+        {"no_end_load.toml", 1, {"no end_load or end_copies"}},
+        {"no_end_copies.toml", 1, {"no end_load or end_copies"}},
+        {"lecture_end_copies.toml", 3, {"end_copies gives cell pins", "lecture gates"}},
+        {"unknown_end_copy_key.toml", 3, {"unknown key pins", "an end copy"}},
+        {"empty_end_copies.toml", 3, {"end_copies must be a non-empty array"}},
         {"xor_three.toml", 7, {"xor for 2 inputs only"}},
         {"inverter_inputs.toml", 7, {"an inverter takes no inputs"}},
         {"nand_no_inputs.toml", 5, {"stage 1 (nand) has no inputs"}},
@@ -437,6 +441,53 @@ TEST(PathDelay, TwoStagesByHand) {
     EXPECT_NEAR(report.sizes[0], 3, 1e-12);
     EXPECT_EQ(report.best_stages, 2);
     EXPECT_NEAR(report.best_D, 2 * std::sqrt(29.7) + 3.6, 1e-12);
+}
+
+TEST(PathDelay, EndCopiesAlone) {
+    auto model = test_model();
+    auto path = flow::read_path(case_file("cells/end_copies.toml"));
+    ASSERT_EQ(path.end_copies.size(), 1u);
+    EXPECT_EQ(path.end_copies[0].count, 3);
+    EXPECT_DOUBLE_EQ(path.end_load, 0);
+
+    // nand3_1 rises into three inv_2 rise capacitances, 12 fF on its 2.5 fF, so h = 4.8 and H = 12 / 3
+    step("rising input: nand3_1 rises into 3 x 4.0 fF");
+    auto rise = flow::path_delay(path, model, "rise");
+    EXPECT_NEAR(rise.stages[0].h, 4, 1e-12);
+    EXPECT_NEAR(rise.stages[1].load_ff, 12, 1e-12);
+    EXPECT_NEAR(rise.stages[1].h, 4.8, 1e-12);
+    EXPECT_NEAR(rise.effort.end_load, 12, 1e-12);
+    EXPECT_NEAR(flow::method_of_logical_effort(rise.effort).H, 4, 1e-12);
+
+    // nand3_1 falls into three inv_2 fall capacitances, 9 fF on its 2.0 fF
+    step("falling input: nand3_1 falls into 3 x 3.0 fF");
+    auto fall = flow::path_delay(path, model, "fall");
+    EXPECT_NEAR(fall.stages[1].load_ff, 9, 1e-12);
+    EXPECT_NEAR(fall.stages[1].h, 4.5, 1e-12);
+    EXPECT_NEAR(flow::method_of_logical_effort(fall.effort).H, 3, 1e-12);
+}
+
+TEST(PathDelay, EndCopiesAddToEndLoad) {
+    auto model = test_model();
+    auto path = flow::read_path(case_file("cells/end_copies_and_load.toml"));
+    EXPECT_DOUBLE_EQ(path.end_load, 10.5);
+
+    // 10.5 fF and 3 x 4.0 fF make the 22.5 fF of two_stage.toml on a rising output
+    step("rising input: 10.5 + 12 fF, as two_stage.toml by hand");
+    auto rise = flow::path_delay(path, model, "rise");
+    EXPECT_NEAR(rise.stages[1].load_ff, 22.5, 1e-12);
+    EXPECT_NEAR(rise.delay_ps, 204.096, 1e-9);
+    EXPECT_NEAR(rise.effort.end_load, 22.5, 1e-12);
+
+    step("falling input: 10.5 + 9 fF");
+    auto fall = flow::path_delay(path, model, "fall");
+    EXPECT_NEAR(fall.stages[1].load_ff, 19.5, 1e-12);
+    EXPECT_NEAR(fall.stages[1].h, 9.75, 1e-12);
+
+    step("an end copy of a left-out cell");
+    auto left_out = case_file("cells/end_copy_left_out.toml").string();
+    expect_fails([&] { flow::path_delay(flow::read_path(left_out), model, "rise"); }, left_out, 4,
+                 {"stage 1 (inv_2 A) end_copies nor2_2 A", kNor + " is left out", "misses by 6.2%"});
 }
 
 TEST(PathDelay, A22oiTakesItsOwnState) {
@@ -569,6 +620,16 @@ TEST(PathCommand, ExamplePaths) {
         EXPECT_TRUE(path.cells);
         EXPECT_TRUE(path.input_slew_ps.has_value());
     }
+
+    // Read the chains, which take their input slew from the chain job or the command line
+    for (const auto& name : {"chain_inv2_ring.toml", "chain_nand3_ring.toml", "chain_inv2_fo4.toml",
+                             "chain_mixed.toml", "chain_mixed_other.toml"}) {
+        step("reading paths/" + std::string(name));
+        auto path = flow::read_path(folder / name);
+        EXPECT_TRUE(path.cells);
+        EXPECT_FALSE(path.input_slew_ps.has_value());
+        EXPECT_EQ(path.end_copies.size(), 1u);
+    }
 }
 
 TEST(PathCommand, PrintsACellPath) {
@@ -578,6 +639,52 @@ TEST(PathCommand, PrintsACellPath) {
     std::cout << out.str();
     EXPECT_NE(out.str().find("path delay 204.1 ps, end slew 157.7 ps (rise)"), std::string::npos);
     EXPECT_NE(out.str().find("falling path input, in ps"), std::string::npos);
+}
+
+TEST(PathCommand, InputSlewFromTheCommandLine) {
+    // Lay out a build folder whose model file holds inv_2 at tt_025C_1v80
+    Scratch scratch("path_slew");
+    fs::create_directories(scratch.path / "model");
+    fs::copy_file(case_file("model/" + kCorner + ".json"), scratch.path / "model" / (kCorner + ".json"));
+    const auto chain = case_file("cells/inv2_chain.toml").string();
+    const auto with_slew = case_file("cells/inv2_chain_slew.toml").string();
+
+    step("a chain without an input slew of its own");
+    std::ostringstream out;
+    expect_fails([&] { flow::path_command(out, chain, kCorner, scratch.path); }, chain, 1, {"no input_slew_ps"});
+
+    step("the file's 80 ps, then 30 ps from the command line");
+    flow::path_command(out, with_slew, kCorner, scratch.path);
+    EXPECT_NE(out.str().find("input slew 80.00 ps"), std::string::npos) << out.str();
+    out.str("");
+    flow::path_command(out, with_slew, kCorner, scratch.path, 30.0);
+    EXPECT_NE(out.str().find("input slew 30.00 ps"), std::string::npos) << out.str();
+    EXPECT_EQ(out.str().find("input slew 80.00 ps"), std::string::npos) << out.str();
+
+    step("slews that are refused");
+    for (double slew : {0.0, -5.0, std::nan("")})
+        EXPECT_THROW(flow::path_command(out, chain, kCorner, scratch.path, slew), flow::PathError) << slew;
+    expect_fails([&] { flow::path_command(out, chain, kCorner, scratch.path, 1000.0); }, chain, 5,
+                 {"stage 1 (inv_2 A)", "input slew 1000 ps lies outside the fanout slews"});
+    EXPECT_THROW(flow::path_command(out, case_file("fo4.toml"), "", scratch.path, 30.0), flow::PathError);
+    EXPECT_THROW(flow::path_command(out, chain, "", scratch.path, 30.0), flow::PathError);
+
+    // Run the binary, which must pass the option through
+    std::string command = std::string(OPCORNER_BINARY) + " --config " +
+                          (fs::path(OPCORNER_SOURCE_DIR) / "config" / "opcorner.toml").string() + " --build " +
+                          scratch.path.string() + " path " + chain + " --corner " + kCorner +
+                          " --input-slew-ps 30 2>&1";
+    step("running " + command);
+    FILE* pipe = ::popen(command.c_str(), "r");
+    ASSERT_NE(pipe, nullptr);
+    std::string output;
+    char buffer[4096];
+    while (std::fgets(buffer, sizeof buffer, pipe)) output += buffer;
+    int status = ::pclose(pipe);
+    std::cout << output;
+    EXPECT_TRUE(WIFEXITED(status) && WEXITSTATUS(status) == 0) << output;
+    EXPECT_NE(output.find("input slew 30.00 ps"), std::string::npos);
+    EXPECT_NE(output.find("rising path input, in ps"), std::string::npos);
 }
 
 TEST(PathCommand, RunsFromTheCommandLine) {

@@ -238,25 +238,25 @@ TEST(Records, BrokenConfigsThrow) {
     const auto text = read_text(repository_config());
 
     std::cout << "missing settle_ps" << std::endl;
-    auto path = scratch.write("missing.toml", replace_line(text, "settle_ps", ""));
+    auto path = write_config(scratch, "missing.toml", replace_line(text, "settle_ps", ""));
     EXPECT_THROW(read_config(path), ConfigError);
 
     std::cout << "vdd given as text" << std::endl;
-    path = scratch.write("type.toml", replace_line(text, "vdd", "vdd = \"1.80\""));
+    path = write_config(scratch, "type.toml", replace_line(text, "vdd", "vdd = \"1.80\""));
     EXPECT_THROW(read_config(path), ConfigError);
 
     std::cout << "slew factors not rising" << std::endl;
-    path = scratch.write("falling.toml", replace_line(text, "slew_factors", "slew_factors = [0.25, 0.125, 1]"));
+    path = write_config(scratch, "falling.toml", replace_line(text, "slew_factors", "slew_factors = [0.25, 0.125, 1]"));
     EXPECT_THROW(read_config(path), ConfigError);
-    path = scratch.write("repeated.toml", replace_line(text, "slew_factors", "slew_factors = [0.25, 0.25, 1]"));
+    path = write_config(scratch, "repeated.toml", replace_line(text, "slew_factors", "slew_factors = [0.25, 0.25, 1]"));
     EXPECT_THROW(read_config(path), ConfigError);
 
     std::cout << "negative effort" << std::endl;
-    path = scratch.write("negative.toml", replace_line(text, "effort", "effort = [-0.25, 0.5, 1]"));
+    path = write_config(scratch, "negative.toml", replace_line(text, "effort", "effort = [-0.25, 0.5, 1]"));
     EXPECT_THROW(read_config(path), ConfigError);
 
     std::cout << "corner kinds shipped and new" << std::endl;
-    path = scratch.write("kinds.toml", replace_corners(text, corner_table("tt_025C_1v80", "kind = \"shipped\"") +
+    path = write_config(scratch, "kinds.toml", replace_corners(text, corner_table("tt_025C_1v80", "kind = \"shipped\"") +
                                                              corner_table("tt_025C_1v40", "kind = \"new\"")));
     const auto kinds = read_config(path);
     ASSERT_EQ(kinds.corners.size(), 2u);
@@ -264,19 +264,19 @@ TEST(Records, BrokenConfigsThrow) {
     EXPECT_EQ(kinds.corners[1].kind, "new");
 
     std::cout << "corner without a kind" << std::endl;
-    path = scratch.write("no_kind.toml", replace_corners(text, corner_table("tt_025C_1v80", "kind = \"shipped\"") +
+    path = write_config(scratch, "no_kind.toml", replace_corners(text, corner_table("tt_025C_1v80", "kind = \"shipped\"") +
                                                                corner_table("tt_025C_1v40", "")));
     expect_corner_error(path, "tt_025C_1v40");
 
     for (const char* kind : {"\"New\"", "\"unshipped\"", "\"\"", "1"}) {
         std::cout << "corner of kind " << kind << std::endl;
         const std::string table = corner_table("tt_025C_1v40", "kind = " + std::string(kind));
-        path = scratch.write("wrong_kind.toml", replace_corners(text, table));
+        path = write_config(scratch, "wrong_kind.toml", replace_corners(text, table));
         expect_corner_error(path, "tt_025C_1v40");
     }
 
     std::cout << "text that is not TOML" << std::endl;
-    path = scratch.write("garbled.toml", "[kit\nvariant = = sky130A\n");
+    path = write_config(scratch, "garbled.toml", "[kit\nvariant = = sky130A\n");
     EXPECT_THROW(read_config(path), ConfigError);
 
     std::cout << "missing file" << std::endl;
@@ -323,12 +323,12 @@ TEST(Config, FanoutSectionChecked) {
                           Case{"no slew bend", "bend_slew", ""},
                           Case{"ring cells as text", "ring_cells", "ring_cells = \"inv_2\""}}) {
         std::cout << c.what << std::endl;
-        auto path = scratch.write("fanout.toml", replace_in_section(text, "fanout", c.key, c.line));
+        auto path = write_config(scratch, "fanout.toml", replace_in_section(text, "fanout", c.key, c.line));
         EXPECT_THROW(read_config(path), ConfigError) << c.what;
     }
 
     std::cout << "a settle time just above zero" << std::endl;
-    auto path = scratch.write("small.toml", replace_in_section(text, "fanout", "settle_s_ref", "settle_s_ref = 0.001"));
+    auto path = write_config(scratch, "small.toml", replace_in_section(text, "fanout", "settle_s_ref", "settle_s_ref = 0.001"));
     EXPECT_DOUBLE_EQ(read_config(path).fanout.settle_s_ref, 0.001);
 
     std::cout << "efforts as drivers and copies" << std::endl;
@@ -375,16 +375,16 @@ TEST(Config, CapacitanceSectionChecked) {
                "study_drivers = [\"sky130_fd_sc_hd__inv_2\", \"sky130_fd_sc_hd__inv_4\", \"sky130_fd_sc_hd__inv_4\"]"},
           Case{"a study driver as a number", "study_drivers", "study_drivers = [\"sky130_fd_sc_hd__inv_2\", 4]"}}) {
         std::cout << c.what << std::endl;
-        auto path = scratch.write("capacitance.toml", replace_in_section(text, "capacitance", c.key, c.line));
+        auto path = write_config(scratch, "capacitance.toml", replace_in_section(text, "capacitance", c.key, c.line));
         EXPECT_THROW(read_config(path), ConfigError) << c.what;
     }
 
     std::cout << "counts just inside the configured one" << std::endl;
-    auto path = scratch.write("near.toml", replace_in_section(text, "capacitance", "spread_copies", "spread_copies = [3, 5]"));
+    auto path = write_config(scratch, "near.toml", replace_in_section(text, "capacitance", "spread_copies", "spread_copies = [3, 5]"));
     EXPECT_EQ(read_config(path).capacitance_spread_copies, (std::vector<int>{3, 5}));
 
     std::cout << "the reference driver alone" << std::endl;
-    path = scratch.write("alone.toml", replace_in_section(text, "capacitance", "study_drivers",
+    path = write_config(scratch, "alone.toml", replace_in_section(text, "capacitance", "study_drivers",
                                                           "study_drivers = [\"sky130_fd_sc_hd__inv_2\"]"));
     EXPECT_EQ(read_config(path).capacitance_study_drivers.size(), 1u);
 }

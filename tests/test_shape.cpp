@@ -215,13 +215,13 @@ TEST(Shape, ConfigurationRefusesAGarbledOrMissingShape) {
         std::cout << c.what << std::endl;
         auto [start, end] = line(c.key);
         auto edited = text.substr(0, start) + c.replacement + text.substr(end);
-        EXPECT_THROW(bench::read_config(scratch.write("driver.toml", edited)), bench::ConfigError) << c.what;
+        EXPECT_THROW(bench::read_config(write_config(scratch, "driver.toml", edited)), bench::ConfigError) << c.what;
     }
 
     std::cout << "no [driver] section" << std::endl;
     auto start = text.find("[driver]");
     auto end = text.find("\n[", start + 1);
-    EXPECT_THROW(bench::read_config(scratch.write("none.toml", text.substr(0, start) + text.substr(end + 1))),
+    EXPECT_THROW(bench::read_config(write_config(scratch, "none.toml", text.substr(0, start) + text.substr(end + 1))),
                  bench::ConfigError);
 }
 

@@ -252,6 +252,23 @@ Config read_config(const std::filesystem::path& file) {
     if (!(config.settle_ps > 0) || !(config.settle_s_ref > 0))
         throw ConfigError("simulation.settle_ps and simulation.settle_s_ref must be positive");
     config.basis = required<std::string>(root["fit"]["basis"], "fit.basis");
+
+    // Check the chain files against the project folder above config/
+    auto& chains = config.chains;
+    chains.files = names(root["chains"]["files"], "chains.files");
+    if (chains.files.empty()) throw ConfigError("chains.files names no path file");
+    const auto project = std::filesystem::absolute(file).parent_path().parent_path();
+    std::vector<std::string> seen_files;
+    for (const auto& name : chains.files) {
+        auto normal = std::filesystem::path(name).lexically_normal().string();
+        if (std::find(seen_files.begin(), seen_files.end(), normal) != seen_files.end())
+            throw ConfigError("chains.files names " + name + " twice");
+        seen_files.push_back(normal);
+        if (!std::filesystem::is_regular_file(project / name))
+            throw ConfigError("chains.files names " + name + ", which is not a file in " + project.string());
+    }
+    chains.settle_s_ref = required<double>(root["chains"]["settle_s_ref"], "chains.settle_s_ref");
+    if (!(chains.settle_s_ref > 0)) throw ConfigError("chains.settle_s_ref must be positive");
     return config;
 }
 

@@ -59,6 +59,10 @@ struct Config {
         // h of the fit and validation efforts together, rising
         std::vector<double> line_efforts() const;
     } fanout;
+    struct Chains {
+        std::vector<std::string> files;  // path files of the chain job, relative to the project
+        double settle_s_ref = 0;         // time between a transient's two edges
+    } chains;
     struct Driver {
         measure::Shape shape;
         std::string corner;  // where the shape was measured, and where the reference job holds it

@@ -3,11 +3,13 @@
 
 #include <unistd.h>
 
+#include <algorithm>
 #include <chrono>
 #include <fstream>
 #include <iostream>
 
 #include "bench/bench.h"
+#include "bench/chain.h"
 #include "bench/sweep.h"
 
 namespace opcorner::flow {
@@ -15,6 +17,9 @@ namespace opcorner::flow {
 namespace fs = std::filesystem;
 
 namespace {
+
+// Estimated seconds of the chain job, only used to order the jobs
+constexpr double kChainCost = 20;
 
 fs::path self_path() {
     std::error_code error;
@@ -56,7 +61,8 @@ bench::JobSpec worker_job(const bench::Config& config, const kit::Kit& kit, cons
     auto folder = build / "run" / corner / cell / job;
     if (!pin.empty()) folder /= pin;
     bench::JobSpec spec;
-    spec.label = corner + "/" + (job == "reference" ? "" : cell + "/") + job + (pin.empty() ? "" : "/" + pin);
+    spec.label = corner + "/" + (job == "reference" || cell.empty() ? "" : cell + "/") + job +
+                 (pin.empty() ? "" : "/" + pin);
     spec.argv = {self_path().string(), "--config", fs::absolute(config.file).string(), "--build", build.string(),
                  "--max-step-ps", std::to_string(config.max_step_ps), "worker", "--corner", corner,
                  "--job", job, "--cell", cell};
@@ -75,6 +81,11 @@ void run_job(bench::Worker& worker, const std::string& job, const std::string& c
              const std::string& pin) {
     if (job == "reference") {
         bench::run_reference(worker);
+        return;
+    }
+    if (job == "chain") {
+        if (!cell.empty()) throw std::runtime_error("the chain job runs every chain of the corner and takes no cell");
+        bench::run_chain(worker, bench::read_reference(build, worker.corner().name));
         return;
     }
     if (cell.empty()) throw std::runtime_error("the " + job + " job needs a cell");
@@ -99,19 +110,53 @@ std::vector<bench::JobCost> characterise(const bench::Config& config, const kit:
         return jobs.back().label;
     };
 
+    // Take the chain job where every cell of the chains and every ring cell they take a slew from
+    // is characterised; the step check characterises two cells and leaves it out
+    auto chains = bench::read_chains(config);
+    auto chain_cells = bench::chain_cells(chains);
+    std::vector<std::string> ring_cells;
+    for (const auto& chain : chains) {
+        auto ring = bench::chain_ring_cell(chain, config);
+        if (std::find(ring_cells.begin(), ring_cells.end(), ring) == ring_cells.end()) ring_cells.push_back(ring);
+    }
+    std::vector<std::string> absent;
+    for (const auto& list : {chain_cells, ring_cells})
+        for (const auto& cell : list)
+            if (std::find(cells.begin(), cells.end(), cell) == cells.end() &&
+                std::find(absent.begin(), absent.end(), cell) == absent.end())
+                absent.push_back(cell);
+    if (!absent.empty()) {
+        std::string names;
+        for (const auto& cell : absent) names += " " + cell;
+        std::cout << "characterise: no chain job, because the chains need" << names << std::endl;
+    }
+
     // Order by what later jobs read, then by an estimate of the transients
     for (const auto& corner : corners) {
         auto reference = add(corner, "reference", config.reference_driver, {}, 10);
+        std::map<std::string, std::string> pins_jobs, ring_jobs;
         for (const auto& cell : cells) {
             auto cell_inputs = kit::read_cell(kit, cell).inputs();
             double inputs = double(cell_inputs.size());
             auto pins = add(corner, "pins", cell, {reference}, 20 * inputs);
+            pins_jobs[cell] = pins;
             auto capacitor = add(corner, "capacitor", cell, {reference, pins}, 30 * inputs * inputs);
-            for (const auto& pin : cell_inputs) add(corner, "fanout", cell, {reference, pins, capacitor}, 25 * inputs, pin);
+            for (const auto& pin : cell_inputs) {
+                auto fanout = add(corner, "fanout", cell, {reference, pins, capacitor}, 25 * inputs, pin);
+                if (pin == config.fanout.ring_pin) ring_jobs[cell] = fanout;
+            }
             if (study) add(corner, "study", cell, {reference, pins}, 15 * inputs * inputs);
             if (study)
                 for (const auto& pin : cell_inputs)
                     add(corner, "fanout_study", cell, {reference, pins, capacitor}, 12 * inputs, pin);
+        }
+
+        // Chains after the pins of their cells and the fanout jobs that find the ring slews
+        if (absent.empty()) {
+            std::vector<std::string> needs{reference};
+            for (const auto& cell : chain_cells) needs.push_back(pins_jobs.at(cell));
+            for (const auto& cell : ring_cells) needs.push_back(ring_jobs.at(cell));
+            add(corner, "chain", "", needs, kChainCost);
         }
     }
     std::cout << "characterise: " << jobs.size() << " jobs for " << corners.size() << " corners and " << cells.size()

@@ -92,17 +92,16 @@ int whole(const Where& where, const toml::node& node, const std::string& key) {
     return int(value->get());
 }
 
-CopyLoad read_copy(const Where& where, const toml::node& node) {
+CopyLoad read_copy(const Where& where, const toml::node& node, const std::string& list, const std::string& kind) {
     auto* table = node.as_table();
     if (!table)
-        where.fail(
-            line_of(node),
-            "off_path_copies holds an entry that is not a table like { cell = \"...\", pin = \"A\", count = 3 }");
-    require_keys(where, *table, {"cell", "pin", "count"}, "an off-path copy");
+        where.fail(line_of(node),
+                   list + " holds an entry that is not a table like { cell = \"...\", pin = \"A\", count = 3 }");
+    require_keys(where, *table, {"cell", "pin", "count"}, "an " + kind);
     CopyLoad copy;
     copy.line = line_of(node);
     for (const char* key : {"cell", "pin", "count"})
-        if (!table->contains(key)) where.fail(copy.line, std::string("an off-path copy has no ") + key);
+        if (!table->contains(key)) where.fail(copy.line, "an " + kind + " has no " + key);
     copy.cell = text(where, *table->get("cell"), "cell");
     copy.pin = text(where, *table->get("pin"), "pin");
     copy.count = whole(where, *table->get("count"), "count");
@@ -141,7 +140,8 @@ PathStage read_stage(const Where& where, const toml::node& node, std::size_t num
             auto* array = copies->as_array();
             if (!array || array->empty())
                 where.fail(line_of(*copies), "off_path_copies must be a non-empty array of tables");
-            for (const auto& item : *array) stage.copies.push_back(read_copy(where, item));
+            for (const auto& item : *array)
+                stage.copies.push_back(read_copy(where, item, "off_path_copies", "off-path copy"));
         }
     }
 
@@ -194,15 +194,21 @@ PathFile read_path(const fs::path& file) {
     } catch (const toml::parse_error& error) {
         where.fail(int(error.source().begin.line), "TOML syntax: " + std::string(error.description()));
     }
-    require_keys(where, root, {"input_capacitance", "end_load", "input_slew_ps", "stage"}, "the path");
+    require_keys(where, root, {"input_capacitance", "end_load", "end_copies", "input_slew_ps", "stage"}, "the path");
 
     // Read the path's own figures
     PathFile path;
     path.file = file.string();
-    for (const char* key : {"input_capacitance", "end_load"})
-        if (!root.contains(key)) where.fail(1, std::string("the path has no ") + key);
+    if (!root.contains("input_capacitance")) where.fail(1, "the path has no input_capacitance");
+    if (!root.contains("end_load") && !root.contains("end_copies"))
+        where.fail(1, "the path has no end_load or end_copies");
     path.input_capacitance = positive(where, *root.get("input_capacitance"), "input_capacitance");
-    path.end_load = positive(where, *root.get("end_load"), "end_load");
+    if (auto* load = root.get("end_load")) path.end_load = positive(where, *load, "end_load");
+    if (auto* copies = root.get("end_copies")) {
+        auto* array = copies->as_array();
+        if (!array || array->empty()) where.fail(line_of(*copies), "end_copies must be a non-empty array of tables");
+        for (const auto& item : *array) path.end_copies.push_back(read_copy(where, item, "end_copies", "end copy"));
+    }
     if (auto* slew = root.get("input_slew_ps")) path.input_slew_ps = positive(where, *slew, "input_slew_ps");
 
     // Read the stages
@@ -221,6 +227,11 @@ PathFile read_path(const fs::path& file) {
                                                 (path.cells ? "lecture gate" : "cell") + " but stage 1 is a " +
                                                 (path.cells ? "cell" : "lecture gate") +
                                                 "; a path is all cells or all lecture gates");
+
+    // Refuse cell copies at the end of lecture gates, whose loads are in their own unit
+    if (!path.cells && !path.end_copies.empty())
+        where.fail(path.end_copies.front().line,
+                   "end_copies gives cell pins, but the path is of lecture gates; give end_load in its unit");
     return path;
 }
 
@@ -458,14 +469,19 @@ PathDelay path_delay(const PathFile& path, const LeModel& model, const std::stri
         // Load the output at its own edge. h divides by the stage's own pin capacitance at the
         // output edge, because the fanout benches that the model was fitted on load the cell
         // with copies of its own pin, which switch with the output
-        double on_path = path.end_load;
+        auto copies_ff = [&](const std::vector<CopyLoad>& copies, const std::string& list) {
+            double sum = 0;
+            for (const auto& copy : copies) {
+                std::string copy_place = place + " " + list + " " + short_name(copy.cell) + " " + copy.pin;
+                sum += copy.count * capacitance(model_pin(where, copy.line, copy_place, model, copy.cell, copy.pin),
+                                                row.output_edge);
+            }
+            return sum;
+        };
+        double on_path = path.end_load + copies_ff(path.end_copies, "end_copies");
         if (i + 1 < path.stages.size()) on_path = capacitance(*pins[i + 1], row.output_edge);
-        double off_path = stage.off_path_load;
-        for (const auto& copy : stage.copies) {
-            std::string copy_place = place + " off_path_copies " + short_name(copy.cell) + " " + copy.pin;
-            off_path += copy.count * capacitance(model_pin(where, copy.line, copy_place, model, copy.cell, copy.pin),
-                                                 row.output_edge);
-        }
+        else out.effort.end_load = on_path;
+        double off_path = stage.off_path_load + copies_ff(stage.copies, "off_path_copies");
         row.pin_ff = capacitance(pin, row.output_edge);
         row.load_ff = on_path + off_path;
         row.h = row.load_ff / row.pin_ff;
@@ -596,9 +612,19 @@ void print_cell_path(std::ostream& out, const PathFile& path, const LeModel& mod
     }
 }
 
-void path_command(std::ostream& out, const fs::path& file, const std::string& corner, const fs::path& build) {
+void path_command(std::ostream& out, const fs::path& file, const std::string& corner, const fs::path& build,
+                  std::optional<double> input_slew_ps) {
     auto path = read_path(file);
     const Where where{path.file};
+
+    // Take the input slew from the command line over the file's
+    if (input_slew_ps) {
+        if (!std::isfinite(*input_slew_ps) || !(*input_slew_ps > 0))
+            throw PathError("--input-slew-ps must be a positive number of ps, not " + number(*input_slew_ps, 8));
+        if (corner.empty() || !path.cells)
+            throw PathError("--input-slew-ps applies to a path of cells timed with --corner");
+        path.input_slew_ps = input_slew_ps;
+    }
     if (corner.empty()) {
         if (path.cells)
             where.fail(path.stages.front().line,

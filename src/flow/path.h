@@ -18,7 +18,7 @@ struct PathError : std::runtime_error {
     using std::runtime_error::runtime_error;
 };
 
-// Copies of a cell pin hung on a stage output beside the path
+// Copies of a cell pin hung on a stage output beside the path, or on the last output as end load
 struct CopyLoad {
     std::string cell, pin;
     int count = 0;
@@ -39,18 +39,20 @@ struct PathStage {
     std::string name() const;  // "a22oi_1 B1" or "nand 2"
 };
 
+// The end load is end_load in fF plus the end copies' pin capacitance; either may be absent
 struct PathFile {
     std::string file;
     double input_capacitance = 0, end_load = 0;
     std::optional<double> input_slew_ps;
     bool cells = false;
     std::vector<PathStage> stages;
+    std::vector<CopyLoad> end_copies;
 };
 
 // Throws PathError "FILE:LINE: reason" on a file that cannot be read, a TOML syntax error, an
 // unknown or missing key, an unknown gate, a capacitance or load that is not positive, a level
-// other than 0 or 1, a stage with neither or both of cell and gate, a mix of cells and gates, or
-// an empty path
+// other than 0 or 1, a stage with neither or both of cell and gate, a mix of cells and gates, an
+// empty path, a path with neither end_load nor end_copies, or end copies on lecture gates
 PathFile read_path(const std::filesystem::path& file);
 
 // g and p of a lecture gate with p_inv = 1, from Table 1 and Table 2 as printed. Throws
@@ -126,9 +128,9 @@ void print_lecture_path(std::ostream& out, const PathFile& path);
 // Prints the method and the delay in ps for both input edges of a path of cells
 void print_cell_path(std::ostream& out, const PathFile& path, const LeModel& model);
 
-// opcorner path FILE [--corner C]. A path of cells needs the corner, whose model file is read
-// from build/model/C.json
+// opcorner path FILE [--corner C] [--input-slew-ps S]. A path of cells needs the corner, whose
+// model file is read from build/model/C.json. input_slew_ps replaces the file's own input slew
 void path_command(std::ostream& out, const std::filesystem::path& file, const std::string& corner,
-                  const std::filesystem::path& build);
+                  const std::filesystem::path& build, std::optional<double> input_slew_ps = std::nullopt);
 
 }  // namespace opcorner::flow

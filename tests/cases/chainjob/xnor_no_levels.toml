@@ -1,0 +1,7 @@
+# xnor2_1 A without levels, so its sense is not given
+input_capacitance = 3.5
+end_copies = [{ cell = "sky130_fd_sc_hd__inv_2", pin = "A", count = 1 }]
+
+[[stage]]
+cell = "sky130_fd_sc_hd__xnor2_1"
+pin = "A"

@@ -480,7 +480,72 @@ With `--corner` each stage's delay and output slew come from the whole logical-e
 
 The unit tests reproduce the lecture's worked figures: FO4 d = 5, the two-input NAND at h = 3 with d = 6, the branching example with F = 36 = 2GH, the staging table for F = 64 (D = 65, 18, 15 and 15.3 for N = 1 to 4) and the four-stage path from 10 to 20 units with sizes 14.52, 12.65 and 13.77. A two-stage path of inv_2 and nand3_1 in ps is compared with arithmetic written out in the test.
 
-In the model files of commit 1a51928, `paths/inv2_fo4.toml` takes 223.1 ps for a rising and 280.8 ps for a falling input at tt_025C_1v80 and 224.9 and 263.0 ps at tt_125C_1v80. At tt_025C_1v40 it fails on the inv_2 A rise model, which is left out. `paths/mixed_chain.toml` takes 540.6 and 556.6 ps at tt_025C_1v80 and fails at the other corners on left-out rise models. No path is yet compared with ngspice or OpenSTA.
+In the model files of commit 1a51928, `paths/inv2_fo4.toml` takes 223.1 ps for a rising and 280.8 ps for a falling input at tt_025C_1v80 and 224.9 and 263.0 ps at tt_125C_1v80. At tt_025C_1v40 it fails on the inv_2 A rise model, which is left out. `paths/mixed_chain.toml` takes 540.6 and 556.6 ps at tt_025C_1v80 and fails at the other corners on left-out rise models. `--input-slew-ps S` times a path file at another input slew than its own.
+
+### Chains
+
+The chain job of each corner simulates five chains with the kit's plain netlists, each a path file listed under `[chains]` in `config/opcorner.toml`, so that `opcorner path` can time exactly what ngspice ran.
+
+| chain | stages |
+|---|---|
+| `paths/chain_inv2_ring.toml` | the 11-stage inv_2 ring opened at one node, the last stage loaded by one more inv_2, so that every stage has h = 1 |
+| `paths/chain_nand3_ring.toml` | the same with nand3_1 through A, B and C high |
+| `paths/chain_inv2_fo4.toml` | 5 inv_2 stages, each driving four inv_2 of which one is on the path |
+| `paths/chain_mixed.toml` | inv_2, nor2_2 B, xnor2_1 A inverting (B low), xnor2_1 A following (B high), buf_2, nand3_1 A, a22oi_1 B1 and mux2i_1 A0, the side inputs of a22oi_1 and mux2i_1 at the states whose g and p are reported; buf_2 runs at h = 0.32 |
+| `paths/chain_mixed_other.toml` | the same with a22oi_1 B1 at A1 = A2 = 0 and mux2i_1 A0 at A1 = 0, the states whose rise plus fall delay lies farthest below the reported ones in the capacitor sweep at s_ref and h = 4 |
+
+Every chain is driven by the driver waveform, once at its ring's fixed-point slew (nand3_1's for the nand3_1 ring, inv_2's for the others) and once at 4 s_ref, each time with a rising and then a falling edge held 60 s_ref apart. Each side input is tied to a rail, and each off-path or end copy drives four times its Cin_cell, as the copies of the benches do. The job keeps each stage's delay and output slew and the chain's delay from its input to its output at the delay thresholds, in `build/run/C/chain/chains.json`.
+
+`opcorner chains` writes each chain's Verilog netlist with its side inputs tied as simulated and times it with OpenSTA through `sta/chain.tcl` and the corner's written library, at the same input transition. It holds OpenSTA's chain delay to ngspice's within 10% for every chain, slew, input edge and corner. It also holds every stage's arc delay to the written table of that stage's own side state, interpolated bilinearly at the slew and load that OpenSTA reports, within 0.1 ps. The second check shows that OpenSTA took the right conditional group, which the chain delay cannot show: with the two mux2i_1 A0 `when` strings swapped in a copy of the tt_025C_1v80 library, every chain stays within 10% while the mux2i_1 stage misses its table by 12 to 20 ps. A missing `sta`, any OpenSTA warning or error, a report line that cannot be parsed and a chain whose cell is left out of the library all fail.
+
+The tables below come from `opcorner run -j 8` and `opcorner chains` on the sources of commit 3e6557d with the chain job added. The calculator's figures are those of `opcorner path --input-slew-ps` at the same slew. It times a chain only where no model on it is left out, and its 10% gate against the chains is not built yet (see "Not built yet").
+
+#### tt_025C_1v80
+
+| chain | input slew | ngspice rise / fall (ps) | OpenSTA rise / fall (ps) | OpenSTA error | calculator rise / fall (ps) | calculator error |
+|---|---|---|---|---|---|---|
+| inv2_fo4 | ring, 19.8 ps | 341.0 / 389.4 | 344.2 / 396.5 | +0.94% / +1.84% | 351.3 / 404.7 | +3.0% / +3.9% |
+| inv2_fo4 | 4 s_ref, 335.8 ps | 425.2 / 548.8 | 442.0 / 561.0 | +3.96% / +2.23% | 454.8 / 575.0 | +7.0% / +4.8% |
+| inv2_ring | ring, 19.8 ps | 283.3 / 301.3 | 288.2 / 307.0 | +1.74% / +1.91% | 287.8 / 306.2 | +1.6% / +1.6% |
+| inv2_ring | 4 s_ref, 335.8 ps | 322.6 / 409.7 | 333.4 / 417.1 | +3.35% / +1.82% | 334.8 / 417.6 | +3.8% / +1.9% |
+| mixed | ring, 19.8 ps | 518.1 / 521.3 | 526.6 / 544.7 | +1.65% / +4.50% | stops on mux2i_1/A0/rise/A1&!S | - |
+| mixed | 4 s_ref, 335.8 ps | 552.2 / 629.8 | 569.9 / 654.1 | +3.21% / +3.85% | stops on mux2i_1/A0/rise/A1&!S | - |
+| mixed_other | ring, 19.8 ps | 492.2 / 491.0 | 507.3 / 522.8 | +3.07% / +6.47% | stops on a22oi_1/B1/rise/!A1&!A2&B2 | - |
+| mixed_other | 4 s_ref, 335.8 ps | 526.3 / 599.5 | 550.6 / 632.1 | +4.61% / +5.43% | stops on a22oi_1/B1/rise/!A1&!A2&B2 | - |
+| nand3_ring | ring, 34.3 ps | 492.2 / 499.8 | 490.0 / 498.2 | -0.45% / -0.32% | 493.2 / 501.1 | +0.2% / +0.3% |
+| nand3_ring | 4 s_ref, 335.8 ps | 543.4 / 603.4 | 549.5 / 607.9 | +1.12% / +0.74% | 554.7 / 610.9 | +2.1% / +1.2% |
+
+#### tt_025C_1v40
+
+| chain | input slew | ngspice rise / fall (ps) | OpenSTA rise / fall (ps) | OpenSTA error | calculator rise / fall (ps) | calculator error |
+|---|---|---|---|---|---|---|
+| inv2_fo4 | ring, 30.3 ps | 595.8 / 690.6 | 608.1 / 711.7 | +2.06% / +3.06% | stops on inv_2/A/rise | - |
+| inv2_fo4 | 4 s_ref, 507.4 ps | 802.2 / 1047.4 | 852.1 / 1089.2 | +6.21% / +3.99% | stops on inv_2/A/rise | - |
+| inv2_ring | ring, 30.3 ps | 505.9 / 542.3 | 515.2 / 553.8 | +1.85% / +2.12% | stops on inv_2/A/rise | - |
+| inv2_ring | 4 s_ref, 507.4 ps | 644.8 / 810.4 | 675.7 / 832.6 | +4.79% / +2.75% | stops on inv_2/A/rise | - |
+| mixed | ring, 30.3 ps | 954.8 / 973.8 | 976.9 / 1043.2 | +2.31% / +7.12% | stops on nor2_2/B/rise | - |
+| mixed | 4 s_ref, 507.4 ps | 1084.1 / 1242.0 | 1127.8 / 1320.2 | +4.03% / +6.30% | stops on nor2_2/B/rise | - |
+| mixed_other | ring, 30.3 ps | 908.6 / 907.3 | 942.1 / 995.5 | +3.69% / +9.73% | stops on nor2_2/B/rise | - |
+| mixed_other | 4 s_ref, 507.4 ps | 1038.0 / 1175.5 | 1093.1 / 1272.6 | +5.31% / +8.26% | stops on nor2_2/B/rise | - |
+| nand3_ring | ring, 53.4 ps | 899.8 / 920.2 | 915.1 / 937.6 | +1.69% / +1.90% | 908.7 / 930.2 | +1.0% / +1.1% |
+| nand3_ring | 4 s_ref, 507.4 ps | 1048.1 / 1177.9 | 1090.1 / 1213.8 | +4.01% / +3.05% | 1085.9 / 1204.8 | +3.6% / +2.3% |
+
+#### tt_125C_1v80
+
+| chain | input slew | ngspice rise / fall (ps) | OpenSTA rise / fall (ps) | OpenSTA error | calculator rise / fall (ps) | calculator error |
+|---|---|---|---|---|---|---|
+| inv2_fo4 | ring, 21.1 ps | 347.7 / 382.2 | 346.3 / 383.2 | -0.39% / +0.28% | 355.6 / 393.7 | +2.3% / +3.0% |
+| inv2_fo4 | 4 s_ref, 365.7 ps | 431.9 / 513.9 | 441.6 / 520.1 | +2.23% / +1.21% | 456.3 / 536.1 | +5.6% / +4.3% |
+| inv2_ring | ring, 21.1 ps | 286.7 / 299.0 | 289.4 / 302.3 | +0.95% / +1.09% | 290.2 / 302.8 | +1.2% / +1.3% |
+| inv2_ring | 4 s_ref, 365.7 ps | 325.3 / 379.8 | 331.6 / 384.2 | +1.95% / +1.16% | 334.2 / 385.8 | +2.7% / +1.6% |
+| mixed | ring, 21.1 ps | 515.0 / 520.4 | 520.8 / 536.7 | +1.12% / +3.15% | stops on nor2_2/B/rise | - |
+| mixed | 4 s_ref, 365.7 ps | 548.6 / 601.3 | 561.6 / 618.3 | +2.38% / +2.84% | stops on nor2_2/B/rise | - |
+| mixed_other | ring, 21.1 ps | 491.9 / 496.1 | 504.4 / 520.6 | +2.55% / +4.94% | stops on nor2_2/B/rise | - |
+| mixed_other | 4 s_ref, 365.7 ps | 525.4 / 577.0 | 545.2 / 602.2 | +3.76% / +4.37% | stops on nor2_2/B/rise | - |
+| nand3_ring | ring, 39.5 ps | 521.9 / 518.1 | 518.0 / 514.3 | -0.74% / -0.74% | 520.9 / 517.2 | -0.2% / -0.2% |
+| nand3_ring | 4 s_ref, 365.7 ps | 575.0 / 591.6 | 576.6 / 592.8 | +0.28% / +0.20% | 581.6 / 596.1 | +1.2% / +0.8% |
+
+OpenSTA lies within 10% of ngspice on every row, from -0.74% to +9.73%, and every stage lies within 0.0002 ps of its written table. It is slow on most rows. The worst row, chain_mixed_other at tt_025C_1v40 with a falling input at the ring slew, is 0.27 points inside the bound, and most of its error is one stage. There the buf_2 after xnor2_1 A with B high takes 162 ps in OpenSTA and 114 ps in ngspice. OpenSTA gives the xnor2_1 output a slew of 127 ps, which is the rise_transition of its `when : "!B"` group, while ngspice measures 41.5 ps and the `when : "B"` group gives 42 ps. The delay of the xnor2_1 stage itself comes from the `B` group, as the stage check shows. OpenSTA 3.1.0 thus disables a group whose `when` is false under tied inputs for the arrival but still takes its transition table into the slew at the output. The groups stay non_unate, as they must, because xnor2_1 A is non_unate.
 
 ## Mapping
 
@@ -503,4 +568,4 @@ The three mapped netlists are the same, byte for byte. mux2i_1 and buf_2 are not
 
 ## Not built yet
 
-`signoff/pending` lists every cell, corner and part that is still to be built, and CI prints it. The paths are still to be held to 10% against ngspice and OpenSTA on the chains, and the ring period to 10% against ngspice rings.
+`signoff/pending` lists every cell, corner and part that is still to be built, and CI prints it. The calculator is still to be held to 10% against the ngspice chains, which needs every model on every chain. Today the inv_2 chains stop at tt_025C_1v40 on the left-out inv_2 A rise model and the mixed chains on left-out rise models at every corner. The ring period is still to be held to 10% against ngspice rings.
