@@ -150,9 +150,9 @@ void run_drivers(Worker& worker, const std::string& cell, const std::string& pin
 // Capacitor sweep and unseen points of every side state; reads the pins job's facts
 void run_capacitor(Worker& worker, const std::string& cell, double s_ref_ps);
 
-// Fanout sweep of one pin: a unate pin's slowest side state per output edge, a non_unate pin's
-// slowest of each sense, at the fit, unseen and second-look efforts and, for the ring cells, the
-// ring's fixed-point slew; reads the capacitor job. Each pin's job writes to fanout/PIN/ of the
+// Fanout sweep of one pin: every side state at the fit, unseen and second-look efforts and, for
+// the ring cells, the ring's fixed-point slew, with the state whose g and p the pin reports;
+// reads the capacitor job. Each pin's job writes to fanout/PIN/ of the
 // cell's run folder, and read_fanout_records joins them. With study set it runs the study
 // efforts alone and writes to fanout_study/PIN/
 void run_fanout(Worker& worker, const std::string& cell, const std::string& pin, double s_ref_ps, bool study = false);

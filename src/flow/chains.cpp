@@ -1,9 +1,6 @@
 // OpenSTA chain check
 #include "flow/chains.h"
 
-#include <fcntl.h>
-#include <sys/wait.h>
-#include <unistd.h>
 
 #include <algorithm>
 #include <cmath>
@@ -15,6 +12,7 @@
 #include <sstream>
 
 #include "flow/map.h"
+#include "flow/tool.h"
 #include "kit/logic.h"
 
 namespace opcorner::flow {
@@ -584,50 +582,16 @@ std::size_t worst_of(const std::vector<double>& sta_ps, const std::vector<double
 
 namespace {
 
-// Finished OpenSTA run. status is the exit status, or 128 + the signal that ended it
-struct StaRun {
-    int status = -1;
-    std::string log;
-};
-
 // Runs `sta -no_init -no_splash -exit SCRIPT` in folder with the given environment added,
 // writing stdout and stderr to log
-StaRun run_sta(const fs::path& sta, const fs::path& script, const fs::path& folder, const fs::path& log,
-               const std::map<std::string, std::string>& environment) {
-    auto log_file = fs::absolute(log);
-    std::vector<std::string> argv{sta.string(), "-no_init", "-no_splash", "-exit", fs::absolute(script).string()};
-
-    pid_t pid = fork();
-    if (pid < 0) throw ChainError("cannot fork to start " + sta.string());
-    if (pid == 0) {
-        int out = open(log_file.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-        if (out < 0) _exit(126);
-        dup2(out, 1);
-        dup2(out, 2);
-        close(out);
-        int in = open("/dev/null", O_RDONLY);
-        if (in >= 0) {
-            dup2(in, 0);
-            close(in);
-        }
-        if (chdir(folder.c_str()) != 0) _exit(126);
-        for (const auto& [name, value] : environment) setenv(name.c_str(), value.c_str(), 1);
-        std::vector<char*> args;
-        for (const auto& arg : argv) args.push_back(const_cast<char*>(arg.c_str()));
-        args.push_back(nullptr);
-        execv(args[0], args.data());
-        _exit(127);
+ToolRun run_sta(const fs::path& sta, const fs::path& script, const fs::path& folder, const fs::path& log,
+                const std::map<std::string, std::string>& environment) {
+    try {
+        return run_tool({sta.string(), "-no_init", "-no_splash", "-exit", fs::absolute(script).string()}, folder, log,
+                        environment);
+    } catch (const std::runtime_error& error) {
+        throw ChainError(error.what());
     }
-    int status = 0;
-    if (waitpid(pid, &status, 0) != pid) throw ChainError("lost the OpenSTA process " + std::to_string(pid));
-
-    StaRun run;
-    run.status = WIFEXITED(status) ? WEXITSTATUS(status) : 128 + (WIFSIGNALED(status) ? WTERMSIG(status) : 0);
-    if (run.status == 126 || run.status == 127)
-        throw ChainError("cannot run " + sta.string() + " in " + folder.string() + " (status " +
-                         std::to_string(run.status) + ")");
-    run.log = read_text(log_file);
-    return run;
 }
 
 std::string number_text(double value) {

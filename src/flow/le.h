@@ -66,14 +66,15 @@ struct LeModel {
 LeModel read_le_model(const nlohmann::json& le);
 
 // The "le" section of the model file: tau and p_inv from the reference inverter, and per cell,
-// pin, output edge and (on a non_unate pin) sense the delay and slew models fitted on the fanout
-// runs at the fit efforts, with the pins' capacitances taken from the table model's "cells".
+// pin, side state and output edge the delay and slew models fitted on the fanout runs at the fit
+// efforts, with the pins' capacitances taken from the table model's "cells" and the state each
+// pin reports.
 // Throws when a fanout file is missing or garbled
 nlohmann::json le_json(const bench::Config& config, const std::string& corner, const std::filesystem::path& build,
                        const nlohmann::json& table_cells, bool print);
 
-// Key of a logical-effort miss in signoff/pending; group is the output edge, and on a
-// non_unate pin the edge and sense ("rise/positive_unate")
+// Key of a logical-effort miss in signoff/pending; group is the model's name, the output edge
+// and on a pin of several side states the state's condition ("rise/!A1&!A2&B2")
 std::string model_key(const std::string& cell, const std::string& corner, const std::string& pin,
                       const std::string& group);
 

@@ -1,9 +1,6 @@
 // Yosys mapping
 #include "flow/map.h"
 
-#include <fcntl.h>
-#include <sys/wait.h>
-#include <unistd.h>
 
 #include <cmath>
 #include <cstdlib>
@@ -15,6 +12,7 @@
 
 #include <nlohmann/json.hpp>
 
+#include "flow/tool.h"
 #include "spice/deck.h"
 
 namespace opcorner::flow {
@@ -304,54 +302,14 @@ std::string check_proof(const std::string& log, int status) {
     return kProofSuccess;
 }
 
-fs::path find_on_path(const std::string& tool) {
-    const char* path = std::getenv("PATH");
-    if (!path) return {};
-    std::istringstream folders(path);
-    for (std::string folder; std::getline(folders, folder, ':');) {
-        auto candidate = fs::path(folder.empty() ? "." : folder) / tool;
-        if (fs::is_regular_file(candidate) && ::access(candidate.c_str(), X_OK) == 0) return fs::absolute(candidate);
+ToolRun run_yosys(const fs::path& yosys, const fs::path& script, const fs::path& folder, const fs::path& log,
+                  const fs::path& tmp) {
+    try {
+        return run_tool({yosys.string(), "-s", fs::absolute(script).string()}, folder, log,
+                        {{"TMPDIR", fs::absolute(tmp).string()}});
+    } catch (const std::runtime_error& error) {
+        throw MapError(error.what());
     }
-    return {};
-}
-
-YosysRun run_yosys(const fs::path& yosys, const fs::path& script, const fs::path& folder, const fs::path& log,
-                   const fs::path& tmp) {
-    auto log_file = fs::absolute(log), script_file = fs::absolute(script), tmp_folder = fs::absolute(tmp);
-    std::vector<std::string> argv{yosys.string(), "-s", script_file.string()};
-
-    pid_t pid = fork();
-    if (pid < 0) throw MapError("cannot fork to start " + yosys.string());
-    if (pid == 0) {
-        int out = open(log_file.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-        if (out < 0) _exit(126);
-        dup2(out, 1);
-        dup2(out, 2);
-        close(out);
-        int in = open("/dev/null", O_RDONLY);
-        if (in >= 0) {
-            dup2(in, 0);
-            close(in);
-        }
-        if (chdir(folder.c_str()) != 0) _exit(126);
-        setenv("TMPDIR", tmp_folder.c_str(), 1);
-        std::vector<char*> args;
-        for (const auto& arg : argv) args.push_back(const_cast<char*>(arg.c_str()));
-        args.push_back(nullptr);
-        execv(args[0], args.data());
-        _exit(127);
-    }
-    // Wait for the run
-    int status = 0;
-    if (waitpid(pid, &status, 0) != pid) throw MapError("lost the Yosys process " + std::to_string(pid));
-
-    YosysRun run;
-    run.status = WIFEXITED(status) ? WEXITSTATUS(status) : 128 + (WIFSIGNALED(status) ? WTERMSIG(status) : 0);
-    if (run.status == 126 || run.status == 127)
-        throw MapError("cannot run " + yosys.string() + " in " + folder.string() + " (status " +
-                       std::to_string(run.status) + ")");
-    run.log = read_text(log_file);
-    return run;
 }
 
 fs::path corner_library(const fs::path& build, const std::string& corner) {

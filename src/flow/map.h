@@ -9,6 +9,7 @@
 #include <vector>
 
 #include "flow/stages.h"
+#include "flow/tool.h"
 
 namespace opcorner::flow {
 
@@ -62,18 +63,9 @@ MapStat read_stat(const std::string& log, const std::string& top, const std::set
 // and exit status 0, and returns that line
 std::string check_proof(const std::string& log, int status);
 
-// Finished Yosys run. status is the exit status, or 128 + the signal that ended it
-struct YosysRun {
-    int status = -1;
-    std::string log;
-};
-
-// Full path of an executable on PATH, or empty
-std::filesystem::path find_on_path(const std::string& tool);
-
 // Runs `yosys -s SCRIPT` in folder with TMPDIR set to tmp, writing stdout and stderr to log.
 // Throws MapError when Yosys cannot start
-YosysRun run_yosys(const std::filesystem::path& yosys, const std::filesystem::path& script,
+ToolRun run_yosys(const std::filesystem::path& yosys, const std::filesystem::path& script,
                    const std::filesystem::path& folder, const std::filesystem::path& log,
                    const std::filesystem::path& tmp);
 
