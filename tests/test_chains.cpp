@@ -490,6 +490,13 @@ TEST(Chains, PassesWithinBound) {
     EXPECT_TRUE(json["passed"].get<bool>());
     EXPECT_EQ(json["rows"].size(), 4u);
     EXPECT_TRUE(fs::is_regular_file(paths.build / "chains" / test_corner / "chain_small.v"));
+
+    // Copy the report of the ring slew to the canned one when make_report.sh asks for it
+    if (const char* fixture = std::getenv("OPCORNER_CHAINS_FIXTURE")) {
+        fs::copy_file(paths.build / "chains" / test_corner / "chain_small.ring.log", fixture,
+                      fs::copy_options::overwrite_existing);
+        std::cout << "  wrote the canned report " << fixture << std::endl;
+    }
 }
 
 TEST(Chains, TenPercentInBothDirections) {
