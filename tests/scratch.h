@@ -1,6 +1,9 @@
 // Scratch folders for tests
 #pragma once
 
+#include <sys/wait.h>
+
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -47,6 +50,22 @@ inline fs::path write_config(const Scratch& scratch, const std::string& name, co
     if (!fs::exists(scratch.path / "paths"))
         fs::create_directory_symlink(fs::path(OPCORNER_SOURCE_DIR) / "paths", scratch.path / "paths");
     return scratch.write("config/" + name, text);
+}
+
+// Output, stdout and stderr together, and exit status of a shell command (-1 when it did not exit)
+struct CommandRun {
+    int status = -1;
+    std::string output;
+};
+inline CommandRun run_command(const std::string& command) {
+    FILE* pipe = ::popen((command + " 2>&1").c_str(), "r");
+    if (!pipe) throw std::runtime_error("cannot start " + command);
+    CommandRun run;
+    char buffer[4096];
+    while (std::fgets(buffer, sizeof buffer, pipe)) run.output += buffer;
+    int status = ::pclose(pipe);
+    run.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    return run;
 }
 
 // Whole text of a file; throws when it cannot be read

@@ -17,6 +17,7 @@
 #include "bench/bench.h"
 #include "fit/model.h"
 #include "flow/chains.h"
+#include "flow/stages.h"
 #include "kit/logic.h"
 #include "liberty/library.h"
 #include "validate/picks.h"
@@ -120,7 +121,7 @@ struct LibraryChange {
     std::string left_out;
 };
 
-// The library as the project's writer writes it from the model, one group per side state
+// The library as the project's writer writes it from the model, with the writer's own groups
 liberty::Library test_library(const nlohmann::json& cells, const LibraryChange& change) {
     liberty::Library library;
     library.name = "opcorner_sky130_fd_sc_hd__" + test_corner;
@@ -145,13 +146,6 @@ liberty::Library test_library(const nlohmann::json& cells, const LibraryChange& 
         library.driver.times.push_back({0, 0.4 * transition, 0.9 * transition, 1.4 * transition, 2.2 * transition});
 
     const double ps = 1e-3, ff = 1e-3;
-    auto scale = [&](liberty::Table table) {
-        for (auto& value : table.index_1) value *= ps;
-        for (auto& value : table.index_2) value *= ff;
-        for (auto& row : table.values)
-            for (auto& value : row) value *= ps;
-        return table;
-    };
     for (const auto& cell : test_cells()) {
         if (cell.name == change.left_out) continue;
         const auto& data = cells.at(cell.name);
@@ -167,23 +161,8 @@ liberty::Library test_library(const nlohmann::json& cells, const LibraryChange& 
             out.inputs.push_back({pin, (cell.cin_ff + 0.1) * ff, (cell.cin_ff - 0.1) * ff, 160 * ps});
         liberty::OutputPin output{"Y", cell.function, 32 * ff, {}};
         for (const auto& pin : cell.inputs) {
-            auto states = kit::side_states(table, pin);
-            const bool conditional = states.size() > 1;
-            for (const auto& state : states) {
-                auto tables = stages::pin_tables(data, pin, s_ref_ps, conditional ? kit::side_state_label(state) : "");
-                liberty::TimingArc arc;
-                arc.related_pin = pin;
-                arc.timing_sense = kit::sense_name(kit::timing_sense(table, pin));
-                if (conditional) {
-                    arc.when = kit::when_condition(state, table.inputs);
-                    arc.sdf_cond = kit::sdf_condition(state, table.inputs);
-                }
-                arc.cell_rise = scale(tables.cell_rise);
-                arc.cell_fall = scale(tables.cell_fall);
-                arc.rise_transition = scale(tables.rise_transition);
-                arc.fall_transition = scale(tables.fall_transition);
-                output.arcs.push_back(arc);
-            }
+            auto arcs = flow::pin_timing_arcs(data, table, pin, s_ref_ps);
+            output.arcs.insert(output.arcs.end(), arcs.begin(), arcs.end());
         }
 
         // Swap the conditions of the two mux2i_1 A0 groups, which hold their own tables still

@@ -141,24 +141,12 @@ std::string edited(std::string text, const std::string& from, const std::string&
     return text.replace(at, from.size(), to);
 }
 
-struct Outcome {
-    int status = -1;
-    std::string output;
-};
-
-// Runs opcorner with the repository's configuration, prefixed by environment settings
-Outcome run_opcorner(const std::string& environment, const fs::path& build, const std::string& arguments) {
-    std::string command = environment + " " + std::string(OPCORNER_BINARY) + " --config " +
-                          (source_dir / "config" / "opcorner.toml").string() + " --build " + build.string() + " " +
-                          arguments + " 2>&1";
+// Runs the tool with the project's configuration, and prints what it said
+CommandRun run_opcorner(const std::string& environment, const fs::path& build, const std::string& arguments) {
     std::cout << "  running opcorner " << arguments << std::endl;
-    FILE* pipe = ::popen(command.c_str(), "r");
-    if (!pipe) throw std::runtime_error("cannot start " + command);
-    Outcome outcome;
-    char buffer[4096];
-    while (std::fgets(buffer, sizeof buffer, pipe)) outcome.output += buffer;
-    int status = ::pclose(pipe);
-    outcome.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    auto outcome = run_command(environment + " " + std::string(OPCORNER_BINARY) + " --config " +
+                               (source_dir / "config" / "opcorner.toml").string() + " --build " + build.string() + " " +
+                               arguments);
     std::cout << outcome.output;
     return outcome;
 }

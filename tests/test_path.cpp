@@ -673,34 +673,24 @@ TEST(PathCommand, InputSlewFromTheCommandLine) {
     std::string command = std::string(OPCORNER_BINARY) + " --config " +
                           (fs::path(OPCORNER_SOURCE_DIR) / "config" / "opcorner.toml").string() + " --build " +
                           scratch.path.string() + " path " + chain + " --corner " + kCorner +
-                          " --input-slew-ps 30 2>&1";
+                          " --input-slew-ps 30";
     step("running " + command);
-    FILE* pipe = ::popen(command.c_str(), "r");
-    ASSERT_NE(pipe, nullptr);
-    std::string output;
-    char buffer[4096];
-    while (std::fgets(buffer, sizeof buffer, pipe)) output += buffer;
-    int status = ::pclose(pipe);
+    auto [status, output] = run_command(command);
     std::cout << output;
-    EXPECT_TRUE(WIFEXITED(status) && WEXITSTATUS(status) == 0) << output;
+    EXPECT_EQ(status, 0) << output;
     EXPECT_NE(output.find("input slew 30.00 ps"), std::string::npos);
     EXPECT_NE(output.find("rising path input, in ps"), std::string::npos);
 }
 
 TEST(PathCommand, RunsFromTheCommandLine) {
     auto run = [](const std::string& arguments, std::string& output) {
-        std::string command = std::string(OPCORNER_BINARY) + " --config " +
-                              (fs::path(OPCORNER_SOURCE_DIR) / "config" / "opcorner.toml").string() + " path " +
-                              arguments + " 2>&1";
         step("running opcorner path " + arguments);
-        FILE* pipe = ::popen(command.c_str(), "r");
-        if (!pipe) throw std::runtime_error("cannot start " + command);
-        char buffer[4096];
-        output.clear();
-        while (std::fgets(buffer, sizeof buffer, pipe)) output += buffer;
-        int status = ::pclose(pipe);
+        auto outcome = run_command(std::string(OPCORNER_BINARY) + " --config " +
+                                   (fs::path(OPCORNER_SOURCE_DIR) / "config" / "opcorner.toml").string() + " path " +
+                                   arguments);
+        output = outcome.output;
         std::cout << output;
-        return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+        return outcome.status;
     };
     std::string output;
     EXPECT_EQ(run(case_file("branch.toml").string(), output), 0);

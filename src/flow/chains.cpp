@@ -39,21 +39,6 @@ std::string signed_percent(double share) {
 
 std::string other_edge(const std::string& edge) { return edge == "rise" ? "fall" : "rise"; }
 
-std::string read_text(const fs::path& path) {
-    std::ifstream file(path);
-    if (!file) throw ChainError("cannot read " + path.string());
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
-void write_text(const fs::path& path, const std::string& text) {
-    std::ofstream file(path);
-    file << text;
-    file.close();
-    if (!file) throw ChainError("cannot write " + path.string());
-}
-
 std::string trim(const std::string& text) {
     auto first = text.find_first_not_of(" \t\r");
     if (first == std::string::npos) return {};
@@ -156,9 +141,11 @@ SpiceChains read_spice_chains(const fs::path& file) {
     if (!fs::is_regular_file(file)) throw ChainError(file.string() + " is missing; the chain job of `opcorner run` writes it");
     nlohmann::json json;
     try {
-        json = nlohmann::json::parse(read_text(file));
+        json = nlohmann::json::parse(read_text_file(file));
     } catch (const nlohmann::json::exception& error) {
         throw ChainError(file.string() + " is not JSON: " + error.what());
+    } catch (const std::runtime_error& error) {
+        throw ChainError(error.what());
     }
 
     SpiceChains out;
@@ -761,7 +748,11 @@ ChainsReport chains_corner(std::ostream& out, const Paths& paths, const std::str
     data.library = fs::absolute(corner_library(paths.build, corner));
     if (!fs::is_regular_file(data.library))
         throw fail(data.library.string() + " is missing; run `opcorner liberty --corner " + corner + "` first");
-    data.library_cells = liberty_cells(read_text(data.library));
+    try {
+        data.library_cells = liberty_cells(read_text_file(data.library));
+    } catch (const std::runtime_error& error) {
+        throw fail(error.what());
+    }
     const auto model_file = paths.build / "model" / (corner + ".json");
     nlohmann::json model;
     try {
@@ -817,7 +808,7 @@ ChainsReport chains_corner(std::ostream& out, const Paths& paths, const std::str
             // Write the netlist with its side inputs tied
             auto tied = tie_stages(path, facts);
             const auto netlist = folder / (chain.name + ".v");
-            write_text(netlist, chain_verilog(chain.name, path, tied, facts));
+            write_text_file(netlist, chain_verilog(chain.name, path, tied, facts));
             std::string loads;
             for (const auto& [net, load] : chain_loads(path))
                 loads += (loads.empty() ? "" : " ") + net + " " + number_text(load);
@@ -882,7 +873,7 @@ ChainsReport chains_corner(std::ostream& out, const Paths& paths, const std::str
                         {"passed", report.passed()},
                         {"rows", rows},
                         {"failures", report.failures}};
-    write_text(folder / "report.json", json.dump(2) + "\n");
+    write_text_file(folder / "report.json", json.dump(2) + "\n");
     return report;
 }
 

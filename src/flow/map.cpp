@@ -52,21 +52,6 @@ std::string lower(std::string text) {
 
 std::string in_quotes(const std::string& text) { return "\"" + text + "\""; }
 
-std::string read_text(const fs::path& path) {
-    std::ifstream file(path);
-    if (!file) throw MapError("cannot read " + path.string());
-    std::ostringstream text;
-    text << file.rdbuf();
-    return text.str();
-}
-
-void write_text(const fs::path& path, const std::string& text) {
-    std::ofstream file(path);
-    file << text;
-    file.close();
-    if (!file) throw MapError("cannot write " + path.string());
-}
-
 std::string exit_text(int status) {
     if (status > 128) return "Yosys ended on signal " + std::to_string(status - 128);
     return "Yosys exited with status " + std::to_string(status);
@@ -341,7 +326,7 @@ std::string prove_mapped(const fs::path& yosys, const fs::path& synth, const fs:
                                                     {"top", kMapTop},
                                                     {"liberty", fs::absolute(library).string()},
                                                     {"mapped", fs::absolute(mapped).string()}};
-    write_text(folder / "prove.ys", spice::render_file(synth / "prove.ys", values));
+    write_text_file(folder / "prove.ys", spice::render_file(synth / "prove.ys", values));
     auto run = run_yosys(yosys, folder / "prove.ys", folder, folder / "prove.log", fresh_tmp(folder));
 
     // Judge the result line first, so a counterexample is named rather than the exit status
@@ -365,7 +350,7 @@ MapReport map_corner(const Paths& paths, const std::string& corner) {
     if (yosys.empty()) throw fail("yosys is not on PATH");
 
     // Read the cell names of the library
-    auto library_cells = liberty_cells(read_text(library));
+    auto library_cells = liberty_cells(read_text_file(library));
     if (library_cells.empty()) throw fail(library.string() + " has no cell group");
 
     fs::create_directories(folder);
@@ -380,7 +365,7 @@ MapReport map_corner(const Paths& paths, const std::string& corner) {
     report.corner = corner;
     auto map_log = folder / "map.log";
     try {
-        write_text(folder / "map.ys", spice::render_file(synth / "map.ys", values));
+        write_text_file(folder / "map.ys", spice::render_file(synth / "map.ys", values));
         auto run = run_yosys(yosys, folder / "map.ys", folder, map_log, fresh_tmp(folder));
         check_run(run.log, run.status);
         check_warnings(run.log);
@@ -411,7 +396,7 @@ MapReport map_corner(const Paths& paths, const std::string& corner) {
                         {"chip_area", report.stat.chip_area},
                         {"proof", "passed"},
                         {"proof_line", report.proof}};
-    write_text(folder / "report.json", json.dump(2) + "\n");
+    write_text_file(folder / "report.json", json.dump(2) + "\n");
     return report;
 }
 

@@ -337,6 +337,39 @@ int validate_corner(const bench::Config& config, const std::string& corner, cons
     return problems;
 }
 
+std::vector<liberty::TimingArc> pin_timing_arcs(const json& cell, const kit::TruthTable& table, const std::string& pin,
+                                               double s_ref_ps) {
+    const double ps = 1e-3, ff = 1e-3;  // to ns and pF
+    auto scale = [&](liberty::Table t) {
+        for (auto& v : t.index_1) v *= ps;
+        for (auto& v : t.index_2) v *= ff;
+        for (auto& row : t.values)
+            for (auto& v : row) v *= ps;
+        return t;
+    };
+
+    // Write one plain group for a pin of one side state, else one conditional group per state
+    std::vector<liberty::TimingArc> arcs;
+    auto sides = kit::side_states(table, pin);
+    const bool conditional = sides.size() > 1;
+    for (const auto& side : sides) {
+        auto tables = pin_tables(cell, pin, s_ref_ps, conditional ? kit::side_state_label(side) : "");
+        liberty::TimingArc arc;
+        arc.related_pin = pin;
+        arc.timing_sense = kit::sense_name(kit::timing_sense(table, pin));
+        if (conditional) {
+            arc.when = kit::when_condition(side, table.inputs);
+            arc.sdf_cond = kit::sdf_condition(side, table.inputs);
+        }
+        arc.cell_rise = scale(tables.cell_rise);
+        arc.cell_fall = scale(tables.cell_fall);
+        arc.rise_transition = scale(tables.rise_transition);
+        arc.fall_transition = scale(tables.fall_transition);
+        arcs.push_back(arc);
+    }
+    return arcs;
+}
+
 void liberty_corner(const bench::Config& config, const kit::Kit& kit, const std::string& corner, const Paths& paths,
                     const std::string& run_label) {
     require_stage(model_path(paths, corner), "opcorner fit --corner " + corner);
@@ -393,33 +426,9 @@ void liberty_corner(const bench::Config& config, const kit::Kit& kit, const std:
         kit::TruthTable table;
         table.inputs = data["inputs"].get<std::vector<std::string>>();
         table.rows = data["truth_rows"].get<std::vector<int>>();
-        auto scale = [&](liberty::Table t) {
-            for (auto& v : t.index_1) v *= ps;
-            for (auto& v : t.index_2) v *= ff;
-            for (auto& row : t.values)
-                for (auto& v : row) v *= ps;
-            return t;
-        };
         for (const auto& pin : table.inputs) {
-            // One plain group for a pin of one side state, else one conditional group per state
-            auto sides = kit::side_states(table, pin);
-            for (const auto& side : sides) {
-                bool conditional = sides.size() > 1;
-                auto tables = pin_tables(data, pin, s_ref, conditional ? kit::side_state_label(side) : "");
-                liberty::TimingArc arc;
-                arc.related_pin = pin;
-                arc.timing_sense = kit::sense_name(kit::timing_sense(table, pin));
-                if (conditional) {
-                    arc.when = kit::when_condition(side, table.inputs);
-                    arc.sdf_cond = kit::sdf_condition(side, table.inputs);
-                }
-                arc.cell_rise = scale(tables.cell_rise);
-                arc.cell_fall = scale(tables.cell_fall);
-                arc.rise_transition = scale(tables.rise_transition);
-                arc.fall_transition = scale(tables.fall_transition);
-                output.arcs.push_back(arc);
-                if (!conditional) break;
-            }
+            auto arcs = pin_timing_arcs(data, table, pin, s_ref);
+            output.arcs.insert(output.arcs.end(), arcs.begin(), arcs.end());
         }
         out.outputs.push_back(output);
         library.cells.push_back(out);

@@ -3,12 +3,15 @@
 
 #include <filesystem>
 #include <string>
+#include <vector>
 
 #include <nlohmann/json.hpp>
 
 #include "bench/config.h"
 #include "fit/model.h"
 #include "kit/kit.h"
+#include "kit/logic.h"
+#include "liberty/library.h"
 
 namespace opcorner::flow {
 
@@ -35,6 +38,11 @@ void fit_corner(const bench::Config& config, const kit::Kit& kit, const std::str
 // (a miss not listed in signoff/pending, or a listed miss that no longer misses). Logical-effort
 // misses are keyed model:CELL/CORNER/PIN/EDGE and marked left_out in the model file
 int validate_corner(const bench::Config& config, const std::string& corner, const Paths& paths);
+
+// Timing groups of one related pin in ns and pF from the cell's table model: one plain group for
+// a pin of one side state, else one group per state with when and sdf_cond and that state's tables
+std::vector<liberty::TimingArc> pin_timing_arcs(const nlohmann::json& cell, const kit::TruthTable& table,
+                                               const std::string& pin, double s_ref_ps);
 
 // Writes build/lib/opcorner_sky130_fd_sc_hd__CORNER.lib from the model, leaving out cells that miss
 void liberty_corner(const bench::Config& config, const kit::Kit& kit, const std::string& corner, const Paths& paths,

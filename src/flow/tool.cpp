@@ -13,6 +13,21 @@ namespace opcorner::flow {
 
 namespace fs = std::filesystem;
 
+std::string read_text_file(const fs::path& path) {
+    std::ifstream file(path);
+    if (!file) throw std::runtime_error("cannot read " + path.string());
+    std::ostringstream text;
+    text << file.rdbuf();
+    return text.str();
+}
+
+void write_text_file(const fs::path& path, const std::string& text) {
+    std::ofstream file(path);
+    file << text;
+    file.close();
+    if (!file) throw std::runtime_error("cannot write " + path.string());
+}
+
 fs::path find_on_path(const std::string& tool) {
     const char* path = std::getenv("PATH");
     if (!path) return {};
@@ -59,11 +74,7 @@ ToolRun run_tool(const std::vector<std::string>& argv, const fs::path& folder, c
     if (run.status == 126 || run.status == 127)
         throw std::runtime_error("cannot run " + argv[0] + " in " + folder.string() + " (status " +
                                  std::to_string(run.status) + ")");
-    std::ifstream file(log_file);
-    if (!file) throw std::runtime_error("cannot read " + log_file.string());
-    std::ostringstream text;
-    text << file.rdbuf();
-    run.log = text.str();
+    run.log = read_text_file(log_file);
     return run;
 }
 

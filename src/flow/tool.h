@@ -15,6 +15,10 @@ struct ToolRun {
     std::string log;
 };
 
+// Whole text of a file, and a file written whole; throw std::runtime_error naming the file
+std::string read_text_file(const std::filesystem::path& path);
+void write_text_file(const std::filesystem::path& path, const std::string& text);
+
 // Full path of an executable on PATH, or empty
 std::filesystem::path find_on_path(const std::string& tool);
 

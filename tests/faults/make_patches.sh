@@ -30,12 +30,13 @@ gen nand3_positive_unate "Deliberate test bug: every timing arc of sky130_fd_sc_
 timing_sense positive_unate, although the cell is an inverting NAND. signoff's liberty
 check must fail on the nand3_1 senses." "
 import os; p=os.environ['WORK']+'/b/src/flow/stages.cpp'; s=open(p).read()
-old='''                arc.timing_sense = kit::sense_name(kit::timing_sense(table, pin));
+old='''        out.outputs.push_back(output);
 '''
 assert old in s
-s=s.replace(old,old+'''                // Deliberate test bug: nand3_1 arcs are written positive_unate
-                if (cell == \"sky130_fd_sc_hd__nand3_1\") arc.timing_sense = \"positive_unate\";
-''')
+s=s.replace(old,'''        // Deliberate test bug: nand3_1 arcs are written positive_unate
+        if (cell == \"sky130_fd_sc_hd__nand3_1\")
+            for (auto& arc : output.arcs) arc.timing_sense = \"positive_unate\";
+'''+old)
 open(p,'w').write(s)"
 gen a22oi_when_swapped "Deliberate test bug: the when and sdf_cond strings of the first two timing groups of
 sky130_fd_sc_hd__a22oi_1 pin B1 are swapped, so each of the two groups names the other's side
