@@ -51,7 +51,7 @@ Findings 1 to 13 come from the review of the plan that preceded design work, in 
      - Ring slews of inv_2 lie near s_ref/4 to s_ref/2, below the first planned index, so STA would extrapolate.
      - serious
      - The slew grid starts at s_ref/8 (9.0 ps at tt_025C_1v80).
-     - ``config/opcorner.toml``; ring and chain checks stand under ``project:rings`` and ``project:chains``
+     - ``config/opcorner.toml``; the chains run at the ring slews in ``opcorner chains`` in CI; the ring check stands under ``project:rings``
    * - 9
      - Near-zero and negative delays break a fit in ln d.
      - minor
@@ -71,7 +71,7 @@ Findings 1 to 13 come from the review of the plan that preceded design work, in 
      - The fanout-of-four pin capacitance is 0.4 to 0.6 fF above what a ring stage sees.
      - minor
      - Kept as a known property of a lumped pin. Loading the copies (finding 14) lowered inv_2 rise from 4.00 to 3.81 fF.
-     - open as a risk to the chain bound; ``project:chains``
+     - the chain gate of ``opcorner chains`` in CI, where the inv_2 ring opened (h = 1) lies within +0.95 to +4.79% in OpenSTA at every corner
    * - 13
      - A PDK update under the same path hit stale cache entries, because the key named the model file only by path.
      - minor
@@ -241,7 +241,7 @@ Findings 1 to 13 come from the review of the plan that preceded design work, in 
      - A path through xnor2_1 A with B = 0 (one stage) took the model of the slowest side state, which for that output edge is B = 1 through the internal node (two stages). mux2i_1 S is alike.
      - serious
      - Every side state of a non_unate pin is swept and keeps its own model per output edge, and each state holds one sense (xnor2_1 A with B low is negative_unate, with B high positive_unate). The two senses of xnor2_1 A differ by a factor of two in rise g (2.37 against 4.75 at tt_025C_1v80). A path file gives the levels of the other inputs, which fix the state and so the sense, and ``opcorner path`` refuses a stage whose state has no model.
-     - unit tests ``LeNonUnate.SensesKeptApart`` and ``Picks.SlowestSideBySenseEitherOrder``; validate in CI; the mixed chain stands under ``project:chains``
+     - unit tests ``LeNonUnate.SensesKeptApart`` and ``Picks.SlowestSideBySenseEitherOrder``; validate in CI; both mixed chains pass xnor2_1 in both senses in ``opcorner chains``
    * - 3.3
      - mux2i_1 was out of the tt_025C_1v80 Liberty file (pin S) but stayed in the model file, so a path through it, or an h that needs its capacitance, would use a value that validation rejected.
      - serious
@@ -261,7 +261,7 @@ Findings 1 to 13 come from the review of the plan that preceded design work, in 
      - A path through a22oi_1 B1 with A1 and A2 tied low, timed by ``opcorner path`` with a model of one state per input (A1 high, picked by the largest rise plus fall delay): the stage rises in 185.9 ps in the model and 134.3 ps in the circuit at tt_025C_1v80, and the calculator gives no error. mux2i_1 A0 wins that pick by 3.5%, so it can flip between corners.
      - serious
      - Every side state of every input is swept in the fanout jobs and has its own model per output edge, named by the edge and the state's condition (``rise/!A1&!A2&B2``) and keyed ``model:CELL/CORNER/PIN/EDGE/STATE`` when it misses. In the fanout benches at s_ref and h = 4 the B1 rise models give 158.4 ps at A1 = A2 = 0 and 212.8 ps at A1 high at tt_025C_1v80. A path file gives the side-input levels of every stage on a pin of several states, and ``opcorner path`` fails on a stage without them, with levels that do not sensitise the pin, or with a state whose model is left out, naming the stage and listing the pin's states. g and p are reported at the state of largest rise plus fall delay in the capacitor sweep at s_ref and h = 4, per sense on a non_unate pin, and that state is the same at the three corners in the run of commit 1a51928.
-     - unit tests ``Picks.ReportedStateOfAUnatePin`` (unequal sums in both orders, a tie), ``LeFiles.GarbledModelSectionFails`` ``PathDelay.A22oiTakesItsOwnState`` and ``PathDelay.StatesThatThePinLacks``; validate of every state in CI; both mixed chains stand under ``project:chains``
+     - unit tests ``Picks.ReportedStateOfAUnatePin`` (unequal sums in both orders, a tie), ``LeFiles.GarbledModelSectionFails`` ``PathDelay.A22oiTakesItsOwnState`` and ``PathDelay.StatesThatThePinLacks``; validate of every state in CI; both mixed chains in ``opcorner chains``, while the calculator's chain gate stands under ``project:path_slew_term``
    * - 4.2
      - The mixed chain at another side state as the proof that OpenSTA takes the conditional groups: the two states of mux2i_1 A0 differ by 7.9 ps (fall) and 18.6 ps (rise), which moves an eight-stage chain by 1 to 3%, inside the 10% gate, so a wrong group would pass.
      - minor
