@@ -51,6 +51,8 @@ int main(int argc, char** argv) {
     app.add_option("--build", build, "build folder");
     double max_step_ps = 0;
     app.add_option("--max-step-ps", max_step_ps, "override the configured maximum time step");
+    double edge_spacing_ps = 0;
+    app.add_option("--edge-spacing-ps", edge_spacing_ps, "override the configured longest step across an edge");
 
     int parallel = bench::available_cores();
     std::vector<std::string> corners;
@@ -113,6 +115,7 @@ int main(int argc, char** argv) {
     try {
         auto config = bench::read_config(config_file);
         if (max_step_ps > 0) config.max_step_ps = max_step_ps;
+        if (edge_spacing_ps > 0) config.edge_spacing_ps = edge_spacing_ps;
 
         // Check the asked corners and cell before any worker starts or any file is read
         auto asked = corners;

@@ -283,3 +283,83 @@ TEST(Spice, ReachedStopAllowsAThousandthOfTheStep) {
     EXPECT_FALSE(reached_stop(5e-9 - 4.1e-15, 5e-9, 4e-12));
     EXPECT_FALSE(reached_stop(2.5e-9, 5e-9, 4e-12));
 }
+
+// Forced stretches across edges
+
+namespace {
+
+// A fast and a slow RC load on one pulse that rises at 100 ps and falls at 2.1 ns
+const std::string two_load_deck =
+    "* two loads\n"
+    "v1 in 0 pulse(0 1 100p 20p 20p 2n 8n)\n"
+    "r1 in fast 1k\n"
+    "c1 fast 0 20f\n"
+    "r2 in slow 1k\n"
+    "c2 slow 0 300f\n"
+    ".save v(in) v(fast) v(slow)\n"
+    ".end\n";
+
+std::vector<Stretch> two_load_stretches(double spacing, double rise_deadline) {
+    return {{100 * ps, rise_deadline, spacing, {{"fast", 0.85, true}, {"slow", 0.85, true}}},
+            {2120 * ps, 4000 * ps, spacing, {{"fast", 0.15, false}, {"slow", 0.15, false}}}};
+}
+
+// Longest step between two times
+double longest_step(const Waveforms& waves, double from, double to) {
+    double longest = 0;
+    for (std::size_t i = 1; i < waves.time.size(); ++i)
+        if (waves.time[i - 1] >= from && waves.time[i] <= to)
+            longest = std::max(longest, waves.time[i] - waves.time[i - 1]);
+    return longest;
+}
+
+}  // namespace
+
+TEST(Spice, ForcedStretchesCoverBothEdgesAndTheSlowestLoad) {
+    auto& session = Session::instance();
+    session.load(two_load_deck);
+    const double spacing = 5 * ps, max_step = 100 * ps;
+
+    std::cout << "transient at a 100 ps maximum step with 5 ps forced across each edge" << std::endl;
+    auto waves = session.transient({}, max_step, 4000 * ps, max_step, {"in", "fast", "slow"},
+                                   two_load_stretches(spacing, 2120 * ps));
+    ASSERT_EQ(waves.stretch_ends.size(), 2u);
+    for (Edge edge : {Edge::rise, Edge::fall}) {
+        bool rise = edge == Edge::rise;
+        double start = rise ? 100 * ps : 2120 * ps, end = waves.stretch_ends[rise ? 0 : 1];
+        double slow = crossing(waves.time, waves.node("slow"), rise ? 0.85 : 0.15, edge, start);
+        double fast = crossing(waves.time, waves.node("fast"), rise ? 0.85 : 0.15, edge, start);
+        std::cout << (rise ? "rising" : "falling") << " input: stretch " << start / ps << " to " << end / ps
+                  << " ps, fast load past its level at " << fast / ps << " ps, slow load at " << slow / ps
+                  << " ps, longest step inside " << longest_step(waves, start, end) / ps << " ps" << std::endl;
+        EXPECT_GE(end, slow);
+        EXPECT_GT(slow, fast + 500 * ps);
+        EXPECT_LE(longest_step(waves, start, end), spacing * (1 + 1e-9));
+        EXPECT_LT(end, slow + 2 * spacing);
+    }
+
+    // The quiet stretches take the maximum step
+    double quiet = longest_step(waves, waves.stretch_ends[0], 2100 * ps);
+    std::cout << "longest step between the edges " << quiet / ps << " ps" << std::endl;
+    EXPECT_GT(quiet, 10 * spacing);
+}
+
+TEST(Spice, ForcedStretchPastItsDeadlineThrows) {
+    auto& session = Session::instance();
+    session.load(two_load_deck);
+
+    // The slow load passes 0.85 V near 670 ps, after a deadline at 500 ps
+    std::cout << "rising edge whose next edge would come at 500 ps" << std::endl;
+    EXPECT_TRUE(spice_error([&] {
+        session.transient({}, 100 * ps, 4000 * ps, 100 * ps, {"in", "fast", "slow"}, two_load_stretches(5 * ps, 500 * ps));
+    }));
+
+    std::cout << "watch of a node that is not saved" << std::endl;
+    std::vector<Stretch> unsaved{{100 * ps, 2000 * ps, 5 * ps, {{"absent", 0.5, true}}}};
+    EXPECT_TRUE(spice_error([&] { session.transient({}, 100 * ps, 4000 * ps, 100 * ps, {"in"}, unsaved); }));
+
+    std::cout << "spacing of zero" << std::endl;
+    EXPECT_TRUE(spice_error([&] {
+        session.transient({}, 100 * ps, 4000 * ps, 100 * ps, {"in"}, two_load_stretches(0, 2120 * ps));
+    }));
+}

@@ -47,6 +47,17 @@ struct Pulse {
     std::vector<std::pair<double, double>> rise_edge, fall_edge;      // s from the edge's start, share
 };
 
+// Points are forced across each edge until every measured node lies this share of the swing past
+// its last threshold, so that each crossing has forced samples on both sides
+constexpr double kStretchMargin = 0.05;
+
+// Forced stretches of one transient: one per input edge at the configured spacing, watching the
+// nodes of the probes that start there, each open until the next edge. None when the spacing is
+// not below the maximum step
+std::vector<spice::Stretch> edge_stretches(const std::vector<Probe>& probes, const Pulse& pulse,
+                                           const measure::Levels& levels, const std::vector<double>& shape_shares,
+                                           double spacing);
+
 // A point that a cache-only worker would have to simulate
 struct CacheMiss : std::runtime_error {
     using std::runtime_error::runtime_error;

@@ -247,6 +247,10 @@ Config read_config(const std::filesystem::path& file) {
     }
     config.options = required<std::string>(root["simulation"]["options"], "simulation.options");
     config.max_step_ps = required<double>(root["simulation"]["max_step_ps"], "simulation.max_step_ps");
+    config.edge_spacing_ps = required<double>(root["simulation"]["edge_spacing_ps"], "simulation.edge_spacing_ps");
+    if (!(config.max_step_ps > 0) || !(config.edge_spacing_ps > 0) || !(config.edge_spacing_ps <= config.max_step_ps))
+        throw ConfigError("simulation.edge_spacing_ps and simulation.max_step_ps must be positive, the spacing at "
+                          "most the maximum step");
     config.settle_ps = required<double>(root["simulation"]["settle_ps"], "simulation.settle_ps");
     config.settle_s_ref = required<double>(root["simulation"]["settle_s_ref"], "simulation.settle_s_ref");
     if (!(config.settle_ps > 0) || !(config.settle_s_ref > 0))

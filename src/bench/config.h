@@ -69,6 +69,7 @@ struct Config {
     } driver;
     std::string options;
     double max_step_ps = 0, settle_ps = 0, settle_s_ref = 0;
+    double edge_spacing_ps = 0;  // longest step across an edge; forced only where below max_step_ps
     std::string basis;
 
     const CornerSpec& corner(const std::string& name) const;  // throws ConfigError for an unknown corner

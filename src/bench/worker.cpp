@@ -12,6 +12,8 @@
 
 namespace opcorner::bench {
 
+using measure::Edge;
+
 namespace {
 
 double seconds_since(std::chrono::steady_clock::time_point start) {
@@ -160,11 +162,53 @@ void Worker::ensure_loaded(const std::string& deck) {
     }
 }
 
+std::vector<spice::Stretch> edge_stretches(const std::vector<Probe>& probes, const Pulse& pulse,
+                                           const measure::Levels& levels, const std::vector<double>& shape_shares,
+                                           double spacing) {
+    if (!(spacing > 0)) throw std::runtime_error("the edge spacing must be positive");
+    if (!(spacing < pulse.max_step)) return {};
+
+    // One stretch per edge start, open until the next one
+    std::vector<double> starts;
+    for (const auto& probe : probes)
+        if (std::find(starts.begin(), starts.end(), probe.start) == starts.end()) starts.push_back(probe.start);
+    std::sort(starts.begin(), starts.end());
+    std::vector<spice::Stretch> stretches;
+    for (std::size_t i = 0; i < starts.size(); ++i)
+        stretches.push_back({starts[i], i + 1 < starts.size() ? starts[i + 1] : pulse.stop, spacing, {}});
+
+    // Watch each measured node past its last threshold and the margin
+    auto watch = [&](spice::Stretch& stretch, const std::string& node, Edge edge, double share) {
+        bool rising = edge == Edge::rise;
+        double level = rising ? std::min(share + kStretchMargin, 0.99) : std::max(share - kStretchMargin, 0.01);
+        stretch.watches.push_back({node, level * levels.vdd, rising});
+    };
+    for (const auto& probe : probes) {
+        auto& stretch = stretches[std::find(starts.begin(), starts.end(), probe.start) - starts.begin()];
+        bool rising = probe.output_edge == Edge::rise;
+        if (probe.kind == "delay") {
+            watch(stretch, probe.input, probe.input_edge,
+                  probe.input_edge == Edge::rise ? levels.input_rise : levels.input_fall);
+            watch(stretch, probe.output, probe.output_edge, rising ? levels.output_rise : levels.output_fall);
+        } else if (probe.kind == "slew") {
+            watch(stretch, probe.output, probe.output_edge, rising ? levels.slew_upper_rise : levels.slew_lower_fall);
+        } else if (probe.kind == "shape") {
+            if (shape_shares.empty()) throw std::runtime_error("a shape probe needs the shares it measures");
+            double last = shape_shares.back();
+            watch(stretch, probe.output, probe.output_edge, rising ? last : 1 - last);
+        }
+    }
+    return stretches;
+}
+
 std::map<std::string, double> Worker::point(const std::string& deck, const std::vector<std::string>& alters,
                                             const Pulse& p, const std::vector<Probe>& probes) {
+    auto stretches = edge_stretches(probes, p, levels_, config_.driver.shape.shares, config_.edge_spacing_ps * 1e-12);
     std::string commands;
     for (const auto& line : alters) commands += line + "\n";
     commands += "tran " + number(p.max_step) + " " + number(p.stop) + " 0 " + number(p.max_step) + "\n";
+    if (!stretches.empty())
+        commands += "forced " + number(config_.edge_spacing_ps * 1e-12) + " margin " + number(kStretchMargin) + "\n";
     for (const auto& probe : probes) commands += probe.text() + "\n";
     commands += "measure revision " + std::to_string(kMeasureRevision) + "\n";
     auto key = spice::point_key(deck, commands, models_hash_, spice::Session::instance().version());
@@ -180,7 +224,7 @@ std::map<std::string, double> Worker::point(const std::string& deck, const std::
             if (!node.empty() && std::find(vectors.begin(), vectors.end(), node) == vectors.end())
                 vectors.push_back(node);
     auto started = std::chrono::steady_clock::now();
-    auto waves = spice::Session::instance().transient(alters, p.max_step, p.stop, p.max_step, vectors);
+    auto waves = spice::Session::instance().transient(alters, p.max_step, p.stop, p.max_step, vectors, stretches);
     transient_seconds += seconds_since(started);
     ++simulated;
     ++transients;

@@ -64,7 +64,8 @@ bench::JobSpec worker_job(const bench::Config& config, const kit::Kit& kit, cons
     spec.label = corner + "/" + (job == "reference" || cell.empty() ? "" : cell + "/") + job +
                  (pin.empty() ? "" : "/" + pin);
     spec.argv = {self_path().string(), "--config", fs::absolute(config.file).string(), "--build", build.string(),
-                 "--max-step-ps", std::to_string(config.max_step_ps), "worker", "--corner", corner,
+                 "--max-step-ps", std::to_string(config.max_step_ps), "--edge-spacing-ps",
+                 std::to_string(config.edge_spacing_ps), "worker", "--corner", corner,
                  "--job", job, "--cell", cell};
     if (!pin.empty()) spec.argv.insert(spec.argv.end(), {"--pin", pin});
     spec.log = folder / "job.log";

@@ -15,7 +15,23 @@ struct SpiceError : std::runtime_error {
 struct Waveforms {
     std::vector<double> time;
     std::map<std::string, std::vector<double>> nodes;
+    std::vector<double> stretch_ends;  // s, one per forced stretch, where its last watch passed its level
     const std::vector<double>& node(const std::string& name) const;  // throws SpiceError if absent
+};
+
+// A node that must pass a level (V) in the direction of its edge before a forced stretch ends
+struct Watch {
+    std::string node;
+    double level = 0;
+    bool rising = true;
+};
+
+// Time points forced across an edge: from start on, no step is longer than spacing until every
+// watch has passed its level. A stretch that is still open at its deadline fails the transient,
+// because the edge it covers had not settled before the next one began
+struct Stretch {
+    double start = 0, deadline = 0, spacing = 0;  // s
+    std::vector<Watch> watches;
 };
 
 // Longest command line that is sent. ngspice 45 cuts a command of more than 1,026 characters and
@@ -34,9 +50,10 @@ public:
     void load(const std::string& deck);
     void command(const std::string& line);
 
-    // Runs alter lines and one analysis, checks it, returns the saved vectors and frees the plot
+    // Runs alter lines and one analysis, checks it, returns the saved vectors and frees the plot.
+    // Every watched node must be among the saved vectors
     Waveforms transient(const std::vector<std::string>& alters, double step, double stop, double max_step,
-                        const std::vector<std::string>& vectors);
+                        const std::vector<std::string>& vectors, const std::vector<Stretch>& stretches = {});
     // Runs an operating point and returns node voltages
     std::map<std::string, double> operating_point(const std::vector<std::string>& alters,
                                                   const std::vector<std::string>& nodes);
@@ -57,8 +74,23 @@ private:
     std::vector<std::string> log_;
     bool exited_ = false;
 
+    // Forced stretches of the running transient, with the latest value of each watched node
+    struct Open {
+        Stretch stretch;
+        std::vector<int> columns;  // vector index of each watch, -1 until the plot names it
+        std::vector<double> latest;
+        std::vector<bool> passed;
+        double end = -1;
+    };
+    std::vector<Open> open_;
+    double stop_ = 0;
+    double shorten(double time, double delta);
+
     friend int session_output(char*, int, void*);
     friend int session_exit(int, bool, bool, int, void*);
+    friend int session_vectors(void*, int, void*);
+    friend int session_values(void*, int, int, void*);
+    friend int session_step(double, double*, double, int, int, int, void*);
 };
 
 }  // namespace opcorner::spice
