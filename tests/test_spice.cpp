@@ -5,6 +5,8 @@
 #include "spice/deck.h"
 #include "spice/session.h"
 
+#include <ngspice/sharedspice.h>
+
 #include <gtest/gtest.h>
 
 #include <algorithm>
@@ -342,6 +344,13 @@ TEST(Spice, ForcedStretchesCoverBothEdgesAndTheSlowestLoad) {
     double quiet = longest_step(waves, waves.stretch_ends[0], 2100 * ps);
     std::cout << "longest step between the edges " << quiet / ps << " ps" << std::endl;
     EXPECT_GT(quiet, 10 * spacing);
+
+    // The last step ends a few rounding errors short of the stop, with no sliver before it
+    const auto count = waves.time.size();
+    std::cout << "last step " << (waves.time[count - 1] - waves.time[count - 2]) / ps << " ps, "
+              << (4000 * ps - waves.time.back()) << " s short of the stop" << std::endl;
+    EXPECT_GT(waves.time[count - 1] - waves.time[count - 2], 1 * ps);
+    EXPECT_LT(4000 * ps - waves.time.back(), 1e-20);
 }
 
 TEST(Spice, ForcedStretchPastItsDeadlineThrows) {
@@ -362,4 +371,38 @@ TEST(Spice, ForcedStretchPastItsDeadlineThrows) {
     EXPECT_TRUE(spice_error([&] {
         session.transient({}, 100 * ps, 4000 * ps, 100 * ps, {"in"}, two_load_stretches(0, 2120 * ps));
     }));
+}
+
+// ngspice's own last steps with a step callback that changes nothing
+
+namespace {
+int quiet_output(char*, int, void*) { return 0; }
+int quiet_exit(int, NG_BOOL, NG_BOOL, int, void*) { return 0; }
+int unchanged_step(double, double*, double, int, int, int, void*) { return 0; }
+}  // namespace
+
+TEST(Spice, NgspiceSliverBeforeTheStop) {
+    std::ifstream file(fs::path(OPCORNER_SOURCE_DIR) / "tests" / "cases" / "ngspice_sync" / "rc.cir");
+    ASSERT_TRUE(file) << "tests/cases/ngspice_sync/rc.cir is missing";
+    std::vector<std::string> lines;
+    for (std::string line; std::getline(file, line);) lines.push_back(line);
+    std::vector<char*> pointers;
+    for (auto& line : lines) pointers.push_back(line.data());
+    pointers.push_back(nullptr);
+
+    int ident = 0;
+    ASSERT_EQ(ngSpice_Init(quiet_output, nullptr, quiet_exit, nullptr, nullptr, nullptr, nullptr), 0);
+    ASSERT_EQ(ngSpice_Init_Sync(nullptr, nullptr, unchanged_step, &ident, nullptr), 0);
+    ASSERT_EQ(ngSpice_Circ(pointers.data()), 0);
+    std::string command = "tran 5e-11 7.84186222e-09 0 5e-11";
+    ASSERT_EQ(ngSpice_Command(command.data()), 0);
+    std::string name = "time";
+    pvector_info time = ngGet_Vec_Info(name.data());
+    ASSERT_TRUE(time && time->v_length > 2);
+
+    // delmin is 1e-11 of the maximum step
+    const double last = time->v_realdata[time->v_length - 1], before = time->v_realdata[time->v_length - 2];
+    const double sliver = 1.1 * 1e-11 * 50 * ps;
+    std::cout << "last step " << (last - before) << " s, 1.1 delmin " << sliver << " s" << std::endl;
+    EXPECT_NEAR(last - before, sliver, 0.01 * sliver);
 }
