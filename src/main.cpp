@@ -95,6 +95,9 @@ int main(int argc, char** argv) {
     run_command->add_option("-j", parallel, "workers at once");
     run_command->add_option("--corner", corners, "corners (default: every configured one)");
     run_command->add_option("--label", run_label, "run named in the Liberty comment");
+    bool no_pending = false;
+    run_command->add_flag("--no-pending", no_pending,
+                          "print the misses and leave their arcs out without comparing them with signoff/pending");
     auto* path_command = app.add_subcommand("path", "time a path by the lecture's method of logical effort");
     std::string path_file;
     path_command->add_option("FILE", path_file, "path file (TOML)")->required();
@@ -218,7 +221,7 @@ int main(int argc, char** argv) {
             int problems = 0;
             for (const auto& name : corners) {
                 flow::fit_corner(config, kit, name, paths);
-                problems += flow::validate_corner(config, name, paths);
+                problems += flow::validate_corner(config, name, paths, !no_pending);
                 flow::liberty_corner(config, kit, name, paths, run_label);
             }
             if (problems) {

@@ -112,3 +112,16 @@ TEST(Commands, StageBeforeItsInputNamesTheCommand) {
     scratch.write("build/run/" + corner + "/sky130_fd_sc_hd__inv_2/pins/cell.json", "{}\n");
     expect_refused(build, "fit --corner " + corner, {"run `opcorner characterise --corner " + corner + "` first"});
 }
+
+TEST(Commands, PendingComparisonSkippedOnlyByRun) {
+    Scratch scratch("commands_pending");
+    const auto build = scratch.path / "build";
+    std::cout << "run takes --no-pending and still checks its corner first" << std::endl;
+    expect_refused(build, "run --no-pending --corner " + unknown_corner, {"unknown corner '" + unknown_corner + "'"});
+
+    std::cout << "validate, which CI holds to signoff/pending, refuses it" << std::endl;
+    auto outcome = run(build, "validate --corner tt_025C_1v80 --no-pending");
+    EXPECT_NE(outcome.status, 0);
+    EXPECT_NE(outcome.output.find("not expected: --no-pending"), std::string::npos);
+    EXPECT_FALSE(fs::exists(build));
+}

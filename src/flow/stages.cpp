@@ -294,7 +294,7 @@ json compare_json(const bench::Config& config, const std::string& corner, const 
     return report;
 }
 
-int validate_corner(const bench::Config& config, const std::string& corner, const Paths& paths) {
+int validate_corner(const bench::Config& config, const std::string& corner, const Paths& paths, bool pending) {
     require_stage(model_path(paths, corner), "opcorner fit --corner " + corner);
     auto model = read_json(model_path(paths, corner));
     auto report = compare_json(config, corner, paths, model, true);
@@ -315,13 +315,19 @@ int validate_corner(const bench::Config& config, const std::string& corner, cons
     };
     for (const auto& miss : misses) note(miss);
     for (const auto& miss : effort["misses"]) note(miss);
-    auto pending = read_pending(paths.project / "signoff" / "pending");
-    std::vector<std::string> judged = judged_model_keys(pending, config.cells, corner);
-    for (const auto& cell : config.cells) judged.push_back("opcorner:liberty:" + cell + "/" + corner + "/present");
-    auto found = pending_problems(missed, pending, judged);
+    std::vector<std::string> found;
+    if (pending) {
+        auto listed = read_pending(paths.project / "signoff" / "pending");
+        std::vector<std::string> judged = judged_model_keys(listed, config.cells, corner);
+        for (const auto& cell : config.cells) judged.push_back("opcorner:liberty:" + cell + "/" + corner + "/present");
+        found = pending_problems(missed, listed, judged);
+    } else {
+        std::cout << "  misses not compared with signoff/pending\n";
+    }
     for (const auto& problem : found) std::cout << "  FAIL: " << problem << "\n";
     int problems = int(found.size());
     report["problems"] = problems;
+    report["pending_compared"] = pending;
     write_json(misses_path(paths, corner), report);
 
     // Leave the missing models out of the logical-effort model, and the cells left out of the

@@ -35,9 +35,10 @@ nlohmann::json fit_json(const bench::Config& config, const std::string& corner, 
 void fit_corner(const bench::Config& config, const kit::Kit& kit, const std::string& corner, const Paths& paths);
 
 // Compares the models and written tables with unseen runs; returns the number of problems
-// (a miss not listed in signoff/pending, or a listed miss that no longer misses). Logical-effort
-// misses are keyed model:CELL/CORNER/PIN/EDGE and marked left_out in the model file
-int validate_corner(const bench::Config& config, const std::string& corner, const Paths& paths);
+// (a miss not listed in signoff/pending, or a listed miss that no longer misses), which is zero
+// when pending is false. Every miss is printed either way. Logical-effort misses are keyed
+// model:CELL/CORNER/PIN/EDGE and marked left_out in the model file
+int validate_corner(const bench::Config& config, const std::string& corner, const Paths& paths, bool pending = true);
 
 // Timing groups of one related pin in ns and pF from the cell's table model: one plain group for
 // a pin of one side state, else one group per state with when and sdf_cond and that state's tables
