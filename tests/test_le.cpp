@@ -674,6 +674,231 @@ TEST(LeFit, AllThirteenLineOnConvexPoints) {
     EXPECT_GT(std::fabs(seven.intercept - thirteen.intercept) / tau, 0.005);
 }
 
+TEST(LeCubic, MeetsEveryKnot) {
+    step("knots at the fit efforts, every value different and one fall among them");
+    std::vector<fit::Knot> knots;
+    const std::vector<double> values{12, 15, 21, 19, 33, 58, 97};
+    for (std::size_t i = 0; i < values.size(); ++i) knots.push_back({fit_efforts()[i], values[i]});
+    for (const auto& knot : knots) {
+        double value = fit::monotone_cubic(knots, knot.h);
+        std::cout << "[le]   h = " << knot.h << ": " << value << " against " << knot.value << std::endl;
+        EXPECT_NEAR(value, knot.value, 1e-12 * knot.value);
+    }
+
+    step("between knots each piece stays between its own two values");
+    for (std::size_t i = 0; i + 1 < knots.size(); ++i) {
+        double low = std::min(knots[i].value, knots[i + 1].value), high = std::max(knots[i].value, knots[i + 1].value);
+        for (int j = 1; j < 100; ++j) {
+            double h = knots[i].h * std::pow(knots[i + 1].h / knots[i].h, j / 100.0);
+            double value = fit::monotone_cubic(knots, h);
+            EXPECT_GE(value, low - 1e-12 * high) << h;
+            EXPECT_LE(value, high + 1e-12 * high) << h;
+        }
+    }
+}
+
+TEST(LeCubic, SteepStepStaysMonotone) {
+    // A plain cubic spline through the step from 13 to 60 between h = 2 and 4 overshoots its flat
+    // neighbours
+    auto monotone = [](const std::vector<fit::Knot>& knots) {
+        for (std::size_t i = 0; i + 1 < knots.size(); ++i) {
+            double previous = knots[i].value;
+            for (int j = 1; j <= 1000; ++j) {
+                double h = knots[i].h * std::pow(knots[i + 1].h / knots[i].h, j / 1000.0);
+                double value = fit::monotone_cubic(knots, h);
+                ASSERT_GE(value, previous - 1e-12 * value) << "h = " << h;
+                ASSERT_GE(value, knots[i].value - 1e-12 * value) << "h = " << h;
+                ASSERT_LE(value, knots[i + 1].value + 1e-12 * value) << "h = " << h;
+                previous = value;
+            }
+        }
+    };
+    std::vector<fit::Knot> knots;
+    const std::vector<double> values{10, 11, 12, 13, 60, 61, 62};
+    for (std::size_t i = 0; i < values.size(); ++i) knots.push_back({fit_efforts()[i], values[i]});
+    step("1000 points per interval rise and stay between the neighbouring knots");
+    monotone(knots);
+    std::cout << "[le]   h = 3: " << fit::monotone_cubic(knots, 3) << ", h = 6: " << fit::monotone_cubic(knots, 6)
+              << std::endl;
+
+    step("the same on uneven knots whose steep interval needs alpha^2 + beta^2 held to 9");
+    // Between h = 1.05 and 4 the pair is about (2.80, 2.87) before the limit
+    monotone({{1, 10}, {1.05, 12}, {4, 13}, {4.2, 20}, {16, 21}});
+}
+
+TEST(LeCubic, FirstAndLastIntervalByHand) {
+    // Knots 10, 14, 16, 17 at h = 1, 2, 4 and 8 lie L = ln 2 apart in ln h, with secants 4/L, 2/L
+    // and 1/L. Inside, the harmonic means give the tangents 8/(3L) at h = 2 and 4/(3L) at h = 4.
+    // At the ends the three-point formula (3 d_0 - d_1) / 2 gives 5/L at h = 1 and 1/(2L) at
+    // h = 8. No pair reaches alpha^2 + beta^2 = 9. On an interval of width L at
+    // s = (ln h - ln h_k) / L,
+    // y = (2s^3 - 3s^2 + 1) y_k + (s^3 - 2s^2 + s) L m_k + (3s^2 - 2s^3) y_k+1 + (s^3 - s^2) L m_k+1
+    const std::vector<fit::Knot> knots{{1, 10}, {2, 14}, {4, 16}, {8, 17}};
+    step("first interval at s = 1/4, h = 2^(1/4)");
+    // 0.84375 x 10 + 0.140625 x 5 + 0.15625 x 14 - 0.046875 x 8/3 = 11.203125
+    EXPECT_NEAR(fit::monotone_cubic(knots, std::pow(2.0, 0.25)), 11.203125, 1e-12);
+    step("first interval at s = 1/2, h = sqrt 2");
+    // (10 + 14) / 2 + (5 - 8/3) / 8 = 12 + 7/24
+    EXPECT_NEAR(fit::monotone_cubic(knots, std::sqrt(2.0)), 12 + 7.0 / 24, 1e-12);
+    step("last interval at s = 1/2, h = 4 sqrt 2");
+    // (16 + 17) / 2 + (4/3 - 1/2) / 8 = 16.5 + 5/48
+    EXPECT_NEAR(fit::monotone_cubic(knots, 4 * std::sqrt(2.0)), 16.5 + 5.0 / 48, 1e-12);
+
+    step("an end tangent against its own secant is zero");
+    // Secants 1/L, 10/L and 1/L: the three-point ends (3 - 10) / 2 = -3.5/L turn against the end
+    // secants, so both are zero, and inside the harmonic means are 2 / (1 + 1/10) = 20/(11L)
+    const std::vector<fit::Knot> steep{{1, 0}, {2, 1}, {4, 11}, {8, 12}};
+    // Middle interval at s = 1/2 with equal tangents: (1 + 11) / 2 = 6
+    EXPECT_NEAR(fit::monotone_cubic(steep, 2 * std::sqrt(2.0)), 6, 1e-12);
+    // Middle interval at s = 1/4: 0.84375 x 1 + 0.15625 x 11 + (0.140625 - 0.046875) x 20/11
+    EXPECT_NEAR(fit::monotone_cubic(steep, 2 * std::pow(2.0, 0.25)), 0.84375 + 0.15625 * 11 + 0.09375 * 20 / 11, 1e-12);
+    // First interval at s = 1/2: (0 + 1) / 2 + (0 - 20/11) / 8
+    EXPECT_NEAR(fit::monotone_cubic(steep, std::sqrt(2.0)), 0.5 - 20.0 / 88, 1e-12);
+}
+
+TEST(LeCubic, KinkBetweenKnotsMetWhereHLnHMisses) {
+    // A made-up output slew that steepens at h = 5, between the knots at 4 and 8, as the copies'
+    // shelf does. Bent to follow the kink, h ln h leaves the last interval
+    auto kinked = [](double h) { return 30 + 25 * h + 35 * std::max(0.0, h - 5); };
+    std::vector<fit::Sample> samples;
+    for (double h : fit_efforts()) samples.push_back({h, 1, kinked(h)});
+    const double midpoint = 12;
+    auto error = [&](fit::Bend bend) {
+        auto fitted = fit::fit_effort(samples, bend, {}, {});
+        double model = fitted.core(midpoint), reference = kinked(midpoint);
+        std::cout << "[le]   " << fit::bend_name(bend) << ": " << model << " ps against " << reference
+                  << " ps at h = 12, " << 100 * (model / reference - 1) << "%" << std::endl;
+        return std::fabs(model / reference - 1);
+    };
+    step("the cubic meets h = 12 within 5%, h ln h misses it by more");
+    EXPECT_LT(error(fit::Bend::cubic), 0.05);
+    EXPECT_GT(error(fit::Bend::hlog), 0.05);
+}
+
+TEST(LeCubic, EffortOutsideTheKnotsFails) {
+    const std::vector<fit::Knot> knots{{0.25, 20}, {1, 30}, {4, 60}, {16, 180}};
+    step("the ends and just inside 1e-9 of them");
+    EXPECT_NEAR(fit::monotone_cubic(knots, 0.25), 20, 1e-12);
+    EXPECT_NEAR(fit::monotone_cubic(knots, 16), 180, 1e-12);
+    EXPECT_NEAR(fit::monotone_cubic(knots, 0.25 * (1 - 0.5e-9)), 20, 1e-6);
+    EXPECT_NEAR(fit::monotone_cubic(knots, 16 * (1 + 0.5e-9)), 180, 1e-6);
+    step("just past 1e-9 of either end, and no effort at all");
+    for (double h : {0.25 * (1 - 2e-9), 16 * (1 + 2e-9), 0.125, 32.0, 0.0, -1.0, std::nan("")}) {
+        EXPECT_THROW(fit::monotone_cubic(knots, h), fit::FitError) << h;
+        try {
+            fit::monotone_cubic(knots, h);
+        } catch (const fit::FitError& error) {
+            std::cout << "[le]   " << error.what() << std::endl;
+        }
+    }
+    step("a model with the cubic refuses the same efforts");
+    fit::Effort effort;
+    effort.bend = fit::Bend::cubic;
+    effort.knots = knots;
+    effort.term.basis = fit::Basis{"slew term", {}, {}, {}};
+    EXPECT_NEAR(effort.evaluate(kTau, 4, 1), 60 * kTau, 1e-9);
+    EXPECT_THROW(effort.evaluate(kTau, 32, 1), fit::FitError);
+}
+
+TEST(LeCubic, GarbledKnotsFail) {
+    auto refused = [](const std::string& what, const std::vector<fit::Knot>& knots) {
+        EXPECT_THROW(fit::check_knots(knots), fit::FitError) << what;
+        try {
+            fit::monotone_cubic(knots, 1);
+            ADD_FAILURE() << "no error for " << what;
+        } catch (const fit::FitError& error) {
+            std::cout << "[le]   " << what << ": " << error.what() << std::endl;
+        }
+    };
+    const double infinity = std::numeric_limits<double>::infinity();
+    step("three knots pass");
+    EXPECT_NO_THROW(fit::check_knots({{0.5, 20}, {1, 30}, {2, 45}}));
+    EXPECT_NO_THROW(fit::check_knots({{1, 30}, {1 + 2e-9, 30}, {2, 45}}));
+    step("each garbled list fails");
+    refused("no knots", {});
+    refused("two knots", {{0.5, 20}, {2, 45}});
+    refused("out of order", {{1, 30}, {0.5, 20}, {2, 45}});
+    refused("repeated", {{0.5, 20}, {1, 30}, {1, 30}, {2, 45}});
+    refused("repeated within 1e-9", {{0.5, 20}, {1, 30}, {1 + 0.5e-9, 31}, {2, 45}});
+    refused("non-finite value", {{0.5, 20}, {1, std::nan("")}, {2, 45}});
+    refused("infinite value", {{0.5, 20}, {1, infinity}, {2, 45}});
+    refused("non-finite effort", {{0.5, 20}, {1, 30}, {std::nan(""), 45}});
+    refused("infinite effort", {{0.5, 20}, {1, 30}, {infinity, 45}});
+    refused("zero effort", {{0, 20}, {1, 30}, {2, 45}});
+
+    step("the fit refuses two runs at s_ref on one effort and a run without one");
+    std::vector<fit::Sample> samples;
+    for (double h : {0.5, 1.0, 2.0})
+        for (double x : {1.0, 2.0}) samples.push_back({h, x, 20 + 10 * h + 5 * x});
+    EXPECT_NO_THROW(fit::fit_effort(samples, fit::Bend::cubic, {fit::Term::linear}, {fit::Term::one}));
+    auto doubled = samples;
+    doubled.push_back({1, 1, 31});
+    EXPECT_THROW(fit::fit_effort(doubled, fit::Bend::cubic, {fit::Term::linear}, {fit::Term::one}), fit::FitError);
+    auto lonely = samples;
+    lonely.push_back({4, 2, 70});
+    EXPECT_THROW(fit::fit_effort(lonely, fit::Bend::cubic, {fit::Term::linear}, {fit::Term::one}), fit::FitError);
+    EXPECT_THROW(fit::fit_effort(lonely, fit::Bend::cubic, {}, {}), fit::FitError);
+    EXPECT_THROW(fit::fit_effort({{0.5, 1, 25}, {1, 1, 30}}, fit::Bend::cubic, {}, {}), fit::FitError);
+    EXPECT_THROW(fit::bend_value(fit::Bend::cubic, 1), fit::FitError);
+}
+
+TEST(LeCubic, KnotsThroughTheModelFile) {
+    Scratch scratch("le");
+    write_inverter(scratch.path);
+    write_xnor(scratch.path);
+    auto config = config_of({kInverter, kXnor});
+    config.fanout.bend_slew = "monotone cubic in ln h";
+    const auto le = fit_le(config, scratch.path);
+
+    step("the slew model carries a knot at every fit effort, in units of tau, and a, b and c of zero");
+    const auto& slew = entry(const_cast<json&>(le), kInverter, "A", "fall")["slew"];
+    std::cout << "[le]   " << slew.at("knots").dump() << std::endl;
+    EXPECT_EQ(slew.at("bend"), "monotone cubic in ln h");
+    ASSERT_EQ(slew.at("knots").size(), fit_efforts().size());
+    for (std::size_t i = 0; i < fit_efforts().size(); ++i) {
+        double h = fit_efforts()[i];
+        EXPECT_DOUBLE_EQ(slew.at("knots")[i].at("effort").get<double>(), h);
+        EXPECT_NEAR(slew.at("knots")[i].at("value").get<double>(), (18 + 9 * h) / kTau, 1e-12);
+    }
+    for (const char* coefficient : {"a", "b", "c"}) EXPECT_EQ(slew.at(coefficient).get<double>(), 0) << coefficient;
+    EXPECT_FALSE(entry(const_cast<json&>(le), kInverter, "A", "fall")["delay"].contains("knots"));
+
+    step("it reads back and gives the runs at the knots and off s_ref");
+    auto model = flow::read_le_model(le);
+    const auto& effort = model.cells.at(kInverter).at("A").models.at("fall").slew;
+    for (double h : fit_efforts())
+        for (double slew_ps : fanout_slews())
+            EXPECT_NEAR(effort.evaluate(kTau, h, slew_ps / kSref), output_slew(18, 9)(h, slew_ps), 1e-9);
+    auto report = flow::le_compare(config, kCorner, scratch.path, le, false);
+    EXPECT_TRUE(missed_keys(report).empty());
+
+    auto refused = [&](const std::string& what, const std::function<void(json&)>& spoil) {
+        auto garbled = le;
+        spoil(garbled["cells"][kXnor]["pins"]["B"]["models"]["rise/A"]["slew"]);
+        expect_refused(what, [&] { flow::read_le_model(garbled); });
+    };
+    step("garbled knots are refused");
+    refused("two knots", [](json& slew) { slew["knots"] = json::array({slew["knots"][0], slew["knots"][1]}); });
+    refused("knots out of order", [](json& slew) { std::swap(slew["knots"][2], slew["knots"][3]); });
+    refused("a repeated knot", [](json& slew) { slew["knots"][3] = slew["knots"][2]; });
+    refused("a non-finite value", [](json& slew) { slew["knots"][4]["value"] = std::nan(""); });
+    refused("a value of null", [](json& slew) { slew["knots"][4]["value"] = nullptr; });
+    refused("a non-finite effort", [](json& slew) { slew["knots"][4]["effort"] = std::nan(""); });
+    refused("a knot without an effort", [](json& slew) { slew["knots"][4].erase("effort"); });
+    refused("a knot as a number", [](json& slew) { slew["knots"][4] = 3.0; });
+    refused("no knots", [](json& slew) { slew.erase("knots"); });
+    refused("knots as an object", [](json& slew) { slew["knots"] = json::object(); });
+    refused("a knot at h = 3, which the sweep does not run", [](json& slew) { slew["knots"][4]["effort"] = 3.0; });
+    refused("a knot just past 1e-9 of h = 4", [](json& slew) { slew["knots"][4]["effort"] = 4 * (1 + 2e-9); });
+    refused("a nonzero a", [](json& slew) { slew["a"] = 0.5; });
+    refused("a nonzero c", [](json& slew) { slew["c"] = -0.1; });
+    refused("knots on a bend", [](json& slew) { slew["bend"] = "sqrt h"; });
+    step("a knot within 1e-9 of h = 4 is that effort");
+    auto close = le;
+    close["cells"][kXnor]["pins"]["B"]["models"]["rise/A"]["slew"]["knots"][4]["effort"] = 4 * (1 + 0.5e-9);
+    EXPECT_NO_THROW(flow::read_le_model(close));
+}
+
 TEST(LeStudy, PickIsTheSimplestBendWithinTheBound) {
     using fit::Bend;
     auto score = [](Bend bend, double ratio, int points = 36) { return fit::BendScore{bend, ratio, points, "somewhere"}; };

@@ -3,6 +3,8 @@
 
 #include <algorithm>
 #include <cmath>
+#include <iomanip>
+#include <sstream>
 
 namespace opcorner::fit {
 
@@ -10,7 +12,11 @@ namespace {
 
 const std::vector<std::pair<Bend, const char*>>& bend_names() {
     static const std::vector<std::pair<Bend, const char*>> names{
-        {Bend::none, "none"}, {Bend::sqrt, "sqrt h"}, {Bend::log, "ln h"}, {Bend::hlog, "h ln h"}};
+        {Bend::none, "none"},
+        {Bend::sqrt, "sqrt h"},
+        {Bend::log, "ln h"},
+        {Bend::hlog, "h ln h"},
+        {Bend::cubic, "monotone cubic in ln h"}};
     return names;
 }
 
@@ -31,6 +37,67 @@ double number(const nlohmann::json& json, const char* key) {
     return value;
 }
 
+std::string effort_text(double h) {
+    std::ostringstream text;
+    text << std::setprecision(12) << h;
+    return text.str();
+}
+
+// Tangents in ln h: inside, the weighted harmonic mean of the adjacent secants (Fritsch and
+// Butland's form of Fritsch and Carlson's), or zero where they differ in sign or one is flat. Each
+// end takes the three-point formula rather than the end secant, because slew grows about like h
+// near h = 16, and the end secant made the last interval overshoot: it left 17 of 174 slew models
+// of a 12 ps run of 8767a3d over the bound at h = 6 and 12, against 6 with this formula
+std::vector<double> cubic_tangents(const std::vector<double>& t, const std::vector<double>& y) {
+    std::size_t n = t.size();
+    std::vector<double> width(n - 1), secant(n - 1), tangent(n, 0.0);
+    for (std::size_t i = 0; i + 1 < n; ++i) {
+        width[i] = t[i + 1] - t[i];
+        secant[i] = (y[i + 1] - y[i]) / width[i];
+    }
+    for (std::size_t i = 1; i + 1 < n; ++i) {
+        if (!(secant[i - 1] * secant[i] > 0)) continue;
+        double before = 2 * width[i] + width[i - 1], after = width[i] + 2 * width[i - 1];
+        tangent[i] = (before + after) / (before / secant[i - 1] + after / secant[i]);
+    }
+
+    // Keep each end tangent to the sign of its secant, and within three times it where the secants turn
+    auto end = [](double near_width, double far_width, double near, double far) {
+        double value = ((2 * near_width + far_width) * near - near_width * far) / (near_width + far_width);
+        if (!(value * near > 0)) return 0.0;
+        if (near * far < 0 && std::fabs(value) > 3 * std::fabs(near)) return 3 * near;
+        return value;
+    };
+    tangent.front() = end(width.front(), width[1], secant.front(), secant[1]);
+    tangent.back() = end(width.back(), width[n - 3], secant.back(), secant[n - 3]);
+
+    // Scale each interval's pair into alpha^2 + beta^2 <= 9, where the piece stays monotone
+    for (std::size_t i = 0; i + 1 < n; ++i) {
+        if (secant[i] == 0) {
+            tangent[i] = tangent[i + 1] = 0;
+            continue;
+        }
+        double alpha = tangent[i] / secant[i], beta = tangent[i + 1] / secant[i];
+        double radius = alpha * alpha + beta * beta;
+        if (radius <= 9) continue;
+        double scale = 3 / std::sqrt(radius);
+        tangent[i] = scale * alpha * secant[i];
+        tangent[i + 1] = scale * beta * secant[i];
+    }
+    return tangent;
+}
+
+Knot knot_from_json(const nlohmann::json& json) {
+    if (!json.is_object() || !json.contains("effort") || !json.contains("value"))
+        throw FitError("logical-effort model has a garbled knot: " + json.dump());
+    Knot knot;
+    for (const auto& [key, field] : {std::pair{"effort", &knot.h}, std::pair{"value", &knot.value}}) {
+        if (!json.at(key).is_number()) throw FitError(std::string("logical-effort model has a knot with a garbled ") + key);
+        *field = json.at(key).get<double>();
+    }
+    return knot;
+}
+
 }  // namespace
 
 bool at_reference_slew(double x) { return std::fabs(x - 1.0) <= kReferenceSlewTolerance; }
@@ -38,7 +105,7 @@ bool at_reference_slew(double x) { return std::fabs(x - 1.0) <= kReferenceSlewTo
 bool same_effort(double a, double b) { return std::fabs(a - b) <= kEffortTolerance * std::max(std::fabs(a), std::fabs(b)); }
 
 const std::vector<Bend>& all_bends() {
-    static const std::vector<Bend> bends{Bend::none, Bend::sqrt, Bend::log, Bend::hlog};
+    static const std::vector<Bend> bends{Bend::none, Bend::sqrt, Bend::log, Bend::hlog, Bend::cubic};
     return bends;
 }
 
@@ -51,7 +118,8 @@ const char* bend_name(Bend bend) {
 Bend bend_from_name(const std::string& name) {
     for (const auto& [bend, candidate] : bend_names())
         if (name == candidate) return bend;
-    throw FitError("unknown bend shape '" + name + "'; the shapes are none, sqrt h, ln h and h ln h");
+    throw FitError("unknown bend shape '" + name +
+                   "'; the shapes are none, sqrt h, ln h, h ln h and monotone cubic in ln h");
 }
 
 double bend_value(Bend bend, double h) {
@@ -61,13 +129,81 @@ double bend_value(Bend bend, double h) {
     case Bend::sqrt: return std::sqrt(h);
     case Bend::log: return std::log(h);
     case Bend::hlog: return h * std::log(h);
+    case Bend::cubic: throw FitError("the monotone cubic in ln h has no fixed shape u(h)");
     }
     throw FitError("unknown bend");
 }
 
-double EffortFit::core(double h) const { return a + b * h + c * bend_value(bend, h); }
+void check_knots(const std::vector<Knot>& knots) {
+    if (knots.size() < 3)
+        throw FitError("the monotone cubic has " + std::to_string(knots.size()) + " knots, fewer than three");
+    for (std::size_t i = 0; i < knots.size(); ++i) {
+        const Knot& knot = knots[i];
+        if (!std::isfinite(knot.h) || !(knot.h > 0))
+            throw FitError("the monotone cubic has a knot at effort " + effort_text(knot.h) + ", not positive and finite");
+        if (!std::isfinite(knot.value))
+            throw FitError("the monotone cubic has a non-finite value at h = " + effort_text(knot.h));
+        if (i == 0) continue;
+        if (same_effort(knots[i - 1].h, knot.h))
+            throw FitError("the monotone cubic repeats its knot at h = " + effort_text(knot.h));
+        if (knots[i - 1].h > knot.h)
+            throw FitError("the monotone cubic's knot at h = " + effort_text(knot.h) + " follows one at h = " +
+                           effort_text(knots[i - 1].h) + ", out of order");
+    }
+}
+
+double monotone_cubic(const std::vector<Knot>& knots, double h) {
+    check_knots(knots);
+    const double low = knots.front().h, high = knots.back().h;
+    if (!(h >= low * (1 - kEffortTolerance)) || !(h <= high * (1 + kEffortTolerance)))
+        throw FitError("h = " + effort_text(h) + " lies outside the monotone cubic's knots, h = " + effort_text(low) +
+                       " to " + effort_text(high));
+    std::vector<double> t, y;
+    for (const Knot& knot : knots) {
+        t.push_back(std::log(knot.h));
+        y.push_back(knot.value);
+    }
+    auto tangent = cubic_tangents(t, y);
+
+    // Evaluate the Hermite piece of the interval that holds ln h
+    double at = std::clamp(std::log(h), t.front(), t.back());
+    std::size_t i = std::upper_bound(t.begin(), t.end(), at) - t.begin();
+    i = std::clamp<std::size_t>(i, 1, t.size() - 1) - 1;
+    double width = t[i + 1] - t[i], s = (at - t[i]) / width;
+    double s2 = s * s, s3 = s2 * s;
+    return (2 * s3 - 3 * s2 + 1) * y[i] + (s3 - 2 * s2 + s) * width * tangent[i] + (-2 * s3 + 3 * s2) * y[i + 1] +
+           (s3 - s2) * width * tangent[i + 1];
+}
+
+double EffortFit::core(double h) const {
+    if (bend == Bend::cubic) return monotone_cubic(knots, h);
+    return a + b * h + c * bend_value(bend, h);
+}
 
 double EffortFit::evaluate(double h, double x) const { return core(h) + term.evaluate(h, x); }
+
+namespace {
+
+// One knot per effort of the runs at s_ref, and one under every run elsewhere
+std::vector<Knot> cubic_knots(const std::vector<Sample>& samples, const std::vector<Sample>& at_reference) {
+    std::vector<Knot> knots;
+    for (const Sample& sample : at_reference) {
+        for (const Knot& knot : knots)
+            if (same_effort(knot.h, sample.h))
+                throw FitError("two runs at s_ref share h = " + effort_text(sample.h) +
+                               ", where the monotone cubic takes one knot");
+        knots.push_back({sample.h, sample.value});
+    }
+    std::sort(knots.begin(), knots.end(), [](const Knot& a, const Knot& b) { return a.h < b.h; });
+    check_knots(knots);
+    for (const Sample& sample : samples)
+        if (std::none_of(knots.begin(), knots.end(), [&](const Knot& knot) { return same_effort(knot.h, sample.h); }))
+            throw FitError("the run at h = " + effort_text(sample.h) + " and x = " + effort_text(sample.x) +
+                           " has no run at s_ref at its effort, which the monotone cubic needs as a knot");
+    return knots;
+}
+
+}  // namespace
 
 EffortFit fit_effort(const std::vector<Sample>& samples, Bend bend, const std::vector<Term>& slew,
                      const std::vector<Term>& load) {
@@ -78,12 +214,16 @@ EffortFit fit_effort(const std::vector<Sample>& samples, Bend bend, const std::v
     std::vector<Sample> at_reference;
     for (const Sample& sample : samples)
         if (at_reference_slew(sample.x)) at_reference.push_back(sample);
-    auto core = fit_model(at_reference, core_basis(bend));
     EffortFit fit;
     fit.bend = bend;
-    fit.a = core.coefficients.at(0);
-    fit.b = core.coefficients.at(1);
-    fit.c = bend == Bend::none ? 0.0 : core.coefficients.at(2);
+    if (bend == Bend::cubic) {
+        fit.knots = cubic_knots(samples, at_reference);
+    } else {
+        auto core = fit_model(at_reference, core_basis(bend));
+        fit.a = core.coefficients.at(0);
+        fit.b = core.coefficients.at(1);
+        fit.c = bend == Bend::none ? 0.0 : core.coefficients.at(2);
+    }
     fit.term.basis = {"slew term", {}, slew, load};
     if (fit.term.basis.size() == 0) return fit;
 
@@ -105,12 +245,19 @@ Line model_line(const EffortFit& fit, const std::vector<double>& efforts) {
     return fit_line(efforts, values);
 }
 
-double Effort::evaluate(double tau, double h, double x) const {
-    return tau * (a + b * h + c * bend_value(bend, h) + term.evaluate(h, x));
+double Effort::core(double h) const {
+    if (bend == Bend::cubic) return monotone_cubic(knots, h);
+    return a + b * h + c * bend_value(bend, h);
 }
 
+double Effort::evaluate(double tau, double h, double x) const { return tau * (core(h) + term.evaluate(h, x)); }
+
 nlohmann::json Effort::to_json() const {
-    return {{"bend", bend_name(bend)}, {"a", a}, {"b", b}, {"c", c}, {"g", g}, {"p", p}, {"term", term.to_json()}};
+    nlohmann::json out{{"bend", bend_name(bend)}, {"a", a}, {"b", b}, {"c", c}, {"g", g}, {"p", p}, {"term", term.to_json()}};
+    if (bend != Bend::cubic) return out;
+    out["knots"] = nlohmann::json::array();
+    for (const Knot& knot : knots) out["knots"].push_back({{"effort", knot.h}, {"value", knot.value}});
+    return out;
 }
 
 Effort Effort::from_json(const nlohmann::json& json) {
@@ -124,6 +271,18 @@ Effort Effort::from_json(const nlohmann::json& json) {
     effort.g = number(json, "g");
     effort.p = number(json, "p");
     if (effort.bend == Bend::none && effort.c != 0) throw FitError("logical-effort model has a bend coefficient and no bend");
+
+    // Knots of the cubic, which carries no a, b or c
+    if (effort.bend == Bend::cubic) {
+        if (effort.a != 0 || effort.b != 0 || effort.c != 0)
+            throw FitError("logical-effort model has a monotone cubic with a nonzero a, b or c");
+        if (!json.contains("knots") || !json.at("knots").is_array())
+            throw FitError("logical-effort model has a monotone cubic without knots");
+        for (const auto& knot : json.at("knots")) effort.knots.push_back(knot_from_json(knot));
+        check_knots(effort.knots);
+    } else if (json.contains("knots")) {
+        throw FitError(std::string("logical-effort model has knots on the bend ") + bend_name(effort.bend));
+    }
     if (!json.contains("term")) throw FitError("logical-effort model has no slew term");
     effort.term = Model::from_json(json.at("term"));
     if (!effort.term.basis.core.empty()) throw FitError("a slew term with a core does not vanish at s_ref");
@@ -134,8 +293,16 @@ Effort Effort::from_json(const nlohmann::json& json) {
 
 Effort in_units_of_tau(const EffortFit& fit, const Line& line, double tau) {
     if (!std::isfinite(tau) || !(tau > 0)) throw FitError("tau must be positive and finite");
-    Effort effort{fit.bend, fit.a / tau, fit.b / tau, fit.c / tau, line.slope / tau, line.intercept / tau, fit.term};
+    Effort effort;
+    effort.bend = fit.bend;
+    effort.a = fit.a / tau;
+    effort.b = fit.b / tau;
+    effort.c = fit.c / tau;
+    effort.g = line.slope / tau;
+    effort.p = line.intercept / tau;
+    effort.term = fit.term;
     for (double& coefficient : effort.term.coefficients) coefficient /= tau;
+    for (const Knot& knot : fit.knots) effort.knots.push_back({knot.h, knot.value / tau});
     return effort;
 }
 

@@ -18,27 +18,45 @@ bool at_reference_slew(double x);
 constexpr double kEffortTolerance = 1e-9;
 bool same_effort(double a, double b);
 
-// Bend u(h) of the logical-effort model, simplest first
-enum class Bend { none, sqrt, log, hlog };
+// Core shape of the logical-effort model at x = 1: a bend u(h) of a + b h + c u(h), simplest
+// first, and last the monotone cubic in ln h, which passes through the runs themselves
+enum class Bend { none, sqrt, log, hlog, cubic };
 const std::vector<Bend>& all_bends();
-const char* bend_name(Bend bend);  // "none", "sqrt h", "ln h", "h ln h"
+const char* bend_name(Bend bend);  // "none", "sqrt h", "ln h", "h ln h", "monotone cubic in ln h"
 Bend bend_from_name(const std::string& name);  // throws FitError on an unknown shape
-double bend_value(Bend bend, double h);         // throws FitError unless h > 0
+double bend_value(Bend bend, double h);         // throws FitError unless h > 0, and for the cubic
 
-// a + b h + c u(h) fitted at x = 1, and a slew term fitted to what it leaves at the other
-// slews, both in ps. The term has no core, so it vanishes at x = 1
+// Knot of the monotone cubic: an effort and the value there
+struct Knot {
+    double h = 0, value = 0;
+};
+
+// Throws FitError on fewer than three knots, a non-finite value, an effort that is not positive
+// and finite, or efforts out of order or repeated (by same_effort)
+void check_knots(const std::vector<Knot>& knots);
+
+// Fritsch and Carlson's monotone piecewise cubic in ln h through the knots. Throws FitError on
+// knots that check_knots refuses, or on an effort beyond the knots' range by more than
+// kEffortTolerance, because the cubic is never extrapolated
+double monotone_cubic(const std::vector<Knot>& knots, double h);
+
+// The core at x = 1, either a + b h + c u(h) fitted there or the cubic through the runs there, and
+// a slew term fitted to what it leaves at the other slews, all in ps. The term has no core, so it
+// vanishes at x = 1
 struct EffortFit {
     Bend bend = Bend::none;
-    double a = 0, b = 0, c = 0;
+    double a = 0, b = 0, c = 0;  // zero for the cubic
+    std::vector<Knot> knots;     // the cubic's, least effort first
     Model term;
     double core(double h) const;
     double evaluate(double h, double x) const;
 };
 
-// a, b and c by weighted least squares on the runs at x = 1 (c is zero for no bend), then the
-// slew term on the other runs, weighted by the measured values. Throws FitError when the runs
-// at x = 1 cannot carry the core, when no run lies elsewhere for a non-empty slew term, or on a
-// non-finite coefficient
+// a, b and c by weighted least squares on the runs at x = 1 (c is zero for no bend), or for the
+// cubic one knot at each of their efforts, then the slew term on the other runs, weighted by the
+// measured values. Throws FitError when the runs at x = 1 cannot carry the core, when several of
+// them share an effort of the cubic or a run elsewhere has no knot at its effort, when no run
+// lies elsewhere for a non-empty slew term, or on a non-finite coefficient
 EffortFit fit_effort(const std::vector<Sample>& samples, Bend bend, const std::vector<Term>& slew,
                      const std::vector<Term>& load);
 
@@ -46,16 +64,19 @@ EffortFit fit_effort(const std::vector<Sample>& samples, Bend bend, const std::v
 // at the given efforts
 Line model_line(const EffortFit& fit, const std::vector<double>& efforts);
 
-// One delay or slew model in units of tau: tau (a + b h + c u(h) + Q(h, x)), with g and p the
-// model's straight line over tau
+// One delay or slew model in units of tau: tau (core(h) + Q(h, x)), the core a + b h + c u(h) or
+// the cubic through the knots, with g and p the model's straight line over tau
 struct Effort {
     Bend bend = Bend::none;
     double a = 0, b = 0, c = 0, g = 0, p = 0;
+    std::vector<Knot> knots;  // the cubic's, values in units of tau
     Model term;
+    double core(double h) const;
     double evaluate(double tau, double h, double x) const;
     nlohmann::json to_json() const;
     // Throws FitError on a missing, garbled or non-finite coefficient, an unknown shape, a bend
-    // coefficient without a bend, or a slew term with a core
+    // coefficient without a bend, a cubic with a nonzero a, b or c or with knots that
+    // check_knots refuses, knots on a bend, or a slew term with a core
     static Effort from_json(const nlohmann::json& json);
 };
 Effort in_units_of_tau(const EffortFit& fit, const Line& line, double tau);

@@ -44,6 +44,12 @@ std::string fixed(double value, int digits) {
 
 std::string signed_fixed(double value, int digits) { return (value >= 0 ? "+" : "") + fixed(value, digits); }
 
+// Core of a model at s_ref as the fit reports it
+std::string core_text(fit::Bend bend) {
+    if (bend == fit::Bend::cubic) return "a monotone cubic in ln h through the runs at s_ref";
+    return "a + b h + c u(h) with u = " + std::string(fit::bend_name(bend));
+}
+
 std::string error_text(const stages::Worst& worst) {
     return signed_fixed(worst.error_pct, 2) + "% (" + signed_fixed(worst.error_ps, 2) + " ps) at " +
            fixed(worst.slew_ps, 1) + " ps, h = " + effort_text(worst.load_ff);
@@ -301,6 +307,17 @@ LeModel read_le_model(const json& le) {
                 } catch (const fit::FitError& error) {
                     throw std::runtime_error(where + " " + group + ": " + error.what());
                 }
+
+                // Hold every knot to an effort that the fanout sweep runs
+                for (const auto& [kind, effort] : {std::pair{"delay", &parsed.delay}, std::pair{"slew", &parsed.slew}})
+                    for (const auto& knot : effort->knots)
+                        if (std::none_of(out.fit_efforts.begin(), out.fit_efforts.end(),
+                                         [&](double h) { return fit::same_effort(h, knot.h); })) {
+                            std::ostringstream text;
+                            text << std::setprecision(12) << knot.h;
+                            throw std::runtime_error(where + " " + group + " " + kind + " has a knot at h = " +
+                                                     text.str() + ", which is none of the fit efforts");
+                        }
                 model.models[group] = parsed;
             }
             check_pin_models(where, model.timing_sense, model.sides, model.models, model.reported);
@@ -472,8 +489,8 @@ json le_json(const bench::Config& config, const std::string& corner, const fs::p
     if (print) {
         std::cout << "fit " << corner << " logical effort: s_ref " << fixed(s_ref, 2) << " ps, tau "
                   << fixed(inverter.tau, 3) << " ps, p_inv " << fixed(inverter.p_inv, 3) << " from " << reference
-                  << "; d = tau (a + b h + c u(h) + Q), u = " << config.fanout.bend_delay << " for delay and "
-                  << config.fanout.bend_slew << " for slew, fitted at h =";
+                  << "; d = tau (core(h) + Q), the core " << core_text(bend_delay) << " for delay and "
+                  << core_text(bend_slew) << " for slew, fitted at h =";
         for (const auto& effort : config.fanout.fit_efforts) std::cout << " " << effort.text();
         std::cout << "; g and p the line through the delay model at s_ref over the " << line_efforts.size()
                   << " fit and validation efforts\n";

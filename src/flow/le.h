@@ -61,8 +61,9 @@ struct LeModel {
     std::map<std::string, std::vector<std::string>> left_out_cells;  // cell, why
 };
 // Throws std::runtime_error on a missing or garbled entry or coefficient, an unknown bend shape, a
-// side state without both output edges or with a wrong name or condition, an input edge of the
-// wrong sense, a non_unate pin without both senses, or a reported state that has no models
+// garbled knot list or a knot at none of the fit efforts, a side state without both output edges
+// or with a wrong name or condition, an input edge of the wrong sense, a non_unate pin without
+// both senses, or a reported state that has no models
 LeModel read_le_model(const nlohmann::json& le);
 
 // The "le" section of the model file: tau and p_inv from the reference inverter, and per cell,
