@@ -508,6 +508,7 @@ TEST(LeFit, StraightRunLineIsItsSlopeAndIntercept) {
     for (double h : fit_efforts())
         for (double slew : fanout_slews()) samples.push_back({h, slew / kSref, straight(h, slew)});
     for (fit::Bend bend : fit::all_bends()) {
+        if (bend == fit::Bend::cubic) continue;
         step(std::string("model line with bend ") + fit::bend_name(bend));
         auto fitted = fit::fit_effort(samples, bend, basis.slew, basis.load);
         auto model = fit::model_line(fitted, line_efforts());
@@ -515,6 +516,16 @@ TEST(LeFit, StraightRunLineIsItsSlopeAndIntercept) {
         EXPECT_NEAR(model.intercept, 40, 1e-9 * 40);
         EXPECT_NEAR(model.slope, 24, 1e-9 * 24);
     }
+
+    // A cubic in ln h holds a line in h at its knots only, so its model line over the validation
+    // efforts between them lies near the line (39.94 + 24.075 h)
+    step("model line of the monotone cubic on a straight run");
+    auto cubic = fit::fit_effort(samples, fit::Bend::cubic, basis.slew, basis.load);
+    for (double h : fit_efforts()) EXPECT_NEAR(cubic.core(h), straight(h, kSref), 1e-9 * straight(h, kSref));
+    auto cubic_line = fit::model_line(cubic, line_efforts());
+    std::cout << "[le]   " << cubic_line.intercept << " + " << cubic_line.slope << " h" << std::endl;
+    EXPECT_NEAR(cubic_line.intercept, 40, 0.005 * 40);
+    EXPECT_NEAR(cubic_line.slope, 24, 0.005 * 24);
 
     step("model line of a bent run is the line through the model's own values");
     auto concave = bent(20, 10, 25);
