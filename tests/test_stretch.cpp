@@ -132,3 +132,22 @@ TEST(Stretch, SpacingInTheConfiguration) {
     std::cout << "spacing equal to the maximum step" << std::endl;
     EXPECT_NO_THROW(bench::read_config(with_spacing("edge_spacing_ps = " + max_step)));
 }
+
+TEST(Stretch, ChainsOfOneTransientKeepTheirOwnDeadlines) {
+    // Two chains rise together at 50 ps and fall at 3000 and 3500 ps
+    std::vector<Probe> probes{{"a_rise", "delay", "a0", "a8", Edge::rise, Edge::fall, 50 * ps, 0},
+                              {"b_rise", "delay", "b0", "b8", Edge::rise, Edge::fall, 50 * ps, 0},
+                              {"a_fall", "delay", "a0", "a8", Edge::fall, Edge::rise, 3000 * ps, 0},
+                              {"b_fall", "delay", "b0", "b8", Edge::fall, Edge::rise, 3500 * ps, 0}};
+    auto stretches = bench::edge_stretches(probes, test_pulse(), test_levels(), {0.98}, 10 * ps);
+    ASSERT_EQ(stretches.size(), 3u);
+    for (const auto& stretch : stretches)
+        std::cout << "stretch from " << stretch.start / ps << " ps until " << stretch.deadline / ps << " ps, "
+                  << stretch.watches.size() << " watches" << std::endl;
+    EXPECT_DOUBLE_EQ(stretches[0].deadline, 3000 * ps);
+    EXPECT_EQ(stretches[0].watches.size(), 4u);
+    std::cout << "chain a's falling edge is not cut short by chain b's" << std::endl;
+    EXPECT_DOUBLE_EQ(stretches[1].start, 3000 * ps);
+    EXPECT_DOUBLE_EQ(stretches[1].deadline, 6000 * ps);
+    EXPECT_DOUBLE_EQ(stretches[2].deadline, 6000 * ps);
+}

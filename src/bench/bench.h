@@ -52,8 +52,8 @@ struct Pulse {
 constexpr double kStretchMargin = 0.05;
 
 // Forced stretches of one transient: one per input edge at the configured spacing, watching the
-// nodes of the probes that start there, each open until the next edge. None when the spacing is
-// not below the maximum step
+// nodes of the probes that start there, each open until the next edge on one of those nodes. None
+// when the spacing is not below the maximum step
 std::vector<spice::Stretch> edge_stretches(const std::vector<Probe>& probes, const Pulse& pulse,
                                            const measure::Levels& levels, const std::vector<double>& shape_shares,
                                            double spacing);

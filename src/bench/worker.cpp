@@ -8,6 +8,7 @@
 #include <cstdio>
 #include <fstream>
 #include <iostream>
+#include <set>
 #include <sstream>
 
 namespace opcorner::bench {
@@ -168,14 +169,27 @@ std::vector<spice::Stretch> edge_stretches(const std::vector<Probe>& probes, con
     if (!(spacing > 0)) throw std::runtime_error("the edge spacing must be positive");
     if (!(spacing < pulse.max_step)) return {};
 
-    // One stretch per edge start, open until the next one
+    // One stretch per edge start, open until the next edge on any of its nodes: the chains of one
+    // transient switch at starts of their own
     std::vector<double> starts;
     for (const auto& probe : probes)
         if (std::find(starts.begin(), starts.end(), probe.start) == starts.end()) starts.push_back(probe.start);
     std::sort(starts.begin(), starts.end());
+    std::vector<std::set<std::string>> nodes(starts.size());
+    for (const auto& probe : probes) {
+        auto& set = nodes[std::find(starts.begin(), starts.end(), probe.start) - starts.begin()];
+        if (probe.kind == "charge") continue;
+        for (const auto& node : {probe.input, probe.output})
+            if (!node.empty()) set.insert(node);
+    }
     std::vector<spice::Stretch> stretches;
-    for (std::size_t i = 0; i < starts.size(); ++i)
-        stretches.push_back({starts[i], i + 1 < starts.size() ? starts[i + 1] : pulse.stop, spacing, {}});
+    for (std::size_t i = 0; i < starts.size(); ++i) {
+        double deadline = pulse.stop;
+        for (std::size_t j = i + 1; j < starts.size() && deadline == pulse.stop; ++j)
+            if (std::any_of(nodes[j].begin(), nodes[j].end(), [&](const std::string& node) { return nodes[i].count(node); }))
+                deadline = starts[j];
+        stretches.push_back({starts[i], deadline, spacing, {}});
+    }
 
     // Watch each measured node past its last threshold and the margin
     auto watch = [&](spice::Stretch& stretch, const std::string& node, Edge edge, double share) {
