@@ -651,7 +651,7 @@ TEST(LeFit, FitWeightsRunsByMeasuredValue) {
     EXPECT_DOUBLE_EQ(inverter.p_inv, 25.0 / 15);
 }
 
-TEST(LeFit, AllThirteenLineOnConvexPoints) {
+TEST(LeFit, AllEffortsLineOnConvexPoints) {
     // d = 10 + 3 h + 0.4 h^2 lies outside the sqrt h bend, so model and run lines part
     auto convex = [](double h, double slew_ps) { return 10 + 3 * h + 0.4 * h * h + slew_term(h, slew_ps); };
     Scratch scratch("le");
@@ -665,24 +665,27 @@ TEST(LeFit, AllThirteenLineOnConvexPoints) {
     auto report = flow::le_compare(config, kCorner, scratch.path, le, true);
     double tau = le.at("tau_ps").get<double>();
 
-    step("the line through the runs is fit_line over the thirteen efforts");
+    step("the line through the runs is fit_line over the fit and validation efforts");
     std::vector<double> values;
     for (double h : line_efforts()) values.push_back(convex(h, kSref));
-    auto thirteen = fit::fit_line(line_efforts(), values);
+    auto all = fit::fit_line(line_efforts(), values);
     auto effort = fit::Effort::from_json(entry(le, kNor, "A", "rise")["delay"]);
     auto item = report_entry(report, kNor, "A", "rise");
     std::cout << "[le]   differences g " << item["line_g_difference"] << ", p " << item["line_p_difference"] << std::endl;
-    EXPECT_NEAR(item["line_g_difference"].get<double>(), effort.g - thirteen.slope / tau, 1e-12);
-    EXPECT_NEAR(item["line_p_difference"].get<double>(), effort.p - thirteen.intercept / tau, 1e-12);
+    EXPECT_NEAR(item["line_g_difference"].get<double>(), effort.g - all.slope / tau, 1e-12);
+    EXPECT_NEAR(item["line_p_difference"].get<double>(), effort.p - all.intercept / tau, 1e-12);
 
     step("a line through the fit efforts alone would differ from it");
     values.clear();
     for (double h : fit_efforts()) values.push_back(convex(h, kSref));
-    auto seven = fit::fit_line(fit_efforts(), values);
-    std::cout << "[le]   seven " << seven.intercept << " + " << seven.slope << " h, thirteen " << thirteen.intercept
-              << " + " << thirteen.slope << " h" << std::endl;
-    EXPECT_GT(std::fabs(seven.slope - thirteen.slope) / tau, 0.01);
-    EXPECT_GT(std::fabs(seven.intercept - thirteen.intercept) / tau, 0.005);
+    // With nine fit efforts among seventeen the two lines lie about 0.005 apart in g here, where
+    // seven among thirteen lay 0.01 apart
+    auto fitted = fit::fit_line(fit_efforts(), values);
+    std::cout << "[le]   fit efforts " << fitted.intercept << " + " << fitted.slope << " h, all " << all.intercept
+              << " + " << all.slope << " h; g apart by " << std::fabs(fitted.slope - all.slope) / tau << ", p by "
+              << std::fabs(fitted.intercept - all.intercept) / tau << std::endl;
+    EXPECT_GT(std::fabs(fitted.slope - all.slope) / tau, 0.004);
+    EXPECT_GT(std::fabs(fitted.intercept - all.intercept) / tau, 0.005);
 }
 
 TEST(LeCubic, MeetsEveryKnot) {
@@ -1141,10 +1144,10 @@ TEST(LeFiles, MissingOrGarbledFanoutFilesFail) {
     auto records = bench::read_records(csv);
     auto kept = records;
     kept.erase(std::remove_if(kept.begin(), kept.end(),
-                              [](const bench::Record& r) { return r.set == "unseen" && r.load_ff == 6 && r.slew_ps == kSref; }),
+                              [](const bench::Record& r) { return r.set == "unseen" && r.load_ff == 7 && r.slew_ps == kSref; }),
                kept.end());
     bench::write_records(csv, kept);
-    expect_refused("no unseen delay at h = 6", [&] { flow::le_compare(config, kCorner, scratch.path, le, false); });
+    expect_refused("no unseen delay at h = 7", [&] { flow::le_compare(config, kCorner, scratch.path, le, false); });
     kept = records;
     kept.erase(std::remove_if(kept.begin(), kept.end(), [](const bench::Record& r) { return r.set == "check"; }),
                kept.end());

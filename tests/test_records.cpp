@@ -339,7 +339,7 @@ TEST(Config, FanoutSectionChecked) {
     EXPECT_EQ(effort.text(), "3/8");
     EXPECT_EQ(opcorner::bench::parse_effort("16").drivers, 1);
     EXPECT_EQ(config.fanout.line_efforts(),
-              (std::vector<double>{0.25, 0.375, 0.5, 0.75, 1, 1.5, 2, 3, 4, 6, 8, 12, 16}));
+              (std::vector<double>{0.25, 0.375, 0.5, 0.75, 1, 1.5, 2, 3, 4, 5, 6, 7, 8, 10, 12, 14, 16}));
 }
 
 TEST(Config, CapacitanceSectionChecked) {

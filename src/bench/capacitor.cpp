@@ -65,11 +65,13 @@ void sweep_point(Worker& worker, const SweepBench& bench, const std::string& pin
     const auto label = kit::side_state_label(side);
     const auto source = "vin_" + lower(pin);
     const auto& loads = set.loads;
-    if (set.first_copy < 1 || set.first_copy - 1 + int(loads.size()) > bench.copies)
+    if (loads.empty() || int(loads.size()) > bench.copies)
         throw std::logic_error("the " + set.name + " loads do not fit the copies of the bench");
     auto pulse = worker.pulse(slew_ps);
 
     State state = bench.quiet;
+    for (int k = 0; k < bench.copies; ++k)
+        state.capacitors["cload" + std::to_string(k + 1)] = loads[std::size_t(k) < loads.size() ? k : 0];
     state.sources[source] = worker.pulse_alter(source, pulse);
     for (const auto& [other, level] : side)
         state.sources["vin_" + lower(other)] = worker.level_alter("vin_" + lower(other), level * vdd);
@@ -77,7 +79,7 @@ void sweep_point(Worker& worker, const SweepBench& bench, const std::string& pin
     // Delay and slew of every copy for both input edges
     std::vector<Probe> probes;
     for (std::size_t k = 0; k < loads.size(); ++k) {
-        auto node = "y" + std::to_string(set.first_copy + k);
+        auto node = "y" + std::to_string(k + 1);
         for (Edge in_edge : {Edge::rise, Edge::fall}) {
             Edge out_edge = in_edge == Edge::rise ? out_after_rise : measure::opposite(out_after_rise);
             double start = in_edge == Edge::rise ? pulse.rise_start : pulse.fall_start;
@@ -95,7 +97,7 @@ void sweep_point(Worker& worker, const SweepBench& bench, const std::string& pin
     auto figures = worker.point(bench.deck, state.alters(), pulse, probes);
 
     for (std::size_t k = 0; k < loads.size(); ++k) {
-        auto node = "y" + std::to_string(set.first_copy + k);
+        auto node = "y" + std::to_string(k + 1);
         for (Edge in_edge : {Edge::rise, Edge::fall}) {
             Edge out_edge = in_edge == Edge::rise ? out_after_rise : measure::opposite(out_after_rise);
             auto tag = node + "_" + measure::edge_name(in_edge);
@@ -130,11 +132,12 @@ void run_capacitor(Worker& worker, const std::string& cell_name, double s_ref_ps
     for (double h : config.effort) grid.loads.push_back(h * pins.cin_cell_ff);
     grid.mid_slews = midpoints(grid.slews);
     grid.mid_loads = midpoints(grid.loads);
-    auto sweep_loads = grid.loads;
-    sweep_loads.insert(sweep_loads.end(), grid.mid_loads.begin(), grid.mid_loads.end());
-    auto bench = sweep_bench(worker, pins, sweep_loads);
-    const SweepSet grid_set{"grid", 1, grid.loads};
-    const SweepSet unseen_set{"unseen", int(grid.loads.size()) + 1, grid.mid_loads};
+
+    // Hold as many copies as the grid has loads and alter their loads for the unseen points,
+    // because every copy in the circuit costs time in every transient
+    auto bench = sweep_bench(worker, pins, grid.loads);
+    const SweepSet grid_set{"grid", grid.loads};
+    const SweepSet unseen_set{"unseen", grid.mid_loads};
 
     // Capacitor sweep and unseen points, every side state of every pin
     std::vector<Record> records;

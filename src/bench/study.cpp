@@ -34,7 +34,7 @@ void run_study(Worker& worker, const std::string& cell_name, double s_ref_ps) {
     std::vector<double> slews, loads;
     for (double factor : config.slew_factors) slews.push_back(factor * s_ref_ps);
     for (double h : config.effort) loads.push_back(h * pins.cin_cell_ff);
-    const SweepSet set{"study", 1, study_points(loads)};
+    const SweepSet set{"study", study_points(loads)};
     const auto study_slews = study_points(slews);
     auto bench = sweep_bench(worker, pins, set.loads);
 

@@ -20,11 +20,11 @@ struct SweepBench {
 };
 SweepBench sweep_bench(Worker& worker, const PinFacts& pins, const std::vector<double>& loads);
 
-// Transients of one side state at one slew into the copies from first_copy on, one per load,
-// both input edges; with_charge adds the full-swing charge of the switching source
+// Transients of one side state at one slew into the first copies, one per load of the set, both
+// input edges; with_charge adds the full-swing charge of the switching source. A copy beyond the
+// set's loads takes its first load and is not measured
 struct SweepSet {
     std::string name;  // set of the records: grid, unseen, study
-    int first_copy = 1;
     std::vector<double> loads;
 };
 void sweep_point(Worker& worker, const SweepBench& bench, const std::string& pin,
