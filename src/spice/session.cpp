@@ -213,6 +213,7 @@ Waveforms Session::transient(const std::vector<std::string>& alters, double step
         open_.push_back({stretch, std::vector<int>(count, -1), std::vector<double>(count, 0),
                          std::vector<bool>(count, false), -1});
     }
+
     // Take the stop time as the command line rounds it
     stop_ = std::stod(format(stop));
     try {
