@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 13 come from the review of the plan that preceded design work, in which each fault was shown with a concrete failing case. Findings 14 to 17, 19 and 20 were found while building the first cells, finding 18 is a case of the second review of the plan, findings 21 to 23 were found while adding the two new corners, findings 24 to 26 while adding the four remaining cells, and findings 27 to 30 while adding the fanout sweep and the checks of every command. Findings 2.1 to 2.8 come from the second review round, which looked for budget and limit failures in the design as changed for the two new corners (tt_025C_1v40 and tt_125C_1v80), with its separate pins job and recounted CI budget. Findings 3.7 to 3.11 come from the third review round, on the input edges and the logical-effort model, findings 31 to 33 were found while the driver waveform was put into every bench, and findings 34 and 35 while the maximum time step was chosen against a fine step. Findings 3.1, 3.2, 3.3 and 3.5 of the third round were answered with the wider fanout sweep, and finding 36 was found while building it. Findings 4.3 and 4.5 of the fourth round were answered when the conditional timing groups and buf_2 were added, findings 4.1, 4.2, 4.4 and 4.6 with the logical-effort models per side state, the path calculator and the chains, and findings 3.4 and 3.6 with the chains. The column "covered by" names the test or run that shows the fix, or the pending row under which the part is still to be built.
+Findings 1 to 13 come from the review of the plan that preceded design work, in which each fault was shown with a concrete failing case. Findings 14 to 17, 19 and 20 were found while building the first cells, finding 18 is a case of the second review of the plan, findings 21 to 23 were found while adding the two new corners, findings 24 to 26 while adding the four remaining cells, and findings 27 to 30 while adding the fanout sweep and the checks of every command. Findings 2.1 to 2.8 come from the second review round, which looked for budget and limit failures in the design as changed for the two new corners (tt_025C_1v40 and tt_125C_1v80), with its separate pins job and recounted CI budget. Findings 3.7 to 3.11 come from the third review round, on the input edges and the logical-effort model, findings 31 to 33 were found while the driver waveform was put into every bench, and findings 34 and 35 while the maximum time step was chosen against a fine step. Findings 3.1, 3.2, 3.3 and 3.5 of the third round were answered with the wider fanout sweep, and finding 36 was found while building it. Findings 4.3 and 4.5 of the fourth round were answered when the conditional timing groups and buf_2 were added, findings 4.1, 4.2, 4.4 and 4.6 with the logical-effort models per side state, the path calculator and the chains, and findings 3.4 and 3.6 with the chains. Findings 5.2, 5.3, 5.5 and 5.7 of the fifth round were answered with the monotone cubic of the output-slew model, the forced time points and the netlist fault's build, and findings 37 and 38 were found while forcing the time points. The column "covered by" names the test or run that shows the fix, or the pending row under which the part is still to be built.
 
 .. list-table::
    :header-rows: 1
@@ -256,7 +256,7 @@ Findings 1 to 13 come from the review of the plan that preceded design work, in 
      - The g and p check compared the line through the fit points with the line through all six runs. On a bent curve the two differ even when the model meets every run (0.03 for inv_2, up to 0.07 to 0.11 for xnor2_1 rise with an inv_2-like bend), so the check measured curvature rather than error.
      - minor
      - g and p are the weighted least-squares line through the model's own values at s_ref over the thirteen fit and validation efforts, and validate fits the same line through the runs at the same efforts. The largest difference is 0.013 in g and 0.023 in p (mux2i_1 S rise/negative_unate at tt_025C_1v80). The straight line's second look at h = 5 is reported and not held, because it measures curvature (inv_2 A fall is 6.9% over the line there, while the model meets the run within 0.7%). The g-swap fault still fails on its nor2_2 rows.
-     - unit tests ``LeChecks.LineLimitThroughCompare`` (just inside and just past 0.05 in g and in p) and ``LeFit.AllThirteenLineOnConvexPoints``; the g-swap fault in signoff
+     - unit tests ``LeChecks.LineLimitThroughCompare`` (just inside and just past 0.05 in g and in p) and ``LeFit.AllEffortsLineOnConvexPoints``; the g-swap fault in signoff
    * - 4.1
      - A path through a22oi_1 B1 with A1 and A2 tied low, timed by ``opcorner path`` with a model of one state per input (A1 high, picked by the largest rise plus fall delay): the stage rises in 185.9 ps in the model and 134.3 ps in the circuit at tt_025C_1v80, and the calculator gives no error. mux2i_1 A0 wins that pick by 3.5%, so it can flip between corners.
      - serious
@@ -317,3 +317,33 @@ Findings 1 to 13 come from the review of the plan that preceded design work, in 
      - serious
      - A pin's fanout transient settles for the longer of 30 s_ref and 1.6 times its slowest delay plus slew in the capacitor sweep at the largest load and 4 s_ref, scaled by its largest capacitance over Cin_cell. That gives 60 s_ref for mux2i_1 S there, where the figures lay within 0.20 of the step bound of those at 80 s_ref.
      - unit test ``FanoutSettle.TailRuleAgainstTheFloor``; the rail check of every fanout point in CI
+   * - 5.2
+     - The 2-core CI after extraction: the budget used stale CPU shares, and with the measured shares (fanout 1,496, capacitor 1,383, pins 648 CPU-s) and the trial's factors the run would take 60 to 63 min at 12 ps, 64.5 to 68 min with more fit efforts. A finer plain step for mux2i_1 costs 1.29 times.
+     - serious
+     - No finer plain step. Every transient forces its steps to 10 ps from each input edge until every measured node has passed its last threshold, and takes 50 ps between edges, through ngspice's step callback. The capacitor bench holds the grid's seven copies and alters their loads for the unseen points. From an empty cache on 8 cores the characterisation took 2,452 CPU-s against 3,267 at 12 ps on the same machine (0.75, with four more fanout efforts): capacitor 0.35, pins 0.82, fanout 1.08. The goal of 0.6 is not met, because the fanout jobs are set by ngspice's error control on their 17 spread edges.
+     - the per-kind table and the 2-core CI stage times in "Job costs and CI time"
+   * - 5.3
+     - inv_2 A rise at tt_025C_1v40: the cubic's figure (6 of 174 over) came from a cubic fitted at each fanout slew, while the plan fits it at s_ref and leaves the other slews to Q.
+     - serious
+     - The output-slew core is a monotone cubic in ln h through the runs at s_ref, with Q on the other slews. On a 12 ps run of 8767a3d it left 6 of 174 models over at the validation efforts (worst 1.41), and inv_2 A rise at tt_025C_1v40 met the bound (0.58). The bend study put 10 models over at h = 32/3, so the fit efforts gained 6 and 12 and the validation efforts became 3/8, 3/4, 3/2, 3, 5, 7, 10 and 14. Two a22oi_1 rise models still miss at h = 10 (+6.13% and +5.71%) and stand in signoff/pending.
+     - unit tests ``LeCubic.*`` (knots met, a steep step stays monotone, the first and last interval by hand, a kink that h ln h misses, garbled knots); ``opcorner validate`` in CI; the bend study in the user guide
+   * - 5.5
+     - The netlist fault's build runs ``opcorner run``, whose validate exits 1 whenever the copy's misses differ from signoff/pending, so a listed nor2_2 row that the longer PMOS moves fails the build instead of the arc.
+     - minor
+     - The fault's build runs ``opcorner run --no-pending``, which prints every miss and leaves its arcs out without comparing the misses with signoff/pending. CI's own ``opcorner run`` and ``opcorner validate`` keep the comparison, and ``validate`` refuses the flag.
+     - unit test ``Commands.PendingComparisonSkippedOnlyByRun``; the netlist fault in every signoff run
+   * - 5.7
+     - "Every written cell" in the step rule lets a cell left out of the Liberty escape the step check, yet its listed error comes from those runs.
+     - minor
+     - The step settings must hold every characterised cell. ``opcorner steps`` over all seven cells at the three corners from an empty cache held every job with 10 ps forced and a 50 ps maximum step, worst 0.70 of the bound (buf_2 capacitor job at tt_025C_1v40). The mux2i_1 A0 delay that missed at a plain 12 ps (1.22) moved by 0.46, and its pending row came off.
+     - ``opcorner steps`` over every cell at every corner, outside CI, recorded in config/opcorner.toml; inv_2 and nand3_1 in CI
+   * - 37
+     - With ngspice's step callback installed, ngspice 45 aims the step before the stop 1.1 delmin short of it and takes that sliver alone. The nand3_1 capacitor bench at tt_025C_1v40 at a 50 ps maximum step rejected the sliver down to "timestep too small", at the stop of its first transient.
+     - serious
+     - The session ends that step four rounding errors short of the stop, which ngspice takes as the stop, and splits any step that it shortens evenly, so that a step aimed at a source corner still ends on it (a stretch that began at an unrounded edge time once left 1.7e-18 s before the rounded corner, with the same error).
+     - unit tests ``Spice.NgspiceSliverBeforeTheStop`` (tests/cases/ngspice_sync, the sliver with a callback that changes nothing) and ``Spice.ForcedStretchesCoverBothEdgesAndTheSlowestLoad`` (no sliver in the session)
+   * - 38
+     - The chain job drives five chains from one transient, each with its own falling-edge time. A stretch that had to close before the next edge of any source stopped the chain job at tt_025C_1v40: the edge that began at 7.83 ns was still moving when another chain's falling edge began at 7.96 ns.
+     - minor
+     - A stretch stays open until the next edge on one of its own nodes.
+     - unit test ``Stretch.ChainsOfOneTransientKeepTheirOwnDeadlines``; the chain job at every corner in CI

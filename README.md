@@ -43,8 +43,8 @@ bash .ci/run
 | `opcorner fit --corner C` | fits every arc and the logical-effort model of every input, and writes `build/model/C.json` |
 | `opcorner validate --corner C` | compares the models and the written tables with runs the fit never saw |
 | `opcorner liberty --corner C` | writes `build/lib/opcorner_sky130_fd_sc_hd__C.lib`, leaving out cells that miss |
-| `opcorner run [-j N]` | all of the above for every configured corner; `-j` defaults to the cores the process may run on |
-| `opcorner steps --corner C [--corner C2 ...] --cell X [--cell X2 ...]` | reruns the cells at a fine maximum step of 3 ps at each corner and compares s_ref, every pin capacitance, delay and slew, and the driver waveform with the runs at the configured step |
+| `opcorner run [-j N] [--no-pending]` | all of the above for every configured corner; `-j` defaults to the cores the process may run on. `--no-pending` still prints every miss and leaves its arcs out, but does not compare the misses with `signoff/pending` (the netlist fault's build uses it) |
+| `opcorner steps --corner C [--corner C2 ...] --cell X [--cell X2 ...]` | reruns the cells at a fine maximum step of 3 ps at each corner and compares s_ref, every pin capacitance, delay and slew, and the driver waveform with the runs at the configured step; `opcorner --max-step-ps N --edge-spacing-ps S steps ...` tries other settings |
 | `opcorner shape --corner C` | prints the driver waveform that the corner's reference job measured, its moves against the configured one, and the configured one in signoff's form |
 | `opcorner drivers --corner C --cell X --pin P [--pin P2 ...]` | measures the pins' capacitance with each study driver and the pin's own 20-80% time; outside CI |
 | `opcorner study [--corner C ...]` | runs the study points of every cell and the study efforts of every fanout pin, and chooses the simplest table basis and the simplest bend of the logical-effort model that meet 5% or 2 ps on them; outside CI |

@@ -58,30 +58,50 @@ The parent runs at most `-j N` workers at once. The default is the number of CPU
 
 Every run is checked. An ngspice error, a transient that stops short, an output that has not settled at its rail before an edge, or a missing crossing stops `opcorner run` with a nonzero exit and the ngspice message. Only a completed comparison over its bound is a miss.
 
-The simulator options are `reltol=1e-5 trtol=1` with a maximum step of 12 ps. ngspice's truncation-error control shortens the step on every edge, and the maximum step bounds it between edges, where most of a transient's steps lie. Only the switching source of a point has corners inside its transient, because corners of two sources a rounding error apart stop ngspice. ngspice places a time point on every corner of the driver waveform and restarts with a short step there, so no step is forced by the benches.
+The simulator options are `reltol=1e-5 trtol=1`. ngspice's truncation-error control shortens the step on every edge, but inside a fast output edge it still took steps of up to 19 ps (the nand3_1 A rise slew after a falling input at sqrt 2 s_ref into h = 1/4 at tt_025C_1v40, a 63 ps edge), which moved the measured slew by 1.1 of the step check's bound at a plain 50 ps maximum step. The benches therefore force time points across every edge. From the start of each input edge no step is longer than `edge_spacing_ps` (10 ps), until every node that a probe measures lies 5% of the swing past its last threshold toward its final rail: the delay thresholds of a delay's input and output, the far slew threshold of a slew, and the last share of the driver waveform's shape. Between edges `max_step_ps` (50 ps) bounds the step. The forced stretch so follows the slowest output edge of each bench at each corner, with no settle constant. A stretch that is still open when the next edge on one of its nodes begins fails the run, because that edge had not settled.
 
-`opcorner steps` runs its cells again at a fine maximum step of 3 ps in `build/steps/`, every job from the reference job on, and compares each job with the run at the configured step. Every delay and slew, s_ref included, must agree within 0.1 ps or 0.5%, whichever is larger, every pin capacitance within 0.005 fF or 0.5%, and the driver waveform that the reference job measures within 0.5% of the swing at every configured time. It prints the worst change of each job at each corner as a share of its bound. CI holds inv_2 and nand3_1 to it at every corner.
+The session shortens ngspice's steps through the step callback of the shared API (`ngSpice_Init_Sync`), which ngspice calls before every step. A step is split evenly where it must be shortened, so that a step aimed at a corner of a source still ends on it. With the callback installed, ngspice 45 aims the step before the stop 1.1 delmin short of it and then takes that sliver alone, and the nand3_1 capacitor bench at tt_025C_1v40 rejected the sliver down to "timestep too small". The session ends that step four rounding errors short of the stop instead, which ngspice takes as the stop. `tests/cases/ngspice_sync/` keeps the case with a test, so that another build of ngspice shows at once.
 
-The maximum step is the largest of 12, 25, 50 and 100 ps that the check passes at every corner. The worst shares were:
+Only the switching source of a point has corners inside its transient, because corners of two sources a rounding error apart stop ngspice.
 
-| maximum step | tt_025C_1v80 | tt_025C_1v40 | tt_125C_1v80 |
-|---|---|---|---|
-| 12 ps | 0.56 | 0.90 | 0.60 |
-| 25 ps | 0.62 | 1.13 | 0.79 |
-| 50 ps | 0.63 | 1.14 | 0.73 |
-| 100 ps | 0.77 | 1.14 | 0.72 |
+`opcorner steps` runs its cells again at a fine maximum step of 3 ps, with no forced points, in `build/steps/`, every job from the reference job on, and compares each job with the run at the configured settings. Every delay and slew, s_ref included, must agree within 0.1 ps or 0.5%, whichever is larger, every pin capacitance within 0.005 fF or 0.5%, and the driver waveform that the reference job measures within 0.5% of the swing at every configured time. It prints the worst change of each job at each corner as a share of its bound. CI holds inv_2 and nand3_1 to it at every corner. `opcorner --max-step-ps N --edge-spacing-ps S steps ...` tries other settings.
 
-Above 12 ps the nand3_1 capacitor job misses at tt_025C_1v40 on the A rise slew after a falling input at sqrt 2 s_ref into h = 1/4 (63 ps), by 0.36 ps. The samples themselves move there: ngspice took steps of up to 19 ps inside that output edge, and a cubic through four samples gives the same slew as the parabola within 0.004 ps. Extra time points every 15 ps across both input edges, from an idle source, brought the slew within 0.03 ps of the fine run at 50 ps, but the transient then held 724 samples against 936 at a plain 12 ps, so the benches keep a plain maximum step.
+The settings were chosen on single jobs at tt_025C_1v40 (see "Job costs and CI time"): on the nand3_1 capacitor job that had missed, 10 ps forced with a 50 ps maximum step gave 0.57 of the bound, 20 ps forced gave 0.86, and a 100 ps maximum step saved nothing. `opcorner steps` over every cell at every corner from an empty cache, on the tree of commit 678970f, outside CI, then held every job within its bound. The table gives each job's worst share of its bound. The driver waveform moved by at most 0.023% of the swing (tt_025C_1v40, share 0.98). The 3 ps runs of that check took 6,236 CPU-seconds.
 
-CI runs the check on inv_2 and nand3_1 only, because the 3 ps runs of all six cells take about 5,900 CPU-seconds. Run once over every cell at 12 ps, outside CI, the check held nor2_2, a22oi_1 and xnor2_1 within 0.87 of the bound at every corner, but mux2i_1 missed at tt_025C_1v80: its A0 delay after a rising input at 8 s_ref into h = 1/4 (39.9 ps) moved by +0.243 ps, 1.22 of the bound. In the 6 ps run of commit d5d161b the same delay lay 0.065 ps from the 3 ps run. The miss stands in `signoff/pending`. It is 0.6% of a delay whose written table is held to 5% or 2 ps. Run over every cell again with the benches of commit 18f7502, whose fanout sweep spans h = 1/4 to 16, the check found the same mux2i_1 miss and held every fanout job within 0.66 of the bound (xnor2_1 at tt_025C_1v40). Its 3 ps fanout runs of nor2_2, a22oi_1, mux2i_1 and xnor2_1 took 2,526 CPU-seconds.
+| cell | job | tt_025C_1v80 | tt_025C_1v40 | tt_125C_1v80 |
+|---|---|---|---|---|
+| inv_2 (s_ref) | reference | 0.04 | 0.09 | 0.06 |
+| inv_2 | pins | 0.01 | 0.00 | 0.00 |
+| inv_2 | capacitor | 0.29 | 0.48 | 0.38 |
+| inv_2 | fanout | 0.15 | 0.42 | 0.25 |
+| nand3_1 | pins | 0.03 | 0.04 | 0.03 |
+| nand3_1 | capacitor | 0.50 | 0.64 | 0.48 |
+| nand3_1 | fanout | 0.22 | 0.27 | 0.19 |
+| nor2_2 | pins | 0.01 | 0.05 | 0.03 |
+| nor2_2 | capacitor | 0.25 | 0.34 | 0.25 |
+| nor2_2 | fanout | 0.37 | 0.32 | 0.15 |
+| a22oi_1 | pins | 0.06 | 0.03 | 0.07 |
+| a22oi_1 | capacitor | 0.55 | 0.69 | 0.55 |
+| a22oi_1 | fanout | 0.20 | 0.69 | 0.17 |
+| mux2i_1 | pins | 0.03 | 0.06 | 0.02 |
+| mux2i_1 | capacitor | 0.46 | 0.53 | 0.47 |
+| mux2i_1 | fanout | 0.16 | 0.44 | 0.13 |
+| xnor2_1 | pins | 0.03 | 0.05 | 0.06 |
+| xnor2_1 | capacitor | 0.38 | 0.69 | 0.37 |
+| xnor2_1 | fanout | 0.16 | 0.38 | 0.21 |
+| buf_2 | pins | 0.47 | 0.02 | 0.02 |
+| buf_2 | capacitor | 0.68 | 0.70 | 0.56 |
+| buf_2 | fanout | 0.23 | 0.39 | 0.17 |
 
-Against the libraries written at 6 ps (commit d5d161b), the libraries written at 12 ps moved by at most the figures below. `scripts/compare_libraries.py` pairs every table entry by its position and prints them.
+The worst share is 0.70, the buf_2 output rise slew after a rising input at 2.83 s_ref into 0.37 fF at tt_025C_1v40, an unseen point. The mux2i_1 A0 delay after a rising input at 8 s_ref into h = 1/4 at tt_025C_1v80, which a plain 12 ps step moved by 1.22 of the bound, moved by 0.46 of it.
+
+Against the libraries written at a plain 12 ps step (commit 8767a3d), the libraries written with the forced points moved by at most the figures below. `scripts/compare_libraries.py` pairs every table entry by its position and prints them.
 
 | corner | largest table change | largest relative table change | largest pin capacitance change |
 |---|---|---|---|
-| tt_025C_1v80 | +0.150 ps (a22oi_1 B1 rise_transition, 671.6 ps, 0.433 fF) | +0.62% (inv_2 cell_fall, 671.6 ps, 0.886 fF) | +0.0001 fF (-0.002% at most) |
-| tt_025C_1v40 | +0.228 ps (nand3_1 C rise_transition, 507.3 ps, 0.403 fF) | +0.26% (nand3_1 A rise_transition, 253.6 ps, 0.403 fF) | -0.0001 fF (-0.001% at most) |
-| tt_125C_1v80 | +0.182 ps (nand3_1 A rise_transition, 731.3 ps, 0.451 fF) | -0.23% (nor2_2 B cell_fall, 731.3 ps, 0.907 fF) | +0.0007 fF (+0.034%, a22oi_1 B2 rise) |
+| tt_025C_1v80 | -0.149 ps (a22oi_1 B1 rise_transition, 671.6 ps, 0.433 fF) | -0.59% (inv_2 cell_fall, 671.6 ps, 0.886 fF) | -0.002% at most |
+| tt_025C_1v40 | -0.239 ps (a22oi_1 B2 rise_transition, 507.4 ps, 0.404 fF) | +0.30% (buf_2 fall_transition, 1014.8 ps, 0.263 fF) | +0.0002 fF (+0.014%, a22oi_1 A2 rise) |
+| tt_125C_1v80 | -0.218 ps (a22oi_1 B1 rise_transition, 731.4 ps, 0.449 fF) | +0.22% (nor2_2 cell_fall, 731.4 ps, 0.907 fF) | -0.0006 fF (-0.034%, a22oi_1 B2 rise) |
 
 Crossings are found on the parabola through the two samples around the threshold and the nearer neighbour, and on a straight line where the samples stop or turn back (a source corner). ngspice restarts with small steps at each corner of the input edge and lengthens them again to the maximum step in the middle of a fast output edge, where a straight line between samples made a 19 ps output slew at 1.40 V up to 0.3 ps too long. With straight lines, halving a 4 ps step moved a 24 ps slew by 129% of the bound at tt_025C_1v40. With the parabola, halving 6 ps moves no figure of inv_2 by more than 75% of it at any corner, and the larger step shortens every sweep transient by about 40%.
 
@@ -95,8 +115,8 @@ Deck templates are in `decks/`. Each deck loads only the kit devices that its ce
 | reference | a chain of six inv_2, each loaded by the next and the last by one more copy, from a straight edge at s_ref | the driver waveform at the fourth stage |
 | pins | one copy at every input vector, by operating points | function, timing sense, side states |
 | pins | inv_2 (and inv_4) at s_ref driving four copies of the pin, and inv_2 driving one and eight copies, secant search for the lumped capacitor with the same 50% delay, every side state | rise and fall pin capacitance, Cin_cell, the capacitance at one and eight copies |
-| capacitor | every side state of every pin driving lumped loads h x Cin_cell at every grid slew, and the midpoints between | delay and output slew, full-swing charge at s_ref |
-| fanout, one job per pin | m drivers in parallel into k copies of the cell through the same pin, h = k/m at 1/4, 1/2, 1, 2, 4, 8 and 16 (fit) and 3/8, 3/4, 3/2, 3, 6 and 12 (validation), and 5 for inv_2 and nand3_1, in one transient, at s_ref x {1/8, 1/4, 1/2, 1, 2, 4}. A unate pin runs its slowest side state of each output edge, a non_unate pin its slowest of each sense | delay and output slew at every effort; the ring slew of inv_2 and nand3_1 |
+| capacitor | every side state of every pin driving lumped loads h x Cin_cell at every grid slew, and the midpoints between. The bench holds one copy per grid load and alters the loads to the midpoints for the unseen points | delay and output slew, full-swing charge at s_ref |
+| fanout, one job per pin | m drivers in parallel into k copies of the cell through the same pin, h = k/m at 1/4, 1/2, 1, 2, 4, 6, 8, 12 and 16 (fit) and 3/8, 3/4, 3/2, 3, 5, 7, 10 and 14 (validation), and 9 for inv_2 and nand3_1, in one transient, at s_ref x {1/8, 1/4, 1/2, 1, 2, 4}. A unate pin runs its slowest side state of each output edge, a non_unate pin its slowest of each sense | delay and output slew at every effort; the ring slew of inv_2 and nand3_1 |
 | fanout_study, one job per pin (`opcorner study` only) | the same benches at h = 1/3, 2/3, 4/3, 8/3, 16/3 and 32/3 | the runs that choose the bend |
 
 ### Input edges
@@ -128,13 +148,15 @@ The slew part vanishes at s_ref and is additive, so a zero or negative delay is 
 
     d(h, x) = tau (a + b h + c u(h) + Q(h, x)),   h = k / m
 
-a, b and c are fitted at s_ref by weighted least squares with the weights above. Q is fitted to what they leave at the other fanout slews with the same slew and load terms as the table model and no core, so it vanishes at s_ref. The output slew has a model of the same form. The bend u(h) is a fixed shape, sqrt h for delay and h ln h for slew, set by `bend_delay` and `bend_slew` and chosen by the bend study below. g and p are the model's straight line, the weighted least-squares line through the delay model at s_ref over the thirteen fit and validation efforts, divided by tau. tau is the mean slope of the inv_2 rise and fall lines in ps, and p_inv is the mean of their intercepts over tau. The lecture's method in units of tau uses g and p alone, and delays in ps use the whole model.
+a, b and c are fitted at s_ref by weighted least squares with the weights above. Q is fitted to what they leave at the other fanout slews with the same slew and load terms as the table model and no core, so it vanishes at s_ref. The bend u(h) of the delay model is sqrt h, set by `bend_delay` and chosen by the bend study below. g and p are the model's straight line, the weighted least-squares line through the delay model at s_ref over the seventeen fit and validation efforts, divided by tau. tau is the mean slope of the inv_2 rise and fall lines in ps, and p_inv is the mean of their intercepts over tau. The lecture's method in units of tau uses g and p alone, and delays in ps use the whole model.
+
+The output-slew model has the same slew term Q, but its core at s_ref is a monotone cubic in ln h through the runs at the nine fit efforts, set by `bend_slew`. Output rise slew into switching copies is not smooth in h. The copies switch while the output rises and, through their gate-drain capacitance, leave a shelf below the 80% threshold that moves up with h, so the 20-80% time steepens where the shelf enters the window. a22oi_1 A1 rise with A2 high and B1, B2 low measured 273, 346 and 458 ps at h = 8, 10 and 12 at tt_025C_1v80 and s_ref, while its delay grew evenly. No fixed bend follows that, and the shelf is what the next stage sees, so the model passes through the runs instead of smoothing them. The tangents are Fritsch and Butland's weighted harmonic means of the adjacent secants in ln h, zero where the secants differ in sign, with the three-point formula at each end, and each interval is then held to Fritsch and Carlson's alpha^2 + beta^2 <= 9, so the cubic never overshoots its knots. With the end secants as end tangents, as in Fritsch and Carlson's own form, the last interval overshot at h = 12, where slew grows about like h, and 17 of the 174 slew models of the 12 ps run below missed the bound, against 6 with the three-point ends. The model file carries the knots (effort and value in units of tau), and reading it fails on fewer than three knots, knots out of order or repeated, a non-finite value and a knot at an effort that the fanout sweep does not fit. An effort outside the knots is refused rather than extrapolated.
 
 The fanout jobs run every side state of every input, so a path whose side inputs sit in any state has a model for both of its edges. A pin of one side state has two models, named `rise` and `fall` by the output edge. A pin of several states has two per state, named by the output edge and the state's `when` condition (`rise/!A1&!A2&B2`). The states of a non_unate input each hold one sense, because the two senses of xnor2_1 A or mux2i_1 S are different circuits, one stage against two through the internal inverter. In the fanout benches at s_ref and h = 4 at tt_025C_1v80, the a22oi_1 B1 rise models give 158.4 ps with A1 and A2 low and 212.8 ps with A1 high, so no state can stand for another.
 
 g and p printed beside the lecture's tables are those of one state per input, and per sense on a non_unate input. It is the state of largest rise plus fall delay in the capacitor sweep at s_ref and h = 4. Where two states give the same sum, the first in the pin's order of states is taken and `opcorner fit` says so. The model file records the state under the pin's `reported`, and `scripts/le_table.py` prints it. Every state's model is validated alike and stays in the model file.
 
-The model file `build/model/C.json` holds the logical-effort models under `le`, with every pin's rise and fall capacitance as the Liberty file writes it. A cell left out of the corner's Liberty file is moved to `le.left_out_cells`, and a model that misses keeps its fit and is marked `left_out`. Reading the section fails on a missing or garbled coefficient, an unknown bend shape, a side state without both output edges, a model whose name or condition does not match its state, an input edge of the wrong sense, a non_unate pin without both senses, or a reported state that has no models. `opcorner fit` prints, per corner, s_ref, tau and p_inv, and every g beside the value that Table 1 of "Lecture 12: Logical Effort" gives for the gate type (inverter 1, NAND 4/3, NOR 5/3, multiplexer 2, XOR and XNOR 4), with the usual value for the cell's own number of inputs beside it where that differs (5/3 for a three-input NAND), and every p beside Table 2 (n p_inv for an n-input NAND or NOR, 2n p_inv for an n-way multiplexer, 4n p_inv for XOR and XNOR), all for comparison only. The figures of each corner are in [Logical effort of the kit cells](logical_effort.md).
+The model file `build/model/C.json` holds the logical-effort models under `le`, with every pin's rise and fall capacitance as the Liberty file writes it. A cell left out of the corner's Liberty file is moved to `le.left_out_cells`, and a model that misses keeps its fit and is marked `left_out`. Reading the section fails on a missing or garbled coefficient or knot, an unknown bend shape, a side state without both output edges, a model whose name or condition does not match its state, an input edge of the wrong sense, a non_unate pin without both senses, or a reported state that has no models. `opcorner fit` prints, per corner, s_ref, tau and p_inv, and every g beside the value that Table 1 of "Lecture 12: Logical Effort" gives for the gate type (inverter 1, NAND 4/3, NOR 5/3, multiplexer 2, XOR and XNOR 4), with the usual value for the cell's own number of inputs beside it where that differs (5/3 for a three-input NAND), and every p beside Table 2 (n p_inv for an n-input NAND or NOR, 2n p_inv for an n-way multiplexer, 4n p_inv for XOR and XNOR), all for comparison only. The figures of each corner are in [Logical effort of the kit cells](logical_effort.md).
 
 Each Liberty table entry is the table model of one side state at the grid point. A pin with one side state (inv_2, nand3_1, nor2_2) has one plain timing group. A pin with more (every pin of a22oi_1 and mux2i_1, xnor2_1 A and B) has one conditional timing group per side state and no plain group. Its `when` and `sdf_cond` give the other inputs' levels (`when : "!A1&!A2&B2"`, `sdf_cond : "A1 == 1'b0 && A2 == 1'b0 && B2 == 1'b1"`), and its tables are that state's own. The timing sense stays the pin's, so xnor2_1 A and B and mux2i_1 S stay non_unate, and each of their groups holds the one input edge that gives each output edge in its state.
 
@@ -149,12 +171,12 @@ OpenSTA disables a group whose `when` is false under inputs tied to constants, s
 | table model, delay and slew | capacitor runs at every unseen midpoint, per side state | 5% or 2 ps, worst point | the cell |
 | written table of each timing group, interpolated bilinearly as OpenSTA does | the unseen runs of the group's own side state at each midpoint | 5% or 2 ps, worst point | the cell |
 | pin capacitance, rise and fall | the same search with inv_4 as driver, 3% of the inv_2 value or 0.05 fF | 3% or 0.05 fF | the cell |
-| logical-effort model of each side state, delay and slew | fanout runs of that state at h = 3/8, 3/4, 3/2, 3, 6 and 12 at every fanout slew, and at h = 1 at the ring slew of inv_2 and nand3_1 | 5% or 2 ps, worst point | the model from the model file |
-| g and p | the same weighted least-squares line through the runs at s_ref over the thirteen fit and validation efforts | 0.05 | the model from the model file |
+| logical-effort model of each side state, delay and slew | fanout runs of that state at h = 3/8, 3/4, 3/2, 3, 5, 7, 10 and 14 at every fanout slew, and at h = 1 at the ring slew of inv_2 and nand3_1 | 5% or 2 ps, worst point | the model from the model file |
+| g and p | the same weighted least-squares line through the runs at s_ref over the seventeen fit and validation efforts | 0.05 | the model from the model file |
 
-The figures of every model are in [Logical effort of the kit cells](logical_effort.md). With every side state modelled there are 58 models per corner. Every delay model meets its unseen runs, worst +1.60% (nor2_2 B rise at tt_125C_1v80), and 22 models miss on their output-rise slew, six at tt_025C_1v80 and eight at each other corner. Each of them misses at h = 6 or 12, 21 by -5.1 to -7.1% and one, a22oi_1 A1 with A2 high at tt_025C_1v40, by +5.2% at 4 s_ref. Each stands in `signoff/pending` with its error.
+The figures of every model are in [Logical effort of the kit cells](logical_effort.md). With every side state modelled there are 58 models per corner. Every delay model meets its unseen runs, worst -1.31% (-1.08 ps, 0.26 of the bound, xnor2_1 B fall with A low at tt_025C_1v80). Two output-rise slew models miss, both of a22oi_1 at h = 10: A1 rise with A2 high and B1, B2 low at tt_025C_1v80 by +6.13% at 2 s_ref, and B1 rise with A1, A2 low and B2 high at tt_025C_1v40 by +5.71% at 4 s_ref. In both the slew steepens between h = 10 and 12, where the copies' shelf enters the 20-80% window, and the cubic through the knots at 8 and 12 lies over the run at 10 at every slew. Each stands in `signoff/pending` with its error. The worst unseen slew share of the other models is 0.92 at tt_125C_1v80, where none misses.
 
-validate also prints tau (5 g + p) against the h = 5 run of inv_2 and of each nand3_1 pin at s_ref as the second look, which is never a miss because g and p are a straight line through a bent curve. For every pin and edge it prints the spread of the pin capacitance over its side states, the written capacitance over the full-swing charge, and the capacitance per copy at one, four and eight copies at the written side state with the copy spread (C1 - C8) / C4. The copy spread goes into `build/validate/C.json` and is never a miss. signoff compares the two within a factor of 1.35, so the ratio must lie between 0.741 and 1.35, and a pin outside that range is marked.
+validate also prints tau (9 g + p) against the h = 9 run of inv_2 and of each nand3_1 pin at s_ref as the second look, which is never a miss because g and p are a straight line through a bent curve. For every pin and edge it prints the spread of the pin capacitance over its side states, the written capacitance over the full-swing charge, and the capacitance per copy at one, four and eight copies at the written side state with the copy spread (C1 - C8) / C4. The copy spread goes into `build/validate/C.json` and is never a miss. signoff compares the two within a factor of 1.35, so the ratio must lie between 0.741 and 1.35, and a pin outside that range is marked.
 
 A cell that misses is left out of the library and is printed with its measured error. A logical-effort model that misses is marked left out in the model file and never touches the library. validate exits nonzero when a miss is not listed in `signoff/pending` under `opcorner:liberty:CELL/CORNER/present`, `model:CELL/CORNER/PIN/EDGE` or, on a pin of several side states, `model:CELL/CORNER/PIN/EDGE/STATE` with the state's condition, or when a listed row no longer misses. The tool never writes that file.
 
@@ -166,10 +188,10 @@ signoff's own runs take the driver waveform from `[models] waveform` in `signoff
 
 | arc, slew and load | own run (ps) | signoff, driver waveform (ps) | signoff, straight ramp (ps) |
 |---|---|---|---|
-| inv_2 A to Y fall delay, 335.8 ps, 28.35 fF | 153.97 | 153.75 (-0.14%) | 150.96 (-1.96%) |
-| inv_2 A to Y fall slew, same point | 125.87 | 126.39 (+0.41%) | 120.32 (-4.41%) |
-| nand3_1 B to Y rise delay [A=1 C=1], 474.9 ps, 6.953 fF | 281.83 | 281.79 (-0.01%) | 271.33 (-3.73%) |
-| nand3_1 B to Y rise slew, same point | 179.63 | 179.97 (+0.19%) | 158.72 (-11.64%) |
+| inv_2 A to Y fall delay, 335.8 ps, 28.35 fF | 153.97 | 153.74 (-0.15%) | 150.96 (-1.96%) |
+| inv_2 A to Y fall slew, same point | 125.86 | 126.38 (+0.41%) | 120.32 (-4.41%) |
+| nand3_1 B to Y rise delay [A=1 C=1], 474.9 ps, 6.953 fF | 281.81 | 281.81 (+0.00%) | 271.33 (-3.73%) |
+| nand3_1 B to Y rise slew, same point | 179.63 | 180.02 (+0.22%) | 158.72 (-11.64%) |
 
 With the ramp, 9 of the 32 delay and slew items of those two cells missed the written tables by up to 20%, and with the driver waveform none did.
 
@@ -185,15 +207,15 @@ Each planted fault is a patch that signoff applies to a copy of the project. Its
 
 ## Results
 
-These figures come from `opcorner run -j 8` on the tree of commit 3250db3 with an empty cache and a maximum step of 12 ps, and from `signoff run signoff/opcorner.toml` on its libraries, which are the committed ones (SIGNOFF PASS, faults 5 of 5). The buf_2 row comes from the first `opcorner run` with buf_2 among the cells, which left the other figures of the table as they are. The CI log shows every figure afresh on each run.
+These figures come from the configured part of `opcorner steps` over every cell on the tree of commit 678970f, from an empty cache with 10 ps forced across every edge and a 50 ps maximum step, from `opcorner run` on the same build, whose libraries are the committed ones, and from `signoff run signoff/opcorner.toml` on those libraries (SIGNOFF PASS with liberty 75 of 75, arcs 744 of 744 and faults 6 of 6). The CI log shows every figure afresh on each run.
 
 | figure | tt_025C_1v80 | tt_025C_1v40 | tt_125C_1v80 |
 |---|---|---|---|
-| s_ref (ps) | 83.96 | 126.85 | 91.42 |
-| residual (ps) | 0.013 | 0.052 | 0.042 |
-| slew grid (ps) | 10.5 to 671.6 | 15.9 to 1014.8 | 11.4 to 731.4 |
-| load grid buf_2 (fF) | 0.283 to 18.1 | 0.263 to 16.8 | 0.293 to 18.8 |
+| s_ref (ps) | 83.95 | 126.83 | 91.41 |
+| residual (ps) | 0.010 | 0.054 | 0.042 |
+| slew grid (ps) | 10.5 to 671.6 | 15.9 to 1014.7 | 11.4 to 731.3 |
 | load grid a22oi_1 (fF) | 0.433 to 27.7 | 0.404 to 25.8 | 0.449 to 28.7 |
+| load grid buf_2 (fF) | 0.283 to 18.1 | 0.263 to 16.8 | 0.293 to 18.8 |
 | load grid inv_2 (fF) | 0.886 to 56.7 | 0.817 to 52.3 | 0.920 to 58.9 |
 | load grid mux2i_1 (fF) | 0.578 to 37.0 | 0.536 to 34.3 | 0.600 to 38.4 |
 | load grid nand3_1 (fF) | 0.435 to 27.8 | 0.403 to 25.8 | 0.451 to 28.9 |
@@ -202,42 +224,46 @@ These figures come from `opcorner run -j 8` on the tree of commit 3250db3 with a
 
 The residual is the last step of the fixed-point search for s_ref, which must lie within 1% of s_ref or 0.2 ps. s_ref is 17% larger than with straight ramps (71.91 ps at tt_025C_1v80), because an input edge with a gate's slow tail slows the fanout-of-four output as well. tau and p_inv from the fanout sweep are in [Logical effort of the kit cells](logical_effort.md).
 
-Against runs at a fine 3 ps step, the 12 ps step moved no delay, slew or pin capacitance of inv_2 and nand3_1 by more than 0.56 of its bound at tt_025C_1v80, 0.90 at tt_025C_1v40 and 0.60 at tt_125C_1v80, and the driver waveform by at most 0.030% of the swing (`opcorner steps` on the run above). signoff's kit median error at tt_025C_1v80 was 7.88% over 3,528 entries of the six cells in that library (bound 25%), with inv_2 furthest at 9.27%. With straight ramps it was 9.13% over 2,464 entries of five cells. Every cell is in every library with all its arcs, and signoff's own runs, which take the same driver waveform, met every delay and slew item (405 of 405). With the conditional timing groups (see "Side states") the libraries of the six cells held 28 timing groups each instead of 15, signoff met 717 of 717 delay and slew items, and the kit median was 11.85% over 6,516 entries. With buf_2 added, each library holds 29 groups, signoff meets 744 of 744 items (faults 6 of 6), and the kit median is 11.64% over 6,732 entries.
+Against runs at a plain 3 ps step, the forced points moved no delay, slew or pin capacitance of any cell by more than 0.68 of its bound at tt_025C_1v80, 0.70 at tt_025C_1v40 and 0.56 at tt_125C_1v80, and the driver waveform by at most 0.023% of the swing (see "Simulation"). signoff's kit median error at tt_025C_1v80 is 11.64% over 6,732 entries of the seven cells (bound 25%): cell_rise 11.40%, cell_fall 13.17%, rise_transition 12.18% and fall_transition 10.02%, against 11.64% with the 12 ps libraries. Every cell is in every library with all its arcs, and signoff's own runs, which take the same driver waveform, meet every delay and slew item (744 of 744). Before the conditional timing groups (see "Side states") the median was 7.88% over 3,528 entries of six cells, and with straight ramps 9.13% over 2,464 entries of five cells.
 
-The measured driver waveform moves against the configured one of tt_025C_1v80 by at most 1.17% of the swing at tt_025C_1v40 (share 0.05) and 0.86% at tt_125C_1v80 (share 0.98). These moves are printed by the reference job and not held.
+The measured driver waveform moves against the configured one of tt_025C_1v80 by at most 1.16% of the swing at tt_025C_1v40 (share 0.05) and 0.86% at tt_125C_1v80 (share 0.98), and by 0.015% at tt_025C_1v80 itself. These moves are printed by the reference job and not held.
 
 ### Written tables
 
-Each entry below is the worst error of a cell's written table over its pins, interpolated bilinearly as OpenSTA does, against the slowest side state's unseen run at every midpoint, with the pin and the share of the bound of 5% or 2 ps.
+Each entry below is the worst error of a cell's written table over its pins and timing groups, interpolated bilinearly as OpenSTA does, against the unseen run of the group's own side state at every midpoint, with the pin and the share of the bound of 5% or 2 ps. It was printed by `scripts/result_tables.py` from the run of the Results above.
 
 | cell | table | tt_025C_1v80 | tt_025C_1v40 | tt_125C_1v80 |
 |---|---|---|---|---|
-| a22oi_1 | cell_rise | B1 -1.56% (-3.78 ps), 0.31 | B1 -1.40% (-6.76 ps), 0.28 | B1 -1.47% (-3.09 ps), 0.29 |
-| a22oi_1 | cell_fall | B1 -2.93% (-2.20 ps), 0.59 | B1 -2.14% (-3.55 ps), 0.43 | B2 -2.64% (-2.10 ps), 0.53 |
-| a22oi_1 | rise_transition | B1 1.23% (3.16 ps), 0.25 | B1 -1.73% (-4.62 ps), 0.35 | A1 1.56% (1.28 ps), 0.31 |
-| a22oi_1 | fall_transition | B1 -1.64% (-0.99 ps), 0.33 | A1 1.21% (1.70 ps), 0.24 | B1 -1.21% (-0.83 ps), 0.24 |
-| inv_2 | cell_rise | A -2.13% (-2.57 ps), 0.43 | A -2.08% (-6.78 ps), 0.42 | A -2.26% (-3.01 ps), 0.45 |
-| inv_2 | cell_fall | A -3.85% (-1.98 ps), 0.77 | A -2.74% (-3.59 ps), 0.55 | A -3.32% (-2.68 ps), 0.66 |
-| inv_2 | rise_transition | A -1.99% (-0.94 ps), 0.40 | A -2.50% (-4.44 ps), 0.50 | A -2.39% (-1.81 ps), 0.48 |
-| inv_2 | fall_transition | A -2.43% (-1.20 ps), 0.49 | A -2.10% (-1.02 ps), 0.42 | A -2.18% (-1.20 ps), 0.44 |
-| mux2i_1 | cell_rise | A1 -1.58% (-4.33 ps), 0.32 | A1 -1.41% (-6.03 ps), 0.28 | A1 -1.63% (-3.94 ps), 0.33 |
-| mux2i_1 | cell_fall | A0 -2.28% (-2.31 ps), 0.46 | A0 -1.82% (-5.93 ps), 0.36 | A0 -1.97% (-2.23 ps), 0.39 |
-| mux2i_1 | rise_transition | A1 1.09% (3.60 ps), 0.22 | A1 -1.46% (-4.71 ps), 0.29 | A1 -1.10% (-2.88 ps), 0.22 |
-| mux2i_1 | fall_transition | A0 -1.57% (-0.97 ps), 0.31 | S 1.40% (0.54 ps), 0.27 | S -1.22% (-1.19 ps), 0.24 |
-| nand3_1 | cell_rise | A -1.88% (-4.10 ps), 0.38 | A -1.90% (-6.41 ps), 0.38 | A -2.11% (-2.91 ps), 0.42 |
-| nand3_1 | cell_fall | A -2.72% (-2.37 ps), 0.54 | A -1.91% (-3.55 ps), 0.38 | B -2.27% (-2.26 ps), 0.45 |
-| nand3_1 | rise_transition | A -1.74% (-0.97 ps), 0.35 | A -2.29% (-4.28 ps), 0.46 | A -1.81% (-1.49 ps), 0.36 |
-| nand3_1 | fall_transition | A -1.73% (-0.86 ps), 0.35 | A 1.16% (2.04 ps), 0.23 | A -1.39% (-1.20 ps), 0.28 |
-| nor2_2 | cell_rise | B -1.93% (-4.14 ps), 0.39 | B -1.82% (-7.90 ps), 0.36 | B -1.63% (-3.03 ps), 0.33 |
-| nor2_2 | cell_fall | B -3.54% (-2.77 ps), 0.71 | B -2.56% (-4.34 ps), 0.51 | B -3.32% (-2.75 ps), 0.66 |
-| nor2_2 | rise_transition | B -1.29% (-2.50 ps), 0.26 | B -1.96% (-6.65 ps), 0.39 | A -1.52% (-1.03 ps), 0.30 |
-| nor2_2 | fall_transition | B -2.20% (-1.10 ps), 0.44 | B -1.98% (-0.98 ps), 0.40 | B -2.05% (-1.15 ps), 0.41 |
-| xnor2_1 | cell_rise | B -1.64% (-3.90 ps), 0.33 | B -1.46% (-6.90 ps), 0.29 | B -1.63% (-4.69 ps), 0.33 |
-| xnor2_1 | cell_fall | B -0.99% (-1.49 ps), 0.20 | A -1.13% (-3.94 ps), 0.23 | A -1.11% (-1.62 ps), 0.22 |
-| xnor2_1 | rise_transition | B -1.42% (-2.88 ps), 0.28 | B -1.96% (-6.82 ps), 0.39 | B -1.27% (-3.76 ps), 0.25 |
-| xnor2_1 | fall_transition | B 4.30% (1.05 ps), 0.53 | B 2.08% (0.74 ps), 0.37 | B 2.18% (0.90 ps), 0.44 |
+| a22oi_1 | cell_rise | B1 -1.86% (-4.07 ps), 0.37 | B1 -1.84% (-7.18 ps), 0.37 | B1 -1.81% (-4.23 ps), 0.36 |
+| a22oi_1 | cell_fall | B1 -3.01% (-2.21 ps), 0.60 | B1 -2.18% (-3.58 ps), 0.44 | B2 -2.72% (-2.14 ps), 0.54 |
+| a22oi_1 | rise_transition | B1 1.44% (2.57 ps), 0.29 | B1 -2.03% (-3.51 ps), 0.41 | B1 -1.49% (-2.04 ps), 0.30 |
+| a22oi_1 | fall_transition | B1 -1.84% (-1.16 ps), 0.37 | A1 -1.40% (-0.95 ps), 0.28 | B1 -1.65% (-1.18 ps), 0.33 |
+| buf_2 | cell_rise | A -1.62% (-1.96 ps), 0.32 | A -0.83% (-1.28 ps), 0.17 | A -1.67% (-2.16 ps), 0.33 |
+| buf_2 | cell_fall | A -1.23% (-2.66 ps), 0.25 | A -1.15% (-4.96 ps), 0.23 | A -1.07% (-2.29 ps), 0.21 |
+| buf_2 | rise_transition | A 0.91% (0.73 ps), 0.18 | A 0.83% (0.65 ps), 0.17 | A -1.69% (-0.73 ps), 0.34 |
+| buf_2 | fall_transition | A -2.56% (-0.75 ps), 0.38 | A 2.42% (0.59 ps), 0.30 | A -1.07% (-0.44 ps), 0.21 |
+| inv_2 | cell_rise | A -2.14% (-2.57 ps), 0.43 | A -2.08% (-6.79 ps), 0.42 | A -2.26% (-3.01 ps), 0.45 |
+| inv_2 | cell_fall | A -3.86% (-1.98 ps), 0.77 | A -2.74% (-3.60 ps), 0.55 | A -3.32% (-2.68 ps), 0.66 |
+| inv_2 | rise_transition | A -2.05% (-0.96 ps), 0.41 | A -2.49% (-4.42 ps), 0.50 | A -2.40% (-1.82 ps), 0.48 |
+| inv_2 | fall_transition | A -2.43% (-1.20 ps), 0.49 | A -2.11% (-1.02 ps), 0.42 | A -2.18% (-1.21 ps), 0.44 |
+| mux2i_1 | cell_rise | A1 -1.83% (-4.60 ps), 0.37 | A1 -1.68% (-6.41 ps), 0.34 | A0 -1.80% (-4.02 ps), 0.36 |
+| mux2i_1 | cell_fall | A0 -2.98% (-2.54 ps), 0.60 | A1 -2.13% (-3.85 ps), 0.43 | A0 -2.52% (-2.37 ps), 0.50 |
+| mux2i_1 | rise_transition | A0 -1.32% (-3.22 ps), 0.26 | A0 -1.91% (-5.70 ps), 0.38 | A1 -1.35% (-3.24 ps), 0.27 |
+| mux2i_1 | fall_transition | A0 -1.55% (-0.96 ps), 0.31 | A0 -1.46% (-1.09 ps), 0.29 | S -1.23% (-1.20 ps), 0.25 |
+| nand3_1 | cell_rise | A -1.88% (-4.10 ps), 0.38 | A -1.90% (-6.40 ps), 0.38 | A -2.12% (-2.92 ps), 0.42 |
+| nand3_1 | cell_fall | A -2.72% (-2.37 ps), 0.54 | A -1.92% (-3.55 ps), 0.38 | B -2.27% (-2.27 ps), 0.45 |
+| nand3_1 | rise_transition | A -1.79% (-1.00 ps), 0.36 | A -2.28% (-4.25 ps), 0.46 | A -1.82% (-1.49 ps), 0.36 |
+| nand3_1 | fall_transition | A -1.71% (-0.85 ps), 0.34 | A 1.18% (2.06 ps), 0.24 | A -1.40% (-1.21 ps), 0.28 |
+| nor2_2 | cell_rise | B -1.93% (-4.15 ps), 0.39 | B -1.82% (-7.89 ps), 0.36 | B -1.63% (-3.03 ps), 0.33 |
+| nor2_2 | cell_fall | B -3.54% (-2.77 ps), 0.71 | B -2.56% (-4.35 ps), 0.51 | B -3.32% (-2.75 ps), 0.66 |
+| nor2_2 | rise_transition | B -1.29% (-1.46 ps), 0.26 | B -1.96% (-6.66 ps), 0.39 | A -1.53% (-1.04 ps), 0.31 |
+| nor2_2 | fall_transition | B -2.20% (-1.10 ps), 0.44 | B -1.99% (-0.98 ps), 0.40 | B -2.05% (-1.16 ps), 0.41 |
+| xnor2_1 | cell_rise | B -1.64% (-3.91 ps), 0.33 | B -1.46% (-6.90 ps), 0.29 | B -1.63% (-4.69 ps), 0.33 |
+| xnor2_1 | cell_fall | B -3.00% (-2.95 ps), 0.60 | B -1.96% (-2.99 ps), 0.39 | B -2.76% (-2.88 ps), 0.55 |
+| xnor2_1 | rise_transition | B -1.42% (-2.89 ps), 0.28 | B -1.96% (-6.82 ps), 0.39 | B -1.27% (-3.75 ps), 0.25 |
+| xnor2_1 | fall_transition | B -1.75% (-1.53 ps), 0.35 | A -1.16% (-1.74 ps), 0.23 | B -1.42% (-1.45 ps), 0.28 |
 
-Against the run with straight ramps (commit f24fa29), the worst share of the bound over every cell and corner stayed at 0.77 for cell_fall (a22oi_1 B1 then, inv_2 A now, both at tt_025C_1v80) and fell from 0.72 to 0.45 for cell_rise, from 0.88 to 0.50 for rise_transition and from 0.85 to 0.53 for fall_transition. `scripts/compare_runs.py` prints that comparison per corner from two build folders.
+The worst share per table kind over every cell and corner is 0.45 for cell_rise, 0.77 for cell_fall (inv_2 at tt_025C_1v80), 0.50 for rise_transition and 0.49 for fall_transition, against 0.45, 0.77, 0.50 and 0.53 in the 12 ps run of commit 3250db3, whose table held the slowest side state of each pin and no buf_2. `scripts/compare_runs.py` prints such a comparison per corner from two build folders.
 
 ### Side states
 
@@ -416,9 +442,13 @@ The capacitance falls with a stronger driver and a faster pin edge at every side
 
 ### Basis study
 
-`opcorner study` chooses the basis on points of its own, which neither the fit nor validate uses: one third of the way along every grid interval in both axes (a^(2/3) b^(1/3) between grid values a and b), for every side state of every cell at every corner. It runs the `study` jobs (a capacitor bench with a copy per study load), fits every candidate basis to the grid runs, and accepts a basis only if the table model of every arc and every written table stay within 5% or 2 ps at every study point. The accepted basis with the fewest terms is chosen and copied into `config/opcorner.toml` by hand, and the unseen midpoints then judge only that basis. The study runs outside CI and writes `build/study/study.json`. Its `study` jobs cost 315 CPU-seconds in 672 transients and its `fanout_study` jobs 486 CPU-seconds in 396 transients, on top of a full run.
+`opcorner study` chooses the basis on points of its own, which neither the fit nor validate uses: one third of the way along every grid interval in both axes (a^(2/3) b^(1/3) between grid values a and b), for every side state of every cell at every corner. It runs the `study` jobs (a capacitor bench with a copy per study load), fits every candidate basis to the grid runs, and accepts a basis only if the table model of every arc and every written table stay within 5% or 2 ps at every study point. The accepted basis with the fewest terms is chosen and copied into `config/opcorner.toml` by hand, and the unseen midpoints then judge only that basis. The study runs outside CI and writes `build/study/study.json`. On the 12 ps data of the bend study below it chose full4x4 again, the configured basis: its worst study point lies at 0.42 of the bound in the table model and 0.67 in the written tables, and every candidate with fewer terms (2 to 14) missed, the nearest by 2.5 times the bound.
 
-The figures below come from `opcorner study -j 4` on commit 5161830, over the 174 models of each kind that the sweep of every side state gives. It took the runs of the states swept before from the cache of the study of commit b875a97, which had 108 models of each kind, and simulated the others. Each entry is the worst error as a share of the bound, with the number of models over the bound.
+### Bend study
+
+The bend study fits every model with each core shape on the fit runs of every corner and scores it at the study efforts h = 1/3, 2/3, 4/3, 8/3, 16/3 and 32/3 (m = 3) at every fanout slew, which neither the fit nor validate uses. For each kind it chooses the simplest shape within 5% or 2 ps at every study run, in the order none, sqrt h, ln h, h ln h and the monotone cubic in ln h.
+
+The table comes from `opcorner study -j 3` on the data of a 12 ps run of commit 8767a3d on this machine, with the fit efforts 1/4 to 16 of that commit, over the 174 models of each kind. Each entry is the worst error as a share of the bound, with the number of models over the bound.
 
 | shape | delay | delay models over | slew | slew models over |
 |---|---|---|---|---|
@@ -426,8 +456,21 @@ The figures below come from `opcorner study -j 4` on commit 5161830, over the 17
 | sqrt h | 0.303 | 0 | 1.63 | 32 |
 | ln h | 0.499 | 0 | 1.80 | 37 |
 | h ln h | 0.410 | 0 | 1.56 | 22 |
+| monotone cubic in ln h | 0.219 | 0 | 1.35 | 10 |
 
-For delay the study chose sqrt h, as it did on 108 models. Its worst study run is nor2_2 B rise at s_ref and h = 16/3 at tt_125C_1v80 (+1.51%, +3.16 ps). Without a bend the inv_2 A fall delay at h = 8/3 is 10.9% below the run at tt_125C_1v80. No shape meets the bound for slew. Every study run over it is an output-rise slew at h = 16/3 or 32/3, worst on a22oi_1 B1 with A1 and A2 low at s_ref/2 and h = 32/3 at tt_025C_1v80 (-7.8% with h ln h). h ln h has the least worst share and the fewest models over the bound, as it had on 108 models (1.36), so it stays configured for slew, and the models whose slew misses at the validation efforts stand in `signoff/pending`.
+For delay the study chose sqrt h. Its worst study run is nor2_2 B rise at s_ref and h = 16/3 at tt_125C_1v80 (+1.51%, +3.16 ps). Without a bend the inv_2 A fall delay at h = 8/3 is 10.9% below the run at tt_125C_1v80. No shape met the bound for slew, and every study run over it with the cubic lay at h = 32/3, worst a22oi_1 B1 rise with A1 and A2 low at s_ref/2 at tt_025C_1v80 (-6.75%). The cubic has the least worst share and the fewest models over the bound, so it is configured for slew, and because it missed between the fit efforts the fit efforts gained 6 and 12 and the validation efforts became 3/8, 3/4, 3/2, 3, 5, 7, 10 and 14, one inside each interval.
+
+`opcorner study -j 8` on the runs of the all-cell step check of commit 678970f, with the fit efforts 1/4, 1/2, 1, 2, 4, 6, 8, 12 and 16, gave the table below.
+
+| shape | delay | delay models over | slew | slew models over |
+|---|---|---|---|---|
+| none | 2.15 | 36 | 2.21 | 48 |
+| sqrt h | 0.265 | 0 | 1.43 | 20 |
+| ln h | 0.524 | 0 | 1.62 | 32 |
+| h ln h | 0.453 | 0 | 1.34 | 13 |
+| monotone cubic in ln h | 0.227 | 0 | 1.30 | 4 |
+
+Delay still chooses sqrt h (worst xnor2_1 B fall with A low at 2 s_ref and h = 4/3 at tt_025C_1v80, -1.33%). For slew the cubic still has the least worst share, and four models lie over the bound at h = 32/3 at tt_025C_1v40, all between the knots at 8 and 12: a22oi_1 B1 rise with A1, A2 low (+6.47% at 2 s_ref), a22oi_1 A1 rise with A2 and B1 high (+5.44%), and mux2i_1 A0 and A1 rise with the other data input high (+5.57% and +5.58%). The study chose full4x4 again for the table model. A knot at h = 10, where the two listed models and these four steepen, is the next point that the grid would gain.
 
 ### Against the kit's tables
 
@@ -435,10 +478,10 @@ signoff compares every table entry of the shipped corner with the kit's own tabl
 
 | arc class | seven cells, conditional groups | six cells, conditional groups | six cells, one group per pin |
 |---|---|---|---|
-| cell_rise | 11.41% (1683 entries) | 11.13% (1629) | 6.94% (882) |
-| cell_fall | 13.18% | 13.68% | 9.53% |
+| cell_rise | 11.40% (1683 entries) | 11.13% (1629) | 6.94% (882) |
+| cell_fall | 13.17% | 13.68% | 9.53% |
 | rise_transition | 12.18% | 12.31% | 7.88% |
-| fall_transition | 10.03% | 10.13% | 7.38% |
+| fall_transition | 10.02% | 10.13% | 7.38% |
 | all | 11.64% (6732 entries, bound 25%) | 11.85% (6516) | 7.88% (3528) |
 
 signoff compares every conditional group with the kit's one table for its pin, whose entries are those of one state. The groups of the other states therefore count their own spread against the kit (see "Side states"), and the median rose by 4 points. With straight ramps and one group per pin (commit f24fa29, five cells) the medians were 7.50%, 12.40%, 9.40% and 8.38%, and 9.13% in all.
@@ -480,7 +523,7 @@ With `--corner` each stage's delay and output slew come from the whole logical-e
 
 The unit tests reproduce the lecture's worked figures: FO4 d = 5, the two-input NAND at h = 3 with d = 6, the branching example with F = 36 = 2GH, the staging table for F = 64 (D = 65, 18, 15 and 15.3 for N = 1 to 4) and the four-stage path from 10 to 20 units with sizes 14.52, 12.65 and 13.77. A two-stage path of inv_2 and nand3_1 in ps is compared with arithmetic written out in the test.
 
-In the model files of commit 1a51928, `paths/inv2_fo4.toml` takes 223.1 ps for a rising and 280.8 ps for a falling input at tt_025C_1v80 and 224.9 and 263.0 ps at tt_125C_1v80. At tt_025C_1v40 it fails on the inv_2 A rise model, which is left out. `paths/mixed_chain.toml` takes 540.6 and 556.6 ps at tt_025C_1v80 and fails at the other corners on left-out rise models. `--input-slew-ps S` times a path file at another input slew than its own.
+In the model files of the all-cell step check of commit 678970f, `paths/inv2_fo4.toml` takes 222.1 ps for a rising and 279.0 ps for a falling input at tt_025C_1v80, 367.9 and 476.8 ps at tt_025C_1v40, and 223.9 and 261.5 ps at tt_125C_1v80. `paths/mixed_chain.toml` takes 541.0 and 557.4 ps, 1025.2 and 1031.3 ps, and 528.6 and 556.3 ps. With the monotone cubic no inv_2 or mixed-chain stage stops on a left-out model any more. `--input-slew-ps S` times a path file at another input slew than its own.
 
 ### Chains
 
@@ -568,4 +611,4 @@ The three mapped netlists are the same, byte for byte. mux2i_1 and buf_2 are not
 
 ## Not built yet
 
-`signoff/pending` lists every cell, corner and part that is still to be built, and CI prints it. The calculator is still to be held to 10% against the ngspice chains, which needs every model on every chain. Today the inv_2 chains stop at tt_025C_1v40 on the left-out inv_2 A rise model and the mixed chains on left-out rise models at every corner. The ring period is still to be held to 10% against ngspice rings.
+`signoff/pending` lists every cell, corner and part that is still to be built, and CI prints it. The calculator is still to be held to 10% against the ngspice chains. At 4 s_ref it times every chain at every corner except chain_mixed_other at tt_025C_1v40, which stops on the left-out a22oi_1 B1 rise model of the state A1 = A2 = 0. The ring period is still to be held to 10% against ngspice rings. The output-slew cubic misses the bend study's own points at h = 32/3 on four models, and Magic extraction, more of the library and a sizing report per path belong to the next release.

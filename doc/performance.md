@@ -6,108 +6,111 @@ The budgets are those of the design: 20 minutes of characterisation for six cell
 
 ## Per-job cost
 
-The table was printed by `opcorner run` inside the clean-clone CI run of commit 4f8665d pinned to two cores (`HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`), from an empty cache. A clean-clone run of the same commit on cores 2 to 7 shared the machine with it for its first 18 minutes. The maximum step was 12 ps.
+The table was printed by the configured part of `opcorner steps` over every cell at every corner on the tree of commit 678970f, from an empty cache with `-j 8` on the 8-core machine (`build/cmake/opcorner steps -j 8` with every corner and cell). The maximum step was 50 ps, with 10 ps forced across every edge (see "Forced time points" below). The 2-core figures of the same benches are in "CI stages on 2 cores".
 
 | job | wall (s) | CPU (s) | transients | s per transient | model load (s) | peak (MB) |
 |---|---|---|---|---|---|---|
-| tt_025C_1v80/reference | 5.7 | 2.9 | 6 | 0.380 | 0.2 | 58 |
-| tt_025C_1v40/reference | 2.3 | 2.3 | 6 | 0.302 | 0.2 | 58 |
-| tt_125C_1v80/reference | 1.5 | 1.5 | 6 | 0.183 | 0.1 | 58 |
-| tt_025C_1v80/inv_2/pins | 5.1 | 5.1 | 10 | 0.454 | 0.2 | 78 |
-| tt_025C_1v40/inv_2/pins | 4.3 | 4.3 | 10 | 0.348 | 0.3 | 78 |
-| tt_125C_1v80/inv_2/pins | 4.8 | 4.8 | 10 | 0.408 | 0.3 | 78 |
-| tt_025C_1v80/nand3_1/pins | 19.5 | 19.4 | 8 | 2.231 | 0.8 | 192 |
-| tt_025C_1v40/nand3_1/pins | 21.6 | 21.5 | 9 | 2.231 | 0.7 | 192 |
-| tt_125C_1v80/nand3_1/pins | 14.8 | 14.8 | 9 | 1.456 | 0.8 | 192 |
-| tt_025C_1v80/nor2_2/pins | 15.0 | 14.9 | 10 | 1.399 | 0.5 | 149 |
-| tt_025C_1v40/nor2_2/pins | 12.9 | 12.9 | 10 | 1.196 | 0.4 | 149 |
-| tt_125C_1v80/nor2_2/pins | 14.8 | 14.8 | 10 | 1.350 | 0.6 | 149 |
-| tt_025C_1v80/a22oi_1/pins | 97.4 | 97.2 | 27 | 3.492 | 1.1 | 268 |
-| tt_025C_1v40/a22oi_1/pins | 105.7 | 105.1 | 27 | 3.801 | 1.2 | 268 |
-| tt_125C_1v80/a22oi_1/pins | 72.2 | 72.1 | 29 | 2.397 | 1.1 | 268 |
-| tt_025C_1v80/mux2i_1/pins | 57.2 | 56.7 | 18 | 3.072 | 0.8 | 225 |
-| tt_025C_1v40/mux2i_1/pins | 57.2 | 56.8 | 20 | 2.766 | 0.7 | 225 |
-| tt_125C_1v80/mux2i_1/pins | 46.3 | 46.3 | 19 | 2.346 | 0.9 | 225 |
-| tt_025C_1v80/xnor2_1/pins | 33.4 | 33.1 | 18 | 1.783 | 0.7 | 161 |
-| tt_025C_1v40/xnor2_1/pins | 26.7 | 26.7 | 19 | 1.354 | 0.4 | 161 |
-| tt_125C_1v80/xnor2_1/pins | 29.6 | 29.6 | 19 | 1.491 | 0.7 | 160 |
-| tt_025C_1v80/buf_2/pins | 5.4 | 5.4 | 7 | 0.671 | 0.4 | 84 |
-| tt_025C_1v40/buf_2/pins | 3.1 | 3.1 | 7 | 0.370 | 0.3 | 84 |
-| tt_125C_1v80/buf_2/pins | 3.3 | 3.3 | 7 | 0.397 | 0.2 | 84 |
-| tt_025C_1v80/inv_2/capacitor | 6.8 | 6.6 | 17 | 0.347 | 0.3 | 60 |
-| tt_025C_1v40/inv_2/capacitor | 8.5 | 8.5 | 17 | 0.473 | 0.2 | 60 |
-| tt_125C_1v80/inv_2/capacitor | 7.9 | 7.9 | 17 | 0.427 | 0.2 | 60 |
-| tt_025C_1v80/nand3_1/capacitor | 31.4 | 31.2 | 51 | 0.600 | 0.3 | 76 |
-| tt_025C_1v40/nand3_1/capacitor | 38.8 | 38.7 | 51 | 0.746 | 0.3 | 76 |
-| tt_125C_1v80/nand3_1/capacitor | 22.4 | 22.4 | 51 | 0.428 | 0.2 | 76 |
-| tt_025C_1v80/nor2_2/capacitor | 29.3 | 29.2 | 34 | 0.839 | 0.4 | 93 |
-| tt_025C_1v40/nor2_2/capacitor | 33.6 | 33.5 | 34 | 0.971 | 0.3 | 93 |
-| tt_125C_1v80/nor2_2/capacitor | 26.4 | 26.4 | 34 | 0.755 | 0.4 | 93 |
-| tt_025C_1v80/a22oi_1/capacitor | 156.3 | 155.7 | 204 | 0.763 | 0.2 | 95 |
-| tt_025C_1v40/a22oi_1/capacitor | 223.1 | 221.8 | 204 | 1.089 | 0.4 | 95 |
-| tt_125C_1v80/a22oi_1/capacitor | 176.9 | 176.6 | 204 | 0.863 | 0.4 | 96 |
-| tt_025C_1v80/mux2i_1/capacitor | 120.0 | 119.8 | 102 | 1.167 | 0.5 | 110 |
-| tt_025C_1v40/mux2i_1/capacitor | 148.8 | 148.5 | 102 | 1.449 | 0.4 | 110 |
-| tt_125C_1v80/mux2i_1/capacitor | 120.0 | 119.8 | 102 | 1.169 | 0.3 | 110 |
-| tt_025C_1v80/xnor2_1/capacitor | 63.3 | 63.2 | 68 | 0.919 | 0.3 | 109 |
-| tt_025C_1v40/xnor2_1/capacitor | 76.5 | 76.5 | 68 | 1.111 | 0.4 | 110 |
-| tt_125C_1v80/xnor2_1/capacitor | 68.1 | 68.1 | 68 | 0.989 | 0.4 | 110 |
-| tt_025C_1v80/buf_2/capacitor | 10.3 | 10.3 | 17 | 0.567 | 0.3 | 76 |
-| tt_025C_1v40/buf_2/capacitor | 9.4 | 9.4 | 17 | 0.529 | 0.2 | 76 |
-| tt_125C_1v80/buf_2/capacitor | 8.9 | 8.9 | 17 | 0.499 | 0.2 | 76 |
-| tt_025C_1v80/inv_2/fanout/A | 12.1 | 12.1 | 12 | 0.944 | 0.4 | 98 |
-| tt_025C_1v40/inv_2/fanout/A | 12.4 | 12.4 | 12 | 0.986 | 0.3 | 98 |
-| tt_125C_1v80/inv_2/fanout/A | 11.9 | 11.8 | 12 | 0.940 | 0.2 | 98 |
-| tt_025C_1v80/nand3_1/fanout/A | 17.7 | 17.7 | 12 | 1.396 | 0.5 | 134 |
-| tt_025C_1v40/nand3_1/fanout/A | 21.2 | 21.2 | 12 | 1.700 | 0.4 | 134 |
-| tt_125C_1v80/nand3_1/fanout/A | 19.6 | 19.6 | 12 | 1.558 | 0.5 | 134 |
-| tt_025C_1v80/nand3_1/fanout/B | 10.8 | 10.8 | 6 | 1.670 | 0.5 | 134 |
-| tt_025C_1v40/nand3_1/fanout/B | 13.3 | 13.3 | 6 | 2.056 | 0.5 | 134 |
-| tt_125C_1v80/nand3_1/fanout/B | 10.7 | 10.7 | 6 | 1.631 | 0.5 | 134 |
-| tt_025C_1v80/nand3_1/fanout/C | 10.7 | 10.7 | 6 | 1.635 | 0.5 | 134 |
-| tt_025C_1v40/nand3_1/fanout/C | 14.0 | 14.0 | 6 | 2.167 | 0.5 | 134 |
-| tt_125C_1v80/nand3_1/fanout/C | 11.1 | 11.1 | 6 | 1.728 | 0.4 | 134 |
-| tt_025C_1v80/nor2_2/fanout/A | 18.7 | 18.7 | 6 | 2.978 | 0.5 | 160 |
-| tt_025C_1v40/nor2_2/fanout/A | 19.0 | 19.0 | 6 | 3.006 | 0.6 | 160 |
-| tt_125C_1v80/nor2_2/fanout/A | 16.4 | 16.3 | 6 | 2.557 | 0.6 | 160 |
-| tt_025C_1v80/nor2_2/fanout/B | 15.3 | 15.2 | 6 | 2.413 | 0.4 | 160 |
-| tt_025C_1v40/nor2_2/fanout/B | 15.1 | 15.1 | 6 | 2.413 | 0.4 | 160 |
-| tt_125C_1v80/nor2_2/fanout/B | 13.7 | 13.7 | 6 | 2.161 | 0.4 | 160 |
-| tt_025C_1v80/a22oi_1/fanout/A1 | 36.2 | 36.2 | 18 | 1.953 | 0.6 | 161 |
-| tt_025C_1v40/a22oi_1/fanout/A1 | 42.9 | 42.9 | 18 | 2.342 | 0.5 | 161 |
-| tt_125C_1v80/a22oi_1/fanout/A1 | 33.2 | 33.2 | 18 | 1.806 | 0.4 | 161 |
-| tt_025C_1v80/a22oi_1/fanout/A2 | 40.1 | 40.1 | 18 | 2.185 | 0.5 | 161 |
-| tt_025C_1v40/a22oi_1/fanout/A2 | 47.2 | 47.2 | 18 | 2.574 | 0.6 | 161 |
-| tt_125C_1v80/a22oi_1/fanout/A2 | 41.2 | 41.2 | 18 | 2.253 | 0.4 | 161 |
-| tt_025C_1v80/a22oi_1/fanout/B1 | 35.5 | 35.4 | 18 | 1.917 | 0.6 | 161 |
-| tt_025C_1v40/a22oi_1/fanout/B1 | 44.6 | 44.5 | 18 | 2.438 | 0.4 | 161 |
-| tt_125C_1v80/a22oi_1/fanout/B1 | 37.6 | 37.5 | 18 | 2.052 | 0.4 | 161 |
-| tt_025C_1v80/a22oi_1/fanout/B2 | 34.5 | 34.5 | 18 | 1.869 | 0.5 | 161 |
-| tt_025C_1v40/a22oi_1/fanout/B2 | 43.5 | 43.5 | 18 | 2.376 | 0.5 | 161 |
-| tt_125C_1v80/a22oi_1/fanout/B2 | 41.2 | 41.2 | 18 | 2.250 | 0.5 | 161 |
-| tt_025C_1v80/mux2i_1/fanout/A0 | 33.4 | 33.4 | 12 | 2.723 | 0.5 | 194 |
-| tt_025C_1v40/mux2i_1/fanout/A0 | 42.5 | 42.4 | 12 | 3.463 | 0.6 | 194 |
-| tt_125C_1v80/mux2i_1/fanout/A0 | 35.2 | 35.2 | 12 | 2.863 | 0.6 | 194 |
-| tt_025C_1v80/mux2i_1/fanout/A1 | 33.8 | 33.8 | 12 | 2.725 | 0.7 | 193 |
-| tt_025C_1v40/mux2i_1/fanout/A1 | 48.3 | 48.2 | 12 | 3.931 | 0.7 | 194 |
-| tt_125C_1v80/mux2i_1/fanout/A1 | 38.9 | 38.7 | 12 | 3.138 | 0.8 | 194 |
-| tt_025C_1v80/mux2i_1/fanout/S | 52.4 | 52.4 | 12 | 4.285 | 0.6 | 194 |
-| tt_025C_1v40/mux2i_1/fanout/S | 75.8 | 75.7 | 12 | 6.216 | 0.8 | 194 |
-| tt_125C_1v80/mux2i_1/fanout/S | 60.2 | 60.1 | 12 | 4.922 | 0.7 | 194 |
-| tt_025C_1v80/xnor2_1/fanout/A | 50.4 | 50.4 | 12 | 4.111 | 0.7 | 193 |
-| tt_025C_1v40/xnor2_1/fanout/A | 65.4 | 65.4 | 12 | 5.362 | 0.8 | 193 |
-| tt_125C_1v80/xnor2_1/fanout/A | 44.5 | 44.5 | 12 | 3.640 | 0.5 | 193 |
-| tt_025C_1v80/xnor2_1/fanout/B | 45.3 | 45.3 | 12 | 3.676 | 0.7 | 193 |
-| tt_025C_1v40/xnor2_1/fanout/B | 59.4 | 59.3 | 12 | 4.876 | 0.5 | 193 |
-| tt_125C_1v80/xnor2_1/fanout/B | 39.9 | 39.9 | 12 | 3.216 | 0.8 | 193 |
-| tt_025C_1v80/buf_2/fanout/A | 9.4 | 9.4 | 6 | 1.451 | 0.4 | 126 |
-| tt_025C_1v40/buf_2/fanout/A | 11.6 | 11.6 | 6 | 1.792 | 0.5 | 126 |
-| tt_125C_1v80/buf_2/fanout/A | 9.1 | 9.1 | 6 | 1.418 | 0.3 | 126 |
-| total | 3543.4 | 3532.8 | 2358 | 1.464 | 46.1 | 268 |
+| tt_025C_1v80/reference | 1.3 | 1.3 | 6 | 0.132 | 0.2 | 58 |
+| tt_025C_1v40/reference | 3.1 | 1.3 | 6 | 0.127 | 0.2 | 58 |
+| tt_125C_1v80/reference | 6.1 | 1.5 | 6 | 0.161 | 0.2 | 58 |
+| tt_025C_1v80/inv_2/pins | 6.0 | 4.3 | 10 | 0.357 | 0.3 | 78 |
+| tt_025C_1v80/nor2_2/pins | 9.8 | 9.8 | 11 | 0.787 | 0.5 | 149 |
+| tt_025C_1v80/nand3_1/pins | 11.3 | 11.3 | 8 | 1.212 | 0.7 | 192 |
+| tt_025C_1v80/nor2_2/capacitor | 9.3 | 9.3 | 34 | 0.256 | 0.2 | 63 |
+| tt_025C_1v80/nand3_1/capacitor | 8.3 | 8.1 | 51 | 0.151 | 0.1 | 54 |
+| tt_025C_1v40/nand3_1/pins | 14.6 | 14.6 | 9 | 1.443 | 0.7 | 192 |
+| tt_025C_1v80/xnor2_1/pins | 22.9 | 22.9 | 19 | 1.139 | 0.6 | 161 |
+| tt_025C_1v40/nand3_1/capacitor | 11.4 | 11.4 | 51 | 0.213 | 0.2 | 54 |
+| tt_025C_1v80/mux2i_1/pins | 35.2 | 35.1 | 18 | 1.854 | 0.9 | 226 |
+| tt_025C_1v80/nand3_1/fanout/A | 15.2 | 15.2 | 12 | 1.202 | 0.5 | 165 |
+| tt_025C_1v80/xnor2_1/capacitor | 21.9 | 21.9 | 68 | 0.313 | 0.2 | 71 |
+| tt_025C_1v40/nand3_1/fanout/A | 14.9 | 14.9 | 12 | 1.188 | 0.4 | 165 |
+| tt_125C_1v80/nand3_1/pins | 14.0 | 14.0 | 9 | 1.385 | 0.7 | 192 |
+| tt_025C_1v80/a22oi_1/pins | 55.5 | 55.4 | 27 | 1.989 | 0.6 | 268 |
+| tt_025C_1v40/mux2i_1/pins | 37.0 | 36.9 | 20 | 1.755 | 0.8 | 225 |
+| tt_125C_1v80/nand3_1/capacitor | 7.8 | 7.8 | 51 | 0.146 | 0.1 | 54 |
+| tt_025C_1v40/nor2_2/pins | 10.1 | 9.8 | 10 | 0.916 | 0.3 | 149 |
+| tt_025C_1v40/a22oi_1/pins | 59.4 | 59.1 | 27 | 2.119 | 1.0 | 269 |
+| tt_025C_1v80/mux2i_1/capacitor | 29.8 | 29.7 | 102 | 0.287 | 0.2 | 73 |
+| tt_025C_1v40/nor2_2/capacitor | 9.8 | 9.8 | 34 | 0.277 | 0.1 | 63 |
+| tt_125C_1v80/a22oi_1/pins | 65.1 | 65.0 | 28 | 2.227 | 1.0 | 269 |
+| tt_125C_1v80/nand3_1/fanout/A | 14.0 | 13.9 | 12 | 1.089 | 0.5 | 165 |
+| tt_125C_1v80/nor2_2/pins | 8.9 | 8.9 | 10 | 0.796 | 0.4 | 149 |
+| tt_125C_1v80/mux2i_1/pins | 33.9 | 33.8 | 19 | 1.698 | 0.7 | 226 |
+| tt_025C_1v40/xnor2_1/pins | 19.8 | 19.7 | 19 | 0.996 | 0.4 | 161 |
+| tt_125C_1v80/nor2_2/capacitor | 11.1 | 11.1 | 34 | 0.310 | 0.2 | 62 |
+| tt_025C_1v80/inv_2/capacitor | 1.8 | 1.8 | 17 | 0.085 | 0.1 | 45 |
+| tt_125C_1v80/xnor2_1/pins | 21.4 | 21.4 | 19 | 1.076 | 0.5 | 161 |
+| tt_025C_1v80/inv_2/fanout/A | 10.7 | 10.7 | 12 | 0.850 | 0.3 | 119 |
+| tt_025C_1v40/mux2i_1/capacitor | 45.1 | 45.0 | 102 | 0.436 | 0.2 | 73 |
+| tt_025C_1v80/a22oi_1/capacitor | 49.3 | 49.3 | 204 | 0.238 | 0.2 | 65 |
+| tt_025C_1v80/buf_2/pins | 3.9 | 3.3 | 7 | 0.407 | 0.2 | 84 |
+| tt_025C_1v40/inv_2/pins | 4.0 | 3.3 | 10 | 0.281 | 0.2 | 78 |
+| tt_025C_1v40/buf_2/pins | 3.6 | 3.6 | 7 | 0.406 | 0.3 | 84 |
+| tt_025C_1v80/buf_2/capacitor | 3.0 | 3.0 | 17 | 0.147 | 0.2 | 54 |
+| tt_025C_1v40/inv_2/capacitor | 3.2 | 3.1 | 17 | 0.154 | 0.2 | 45 |
+| tt_025C_1v40/buf_2/capacitor | 3.0 | 3.0 | 17 | 0.154 | 0.2 | 53 |
+| tt_125C_1v80/inv_2/pins | 4.1 | 4.1 | 10 | 0.347 | 0.3 | 78 |
+| tt_125C_1v80/inv_2/capacitor | 1.8 | 1.8 | 17 | 0.084 | 0.2 | 45 |
+| tt_025C_1v40/xnor2_1/capacitor | 30.7 | 30.4 | 68 | 0.439 | 0.2 | 72 |
+| tt_125C_1v80/buf_2/pins | 3.7 | 3.4 | 7 | 0.417 | 0.2 | 84 |
+| tt_125C_1v80/xnor2_1/capacitor | 24.7 | 24.7 | 68 | 0.356 | 0.2 | 72 |
+| tt_125C_1v80/buf_2/capacitor | 2.5 | 2.4 | 17 | 0.125 | 0.1 | 54 |
+| tt_125C_1v80/a22oi_1/capacitor | 50.9 | 50.8 | 204 | 0.247 | 0.2 | 65 |
+| tt_125C_1v80/mux2i_1/capacitor | 43.1 | 42.9 | 102 | 0.414 | 0.3 | 73 |
+| tt_025C_1v40/a22oi_1/capacitor | 61.8 | 61.6 | 204 | 0.300 | 0.2 | 65 |
+| tt_025C_1v40/inv_2/fanout/A | 14.4 | 13.8 | 12 | 1.088 | 0.4 | 119 |
+| tt_125C_1v80/inv_2/fanout/A | 10.4 | 10.4 | 12 | 0.814 | 0.3 | 119 |
+| tt_025C_1v80/a22oi_1/fanout/B1 | 41.7 | 41.6 | 18 | 2.268 | 0.5 | 203 |
+| tt_025C_1v80/a22oi_1/fanout/A1 | 45.6 | 45.5 | 18 | 2.490 | 0.5 | 203 |
+| tt_125C_1v80/a22oi_1/fanout/A1 | 39.4 | 39.3 | 18 | 2.131 | 0.7 | 203 |
+| tt_025C_1v80/a22oi_1/fanout/B2 | 42.6 | 42.4 | 18 | 2.308 | 0.7 | 203 |
+| tt_025C_1v80/a22oi_1/fanout/A2 | 50.3 | 50.2 | 18 | 2.736 | 0.6 | 203 |
+| tt_025C_1v40/a22oi_1/fanout/A1 | 52.7 | 52.7 | 18 | 2.864 | 0.8 | 203 |
+| tt_025C_1v40/a22oi_1/fanout/B1 | 52.4 | 52.4 | 18 | 2.864 | 0.6 | 203 |
+| tt_025C_1v80/nand3_1/fanout/B | 10.4 | 10.3 | 6 | 1.550 | 0.7 | 165 |
+| tt_025C_1v40/a22oi_1/fanout/A2 | 57.2 | 57.1 | 18 | 3.133 | 0.5 | 203 |
+| tt_025C_1v80/nand3_1/fanout/C | 9.9 | 9.9 | 6 | 1.507 | 0.5 | 165 |
+| tt_025C_1v40/nand3_1/fanout/B | 12.1 | 12.1 | 6 | 1.892 | 0.5 | 165 |
+| tt_125C_1v80/a22oi_1/fanout/B1 | 37.3 | 37.3 | 18 | 2.029 | 0.6 | 203 |
+| tt_125C_1v80/a22oi_1/fanout/A2 | 41.9 | 41.9 | 18 | 2.283 | 0.6 | 203 |
+| tt_125C_1v80/a22oi_1/fanout/B2 | 40.5 | 40.5 | 18 | 2.185 | 0.8 | 203 |
+| tt_025C_1v40/a22oi_1/fanout/B2 | 48.3 | 48.3 | 18 | 2.628 | 0.7 | 203 |
+| tt_025C_1v40/nand3_1/fanout/C | 13.1 | 13.1 | 6 | 2.016 | 0.6 | 165 |
+| tt_025C_1v80/mux2i_1/fanout/A1 | 39.0 | 38.8 | 12 | 3.168 | 0.7 | 246 |
+| tt_125C_1v80/nand3_1/fanout/B | 9.1 | 9.1 | 6 | 1.401 | 0.4 | 165 |
+| tt_025C_1v80/mux2i_1/fanout/A0 | 39.7 | 39.6 | 12 | 3.194 | 0.9 | 246 |
+| tt_125C_1v80/nand3_1/fanout/C | 10.2 | 10.1 | 6 | 1.523 | 0.6 | 165 |
+| tt_025C_1v80/nor2_2/fanout/A | 18.5 | 18.5 | 6 | 2.951 | 0.5 | 201 |
+| tt_025C_1v40/mux2i_1/fanout/A0 | 41.5 | 41.4 | 12 | 3.346 | 0.9 | 246 |
+| tt_025C_1v40/mux2i_1/fanout/A1 | 46.3 | 46.3 | 12 | 3.790 | 0.6 | 246 |
+| tt_025C_1v80/mux2i_1/fanout/S | 69.3 | 69.2 | 12 | 5.660 | 1.0 | 246 |
+| tt_125C_1v80/mux2i_1/fanout/A1 | 34.0 | 33.9 | 12 | 2.752 | 0.7 | 246 |
+| tt_125C_1v80/mux2i_1/fanout/A0 | 34.2 | 33.9 | 12 | 2.758 | 0.7 | 246 |
+| tt_025C_1v80/nor2_2/fanout/B | 16.0 | 16.0 | 6 | 2.496 | 0.7 | 201 |
+| tt_025C_1v40/nor2_2/fanout/A | 21.2 | 21.2 | 6 | 3.411 | 0.5 | 201 |
+| tt_025C_1v40/nor2_2/fanout/B | 20.6 | 20.5 | 6 | 3.286 | 0.5 | 201 |
+| tt_125C_1v80/mux2i_1/fanout/S | 66.7 | 66.6 | 12 | 5.471 | 0.7 | 246 |
+| tt_125C_1v80/nor2_2/fanout/B | 14.1 | 14.1 | 6 | 2.206 | 0.6 | 201 |
+| tt_125C_1v80/nor2_2/fanout/A | 15.4 | 15.4 | 6 | 2.428 | 0.6 | 201 |
+| tt_025C_1v40/mux2i_1/fanout/S | 83.8 | 83.7 | 12 | 6.911 | 0.6 | 246 |
+| tt_025C_1v80/xnor2_1/fanout/B | 40.4 | 40.4 | 12 | 3.284 | 0.7 | 245 |
+| tt_025C_1v80/xnor2_1/fanout/A | 53.5 | 53.5 | 12 | 4.349 | 0.9 | 245 |
+| tt_025C_1v80/buf_2/fanout/A | 8.3 | 8.3 | 6 | 1.285 | 0.4 | 157 |
+| tt_025C_1v40/buf_2/fanout/A | 8.4 | 8.4 | 6 | 1.268 | 0.5 | 157 |
+| tt_125C_1v80/buf_2/fanout/A | 9.6 | 9.6 | 6 | 1.447 | 0.6 | 158 |
+| tt_025C_1v80/chain | 9.5 | 9.4 | 2 | 4.010 | 0.7 | 244 |
+| tt_125C_1v80/chain | 8.3 | 8.3 | 2 | 3.594 | 0.7 | 244 |
+| tt_025C_1v40/xnor2_1/fanout/B | 49.4 | 49.3 | 12 | 3.996 | 1.0 | 245 |
+| tt_025C_1v40/chain | 10.2 | 10.1 | 2 | 4.544 | 0.6 | 244 |
+| tt_025C_1v40/xnor2_1/fanout/A | 60.4 | 60.1 | 12 | 4.958 | 0.6 | 245 |
+| tt_125C_1v80/xnor2_1/fanout/B | 32.4 | 32.4 | 12 | 2.614 | 0.7 | 245 |
+| tt_125C_1v80/xnor2_1/fanout/A | 37.6 | 37.6 | 12 | 3.032 | 0.9 | 245 |
+| total | 2467.7 | 2452.6 | 2365 | 1.002 | 47.8 | 269 |
 
-The characterisation took 1,790 s of wall time on 2 cores. Of the 3,533 CPU-seconds, the fanout jobs took 1,496, the capacitor jobs 1,383, the pins jobs 648 and the reference jobs 7. The fanout jobs of mux2i_1 S and xnor2_1 A and B are the largest of their kind, because they settle for 38 to 61 s_ref. A pins job runs fewer transients than its planned searches, because a search that holds its capacitor repeats a point that the cache answers. A job whose points are all cached is answered by the parent without a worker and without a model load.
+Of the 2,453 CPU-seconds the fanout jobs took 1,551, the pins jobs 440, the capacitor jobs 429, the chain jobs 28 and the reference jobs 4. A pins job runs fewer transients than its planned searches, because a search that holds its capacitor repeats a point that the cache answers. A job whose points are all cached is answered by the parent without a worker and without a model load. The fanout jobs of mux2i_1 S and xnor2_1 A and B are the largest of their kind, because they settle for 38 to 61 s_ref and their transients hold 17 benches.
 
-The pins jobs of a22oi_1 still peak at 268 MB, over the design's 250 MB per worker. Only the measured nodes are saved, so the peak is set by the circuit and not by the number of time points. Two such workers take 0.5 GB of the 24 GB machine. The largest fanout job peaks at 194 MB (mux2i_1).
+The pins jobs of a22oi_1 peak at 268 to 269 MB, over the design's 250 MB per worker. Only the measured nodes are saved, so the peak is set by the circuit and not by the number of time points. Two such workers take 0.5 GB of the 24 GB machine.
 
 ### Fanout jobs with every side state
 
@@ -152,6 +155,40 @@ While the step was chosen, `opcorner --max-step-ps N steps` characterised inv_2 
 | 100 ps | 133.4 | not at tt_025C_1v40 |
 
 The 3 ps runs of all six cells at the three corners, which CI does not make, took 5,893 CPU-seconds and 16 minutes of wall time with `-j 8`.
+
+## Forced time points
+
+From commit 678970f every transient holds its steps to 10 ps from the start of each input edge until every measured node has passed its last threshold, and to 50 ps between edges (see "Simulation" in the user guide). In the same commit the capacitor bench holds one copy per grid load (7) instead of one per grid and unseen load (13), and alters the loads for the unseen points, and the fanout benches gained the fit efforts 6 and 12 and the validation efforts 5, 7, 10 and 14 in place of 6 and 12 for the output-slew model, so each fanout transient holds 17 benches instead of 13 (18 with the second look). Two characterisations from an empty cache with `-j 8` on the 8-core machine compare as follows: `opcorner run -j 8` on a clone of commit 8767a3d (12 ps), and the configured part of `opcorner steps` over every cell on the tree of commit 678970f. Each shared the machine with compiler runs and edits only.
+
+| job kind | jobs | CPU at 12 ps (s) | CPU after (s) | after over before |
+|---|---|---|---|---|
+| reference | 3 | 6.7 | 4.1 | 0.61 |
+| pins | 21 | 533.3 | 439.7 | 0.82 |
+| capacitor | 21 | 1,239.5 | 428.9 | 0.35 |
+| fanout | 48 | 1,442.3 | 1,551.4 | 1.08 |
+| chain | 3 | 44.5 | 27.8 | 0.62 |
+| total | 96 | 3,266.3 | 2,451.9 | 0.75 |
+
+The goal of 0.6 of the 12 ps run is not met. The fanout jobs are the rest: they carry four more efforts in every transient, and their 17 benches switch at spread times, so ngspice's error control and not the maximum step sets most of their steps. An earlier all-cell run of the forced points with the 13-copy capacitor bench and the 13 efforts (commit 5089a4c, 50 ps and 10 ps) had the capacitor jobs at 0.64 and the 41 fanout jobs that it finished at 0.78 of their 12 ps cost, before its chain job stopped on a deadline rule that was then mended. The pins jobs gain least, because their benches settle for 1 ns and are mostly edges.
+
+Single jobs were run with `opcorner worker` on the reference and pins results of the 12 ps run, up to five at a time, to choose the settings. The share is the worst change of any delay or slew against the same job at a plain 3 ps step, of 0.1 ps or 0.5%.
+
+| job at tt_025C_1v40 | settings | CPU (s) | worst share |
+|---|---|---|---|
+| nand3_1 capacitor, 13 copies | plain 12 ps | 32.4 | 0.84 |
+| nand3_1 capacitor, 13 copies | plain 50 ps | 16.5 | 1.08 |
+| nand3_1 capacitor, 13 copies | 50 ps, 10 ps forced | 19.0 | 0.57 |
+| nand3_1 capacitor, 13 copies | 50 ps, 20 ps forced | 17.7 | 0.86 |
+| nand3_1 capacitor, 13 copies | 100 ps, 10 ps forced | 20.5 | 0.57 |
+| nand3_1 capacitor, 13 copies | 100 ps, 20 ps forced | 17.7 | 0.83 |
+| nand3_1 capacitor, 7 copies | 50 ps, 10 ps forced | 9.6 | 0.59 |
+| mux2i_1 S fanout, 13 efforts | plain 50 ps | 40.8 | |
+| mux2i_1 S fanout, 13 efforts | 50 ps, 10 ps forced | 47.7 | |
+| mux2i_1 S fanout, 13 efforts | 50 ps, 20 ps forced | 37.7 | |
+| mux2i_1 S fanout, 13 efforts | 100 ps, 10 ps forced | 45.2 | |
+| mux2i_1 S fanout, 13 efforts | 100 ps, 20 ps forced | 36.9 | |
+
+A maximum step of 100 ps saves nothing over 50 ps, and 20 ps forced saves 7% on the capacitor job and 21% on the fanout job but takes the capacitor job to 0.86 of the bound, so 10 ps and 50 ps were kept. The five mux2i_1 S trials ran at the same time, and differences of a few percent between them lie within what that load moves.
 
 ## CI stages on 2 cores
 
@@ -267,7 +304,7 @@ Its nine jobs took 73 CPU-seconds there and 95 in the 2-core run, about 3% of th
 
 ## Changes made for cost
 
-Seven changes cut the cost without dropping a point, a side state or a check. After all of them `opcorner steps` holds every job of inv_2 and nand3_1 at every corner to runs at a fine 3 ps step, with a worst share of 0.90 of its bound (nand3_1 capacitor job at tt_025C_1v40), and the driver waveform moves by at most 0.030% of the swing.
+Nine changes cut the cost without dropping a point, a side state or a check. After all of them `opcorner steps` holds every job of every cell at every corner to runs at a plain 3 ps step, with a worst share of 0.70 of its bound (buf_2 capacitor job at tt_025C_1v40), and the driver waveform moves by at most 0.023% of the swing.
 
 | change | effect | evidence |
 |---|---|---|
@@ -278,5 +315,7 @@ Seven changes cut the cost without dropping a point, a side state or a check. Af
 | the k copies of a fanout bench are one instance whose devices carry m = k | fanout transients about 2.5 times shorter | a unit test finds inv_2 and nand3_1 delays into six copies equal to 1 ppm, and a whole fanout run with separate copies moved no value by more than 0.11 ps (88% of the step check's bound) |
 | sweeps and fanout benches settle 30 s_ref instead of 35 s_ref, after s_ref grew with the driver waveform | sweep transients 7% shorter | 2.5 ns at tt_025C_1v80 as before; no figure of the nand3_1 sweep there moved by more than 0.022 ps |
 | maximum step 12 ps instead of 6 ps, chosen against a fine 3 ps step | capacitor jobs 32% and fanout jobs 19% cheaper, the whole characterisation 22% | the step check holds inv_2 and nand3_1 at every corner within 0.90 of its bound, and no written table entry moved by more than 0.25 ps (see "Simulation" in the user guide) |
+| 10 ps forced from each input edge until every measured node has passed its last threshold, and a 50 ps maximum step between edges, in place of a plain 12 ps | capacitor jobs 0.64 and fanout jobs 0.78 of their 12 ps CPU in a run with the 13-copy bench and 13 efforts | the step check over every cell at every corner within 0.70 of its bound, and no written table entry moved by more than 0.24 ps against the 12 ps libraries |
+| the capacitor bench holds the grid's 7 copies and alters their loads for the unseen points, in place of 13 copies | the nand3_1 capacitor job at tt_025C_1v40 9.6 instead of 19.0 CPU-seconds, and every capacitor job 0.35 of its 12 ps CPU with the forced points | worst share 0.59 of the step bound against the 13-copy 3 ps run of that job |
 
 A shorter sweep settle time was tried at tt_025C_1v80 with straight ramps and rejected: at 0.8 ns, the written nand3_1 C rise delay at the fastest input into the largest load moved by 2.9 ps (1.2%), because the output had not settled before the next edge. Doubling the settle time from 2.5 to 5 ns at the two new corners moved no delay or slew of inv_2 or nand3_1 by 0.1% of the step bound. A trial of the fanout benches at 18 s_ref stopped at tt_025C_1v40, where the mux2i_1 S output at k = 8 and 4 s_ref still sat at 1.25 V of 1.40 V before the falling edge.
