@@ -18,6 +18,7 @@
 #include "fit/model.h"
 #include "flow/chains.h"
 #include "flow/stages.h"
+#include "flow/tool.h"
 #include "kit/logic.h"
 #include "liberty/library.h"
 #include "validate/picks.h"
@@ -561,4 +562,71 @@ TEST(Chains, MissingStaFails) {
     std::cout << "and with no chains.json\n";
     fs::remove(paths.build / "run" / test_corner / "chain" / "chains.json");
     EXPECT_THROW(flow::chains_corner(std::cout, paths, test_corner), ChainError);
+}
+
+TEST(Chains, InputSlewBesideTheOwnGroupsSlew) {
+    std::cout << "time the canned chain and give each stage's input slew beside its own group's\n";
+    Scratch scratch("chains_slews");
+    const auto paths = prepare_build(scratch);
+    const auto report = flow::chains_corner(std::cout, paths, test_corner);
+    ASSERT_EQ(report.rows.size(), 4u);
+    const auto cells = model_cells();
+    for (const auto& row : report.rows) {
+        ASSERT_EQ(row.stages.size(), 4u);
+        std::cout << "  " << row.slew << " " << row.input_edge << ":";
+        for (std::size_t i = 0; i < row.stages.size(); ++i) {
+            const auto& stage = row.stages[i];
+            std::cout << " stage " << stage.stage << " OpenSTA " << stage.slew_ps << " ps, own " << stage.own_slew_ps
+                      << " ps;";
+
+            // The first stage sees the chain's input transition, every other the table of the stage before
+            double expected = row.stages[0].slew_ps;
+            if (i > 0) {
+                const auto& before = row.stages[i - 1];
+                const auto tables = stages::pin_tables(cells.at(before.cell), before.pin, s_ref_ps, before.side);
+                const auto& table = before.output_edge == "rise" ? tables.rise_transition : tables.fall_transition;
+                expected = table.interpolate(before.slew_ps, before.load_ff);
+            }
+            EXPECT_NEAR(stage.own_slew_ps, expected, 1e-9 * expected) << row.slew << " " << row.input_edge << " " << i;
+        }
+        std::cout << std::endl;
+        EXPECT_NEAR(row.stages[0].own_slew_ps, row.slew_ps, 1e-3);
+    }
+    const auto json = nlohmann::json::parse(read_text(paths.build / "chains" / test_corner / "report.json"));
+    for (const auto& row : json["rows"])
+        for (const auto& stage : row["stages"]) EXPECT_TRUE(stage.contains("own_slew_before_ps"));
+}
+
+// OpenSTA 3.1.0 takes the output slew of a timing group whose when is false, while its arrival
+// uses only the group whose when holds. tests/cases/sta_when_slew keeps a made-up case of it
+TEST(Chains, OpenStaTakesTheSlewOfADisabledGroup) {
+    const auto sta = flow::find_on_path("sta");
+    ASSERT_FALSE(sta.empty()) << "sta is not on PATH";
+    const auto folder = source_dir / "tests" / "cases" / "sta_when_slew";
+    Scratch scratch("chains_when_slew");
+    std::cout << "run sta on " << folder.string() << std::endl;
+    const auto run = flow::run_tool({sta.string(), "-no_init", "-exit", "slew.tcl"}, folder, scratch.path / "sta.log", {});
+    ASSERT_EQ(run.status, 0) << run.log;
+
+    // Read the slew and delay of the rows of stage1/Y and stage2/X
+    auto row = [&](const std::string& pin) {
+        std::istringstream lines(run.log);
+        for (std::string line; std::getline(lines, line);) {
+            if (line.find(pin) == std::string::npos) continue;
+            std::istringstream words(line);
+            double slew = 0, delay = 0;
+            words >> slew >> delay;
+            if (words) return std::pair{slew, delay};
+        }
+        ADD_FAILURE() << "no row for " << pin << " in\n" << run.log;
+        return std::pair{0.0, 0.0};
+    };
+    const auto [xg_slew, xg_delay] = row("stage1/Y");
+    const auto [bf_slew, bf_delay] = row("stage2/X");
+    std::cout << "  xg with B low: delay " << xg_delay << " ns (its own group 0.1), slew " << xg_slew
+              << " ns (its own group 0.02, the disabled group 0.5)" << std::endl;
+    std::cout << "  buffer after it: delay " << bf_delay << " ns (0.0501 at 0.02 ns, 0.0995 at 0.5 ns)" << std::endl;
+    EXPECT_NEAR(xg_delay, 0.1, 1e-4);
+    EXPECT_NEAR(xg_slew, 0.5, 1e-4);
+    EXPECT_NEAR(bf_delay, 0.05 + 0.1 * (0.5 - 0.01) / 0.99, 1e-4);
 }

@@ -625,6 +625,7 @@ ChainRow compare_row(const CornerData& data, const SpiceChain& chain, const Spic
     }
     std::string edge = run.input_edge;
     std::vector<double> sta_delays, spice_delays;
+    double own_slew_ps = sta.slew_ps;
     for (std::size_t i = 0; i < tied.size(); ++i) {
         const auto& stage = tied[i];
         const auto& timed = sta.stages[i];
@@ -642,6 +643,7 @@ ChainRow compare_row(const CornerData& data, const SpiceChain& chain, const Spic
         out.sta_ps = timed.delay_ps;
         out.slew_ps = timed.slew_ps;
         out.load_ff = timed.load_ff;
+        out.own_slew_ps = own_slew_ps;
 
         if (timed.instance != "u" + std::to_string(i + 1) || timed.cell != stage.cell || timed.pin != stage.pin ||
             timed.output != stage.output)
@@ -665,6 +667,10 @@ ChainRow compare_row(const CornerData& data, const SpiceChain& chain, const Spic
                     (out.output_edge == "rise" ? "cell_rise" : "cell_fall") + " " + fixed(out.table.table_ps, 3) +
                     " ps at " + fixed(timed.slew_ps, 3) + " ps and " + fixed(timed.load_ff, 4) + " fF (bound " +
                     fixed(kStageTableBoundPs, 1) + " ps)");
+
+        // Take the output slew of this stage's own group for the stage after it
+        const auto& transition = out.output_edge == "rise" ? tables.rise_transition : tables.fall_transition;
+        own_slew_ps = transition.interpolate(timed.slew_ps, timed.load_ff);
 
         sta_delays.push_back(timed.delay_ps);
         spice_delays.push_back(spice.delay_ps);
@@ -709,6 +715,7 @@ nlohmann::json row_json(const ChainRow& row, const std::string& file) {
                           {"spice_ps", stage.spice_ps},
                           {"sta_ps", stage.sta_ps},
                           {"sta_slew_ps", stage.slew_ps},
+                          {"own_slew_before_ps", stage.own_slew_ps},
                           {"sta_load_ff", stage.load_ff},
                           {"table_ps", stage.table.table_ps},
                           {"table_difference_ps", stage.table.difference_ps},

@@ -130,11 +130,15 @@ StageTableCheck check_stage_table(const stages::PinTables& tables, const std::st
 // lists of unequal length
 std::size_t worst_of(const std::vector<double>& sta_ps, const std::vector<double>& spice_ps);
 
-// One stage of one row of the comparison
+// One stage of one row of the comparison. slew_ps is the input slew that OpenSTA used, and
+// own_slew_ps the output slew of the stage before from its own group's written table at OpenSTA's
+// slew and load there (the chain's input transition at the first stage). OpenSTA takes the slew
+// of every group into a pin, its disabled groups' too, so the two differ after a stage whose tied
+// state is not its slowest
 struct StageRow {
     int stage = 0;
     std::string cell, pin, side, input_edge, output_edge;
-    double spice_ps = 0, sta_ps = 0, slew_ps = 0, load_ff = 0;
+    double spice_ps = 0, sta_ps = 0, slew_ps = 0, load_ff = 0, own_slew_ps = 0;
     StageTableCheck table;
 };
 

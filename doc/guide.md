@@ -541,6 +541,8 @@ Every chain is driven by the driver waveform, once at its ring's fixed-point sle
 
 `opcorner chains` writes each chain's Verilog netlist with its side inputs tied as simulated and times it with OpenSTA through `sta/chain.tcl` and the corner's written library, at the same input transition. It holds OpenSTA's chain delay to ngspice's within 10% for every chain, slew, input edge and corner. It also holds every stage's arc delay to the written table of that stage's own side state, interpolated bilinearly at the slew and load that OpenSTA reports, within 0.1 ps. The second check shows that OpenSTA took the right conditional group, which the chain delay cannot show: with the two mux2i_1 A0 `when` strings swapped in a copy of the tt_025C_1v80 library, every chain stays within 10% while the mux2i_1 stage misses its table by 12 to 20 ps. A missing `sta`, any OpenSTA warning or error, a report line that cannot be parsed and a chain whose cell is left out of the library all fail.
 
+OpenSTA 3.1.0 takes the output slew of every timing group into a pin, a group whose `when` is false included, while its arrival uses only the group whose `when` holds. A stage after one whose tied state is not its slowest is therefore timed from the slowest group's slew, and the chain comes out slow. The library is right for every group, so it is not changed. `report.json` gives each stage's input slew from OpenSTA (`sta_slew_ps`) beside the output slew of the stage before from its own group's table (`own_slew_before_ps`), so that the effect can be read stage by stage. `tests/cases/sta_when_slew/` keeps a made-up two-group library that shows it, with a test that fails once a build of OpenSTA takes the enabled group's slew.
+
 The tables below come from `opcorner run -j 8` and `opcorner chains` on the sources of commit 3e6557d with the chain job added. The calculator's figures are those of `opcorner path --input-slew-ps` at the same slew. It times a chain only where no model on it is left out, and its 10% gate against the chains is not built yet (see "Not built yet").
 
 #### tt_025C_1v80
