@@ -320,7 +320,7 @@ Findings 1 to 13 come from the review of the plan that preceded design work, in 
    * - 5.2
      - The 2-core CI after extraction: the budget used stale CPU shares, and with the measured shares (fanout 1,496, capacitor 1,383, pins 648 CPU-s) and the trial's factors the run would take 60 to 63 min at 12 ps, 64.5 to 68 min with more fit efforts. A finer plain step for mux2i_1 costs 1.29 times.
      - serious
-     - No finer plain step. Every transient forces its steps to 10 ps from each input edge until every measured node has passed its last threshold, and takes 50 ps between edges, through ngspice's step callback. The capacitor bench holds the grid's seven copies and alters their loads for the unseen points. From an empty cache on 8 cores the characterisation took 2,452 CPU-s against 3,267 at 12 ps on the same machine (0.75, with four more fanout efforts): capacitor 0.35, pins 0.82, fanout 1.08. The goal of 0.6 is not met, because the fanout jobs are set by ngspice's error control on their 17 spread edges.
+     - No finer plain step. Every transient forces its steps to 10 ps from each input edge until every measured node has passed its last threshold, and takes 50 ps between edges, through ngspice's step callback. The capacitor bench holds the grid's seven copies and alters their loads for the unseen points. From an empty cache on 8 cores the characterisation took 2,452 CPU-s against 3,267 at 12 ps on the same machine (0.75, with four more fanout efforts): capacitor 0.35, pins 0.82, fanout 1.08. The goal of 0.6 is not met, because the fanout jobs are set by ngspice's error control on their 17 spread edges. The pinned 2-core CI of commit 30b5b41 took 32.1 minutes, of which 20.0 minutes characterisation, against 41.6 and 28.2 minutes at 12 ps.
      - the per-kind table and the 2-core CI stage times in "Job costs and CI time"
    * - 5.3
      - inv_2 A rise at tt_025C_1v40: the cubic's figure (6 of 174 over) came from a cubic fitted at each fanout slew, while the plan fits it at s_ref and leaves the other slews to Q.
