@@ -15,6 +15,7 @@
 #include "flow/drivers.h"
 #include "flow/map.h"
 #include "flow/path.h"
+#include "flow/ring.h"
 #include "flow/stages.h"
 #include "flow/steps.h"
 #include "flow/study.h"
@@ -107,6 +108,11 @@ int main(int argc, char** argv) {
     double input_slew_ps = 0;
     auto* input_slew_option =
         path_command->add_option("--input-slew-ps", input_slew_ps, "input slew in ps, in place of the file's");
+    auto* ring_command = app.add_subcommand("ring", "predict the period of an odd ring of one cell from the model file");
+    ring_command->add_option("--corner", corner, "corner whose model file times the ring")->required();
+    ring_command->add_option("--cell", cell, "cell, entered at the configured ring pin")->required();
+    int ring_stages = 0;
+    ring_command->add_option("--stages", ring_stages, "stages in the ring, odd and at least 3")->required();
     auto* map_command =
         app.add_subcommand("map", "map synth/design.v onto each written library with Yosys and prove it equal");
     map_command->add_option("--corner", corners, "corners (default: every configured one)");
@@ -200,6 +206,10 @@ int main(int argc, char** argv) {
         if (*path_command) {
             flow::path_command(std::cout, path_file, corner, paths.build,
                                input_slew_option->count() ? std::optional<double>(input_slew_ps) : std::nullopt);
+            return 0;
+        }
+        if (*ring_command) {
+            flow::ring_command(std::cout, corner, cell, config.fanout.ring_pin, ring_stages, paths.build);
             return 0;
         }
         if (*map_command) {

@@ -49,6 +49,7 @@ bash .ci/run
 | `opcorner drivers --corner C --cell X --pin P [--pin P2 ...]` | measures the pins' capacitance with each study driver and the pin's own 20-80% time; outside CI |
 | `opcorner study [--corner C ...]` | runs the study points of every cell and the study efforts of every fanout pin, and chooses the simplest table basis and the simplest bend of the logical-effort model that meet 5% or 2 ps on them; outside CI |
 | `opcorner path FILE [--corner C [--input-slew-ps S]]` | applies the lecture's method of logical effort to a path file of lecture gates or cells (see `paths/`) in units of tau, and with `--corner` also gives each stage's delay and slew in ps for a rising and a falling input from that corner's model file |
+| `opcorner ring --corner C --cell X --stages N` | predicts the period of an odd ring of N stages of one cell from that corner's model file, each stage entered at the configured ring pin and driving one copy of itself (h = 1). It prints both edges at the fixed point of the output slews in ps and in units of tau beside g + p, and the period N (d_rise + d_fall) in ps and in tau. A pin of several side states, a left-out model and a cell that does not invert are refused |
 | `opcorner chains [--corner C ...]` | times the chain job's chains with OpenSTA and the written library (`sta/chain.tcl`), holds each chain to ngspice within 10% and each stage to its side state's written table within 0.1 ps, and writes `build/chains/C/`; every configured corner by default |
 | `opcorner map [--corner C ...]` | maps `synth/design.v` onto each written library with Yosys, checks that every cell used is a cell of that library, proves the mapped netlist equal to the RTL, and writes `build/map/C/` (netlist, logs and `report.json`); every configured corner by default |
 | `scripts/plot_reference.py` | draws signoff's comparison with the kit's tables as histograms per arc class |
