@@ -11,6 +11,7 @@
 #include "bench/config.h"
 #include "bench/jobs.h"
 #include "flow/chains.h"
+#include "flow/rings.h"
 #include "flow/characterise.h"
 #include "flow/drivers.h"
 #include "flow/map.h"
@@ -63,7 +64,7 @@ int main(int argc, char** argv) {
     auto* worker_command = app.add_subcommand("worker", "run one job of one corner (started by characterise)");
     worker_command->add_option("--corner", corner)->required();
     worker_command->add_option("--job", job)->required()->check(
-        CLI::IsMember({"reference", "pins", "capacitor", "study", "fanout", "fanout_study", "drivers", "chain"}));
+        CLI::IsMember({"reference", "pins", "capacitor", "study", "fanout", "fanout_study", "drivers", "chain", "ring"}));
     worker_command->add_option("--cell", cell)->required();
     std::string pin;
     worker_command->add_option("--pin", pin, "input pin of a fanout, fanout_study or drivers job");
@@ -116,6 +117,9 @@ int main(int argc, char** argv) {
     auto* map_command =
         app.add_subcommand("map", "map synth/design.v onto each written library with Yosys and prove it equal");
     map_command->add_option("--corner", corners, "corners (default: every configured one)");
+    auto* rings_command =
+        app.add_subcommand("rings", "hold the ring periods that the model predicts to the ring job within 10%");
+    rings_command->add_option("--corner", corners, "corners (default: every configured one)");
     auto* chains_command =
         app.add_subcommand("chains", "time the chains with OpenSTA and hold them to the ngspice chain runs");
     chains_command->add_option("--corner", corners, "corners (default: every configured one)");
@@ -216,6 +220,11 @@ int main(int argc, char** argv) {
             if (corners.empty())
                 for (const auto& spec : config.corners) corners.push_back(spec.name);
             return flow::map_command(std::cout, std::cerr, corners, paths) ? 0 : 1;
+        }
+        if (*rings_command) {
+            if (corners.empty())
+                for (const auto& spec : config.corners) corners.push_back(spec.name);
+            return flow::rings_command(std::cout, std::cerr, corners, paths) ? 0 : 1;
         }
         if (*chains_command) {
             if (corners.empty())

@@ -86,6 +86,12 @@ public:
     std::map<std::string, double> operating_point(const std::string& deck, const std::vector<std::string>& alters,
                                                   const std::vector<std::string>& nodes);
 
+    // Runs a free-running circuit from the deck's .ic values to stop with steps of at most
+    // max_step, or finds it in the cache, and returns the times of every rising crossing of half
+    // the supply on each node, as "NODE_1", "NODE_2" and so on
+    std::map<std::string, double> free_run(const std::string& deck, double stop, double max_step,
+                                           const std::vector<std::string>& nodes);
+
     std::map<std::string, std::string> deck_values(const std::vector<std::string>& subcircuit_cells) const;
     kit::CellView cell(const std::string& name) const;
 

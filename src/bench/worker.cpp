@@ -296,6 +296,45 @@ std::map<std::string, double> Worker::operating_point(const std::string& deck, c
     return values;
 }
 
+std::map<std::string, double> Worker::free_run(const std::string& deck, double stop, double max_step,
+                                               const std::vector<std::string>& nodes) {
+    std::string commands = "tran " + number(max_step) + " " + number(stop) + " 0 " + number(max_step) + " uic\n";
+    for (const auto& node : nodes) commands += "rising crossings of " + node + " at half the supply\n";
+    commands += "measure revision " + std::to_string(kMeasureRevision) + "\n";
+    auto key = spice::point_key(deck, commands, models_hash_, spice::Session::instance().version());
+    if (auto found = cache_.find(key)) {
+        ++cached;
+        return *found;
+    }
+
+    ensure_loaded(deck);
+    auto started = std::chrono::steady_clock::now();
+    auto waves = spice::Session::instance().transient({}, max_step, stop, max_step, nodes, {}, true);
+    transient_seconds += seconds_since(started);
+    ++simulated;
+    ++transients;
+
+    // Take every rising crossing of each node, each found after the one before
+    std::map<std::string, double> figures;
+    for (const auto& node : nodes) {
+        const auto& values = waves.node(node);
+        double from = 0;
+        for (int count = 1;; ++count) {
+            double at = 0;
+            try {
+                at = measure::crossing(waves.time, values, 0.5 * corner_.vdd, Edge::rise, from);
+            } catch (const measure::MeasureError&) {
+                break;
+            }
+            figures[node + "_" + std::to_string(count)] = at;
+            from = std::nextafter(at, 1.0);
+        }
+        if (!figures.count(node + "_1")) throw measure::MeasureError(node + " never rose through half the supply");
+    }
+    cache_.store(key, figures);
+    return figures;
+}
+
 void Worker::write_stats(const std::filesystem::path& path) const {
     nlohmann::json stats{{"transients", transients}, {"cached", cached}, {"transient_s", transient_seconds},
                          {"model_load_s", load_seconds}, {"operating_points", simulated - transients}};

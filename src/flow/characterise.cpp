@@ -10,6 +10,7 @@
 
 #include "bench/bench.h"
 #include "bench/chain.h"
+#include "bench/ring.h"
 #include "bench/sweep.h"
 
 namespace opcorner::flow {
@@ -18,8 +19,8 @@ namespace fs = std::filesystem;
 
 namespace {
 
-// Estimated seconds of the chain job, only used to order the jobs
-constexpr double kChainCost = 20;
+// Estimated seconds of the chain and ring jobs, only used to order the jobs
+constexpr double kChainCost = 20, kRingCost = 10;
 
 fs::path self_path() {
     std::error_code error;
@@ -87,6 +88,11 @@ void run_job(bench::Worker& worker, const std::string& job, const std::string& c
     if (job == "chain") {
         if (!cell.empty()) throw std::runtime_error("the chain job runs every chain of the corner and takes no cell");
         bench::run_chain(worker, bench::read_reference(build, worker.corner().name));
+        return;
+    }
+    if (job == "ring") {
+        if (!cell.empty()) throw std::runtime_error("the ring job runs every ring of the corner and takes no cell");
+        bench::run_ring(worker);
         return;
     }
     if (cell.empty()) throw std::runtime_error("the " + job + " job needs a cell");
@@ -157,7 +163,12 @@ std::vector<bench::JobCost> characterise(const bench::Config& config, const kit:
             std::vector<std::string> needs{reference};
             for (const auto& cell : chain_cells) needs.push_back(pins_jobs.at(cell));
             for (const auto& cell : ring_cells) needs.push_back(ring_jobs.at(cell));
-            add(corner, "chain", "", needs, kChainCost);
+            auto chain = add(corner, "chain", "", needs, kChainCost);
+
+            // Rings after the chain job, whose opened rings give their length
+            std::vector<std::string> ring_needs{chain};
+            for (const auto& cell : config.fanout.ring_cells) ring_needs.push_back(pins_jobs.at(cell));
+            add(corner, "ring", "", ring_needs, kRingCost);
         }
     }
     std::cout << "characterise: " << jobs.size() << " jobs for " << corners.size() << " corners and " << cells.size()

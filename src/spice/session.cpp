@@ -203,7 +203,8 @@ double Session::shorten(double time, double delta) {
 }
 
 Waveforms Session::transient(const std::vector<std::string>& alters, double step, double stop, double max_step,
-                             const std::vector<std::string>& vectors, const std::vector<Stretch>& stretches) {
+                             const std::vector<std::string>& vectors, const std::vector<Stretch>& stretches,
+                             bool initial_conditions) {
     if (!loaded_) throw SpiceError("no circuit loaded");
     for (const auto& line : alters) run(line);
     for (const auto& stretch : stretches) {
@@ -217,7 +218,7 @@ Waveforms Session::transient(const std::vector<std::string>& alters, double step
     // Take the stop time as the command line rounds it
     stop_ = std::stod(format(stop));
     try {
-        run("tran " + format(step) + " " + format(stop) + " 0 " + format(max_step));
+        run("tran " + format(step) + " " + format(stop) + " 0 " + format(max_step) + (initial_conditions ? " uic" : ""));
     } catch (...) {
         open_.clear();
         throw;

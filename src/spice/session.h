@@ -51,9 +51,11 @@ public:
     void command(const std::string& line);
 
     // Runs alter lines and one analysis, checks it, returns the saved vectors and frees the plot.
-    // Every watched node must be among the saved vectors
+    // Every watched node must be among the saved vectors. With initial_conditions the analysis
+    // starts from the deck's .ic values (uic) instead of an operating point
     Waveforms transient(const std::vector<std::string>& alters, double step, double stop, double max_step,
-                        const std::vector<std::string>& vectors, const std::vector<Stretch>& stretches = {});
+                        const std::vector<std::string>& vectors, const std::vector<Stretch>& stretches = {},
+                        bool initial_conditions = false);
     // Runs an operating point and returns node voltages
     std::map<std::string, double> operating_point(const std::vector<std::string>& alters,
                                                   const std::vector<std::string>& nodes);
