@@ -3,6 +3,7 @@
 #include "flow/le.h"
 #include "flow/path.h"
 #include "flow/ring.h"
+#include "le_models.h"
 #include "scratch.h"
 
 #include <gtest/gtest.h>
@@ -17,6 +18,9 @@
 #include <nlohmann/json.hpp>
 
 using namespace opcorner;
+using le_models::effort;
+using le_models::entry;
+using le_models::pin;
 
 namespace {
 
@@ -34,40 +38,6 @@ void step(const std::string& text) { std::cout << "[ring] " << text << std::endl
 
 fs::path case_file(const std::string& name) {
     return fs::path(OPCORNER_SOURCE_DIR) / "tests" / "cases" / "path" / name;
-}
-
-// Made-up model tau (a + b h + c sqrt(h) + k (x - 1)), with g and p as given
-fit::Effort effort(double a, double b, double c, double k, double g = 0, double p = 0) {
-    fit::Effort out;
-    out.bend = c == 0 ? fit::Bend::none : fit::Bend::sqrt;
-    out.a = a;
-    out.b = b;
-    out.c = c;
-    out.g = g;
-    out.p = p;
-    out.term.basis = fit::Basis{"slew term", {}, {fit::Term::linear}, {fit::Term::one}};
-    out.term.coefficients = {k};
-    return out;
-}
-
-flow::LeEntry entry(const std::string& side, const std::string& condition, const std::string& input_edge,
-                    const fit::Effort& delay, const fit::Effort& slew) {
-    flow::LeEntry out;
-    out.side = side;
-    out.condition = condition;
-    out.input_edge = input_edge;
-    out.delay = delay;
-    out.slew = slew;
-    return out;
-}
-
-flow::LePin pin(const std::string& sense, double rise_ff, double fall_ff, const std::vector<std::string>& sides) {
-    flow::LePin out;
-    out.timing_sense = sense;
-    out.rise_ff = rise_ff;
-    out.fall_ff = fall_ff;
-    out.sides = sides;
-    return out;
 }
 
 // Corner model whose rise and fall figures differ everywhere. inv_2's output slews do not

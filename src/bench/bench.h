@@ -5,6 +5,7 @@
 #include <functional>
 #include <map>
 #include <memory>
+#include <optional>
 #include <set>
 #include <string>
 #include <vector>
@@ -104,6 +105,13 @@ public:
 
 private:
     void ensure_loaded(const std::string& deck);
+
+    // Cached figures of a point, counted; key is set for storing a run's figures
+    std::optional<std::map<std::string, double>> from_cache(const std::string& deck, const std::string& commands,
+                                                            std::string& key);
+    spice::Waveforms run_transient(const std::string& deck, const std::vector<std::string>& alters, double stop,
+                                   double max_step, const std::vector<std::string>& vectors,
+                                   const std::vector<spice::Stretch>& stretches, bool initial_conditions);
 
     Config config_;
     kit::Kit kit_;

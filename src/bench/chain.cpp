@@ -19,12 +19,6 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string number(double value) {
-    char buffer[64];
-    std::snprintf(buffer, sizeof buffer, "%.6g", value);
-    return buffer;
-}
-
 std::string bracketed(const std::vector<std::string>& items) {
     std::string out;
     for (const auto& item : items) out += (out.empty() ? "[" : ", [") + item + "]";
@@ -266,7 +260,7 @@ void run_chain(Worker& worker, double s_ref_ps) {
         ring.slews_ps.push_back(ring_slews[cell]);
     }
     const double top = config.fanout.slew_factors.back();
-    const std::vector<Run> runs{ring, {number(top) + " s_ref", std::vector<double>(chains.size(), top * s_ref_ps)}};
+    const std::vector<Run> runs{ring, {short_number(top) + " s_ref", std::vector<double>(chains.size(), top * s_ref_ps)}};
     const double settle_ps = config.chains.settle_s_ref * s_ref_ps;
 
     nlohmann::json results = nlohmann::json::object();
@@ -326,9 +320,9 @@ void run_chain(Worker& worker, double s_ref_ps) {
                                                        {"delay_ps", delay},
                                                        {"end_slew_ps", end_slew},
                                                        {"stages", stages}});
-                std::cout << bench.name << " at " << run.label << " (" << number(run.slews_ps[k]) << " ps), "
-                          << measure::edge_name(input) << " input: delay " << number(delay) << " ps, end slew "
-                          << number(end_slew) << " ps" << std::endl;
+                std::cout << bench.name << " at " << run.label << " (" << short_number(run.slews_ps[k]) << " ps), "
+                          << measure::edge_name(input) << " input: delay " << short_number(delay) << " ps, end slew "
+                          << short_number(end_slew) << " ps" << std::endl;
             }
         }
     }

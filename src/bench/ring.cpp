@@ -17,12 +17,6 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string number(double value) {
-    char buffer[64];
-    std::snprintf(buffer, sizeof buffer, "%.6g", value);
-    return buffer;
-}
-
 std::string node_name(std::size_t ring, int stage) { return "r" + std::to_string(ring + 1) + "_" + std::to_string(stage); }
 
 // Side state of the ring pin with every other input high, as the fanout job's ring slew takes it
@@ -103,7 +97,7 @@ std::string ring_deck(Worker& worker, const std::vector<std::string>& cells, con
                                                      {pins.output, node_name(r, k == stages ? 1 : k + 1)}};
             for (const auto& [other, level] : side) nodes[other] = level ? "vpwr" : "vgnd";
             ring += instance("x" + node_name(r, k), view, nodes) + "\n";
-            initial += " v(" + node_name(r, k) + ")=" + number(k % 2 ? 0.0 : worker.corner().vdd);
+            initial += " v(" + node_name(r, k) + ")=" + short_number(k % 2 ? 0.0 : worker.corner().vdd);
         }
         saved += " v(" + node_name(r, 1) + ")";
     }
@@ -133,8 +127,8 @@ void run_ring(Worker& worker) {
     const double stop = 30 * longest * 1e-12, max_step = config.edge_spacing_ps * 1e-12;
     std::vector<std::string> nodes;
     for (std::size_t r = 0; r < cells.size(); ++r) nodes.push_back(node_name(r, 1));
-    std::cout << "ring: " << cells.size() << " rings of " << kRingStages << " stages to " << number(stop * 1e12)
-              << " ps at steps of " << number(max_step * 1e12) << " ps" << std::endl;
+    std::cout << "ring: " << cells.size() << " rings of " << kRingStages << " stages to " << short_number(stop * 1e12)
+              << " ps at steps of " << short_number(max_step * 1e12) << " ps" << std::endl;
     auto figures = worker.free_run(deck, stop, max_step, nodes);
 
     // Take the mean of the configured cycles and require them settled
@@ -149,13 +143,13 @@ void run_ring(Worker& worker) {
         } catch (const std::runtime_error& error) {
             throw std::runtime_error(cells[r] + " ring: " + error.what());
         }
-        std::cout << cells[r] << " ring: period " << number(period.period_s * 1e12) << " ps over cycles " << kFirstCycle
-                  << " to " << kLastCycle << ", spread " << number(100 * period.spread) << "%, " << crossings.size()
+        std::cout << cells[r] << " ring: period " << short_number(period.period_s * 1e12) << " ps over cycles " << kFirstCycle
+                  << " to " << kLastCycle << ", spread " << short_number(100 * period.spread) << "%, " << crossings.size()
                   << " rising crossings" << std::endl;
         if (!ring_settled(period))
             throw std::runtime_error(cells[r] + " ring has not settled: cycles " + std::to_string(kFirstCycle) + " to " +
-                                     std::to_string(kLastCycle) + " differ by " + number(100 * period.spread) +
-                                     "% of their mean, over " + number(100 * kSettledShare) + "%");
+                                     std::to_string(kLastCycle) + " differ by " + short_number(100 * period.spread) +
+                                     "% of their mean, over " + short_number(100 * kSettledShare) + "%");
         std::vector<double> cycles_ps;
         for (double cycle : period.cycles_s) cycles_ps.push_back(cycle * 1e12);
         rings[cells[r]] = {{"pin", pin},

@@ -22,6 +22,14 @@ inline std::string farad(double femtofarad) {
     return text.str();
 }
 
+// Six significant digits, for figures printed as a job runs
+inline std::string short_number(double value) {
+    std::ostringstream text;
+    text.precision(6);
+    text << value;
+    return text.str();
+}
+
 inline std::vector<double> midpoints(const std::vector<double>& grid) {
     std::vector<double> out;
     for (std::size_t i = 0; i + 1 < grid.size(); ++i) out.push_back(std::sqrt(grid[i] * grid[i + 1]));

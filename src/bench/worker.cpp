@@ -215,6 +215,27 @@ std::vector<spice::Stretch> edge_stretches(const std::vector<Probe>& probes, con
     return stretches;
 }
 
+std::optional<std::map<std::string, double>> Worker::from_cache(const std::string& deck, const std::string& commands,
+                                                               std::string& key) {
+    key = spice::point_key(deck, commands, models_hash_, spice::Session::instance().version());
+    auto found = cache_.find(key);
+    if (found) ++cached;
+    return found;
+}
+
+spice::Waveforms Worker::run_transient(const std::string& deck, const std::vector<std::string>& alters, double stop,
+                                       double max_step, const std::vector<std::string>& vectors,
+                                       const std::vector<spice::Stretch>& stretches, bool initial_conditions) {
+    ensure_loaded(deck);
+    auto started = std::chrono::steady_clock::now();
+    auto waves = spice::Session::instance().transient(alters, max_step, stop, max_step, vectors, stretches,
+                                                      initial_conditions);
+    transient_seconds += seconds_since(started);
+    ++simulated;
+    ++transients;
+    return waves;
+}
+
 std::map<std::string, double> Worker::point(const std::string& deck, const std::vector<std::string>& alters,
                                             const Pulse& p, const std::vector<Probe>& probes) {
     auto stretches = edge_stretches(probes, p, levels_, config_.driver.shape.shares, config_.edge_spacing_ps * 1e-12);
@@ -225,23 +246,15 @@ std::map<std::string, double> Worker::point(const std::string& deck, const std::
         commands += "forced " + number(config_.edge_spacing_ps * 1e-12) + " margin " + number(kStretchMargin) + "\n";
     for (const auto& probe : probes) commands += probe.text() + "\n";
     commands += "measure revision " + std::to_string(kMeasureRevision) + "\n";
-    auto key = spice::point_key(deck, commands, models_hash_, spice::Session::instance().version());
-    if (auto found = cache_.find(key)) {
-        ++cached;
-        return *found;
-    }
+    std::string key;
+    if (auto found = from_cache(deck, commands, key)) return *found;
 
-    ensure_loaded(deck);
     std::vector<std::string> vectors;
     for (const auto& probe : probes)
         for (const auto& node : {probe.input, probe.output})
             if (!node.empty() && std::find(vectors.begin(), vectors.end(), node) == vectors.end())
                 vectors.push_back(node);
-    auto started = std::chrono::steady_clock::now();
-    auto waves = spice::Session::instance().transient(alters, p.max_step, p.stop, p.max_step, vectors, stretches);
-    transient_seconds += seconds_since(started);
-    ++simulated;
-    ++transients;
+    auto waves = run_transient(deck, alters, p.stop, p.max_step, vectors, stretches, false);
 
     std::map<std::string, double> figures;
     for (const auto& probe : probes) {
@@ -284,11 +297,8 @@ std::map<std::string, double> Worker::operating_point(const std::string& deck, c
     for (const auto& line : alters) commands += line + "\n";
     commands += "op";
     for (const auto& node : nodes) commands += " " + node;
-    auto key = spice::point_key(deck, commands, models_hash_, spice::Session::instance().version());
-    if (auto found = cache_.find(key)) {
-        ++cached;
-        return *found;
-    }
+    std::string key;
+    if (auto found = from_cache(deck, commands, key)) return *found;
     ensure_loaded(deck);
     auto values = spice::Session::instance().operating_point(alters, nodes);
     ++simulated;
@@ -301,18 +311,9 @@ std::map<std::string, double> Worker::free_run(const std::string& deck, double s
     std::string commands = "tran " + number(max_step) + " " + number(stop) + " 0 " + number(max_step) + " uic\n";
     for (const auto& node : nodes) commands += "rising crossings of " + node + " at half the supply\n";
     commands += "measure revision " + std::to_string(kMeasureRevision) + "\n";
-    auto key = spice::point_key(deck, commands, models_hash_, spice::Session::instance().version());
-    if (auto found = cache_.find(key)) {
-        ++cached;
-        return *found;
-    }
-
-    ensure_loaded(deck);
-    auto started = std::chrono::steady_clock::now();
-    auto waves = spice::Session::instance().transient({}, max_step, stop, max_step, nodes, {}, true);
-    transient_seconds += seconds_since(started);
-    ++simulated;
-    ++transients;
+    std::string key;
+    if (auto found = from_cache(deck, commands, key)) return *found;
+    auto waves = run_transient(deck, {}, stop, max_step, nodes, {}, true);
 
     // Take every rising crossing of each node, each found after the one before
     std::map<std::string, double> figures;

@@ -21,18 +21,6 @@ namespace fs = std::filesystem;
 
 namespace {
 
-const std::string kCellPrefix = "sky130_fd_sc_hd__";
-
-std::string short_name(const std::string& cell) {
-    return cell.compare(0, kCellPrefix.size(), kCellPrefix) == 0 ? cell.substr(kCellPrefix.size()) : cell;
-}
-
-std::string fixed(double value, int decimals) {
-    std::ostringstream text;
-    text << std::fixed << std::setprecision(decimals) << value;
-    return text.str();
-}
-
 std::string signed_percent(double share) {
     return (share >= 0 ? "+" : "") + fixed(100 * share, 2) + "%";
 }

@@ -20,23 +20,6 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string number(double value, int digits = 4) {
-    std::ostringstream text;
-    text << std::setprecision(digits) << value;
-    return text.str();
-}
-
-std::string fixed(double value, int digits) {
-    std::ostringstream text;
-    text << std::fixed << std::setprecision(digits) << value;
-    return text.str();
-}
-
-std::string short_name(const std::string& cell) {
-    auto at = cell.find("__");
-    return at == std::string::npos ? cell : cell.substr(at + 2);
-}
-
 std::string joined(const std::vector<std::string>& items, const std::string& separator) {
     std::string out;
     for (const auto& item : items) out += (out.empty() ? "" : separator) + item;
@@ -174,6 +157,38 @@ PathStage read_stage(const Where& where, const toml::node& node, std::size_t num
 }
 
 }  // namespace
+
+std::string number(double value, int digits) {
+    std::ostringstream text;
+    text << std::setprecision(digits) << value;
+    return text.str();
+}
+
+std::string fixed(double value, int digits) {
+    std::ostringstream text;
+    text << std::fixed << std::setprecision(digits) << value;
+    return text.str();
+}
+
+std::string short_name(const std::string& cell) {
+    auto at = cell.find("__");
+    return at == std::string::npos ? cell : cell.substr(at + 2);
+}
+
+void print_table(std::ostream& out, const std::vector<std::vector<std::string>>& rows) {
+    std::vector<std::size_t> widths;
+    for (const auto& row : rows)
+        for (std::size_t i = 0; i < row.size(); ++i) {
+            if (widths.size() <= i) widths.push_back(0);
+            widths[i] = std::max(widths[i], row[i].size());
+        }
+    for (const auto& row : rows) {
+        std::string line = " ";
+        for (std::size_t i = 0; i < row.size(); ++i)
+            line += (i ? "   " : " ") + row[i] + (i + 1 < row.size() ? std::string(widths[i] - row[i].size(), ' ') : "");
+        out << line << "\n";
+    }
+}
 
 std::string PathStage::name() const {
     if (is_cell()) return short_name(cell) + " " + pin;
@@ -517,21 +532,6 @@ PathDelay path_delay(const PathFile& path, const LeModel& model, const std::stri
 
 namespace {
 
-// Left-aligned table
-void print_table(std::ostream& out, const std::vector<std::vector<std::string>>& rows) {
-    std::vector<std::size_t> widths;
-    for (const auto& row : rows)
-        for (std::size_t i = 0; i < row.size(); ++i) {
-            if (widths.size() <= i) widths.push_back(0);
-            widths[i] = std::max(widths[i], row[i].size());
-        }
-    for (const auto& row : rows) {
-        std::string line = " ";
-        for (std::size_t i = 0; i < row.size(); ++i)
-            line += (i ? "   " : " ") + row[i] + (i + 1 < row.size() ? std::string(widths[i] - row[i].size(), ' ') : "");
-        out << line << "\n";
-    }
-}
 
 void print_summary(std::ostream& out, const EffortReport& report, double p_inv, const std::string& unit) {
     out << "  G = " << number(report.G) << ", B = " << number(report.B) << ", H = " << number(report.H)

@@ -13,6 +13,13 @@
 
 namespace opcorner::flow {
 
+// Text of the path and ring reports: digits significant or after the point, a cell without its
+// library prefix, and a left-aligned table
+std::string number(double value, int digits = 4);
+std::string fixed(double value, int digits);
+std::string short_name(const std::string& cell);
+void print_table(std::ostream& out, const std::vector<std::vector<std::string>>& rows);
+
 // Error in a path file or in timing it. The text starts with "FILE:LINE: " where a line is known
 struct PathError : std::runtime_error {
     using std::runtime_error::runtime_error;

@@ -13,23 +13,6 @@ namespace opcorner::flow {
 
 namespace {
 
-std::string fixed(double value, int digits) {
-    std::ostringstream text;
-    text << std::fixed << std::setprecision(digits) << value;
-    return text.str();
-}
-
-std::string number(double value, int digits) {
-    std::ostringstream text;
-    text << std::setprecision(digits) << value;
-    return text.str();
-}
-
-std::string short_name(const std::string& cell) {
-    auto at = cell.find("__");
-    return at == std::string::npos ? cell : cell.substr(at + 2);
-}
-
 void replace_all(std::string& text, const std::string& from, const std::string& to) {
     for (auto at = text.find(from); at != std::string::npos; at = text.find(from, at + to.size()))
         text.replace(at, from.size(), to);
@@ -62,22 +45,6 @@ void require_odd(const std::string& name, int stages) {
     if (stages % 2 == 0)
         throw PathError(name + ": an even count of inverting stages settles instead of oscillating, so the count "
                                "must be odd");
-}
-
-// Left-aligned table
-void print_table(std::ostream& out, const std::vector<std::vector<std::string>>& rows) {
-    std::vector<std::size_t> widths;
-    for (const auto& row : rows)
-        for (std::size_t i = 0; i < row.size(); ++i) {
-            if (widths.size() <= i) widths.push_back(0);
-            widths[i] = std::max(widths[i], row[i].size());
-        }
-    for (const auto& row : rows) {
-        std::string line = " ";
-        for (std::size_t i = 0; i < row.size(); ++i)
-            line += (i ? "   " : " ") + row[i] + (i + 1 < row.size() ? std::string(widths[i] - row[i].size(), ' ') : "");
-        out << line << "\n";
-    }
 }
 
 }  // namespace
