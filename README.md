@@ -10,7 +10,7 @@ On a fresh machine with the PDK in `$PDK_ROOT`, build the tool and characterise 
 cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release && cmake --build build/cmake -j && build/cmake/opcorner run
 ```
 
-The Liberty files are written to `build/lib/` and the logical-effort models to `build/model/`. `build/cmake/opcorner chains` then times the chains of the chain job with OpenSTA against ngspice, `build/cmake/opcorner map` maps the small design in `synth/` onto each library and proves it equal to the RTL, and `build/cmake/opcorner path paths/inv2_fo4.toml --corner tt_025C_1v80` times a path of cells stage by stage. The test command, which installs the packages, builds, runs the unit tests, characterises from an empty cache and signs off, is:
+The Liberty files are written to `build/lib/` and the logical-effort models to `build/model/`. `build/cmake/opcorner chains` then times the chains of the chain job with OpenSTA against ngspice, `build/cmake/opcorner rings` holds the predicted ring periods to the ring job, `build/cmake/opcorner map` maps the small design in `synth/` onto each library and proves it equal to the RTL, and `build/cmake/opcorner path paths/inv2_fo4.toml --corner tt_025C_1v80` times a path of cells stage by stage. The test command, which installs the packages, builds, runs the unit tests, characterises from an empty cache and signs off, is:
 
 ```sh
 bash .ci/run
@@ -39,7 +39,7 @@ bash .ci/run
 | command | does |
 |---|---|
 | `opcorner corners` | lists the kit's shipped corners and the configured ones, each marked shipped or new |
-| `opcorner characterise --corner C` | runs the reference, pins, capacitor, fanout and chain jobs of a corner, one worker process per job, and prints the cost of each |
+| `opcorner characterise --corner C` | runs the reference, pins, capacitor, fanout, chain and ring jobs of a corner, one worker process per job, and prints the cost of each |
 | `opcorner fit --corner C` | fits every arc and the logical-effort model of every input, and writes `build/model/C.json` |
 | `opcorner validate --corner C` | compares the models and the written tables with runs the fit never saw |
 | `opcorner liberty --corner C` | writes `build/lib/opcorner_sky130_fd_sc_hd__C.lib`, leaving out cells that miss |
@@ -50,6 +50,7 @@ bash .ci/run
 | `opcorner study [--corner C ...]` | runs the study points of every cell and the study efforts of every fanout pin, and chooses the simplest table basis and the simplest bend of the logical-effort model that meet 5% or 2 ps on them; outside CI |
 | `opcorner path FILE [--corner C [--input-slew-ps S]]` | applies the lecture's method of logical effort to a path file of lecture gates or cells (see `paths/`) in units of tau, and with `--corner` also gives each stage's delay and slew in ps for a rising and a falling input from that corner's model file |
 | `opcorner ring --corner C --cell X --stages N` | predicts the period of an odd ring of N stages of one cell from that corner's model file, each stage entered at the configured ring pin and driving one copy of itself (h = 1). It prints both edges at the fixed point of the output slews in ps and in units of tau beside g + p, and the period N (d_rise + d_fall) in ps and in tau. A pin of several side states, a left-out model and a cell that does not invert are refused |
+| `opcorner rings [--corner C ...]` | holds the period that `opcorner ring` predicts for every ring of the ring job to the simulated one within 10%, and writes `build/rings/C.json`; every configured corner by default |
 | `opcorner chains [--corner C ...]` | times the chain job's chains with OpenSTA and the written library (`sta/chain.tcl`), holds each chain to ngspice within 10% and each stage to its side state's written table within 0.1 ps, and writes `build/chains/C/`; every configured corner by default |
 | `opcorner map [--corner C ...]` | maps `synth/design.v` onto each written library with Yosys, checks that every cell used is a cell of that library, proves the mapped netlist equal to the RTL, and writes `build/map/C/` (netlist, logs and `report.json`); every configured corner by default |
 | `scripts/plot_reference.py` | draws signoff's comparison with the kit's tables as histograms per arc class |

@@ -53,6 +53,7 @@ Each job runs in its own worker process with its own run folder, because libngsp
 | capacitor | corner and cell | capacitor sweep and unseen points, every side state | s_ref, the pins job |
 | fanout | corner, cell and pin | k copies of the cell through the pin, every fanout slew; the ring slew | s_ref, the capacitor job |
 | drivers | corner, cell and pin, from `opcorner drivers` only | pin-capacitance benches with every study driver | s_ref, the pins job |
+| ring | corner | an 11-stage ring of inv_2 and one of nand3_1 in one deck | the chain job |
 
 The parent runs at most `-j N` workers at once. The default is the number of CPUs that the process may run on, so a run under `taskset -c 0,1` uses two. A job starts once the jobs it reads have finished. Among the jobs that can start, those that another job reads go first and the longest next. Before a job is started, the parent tries to answer it from the cache alone, in its own process. If every point is cached, the job's results are written without a worker and without loading the models. As each job finishes, its wall time, CPU time, transients, mean time per transient, model-load time and peak memory are printed, and `opcorner characterise` and `opcorner run` end with that table and its total. "Job costs and CI time" holds the table of a whole run, and the CI stage times on 2 cores.
 
@@ -592,6 +593,25 @@ The tables below come from `opcorner run -j 8` and `opcorner chains` on the sour
 
 OpenSTA lies within 10% of ngspice on every row, from -0.74% to +9.73%, and every stage lies within 0.0002 ps of its written table. It is slow on most rows. The worst row, chain_mixed_other at tt_025C_1v40 with a falling input at the ring slew, is 0.27 points inside the bound, and most of its error is one stage. There the buf_2 after xnor2_1 A with B high takes 162 ps in OpenSTA and 114 ps in ngspice. OpenSTA gives the xnor2_1 output a slew of 127 ps, which is the rise_transition of its `when : "!B"` group, while ngspice measures 41.5 ps and the `when : "B"` group gives 42 ps. The delay of the xnor2_1 stage itself comes from the `B` group, as the stage check shows. OpenSTA 3.1.0 thus disables a group whose `when` is false under tied inputs for the arrival but still takes its transition table into the slew at the output. The groups stay non_unate, as they must, because xnor2_1 A is non_unate.
 
+### Rings
+
+The ring job of each corner simulates an 11-stage ring of inv_2 and one of nand3_1 through A with B and C high, each stage driving the next, in one deck built from the same cell views and models as every other job. The rings start from alternating levels (`.ic` with `uic`), and every step is held to the edge spacing of 10 ps, because a ring switches all the time. The transient lasts 30 times the period that the chain job's opened ring of each cell gives, and the period is the mean of cycles 10 to 20 at half the supply on one node. The run fails when those cycles differ by more than 0.1% of their mean, or when fewer than 21 rising crossings are seen. The job writes `build/run/C/ring/rings.json`.
+
+`opcorner ring --corner C --cell X --stages N` predicts the period of an odd ring from the model file. Each stage drives one copy of itself, so h = 1 for both edges, and the rise and fall output slews are found as a fixed point in exactly 40 steps, each edge's input slew being the other edge's output slew. The command fails if the last step moves a slew by 0.01 ps or more. The period is N (d_rise + d_fall), each delay from the whole model of the pin's state at its fixed-point input slew. `opcorner rings` holds the predicted period of every ring of the ring job to the simulated one within 10% at every corner, and CI runs it. A ring whose cell or model is left out fails.
+
+The table was printed by `opcorner rings` after the ring jobs of the three corners ran on the build of the all-cell step check of commit 678970f, with the code of commit 5f3816a.
+
+| corner | cell | ngspice (ps) | `opcorner ring` (ps) | error | fixed-point slews, rise / fall (ps) | period (tau) |
+|---|---|---|---|---|---|---|
+| tt_025C_1v80 | inv_2 | 582.59 | 593.68 | +1.90% | 25.7 / 13.7 | 47.11 |
+| tt_025C_1v80 | nand3_1 | 991.96 | 997.48 | +0.56% | 33.3 / 35.1 | 79.15 |
+| tt_025C_1v40 | inv_2 | 1045.86 | 1059.84 | +1.34% | 41.8 / 19.4 | 54.51 |
+| tt_025C_1v40 | nand3_1 | 1819.34 | 1843.90 | +1.35% | 54.5 / 52.2 | 94.84 |
+| tt_125C_1v80 | inv_2 | 584.60 | 593.19 | +1.47% | 26.0 / 15.8 | 45.82 |
+| tt_125C_1v80 | nand3_1 | 1040.46 | 1043.15 | +0.26% | 34.7 / 44.5 | 80.58 |
+
+Every prediction lies within the goal of 3%, and the model is slow on every ring, by 0.26 to 1.90%. The lecture's g + p at h = 1 gives 80.6 tau for the inv_2 ring at tt_025C_1v80, 71% over the 47.1 tau of the whole model, because g and p are the straight line at s_ref, while the rings' own slews are s_ref/6 to s_ref/2.
+
 ## Mapping
 
 `opcorner map` maps the small design in `synth/design.v`, a 4-bit adder with carry and a 4-bit magnitude comparator, onto every written library and proves each mapped netlist equal to the RTL. `synth/map.ys` synthesises the design with `synth -flatten`, maps it with `abc -liberty` and reports the cells with `stat -liberty`. `synth/prove.ys` then reads the library without `-lib`, so that every cell carries the logic of its `function`, and proves the mapped netlist equal to the RTL with a miter and `sat -verify -prove-asserts`. Each corner works in `build/map/C/`, and each Yosys run has a temporary folder of its own, because `abc -liberty` keeps its converted library there and a later run must never read another library's conversion.
@@ -613,4 +633,4 @@ The three mapped netlists are the same, byte for byte. mux2i_1 and buf_2 are not
 
 ## Not built yet
 
-`signoff/pending` lists every cell, corner and part that is still to be built, and CI prints it. The calculator is still to be held to 10% against the ngspice chains. At 4 s_ref it times every chain at every corner except chain_mixed_other at tt_025C_1v40, which stops on the left-out a22oi_1 B1 rise model of the state A1 = A2 = 0. The ring period is still to be held to 10% against ngspice rings. The output-slew cubic misses the bend study's own points at h = 32/3 on four models, and Magic extraction, more of the library and a sizing report per path belong to the next release.
+`signoff/pending` lists every cell, corner and part that is still to be built, and CI prints it. The calculator is still to be held to 10% against the ngspice chains. At 4 s_ref it times every chain at every corner except chain_mixed_other at tt_025C_1v40, which stops on the left-out a22oi_1 B1 rise model of the state A1 = A2 = 0. The output-slew cubic misses the bend study's own points at h = 32/3 on four models, and Magic extraction, more of the library and a sizing report per path belong to the next release.
