@@ -45,4 +45,19 @@ inline flow::LePin pin(const std::string& sense, double rise_ff, double fall_ff,
     return out;
 }
 
+// Corner model of no cell, fitted on the efforts 1/4 to 16 and the slews 5 to 160 ps
+inline flow::LeModel corner_model(const std::string& corner, const std::string& reference, double s_ref_ps,
+                                  double tau_ps) {
+    flow::LeModel model;
+    model.corner = corner;
+    model.reference = reference;
+    model.s_ref_ps = s_ref_ps;
+    model.tau_ps = tau_ps;
+    model.p_inv = 1.1;
+    model.fit_efforts = {0.25, 0.5, 1, 2, 4, 8, 16};
+    model.slews_ps = {5, 10, 20, 40, 80, 160};
+    model.line_efforts = model.fit_efforts;
+    return model;
+}
+
 }  // namespace le_models

@@ -46,15 +46,7 @@ double printed(double value, int decimals) {
 
 // Corner model with rise and fall coefficients and capacitances that differ everywhere
 flow::LeModel test_model() {
-    flow::LeModel model;
-    model.corner = kCorner;
-    model.reference = kInverter;
-    model.s_ref_ps = kSref;
-    model.tau_ps = kTau;
-    model.p_inv = 1.1;
-    model.fit_efforts = {0.25, 0.5, 1, 2, 4, 8, 16};
-    model.slews_ps = {5, 10, 20, 40, 80, 160};
-    model.line_efforts = model.fit_efforts;
+    auto model = le_models::corner_model(kCorner, kInverter, kSref, kTau);
 
     // inv_2 A
     auto inverter = pin("negative_unate", 4.0, 3.0, {""});

@@ -43,15 +43,7 @@ fs::path case_file(const std::string& name) {
 // Corner model whose rise and fall figures differ everywhere. inv_2's output slews do not
 // depend on the input slew, and nand3_1's depend on it linearly
 flow::LeModel test_model() {
-    flow::LeModel model;
-    model.corner = kCorner;
-    model.reference = kInverter;
-    model.s_ref_ps = kSref;
-    model.tau_ps = kTau;
-    model.p_inv = 1.1;
-    model.fit_efforts = {0.25, 0.5, 1, 2, 4, 8, 16};
-    model.slews_ps = {5, 10, 20, 40, 80, 160};
-    model.line_efforts = model.fit_efforts;
+    auto model = le_models::corner_model(kCorner, kInverter, kSref, kTau);
 
     // inv_2 A
     auto inverter = pin("negative_unate", 4.0, 3.0, {""});
