@@ -296,12 +296,13 @@ TEST(ChainJob, ConfigSectionFailures) {
 TEST(ChainJob, RepositoryChains) {
     auto config = bench::read_config(repository_config());
     auto chains = bench::read_chains(config);
-    ASSERT_EQ(chains.size(), 5u);
+    ASSERT_EQ(chains.size(), 6u);
     const std::map<std::string, std::string> rings{{"paths/chain_inv2_ring.toml", kInverter},
                                                    {"paths/chain_nand3_ring.toml", kNand},
                                                    {"paths/chain_inv2_fo4.toml", kInverter},
                                                    {"paths/chain_mixed.toml", kInverter},
-                                                   {"paths/chain_mixed_other.toml", kInverter}};
+                                                   {"paths/chain_mixed_other.toml", kInverter},
+                                                   {"paths/chain_least_slew_states.toml", kInverter}};
     for (const auto& chain : chains) {
         auto ring = bench::chain_ring_cell(chain, config);
         step(chain.file + " runs at the ring slew of " + ring);
