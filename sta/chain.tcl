@@ -32,6 +32,16 @@ if {[catch {
   exit 1
 }
 
+# Leave the groups whose when is false under the tied side inputs out of the slews as well as the
+# arrivals
+if {[catch {
+  source [file join [file dirname [info script]] false_when.tcl]
+  disable_false_when
+} message]} {
+  puts "chain.tcl: cannot disable the groups that the tied inputs turn off: $message"
+  exit 1
+}
+
 puts "chain units"
 report_units
 

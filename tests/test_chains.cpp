@@ -10,6 +10,8 @@
 #include <map>
 #include <sstream>
 #include <string>
+#include <tuple>
+#include <utility>
 #include <vector>
 
 #include <nlohmann/json.hpp>
@@ -370,6 +372,37 @@ TEST(Chains, StageTableByHand) {
     EXPECT_FALSE(flow::check_stage_table(tied, "fall", 35, 3, 39.6875 - 0.1001).passed);
 }
 
+TEST(Chains, StageSlewByHand) {
+    std::cout << "hold a stage's input slew to the stage before's own group, to 0.1 ps\n";
+    auto check = flow::check_stage_slew(42.0, 42.05);
+    EXPECT_DOUBLE_EQ(check.table_ps, 42.0);
+    EXPECT_NEAR(check.difference_ps, 0.05, 1e-12);
+    EXPECT_TRUE(check.passed);
+    EXPECT_TRUE(flow::check_stage_slew(42.0, 42.0999).passed);
+    EXPECT_FALSE(flow::check_stage_slew(42.0, 42.1001).passed);
+    EXPECT_TRUE(flow::check_stage_slew(42.0, 41.9001).passed);
+    EXPECT_FALSE(flow::check_stage_slew(42.0, 41.8999).passed);
+    std::cout << "  the slowest group's 127 ps after a stage whose own group gives 42 ps\n";
+    EXPECT_NEAR(flow::check_stage_slew(42.0, 127.0).difference_ps, 85.0, 1e-12);
+    EXPECT_FALSE(flow::check_stage_slew(42.0, 127.0).passed);
+    EXPECT_FALSE(flow::check_stage_slew(std::nan(""), 42.0).passed);
+    EXPECT_FALSE(flow::check_stage_slew(42.0, std::nan("")).passed);
+}
+
+TEST(Chains, OwnOutputSlewOfANonUnatePin) {
+    std::cout << "take the own group's output slew, on a non_unate pin the larger of both input edges'\n";
+    // At 3 fF (u = 1/4) the rows give 12 + 8/4 = 14 at 20 ps and 21 + 9/4 = 23.25 at 60 ps, so
+    // 35 ps (t = 15/40) gives 14 + 0.375 * 9.25 = 17.46875 and 60 ps gives 23.25
+    const liberty::Table transition{{20, 60}, {2, 6}, {{12, 20}, {21, 30}}};
+    EXPECT_DOUBLE_EQ(flow::own_output_slew(transition, 35, 60, 3, false), 17.46875);
+    EXPECT_DOUBLE_EQ(flow::own_output_slew(transition, 35, 60, 3, true), 23.25);
+    EXPECT_DOUBLE_EQ(flow::own_output_slew(transition, 60, 35, 3, true), 23.25);
+    EXPECT_DOUBLE_EQ(flow::own_output_slew(transition, 60, 35, 3, false), 23.25);
+    EXPECT_DOUBLE_EQ(flow::own_output_slew(transition, 35, 20, 3, true), 17.46875);
+    std::cout << "  beyond the last slew, t = 1.5: 14 + 1.5 * 9.25 = 27.875 ps\n";
+    EXPECT_DOUBLE_EQ(flow::own_output_slew(transition, 35, 80, 3, true), 27.875);
+}
+
 TEST(Chains, WorstStageInBothOrders) {
     std::cout << "pick the stage where OpenSTA and ngspice differ most\n";
     EXPECT_EQ(flow::worst_of({10, 20}, {12, 27}), 1u);
@@ -564,8 +597,27 @@ TEST(Chains, MissingStaFails) {
     EXPECT_THROW(flow::chains_corner(std::cout, paths, test_corner), ChainError);
 }
 
+TEST(Chains, MissingFalseWhenScriptFails) {
+    std::cout << "time with a project whose sta/ holds chain.tcl but not false_when.tcl\n";
+    Scratch scratch("chains_no_false_when");
+    auto paths = prepare_build(scratch);
+    paths.project = scratch.path / "project";
+    fs::create_directories(paths.project / "sta");
+    fs::copy_file(source_dir / "sta" / "chain.tcl", paths.project / "sta" / "chain.tcl");
+    fs::create_directories(paths.project / "tests" / "cases" / "chains");
+    fs::copy_file(cases / "chain_small.toml", paths.project / "tests" / "cases" / "chains" / "chain_small.toml");
+    try {
+        flow::chains_corner(std::cout, paths, test_corner);
+        ADD_FAILURE() << "the chains were timed";
+    } catch (const ChainError& error) {
+        std::cout << "  " << error.what() << std::endl;
+        EXPECT_NE(std::string(error.what()).find("false_when.tcl, which sta/chain.tcl sources, is missing"),
+                  std::string::npos);
+    }
+}
+
 TEST(Chains, InputSlewBesideTheOwnGroupsSlew) {
-    std::cout << "time the canned chain and give each stage's input slew beside its own group's\n";
+    std::cout << "time the canned chain and hold each stage's input slew to the own group's slew of the stage before\n";
     Scratch scratch("chains_slews");
     const auto paths = prepare_build(scratch);
     const auto report = flow::chains_corner(std::cout, paths, test_corner);
@@ -588,27 +640,36 @@ TEST(Chains, InputSlewBesideTheOwnGroupsSlew) {
                 expected = table.interpolate(before.slew_ps, before.load_ff);
             }
             EXPECT_NEAR(stage.own_slew_ps, expected, 1e-9 * expected) << row.slew << " " << row.input_edge << " " << i;
+            EXPECT_TRUE(stage.slew.passed) << row.slew << " " << row.input_edge << " " << i;
+            EXPECT_NEAR(stage.slew.difference_ps, stage.slew_ps - stage.own_slew_ps, 1e-9);
         }
         std::cout << std::endl;
         EXPECT_NEAR(row.stages[0].own_slew_ps, row.slew_ps, 1e-3);
     }
     const auto json = nlohmann::json::parse(read_text(paths.build / "chains" / test_corner / "report.json"));
     for (const auto& row : json["rows"])
-        for (const auto& stage : row["stages"]) EXPECT_TRUE(stage.contains("own_slew_before_ps"));
+        for (const auto& stage : row["stages"])
+            for (const char* key : {"own_slew_before_ps", "slew_difference_ps", "slew_passed"})
+                EXPECT_TRUE(stage.contains(key)) << key;
 }
 
-// OpenSTA 3.1.0 takes the output slew of a timing group whose when is false, while its arrival
-// uses only the group whose when holds. tests/cases/sta_when_slew keeps a made-up case of it
-TEST(Chains, OpenStaTakesTheSlewOfADisabledGroup) {
+namespace {
+
+// Runs tests/cases/sta_when_slew/slew.tcl on a netlist, with or without disable_false_when, and
+// reads the slew and delay of stage1/Y and stage2/X and the count of disabled groups
+struct WhenSlew {
+    double xg_slew = 0, xg_delay = 0, bf_slew = 0, bf_delay = 0;
+    int disabled = -1;
+};
+WhenSlew time_when_slew(const std::string& netlist, bool disable) {
     const auto sta = flow::find_on_path("sta");
-    ASSERT_FALSE(sta.empty()) << "sta is not on PATH";
+    EXPECT_FALSE(sta.empty()) << "sta is not on PATH";
     const auto folder = source_dir / "tests" / "cases" / "sta_when_slew";
     Scratch scratch("chains_when_slew");
-    std::cout << "run sta on " << folder.string() << std::endl;
-    const auto run = flow::run_tool({sta.string(), "-no_init", "-exit", "slew.tcl"}, folder, scratch.path / "sta.log", {});
-    ASSERT_EQ(run.status, 0) << run.log;
-
-    // Read the slew and delay of the rows of stage1/Y and stage2/X
+    std::cout << "run sta on " << netlist << (disable ? " after disable_false_when" : "") << std::endl;
+    const auto run = flow::run_tool({sta.string(), "-no_init", "-exit", "slew.tcl"}, folder, scratch.path / "sta.log",
+                                    {{"CASE_NETLIST", netlist}, {"CASE_DISABLE", disable ? "1" : "0"}});
+    EXPECT_EQ(run.status, 0) << run.log;
     auto row = [&](const std::string& pin) {
         std::istringstream lines(run.log);
         for (std::string line; std::getline(lines, line);) {
@@ -621,12 +682,129 @@ TEST(Chains, OpenStaTakesTheSlewOfADisabledGroup) {
         ADD_FAILURE() << "no row for " << pin << " in\n" << run.log;
         return std::pair{0.0, 0.0};
     };
-    const auto [xg_slew, xg_delay] = row("stage1/Y");
-    const auto [bf_slew, bf_delay] = row("stage2/X");
-    std::cout << "  xg with B low: delay " << xg_delay << " ns (its own group 0.1), slew " << xg_slew
-              << " ns (its own group 0.02, the disabled group 0.5)" << std::endl;
-    std::cout << "  buffer after it: delay " << bf_delay << " ns (0.0501 at 0.02 ns, 0.0995 at 0.5 ns)" << std::endl;
-    EXPECT_NEAR(xg_delay, 0.1, 1e-4);
-    EXPECT_NEAR(xg_slew, 0.5, 1e-4);
-    EXPECT_NEAR(bf_delay, 0.05 + 0.1 * (0.5 - 0.01) / 0.99, 1e-4);
+    WhenSlew timed;
+    std::tie(timed.xg_slew, timed.xg_delay) = row("stage1/Y");
+    std::tie(timed.bf_slew, timed.bf_delay) = row("stage2/X");
+    std::istringstream lines(run.log);
+    for (std::string line; std::getline(lines, line);)
+        if (line.rfind("disabled ", 0) == 0) timed.disabled = std::stoi(line.substr(9));
+    std::cout << "  xg: delay " << timed.xg_delay << " ns, slew " << timed.xg_slew << " ns; buffer after it: delay "
+              << timed.bf_delay << " ns" << std::endl;
+    return timed;
+}
+
+// The buffer's delay at an input slew in ns: 0.05 ns at 0.01 ns, 0.15 ns at 1 ns
+double buffer_delay(double slew_ns) { return 0.05 + 0.1 * (slew_ns - 0.01) / 0.99; }
+
+}  // namespace
+
+// OpenSTA 3.1.0 takes the output slew of a timing group whose when is false, while its arrival
+// uses only the group whose when holds. tests/cases/sta_when_slew keeps a made-up case of it
+TEST(Chains, OpenStaTakesTheSlewOfADisabledGroup) {
+    std::cout << "B low: the fast group's delay with the slow group's slew" << std::endl;
+    const auto low = time_when_slew("chain_low.v", false);
+    EXPECT_NEAR(low.xg_delay, 0.1, 1e-4);
+    EXPECT_NEAR(low.xg_slew, 0.5, 1e-4);
+    EXPECT_NEAR(low.bf_delay, buffer_delay(0.5), 1e-4);
+}
+
+// when_is_false of sta/false_when.tcl on xg with A free and B tied low: false only where every
+// level of A makes it false, and an error on a when that it cannot read
+TEST(Chains, WhenIsFalseUnderTheConstants) {
+    const auto sta = flow::find_on_path("sta");
+    ASSERT_FALSE(sta.empty()) << "sta is not on PATH";
+    Scratch scratch("chains_when_false");
+    const auto run = flow::run_tool({sta.string(), "-no_init", "-exit", "when.tcl"},
+                                    source_dir / "tests" / "cases" / "sta_when_slew", scratch.path / "sta.log", {});
+    ASSERT_EQ(run.status, 0) << run.log;
+    std::map<std::string, std::string> said;
+    std::istringstream lines(run.log);
+    for (std::string line; std::getline(lines, line);) {
+        if (line.rfind("when {", 0) != 0) continue;
+        const auto close = line.find("} ");
+        ASSERT_NE(close, std::string::npos) << line;
+        said[line.substr(6, close - 6)] = line.substr(close + 2);
+    }
+    const std::map<std::string, std::string> expected = {
+        {"B", "1"},     {"!B", "0"},      {"A*B", "1"},      {"A+B", "0"},       {"A*!B", "0"}, {"!A*!B", "0"},
+        {"(A+!A)*B", "1"}, {"A^B", "0"},  {"!(A^B)*B", "1"}, {"0", "1"},         {"1", "0"},    {"A&B", "1"},
+        {"A|B", "0"}};
+    for (const auto& [cond, value] : expected) {
+        std::cout << "  when " << cond << ": " << said[cond] << " (expected " << value << ")\n";
+        EXPECT_EQ(said[cond], value) << cond;
+    }
+    for (const auto& [cond, message] : std::map<std::string, std::string>{
+             {"A%B", "holds %, which is not read"}, {"C", "names C, which is no pin of it"}, {"", "is empty"}}) {
+        std::cout << "  when {" << cond << "}: " << said[cond] << "\n";
+        EXPECT_EQ(said[cond].rfind("error: ", 0), 0u) << cond;
+        EXPECT_NE(said[cond].find(message), std::string::npos) << cond;
+    }
+}
+
+// OpenSTA 3.1.0 gives the output of a non_unate group the larger slew of its two input edges,
+// while the arc delay uses the path's own edge. tests/cases/sta_non_unate_slew keeps a made-up case
+TEST(Chains, OpenStaTimesANonUnateGroupFromBothEdges) {
+    const auto sta = flow::find_on_path("sta");
+    ASSERT_FALSE(sta.empty()) << "sta is not on PATH";
+    const auto folder = source_dir / "tests" / "cases" / "sta_non_unate_slew";
+    Scratch scratch("chains_non_unate_slew");
+    std::cout << "run sta on " << folder.string() << std::endl;
+    const auto run = flow::run_tool({sta.string(), "-no_init", "-exit", "slew.tcl"}, folder, scratch.path / "sta.log", {});
+    ASSERT_EQ(run.status, 0) << run.log;
+
+    // Rows of stage2/A and stage2/Y, in the order of the rising then the falling path
+    std::vector<std::pair<double, double>> a_rows, y_rows;
+    std::istringstream lines(run.log);
+    for (std::string line; std::getline(lines, line);) {
+        for (auto [pin, rows] : {std::pair{"stage2/A", &a_rows}, std::pair{"stage2/Y", &y_rows}}) {
+            if (line.find(pin) == std::string::npos) continue;
+            std::istringstream words(line);
+            double slew = 0, delay = 0;
+            words >> slew >> delay;
+            if (words) rows->push_back({slew, delay});
+        }
+    }
+    ASSERT_EQ(a_rows.size(), 2u) << run.log;
+    ASSERT_EQ(y_rows.size(), 2u) << run.log;
+
+    // The group's tables are linear in the input slew: delay 0.1 + 0.1 (s - 0.01) / 0.99 and
+    // transition s, so a rising A at 0.02 ns gives 0.101 ns and its own slew would be 0.02 ns
+    std::cout << "  rising input: nx A slew " << a_rows[0].first << " ns, Y delay " << y_rows[0].second << " ns, Y slew "
+              << y_rows[0].first << " ns (its own edge gives 0.02, the falling edge 0.2)" << std::endl;
+    EXPECT_NEAR(a_rows[0].first, 0.02, 1e-4);
+    EXPECT_NEAR(y_rows[0].second, 0.1 + 0.1 * 0.01 / 0.99, 1e-4);
+    EXPECT_NEAR(y_rows[0].first, 0.2, 1e-4);
+    std::cout << "  falling input: nx A slew " << a_rows[1].first << " ns, Y slew " << y_rows[1].first << " ns" << std::endl;
+    EXPECT_NEAR(a_rows[1].first, 0.2, 1e-4);
+    EXPECT_NEAR(y_rows[1].first, 0.2, 1e-4);
+}
+
+// disable_false_when of sta/false_when.tcl makes OpenSTA take the slew of the group whose when
+// holds, with the fast group enabled and with the slow one, and stops when no design is linked
+TEST(Chains, DisablingFalseGroupsGivesTheOwnGroupsSlew) {
+    std::cout << "B low: the fast group's delay and slew" << std::endl;
+    const auto low = time_when_slew("chain_low.v", true);
+    EXPECT_EQ(low.disabled, 1);
+    EXPECT_NEAR(low.xg_delay, 0.1, 1e-4);
+    EXPECT_NEAR(low.xg_slew, 0.02, 1e-4);
+    EXPECT_NEAR(low.bf_delay, buffer_delay(0.02), 1e-4);
+
+    std::cout << "B high: the slow group's delay and slew, with and without it" << std::endl;
+    for (bool disable : {true, false}) {
+        const auto high = time_when_slew("chain_high.v", disable);
+        EXPECT_EQ(high.disabled, disable ? 1 : -1);
+        EXPECT_NEAR(high.xg_delay, 0.3, 1e-4);
+        EXPECT_NEAR(high.xg_slew, 0.5, 1e-4);
+        EXPECT_NEAR(high.bf_delay, buffer_delay(0.5), 1e-4);
+    }
+
+    std::cout << "no design linked" << std::endl;
+    const auto sta = flow::find_on_path("sta");
+    ASSERT_FALSE(sta.empty()) << "sta is not on PATH";
+    Scratch scratch("chains_when_unlinked");
+    const auto run = flow::run_tool({sta.string(), "-no_init", "-exit", "unlinked.tcl"},
+                                    source_dir / "tests" / "cases" / "sta_when_slew", scratch.path / "sta.log", {});
+    std::cout << "  exit status " << run.status << std::endl;
+    EXPECT_NE(run.status, 0) << run.log;
+    EXPECT_EQ(run.log.find("disabled "), std::string::npos) << run.log;
 }

@@ -224,6 +224,7 @@ std::vector<TiedStage> tie_stages(const PathFile& path, const CellFacts& facts) 
         low[stage.pin] = 0;
         high[stage.pin] = 1;
         tied.inverting = cell.table.value(low) > cell.table.value(high);
+        tied.non_unate = kit::timing_sense(cell.table, stage.pin) == kit::Sense::non_unate;
         out.push_back(tied);
     }
     return out;
@@ -545,6 +546,20 @@ StageTableCheck check_stage_table(const stages::PinTables& tables, const std::st
     return check;
 }
 
+double own_output_slew(const liberty::Table& transition, double slew_ps, double other_slew_ps, double load_ff,
+                       bool non_unate) {
+    const double own = transition.interpolate(slew_ps, load_ff);
+    return non_unate ? std::max(own, transition.interpolate(other_slew_ps, load_ff)) : own;
+}
+
+StageTableCheck check_stage_slew(double own_slew_ps, double sta_slew_ps) {
+    StageTableCheck check;
+    check.table_ps = own_slew_ps;
+    check.difference_ps = sta_slew_ps - own_slew_ps;
+    check.passed = std::isfinite(check.difference_ps) && std::fabs(check.difference_ps) <= kStageTableBoundPs;
+    return check;
+}
+
 std::size_t worst_of(const std::vector<double>& sta_ps, const std::vector<double>& spice_ps) {
     if (sta_ps.empty() || sta_ps.size() != spice_ps.size())
         throw ChainError("cannot pick the worst of " + std::to_string(sta_ps.size()) + " OpenSTA and " +
@@ -586,7 +601,7 @@ struct CornerData {
 
 // Compares one chain, slew and input edge
 ChainRow compare_row(const CornerData& data, const SpiceChain& chain, const SpiceRun& run, const StaPath& sta,
-                     const std::vector<TiedStage>& tied) {
+                     const StaPath& other, const std::vector<TiedStage>& tied) {
     ChainRow row;
     row.chain = chain.name;
     row.slew = run.slew;
@@ -605,9 +620,10 @@ ChainRow compare_row(const CornerData& data, const SpiceChain& chain, const Spic
                 " ps");
 
     // Match the stages of the path file, OpenSTA and ngspice
-    if (sta.stages.size() != tied.size() || run.stages.size() != tied.size()) {
-        problem("the path file has " + std::to_string(tied.size()) + " stages, OpenSTA's path " +
-                std::to_string(sta.stages.size()) + " and the ngspice run " + std::to_string(run.stages.size()));
+    if (sta.stages.size() != tied.size() || other.stages.size() != tied.size() || run.stages.size() != tied.size()) {
+        problem("the path file has " + std::to_string(tied.size()) + " stages, OpenSTA's paths " +
+                std::to_string(sta.stages.size()) + " and " + std::to_string(other.stages.size()) +
+                " and the ngspice run " + std::to_string(run.stages.size()));
         row.passed = false;
         return row;
     }
@@ -646,6 +662,14 @@ ChainRow compare_row(const CornerData& data, const SpiceChain& chain, const Spic
             problem(place + ": ngspice ran " + spice.input_edge + " -> " + spice.output_edge + " where the tied state gives " +
                     out.input_edge + " -> " + out.output_edge);
 
+        // Hold the input slew to the output slew of the stage before from its own group
+        out.slew = check_stage_slew(own_slew_ps, timed.slew_ps);
+        if (!out.slew.passed)
+            problem(place + ": OpenSTA's input slew " + fixed(timed.slew_ps, 3) + " ps is " +
+                    fixed(out.slew.difference_ps, 3) + " ps from " + fixed(own_slew_ps, 3) +
+                    (i == 0 ? " ps, the chain's input transition" : " ps, the written slew of the stage before") +
+                    " (bound " + fixed(kStageTableBoundPs, 1) + " ps)");
+
         // Hold the arc delay to the written table of the tied state
         const auto tables = stages::pin_tables(data.model_cells.at(stage.cell), stage.pin, data.s_ref_ps, stage.side);
         out.table = check_stage_table(tables, out.output_edge, timed.slew_ps, timed.load_ff, timed.delay_ps);
@@ -656,9 +680,10 @@ ChainRow compare_row(const CornerData& data, const SpiceChain& chain, const Spic
                     " ps at " + fixed(timed.slew_ps, 3) + " ps and " + fixed(timed.load_ff, 4) + " fF (bound " +
                     fixed(kStageTableBoundPs, 1) + " ps)");
 
-        // Take the output slew of this stage's own group for the stage after it
+        // Take the output slew of this stage's own group for the stage after it. The other path
+        // crosses the same pin with the other edge
         const auto& transition = out.output_edge == "rise" ? tables.rise_transition : tables.fall_transition;
-        own_slew_ps = transition.interpolate(timed.slew_ps, timed.load_ff);
+        own_slew_ps = own_output_slew(transition, timed.slew_ps, other.stages[i].slew_ps, timed.load_ff, stage.non_unate);
 
         sta_delays.push_back(timed.delay_ps);
         spice_delays.push_back(spice.delay_ps);
@@ -679,7 +704,7 @@ ChainRow compare_row(const CornerData& data, const SpiceChain& chain, const Spic
 
 void print_row(std::ostream& out, const ChainRow& row) {
     std::ostringstream line;
-    line << "  " << std::left << std::setw(20) << row.chain << std::setw(8) << row.slew << std::right << std::setw(8)
+    line << "  " << std::left << std::setw(24) << row.chain << std::setw(8) << row.slew << std::right << std::setw(8)
          << fixed(row.slew_ps, 1) << "  " << std::left << std::setw(5) << row.input_edge << std::right << std::setw(10)
          << fixed(row.spice_ps, 2) << std::setw(10) << fixed(row.sta_ps, 2) << std::setw(9) << signed_percent(row.error)
          << "  " << std::left << std::setw(5) << (row.passed ? "ok" : "FAIL");
@@ -704,6 +729,8 @@ nlohmann::json row_json(const ChainRow& row, const std::string& file) {
                           {"sta_ps", stage.sta_ps},
                           {"sta_slew_ps", stage.slew_ps},
                           {"own_slew_before_ps", stage.own_slew_ps},
+                          {"slew_difference_ps", stage.slew.difference_ps},
+                          {"slew_passed", stage.slew.passed},
                           {"sta_load_ff", stage.load_ff},
                           {"table_ps", stage.table.table_ps},
                           {"table_difference_ps", stage.table.difference_ps},
@@ -764,12 +791,14 @@ ChainsReport chains_corner(std::ostream& out, const Paths& paths, const std::str
     if (sta.empty()) throw fail("sta is not on PATH");
     const auto script = fs::absolute(paths.project / "sta" / "chain.tcl");
     if (!fs::is_regular_file(script)) throw fail(script.string() + " is missing");
+    const auto false_when = script.parent_path() / "false_when.tcl";
+    if (!fs::is_regular_file(false_when)) throw fail(false_when.string() + ", which sta/chain.tcl sources, is missing");
     fs::create_directories(folder);
 
     out << "chains " << corner << ": OpenSTA with " << data.library.filename().string() << " against ngspice, bound "
-        << fixed(100 * kChainBound, 0) << "%, every stage within " << fixed(kStageTableBoundPs, 1)
-        << " ps of its written table\n";
-    out << "  " << std::left << std::setw(20) << "chain" << std::setw(8) << "slew" << std::right << std::setw(8) << "ps"
+        << fixed(100 * kChainBound, 0) << "%, every stage's delay and input slew within " << fixed(kStageTableBoundPs, 1)
+        << " ps of the written tables\n";
+    out << "  " << std::left << std::setw(24) << "chain" << std::setw(8) << "slew" << std::right << std::setw(8) << "ps"
         << "  " << std::left << std::setw(5) << "edge" << std::right << std::setw(10) << "ngspice" << std::setw(10)
         << "OpenSTA" << std::setw(9) << "error"
         << "  " << std::left << std::setw(5) << "" << "largest stage gap (ngspice / OpenSTA)" << std::endl;
@@ -827,7 +856,8 @@ ChainsReport chains_corner(std::ostream& out, const Paths& paths, const std::str
                     throw ChainError("OpenSTA exited with status " + std::to_string(run.status) + " (" + log.string() +
                                      ")");
                 for (const SpiceRun* spice_run : {rise, fall}) {
-                    auto row = compare_row(data, chain, *spice_run, timed.at(spice_run->input_edge), tied);
+                    const auto& other = timed.at(spice_run->input_edge == "rise" ? "fall" : "rise");
+                    auto row = compare_row(data, chain, *spice_run, timed.at(spice_run->input_edge), other, tied);
                     print_row(out, row);
                     for (const auto& problem : row.problems) report.failures.push_back(corner + ": " + problem);
                     rows.push_back(row_json(row, chain.file));
@@ -836,26 +866,32 @@ ChainsReport chains_corner(std::ostream& out, const Paths& paths, const std::str
             }
         } catch (const std::exception& error) {
             report.failures.push_back(corner + ": " + chain.name + ": " + error.what());
-            out << "  " << std::left << std::setw(20) << chain.name << "cannot be timed: " << error.what() << "\n";
+            out << "  " << std::left << std::setw(24) << chain.name << "cannot be timed: " << error.what() << "\n";
         }
     }
 
-    // Sum up the stage tables
-    const StageRow* largest = nullptr;
-    const ChainRow* largest_row = nullptr;
-    std::size_t checked = 0;
-    for (const auto& row : report.rows)
-        for (const auto& stage : row.stages) {
-            ++checked;
-            if (!largest || std::fabs(stage.table.difference_ps) > std::fabs(largest->table.difference_ps)) {
-                largest = &stage;
-                largest_row = &row;
+    // Sum up the stage checks: the largest delay and slew differences
+    auto sum_up = [&](const std::string& what, auto check_of) {
+        const StageRow* largest = nullptr;
+        const ChainRow* largest_row = nullptr;
+        std::size_t checked = 0;
+        for (const auto& row : report.rows)
+            for (const auto& stage : row.stages) {
+                ++checked;
+                if (!largest ||
+                    std::fabs(check_of(stage).difference_ps) > std::fabs(check_of(*largest).difference_ps)) {
+                    largest = &stage;
+                    largest_row = &row;
+                }
             }
-        }
-    if (largest)
-        out << "  stage tables: " << checked << " stages, largest difference " << fixed(largest->table.difference_ps, 4)
-            << " ps (" << largest_row->chain << " " << largest_row->slew << " " << largest_row->input_edge << " stage "
-            << largest->stage << " " << short_name(largest->cell) << " " << largest->pin << ")\n";
+        if (largest)
+            out << "  stage " << what << ": " << checked << " stages, largest difference "
+                << fixed(check_of(*largest).difference_ps, 4) << " ps (" << largest_row->chain << " "
+                << largest_row->slew << " " << largest_row->input_edge << " stage " << largest->stage << " "
+                << short_name(largest->cell) << " " << largest->pin << ")\n";
+    };
+    sum_up("delays against their tables", [](const StageRow& stage) -> const StageTableCheck& { return stage.table; });
+    sum_up("input slews against the own group's", [](const StageRow& stage) -> const StageTableCheck& { return stage.slew; });
     if (report.rows.empty()) report.failures.push_back(corner + ": no chain was timed");
     for (const auto& failure : report.failures) out << "  FAIL " << failure << "\n";
     out << "chains " << corner << ": " << report.rows.size() << " rows, "

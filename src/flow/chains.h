@@ -69,7 +69,7 @@ struct TiedStage {
     std::string cell, pin, output;
     std::map<std::string, int> levels;
     std::string side;
-    bool inverting = false;
+    bool inverting = false, non_unate = false;
     std::string output_edge(const std::string& input_edge) const;
 };
 
@@ -126,20 +126,33 @@ struct StageTableCheck {
 StageTableCheck check_stage_table(const stages::PinTables& tables, const std::string& output_edge, double slew_ps,
                                   double load_ff, double sta_delay_ps);
 
+// Output slew of a stage from its own group's transition table at its input slew and load. On a
+// non_unate pin it is the larger of the table at the pin's slews of both input edges, because
+// OpenSTA 3.1.0 times a non_unate group from both; other_slew_ps is the other edge's slew
+double own_output_slew(const liberty::Table& transition, double slew_ps, double other_slew_ps, double load_ff,
+                       bool non_unate);
+
+// OpenSTA's input slew at a stage against own_slew_ps, the output slew that the stage before gives
+// from its own group's written table at OpenSTA's slew and load there (the chain's input transition
+// at the first stage). table_ps is own_slew_ps. Passes within kStageTableBoundPs
+StageTableCheck check_stage_slew(double own_slew_ps, double sta_slew_ps);
+
 // Index of the largest |sta - spice|, the first of equals. Throws ChainError on no values or
 // lists of unequal length
 std::size_t worst_of(const std::vector<double>& sta_ps, const std::vector<double>& spice_ps);
 
 // One stage of one row of the comparison. slew_ps is the input slew that OpenSTA used, and
 // own_slew_ps the output slew of the stage before from its own group's written table at OpenSTA's
-// slew and load there (the chain's input transition at the first stage). OpenSTA takes the slew
-// of every group into a pin, its disabled groups' too, so the two differ after a stage whose tied
-// state is not its slowest
+// slew and load there (the chain's input transition at the first stage). Where the pin before is
+// non_unate, own_slew_ps is the larger of that table at the pin's slew of each input edge, because
+// OpenSTA times a non_unate group from both. sta/chain.tcl disables the groups whose when the tied
+// inputs make false, without which OpenSTA 3.1.0 takes their slews too, and slew holds OpenSTA's
+// input slew to own_slew_ps; table holds the arc delay to the tied state's table
 struct StageRow {
     int stage = 0;
     std::string cell, pin, side, input_edge, output_edge;
     double spice_ps = 0, sta_ps = 0, slew_ps = 0, load_ff = 0, own_slew_ps = 0;
-    StageTableCheck table;
+    StageTableCheck table, slew;
 };
 
 // One chain, slew and input edge

@@ -115,6 +115,22 @@ EOF
     > tests/faults/driver_shape_stale.patch
 echo "wrote tests/faults/driver_shape_stale.patch"
 
+# Leave disable_false_when out of the chain script
+mkdir -p "$work/a/sta" "$work/d/sta"
+cp sta/chain.tcl "$work/a/sta/chain.tcl"
+WORK=$work python3 - <<'EOF'
+import os
+s = open('sta/chain.tcl').read()
+old = "  disable_false_when\n"
+assert old in s
+bug = "  # Deliberate test bug: the groups that the tied inputs turn off stay enabled\n"
+open(os.environ['WORK'] + '/d/sta/chain.tcl', 'w').write(s.replace(old, bug, 1))
+EOF
+{ printf 'Deliberate test bug: sta/chain.tcl does not call disable_false_when, so OpenSTA takes the\noutput slew of every group into a pin, the groups whose when the tied inputs make false\nincluded. opcorner chains at tt_025C_1v40 must fail on the stage input slews.\nWritten by tests/faults/make_patches.sh.\n\n'
+  (cd "$work" && diff -u a/sta/chain.tcl d/sta/chain.tcl | sed 's|^+++ d/|+++ b/|' || true); } \
+    > tests/faults/chain_false_when_kept.patch
+echo "wrote tests/faults/chain_false_when_kept.patch"
+
 # Check that every patch applies
 for patch in tests/faults/*.patch; do patch -p1 --dry-run --quiet < "$patch"; done
 echo "every patch applies"
