@@ -16,6 +16,8 @@ The Liberty files are written to `build/lib/` and the logical-effort models to `
 bash .ci/run
 ```
 
+A netlist whose side inputs are tied to constants is timed in OpenSTA with its own side states' tables only after `source sta/false_when.tcl` and `disable_false_when`, called after `link_design` and the last `set_case_analysis`: OpenSTA 3.1.0 otherwise takes the slews of the conditional groups that the constants turn off (see "Model" in the user guide).
+
 ## Tools and packages
 
 | what | where it comes from |
@@ -51,12 +53,13 @@ bash .ci/run
 | `opcorner path FILE [--corner C [--input-slew-ps S]]` | applies the lecture's method of logical effort to a path file of lecture gates or cells (see `paths/`) in units of tau, and with `--corner` also gives each stage's delay and slew in ps for a rising and a falling input from that corner's model file |
 | `opcorner ring --corner C --cell X --stages N` | predicts the period of an odd ring of N stages of one cell from that corner's model file, each stage entered at the configured ring pin and driving one copy of itself (h = 1). It prints both edges at the fixed point of the output slews in ps and in units of tau beside g + p, and the period N (d_rise + d_fall) in ps and in tau. A pin of several side states, a left-out model and a cell that does not invert are refused |
 | `opcorner rings [--corner C ...]` | holds the period that `opcorner ring` predicts for every ring of the ring job to the simulated one within 10%, and writes `build/rings/C.json`; every configured corner by default |
-| `opcorner chains [--corner C ...]` | times the chain job's chains with OpenSTA and the written library (`sta/chain.tcl`), holds each chain to ngspice within 10% and each stage to its side state's written table within 0.1 ps, and writes `build/chains/C/`; every configured corner by default |
+| `opcorner chains [--corner C ...]` | times the chain job's chains with OpenSTA and the written library (`sta/chain.tcl`), holds each chain to ngspice within 10% and each stage's delay and input slew to the written tables of the tied states within 0.1 ps, and writes `build/chains/C/`; every configured corner by default |
 | `opcorner map [--corner C ...]` | maps `synth/design.v` onto each written library with Yosys, checks that every cell used is a cell of that library, proves the mapped netlist equal to the RTL, and writes `build/map/C/` (netlist, logs and `report.json`); every configured corner by default |
 | `scripts/plot_reference.py` | draws signoff's comparison with the kit's tables as histograms per arc class |
 | `scripts/compare_runs.py BEFORE AFTER --corner C` | tables the worst unseen error per written table kind and every pin capacitance of two build folders |
 | `scripts/le_table.py --corner C [--corner C2 ...]` | prints the logical-effort tables of the model and validation files, corners side by side |
 | `scripts/side_spread.py --corner C [--corner C2 ...]` | tables the delay spread between the fastest and slowest side state of every pin at s_ref and h = 4 |
+| `scripts/chain_tables.py --corner C [--corner C2 ...]` | prints the user guide's chain tables from `build/chains/C/report.json` and `opcorner path` at each chain's input slews |
 | `scripts/compare_libraries.py BEFORE.lib AFTER.lib [...]` | tables the largest change of any table entry, pin capacitance and grid index between two libraries of the same corner |
 
 Corners, cells, grids and simulator settings are in `config/opcorner.toml`. The "opcorner user guide" and "Job costs and CI time", which gives the cost of every job and of CI, are in `doc/`.

@@ -161,7 +161,19 @@ The model file `build/model/C.json` holds the logical-effort models under `le`, 
 
 Each Liberty table entry is the table model of one side state at the grid point. A pin with one side state (inv_2, nand3_1, nor2_2) has one plain timing group. A pin with more (every pin of a22oi_1 and mux2i_1, xnor2_1 A and B) has one conditional timing group per side state and no plain group. Its `when` and `sdf_cond` give the other inputs' levels (`when : "!A1&!A2&B2"`, `sdf_cond : "A1 == 1'b0 && A2 == 1'b0 && B2 == 1'b1"`), and its tables are that state's own. The timing sense stays the pin's, so xnor2_1 A and B and mux2i_1 S stay non_unate, and each of their groups holds the one input edge that gives each output edge in its state.
 
-OpenSTA disables a group whose `when` is false under inputs tied to constants, so a path with tied side inputs is timed with its own state's tables. With the side inputs free, every group stays enabled and OpenSTA takes the slowest. A unit test writes an a22oi_1 whose three B1 groups differ, ties A1 and A2 in Verilog and finds OpenSTA's arrival equal to each tied state's table value at a grid point, and to the slowest with A1 and A2 free. A plain group beside conditional ones is not written, because OpenSTA would keep it enabled on every path.
+OpenSTA leaves a group whose `when` is false under inputs tied to constants out of the arrival, but OpenSTA 3.1.0 still takes the group's transition table into the slew at the output pin, and the largest slew of all the groups into the pin goes on to the next stage. A netlist with tied side inputs is therefore timed with its own states' tables only after `disable_false_when` of `sta/false_when.tcl`, called after `link_design` and after the last `set_case_analysis`:
+
+```tcl
+read_liberty lib/opcorner_sky130_fd_sc_hd__tt_025C_1v40.lib
+read_verilog design.v
+link_design top
+source sta/false_when.tcl
+disable_false_when
+```
+
+It disables with `set_disable_timing` every conditional edge whose `when` is false for each level of the inputs that no constant sets, and returns how many it disabled. A `when` that it cannot read stops it with an error. With the side inputs free, every group stays enabled and OpenSTA takes the slowest. A unit test writes an a22oi_1 whose three B1 groups differ, ties A1 and A2 in Verilog and finds OpenSTA's arrival equal to each tied state's table value at a grid point, and to the slowest with A1 and A2 free. A plain group beside conditional ones is not written, because OpenSTA would keep it enabled on every path.
+
+OpenSTA 3.1.0 also times a non_unate group (xnor2_1 A and B, mux2i_1 S) from both input edges, whatever the tied inputs, so the output slew of such a stage is the larger of its own group's table at the pin's rising and at its falling input slew. Its arc delay comes from the path's own edge. The pins stay non_unate, as the specification asks.
 
 ## Validation
 
@@ -528,7 +540,7 @@ In the model files of the all-cell step check of commit 678970f, `paths/inv2_fo4
 
 ### Chains
 
-The chain job of each corner simulates five chains with the kit's plain netlists, each a path file listed under `[chains]` in `config/opcorner.toml`, so that `opcorner path` can time exactly what ngspice ran.
+The chain job of each corner simulates six chains with the kit's plain netlists, each a path file listed under `[chains]` in `config/opcorner.toml`, so that `opcorner path` can time exactly what ngspice ran.
 
 | chain | stages |
 |---|---|
@@ -537,61 +549,68 @@ The chain job of each corner simulates five chains with the kit's plain netlists
 | `paths/chain_inv2_fo4.toml` | 5 inv_2 stages, each driving four inv_2 of which one is on the path |
 | `paths/chain_mixed.toml` | inv_2, nor2_2 B, xnor2_1 A inverting (B low), xnor2_1 A following (B high), buf_2, nand3_1 A, a22oi_1 B1 and mux2i_1 A0, the side inputs of a22oi_1 and mux2i_1 at the states whose g and p are reported; buf_2 runs at h = 0.32 |
 | `paths/chain_mixed_other.toml` | the same with a22oi_1 B1 at A1 = A2 = 0 and mux2i_1 A0 at A1 = 0, the states whose rise plus fall delay lies farthest below the reported ones in the capacitor sweep at s_ref and h = 4 |
+| `paths/chain_least_slew_states.toml` | 11 stages: a22oi_1 B1, mux2i_1 S, xnor2_1 B, a22oi_1 A1, mux2i_1 A0, xnor2_1 A, a22oi_1 B2, nand3_1 A, a22oi_1 A2, mux2i_1 A1 and inv_2, every pin of several states tied in the state whose written output slews at s_ref and h = 4 are the smallest, each stage driving only the next |
 
 Every chain is driven by the driver waveform, once at its ring's fixed-point slew (nand3_1's for the nand3_1 ring, inv_2's for the others) and once at 4 s_ref, each time with a rising and then a falling edge held 60 s_ref apart. Each side input is tied to a rail, and each off-path or end copy drives four times its Cin_cell, as the copies of the benches do. The job keeps each stage's delay and output slew and the chain's delay from its input to its output at the delay thresholds, in `build/run/C/chain/chains.json`.
 
-`opcorner chains` writes each chain's Verilog netlist with its side inputs tied as simulated and times it with OpenSTA through `sta/chain.tcl` and the corner's written library, at the same input transition. It holds OpenSTA's chain delay to ngspice's within 10% for every chain, slew, input edge and corner. It also holds every stage's arc delay to the written table of that stage's own side state, interpolated bilinearly at the slew and load that OpenSTA reports, within 0.1 ps. The second check shows that OpenSTA took the right conditional group, which the chain delay cannot show: with the two mux2i_1 A0 `when` strings swapped in a copy of the tt_025C_1v80 library, every chain stays within 10% while the mux2i_1 stage misses its table by 12 to 20 ps. A missing `sta`, any OpenSTA warning or error, a report line that cannot be parsed and a chain whose cell is left out of the library all fail.
+`opcorner chains` writes each chain's Verilog netlist with its side inputs tied as simulated and times it with OpenSTA through `sta/chain.tcl` and the corner's written library, at the same input transition. `sta/chain.tcl` calls `disable_false_when` (see "Model") after linking. The command holds OpenSTA's chain delay to ngspice's within 10% for every chain, slew, input edge and corner. It holds every stage's arc delay to the written table of that stage's own side state, interpolated bilinearly at the slew and load that OpenSTA reports, within 0.1 ps. It also holds every stage's input slew in OpenSTA, within 0.1 ps, to the output slew of the stage before from that stage's own group's transition table at OpenSTA's slew and load there. After a non_unate stage that is the larger of the table at the pin's two input slews, which OpenSTA gives on the paths of the rising and the falling input. The first stage's input slew is the chain's input transition. The two stage checks show that OpenSTA took both the delay and the slew of the tied state's group, which the chain delay cannot show: with the two mux2i_1 A0 `when` strings swapped in a copy of the tt_025C_1v80 library, every chain stays within 10% while the mux2i_1 stage misses its table by 12 to 20 ps. A missing `sta` or `sta/false_when.tcl`, any OpenSTA warning or error, a report line that cannot be parsed and a chain whose cell is left out of the library all fail. `report.json` gives each stage's input slew from OpenSTA (`sta_slew_ps`) beside the slew that the stage before gives from its own group (`own_slew_before_ps`).
 
-OpenSTA 3.1.0 takes the output slew of every timing group into a pin, a group whose `when` is false included, while its arrival uses only the group whose `when` holds. A stage after one whose tied state is not its slowest is therefore timed from the slowest group's slew, and the chain comes out slow. The library is right for every group, so it is not changed. `report.json` gives each stage's input slew from OpenSTA (`sta_slew_ps`) beside the output slew of the stage before from its own group's table (`own_slew_before_ps`), so that the effect can be read stage by stage. `tests/cases/sta_when_slew/` keeps a made-up two-group library that shows it, with a test that fails once a build of OpenSTA takes the enabled group's slew.
+`tests/cases/sta_when_slew/` keeps a made-up two-group library on which OpenSTA takes the slew of the group whose `when` is false, and `tests/cases/sta_non_unate_slew/` one on which it takes the slew of a non_unate group's other input edge. Each has a test that fails once a build of OpenSTA behaves otherwise, and a third test holds `disable_false_when` to the enabled group's slew on the first. The planted fault `chain_false_when_kept` leaves the call out of `sta/chain.tcl`, and `opcorner chains` at tt_025C_1v40 must then fail on the stage slews.
 
-The tables below come from `opcorner run -j 8` and `opcorner chains` on the sources of commit 3e6557d with the chain job added. The calculator's figures are those of `opcorner path --input-slew-ps` at the same slew. It times a chain only where no model on it is left out, and its 10% gate against the chains is not built yet (see "Not built yet").
+The tables below come from `opcorner run -j 8` and `opcorner chains` on the tree of commit 6623ad2, whose libraries equal the committed ones, printed by `scripts/chain_tables.py`. The calculator's figures are those of `opcorner path --input-slew-ps` at the same slew. It times a chain only where no model on it is left out, and its 10% gate against the chains is not built yet (see "Not built yet").
 
 #### tt_025C_1v80
 
 | chain | input slew | ngspice rise / fall (ps) | OpenSTA rise / fall (ps) | OpenSTA error | calculator rise / fall (ps) | calculator error |
 |---|---|---|---|---|---|---|
-| inv2_fo4 | ring, 19.8 ps | 341.0 / 389.4 | 344.2 / 396.5 | +0.94% / +1.84% | 351.3 / 404.7 | +3.0% / +3.9% |
-| inv2_fo4 | 4 s_ref, 335.8 ps | 425.2 / 548.8 | 442.0 / 561.0 | +3.96% / +2.23% | 454.8 / 575.0 | +7.0% / +4.8% |
-| inv2_ring | ring, 19.8 ps | 283.3 / 301.3 | 288.2 / 307.0 | +1.74% / +1.91% | 287.8 / 306.2 | +1.6% / +1.6% |
-| inv2_ring | 4 s_ref, 335.8 ps | 322.6 / 409.7 | 333.4 / 417.1 | +3.35% / +1.82% | 334.8 / 417.6 | +3.8% / +1.9% |
-| mixed | ring, 19.8 ps | 518.1 / 521.3 | 526.6 / 544.7 | +1.65% / +4.50% | stops on mux2i_1/A0/rise/A1&!S | - |
-| mixed | 4 s_ref, 335.8 ps | 552.2 / 629.8 | 569.9 / 654.1 | +3.21% / +3.85% | stops on mux2i_1/A0/rise/A1&!S | - |
-| mixed_other | ring, 19.8 ps | 492.2 / 491.0 | 507.3 / 522.8 | +3.07% / +6.47% | stops on a22oi_1/B1/rise/!A1&!A2&B2 | - |
-| mixed_other | 4 s_ref, 335.8 ps | 526.3 / 599.5 | 550.6 / 632.1 | +4.61% / +5.43% | stops on a22oi_1/B1/rise/!A1&!A2&B2 | - |
-| nand3_ring | ring, 34.3 ps | 492.2 / 499.8 | 490.0 / 498.2 | -0.45% / -0.32% | 493.2 / 501.1 | +0.2% / +0.3% |
-| nand3_ring | 4 s_ref, 335.8 ps | 543.4 / 603.4 | 549.5 / 607.9 | +1.12% / +0.74% | 554.7 / 610.9 | +2.1% / +1.2% |
+| inv2_fo4 | ring, 19.8 ps | 341.0 / 389.4 | 344.2 / 396.5 | +0.94% / +1.84% | 349.5 / 402.5 | +2.5% / +3.4% |
+| inv2_fo4 | 4 s_ref, 335.8 ps | 425.2 / 548.8 | 442.0 / 561.0 | +3.96% / +2.22% | 452.2 / 573.1 | +6.4% / +4.4% |
+| inv2_ring | ring, 19.8 ps | 283.3 / 301.3 | 288.2 / 307.0 | +1.74% / +1.91% | 288.3 / 306.9 | +1.8% / +1.9% |
+| inv2_ring | 4 s_ref, 335.8 ps | 322.6 / 409.7 | 333.4 / 417.1 | +3.35% / +1.82% | 335.7 / 418.5 | +4.1% / +2.2% |
+| least_slew_states | ring, 19.8 ps | 773.0 / 861.5 | 757.0 / 882.0 | -2.07% / +2.38% | stops on a22oi_1/A1/rise/A2&!B1&!B2 | - |
+| least_slew_states | 4 s_ref, 335.8 ps | 843.7 / 996.6 | 832.7 / 1016.9 | -1.30% / +2.04% | stops on a22oi_1/A1/rise/A2&!B1&!B2 | - |
+| mixed | ring, 19.8 ps | 518.1 / 521.3 | 519.5 / 525.4 | +0.29% / +0.79% | 521.7 / 525.7 | +0.7% / +0.8% |
+| mixed | 4 s_ref, 335.8 ps | 552.2 / 629.8 | 562.8 / 634.7 | +1.92% / +0.78% | 567.0 / 636.2 | +2.7% / +1.0% |
+| mixed_other | ring, 19.8 ps | 492.2 / 491.0 | 496.3 / 493.4 | +0.84% / +0.48% | 498.7 / 493.8 | +1.3% / +0.6% |
+| mixed_other | 4 s_ref, 335.8 ps | 526.3 / 599.5 | 539.6 / 602.7 | +2.52% / +0.53% | 544.0 / 604.3 | +3.4% / +0.8% |
+| nand3_ring | ring, 34.3 ps | 492.2 / 499.8 | 490.0 / 498.2 | -0.45% / -0.32% | 494.8 / 502.6 | +0.5% / +0.6% |
+| nand3_ring | 4 s_ref, 335.8 ps | 543.4 / 603.4 | 549.5 / 607.8 | +1.12% / +0.74% | 556.3 / 612.5 | +2.4% / +1.5% |
 
 #### tt_025C_1v40
 
 | chain | input slew | ngspice rise / fall (ps) | OpenSTA rise / fall (ps) | OpenSTA error | calculator rise / fall (ps) | calculator error |
 |---|---|---|---|---|---|---|
-| inv2_fo4 | ring, 30.3 ps | 595.8 / 690.6 | 608.1 / 711.7 | +2.06% / +3.06% | stops on inv_2/A/rise | - |
-| inv2_fo4 | 4 s_ref, 507.4 ps | 802.2 / 1047.4 | 852.1 / 1089.2 | +6.21% / +3.99% | stops on inv_2/A/rise | - |
-| inv2_ring | ring, 30.3 ps | 505.9 / 542.3 | 515.2 / 553.8 | +1.85% / +2.12% | stops on inv_2/A/rise | - |
-| inv2_ring | 4 s_ref, 507.4 ps | 644.8 / 810.4 | 675.7 / 832.6 | +4.79% / +2.75% | stops on inv_2/A/rise | - |
-| mixed | ring, 30.3 ps | 954.8 / 973.8 | 976.9 / 1043.2 | +2.31% / +7.12% | stops on nor2_2/B/rise | - |
-| mixed | 4 s_ref, 507.4 ps | 1084.1 / 1242.0 | 1127.8 / 1320.2 | +4.03% / +6.30% | stops on nor2_2/B/rise | - |
-| mixed_other | ring, 30.3 ps | 908.6 / 907.3 | 942.1 / 995.5 | +3.69% / +9.73% | stops on nor2_2/B/rise | - |
-| mixed_other | 4 s_ref, 507.4 ps | 1038.0 / 1175.5 | 1093.1 / 1272.6 | +5.31% / +8.26% | stops on nor2_2/B/rise | - |
-| nand3_ring | ring, 53.4 ps | 899.8 / 920.2 | 915.1 / 937.6 | +1.69% / +1.90% | 908.7 / 930.2 | +1.0% / +1.1% |
-| nand3_ring | 4 s_ref, 507.4 ps | 1048.1 / 1177.9 | 1090.1 / 1213.8 | +4.01% / +3.05% | 1085.9 / 1204.8 | +3.6% / +2.3% |
+| inv2_fo4 | ring, 30.3 ps | 595.8 / 690.6 | 608.1 / 711.7 | +2.06% / +3.06% | 608.8 / 713.3 | +2.2% / +3.3% |
+| inv2_fo4 | 4 s_ref, 507.3 ps | 802.2 / 1047.4 | 852.1 / 1089.2 | +6.21% / +3.99% | 854.5 / 1097.8 | +6.5% / +4.8% |
+| inv2_ring | ring, 30.3 ps | 505.9 / 542.3 | 515.2 / 553.8 | +1.84% / +2.12% | 512.4 / 550.3 | +1.3% / +1.5% |
+| inv2_ring | 4 s_ref, 507.3 ps | 644.8 / 810.3 | 675.7 / 832.6 | +4.79% / +2.75% | 675.4 / 828.1 | +4.7% / +2.2% |
+| least_slew_states | ring, 30.3 ps | 1411.7 / 1643.9 | 1410.9 / 1693.0 | -0.05% / +2.99% | stops on a22oi_1/B1/rise/!A1&!A2&B2 | - |
+| least_slew_states | 4 s_ref, 507.3 ps | 1596.1 / 1956.0 | 1617.1 / 2007.5 | +1.32% / +2.63% | stops on a22oi_1/B1/rise/!A1&!A2&B2 | - |
+| mixed | ring, 30.3 ps | 954.8 / 973.8 | 966.1 / 995.9 | +1.19% / +2.27% | 965.1 / 991.2 | +1.1% / +1.8% |
+| mixed | 4 s_ref, 507.3 ps | 1084.2 / 1242.0 | 1117.0 / 1273.0 | +3.03% / +2.50% | 1118.2 / 1267.3 | +3.1% / +2.0% |
+| mixed_other | ring, 30.3 ps | 908.6 / 907.3 | 924.3 / 924.7 | +1.73% / +1.92% | stops on a22oi_1/B1/rise/!A1&!A2&B2 | - |
+| mixed_other | 4 s_ref, 507.3 ps | 1038.0 / 1175.5 | 1075.2 / 1201.7 | +3.59% / +2.23% | stops on a22oi_1/B1/rise/!A1&!A2&B2 | - |
+| nand3_ring | ring, 53.4 ps | 899.8 / 920.2 | 915.1 / 937.6 | +1.70% / +1.90% | 911.4 / 932.9 | +1.3% / +1.4% |
+| nand3_ring | 4 s_ref, 507.3 ps | 1048.0 / 1177.9 | 1090.1 / 1213.8 | +4.02% / +3.05% | 1088.5 / 1207.6 | +3.9% / +2.5% |
 
 #### tt_125C_1v80
 
 | chain | input slew | ngspice rise / fall (ps) | OpenSTA rise / fall (ps) | OpenSTA error | calculator rise / fall (ps) | calculator error |
 |---|---|---|---|---|---|---|
-| inv2_fo4 | ring, 21.1 ps | 347.7 / 382.2 | 346.3 / 383.2 | -0.39% / +0.28% | 355.6 / 393.7 | +2.3% / +3.0% |
-| inv2_fo4 | 4 s_ref, 365.7 ps | 431.9 / 513.9 | 441.6 / 520.1 | +2.23% / +1.21% | 456.3 / 536.1 | +5.6% / +4.3% |
-| inv2_ring | ring, 21.1 ps | 286.7 / 299.0 | 289.4 / 302.3 | +0.95% / +1.09% | 290.2 / 302.8 | +1.2% / +1.3% |
-| inv2_ring | 4 s_ref, 365.7 ps | 325.3 / 379.8 | 331.6 / 384.2 | +1.95% / +1.16% | 334.2 / 385.8 | +2.7% / +1.6% |
-| mixed | ring, 21.1 ps | 515.0 / 520.4 | 520.8 / 536.7 | +1.12% / +3.15% | stops on nor2_2/B/rise | - |
-| mixed | 4 s_ref, 365.7 ps | 548.6 / 601.3 | 561.6 / 618.3 | +2.38% / +2.84% | stops on nor2_2/B/rise | - |
-| mixed_other | ring, 21.1 ps | 491.9 / 496.1 | 504.4 / 520.6 | +2.55% / +4.94% | stops on nor2_2/B/rise | - |
-| mixed_other | 4 s_ref, 365.7 ps | 525.4 / 577.0 | 545.2 / 602.2 | +3.76% / +4.37% | stops on nor2_2/B/rise | - |
-| nand3_ring | ring, 39.5 ps | 521.9 / 518.1 | 518.0 / 514.3 | -0.74% / -0.74% | 520.9 / 517.2 | -0.2% / -0.2% |
-| nand3_ring | 4 s_ref, 365.7 ps | 575.0 / 591.6 | 576.6 / 592.8 | +0.28% / +0.20% | 581.6 / 596.1 | +1.2% / +0.8% |
+| inv2_fo4 | ring, 21.1 ps | 347.7 / 382.2 | 346.3 / 383.2 | -0.39% / +0.28% | 353.9 / 391.7 | +1.8% / +2.5% |
+| inv2_fo4 | 4 s_ref, 365.7 ps | 431.9 / 513.9 | 441.6 / 520.1 | +2.23% / +1.20% | 454.2 / 534.4 | +5.2% / +4.0% |
+| inv2_ring | ring, 21.1 ps | 286.7 / 299.0 | 289.4 / 302.3 | +0.95% / +1.09% | 290.7 / 303.4 | +1.4% / +1.5% |
+| inv2_ring | 4 s_ref, 365.7 ps | 325.3 / 379.8 | 331.6 / 384.2 | +1.94% / +1.15% | 335.0 / 386.7 | +3.0% / +1.8% |
+| least_slew_states | ring, 21.1 ps | 799.8 / 853.5 | 775.7 / 867.2 | -3.02% / +1.60% | 788.2 / 869.8 | -1.5% / +1.9% |
+| least_slew_states | 4 s_ref, 365.7 ps | 870.6 / 960.3 | 848.2 / 973.4 | -2.57% / +1.36% | 863.2 / 978.7 | -0.8% / +1.9% |
+| mixed | ring, 21.1 ps | 515.0 / 520.4 | 513.3 / 519.6 | -0.33% / -0.15% | 516.3 / 522.2 | +0.3% / +0.4% |
+| mixed | 4 s_ref, 365.7 ps | 548.5 / 601.3 | 554.1 / 601.1 | +1.01% / -0.02% | 559.3 / 604.7 | +2.0% / +0.6% |
+| mixed_other | ring, 21.1 ps | 491.9 / 496.1 | 492.9 / 494.4 | +0.20% / -0.34% | 496.2 / 496.7 | +0.9% / +0.1% |
+| mixed_other | 4 s_ref, 365.7 ps | 525.4 / 577.0 | 533.7 / 576.0 | +1.56% / -0.18% | 539.1 / 579.3 | +2.6% / +0.4% |
+| nand3_ring | ring, 39.5 ps | 521.9 / 518.1 | 518.0 / 514.3 | -0.74% / -0.73% | 523.3 / 519.4 | +0.3% / +0.3% |
+| nand3_ring | 4 s_ref, 365.7 ps | 575.0 / 591.6 | 576.6 / 592.8 | +0.28% / +0.19% | 583.8 / 598.6 | +1.5% / +1.2% |
 
-OpenSTA lies within 10% of ngspice on every row, from -0.74% to +9.73%, and every stage lies within 0.0002 ps of its written table. It is slow on most rows. The worst row, chain_mixed_other at tt_025C_1v40 with a falling input at the ring slew, is 0.27 points inside the bound, and most of its error is one stage. There the buf_2 after xnor2_1 A with B high takes 162 ps in OpenSTA and 114 ps in ngspice. OpenSTA gives the xnor2_1 output a slew of 127 ps, which is the rise_transition of its `when : "!B"` group, while ngspice measures 41.5 ps and the `when : "B"` group gives 42 ps. The delay of the xnor2_1 stage itself comes from the `B` group, as the stage check shows. OpenSTA 3.1.0 thus disables a group whose `when` is false under tied inputs for the arrival but still takes its transition table into the slew at the output. The groups stay non_unate, as they must, because xnor2_1 A is non_unate.
+OpenSTA lies within 10% of ngspice on every row, from -3.02% to +6.21%, and every stage's delay and input slew lie within 0.0002 ps of the written tables. The worst row, chain_inv2_fo4 at tt_025C_1v40 with a rising input at 4 s_ref, holds no conditional group; most of its error is its second stage, which OpenSTA times at 222.6 ps and ngspice at 190.5 ps, behind an input edge of 4 s_ref. chain_least_slew_states, whose every multi-state pin sits in a state that is not its slowest, lies within -3.02% to +2.99%. After a non_unate stage OpenSTA's input slew exceeds the own group's table at the path's own edge by up to 4.75 ps (chain_mixed at tt_025C_1v40, after xnor2_1 A), as `opcorner chains` on the same tree with that table alone as the slew reference gave.
 
 ### Rings
 
@@ -633,4 +652,4 @@ The three mapped netlists are the same, byte for byte. mux2i_1 and buf_2 are not
 
 ## Not built yet
 
-`signoff/pending` lists every cell, corner and part that is still to be built, and CI prints it. The calculator is still to be held to 10% against the ngspice chains. At 4 s_ref it times every chain at every corner except chain_mixed_other at tt_025C_1v40, which stops on the left-out a22oi_1 B1 rise model of the state A1 = A2 = 0. The output-slew cubic misses the bend study's own points at h = 32/3 on four models, and Magic extraction, more of the library and a sizing report per path belong to the next release.
+`signoff/pending` lists every cell, corner and part that is still to be built, and CI prints it. The calculator is still to be held to 10% against the ngspice chains. At 4 s_ref it times every chain at every corner except chain_mixed_other at tt_025C_1v40 and chain_least_slew_states at tt_025C_1v40 and tt_025C_1v80, which stop on the left-out a22oi_1 rise models of B1 with A1 = A2 = 0 and of A1 with B1 = B2 = 0. The output-slew cubic misses the bend study's own points at h = 32/3 on four models, and Magic extraction, more of the library and a sizing report per path belong to the next release.
