@@ -194,20 +194,20 @@ A maximum step of 100 ps saves nothing over 50 ps, and 20 ps forced saves 7% on 
 
 Each column is one run of `.ci/run` on a fresh clone with an empty HOME, pinned to two cores. The runs of d5d161b (`taskset -c 0,1`) and 6515e0d (`taskset -c 2,3`) ran side by side, so each shared the machine with the other for most of its time. The run of 18f7502 had cores 0 and 1 to itself, while the step check over every cell ran on the other six cores during the first ten minutes of its characterisation. The run of 0b6f33c (cores 0 and 1) shared the machine with a clean-clone run on the other six cores and later with the first characterisation and signoff run of buf_2. The run of 28ad891 (cores 2 and 3) shared it with a clean-clone run on cores 4 to 7 for its first 24 minutes, and the runs of 4f8665d and 8e2d7e8 (cores 0 and 1) each with a clean-clone run of the same commit on cores 2 to 7 for its first 16 to 18 minutes. The cells were six until 28ad891 and seven from it on.
 
-| stage | commit bb17298 (s) | commit 9883299 (s) | commit d5d161b, 6 ps (s) | commit 6515e0d, 12 ps (s) | commit 18f7502, h = 1/4 to 16 (s) | commit 0b6f33c, conditional groups (s) | commit 28ad891, buf_2 (s) | commit 4f8665d, every side state (s) | commit 8e2d7e8, chains and mapping (s) | commit 30b5b41, forced time points (s) | commit a23588d, rings (s) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| install packages | 4 | 5 | 4 | 4 | 3 | 3 | 3 | 4 | 4 | 3 | 3 |
-| check tools | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| build (through ccache, empty) | 220 | 254 | 201 | 206 | 186 | 210 | 216 | 203 | 232 | 235 | 242 |
-| unit tests | 18 (182 tests) | 22 (204 tests) | 45 (206 tests) | 44 (209 tests) | 31 (223 tests) | 23 (227 tests) | 31 (227 tests) | 39 (249 tests) | 16 (287 tests) | 13 (302 tests) | 24 (320 tests) |
-| characterise and write, all cells at three corners | 2123 | 2397 | 2005 | 1342 | 1705 | 1778 | 1820 | 1790 | 1694 | 1199 | 1074 |
-| chains | - | - | - | - | - | - | - | - | 2 | 2 | 2 |
-| rings | - | - | - | - | - | - | - | - | - | - | 0 |
-| mapping | - | - | - | - | - | - | - | - | 2 | 1 | 1 |
-| time-step check | 73 | 102 | 71 | 362 | 462 | 456 | 438 | 441 | 413 | 350 | 319 |
-| signoff run, whole | 139 | 152 | 127 | 107 | 97 | 144 | 106 | 136 | 131 | 124 | 119 |
-| histograms | 3 | 2 | 2 | 2 | 2 | 1 | 1 | 1 | 2 | 1 | 1 |
-| total | 2580 | 2934 | 2455 | 2067 | 2486 | 2615 | 2615 | 2614 | 2496 | 1928 | 1785 |
+| stage | commit bb17298 (s) | commit 9883299 (s) | commit d5d161b, 6 ps (s) | commit 6515e0d, 12 ps (s) | commit 18f7502, h = 1/4 to 16 (s) | commit 0b6f33c, conditional groups (s) | commit 28ad891, buf_2 (s) | commit 4f8665d, every side state (s) | commit 8e2d7e8, chains and mapping (s) | commit 30b5b41, forced time points (s) | commit a23588d, rings (s) | commit bb8b0bc, six chains (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| install packages | 4 | 5 | 4 | 4 | 3 | 3 | 3 | 4 | 4 | 3 | 3 | 4 |
+| check tools | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| build (through ccache, empty) | 220 | 254 | 201 | 206 | 186 | 210 | 216 | 203 | 232 | 235 | 242 | 268 |
+| unit tests | 18 (182 tests) | 22 (204 tests) | 45 (206 tests) | 44 (209 tests) | 31 (223 tests) | 23 (227 tests) | 31 (227 tests) | 39 (249 tests) | 16 (287 tests) | 13 (302 tests) | 24 (320 tests) | 47 (326 tests) |
+| characterise and write, all cells at three corners | 2123 | 2397 | 2005 | 1342 | 1705 | 1778 | 1820 | 1790 | 1694 | 1199 | 1074 | 1219 |
+| chains | - | - | - | - | - | - | - | - | 2 | 2 | 2 | 3 |
+| rings | - | - | - | - | - | - | - | - | - | - | 0 | 0 |
+| mapping | - | - | - | - | - | - | - | - | 2 | 1 | 1 | 1 |
+| time-step check | 73 | 102 | 71 | 362 | 462 | 456 | 438 | 441 | 413 | 350 | 319 | 377 |
+| signoff run, whole | 139 | 152 | 127 | 107 | 97 | 144 | 106 | 136 | 131 | 124 | 119 | 146 |
+| histograms | 3 | 2 | 2 | 2 | 2 | 1 | 1 | 1 | 2 | 1 | 1 | 1 |
+| total | 2580 | 2934 | 2455 | 2067 | 2486 | 2615 | 2615 | 2614 | 2496 | 1928 | 1785 | 2066 |
 
 The run of 18f7502 took 41.4 minutes, within the 60 minutes of the budget, and ended with SIGNOFF PASS. Its characterisation took 28.4 minutes, 8.4 minutes over the design's 20, which the design left to be confirmed or replaced by this measurement. It took 3,366 CPU-seconds: the fanout jobs 1,372 against 500 in the run of 6515e0d, the capacitor jobs 1,344 against 1,457, the pins jobs 643 against 680 and the reference jobs 7 against 7. The fanout jobs grew 2.7 times with the wider sweep (13 or 14 efforts in each transient, and longer settle times for mux2i_1 S and xnor2_1). The time-step check runs every job of inv_2 and nand3_1 at 3 ps, their fanout jobs included, while the runs at the configured step are answered from the cache. The same CI run on 8 cores took 926 s, of which 499 s characterisation and 227 s the step check.
 
@@ -220,6 +220,8 @@ With the chain job, `opcorner chains` and `opcorner map` (commit 8e2d7e8) the ru
 With the forced time points, the 7-copy capacitor bench and the fit efforts 6 and 12 (commit 30b5b41) the run took 1,928 s (32.1 minutes) and ended with SIGNOFF PASS. It had cores 0 and 1 to itself, beside a clean-clone run of the same commit on cores 2 to 7 for its first 13 minutes. Its characterisation took 1,199 s (20.0 minutes, the design's 20) and 2,355 CPU-seconds: the fanout jobs 1,475, the pins jobs 427, the capacitor jobs 412, the chain jobs 38 and the reference jobs 4. The step check took 350 s, of which its 3 ps runs of inv_2 and nand3_1 took 661 CPU-seconds, and signoff 124 s. The same commit on cores 2 to 7 took 757 s, of which 413 s characterisation and 157 s the step check. The largest peak of a worker was 268 MB (the a22oi_1 pins jobs).
 
 With the ring job and `opcorner rings` (commit a23588d) the run took 1,785 s (29.8 minutes) and ended with SIGNOFF PASS, beside a clean-clone run of the same commit on cores 2 to 7 for its first 12 minutes (737 s there). Its characterisation took 1,074 s and 2,098 CPU-seconds. The ring job ran one transient per corner, both rings in one deck, and took 16.4, 15.8 and 19.8 CPU-seconds at tt_025C_1v80, tt_025C_1v40 and tt_125C_1v80 with a peak of 97 MB. The rings stage, which only reads the model files and rings.json, took under a second.
+
+With the sixth chain and `disable_false_when` (commit bb8b0bc) the run took 2,066 s (34.4 minutes) and ended with SIGNOFF PASS. It had cores 0 and 1 to itself, on a different machine of the same kind from the runs before it. Its characterisation took 1,219 s and 2,385 CPU-seconds: the fanout jobs 1,421, the pins jobs 440, the capacitor jobs 414, the chain jobs 54, the ring jobs 52 and the reference jobs 4. The chain job, now two transients each of six chains in one deck, took 15.8, 17.5 and 20.6 CPU-seconds at tt_025C_1v80, tt_025C_1v40 and tt_125C_1v80 with a peak of 306 MB; the per-job table above holds it with five chains. The chains stage, which runs OpenSTA 36 times, took 3 s, and signoff 146 s with seven fault copies, of which the faults check took 128 s.
 
 Inside `signoff run` of 18f7502, the faults check took 82 s for the five fault copies, in the run of 28ad891 89 s for six, and in the run of 4f8665d 117 s for six. The two writer faults rebuild only the `opcorner` target through ccache and rewrite one library. The netlist fault relinks the tool from ccache and characterises nor2_2 again at tt_025C_1v80, fanout jobs included, with every other job answered from the cache. The g-swap fault builds the tool in the clean copy and in the fault copy, refits tt_025C_1v80 and runs `opcorner validate`. The stale-waveform fault builds the tool the same way and runs the reference job of tt_025C_1v80, which simulates again because the configured waveform is part of every point's key.
 
