@@ -1,14 +1,7 @@
-# Disable the conditional timing groups that the design's constants turn off
-#
-# OpenSTA 3.1.0 leaves a timing group whose when is false under the constants (1'b0 and 1'b1 in
-# Verilog, tie cells, set_case_analysis) out of the arrival, yet still takes its transition table
-# into the slew at the output pin, so a stage tied in any state but its slowest hands the slowest
-# group's slew to the next stage. set_disable_timing on the group's edge leaves it out of both.
-# Call disable_false_when after link_design and after the last set_case_analysis. It disables
-# every conditional edge whose when is false for each level of the inputs that no constant sets,
-# and returns how many it disabled. A when that it cannot read stops it with an error
+# Groups that the constants turn off
 
-# 1 when the when string cond of an edge of instance is false for each level of the free inputs
+# Tell whether the when string cond of an edge of instance is false at every level of the inputs
+# that no constant sets. A when that cannot be read stops with an error
 proc when_is_false {instance cond} {
   set levels [dict create]
   foreach pin [get_pins -of_objects $instance] {
@@ -63,6 +56,10 @@ proc when_is_false {instance cond} {
   return 1
 }
 
+# Disable every conditional edge whose when the constants make false, and return how many.
+# OpenSTA 3.1.0 leaves such a group out of the arrival but still takes its transition table into
+# the output slew, so a stage tied in a state that is not its slowest would hand the slowest
+# group's slew to the next stage. Call it after link_design and the last set_case_analysis
 proc disable_false_when {} {
   set count 0
   foreach instance [get_cells -hierarchical *] {

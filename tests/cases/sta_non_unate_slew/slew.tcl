@@ -1,4 +1,6 @@
-# Slew of a non_unate timing group in OpenSTA, for both input edges
+# Slew of a non_unate timing group
+
+# Report the path for both input edges
 read_liberty non_unate.lib
 read_verilog chain.v
 link_design chain

@@ -1,5 +1,6 @@
-# Slew of a conditional timing group in OpenSTA. CASE_NETLIST names the netlist; with CASE_DISABLE
-# at 1, the project's disable_false_when (sta/false_when.tcl) runs after link_design
+# Slew of a conditional timing group
+
+# Take the netlist from CASE_NETLIST, and call disable_false_when when CASE_DISABLE is 1
 foreach name {CASE_NETLIST CASE_DISABLE} {
   if {![info exists env($name)]} {
     puts "slew.tcl: $name is not set"
