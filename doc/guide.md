@@ -161,7 +161,7 @@ The model file `build/model/C.json` holds the logical-effort models under `le`, 
 
 Each Liberty table entry is the table model of one side state at the grid point. A pin with one side state (inv_2, nand3_1, nor2_2) has one plain timing group. A pin with more (every pin of a22oi_1 and mux2i_1, xnor2_1 A and B) has one conditional timing group per side state and no plain group. Its `when` and `sdf_cond` give the other inputs' levels (`when : "!A1&!A2&B2"`, `sdf_cond : "A1 == 1'b0 && A2 == 1'b0 && B2 == 1'b1"`), and its tables are that state's own. The timing sense stays the pin's, so xnor2_1 A and B and mux2i_1 S stay non_unate, and each of their groups holds the one input edge that gives each output edge in its state.
 
-OpenSTA leaves a group whose `when` is false under inputs tied to constants out of the arrival, but OpenSTA 3.1.0 still takes the group's transition table into the slew at the output pin, and the largest slew of all the groups into the pin goes on to the next stage. A netlist with tied side inputs is therefore timed with its own states' tables only after `disable_false_when` of `sta/false_when.tcl`, called after `link_design` and after the last `set_case_analysis`:
+OpenSTA leaves a group whose `when` is false under inputs tied to constants out of the arrival, but OpenSTA 3.1.0 still takes the group's transition table into the slew at the output pin, and the largest slew of all the groups into the pin goes on to the next stage. To time a netlist with tied side inputs with its own states' tables, source `sta/false_when.tcl` and call `disable_false_when` after `link_design` and after the last `set_case_analysis`:
 
 ```tcl
 read_liberty lib/opcorner_sky130_fd_sc_hd__tt_025C_1v40.lib
@@ -610,7 +610,7 @@ The tables below come from `opcorner run -j 8` and `opcorner chains` on the tree
 | nand3_ring | ring, 39.5 ps | 521.9 / 518.1 | 518.0 / 514.3 | -0.74% / -0.73% | 523.3 / 519.4 | +0.3% / +0.3% |
 | nand3_ring | 4 s_ref, 365.7 ps | 575.0 / 591.6 | 576.6 / 592.8 | +0.28% / +0.19% | 583.8 / 598.6 | +1.5% / +1.2% |
 
-OpenSTA lies within 10% of ngspice on every row, from -3.02% to +6.21%, and every stage's delay and input slew lie within 0.0002 ps of the written tables. The worst row, chain_inv2_fo4 at tt_025C_1v40 with a rising input at 4 s_ref, holds no conditional group; most of its error is its second stage, which OpenSTA times at 222.6 ps and ngspice at 190.5 ps, behind an input edge of 4 s_ref. chain_least_slew_states, whose every multi-state pin sits in a state that is not its slowest, lies within -3.02% to +2.99%. After a non_unate stage OpenSTA's input slew exceeds the own group's table at the path's own edge by up to 4.75 ps (chain_mixed at tt_025C_1v40, after xnor2_1 A), as `opcorner chains` on the same tree with that table alone as the slew reference gave.
+OpenSTA lies within 10% of ngspice on every row, from -3.02% to +6.21%, and every stage's delay and input slew lie within 0.0002 ps of the written tables. The worst row, chain_inv2_fo4 at tt_025C_1v40 with a rising input at 4 s_ref, holds no conditional group. Most of its error is its second stage, which OpenSTA times at 222.6 ps and ngspice at 190.5 ps, behind an input edge of 4 s_ref. chain_least_slew_states, whose every multi-state pin sits in a state that is not its slowest, lies within -3.02% to +2.99%. After a non_unate stage OpenSTA's input slew can lie above the own group's table at the path's own edge, which is the edge that ngspice runs, so such a chain comes out a little slow.
 
 ### Rings
 
