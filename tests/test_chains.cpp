@@ -372,21 +372,21 @@ TEST(Chains, StageTableByHand) {
     EXPECT_FALSE(flow::check_stage_table(tied, "fall", 35, 3, 39.6875 - 0.1001).passed);
 }
 
-TEST(Chains, StageSlewByHand) {
+TEST(Chains, StageValueByHand) {
     std::cout << "hold a stage's input slew to the stage before's own group, to 0.1 ps\n";
-    auto check = flow::check_stage_slew(42.0, 42.05);
+    auto check = flow::check_stage_value(42.0, 42.05);
     EXPECT_DOUBLE_EQ(check.table_ps, 42.0);
     EXPECT_NEAR(check.difference_ps, 0.05, 1e-12);
     EXPECT_TRUE(check.passed);
-    EXPECT_TRUE(flow::check_stage_slew(42.0, 42.0999).passed);
-    EXPECT_FALSE(flow::check_stage_slew(42.0, 42.1001).passed);
-    EXPECT_TRUE(flow::check_stage_slew(42.0, 41.9001).passed);
-    EXPECT_FALSE(flow::check_stage_slew(42.0, 41.8999).passed);
+    EXPECT_TRUE(flow::check_stage_value(42.0, 42.0999).passed);
+    EXPECT_FALSE(flow::check_stage_value(42.0, 42.1001).passed);
+    EXPECT_TRUE(flow::check_stage_value(42.0, 41.9001).passed);
+    EXPECT_FALSE(flow::check_stage_value(42.0, 41.8999).passed);
     std::cout << "  the slowest group's 127 ps after a stage whose own group gives 42 ps\n";
-    EXPECT_NEAR(flow::check_stage_slew(42.0, 127.0).difference_ps, 85.0, 1e-12);
-    EXPECT_FALSE(flow::check_stage_slew(42.0, 127.0).passed);
-    EXPECT_FALSE(flow::check_stage_slew(std::nan(""), 42.0).passed);
-    EXPECT_FALSE(flow::check_stage_slew(42.0, std::nan("")).passed);
+    EXPECT_NEAR(flow::check_stage_value(42.0, 127.0).difference_ps, 85.0, 1e-12);
+    EXPECT_FALSE(flow::check_stage_value(42.0, 127.0).passed);
+    EXPECT_FALSE(flow::check_stage_value(std::nan(""), 42.0).passed);
+    EXPECT_FALSE(flow::check_stage_value(42.0, std::nan("")).passed);
 }
 
 TEST(Chains, OwnOutputSlewOfANonUnatePin) {
@@ -655,6 +655,20 @@ TEST(Chains, InputSlewBesideTheOwnGroupsSlew) {
 
 namespace {
 
+// Slew and delay of every report_checks row of pin in an OpenSTA log, in order
+std::vector<std::pair<double, double>> pin_rows(const std::string& log, const std::string& pin) {
+    std::vector<std::pair<double, double>> rows;
+    std::istringstream lines(log);
+    for (std::string line; std::getline(lines, line);) {
+        if (line.find(pin) == std::string::npos) continue;
+        std::istringstream words(line);
+        double slew = 0, delay = 0;
+        words >> slew >> delay;
+        if (words) rows.push_back({slew, delay});
+    }
+    return rows;
+}
+
 // Runs tests/cases/sta_when_slew/slew.tcl on a netlist, with or without disable_false_when, and
 // reads the slew and delay of stage1/Y and stage2/X and the count of disabled groups
 struct WhenSlew {
@@ -671,14 +685,8 @@ WhenSlew time_when_slew(const std::string& netlist, bool disable) {
                                     {{"CASE_NETLIST", netlist}, {"CASE_DISABLE", disable ? "1" : "0"}});
     EXPECT_EQ(run.status, 0) << run.log;
     auto row = [&](const std::string& pin) {
-        std::istringstream lines(run.log);
-        for (std::string line; std::getline(lines, line);) {
-            if (line.find(pin) == std::string::npos) continue;
-            std::istringstream words(line);
-            double slew = 0, delay = 0;
-            words >> slew >> delay;
-            if (words) return std::pair{slew, delay};
-        }
+        const auto rows = pin_rows(run.log, pin);
+        if (!rows.empty()) return rows.front();
         ADD_FAILURE() << "no row for " << pin << " in\n" << run.log;
         return std::pair{0.0, 0.0};
     };
@@ -753,17 +761,8 @@ TEST(Chains, OpenStaTimesANonUnateGroupFromBothEdges) {
     ASSERT_EQ(run.status, 0) << run.log;
 
     // Rows of stage2/A and stage2/Y, in the order of the rising then the falling path
-    std::vector<std::pair<double, double>> a_rows, y_rows;
-    std::istringstream lines(run.log);
-    for (std::string line; std::getline(lines, line);) {
-        for (auto [pin, rows] : {std::pair{"stage2/A", &a_rows}, std::pair{"stage2/Y", &y_rows}}) {
-            if (line.find(pin) == std::string::npos) continue;
-            std::istringstream words(line);
-            double slew = 0, delay = 0;
-            words >> slew >> delay;
-            if (words) rows->push_back({slew, delay});
-        }
-    }
+    const auto a_rows = pin_rows(run.log, "stage2/A");
+    const auto y_rows = pin_rows(run.log, "stage2/Y");
     ASSERT_EQ(a_rows.size(), 2u) << run.log;
     ASSERT_EQ(y_rows.size(), 2u) << run.log;
 

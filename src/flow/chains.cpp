@@ -535,15 +535,19 @@ double chain_error(double sta_ps, double spice_ps) {
 
 bool within_chain_bound(double error) { return std::isfinite(error) && std::fabs(error) <= kChainBound; }
 
+StageTableCheck check_stage_value(double table_ps, double sta_ps) {
+    StageTableCheck check;
+    check.table_ps = table_ps;
+    check.difference_ps = sta_ps - table_ps;
+    check.passed = std::isfinite(check.difference_ps) && std::fabs(check.difference_ps) <= kStageTableBoundPs;
+    return check;
+}
+
 StageTableCheck check_stage_table(const stages::PinTables& tables, const std::string& output_edge, double slew_ps,
                                   double load_ff, double sta_delay_ps) {
     if (output_edge != "rise" && output_edge != "fall") throw ChainError("no written table for output edge " + output_edge);
     const auto& table = output_edge == "rise" ? tables.cell_rise : tables.cell_fall;
-    StageTableCheck check;
-    check.table_ps = table.interpolate(slew_ps, load_ff);
-    check.difference_ps = sta_delay_ps - check.table_ps;
-    check.passed = std::isfinite(check.difference_ps) && std::fabs(check.difference_ps) <= kStageTableBoundPs;
-    return check;
+    return check_stage_value(table.interpolate(slew_ps, load_ff), sta_delay_ps);
 }
 
 double own_output_slew(const liberty::Table& transition, double slew_ps, double other_slew_ps, double load_ff,
@@ -552,13 +556,6 @@ double own_output_slew(const liberty::Table& transition, double slew_ps, double 
     return non_unate ? std::max(own, transition.interpolate(other_slew_ps, load_ff)) : own;
 }
 
-StageTableCheck check_stage_slew(double own_slew_ps, double sta_slew_ps) {
-    StageTableCheck check;
-    check.table_ps = own_slew_ps;
-    check.difference_ps = sta_slew_ps - own_slew_ps;
-    check.passed = std::isfinite(check.difference_ps) && std::fabs(check.difference_ps) <= kStageTableBoundPs;
-    return check;
-}
 
 std::size_t worst_of(const std::vector<double>& sta_ps, const std::vector<double>& spice_ps) {
     if (sta_ps.empty() || sta_ps.size() != spice_ps.size())
@@ -663,7 +660,7 @@ ChainRow compare_row(const CornerData& data, const SpiceChain& chain, const Spic
                     out.input_edge + " -> " + out.output_edge);
 
         // Hold the input slew to the output slew of the stage before from its own group
-        out.slew = check_stage_slew(own_slew_ps, timed.slew_ps);
+        out.slew = check_stage_value(own_slew_ps, timed.slew_ps);
         if (!out.slew.passed)
             problem(place + ": OpenSTA's input slew " + fixed(timed.slew_ps, 3) + " ps is " +
                     fixed(out.slew.difference_ps, 3) + " ps from " + fixed(own_slew_ps, 3) +

@@ -117,12 +117,15 @@ std::map<std::string, StaPath> read_sta_report(const std::string& text);
 double chain_error(double sta_ps, double spice_ps);
 bool within_chain_bound(double error);
 
-// OpenSTA's arc delay against Table::interpolate of the written table of the output edge
-// (cell_rise or cell_fall) at OpenSTA's slew and load
+// A value of one stage in OpenSTA against the written tables' value; passes within kStageTableBoundPs
 struct StageTableCheck {
     double table_ps = 0, difference_ps = 0;
     bool passed = false;
 };
+StageTableCheck check_stage_value(double table_ps, double sta_ps);
+
+// OpenSTA's arc delay against Table::interpolate of the written table of the output edge
+// (cell_rise or cell_fall) at OpenSTA's slew and load
 StageTableCheck check_stage_table(const stages::PinTables& tables, const std::string& output_edge, double slew_ps,
                                   double load_ff, double sta_delay_ps);
 
@@ -131,11 +134,6 @@ StageTableCheck check_stage_table(const stages::PinTables& tables, const std::st
 // OpenSTA 3.1.0 times a non_unate group from both; other_slew_ps is the other edge's slew
 double own_output_slew(const liberty::Table& transition, double slew_ps, double other_slew_ps, double load_ff,
                        bool non_unate);
-
-// OpenSTA's input slew at a stage against own_slew_ps, the output slew that the stage before gives
-// from its own group's written table at OpenSTA's slew and load there (the chain's input transition
-// at the first stage). table_ps is own_slew_ps. Passes within kStageTableBoundPs
-StageTableCheck check_stage_slew(double own_slew_ps, double sta_slew_ps);
 
 // Index of the largest |sta - spice|, the first of equals. Throws ChainError on no values or
 // lists of unequal length
