@@ -1,7 +1,7 @@
 Design review
 =============
 
-Findings 1 to 13 come from the review of the plan that preceded design work, in which each fault was shown with a concrete failing case. Findings 14 to 17, 19 and 20 were found while building the first cells, finding 18 is a case of the second review of the plan, findings 21 to 23 were found while adding the two new corners, findings 24 to 26 while adding the four remaining cells, and findings 27 to 30 while adding the fanout sweep and the checks of every command. Findings 2.1 to 2.8 come from the second review round, which looked for budget and limit failures in the design as changed for the two new corners (tt_025C_1v40 and tt_125C_1v80), with its separate pins job and recounted CI budget. Findings 3.7 to 3.11 come from the third review round, on the input edges and the logical-effort model, findings 31 to 33 were found while the driver waveform was put into every bench, and findings 34 and 35 while the maximum time step was chosen against a fine step. Findings 3.1, 3.2, 3.3 and 3.5 of the third round were answered with the wider fanout sweep, and finding 36 was found while building it. Findings 4.3 and 4.5 of the fourth round were answered when the conditional timing groups and buf_2 were added, findings 4.1, 4.2, 4.4 and 4.6 with the logical-effort models per side state, the path calculator and the chains, and findings 3.4 and 3.6 with the chains. Findings 5.2, 5.3, 5.5 and 5.7 of the fifth round were answered with the monotone cubic of the output-slew model, the forced time points and the netlist fault's build, findings 37 and 38 were found while forcing the time points, finding 5.1 was answered with the ring job, and finding 39 was found while timing the chains. The column "covered by" names the test or run that shows the fix, or the pending row under which the part is still to be built.
+Findings 1 to 13 come from the review of the plan that preceded design work, in which each fault was shown with a concrete failing case. Findings 14 to 17, 19 and 20 were found while building the first cells, finding 18 is a case of the second review of the plan, findings 21 to 23 were found while adding the two new corners, findings 24 to 26 while adding the four remaining cells, and findings 27 to 30 while adding the fanout sweep and the checks of every command. Findings 2.1 to 2.8 come from the second review round, which looked for budget and limit failures in the design as changed for the two new corners (tt_025C_1v40 and tt_125C_1v80), with its separate pins job and recounted CI budget. Findings 3.7 to 3.11 come from the third review round, on the input edges and the logical-effort model, findings 31 to 33 were found while the driver waveform was put into every bench, and findings 34 and 35 while the maximum time step was chosen against a fine step. Findings 3.1, 3.2, 3.3 and 3.5 of the third round were answered with the wider fanout sweep, and finding 36 was found while building it. Findings 4.3 and 4.5 of the fourth round were answered when the conditional timing groups and buf_2 were added, findings 4.1, 4.2, 4.4 and 4.6 with the logical-effort models per side state, the path calculator and the chains, and findings 3.4 and 3.6 with the chains. Findings 5.2, 5.3, 5.5 and 5.7 of the fifth round were answered with the monotone cubic of the output-slew model, the forced time points and the netlist fault's build, findings 37 and 38 were found while forcing the time points, finding 5.1 was answered with the ring job, and findings 39 and 40 were found while timing the chains. The column "covered by" names the test or run that shows the fix, or the pending row under which the part is still to be built.
 
 .. list-table::
    :header-rows: 1
@@ -357,3 +357,8 @@ Findings 1 to 13 come from the review of the plan that preceded design work, in 
      - serious
      - ``disable_false_when`` disables those groups; each stage's input slew is held to its own group's.
      - ``Chains.DisablingFalseGroupsGivesTheOwnGroupsSlew``; fault ``chain_false_when_kept``
+   * - 40
+     - With side inputs held by ``set_case_analysis``, OpenSTA 3.1.0 also took the slews of the held pins' arcs, and a chain missed 10% after ``disable_false_when``.
+     - minor
+     - The instruction covers only ties in the netlist.
+     - none, a document change

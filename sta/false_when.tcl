@@ -59,7 +59,8 @@ proc when_is_false {instance cond} {
 # Disable every conditional edge whose when the constants make false, and return how many.
 # OpenSTA 3.1.0 leaves such a group out of the arrival but still takes its transition table into
 # the output slew, so a stage tied in a state that is not its slowest would hand the slowest
-# group's slew to the next stage. Call it after link_design and the last set_case_analysis
+# group's slew to the next stage. Call it after link_design on a netlist whose side inputs are
+# tied in the netlist
 proc disable_false_when {} {
   set count 0
   foreach instance [get_cells -hierarchical *] {

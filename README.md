@@ -16,7 +16,7 @@ The Liberty files are written to `build/lib/` and the logical-effort models to `
 bash .ci/run
 ```
 
-A netlist whose side inputs are tied to constants is timed in OpenSTA with its own side states' tables only after `source sta/false_when.tcl` and `disable_false_when`, called after `link_design` and the last `set_case_analysis`: OpenSTA 3.1.0 otherwise takes the slews of the conditional groups that the constants turn off (see "Model" in the user guide).
+A netlist whose side inputs are tied to `1'b0` or `1'b1` in the netlist is timed in OpenSTA with its own side states' tables only after `source sta/false_when.tcl` and `disable_false_when`, called after `link_design`. Without them OpenSTA 3.1.0 takes the slews of the conditional groups that the ties turn off (see "Model" in the user guide). Side inputs held with `set_case_analysis` are not covered, because OpenSTA 3.1.0 then also takes the output slews of the held pins' arcs, and a chain tied that way fails the 10% bound.
 
 ## Tools and packages
 

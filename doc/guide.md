@@ -161,7 +161,7 @@ The model file `build/model/C.json` holds the logical-effort models under `le`, 
 
 Each Liberty table entry is the table model of one side state at the grid point. A pin with one side state (inv_2, nand3_1, nor2_2) has one plain timing group. A pin with more (every pin of a22oi_1 and mux2i_1, xnor2_1 A and B) has one conditional timing group per side state and no plain group. Its `when` and `sdf_cond` give the other inputs' levels (`when : "!A1&!A2&B2"`, `sdf_cond : "A1 == 1'b0 && A2 == 1'b0 && B2 == 1'b1"`), and its tables are that state's own. The timing sense stays the pin's, so xnor2_1 A and B and mux2i_1 S stay non_unate, and each of their groups holds the one input edge that gives each output edge in its state.
 
-OpenSTA leaves a group whose `when` is false under inputs tied to constants out of the arrival, but OpenSTA 3.1.0 still takes the group's transition table into the slew at the output pin, and the largest slew of all the groups into the pin goes on to the next stage. To time a netlist with tied side inputs with its own states' tables, source `sta/false_when.tcl` and call `disable_false_when` after `link_design` and after the last `set_case_analysis`:
+OpenSTA leaves a group whose `when` is false under inputs tied to constants out of the arrival, but OpenSTA 3.1.0 still takes the group's transition table into the slew at the output pin, and the largest slew of all the groups into the pin goes on to the next stage. To time a netlist whose side inputs are tied in the netlist (`1'b0`, `1'b1`) with its own states' tables, source `sta/false_when.tcl` and call `disable_false_when` after `link_design`:
 
 ```tcl
 read_liberty lib/opcorner_sky130_fd_sc_hd__tt_025C_1v40.lib
@@ -171,7 +171,9 @@ source sta/false_when.tcl
 disable_false_when
 ```
 
-It disables with `set_disable_timing` every conditional edge whose `when` is false for each level of the inputs that no constant sets, and returns how many it disabled. A `when` that it cannot read stops it with an error. With the side inputs free, every group stays enabled and OpenSTA takes the slowest. A unit test writes an a22oi_1 whose three B1 groups differ, ties A1 and A2 in Verilog and finds OpenSTA's arrival equal to each tied state's table value at a grid point, and to the slowest with A1 and A2 free. A plain group beside conditional ones is not written, because OpenSTA would keep it enabled on every path.
+Side inputs held with `set_case_analysis` are not covered, because OpenSTA 3.1.0 then also takes the output slews of the held pins' arcs, and a chain tied that way fails the 10% bound although the same chain tied in the netlist passes.
+
+`disable_false_when` disables with `set_disable_timing` every conditional edge whose `when` is false for each level of the inputs that no constant sets, and returns how many it disabled. A `when` that it cannot read stops it with an error. With the side inputs free, every group stays enabled and OpenSTA takes the slowest. A unit test writes an a22oi_1 whose three B1 groups differ, ties A1 and A2 in Verilog and finds OpenSTA's arrival equal to each tied state's table value at a grid point, and to the slowest with A1 and A2 free. A plain group beside conditional ones is not written, because OpenSTA would keep it enabled on every path.
 
 OpenSTA 3.1.0 also times a non_unate group (xnor2_1 A and B, mux2i_1 S) from both input edges, whatever the tied inputs, so the output slew of such a stage is the larger of its own group's table at the pin's rising and at its falling input slew. Its arc delay comes from the path's own edge. The pins stay non_unate, as the specification asks.
 
