@@ -669,6 +669,21 @@ std::vector<std::pair<double, double>> pin_rows(const std::string& log, const st
     return rows;
 }
 
+// Runs sta on script in tests/cases/<name>. A missing sta fails the test and gives a run of
+// status -1
+flow::ToolRun run_sta_case(const std::string& name, const std::string& script,
+                           const std::map<std::string, std::string>& environment = {}) {
+    const auto sta = flow::find_on_path("sta");
+    if (sta.empty()) {
+        ADD_FAILURE() << "sta is not on PATH";
+        return {};
+    }
+    Scratch scratch("chains_" + name);
+    std::cout << "run sta on tests/cases/" << name << "/" << script << std::endl;
+    return flow::run_tool({sta.string(), "-no_init", "-exit", script}, source_dir / "tests" / "cases" / name,
+                          scratch.path / "sta.log", environment);
+}
+
 // Runs tests/cases/sta_when_slew/slew.tcl on a netlist, with or without disable_false_when, and
 // reads the slew and delay of stage1/Y and stage2/X and the count of disabled groups
 struct WhenSlew {
@@ -676,13 +691,9 @@ struct WhenSlew {
     int disabled = -1;
 };
 WhenSlew time_when_slew(const std::string& netlist, bool disable) {
-    const auto sta = flow::find_on_path("sta");
-    EXPECT_FALSE(sta.empty()) << "sta is not on PATH";
-    const auto folder = source_dir / "tests" / "cases" / "sta_when_slew";
-    Scratch scratch("chains_when_slew");
-    std::cout << "run sta on " << netlist << (disable ? " after disable_false_when" : "") << std::endl;
-    const auto run = flow::run_tool({sta.string(), "-no_init", "-exit", "slew.tcl"}, folder, scratch.path / "sta.log",
-                                    {{"CASE_NETLIST", netlist}, {"CASE_DISABLE", disable ? "1" : "0"}});
+    std::cout << "time " << netlist << (disable ? " after disable_false_when" : "") << std::endl;
+    const auto run =
+        run_sta_case("sta_when_slew", "slew.tcl", {{"CASE_NETLIST", netlist}, {"CASE_DISABLE", disable ? "1" : "0"}});
     EXPECT_EQ(run.status, 0) << run.log;
     auto row = [&](const std::string& pin) {
         const auto rows = pin_rows(run.log, pin);
@@ -719,11 +730,7 @@ TEST(Chains, OpenStaTakesTheSlewOfADisabledGroup) {
 // when_is_false of sta/false_when.tcl on xg with A free and B tied low: false only where every
 // level of A makes it false, and an error on a when that it cannot read
 TEST(Chains, WhenIsFalseUnderTheConstants) {
-    const auto sta = flow::find_on_path("sta");
-    ASSERT_FALSE(sta.empty()) << "sta is not on PATH";
-    Scratch scratch("chains_when_false");
-    const auto run = flow::run_tool({sta.string(), "-no_init", "-exit", "when.tcl"},
-                                    source_dir / "tests" / "cases" / "sta_when_slew", scratch.path / "sta.log", {});
+    const auto run = run_sta_case("sta_when_slew", "when.tcl");
     ASSERT_EQ(run.status, 0) << run.log;
     std::map<std::string, std::string> said;
     std::istringstream lines(run.log);
@@ -752,12 +759,7 @@ TEST(Chains, WhenIsFalseUnderTheConstants) {
 // OpenSTA 3.1.0 gives the output of a non_unate group the larger slew of its two input edges,
 // while the arc delay uses the path's own edge. tests/cases/sta_non_unate_slew keeps a made-up case
 TEST(Chains, OpenStaTimesANonUnateGroupFromBothEdges) {
-    const auto sta = flow::find_on_path("sta");
-    ASSERT_FALSE(sta.empty()) << "sta is not on PATH";
-    const auto folder = source_dir / "tests" / "cases" / "sta_non_unate_slew";
-    Scratch scratch("chains_non_unate_slew");
-    std::cout << "run sta on " << folder.string() << std::endl;
-    const auto run = flow::run_tool({sta.string(), "-no_init", "-exit", "slew.tcl"}, folder, scratch.path / "sta.log", {});
+    const auto run = run_sta_case("sta_non_unate_slew", "slew.tcl");
     ASSERT_EQ(run.status, 0) << run.log;
 
     // Rows of stage2/A and stage2/Y, in the order of the rising then the falling path
@@ -798,11 +800,7 @@ TEST(Chains, DisablingFalseGroupsGivesTheOwnGroupsSlew) {
     }
 
     std::cout << "no design linked" << std::endl;
-    const auto sta = flow::find_on_path("sta");
-    ASSERT_FALSE(sta.empty()) << "sta is not on PATH";
-    Scratch scratch("chains_when_unlinked");
-    const auto run = flow::run_tool({sta.string(), "-no_init", "-exit", "unlinked.tcl"},
-                                    source_dir / "tests" / "cases" / "sta_when_slew", scratch.path / "sta.log", {});
+    const auto run = run_sta_case("sta_when_slew", "unlinked.tcl");
     std::cout << "  exit status " << run.status << std::endl;
     EXPECT_NE(run.status, 0) << run.log;
     EXPECT_EQ(run.log.find("disabled "), std::string::npos) << run.log;

@@ -556,7 +556,6 @@ double own_output_slew(const liberty::Table& transition, double slew_ps, double 
     return non_unate ? std::max(own, transition.interpolate(other_slew_ps, load_ff)) : own;
 }
 
-
 std::size_t worst_of(const std::vector<double>& sta_ps, const std::vector<double>& spice_ps) {
     if (sta_ps.empty() || sta_ps.size() != spice_ps.size())
         throw ChainError("cannot pick the worst of " + std::to_string(sta_ps.size()) + " OpenSTA and " +
